@@ -1,0 +1,66 @@
+# ==============================================================================
+# Makefile   ampquadlo build, tests and signoff
+# ==============================================================================
+
+PYTHON  := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup test signoff tables plots blocks loop-full clean
+
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: .venv/ready
+
+.venv/ready: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole; the results table and the open items follow.
+signoff: setup
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff/$$name/spec/table.md 2>/dev/null || true; \
+	done; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Generated files and longer runs
+# ------------------------------------------------------------------------------
+
+tables: setup
+	$(PYTHON) tables/sweep.py
+
+plots: setup
+	$(PYTHON) doc/plots/make_plots.py
+
+# block benches at one corner: make blocks CORNER=slow
+CORNER ?= tt
+blocks: setup
+	@for deck in benches/blocks/*.sp; do \
+	  echo "== $$deck $(CORNER)"; \
+	  $(PYTHON) -m ampquadlo.block $$deck --corner $(CORNER) || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+# the whole transistor loop for 1.2 us at one corner: make loop-full CORNER=tt
+loop-full: setup
+	signoff sim signoff/ampquadlo.toml loop --corner $(CORNER) -D loop_mode=--full \
+	  --out build/loop_full/$(CORNER)

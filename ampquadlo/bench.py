@@ -1,0 +1,65 @@
+# ==============================================================================
+# bench.py   shared parts of the command benches
+# ==============================================================================
+
+import dataclasses
+import os
+import pathlib
+
+from ampquadlo import spice
+
+FREF = 81.25e6
+NDIV = 32
+
+
+@dataclasses.dataclass(frozen=True)
+class Environment:
+    header:  pathlib.Path
+    netlist: pathlib.Path
+    folder:  pathlib.Path
+    corner:  str
+    vdd:     float
+
+
+def environment():
+    """The corner that signoff hands a command bench. A missing variable is an error."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                 "SIGNOFF_CORNER", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"error: {', '.join(missing)} not set; run through "
+                         "'signoff sim signoff/ampquadlo.toml BENCH --corner tt'")
+    found = Environment(header=pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+                        netlist=pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+                        folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                        corner=os.environ["SIGNOFF_CORNER"],
+                        vdd=float(os.environ["SIGNOFF_VDD"]))
+    for path in (found.header, found.netlist):
+        if not path.is_file():
+            raise SystemExit(f"error: {path} does not exist")
+    return found
+
+
+def head(env, title, top=False):
+    """Title, corner (with the kit's standard cells) and cells; the top level when asked."""
+    lines = [title,
+             f".include {env.header}",
+             f".include {env.netlist}"]
+    if top:
+        lines.append(f".include {spice.ROOT / 'circuits' / 'ampquadlo.spice'}")
+    return "\n".join(lines) + "\n"
+
+
+def reference(delay, node="ref", period=1 / FREF):
+    """The reference as every bench feeds it: 50 ohm, 100 ps edges, two kit inverters."""
+    high = period / 2 - 100e-12
+    return "\n".join([
+        f"Vrefsrc  refsrc  0  pulse(0 {{vdd}} {delay:.6g} 100p 100p {high:.6g} {period:.6g})",
+        "Rrefsrc  refsrc  refpad  50",
+        "Xrefinv1 refmid  refpad  vdd  0  sg13g2_inv_1",
+        f"Xrefinv2 {node}  refmid  vdd  0  sg13g2_inv_1",
+        "",
+    ])
+
+
+def level(bit, vdd="vdd"):
+    return vdd if bit else "0"

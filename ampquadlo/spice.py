@@ -1,0 +1,213 @@
+# ==============================================================================
+# spice.py   ngspice runs, corner headers and raw files
+# ==============================================================================
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ampquadlo.limits.toml"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# crossings that the specification's ranges allow, run by hand outside CI
+EXTRA_CORNERS = {
+    "slow_cold":    {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "fast_hot_low": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "tt_res_wcs":   {"process": "tt", "vdd": 1.2,  "temp": 27,  "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "tt_res_bcs":   {"process": "tt", "vdd": 1.2,  "temp": 27,  "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+
+
+def corners():
+    with open(LIMITS, "rb") as stream:
+        table = tomllib.load(stream)
+    found = {entry["name"]: entry for entry in table["corner"]}
+    found.update({name: {"name": name, **values} for name, values in EXTRA_CORNERS.items()})
+    return found
+
+
+def corner_header(name):
+    """The model, temperature and supply lines of a corner, as signoff writes them."""
+    try:
+        corner = corners()[name]
+    except KeyError:
+        raise SimulationError(f"unknown corner {name!r}") from None
+    process = corner["process"]
+    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
+    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")
+    models = ROOT_MODELS()
+    return "\n".join([
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        "",
+    ])
+
+
+def ROOT_MODELS():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
+
+
+def stdcells():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f"{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def write_spiceinit(folder):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    text = "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        *(f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")),
+        f"setcs sourcepath = ( $sourcepath {ROOT} )",
+        "",
+    ])
+    (pathlib.Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck_text, folder, name="deck", timeout=None):
+    """Run one deck in its own folder with one thread; return the log text.
+
+    A non-zero exit, an ngspice error line or a time-out raises SimulationError.
+    """
+    return run_timed(deck_text, folder, name, timeout)[0]
+
+
+def run_timed(deck_text, folder, name="deck", timeout=None):
+    """As run(), and also the CPU seconds that the ngspice process used."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = _run(deck_text, folder, name, timeout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return text, cpu
+
+
+def _run(deck_text, folder, name, timeout):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} did not finish in {timeout} s") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    fatal = [line for line in text.splitlines()
+             if re.match(r"\s*(Error|error:|ERROR)", line) or "simulation(s) aborted" in line
+             or "Timestep too small" in line or "doAnalyses: TRAN" in line]
+    if done.returncode != 0 or fatal:
+        raise SimulationError(f"{deck} failed (exit {done.returncode}): {' | '.join(fatal[:3])}; see {log}")
+    return text
+
+
+def figures(log_text):
+    """The 'name = number' lines that a deck prints, as a dict."""
+    found = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ascii, real or complex) into {name: array}.
+
+    Only the first plot is read. A missing, empty or cut-off file raises SimulationError.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    data = path.read_bytes()
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise SimulationError(f"{path}: header ends before the data")
+        line = data[position:end].decode("latin-1")
+        position = end + 1
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "variables":
+            count = int(header.get("no. variables", 0))
+            if count <= 0:
+                raise SimulationError(f"{path}: no variables in header")
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                if end < 0:
+                    raise SimulationError(f"{path}: variable list is cut off")
+                words = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if len(words) < 3:
+                    raise SimulationError(f"{path}: garbled variable line")
+                names.append(words[1].lower())
+            continue
+        if key in ("binary", "values"):
+            kind = key
+            break
+        header[key] = value.strip()
+    try:
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: header has no point count") from None
+    complex_data = "complex" in header.get("flags", "").lower()
+    width = len(names)
+    if kind == "binary":
+        dtype = np.complex128 if complex_data else np.float64
+        needed = points * width * np.dtype(dtype).itemsize
+        body = data[position:position + needed]
+        if len(body) < needed:
+            raise SimulationError(f"{path}: data is cut off ({len(body)} of {needed} bytes)")
+        table = np.frombuffer(body, dtype=dtype).reshape(points, width)
+    else:
+        numbers = data[position:].decode("latin-1").split()
+        values = []
+        try:
+            for index in range(points):
+                row = numbers[index * (width + 1) + 1:(index + 1) * (width + 1)]
+                if len(row) < width:
+                    raise SimulationError(f"{path}: data is cut off")
+                values.append([complex(*map(float, v.split(","))) if complex_data else float(v)
+                               for v in row])
+        except (ValueError, TypeError):
+            raise SimulationError(f"{path}: garbled ascii data") from None
+        table = np.array(values).reshape(points, width)
+    if not complex_data:
+        table = np.real(table)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tune.py   QVCO tuning curves, band overlap and phase sequence
+# ==============================================================================
+
+import concurrent.futures
+import sys
+
+from ampquadlo import bench, measure, spice
+
+BANDS = range(8)
+VTUNE = (0.25, 0.575, 0.90)
+SIGNS = (+1, -1)
+TRIM_MID = 16
+STOP = 12e-9
+WINDOW = 4e-9
+WORKERS = 3
+STEP = 7e-12
+TARGET = 2.6e9
+SEARCH_LEFT = 34e6
+TEMPS = (-40, 125)
+
+
+def fixture(env, band, vtune, sign, temp=None):
+    """QVCO with its coils and every block that loads the tanks."""
+    bits = [bench.level((band >> k) & 1) for k in range(3)]
+    trim = [bench.level((TRIM_MID >> k) & 1) for k in range(5)]
+    return bench.head(env, f"tune band {band} vtune {vtune} start {sign:+d}") + f"""
+Vdd      vdd    0  {{vdd}}
+Vtune    vtune  0  {vtune}
+
+Xbias    vdd 0 vdd vdd pbias nbias nbias_mon vcm  bias
+Xqvco    vdd 0 ip in qp qn vtune {' '.join(bits)} {' '.join(trim)} vdd vdd pbias  qvco_core
+Xcoili   ip in 0 0  coil
+Xcoilq   qp qn 0 0  coil
+
+Xbufi    vdd 0 ip in loip loin vdd nbias vcm  lo_buffer
+Xbufq    vdd 0 qp qn loqp loqn vdd nbias vcm  lo_buffer
+Xmixip   loip  0  cap_cmim  w=10u  l=10u
+Xmixin   loin  0  cap_cmim  w=10u  l=10u
+Xmixqp   loqp  0  cap_cmim  w=10u  l=10u
+Xmixqn   loqn  0  cap_cmim  w=10u  l=10u
+
+Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
+Xconv    vdd 0 d2p d2n d2 nbias  cml2cmos
+Xdiv4    vdd 0 d2 d4 d4b vdd  div_tspc
+
+Xmonsel  vdd 0 loip loin loqp loqn 0 ap an bp bn nbias_mon  mon_select
+Xmonxor  vdd 0 ap an bp bn xp xn nbias_mon  mon_xor
+Xmonseq  vdd 0 loip loin loqp loqn seq vdd nbias  mon_seq
+
+.ic v(ip)={0.05 * sign} v(in)={-0.05 * sign} v(qp)=0.05 v(qn)=-0.05
+
+* a first step of 0.1 ps, because the start from .ic stalled at the fast corner
+.control
+{f"option temp={temp}" if temp is not None else ""}
+save v(ip) v(in) v(qp) v(qn) v(seq)
+tran 0.1p {STOP} 0 {STEP}
+write tune.raw
+.endc
+.end
+"""
+
+
+def measure_run(env, band, vtune, sign, temp=None):
+    folder = env.folder / f"b{band}_v{vtune:.3f}_{'p' if sign > 0 else 'n'}"
+    if temp is not None:
+        folder = folder.with_name(folder.name + f"_t{temp}")
+    spice.run(fixture(env, band, vtune, sign, temp), folder, name="tune")
+    wave = spice.read_raw(folder / "tune.raw")
+    t = wave["time"]
+    vi = wave["v(ip)"] - wave["v(in)"]
+    vq = wave["v(qp)"] - wave["v(qn)"]
+    start = STOP - WINDOW
+    tail = t >= start
+    return {
+        "f":       measure.frequency(t, vi, 0.0, t_start=start),
+        "leads":   measure.sequence_i_leads(t[tail], vi[tail], vq[tail], cycles=8),
+        "swing":   float(vi[tail].max()),
+        "seq":     float(wave["v(seq)"][-1]) > env.vdd / 2,
+    }
+
+
+def main():
+    env = bench.environment()
+    cases = [(band, vtune, sign) for band in BANDS for vtune in VTUNE for sign in SIGNS]
+
+    # a few single-thread ngspice runs side by side, each in its own folder
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        done = pool.map(lambda case: measure_run(env, *case), cases)
+        runs = dict(zip(cases, done))
+
+    # frequency from the + start; the - start must agree on the mode
+    curves = [(runs[band, VTUNE[0], +1]["f"], runs[band, VTUNE[-1], +1]["f"]) for band in BANDS]
+    overlap, pair = measure.band_overlap(curves)
+    fmin, fmax = measure.range_covered(curves)
+    sequence_ok = all(run["leads"] for run in runs.values())
+    detector_ok = all(run["seq"] == run["leads"] for run in runs.values())
+
+    # held-band drift over temperature, in the band that holds 2.6 GHz near mid-window
+    held = min(BANDS, key=lambda band: abs(runs[band, VTUNE[1], +1]["f"] - TARGET))
+    cold, hot = (measure_run(env, held, VTUNE[1], +1, temp)["f"] for temp in TEMPS)
+    drift = hot - cold
+    room = (min(high - low for low, high in curves) - 2 * SEARCH_LEFT) / 2
+
+    for band in BANDS:
+        low, mid, high = (runs[band, vtune, +1]["f"] for vtune in VTUNE)
+        print(f"band{band}_f025_ghz = {low / 1e9:.5f}")
+        print(f"band{band}_f0575_ghz = {mid / 1e9:.5f}")
+        print(f"band{band}_f090_ghz = {high / 1e9:.5f}")
+        print(f"band{band}_kvco_mhz_per_v = {(high - low) / (VTUNE[-1] - VTUNE[0]) / 1e6:.2f}")
+    print(f"overlap_pair = {pair}")
+    print(f"swing_min_v = {min(run['swing'] for run in runs.values()):.4f}")
+    print(f"mon_seq_agrees = {int(detector_ok)}")
+    print(f"drift_band = {held}")
+    print(f"drift_mhz = {drift / 1e6:.3f}")
+    print(f"drift_room_mhz = {room / 1e6:.3f}")
+    print(f"drift_margin_mhz = {(room - abs(drift)) / 1e6:.3f}")
+    print(f"fmin_ghz = {fmin / 1e9:.5f}")
+    print(f"fmax_ghz = {fmax / 1e9:.5f}")
+    print(f"overlap_mhz = {overlap / 1e6:.3f}")
+    print(f"sequence_ok = {int(sequence_ok)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,190 @@
+* ==============================================================================
+* qvco_core.spice   parallel-coupled PMOS LC QVCO, active part
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* One tank's active part
+* ------------------------------------------------------------------------------
+
+* The tank nodes p and n sit at 0 V through the coil's grounded centre tap, so
+* every n+ junction here sees them only through a capacitor.
+
+.subckt qvco_tank vdd vss p n gp gn sc vtune pb pbc vb1 vb2 vb3
++ band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb
+
+* core: 80 units, 4.0 mA, for 0.55 V peak differential on the 270 ohm loaded tank
+XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80
+XMcore1  p    n    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
+XMcore2  n    p    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
+
+* coupling: 24 units here plus the trim DAC's share, 1.59 mA at mid-code (m about 0.4)
+XMctail  sc   pb   vdd  vdd  sg13_lv_pmos  w=144u  l=0.5u   ng=24
+XMcpl1   p    gp   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
+XMcpl2   n    gn   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
+
+* compensation: self-biased NMOS at x fed by its own 0.4 mA, so the switch
+* carries no DC and the coupling pair's bias stays where it was
+XMcomps  x    pbc  vdd  vdd  sg13_lv_pmos  w=48u   l=0.5u   ng=8
+XMcal    x    x    vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XMswn    sc   comp_en   x  vss  sg13_lv_nmos  w=20u  l=0.13u  ng=4
+XMswp    sc   comp_enb  x  vdd  sg13_lv_pmos  w=20u  l=0.13u  ng=4
+
+* ------------------------------------------------------------------------------
+* Varactor sections
+* ------------------------------------------------------------------------------
+
+* three sections with gate biases 0.225 V apart spread the C-V step over the
+* lock window; the channel sits on vtune, the gate on the tank through Cc
+XCc1p    p    g1p  cap_cmim  w=20u  l=20u
+XCc1n    n    g1n  cap_cmim  w=20u  l=20u
+XRb1p    g1p  vb1  vss  rppd  w=0.5u  l=40u
+XRb1n    g1n  vb1  vss  rppd  w=0.5u  l=40u
+XMv1p    vtune  g1p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+XMv1n    vtune  g1n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+
+XCc2p    p    g2p  cap_cmim  w=20u  l=20u
+XCc2n    n    g2n  cap_cmim  w=20u  l=20u
+XRb2p    g2p  vb2  vss  rppd  w=0.5u  l=40u
+XRb2n    g2n  vb2  vss  rppd  w=0.5u  l=40u
+XMv2p    vtune  g2p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+XMv2n    vtune  g2n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+
+XCc3p    p    g3p  cap_cmim  w=20u  l=20u
+XCc3n    n    g3n  cap_cmim  w=20u  l=20u
+XRb3p    g3p  vb3  vss  rppd  w=0.5u  l=40u
+XRb3n    g3n  vb3  vss  rppd  w=0.5u  l=40u
+XMv3p    vtune  g3p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+
+* ------------------------------------------------------------------------------
+* Fixed capacitance and bank
+* ------------------------------------------------------------------------------
+
+XCfix1   p    n    cap_cmim  w=21u  l=21u
+XCfix2   p    n    cap_cmim  w=22u  l=22u
+
+* A bank bit at 0 switches its pair in. When off, the switch's drains are
+* pulled to vdd through the bias resistors, so its junctions stay reversed.
+XCb0p    p    a0   cap_cmim  w=9.6u   l=9.6u
+XCb0n    n    c0   cap_cmim  w=9.6u   l=9.6u
+XRa0     a0   band0  vss  rppd  w=0.5u  l=40u
+XRc0     c0   band0  vss  rppd  w=0.5u  l=40u
+XMsw0    a0   bandb0  c0  vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8
+
+XCb1p    p    a1   cap_cmim  w=13.6u  l=13.6u
+XCb1n    n    c1   cap_cmim  w=13.6u  l=13.6u
+XRa1     a1   band1  vss  rppd  w=0.5u  l=40u
+XRc1     c1   band1  vss  rppd  w=0.5u  l=40u
+XMsw1    a1   bandb1  c1  vss  sg13_lv_nmos  w=48u  l=0.13u  ng=16
+
+XCb2p    p    a2   cap_cmim  w=19.2u  l=19.2u
+XCb2n    n    c2   cap_cmim  w=19.2u  l=19.2u
+XRa2     a2   band2  vss  rppd  w=0.5u  l=40u
+XRc2     c2   band2  vss  rppd  w=0.5u  l=40u
+XMsw2    a2   bandb2  c2  vss  sg13_lv_nmos  w=96u  l=0.13u  ng=32
+
+* wire loads, removed once drawn
+Cw_p     p    vss  20f
+Cw_n     n    vss  20f
+Cw_sx    sx   vss  10f
+Cw_sc    sc   vss  10f
+
+.ends qvco_tank
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+
+.subckt qvco_core vdd vss ip in qp qn vtune band0 band1 band2
++ trim0 trim1 trim2 trim3 trim4 comp_en en pbias
+
+* enable and gated bias
+XMeni    enb   en    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMenp    enb   en    vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMpbn    pbias en    pb   vss  sg13_lv_nmos  w=10u   l=0.13u  ng=2
+XMpbp    pbias enb   pb   vdd  sg13_lv_pmos  w=10u   l=0.13u  ng=2
+XMpboff  pb    en    vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+
+XMcei    comp_enb  comp_en  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMcep    comp_enb  comp_en  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMpcn    pb    comp_en   pbc  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1
+XMpcp    pb    comp_enb  pbc  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=1
+XMpcoff  pbc   comp_en   vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+
+* bank controls
+XMb0n    bandb0  band0  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMb0p    bandb0  band0  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMb1n    bandb1  band1  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMb1p    bandb1  band1  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMb2n    bandb2  band2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMb2p    bandb2  band2  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* varactor gate biases, 1.2 V over 48 kohm, 25 uA; en cuts the ladder
+XRv0     vdd   vb3   vss  rppd  w=0.5u  l=7.7u
+XRv1     vb3   vb2   vss  rppd  w=0.5u  l=17.3u
+XRv2     vb2   vb1   vss  rppd  w=0.5u  l=17.3u
+XRv3     vb1   vbot  vss  rppd  w=0.5u  l=50u
+XMvoff   vbot  en    vss  vss  sg13_lv_nmos  w=2u  l=0.13u  ng=1
+XCv1     vb1   vss   cap_cmim  w=10u  l=10u
+XCv2     vb2   vss   cap_cmim  w=10u  l=10u
+XCv3     vb3   vss   cap_cmim  w=10u  l=10u
+
+* ------------------------------------------------------------------------------
+* Tanks and coupling
+* ------------------------------------------------------------------------------
+
+* I takes Q direct and Q takes I inverted. The RC lag at the coupling gates
+* leaves the I-leading mode as the only one with spare gain.
+XRl1     qp    gip   vss  rppd  w=1u  l=3u
+XRl2     qn    gin   vss  rppd  w=1u  l=3u
+XRl3     in    gqp   vss  rppd  w=1u  l=3u
+XRl4     ip    gqn   vss  rppd  w=1u  l=3u
+
+Xtanki   vdd vss ip in gip gin sci vtune pb pbc vb1 vb2 vb3
++        band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
+Xtankq   vdd vss qp qn gqp gqn scq vtune pb pbc vb1 vb2 vb3
++        band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
+
+* ------------------------------------------------------------------------------
+* Trim DAC
+* ------------------------------------------------------------------------------
+
+* Offset binary: each cell steers 2^k * 25 uA to the I coupling tail when its
+* bit is 1 and to the Q tail when 0, so mid-code 15.5 balances the tanks.
+XMt0     t0    pb    vdd  vdd  sg13_lv_pmos  w=3u   l=0.5u  ng=1
+XMt1     t1    pb    vdd  vdd  sg13_lv_pmos  w=6u   l=0.5u  ng=1
+XMt2     t2    pb    vdd  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=2
+XMt3     t3    pb    vdd  vdd  sg13_lv_pmos  w=24u  l=0.5u  ng=4
+XMt4     t4    pb    vdd  vdd  sg13_lv_pmos  w=48u  l=0.5u  ng=8
+
+XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
+XMt0q    scq   trim0   t0  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
+XMt1i    sci   trimb1  t1  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
+XMt1q    scq   trim1   t1  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
+XMt2i    sci   trimb2  t2  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+XMt2q    scq   trim2   t2  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+XMt3i    sci   trimb3  t3  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=2
+XMt3q    scq   trim3   t3  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=2
+XMt4i    sci   trimb4  t4  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=4
+XMt4q    scq   trim4   t4  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=4
+
+XMtb0n   trimb0  trim0  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMtb0p   trimb0  trim0  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMtb1n   trimb1  trim1  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMtb1p   trimb1  trim1  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMtb2n   trimb2  trim2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMtb2p   trimb2  trim2  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMtb3n   trimb3  trim3  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMtb3p   trimb3  trim3  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMtb4n   trimb4  trim4  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMtb4p   trimb4  trim4  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* wire loads, removed once drawn
+Cw_vtune vtune vss  30f
+Cw_pb    pb    vss  20f
+Cw_gip   gip   vss  3f
+Cw_gin   gin   vss  3f
+Cw_gqp   gqp   vss  3f
+Cw_gqn   gqn   vss  3f
+
+.ends qvco_core

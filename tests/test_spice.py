@@ -1,0 +1,160 @@
+# ==============================================================================
+# test_spice.py   ngspice raw files, logs and figures
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from ampquadlo import spice
+
+R = 1e3
+C = 1e-9
+TAU = R * C
+
+RC_DECK = f"""rc step and response
+R1  in   out  {R:g}
+C1  out  0    {C:g}
+V1  in   0    pulse(0 1 0 1p 1p 1 2) ac 1
+
+.control
+tran 10n 3u
+write tran_binary.raw v(out)
+set filetype=ascii
+write tran_ascii.raw v(out)
+ac dec 10 1k 10meg
+write ac_ascii.raw v(out)
+set filetype=binary
+write ac_binary.raw v(out)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    spice.run(RC_DECK, folder, name="rc", timeout=60)
+    return folder
+
+
+def rc_response(frequency):
+    return 1 / (1 + 2j * np.pi * frequency * R * C)
+
+
+# ------------------------------------------------------------------------------
+# read_raw on ngspice output
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["tran_binary.raw", "tran_ascii.raw"])
+def test_read_raw_rc_step(rc_run, name):
+    waves = spice.read_raw(rc_run / name)
+    assert sorted(waves) == ["time", "v(out)"]
+    assert waves["time"].dtype == np.float64
+    assert waves["time"][-1] == pytest.approx(3 * TAU)
+    at_tau = np.interp(TAU, waves["time"], waves["v(out)"])
+    assert at_tau == pytest.approx(1 - np.exp(-1), rel=0.01)
+    at_three_tau = np.interp(3 * TAU, waves["time"], waves["v(out)"])
+    assert at_three_tau == pytest.approx(1 - np.exp(-3), rel=0.01)
+
+
+def test_read_raw_binary_and_ascii_agree(rc_run):
+    binary = spice.read_raw(rc_run / "tran_binary.raw")
+    ascii_ = spice.read_raw(rc_run / "tran_ascii.raw")
+    assert binary["time"] == pytest.approx(ascii_["time"], rel=1e-9, abs=1e-21)
+    assert binary["v(out)"] == pytest.approx(ascii_["v(out)"], rel=1e-9, abs=1e-15)
+
+
+def test_read_raw_complex_binary(rc_run):
+    waves = spice.read_raw(rc_run / "ac_binary.raw")
+    frequency = waves["frequency"].real
+    assert waves["v(out)"].dtype == np.complex128
+    assert frequency[0] == pytest.approx(1e3)
+    assert waves["v(out)"] == pytest.approx(rc_response(frequency), rel=1e-6)
+
+
+def test_read_raw_complex_ascii(rc_run):
+    waves = spice.read_raw(rc_run / "ac_ascii.raw")
+    frequency = waves["frequency"].real
+    assert waves["v(out)"] == pytest.approx(rc_response(frequency), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# read_raw on bad files
+# ------------------------------------------------------------------------------
+
+def test_read_raw_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no waveform file .*missing.raw"):
+        spice.read_raw(tmp_path / "missing.raw")
+
+
+def test_read_raw_empty_file(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"")
+    with pytest.raises(spice.SimulationError, match="header ends before the data"):
+        spice.read_raw(path)
+
+
+@pytest.mark.parametrize("where, message", [
+    ("body", "data is cut off"),
+    ("variables", "variable list is cut off"),
+    ("header", "header ends before the data"),
+])
+def test_read_raw_cut_off_binary(rc_run, tmp_path, where, message):
+    data = (rc_run / "tran_binary.raw").read_bytes()
+    body = data.index(b"Binary:\n") + len(b"Binary:\n")
+    cut = {
+        "body": body + (len(data) - body) // 2,
+        "variables": data.index(b"\ttime\ttime\n") + len(b"\ttime\ttime\n"),
+        "header": data.index(b"No. Points"),
+    }[where]
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:cut])
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.read_raw(path)
+
+
+def test_read_raw_cut_off_ascii(rc_run, tmp_path):
+    data = (rc_run / "tran_ascii.raw").read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[:len(data) // 2])
+    with pytest.raises(spice.SimulationError, match="cut off"):
+        spice.read_raw(path)
+
+
+# ------------------------------------------------------------------------------
+# run and figures
+# ------------------------------------------------------------------------------
+
+def test_run_reports_failed_deck(tmp_path):
+    deck = "broken deck\nX1 a 0 no_such_subcircuit\nV1 a 0 1\n.op\n.end\n"
+    with pytest.raises(spice.SimulationError, match="broken.sp failed"):
+        spice.run(deck, tmp_path, name="broken", timeout=60)
+    assert (tmp_path / "broken.log").is_file()
+
+
+def test_figures_takes_good_lines_only():
+    log = "\n".join([
+        "Circuit: pfd bench",
+        "tpd_ps = 12.5",
+        "  Fmax_GHz =  2.7e0  ",
+        "offset = -1.2E-3",
+        "tune.overlap_mhz = 34",
+        "bad = 1.2.3",
+        "worse = --4",
+        "gain = 12 dB",
+        "= 5",
+        "tdiff               =  1.000000e-09 targ=  2.000000e-09",
+        "Total analysis time (seconds) = 0.5",
+        "lost = nan",
+        "No. of Data Rows : 326",
+    ])
+    assert spice.figures(log) == {
+        "tpd_ps": 12.5,
+        "fmax_ghz": 2.7,
+        "offset": pytest.approx(-1.2e-3),
+        "tune.overlap_mhz": 34.0,
+    }
+
+
+def test_figures_of_empty_log():
+    assert spice.figures("") == {}
