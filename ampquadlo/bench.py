@@ -5,6 +5,7 @@
 import dataclasses
 import os
 import pathlib
+import sys
 
 from ampquadlo import spice
 
@@ -63,3 +64,12 @@ def reference(delay, node="ref", period=1 / FREF):
 
 def level(bit, vdd="vdd"):
     return vdd if bit else "0"
+
+
+def run(main):
+    """Run a bench's main(); a failed simulation or measure exits non-zero with its reason."""
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py   closed loop on transistors from the preset state
+# loop.py   closed loop from the preset state, split or whole
 # ==============================================================================
 
 import argparse
-import sys
 
 import numpy as np
 
@@ -323,8 +322,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main)

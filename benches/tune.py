@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import concurrent.futures
-import sys
 
 from ampquadlo import bench, measure, spice
 
@@ -124,8 +123,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main)

@@ -101,8 +101,10 @@ signoff bench of that name on the schematic.
      - serious
      - 20 mV start offset, 1.2 us at 40 points a cycle, and the two-run split
        where a corner still passes 30 minutes.
-     - The loop bench prints the run's length (loop.run_us) and its CPU time
-       (loop.cpu_s) at every corner. The README records both.
+     - The loop bench prints the CPU time of its transistor run (loop.cpu_s)
+       and of its settling run at every corner, and the README records them.
+       The whole 1.2 us transistor run took 3023 s of CPU at tt (make
+       loop-full) and locked, so CI uses the two-run split at every corner.
    * - R10
      - quad_pass stayed set after writes that change the error.
      - minor

@@ -110,14 +110,15 @@ the QVCO started, and a loop run set 20 mV from lock began elsewhere. The loop
 bench measures this shift in a first phase run and starts the loop from the
 corrected voltage.
 
-3.4 The whole transistor loop takes 45 minutes
+3.4 The whole transistor loop takes 50 minutes
 ----------------------------------------------
 
 1.2 us at 40 points a cycle is 126,000 time points, and each took about
-four Newton iterations over about 490 transistors, or 21 ms of CPU. That is
-about 45 minutes at tt, over the 30 minutes a corner that CI allows, so the
-loop bench uses the specification's two-run split. The whole run is kept as
-make loop-full, and its result is recorded in the README.
+four Newton iterations over about 490 transistors, or 21 to 24 ms of CPU. The
+whole run took 3023 s at tt, over the 30 minutes a corner that CI allows, so
+the loop bench uses the specification's two-run split. KLU and looser
+tolerances saved under 15 %. The whole run is kept as make loop-full, and its
+result is recorded in the README.
 
 4. Measurement code
 ===================
@@ -128,3 +129,106 @@ make loop-full, and its result is recorded in the README.
 The reader split complex values at the comma, which shifted every row, and a
 cut-off file raised numpy's error instead of the project's. Complex values are
 now parsed as pairs and a short row is reported as cut off.
+
+5. Quadrature monitor
+=====================
+
+5.1 Comparator decisions alternated
+-----------------------------------
+
+An SR latch of NAND gates hung directly on the StrongARM's decision nodes
+loaded them by its own state, so decisions alternated within +-0.8 mV or
+stuck. Two inverters, alike during reset, now isolate those nodes, and a NOR
+latch follows them.
+
+5.2 StrongARM alone had 3 to 10 mV of offset
+--------------------------------------------
+
+At 1.0 V of input common mode the large overdrive left almost no integration
+gain, so the latch's own mismatch reached the input, and the 0.85 pF of input
+gates lifted the filter's common mode by 0.26 V. A static preamplifier now
+sits in front of the StrongARM.
+
+5.3 Preamplifier in triode at the decision
+------------------------------------------
+
+Kickback pushed the preamplifier into triode with a 1.0 V input and its gain
+fell to 2.7. The XOR's output common mode is now about 0.84 V and the
+StrongARM's tail is weaker.
+
+5.4 XOR offset of 3 to 4 mV in each state
+-----------------------------------------
+
+The 1 um2 upper pairs and the small loads set it. Four times the area in both
+brought it to 2.1 mV rms, which is still about 0.6 deg of monitor offset in one
+search (see signoff/pending). Chopping leaves 0.08 deg rms over 12 seeds.
+
+5.5 XOR slope fell at slow
+--------------------------
+
+A 0.2 V level shift to the lower pairs left their tails at 0.13 V at slow and
+the slope at 2.6 mV/deg. A 0.1 V shift gives 3.0 mV/deg.
+
+5.6 Monitor filter too slow for four reference cycles
+-----------------------------------------------------
+
+With the comparator's 0.35 pF of input, 3 ns sections settled to 0.1 % in
+51 ns, past the 49 ns of four reference cycles. Smaller capacitors give 43 ns.
+
+6. Phase detector, pump, dividers and preset
+============================================
+
+6.1 DN sink could not match UP within 5 %
+-----------------------------------------
+
+The lv NMOS current moves 10 to 18 % between 0.3 and 0.6 V of drain voltage,
+even at 1 to 2 um length, so a plain mirror missed the match at the ends of
+the vtune range. A 1/20 replica and a servo amplifier now set the DN gate so
+that the replica's node equals the output. Narrow single replica switches
+mis-scaled the switch drop (-3.5 %), so the main switches are 20 fingers and
+each replica switch is one of them.
+
+6.2 V/R amplifier offset
+------------------------
+
+Mismatched drain voltages in the load mirror gave 12 mV, 4 % of the pump
+current. Long, narrow loads at the output's level bring it under 5 mV.
+
+6.3 Pump dumped 22 to 49 fC a cycle
+-----------------------------------
+
+The PFD's drivers were too weak for 14 um switches, and break-before-make
+steering let the source node rise 0.2 V and dump into vtune through the
+320 um source's drain capacitance. Stronger drivers, transmission gates on the
+output-switch lines and skewed dummy-switch drivers leave -1.6 fC at tt.
+
+6.4 Reset pulse set by gates, not by the RC
+-------------------------------------------
+
+About half of the reset pulse came from the gates, so the reset resistor was
+sized from simulation. The pulse is 167 ps at fast and 348 ps at slow.
+
+6.5 Window comparators had 30 mV of hysteresis and kicked vtune
+---------------------------------------------------------------
+
+The SR latch loaded the StrongARM's outputs by its state, and the inner nodes
+were not reset. Resets and isolating inverters fixed the hysteresis. A fast
+kick only sees C2, so the comparators now read vtune through a 100 kohm, 2 pF
+low-pass, which cut the kick from 540 uV to 15 uV.
+
+6.6 PFD bench started with UP held
+----------------------------------
+
+The detector sometimes came out of the operating point with UP active and
+then pumped for 10 ns every cycle. The block bench starts it idle with .ic,
+and the loop bench checks that UP and DN stay low until the first reference
+edge.
+
+7. Benches
+==========
+
+7.1 Tune run stalled at the fast corner
+---------------------------------------
+
+The first step of a run started from .ic failed with a time step too small at
+a cap_cmim's 55 mohm series node. A first step of 0.1 ps lets every run start.
