@@ -58,7 +58,7 @@ with vtune inside 0.25–0.90 V.
 
 The whole transistor run at tt starts 19.8 mV below the lock vtune that its tuning runs find (0.7496 V,
 with vtune held by a source) and 300 ps late. It settles more slowly than the split's settling run
-(the offset falls below 100 ps at about 0.55 µs instead of 0.2 µs), and its vtune settles at 0.775 V,
+(the offset falls below 100 ps at about 0.55 µs instead of 0.15 µs), and its vtune settles at 0.775 V,
 25 mV above the tuning runs' value, so the in-loop tuning curve differs from the source-held one. The
 model will have to be fitted to the loop's own operating point. Its plot is `doc/plots/lock_transient.png`,
 and the tuning curves of all bands at tt are in `doc/plots/tuning_curves.png`.
@@ -77,10 +77,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Both commands create the virtual environment `.venv` with the Python packages on first use. CI runs
 `.ci/run`, which installs what it uses, calls `make test` and then `make signoff`. The CI run of
-commit 268b9bd took 23 minutes on 8 cores.
+commit 268b9bd took 23 minutes on 8 cores, and a repeat on commit 33759fc took 20 minutes with the
+same figures.
 
 Longer runs are make targets: `make blocks CORNER=slow` runs every block bench at one corner, `make
-loop-full CORNER=tt` runs the whole transistor loop for 1.2 µs, `make tables` regenerates the gm/ID and
+loop-full CORNER=tt` runs the whole transistor loop for 1.2 µs (about 50 minutes; signoff sim exits
+non-zero there because the model_agreement row is not measured yet, and the figures are in
+`build/loop_full/CORNER/spec/loop/CORNER/command.log`), `make tables` regenerates the gm/ID and
 delay tables, and `make plots` redraws the plots in `doc/plots/` from the last signoff run.
 
 ## Layout of the project
