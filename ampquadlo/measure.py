@@ -242,3 +242,31 @@ def loop_lock(t, ref, div, vtune, level, window=20):
     ref_edges = ref_edges[ref_edges <= t[-1] - period / 2]
     offsets = edge_offsets(ref_edges, div_edges)
     return lock_state(offsets, vtune[-1], window=window), offsets, ref_edges
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def agreement(reference, model):
+    """Largest difference between two trajectories sampled at the same instants, as a
+    percentage of the reference trajectory's peak-to-peak excursion."""
+    reference = _vector(reference, "reference")
+    model = _vector(model, "model")
+    if model.size != reference.size:
+        raise ValueError(f"model has {model.size} samples but reference has {reference.size}")
+    excursion = float(np.max(reference) - np.min(reference))
+    if excursion <= 0:
+        raise ValueError("the reference trajectory does not move, so no share can be taken")
+    return 100.0 * float(np.max(np.abs(model - reference))) / excursion
+
+
+def first_lock(offsets, window=20, limit=100e-12, drift=2e-12):
+    """Number of reference cycles after which the lock criterion first holds on the
+    `window` cycles before, or None when it never does."""
+    offsets = _vector(offsets, "offsets")
+    for end in range(window, offsets.size + 1):
+        last = offsets[end - window:end]
+        if np.max(np.abs(last)) <= limit and np.max(np.abs(np.diff(last))) < drift:
+            return end
+    return None

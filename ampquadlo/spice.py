@@ -5,8 +5,8 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -97,34 +97,40 @@ def run(deck_text, folder, name="deck", timeout=None):
 
 
 def run_timed(deck_text, folder, name="deck", timeout=None):
-    """As run(), and also the CPU seconds that the ngspice process used."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = _run(deck_text, folder, name, timeout)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return text, cpu
+    """As run(), and also the CPU seconds that this ngspice process used.
 
-
-def _run(deck_text, folder, name, timeout):
+    The CPU is read from the process's own resource usage, so runs side by side in
+    threads do not count each other's time.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} did not finish in {timeout} s") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if process.returncode == -9 and timeout:
+        raise SimulationError(f"{deck} did not finish in {timeout} s")
     fatal = [line for line in text.splitlines()
              if re.match(r"\s*(Error|error:|ERROR)", line) or "simulation(s) aborted" in line
              or "Timestep too small" in line or "doAnalyses: TRAN" in line]
-    if done.returncode != 0 or fatal:
-        raise SimulationError(f"{deck} failed (exit {done.returncode}): {' | '.join(fatal[:3])}; see {log}")
-    return text
+    if process.returncode != 0 or fatal:
+        raise SimulationError(f"{deck} failed (exit {process.returncode}): "
+                              f"{' | '.join(fatal[:3])}; see {log}")
+    return text, cpu
 
 
 def figures(log_text):

@@ -1,324 +1,197 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py   closed loop from the preset state, split or whole
+# loop.py   loop model fit, and the closed loop on transistors
 # ==============================================================================
 
 import argparse
+import functools
 
 import numpy as np
 
-from ampquadlo import bench, measure, spice
+from ampquadlo import (bench, characterise, fit, logicbench, loopgain, measure, plant, pump,
+                       transistor)
 
-TARGET = bench.FREF * bench.NDIV
-BAND_GUESS = 3
-TRIM_MID = 16
-TUNE_POINTS = (0.45, 0.70)
-TUNE_STOP = 12e-9
-TUNE_WINDOW = 5e-9
-RESET_RELEASE = 10e-9
-PHASE_STOP = RESET_RELEASE + 4.5e-9
+FREF = bench.FREF
+TARGET_BANDWIDTH = 2e6
+LIMITS = {"bandwidth": (1.4e6, 2.6e6), "margin": 50.0}
 PHASE_ERROR = 300e-12
-VTUNE_OFFSET = -20e-3
-RUN = 1.2e-6
-POINTS_PER_CYCLE = 40
+FREQUENCY_STEP = -20e-3
+FULL_RUN = 1.2e-6
+JUDGE_MARGIN = 8
 CHECK_CYCLES = 10
-SETTLE_STEP = 20e-12
-
-
-def top(env, band, controls, vtune_line, ics, reference, save, stop, step, title):
-    """The whole top level with the logic's controls held at preset values."""
-    bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
-    trim = " ".join(bench.level((TRIM_MID >> k) & 1) for k in range(5))
-    c = controls
-    return bench.head(env, title, top=True) + f"""
-Vdd      vdd    0  {{vdd}}
-{reference}
-* reset of the divider chain, as the logic's flip-flop releases it
-Vrst     rstsrc  0  pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 100e-12:.6g} {{vdd}})
-Rrst     rstsrc  div_rst_n  1k
-Crst     div_rst_n  0  5f
-{vtune_line}
-
-* controls: en vco_en cp_en preset mon_en mon_swap
-Xtop     vdd 0 ref vdd vdd {c['cp_en']} 0 vdd 0 div_rst_n {bits} {trim} vdd 0 vdd
-+        loip loin loqp loqn div_out in_window vt_low vt_high comp_out seq vtune  ampquadlo
-
-.ic {ics}
-
-.control
-save {save}
-tran 0.1p {stop:.6g} 0 {step:.4g}
-write loop.raw
-.endc
-.end
-"""
+CPU_LIMIT = 30 * 60
 
 
 # ------------------------------------------------------------------------------
-# Tuning run: lock vtune of the preset band
+# Model
 # ------------------------------------------------------------------------------
 
-def tune(env, band, vtune):
-    folder = env.folder / f"tune_b{band}_v{vtune:.4f}"
-    deck = top(env, band, {"cp_en": "0"}, f"Vtune    vtune  0  {vtune:.5f}",
-               "v(xtop.ip)=0.05 v(xtop.in)=-0.05", bench.reference(1e-9),
-               "v(xtop.ip) v(xtop.in)", TUNE_STOP, 7e-12, f"loop tuning band {band} vtune {vtune:.4f}")
-    spice.run(deck, folder, name="loop")
-    wave = spice.read_raw(folder / "loop.raw")
-    t = wave["time"]
-    return measure.frequency(t, wave["v(xtop.ip)"] - wave["v(xtop.in)"], 0.0,
-                             t_start=TUNE_STOP - TUNE_WINDOW)
+def fitted(env):
+    tuning = functools.partial(characterise.tuning, env)
+    return fit.corner(env, tuning, functools.partial(pump.currents, env),
+                      functools.partial(pump.pfd_timing, env))
 
 
-def lock_point(env):
-    """Band and vtune at which the QVCO runs at N * fref, as the band search would leave it,
-    with the tuning points the behavioural oscillator is fitted to."""
-    band = BAND_GUESS
-    for _ in range(4):
-        low, high = TUNE_POINTS
-        f_low, f_high = tune(env, band, low), tune(env, band, high)
-        slope = (f_high - f_low) / (high - low)
-        if slope <= 0:
-            raise spice.SimulationError(f"band {band} does not tune up with vtune")
-        vlock = low + (TARGET - f_low) / slope
-        if vlock < 0.30 and band > 0:
-            band -= 1
-        elif vlock > 0.85 and band < 7:
-            band += 1
-        else:
-            break
-    # one secant step on the curve's bend
-    f_lock = tune(env, band, vlock)
-    points = sorted([(low, f_low), (high, f_high), (vlock, f_lock)])
-    vlock += (TARGET - f_lock) / slope
-    return band, vlock, slope, points
+def loop_gain(parameters, bands):
+    """Bandwidth furthest from 2 MHz and smallest phase margin over the sampled lock
+    points, each with its point."""
+    points = fit.lock_points(parameters, bands)
+    crossings = [loopgain.crossover(point["icp"], point["kvco"], parameters.r, parameters.c1,
+                                    point["c2"], parameters.frequency(point["band"],
+                                                                      point["vtune"]) / fit.NDIV,
+                                    parameters.t_div)
+                 for point in points]
+    bandwidth, far, margin, low = loopgain.worst(crossings, TARGET_BANDWIDTH)
+    return bandwidth, points[far], margin, points[low], crossings
 
 
-def varactor_load(env, vtune):
-    """Small-signal capacitance that the QVCO puts on vtune, from an ac run at the lock point."""
-    folder = env.folder / "vtune_load"
-    deck = bench.head(env, "QVCO load on vtune") + f"""
-Vdd      vdd    0  {{vdd}}
-Vtune    vtune  0  dc {vtune:.5f} ac 1
-Xbias    vdd 0 vdd vdd pbias nbias nbias_mon vcm  bias
-Xqvco    vdd 0 ip in qp qn vtune 0 0 0 0 0 0 0 vdd vdd vdd pbias  qvco_core
-Xcoili   ip in 0 0  coil
-Xcoilq   qp qn 0 0  coil
-.control
-ac lin 1 1e6 1e6
-let cload = -imag(i(Vtune)) / (2 * pi * 1e6)
-print cload
-.endc
-.end
-"""
-    log = spice.run(deck, folder, name="load")
-    found = spice.figures(log)
-    if "cload" not in found:
-        raise spice.SimulationError("the vtune load run printed no capacitance")
-    return found["cload"]
+def model(env):
+    parameters, bands, record = fitted(env)
+    path = env.folder / "model.json"
+    parameters.save(path, "benches/loop.py model at this corner")
+    lock_time, starts = logicbench.lock_time(env.folder, path)
+
+    bandwidth, far, margin, low, crossings = loop_gain(parameters, bands)
+    low_limit, high_limit = LIMITS["bandwidth"]
+    for key, value in record.items():
+        print(f"{key} = {value:.6g}")
+    print(f"bands = {len(bands)}")
+    print(f"lock_points = {len(crossings)}")
+    print(f"bandwidth_min_mhz = {min(c.bandwidth for c in crossings) / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {max(c.bandwidth for c in crossings) / 1e6:.4f}")
+    print(f"worst_bandwidth_band = {far['band']}")
+    print(f"worst_bandwidth_vtune = {far['vtune']:.3f}")
+    print(f"worst_margin_band = {low['band']}")
+    print(f"worst_margin_vtune = {low['vtune']:.3f}")
+    print(f"bandwidth_room_mhz = {min(bandwidth - low_limit, high_limit - bandwidth) / 1e6:.4f}")
+    print(f"phase_margin_room_deg = {margin - LIMITS['margin']:.3f}")
+    for name, start in starts.items():
+        print(f"{name}_us = {start['lock_time_us']:.3f}")
+    slot = logicbench.parameter("PresetCycles") / 83e6 * 1e6
+    print(f"preset_slot_room_us = {slot - record['preset_settle_us']:.3f}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+    print(f"phase_margin_deg = {margin:.3f}")
+    print(f"lock_time_us = {lock_time:.3f}")
+    return 0
 
 
 # ------------------------------------------------------------------------------
-# Phase run and loop run
+# Closed loop on transistors
 # ------------------------------------------------------------------------------
 
-def loop_deck(env, band, start, cp_en, reference, stop, title):
-    ics = (f"v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)={start:.5f} "
-           f"v(xtop.xfilter.zero)={start:.5f}")
-    step = 1 / (POINTS_PER_CYCLE * TARGET)
-    return top(env, band, {"cp_en": cp_en}, "", ics, reference,
-               "v(refsrc) v(ref) v(div_out) v(vtune) v(xtop.up) v(xtop.dn)", stop, step, title)
+def lock_point(env, parameters, band):
+    """In-loop lock vtune: the model's, then one secant step on a tuning run driven as the
+    loop drives vtune."""
+    target = bench.NDIV * FREF
+    guess = parameters.lock_vtune(band, target)
+    if guess is None:
+        raise ValueError(f"band {band} cannot reach {target / 1e9:.4f} GHz in the model")
+    (f, v, _), = characterise.tuning(env, [(band, round(guess, 4))])
+    gain = fit.slope(parameters.volts, parameters.tune[band], v)
+    return v + (target - f) / gain, f, v
 
 
-def phase_run(env, band, start, name):
-    """First divider edge after reset release, vtune just before it and the reference path's
-    delay, with the pump off and the reference held until the divider has started."""
-    folder = env.folder / name
-    deck = loop_deck(env, band, start, "0", bench.reference(RESET_RELEASE + 2e-9),
-                     PHASE_STOP, f"loop phase run {name}")
-    spice.run(deck, folder, name="loop")
-    wave = spice.read_raw(folder / "loop.raw")
-    t, half = wave["time"], env.vdd / 2
-    div = measure.crossings(t, wave["v(div_out)"], half, +1)
-    div = div[div > RESET_RELEASE]
-    source = measure.crossings(t, wave["v(refsrc)"], half, +1)
-    ref = measure.crossings(t, wave["v(ref)"], half, +1)
-    if div.size < 1 or source.size < 1 or ref.size < 1:
-        raise spice.SimulationError("phase run shows no divider or reference edges")
-    vtune = float(np.interp(div[0] - PHASE_ERROR, t, wave["v(vtune)"]))
-    return div[0], ref[0] - source[0], vtune
+def compare(parameters, band, vtune, zero, offsets):
+    """The model from the transistor run's first state: the largest vtune difference as a
+    share of the transistors' excursion, and the largest edge offset difference."""
+    state = plant.start_state(parameters, FREF, band, vtune[0], zero[0], offsets[0])
+    model_vtune, model_offsets = plant.closed_loop(parameters, FREF, band, state, vtune.size)
+    count = min(offsets.size, model_offsets.size)
+    return (measure.agreement(vtune, model_vtune),
+            float(np.max(np.abs(model_offsets[:count] - offsets[:count]))), model_vtune)
 
 
-def preset(env, band, vlock, offset):
-    """Start voltage whose vtune, after the QVCO's start-up has moved it, sits offset from lock."""
-    target = vlock + offset
-    _, _, moved = phase_run(env, band, target, "phase1")
-    start = target - (moved - target)
-    div_edge, ref_delay, vtune = phase_run(env, band, start, "phase2")
-    return start, div_edge, ref_delay, vtune
+def whole(env, parameters, band, state, cycles):
+    run = transistor.closed(env, band, state, PHASE_ERROR, cycles, "closed")
+    ref, div, vtune, zero = transistor.edges(env, run)
+    ref = ref[ref <= run.t[-1] - 0.5 / FREF]
+    offsets = measure.edge_offsets(ref, div)
+    vtune, zero = vtune[:offsets.size], zero[:offsets.size]
+    lock = measure.lock_state(offsets, float(run.wave["v(vtune)"][-1]))
+    share, offset_error, model_vtune = compare(parameters, band, vtune, zero, offsets)
+    np.savetxt(env.folder / "trajectory.csv",
+               np.column_stack([ref[:offsets.size] - ref[0], offsets, vtune, model_vtune]),
+               delimiter=",", header="time_s,offset_s,vtune_v,model_vtune_v", comments="")
+    return lock, offsets, share, offset_error, run.cpu
 
 
-# ------------------------------------------------------------------------------
-# Settling run: behavioural oscillator and dividers, transistor PFD, pump and filter
-# ------------------------------------------------------------------------------
-
-def settle_deck(env, points, cvar, vlock, ref_delay):
-    """The loop from the preset state with the QVCO and its dividers as one excess-phase
-    integrator, fitted to this corner's tuning runs (quadratic through three points)."""
-    (v0, f0), (v1, f1), (v2, f2) = points
-    c2, c1, c0 = np.polyfit([v0, v1, v2], [f0, f1, f2], 2)
-    source = 5e-9
-    first_ref = source + 50e-12 + ref_delay
-    first_div = first_ref + PHASE_ERROR
-    start = vlock + VTUNE_OFFSET
-    stop = first_ref + RUN
-    deck = bench.head(env, "loop settling, behavioural oscillator and dividers") + f"""
-Vdd      vdd    0  {{vdd}}
-{bench.reference(source)}
-* QVCO and dividers: phi is the divider's excess phase, fvco fitted at this corner
-Bphi     0  phi  I = 2*pi*(({c2:.8e})*v(vtune)*v(vtune) + ({c1:.8e})*v(vtune) + ({c0:.8e}) - {TARGET:.8e})/{bench.NDIV}
-Cphi     phi  0  1
-Bdiv     div_out  0  V = {{vdd}}/2*(1 + tanh(40*sin(2*pi*{bench.FREF:.8e}*(time - {first_div:.6e}) + v(phi))))
-Cvar     vtune  0  {cvar:.5e}
-
-Xpfd     vdd 0 ref div_out up upb dn dnb in_window  pfd
-Xcp      vdd 0 up upb dn dnb vtune vdd vdd 0  cp
-Xfilter  vtune 0  loop_filter
-
-.ic v(vtune)={start:.5f} v(xfilter.zero)={start:.5f} v(phi)=0
-
-.control
-save v(ref) v(div_out) v(vtune) v(up) v(dn)
-tran 0.1p {stop:.6g} 0 {SETTLE_STEP:.3g}
-write settle.raw
-.endc
-.end
-"""
-    return deck, first_ref
-
-
-def settle(env, points, cvar, vlock, ref_delay):
-    deck, first_ref = settle_deck(env, points, cvar, vlock, ref_delay)
-    _, cpu = spice.run_timed(deck, env.folder / "settle", name="settle")
-    wave = spice.read_raw(env.folder / "settle" / "settle.raw")
-    state, offsets, edges = measure.loop_lock(wave["time"], wave["v(ref)"], wave["v(div_out)"],
-                                              wave["v(vtune)"], env.vdd / 2)
-    np.savetxt(env.folder / "settle_offsets.csv", np.column_stack([edges, offsets]),
-               delimiter=",", header="ref_edge_s,offset_s", comments="")
-    return state, offsets, cpu
-
-
-# ------------------------------------------------------------------------------
-# Transistor runs
-# ------------------------------------------------------------------------------
-
-def closed(env, band, start, div_edge, ref_delay, cycles, name):
-    """The whole transistor deck from the preset state for a number of reference cycles."""
-    first_ref = div_edge - PHASE_ERROR
-    stop = first_ref + cycles / bench.FREF
-    deck = loop_deck(env, band, start, "vdd", bench.reference(first_ref - ref_delay - 50e-12),
-                     stop, f"loop closed on transistors, {cycles} reference cycles")
-    deck = deck.replace("save v(refsrc)", "save v(xtop.ip) v(xtop.in) v(refsrc)")
-    _, cpu = spice.run_timed(deck, env.folder / name, name="loop")
-    wave = spice.read_raw(env.folder / name / "loop.raw")
-
-    t = wave["time"]
-    before = t < first_ref - 100e-12
-    quiet = max(wave["v(xtop.up)"][before].max(), wave["v(xtop.dn)"][before].max())
-    if quiet > env.vdd / 2:
-        raise spice.SimulationError(f"the pump acted before the first reference edge "
-                                    f"({quiet:.2f} V on up or dn), so the preset state is lost")
-    return wave, first_ref, cpu
-
-
-def check(env, band, start, div_edge, ref_delay):
-    """Ten reference cycles on transistors: 32 QVCO cycles to each divider cycle, and a
-    correction of the right sign (a late divider pumps vtune up and the offset shrinks)."""
-    wave, first_ref, cpu = closed(env, band, start, div_edge, ref_delay, CHECK_CYCLES, "check")
-    t, half = wave["time"], env.vdd / 2
-    vco = measure.crossings(t, wave["v(xtop.ip)"] - wave["v(xtop.in)"], 0.0, +1)
-    div = measure.crossings(t, wave["v(div_out)"], half, +1)
-    ref = measure.crossings(t, wave["v(ref)"], half, +1)
-    div = div[div > first_ref - 1e-9]
-    if div.size < CHECK_CYCLES or ref.size < CHECK_CYCLES:
-        raise spice.SimulationError(f"check run has {div.size} divider and {ref.size} "
-                                    f"reference edges, fewer than {CHECK_CYCLES}")
-    counts = [int(np.sum((vco > a) & (vco <= b))) for a, b in zip(div[:-1], div[1:])]
-    offsets = measure.edge_offsets(ref[:CHECK_CYCLES - 1], div)
-    vtune_first = float(np.interp(first_ref, t, wave["v(vtune)"]))
-    vtune_last = float(np.mean(wave["v(vtune)"][t > t[-1] - 1 / bench.FREF]))
-    sign_ok = vtune_last > vtune_first and abs(offsets[-1]) < abs(offsets[0])
-    return {"counts": counts, "count_ok": all(count == bench.NDIV for count in counts),
-            "sign_ok": sign_ok, "vtune_rise": vtune_last - vtune_first,
-            "offset_first": offsets[0], "offset_last": offsets[-1], "cpu": cpu}
-
-
-def full(env, band, start, div_edge, ref_delay):
-    """The whole transistor deck for the full 1.2 us from the preset state."""
-    cycles = int(round(RUN * bench.FREF))
-    wave, first_ref, cpu = closed(env, band, start, div_edge, ref_delay, cycles, "closed")
-    t = wave["time"]
-    vtune_start = float(np.interp(first_ref, t, wave["v(vtune)"]))
-    state, offsets, edges = measure.loop_lock(t, wave["v(ref)"], wave["v(div_out)"],
-                                              wave["v(vtune)"], env.vdd / 2)
-    np.savetxt(env.folder / "offsets.csv", np.column_stack([edges, offsets]),
-               delimiter=",", header="ref_edge_s,offset_s", comments="")
-    return state, offsets, vtune_start, t[-1] - first_ref, cpu
-
-
-# ------------------------------------------------------------------------------
-# Bench
-# ------------------------------------------------------------------------------
-
-def main():
-    parser = argparse.ArgumentParser(description="Closed loop from the preset state.")
-    parser.add_argument("--full", action="store_true",
-                        help="run the whole transistor deck for 1.2 us instead of the split")
-    options = parser.parse_args()
-
-    env = bench.environment()
-    band, vlock, slope, points = lock_point(env)
-    # the whole run starts 20 mV from lock, the check run in lock; both 300 ps late
-    start, div_edge, ref_delay, _ = preset(env, band, vlock, VTUNE_OFFSET if options.full else 0.0)
+def loop(env, full):
+    parameters, bands, _ = fitted(env)
+    band = plant.search(parameters, FREF)
+    vlock, f_run, v_run = lock_point(env, parameters, band)
+    model_lock = parameters.lock_vtune(band, bench.NDIV * FREF)
     print(f"band = {band}")
-    print(f"kvco_mhz_per_v = {slope / 1e6:.2f}")
     print(f"lock_vtune_v = {vlock:.5f}")
+    print(f"model_lock_vtune_v = {model_lock:.5f}")
+    print(f"lock_run_offset_mhz = {(f_run - bench.NDIV * FREF) / 1e6:.3f}")
 
-    if options.full:
-        state, offsets, vtune_start, run, cpu = full(env, band, start, div_edge, ref_delay)
-        print(f"start_vtune_offset_mv = {(vtune_start - vlock) * 1e3:.2f}")
-        print(f"start_offset_ps = {offsets[0] * 1e12:.2f}")
-        print(f"offset_ps = {state.offset * 1e12:.3f}")
-        print(f"offset_peak_ps = {state.offset_peak * 1e12:.3f}")
-        print(f"drift_ps = {state.drift * 1e12:.4f}")
-        print(f"vtune_v = {state.vtune:.5f}")
-        print(f"run_us = {run * 1e6:.4f}")
+    start = vlock + (FREQUENCY_STEP if full else 0.0)
+    state = transistor.preset(env, band, start, PHASE_ERROR)
+    cpu_rate = state.cpu / state.simulated
+    print(f"start_vtune_offset_mv = {(state.vtune - vlock) * 1e3:.2f}")
+    print(f"phase_runs_cpu_s = {state.cpu:.1f}")
+
+    # the model says how long the transistors must run before lock can be judged
+    probe = plant.start_state(parameters, FREF, band, state.vtune, state.zero, PHASE_ERROR)
+    _, model_offsets = plant.closed_loop(parameters, FREF, band, probe, 200)
+    needed = measure.first_lock(model_offsets)
+    if full:
+        cycles = int(round(FULL_RUN * FREF))
+    elif needed is None:
+        raise ValueError("the model does not lock from the preset state in 200 cycles")
+    else:
+        cycles = needed + JUDGE_MARGIN
+    predicted = cpu_rate * (state.div_edge + cycles / FREF)
+    print(f"model_lock_cycles = {needed if needed is not None else -1}")
+    print(f"run_cycles = {cycles}")
+    print(f"predicted_cpu_s = {predicted:.0f}")
+
+    if full or predicted <= CPU_LIMIT:
+        lock, offsets, share, offset_error, cpu = whole(env, parameters, band, state, cycles)
+        print(f"form_whole = 1")
+        print(f"offset_first_ps = {offsets[0] * 1e12:.2f}")
+        print(f"offset_ps = {lock.offset * 1e12:.3f}")
+        print(f"offset_peak_ps = {lock.offset_peak * 1e12:.3f}")
+        print(f"drift_ps = {lock.drift * 1e12:.4f}")
+        print(f"vtune_v = {lock.vtune:.5f}")
+        print(f"model_offset_error_ps = {offset_error * 1e12:.2f}")
         print(f"cpu_s = {cpu:.1f}")
-        print(f"locked = {int(state.locked)}")
+        print(f"agreement_pct = {share:.2f}")
+        print(f"locked = {int(lock.locked)}")
         return 0
 
     # the split: settling run on behavioural QVCO and dividers, check run on transistors
-    cvar = varactor_load(env, vlock)
-    state, offsets, settle_cpu = settle(env, points, cvar, vlock, ref_delay)
-    result = check(env, band, start, div_edge, ref_delay)
-    print(f"varactor_load_pf = {cvar * 1e12:.4f}")
-    print(f"settle_start_offset_ps = {offsets[0] * 1e12:.2f}")
-    print(f"settle_offset_ps = {state.offset * 1e12:.3f}")
-    print(f"settle_offset_peak_ps = {state.offset_peak * 1e12:.3f}")
-    print(f"settle_drift_ps = {state.drift * 1e12:.4f}")
-    print(f"settle_vtune_v = {state.vtune:.5f}")
-    print(f"settle_locked = {int(state.locked)}")
+    points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
+    cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
+    settled, settle_offsets, settle_cpu = transistor.settle(
+        env, points, cvar, state.vtune, state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
+    result = transistor.check(env, band, state, PHASE_ERROR, CHECK_CYCLES)
+    print(f"form_whole = 0")
+    print(f"settle_offset_ps = {settled.offset * 1e12:.3f}")
+    print(f"settle_drift_ps = {settled.drift * 1e12:.4f}")
+    print(f"settle_vtune_v = {settled.vtune:.5f}")
+    print(f"settle_locked = {int(settled.locked)}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")
-    print(f"check_count_min = {min(result['counts'])}")
-    print(f"check_count_max = {max(result['counts'])}")
-    print(f"check_offset_first_ps = {result['offset_first'] * 1e12:.2f}")
-    print(f"check_offset_last_ps = {result['offset_last'] * 1e12:.2f}")
-    print(f"check_vtune_rise_mv = {result['vtune_rise'] * 1e3:.3f}")
     print(f"check_count_ok = {int(result['count_ok'])}")
     print(f"check_sign_ok = {int(result['sign_ok'])}")
+    print(f"check_offset_first_ps = {result['offset_first'] * 1e12:.2f}")
+    print(f"check_offset_last_ps = {result['offset_last'] * 1e12:.2f}")
     print(f"cpu_s = {result['cpu']:.1f}")
-    print(f"locked = {int(state.locked and result['count_ok'] and result['sign_ok'])}")
+    print(f"agreement_pct = {result['agreement']:.2f}")
+    print(f"locked = {int(settled.locked and result['count_ok'] and result['sign_ok'])}")
     return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Loop model fit, and the closed loop.")
+    parser.add_argument("mode", choices=("model", "loop"))
+    parser.add_argument("--full", action="store_true",
+                        help="the whole transistor loop for 1.2 us from 20 mV below lock")
+    options = parser.parse_args()
+    env = bench.environment()
+    if options.mode == "model":
+        return model(env)
+    return loop(env, options.full)
 
 
 if __name__ == "__main__":

@@ -2,32 +2,167 @@
 ampquadlo control logic
 ===========================
 
-The control logic is not built yet. This description holds the rules that its
-SystemVerilog and its self-checking bench must follow, beyond the sequence,
-band search, lock detection, trim and register map of the design plan.
+1. Design
+=========
 
-1. Sequence
+The control logic is synthesisable SystemVerilog in rtl/, one module a file, with
+ampquadlo_ctrl as its top. Every register is clocked by the rising edge of the
+reference (ref) and reset asynchronously by rst_n. The one exception is the divider
+edge counter. It counts in Gray code on div_out and is reset by div_rst_n, a
+flip-flop output that rst_n also clears, because div_out has no clock while the QVCO
+is off. The count is read through two flip-flops on the falling edge of ref and
+converted to binary there, so a read is the old or the new count and a window count
+is off by one at most. The port that carries the reference is the escaped
+identifier ``\ref``, because ``ref`` is a keyword of SystemVerilog. The modules are
+listed in Table 1.1.
+
+.. table:: Table 1.1  Modules
+
+   ==============  ========================================================
+   module          function
+   ==============  ========================================================
+   ampquadlo_ctrl  top level and the choice of codes in use
+   ctrl_regs       register block on the reference bus
+   sequencer       start-up, lock, window check and relock sequence
+   band_search     3-step binary band search and closer-band pick
+   count_window    divider edges over 256 reference cycles
+   div_counter     9-bit Gray counter clocked by div_out
+   count_sync      falling-edge synchroniser and Gray-to-binary conversion
+   lock_detect     lock from in_window, loss from in_window and count slip
+   trim_search     chopped successive-approximation trim
+   ==============  ========================================================
+
+2. Registers
+============
+
+A write is taken at the rising edge of ref while reg_we is high. reg_rdata follows
+reg_addr in the same cycle. Unused bits and addresses read 0. The map is given in
+Table 2.1.
+
+.. table:: Table 2.1  Register map
+
+   ====  ======  ====  ==========  =====  ==============================================
+   addr  name    bits  field       reset  access
+   ====  ======  ====  ==========  =====  ==============================================
+   0x0   CTRL    0     en          0      read and write
+   0x0   CTRL    1     auto_band   1      read and write
+   0x0   CTRL    2     auto_trim   1      read and write
+   0x0   CTRL    3     comp_en     1      read and write
+   0x0   CTRL    4     mon_en      0      read and write
+   0x0   CTRL    5     relock_en   1      read and write
+   0x1   BAND    2:0   band        4      written with auto_band 0, reads the band in use
+   0x2   TRIM    4:0   trim        16     written with auto_trim 0, reads the code in use
+   0x3   ICP     1:0   icp         01     read and write, reset set by IcpReset
+   0x4   STATUS  0     locked      0      read
+   0x4   STATUS  1     lol_sticky  0      read, write 1 to clear
+   0x4   STATUS  2     quad_pass   0      read
+   0x4   STATUS  3     band_fail   0      read
+   0x4   STATUS  4     trim_fail   0      read
+   0x4   STATUS  5     seq_fail    0      read
+   0x4   STATUS  6     lock_fail   0      read
+   0x4   STATUS  7     busy        0      read
+   0x5   COUNT   7:0   count[7:0]  0      read, count of the band kept by the last search
+   0x6   COUNT   0     count[8]    0      read
+   0x7   TRIM_A  4:0   c1          0      read
+   0x8   TRIM_B  4:0   c2          0      read
+   ====  ======  ====  ==========  =====  ==============================================
+
+3. Sequence
 ===========
 
-The sequencer starts the bias, then the QVCO with vtune preset to 0.575 V,
-checks the phase sequence through mon_seq, runs the band search, releases
-vtune to the pump, waits for lock from in_window, checks the vtune window with
-vt_low and vt_high, and trims. The divider chain is held in reset (div_rst_n
-low) whenever vco_en is low, because cml2cmos then draws current and its
-output is not a clean rail.
+Writing CTRL.en high starts a sequence and clears band_fail, seq_fail and lock_fail.
+busy is asserted until the loop is locked and trimmed, or until a fail flag is set.
+The steps are listed in Table 3.1, with lengths at 81.25 MHz.
 
-2. Rules from the design review
-===============================
+.. table:: Table 3.1  Start-up sequence
 
-The rules below come from cases in the design review table (S1, S2), and each
-gets a case in the logic's bench.
+   ===============  ===================================================  ========================
+   step             controls                                             length
+   ===============  ===================================================  ========================
+   bias             en                                                   8 cycles
+   QVCO start       vco_en, preset, mon_en, band 4, trim 16 (or TRIM)    288 cycles (3.5 us)
+   sequence check   seq must read 1 in every cycle                       16 cycles
+   band search      four counts of 256 cycles, each after 8 to settle    about 1066 cycles
+   lock wait        preset low, cp_en high                               64 cycles in window
+   window check     vt_low and vt_high read once after lock              1 cycle
+   trim             two searches of five readings, 4 cycles a reading    42 cycles
+   ===============  ===================================================  ========================
 
-- quad_pass is cleared at every sequence start, as well as by a write to
-  comp_en, BAND or TRIM and by a saturated search. A restart that ends in
-  band_fail or lock_fail therefore never leaves a stale pass flag.
-- With auto_trim at 0, the QVCO starts with the code held in TRIM, not with
-  mid-code, so a frozen trim survives a relock.
-- The sequencer holds mon_en high from QVCO start until the trim ends,
-  whatever CTRL.mon_en says. CTRL.mon_en decides only whether the monitor and
-  mon_seq stay on afterwards. In the circuit, mon_en gates both the monitor's
-  bias tap and mon_seq, so this one output serves both.
+The preset slot follows the preset's settling at the slow corner (2.9 us to within
+10 mV of its tap) with margin, and the model bench prints the room that it leaves
+at each corner. div_rst_n is low whenever vco_en is low and is released 4 cycles
+after vco_en rises. The search keeps whichever band of the bracketing pair counts
+closer to 256, the lower one on a tie. Band 7 counting low is kept after three
+counts. Lock is declared after 64 consecutive cycles with in_window high. After
+lock, vtune must be inside the window (vt_low and vt_high both low) before the trim
+runs. The trim applies (c1 + c2 + 1) >> 1 and sets quad_pass when neither search
+ends at code 0 or 31, otherwise trim_fail. The loop then stays locked with busy
+low, and CTRL.mon_en decides whether the monitor stays on. mon_en is held high from
+QVCO start until the trim ends, whatever CTRL.mon_en says, so a relock never reads
+an unpowered monitor (design review case S2).
+
+4. Special cases
+================
+
+- A wrong sequence turns the QVCO off for 16 cycles and starts it again with a new
+  preset slot. The third wrong start sets seq_fail and stops the loop.
+- A window check that finds vtune high steps the band up one, and vtune low steps it
+  down one. The loop then relocks once with the pump on. A time-out of 512 cycles
+  counts as not locked, and with vtune inside the window it retries the same band
+  once. Still outside, a time-out, or no band to step to sets band_fail and stops
+  the loop. With auto_band at 0 there is no step.
+- While locked, lock is lost after 4 consecutive cycles out of the window, or when a
+  256-cycle count differs from 256 by 2 or more (windows run back to back). A loss
+  sets lol_sticky and clears locked. With relock_en set it restarts the sequence
+  from the QVCO start, clearing quad_pass and trim_fail. The fourth loss since
+  enable sets lock_fail and stops the loop. With relock_en at 0 the loop is left
+  running, unlocked, with busy low.
+- A stop leaves en on and turns vco_en, cp_en, preset, mon_en and div_rst_n off.
+  CTRL.en low turns every output off at the next edge (band, trim and icp keep their
+  codes), and CTRL.en high starts a new sequence.
+- quad_pass is cleared at every sequence start (design review case S1) and by a
+  write to BAND or TRIM or a CTRL write that changes comp_en (R10). A CTRL write
+  that leaves comp_en as it was keeps the flag, because the error has not changed.
+  BAND and TRIM writes are ignored in automatic mode but still clear the flag, and
+  such a write during the trim voids its pass.
+- With auto_trim at 0 the QVCO starts with the TRIM code and no trim runs, so a
+  frozen trim survives a relock (S1).
+
+5. Timing parameters
+====================
+
+The parameters are listed in Table 5.1. The first four can be set at the top level.
+
+.. table:: Table 5.1  Timing parameters
+
+   =============  ==============  =====  ==========================================
+   parameter      module          value  meaning
+   =============  ==============  =====  ==========================================
+   PresetCycles   ampquadlo_ctrl  288    preset slot after QVCO start (3.5 us)
+   LockTimeout    ampquadlo_ctrl  512    lock wait before it counts as not locked
+   TrimSettle     ampquadlo_ctrl  4      cycles from a code change to a reading
+   IcpReset       ampquadlo_ctrl  01     reset value of ICP
+   BiasCycles     sequencer       8      bias before QVCO start
+   DividerDelay   sequencer       4      vco_en rise to div_rst_n release
+   SeqCycles      sequencer       16     length of the sequence check
+   RestartCycles  sequencer       16     QVCO off time after a wrong sequence
+   MaxStarts      sequencer       3      starts before seq_fail
+   MaxRelocks     sequencer       3      restarts after loss before lock_fail
+   SettleCycles   band_search     8      settling after a band change
+   WindowCycles   count_window    256    counting window
+   LockCycles     lock_detect     64     consecutive in_window cycles for lock
+   LossCycles     lock_detect     4      consecutive cycles out of window for loss
+   SlipLimit      lock_detect     2      count slip that loses lock
+   =============  ==============  =====  ==========================================
+
+6. Verification
+===============
+
+The logic bench (benches/logic.py, bench logic) runs an Icarus reset test, which
+counts the outputs still unknown after reset with every other input at X or Z, and
+the cocotb cases of tests/logic/ctrl_cases.py. The cases close the logic's loops
+around the loop model with the committed typical parameter set, one model call a
+reference cycle, and each case checks its own outcome. A case that fails stays in
+and is listed with its reason in tests/cases/logic_known_misses.txt. The model
+bench runs the three cold starts again around the parameter set fitted at its
+corner to give the lock time.

@@ -411,3 +411,32 @@ def test_loop_lock_needs_edges():
         measure.loop_lock(t, ref, np.zeros_like(div), vtune, level=0.6)
     with pytest.raises(ValueError):
         measure.loop_lock(t, ref[:-3], div, vtune, level=0.6)
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def test_agreement_is_a_share_of_the_excursion():
+    reference = np.array([0.60, 0.64, 0.62, 0.61, 0.60])
+    model = reference + np.array([0.0, 0.004, 0.0, -0.002, 0.0])
+    assert measure.agreement(reference, model) == pytest.approx(10.0)
+    # the reference sets the excursion, so the arguments are not interchangeable
+    assert measure.agreement(reference * 2 - 0.6, model) != pytest.approx(10.0)
+
+
+def test_agreement_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.agreement([0.6, 0.6, 0.6], [0.6, 0.61, 0.6])
+    with pytest.raises(ValueError):
+        measure.agreement([0.6, 0.7], [0.6])
+    with pytest.raises(ValueError):
+        measure.agreement([0.6, np.nan], [0.6, 0.7])
+
+
+def test_first_lock_finds_the_window_end():
+    offsets = np.concatenate([np.linspace(300e-12, 60e-12, 10), np.full(30, 50e-12)])
+    assert measure.first_lock(offsets) == 30
+    assert measure.first_lock(np.full(15, 0.0)) is None
+    drifting = 50e-12 + 3e-12 * np.arange(40)
+    assert measure.first_lock(drifting) is None

@@ -1,0 +1,321 @@
+# ==============================================================================
+# characterise.py   block measurements that the loop model is fitted to
+# ==============================================================================
+
+import concurrent.futures
+import dataclasses
+
+import numpy as np
+
+from ampquadlo import bench, measure, spice
+
+TRIM_MID = 16
+TUNE_STOP = 12e-9
+TUNE_WINDOW = 4e-9
+TUNE_STEP = 7e-12
+WORKERS = 3
+
+
+# ------------------------------------------------------------------------------
+# QVCO with every block that loads its tanks
+# ------------------------------------------------------------------------------
+
+def qvco_fixture(band, trim=TRIM_MID, comp_en=True):
+    """QVCO, coils, LO buffers with their mixer loads, divider input, monitor taps."""
+    bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
+    code = " ".join(bench.level((trim >> k) & 1) for k in range(5))
+    return f"""
+Xbias    vdd 0 vdd vdd pbias nbias nbias_mon vcm  bias
+Xqvco    vdd 0 ip in qp qn vtune {bits} {code} {bench.level(comp_en)} vdd pbias  qvco_core
+Xcoili   ip in 0 0  coil
+Xcoilq   qp qn 0 0  coil
+
+Xbufi    vdd 0 ip in loip loin vdd nbias vcm  lo_buffer
+Xbufq    vdd 0 qp qn loqp loqn vdd nbias vcm  lo_buffer
+Xmixip   loip  0  cap_cmim  w=10u  l=10u
+Xmixin   loin  0  cap_cmim  w=10u  l=10u
+Xmixqp   loqp  0  cap_cmim  w=10u  l=10u
+Xmixqn   loqn  0  cap_cmim  w=10u  l=10u
+
+Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
+Xconv    vdd 0 d2p d2n d2 nbias  cml2cmos
+Xdiv4    vdd 0 d2 d4 d4b div_rst_n  div_tspc
+Xdiv8    vdd 0 d4 d8 d8b div_rst_n  div_tspc
+Xdiv16   vdd 0 d8 d16 d16b div_rst_n  div_tspc
+Xdiv32   vdd 0 d16 div_out d32b div_rst_n  div_tspc
+
+Xmonsel  vdd 0 loip loin loqp loqn 0 ap an bp bn nbias_mon  mon_select
+Xmonxor  vdd 0 ap an bp bn xp xn nbias_mon  mon_xor
+Xmonseq  vdd 0 loip loin loqp loqn seq vdd nbias  mon_seq
+"""
+
+
+def drive(vtune, held):
+    """vtune held by a source, or driven as the loop drives it: through the filter's R,
+    with its C2 and the varactors on vtune, from a source at C1's node."""
+    if held:
+        return f"Vtune    vtune  0  {vtune:.5f}\n"
+    return (f"Xfilter  vtune 0  loop_filter\n"
+            f"Vc1      xfilter.zero  0  {vtune:.5f}\n")
+
+
+def tuning_deck(env, band, vtune, held=False, save_divider=False, release=1e-9):
+    save = "v(ip) v(in) v(qp) v(qn) v(vtune)" + (" v(d2) v(d4) v(d8) v(d16) v(div_out) v(div_rst_n)"
+                                                  if save_divider else "")
+    return bench.head(env, f"QVCO tuning band {band} vtune {vtune:.4f}") + f"""
+Vdd      vdd    0  {{vdd}}
+Vrst     div_rst_n  0  pwl(0 0 {release:.4g} 0 {release + 100e-12:.4g} {{vdd}})
+{drive(vtune, held)}{qvco_fixture(band)}
+.ic v(ip)=0.05 v(in)=-0.05 v(qp)=0.05 v(qn)=-0.05 v(vtune)={vtune:.5f}
+
+* a first step of 0.1 ps, because a start from .ic can stall at the fast corner
+.control
+save {save}
+tran 0.1p {TUNE_STOP:.6g} 0 {TUNE_STEP:.4g}
+write tuning.raw
+.endc
+.end
+"""
+
+
+def tuning_run(env, band, vtune, held=False):
+    """Frequency and mean vtune over the last few nanoseconds, and the run's CPU."""
+    folder = env.folder / f"tuning_b{band}_v{vtune:.3f}{'_held' if held else ''}"
+    _, cpu = spice.run_timed(tuning_deck(env, band, vtune, held), folder, name="tuning")
+    wave = spice.read_raw(folder / "tuning.raw")
+    t = wave["time"]
+    start = TUNE_STOP - TUNE_WINDOW
+    f = measure.frequency(t, wave["v(ip)"] - wave["v(in)"], 0.0, t_start=start)
+    tail = t >= start
+    return f, float(np.mean(wave["v(vtune)"][tail])), cpu
+
+
+def tuning(env, runs, held=False, workers=WORKERS):
+    """Frequencies of (band, vtune) runs, side by side in their own folders."""
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda run: tuning_run(env, *run, held=held), runs))
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Small-signal loads and the filter
+# ------------------------------------------------------------------------------
+
+def vtune_load(env, volts, band=4):
+    """Capacitance that the QVCO puts on vtune at each vtune, from ac runs at 1 MHz with the
+    QVCO biased but not oscillating (the operating point)."""
+    folder = env.folder / "vtune_load"
+    steps = "\n".join(f"alter Vtune dc = {v:.4f}\nac lin 1 1e6 1e6\n"
+                      f"let cload = -imag(i(Vtune)) / (2 * pi * 1e6)\n"
+                      f'echo "cload_{k} = $&cload"\ndestroy all' for k, v in enumerate(volts))
+    deck = bench.head(env, "QVCO load on vtune") + f"""
+Vdd      vdd    0  {{vdd}}
+Vrst     div_rst_n  0  0
+Vtune    vtune  0  dc 0.5 ac 1
+{qvco_fixture(band)}
+.control
+{steps}
+.endc
+.end
+"""
+    found = spice.figures(spice.run(deck, folder, name="load"))
+    values = []
+    for k, v in enumerate(volts):
+        if f"cload_{k}" not in found:
+            raise spice.SimulationError(f"the vtune load run printed no capacitance at {v:.4f} V")
+        values.append(found[f"cload_{k}"])
+    return np.array(values)
+
+
+@dataclasses.dataclass(frozen=True)
+class FilterValues:
+    r:  float
+    c1: float
+    c2: float
+
+
+def filter_admittance(f, r, c1, c2):
+    w = 2j * np.pi * np.asarray(f, float)
+    return w * c2 + 1.0 / (r + 1.0 / (w * c1))
+
+
+def fit_filter(f, admittance):
+    """R, C1 and C2 of the series R-C1 with shunt C2 from its admittance at several
+    frequencies, Y = jwC2 + 1 / (R + 1/(jwC1)).
+
+    The lowest frequency starts C1 + C2 and the highest starts R and C2, then
+    Gauss-Newton on the logarithms of the three values fits every point.
+    """
+    f = np.asarray(f, float)
+    y = np.asarray(admittance, complex)
+    if f.size < 3 or y.shape != f.shape:
+        raise ValueError("the filter fit needs at least three frequencies")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))):
+        raise ValueError("filter admittance holds NaN or infinity")
+    order = np.argsort(f)
+    f, y = f[order], y[order]
+    w = 2 * np.pi * f
+    c_total = y[0].imag / w[0]
+    c2 = y[-1].imag / w[-1]
+    r = 1.0 / y[-1].real if y[-1].real > 0 else np.nan
+    if not (c_total > c2 > 0 and r > 0):
+        raise ValueError("the admittance does not look like a series R-C with a shunt C")
+    x = np.log([r, c_total - c2, c2])
+
+    def residual(x):
+        model = filter_admittance(f, *np.exp(x))
+        error = (model - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    for _ in range(50):
+        e = residual(x)
+        jacobian = np.empty((e.size, 3))
+        for k in range(3):
+            step = np.zeros(3)
+            step[k] = 1e-6
+            jacobian[:, k] = (residual(x + step) - e) / 1e-6
+        delta = np.linalg.lstsq(jacobian, -e, rcond=None)[0]
+        x = x + delta
+        if np.max(np.abs(delta)) < 1e-10:
+            break
+    if np.max(np.abs(residual(x))) > 1e-3:
+        raise ValueError("the filter admittance does not fit a series R-C1 with shunt C2 "
+                         f"within 0.1% (worst {np.max(np.abs(residual(x))):.2%})")
+    r, c1, c2 = np.exp(x)
+    return FilterValues(r=float(r), c1=float(c1), c2=float(c2))
+
+
+FILTER_FREQUENCIES = (1e5, 3e5, 1e6, 3e6, 1e7, 3e7)
+
+
+def loop_filter(env):
+    """The filter's R, C1 and C2 at this corner, from an ac run of the block alone."""
+    folder = env.folder / "loop_filter"
+    steps = "\n".join(f"ac lin 1 {f:.6g} {f:.6g}\nlet yr = -real(i(Vt))\nlet yi = -imag(i(Vt))\n"
+                      f'echo "yr_{k} = $&yr"\necho "yi_{k} = $&yi"\ndestroy all'
+                      for k, f in enumerate(FILTER_FREQUENCIES))
+    deck = bench.head(env, "loop filter admittance") + f"""
+Vt       vtune  0  dc 0.575 ac 1
+Xfilter  vtune 0  loop_filter
+.control
+{steps}
+.endc
+.end
+"""
+    found = spice.figures(spice.run(deck, folder, name="filter"))
+    admittance = []
+    for k, f in enumerate(FILTER_FREQUENCIES):
+        if f"yr_{k}" not in found or f"yi_{k}" not in found:
+            raise spice.SimulationError(f"the filter run printed no admittance at {f:.4g} Hz")
+        admittance.append(found[f"yr_{k}"] + 1j * found[f"yi_{k}"])
+    return fit_filter(FILTER_FREQUENCIES, admittance)
+
+
+# ------------------------------------------------------------------------------
+# Divider delay
+# ------------------------------------------------------------------------------
+
+def stage_delay(t_in, t_out, period):
+    """Delay from each output edge back to the latest input edge before it, median, s.
+
+    A toggle stage's output edge follows one input edge by less than the input period,
+    so pairing with the latest earlier edge is unambiguous.
+    """
+    t_in = np.asarray(t_in, float)
+    t_out = np.asarray(t_out, float)
+    if t_in.size < 1 or t_out.size < 1:
+        raise ValueError("stage delay needs an input edge and an output edge")
+    index = np.searchsorted(t_in, t_out) - 1
+    usable = index >= 0
+    if not np.any(usable):
+        raise ValueError("no output edge follows an input edge")
+    delay = t_out[usable] - t_in[index[usable]]
+    if np.any(delay >= period):
+        raise ValueError("an output edge lags its input by a whole input period or more")
+    return float(np.median(delay))
+
+
+DIVIDER_RELEASE = 6e-9
+
+
+def divider_delay(env, band, vtune):
+    """QVCO rising edge to div_out rising edge, summed stage by stage, s.
+
+    The chain leaves reset once the QVCO has started, and every stage then toggles up at
+    the first rising edge of its input, which is the cascade that makes each div_out edge.
+    """
+    folder = env.folder / "divider_delay"
+    deck = tuning_deck(env, band, vtune, held=False, save_divider=True,
+                       release=DIVIDER_RELEASE)
+    spice.run(deck, folder, name="tuning")
+    wave = spice.read_raw(folder / "tuning.raw")
+    t = wave["time"]
+    half = env.vdd / 2
+    late = t > DIVIDER_RELEASE - 2e-9
+    vco = measure.crossings(t[late], (wave["v(ip)"] - wave["v(in)"])[late], 0.0, +1)
+    period = float(np.median(np.diff(vco)))
+
+    total = 0.0
+    previous, previous_period = vco, period
+    for node in ("d2", "d4", "d8", "d16", "div_out"):
+        edges = measure.crossings(t[late], wave[f"v({node})"][late], half, +1)
+        if node != "d2":
+            edges = edges[edges > DIVIDER_RELEASE]
+        if edges.size < 1:
+            raise spice.SimulationError(f"no rising edge on {node} in the divider delay run")
+        total += stage_delay(previous, edges, previous_period)
+        previous, previous_period = edges, 2 * previous_period
+    return total
+
+
+# ------------------------------------------------------------------------------
+# Preset and window comparators
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class PresetValues:
+    tap:        float    # vtune that the preset settles to, V
+    settle:     float    # from 0 V to within 10 mV of the tap, s
+    low:        float    # window comparator taps, V
+    high:       float
+
+
+PRESET_STOP = 5e-6
+
+
+def preset(env, load):
+    """vt_preset pulling the filter (with the QVCO's load on vtune) up from 0 V.
+
+    The comparator clock is held low, so the ladder sees no kickback.
+    """
+    folder = env.folder / "preset"
+    deck = bench.head(env, "vtune preset settling") + f"""
+Vdd      vdd    0  {{vdd}}
+Vpre     preset 0  pwl(0 0 10n 0 10.1n {{vdd}})
+Xpreset  vdd 0 vtune preset 0 vt_low vt_high vdd  vt_preset
+Xfilter  vtune 0  loop_filter
+Cvar     vtune  0  {load:.4e}
+.ic v(vtune)=0 v(xfilter.zero)=0
+.control
+tran 1n {PRESET_STOP:.6g} 0 5n
+let tap = v(xpreset.tmid)[length(v(xpreset.tmid)) - 1]
+echo "tap = $&tap"
+let low = v(xpreset.tlow)[length(v(xpreset.tlow)) - 1]
+echo "low = $&low"
+let high = v(xpreset.thigh)[length(v(xpreset.thigh)) - 1]
+echo "high = $&high"
+write preset.raw v(vtune)
+.endc
+.end
+"""
+    found = spice.figures(spice.run(deck, folder, name="preset"))
+    for key in ("tap", "low", "high"):
+        if key not in found:
+            raise spice.SimulationError(f"the preset run printed no {key}")
+    wave = spice.read_raw(folder / "preset.raw")
+    t, v = wave["time"], wave["v(vtune)"]
+    outside = np.flatnonzero(np.abs(v - found["tap"]) > 10e-3)
+    if outside.size == 0 or outside[-1] == t.size - 1:
+        raise spice.SimulationError("vtune did not settle within 10 mV of the preset tap")
+    settle = float(t[outside[-1] + 1] - 10.1e-9)
+    return PresetValues(tap=found["tap"], settle=settle, low=found["low"], high=found["high"])

@@ -1,0 +1,270 @@
+# ==============================================================================
+# fit.py   loop model parameters from block measurements
+# ==============================================================================
+
+import numpy as np
+
+from ampquadlo import loopmodel as lm
+
+NDIV = 32
+BANDS = 8
+MID = 0.575
+# at most 0.1 V apart over the lock window
+VOLTS = (0.30, 0.40, 0.50, 0.575, 0.65, 0.75, 0.85)
+WINDOW = (0.30, 0.85)
+FREF_RANGE = (80.0e6, 83.0e6)
+
+
+# ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+
+def chosen_bands(mid_frequencies, targets):
+    """Bands that the search can leave the loop in, from each band's frequency at the
+    preset vtune: for each target the band that runs closest to it."""
+    mid = np.asarray(mid_frequencies, float)
+    if mid.shape != (BANDS,) or not np.all(np.isfinite(mid)):
+        raise ValueError(f"need the frequency of all {BANDS} bands at the preset vtune")
+    if np.any(np.diff(mid) <= 0):
+        raise ValueError("band frequencies at the preset vtune do not rise with the band code")
+    return sorted({int(np.argmin(np.abs(mid - target))) for target in targets})
+
+
+def search_targets(count=25):
+    low, high = FREF_RANGE
+    return np.linspace(NDIV * low, NDIV * high, count)
+
+
+def stepped_bands(bands, curves, targets):
+    """Bands that the window check's one band step can add: where a chosen band's lock
+    point for one of its targets lies outside the lock window, the neighbour toward the
+    window's centre."""
+    extra = set()
+    for band in bands:
+        volts, freqs = curves[band]
+        for target in targets:
+            v = lock_point(volts, freqs, target)
+            if v is None:
+                continue
+            if v > WINDOW[1] and band < BANDS - 1:
+                extra.add(band + 1)
+            if v < WINDOW[0] and band > 0:
+                extra.add(band - 1)
+    return sorted(extra - set(bands))
+
+
+def lock_point(volts, freqs, target):
+    """vtune at which a sampled curve reaches target, linear in each segment and continued
+    with the end slopes; None where the curve does not rise through it."""
+    volts = np.asarray(volts, float)
+    freqs = np.asarray(freqs, float)
+    low = float(lm.table(0.0, volts, freqs))
+    high = float(lm.table(1.5, volts, freqs))
+    if not low <= target <= high:
+        return None
+    a, b = 0.0, 1.5
+    for _ in range(60):
+        middle = 0.5 * (a + b)
+        if lm.table(middle, volts, freqs) < target:
+            a = middle
+        else:
+            b = middle
+    return 0.5 * (a + b)
+
+
+# ------------------------------------------------------------------------------
+# Curves of every band
+# ------------------------------------------------------------------------------
+
+def band_table(volts, swept, mid_frequencies):
+    """Frequency of all bands at every point. A band not swept takes the curve of the
+    nearest swept band, shifted to its own frequency at the preset vtune."""
+    if not swept:
+        raise ValueError("no band was swept")
+    table = np.empty((BANDS, len(volts)))
+    for band in range(BANDS):
+        if band in swept:
+            table[band] = swept[band]
+            continue
+        nearest = min(swept, key=lambda other: abs(other - band))
+        table[band] = np.asarray(swept[nearest], float) + (mid_frequencies[band]
+                                                            - mid_frequencies[nearest])
+    return table
+
+
+def slope(volts, freqs, v):
+    """Local gain df/dv of a sampled curve at v: the gradient at the sample points
+    (second order inside, one-sided at the ends), interpolated between them, Hz/V."""
+    volts = np.asarray(volts, float)
+    gradient = np.gradient(np.asarray(freqs, float), volts)
+    return float(np.interp(v, volts, gradient))
+
+
+# ------------------------------------------------------------------------------
+# Preset source
+# ------------------------------------------------------------------------------
+
+def preset_settle(resistance, tap, r, c1, c2, step=1e-9, limit=20e-6):
+    """Time for the model's preset, a source of the given resistance, to bring vtune from
+    0 V to within 10 mV of tap through the filter."""
+    v = z = 0.0
+    t = 0.0
+    last_outside = 0.0
+    while t < limit:
+        current = (tap - v) / resistance
+        v, z = lm.filter_response(v, z, current, step, r, c1, c2)
+        t += step
+        if abs(v - tap) > 10e-3:
+            last_outside = t
+        elif t - last_outside > 0.5e-6:
+            return last_outside + step
+    raise ValueError("the preset does not settle in the model")
+
+
+def preset_resistance(settle, tap, r, c1, c2):
+    """Source resistance with which the model's preset settles in the measured time."""
+    if not settle > 0:
+        raise ValueError(f"preset settling must be positive, got {settle}")
+    low, high = 1.0, 1e6
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if preset_settle(middle, tap, r, c1, c2) < settle:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1.001:
+            break
+    return float(np.sqrt(low * high))
+
+
+# ------------------------------------------------------------------------------
+# A corner's parameter set
+# ------------------------------------------------------------------------------
+
+FIRST_BANDS = (3, 4, 5)
+
+
+def predicted_mid(measured):
+    """Frequency of every band at the preset vtune: measured where it was run, elsewhere
+    on the straight line through the measured bands."""
+    bands = sorted(measured)
+    if len(bands) < 2:
+        raise ValueError("at least two bands must be measured to predict the others")
+    line = np.polyfit(bands, [measured[band] for band in bands], 1)
+    return [measured.get(band, float(np.polyval(line, band))) for band in range(BANDS)]
+
+
+def resample(points, volts=VOLTS):
+    """A curve from (measured vtune, frequency) pairs on the sample grid, linear between
+    the pairs and continued with the end slopes."""
+    points = sorted(points)
+    x = np.array([v for v, _ in points])
+    y = np.array([f for _, f in points])
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("two tuning runs settled at the same vtune")
+    return [float(lm.table(v, x, y)) for v in volts]
+
+
+def qvco_curves(tuning):
+    """The bands that the search and the window check can leave the loop in, each at every
+    sample point, and every band's frequency at the preset vtune (measured where the
+    search needs it, otherwise on the line through the measured ones).
+
+    tuning(runs) returns (frequency, mean vtune, cpu) for each (band, vtune) run. Each
+    frequency is paired with the vtune that the run settled at, not the drive's voltage.
+    """
+    cpu = 0.0
+    results = {}
+
+    def measure(runs):
+        nonlocal cpu
+        runs = [run for run in runs if run not in results]
+        for run, result in zip(runs, tuning(runs)):
+            results[run] = result
+            cpu += result[2]
+
+    measure([(band, MID) for band in FIRST_BANDS])
+    targets = search_targets()
+    while True:
+        mid = predicted_mid({band: results[band, MID][0] for band, v in results if v == MID})
+        bands = chosen_bands(mid, targets)
+        missing = [band for band in bands if (band, MID) not in results]
+        if not missing:
+            break
+        measure([(band, MID) for band in missing])
+
+    swept = {}
+    pending = list(bands)
+    while pending:
+        measure([(band, v) for band in pending for v in VOLTS])
+        for band in pending:
+            swept[band] = resample([(results[band, v][1], results[band, v][0]) for v in VOLTS])
+        pending = [band for band in stepped_bands(bands, {b: (VOLTS, c) for b, c in swept.items()},
+                                                  targets) if band not in swept]
+    mid = predicted_mid({band: results[band, MID][0] for band, v in results if v == MID})
+    return mid, bands, swept, cpu
+
+
+def lock_points(parameters, bands):
+    """The sampled lock points: every sample point inside the lock window in each band
+    that the loop can be left in, with the local gain, pump current and vtune load there."""
+    volts = np.asarray(parameters.volts, float)
+    tune = np.asarray(parameters.tune, float)
+    points = []
+    for band in bands:
+        for k, v in enumerate(volts):
+            if WINDOW[0] <= v <= WINDOW[1]:
+                icp = 0.5 * (parameters.i_up[k] + parameters.i_dn[k])
+                points.append({"band": band, "vtune": float(v),
+                               "kvco": slope(volts, tune[band], v),
+                               "icp": float(icp),
+                               "c2": parameters.c2 + parameters.cvar[k]})
+    return points
+
+
+# stated values: the model bench does not measure these
+STATED = {
+    "t_start":       20e-9,     # QVCO start-up from enable to full swing
+    "wrong":         0.02,      # the Q-leading mode runs about m/2Q higher
+    "trim_gain":     0.42,      # deg a trim LSB, the plan's figure at typical
+    "comp_off_gain": 3.0,       # untrimmed error without compensation over that with it
+    "monitor_tau":   8e-9,      # XOR and two 3 ns filter poles, one equivalent pole
+    "tau_vtf":       200e-9,    # comparators' low-pass on vtune
+}
+
+
+def corner(env, tuning, pump_currents, pfd_timing):
+    """Measure every block at this corner and fit the model.
+
+    tuning(runs), pump_currents(volts) and pfd_timing() are the measurements; the bench
+    passes functions bound to its environment. Returns the parameter set, the bands the
+    loop can be left in, and the measured figures for the record.
+    """
+    from ampquadlo import characterise, plant
+
+    mid, bands, swept, cpu = qvco_curves(tuning)
+    table = band_table(VOLTS, swept, mid)
+    cvar = characterise.vtune_load(env, VOLTS, band=bands[len(bands) // 2])
+    values = characterise.loop_filter(env)
+    lock_band = bands[len(bands) // 2]
+    t_div = characterise.divider_delay(env, lock_band, MID)
+    preset = characterise.preset(env, float(np.interp(MID, VOLTS, cvar)))
+    i_up, i_dn = pump_currents(VOLTS)
+    timing = pfd_timing()
+    r_preset = preset_resistance(preset.settle, preset.tap, values.r, values.c1,
+                                 values.c2 + float(np.interp(MID, VOLTS, cvar)))
+
+    parameters = plant.Parameters(
+        corner=env.corner, vdd=env.vdd, volts=list(VOLTS), tune=table.tolist(),
+        swept=sorted(swept), cvar=[float(c) for c in cvar],
+        i_up=[float(i) for i in i_up], i_dn=[float(i) for i in i_dn], icp_code=1,
+        r=values.r, c1=values.c1, c2=values.c2,
+        t_reset=timing["t_reset"], t_window=timing["t_window"], t_div=t_div,
+        i_leak=timing.get("i_leak", 0.0), q_edge=timing.get("q_edge", 0.0),
+        v_preset=preset.tap, r_preset=r_preset, v_low=preset.low, v_high=preset.high,
+        **STATED)
+    parameters.check()
+    record = {"tuning_cpu_s": cpu, "preset_settle_us": preset.settle * 1e6,
+              "divider_delay_ps": t_div * 1e12, "filter_r_kohm": values.r / 1e3,
+              "filter_c1_pf": values.c1 * 1e12, "filter_c2_pf": values.c2 * 1e12}
+    return parameters, bands, record

@@ -1,0 +1,214 @@
+# ==============================================================================
+# transistor.py   closed-loop runs of the whole transistor deck
+# ==============================================================================
+
+import dataclasses
+
+import numpy as np
+
+from ampquadlo import bench, measure, spice
+
+TRIM_MID = 16
+RESET_RELEASE = 10e-9
+PHASE_STOP = RESET_RELEASE + 4.5e-9
+POINTS_PER_CYCLE = 40
+SETTLE_STEP = 20e-12
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def top(env, band, cp_en, ics, reference, save, stop, step, title, icp=1):
+    """The whole top level with the logic's controls held at their values in lock."""
+    bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
+    trim = " ".join(bench.level((TRIM_MID >> k) & 1) for k in range(5))
+    icp_bits = " ".join(bench.level((icp >> k) & 1) for k in range(2))
+    return bench.head(env, title, top=True) + f"""
+Vdd      vdd    0  {{vdd}}
+{reference}
+* reset of the divider chain, as the logic's flip-flop releases it
+Vrst     rstsrc  0  pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 100e-12:.6g} {{vdd}})
+Rrst     rstsrc  div_rst_n  1k
+Crst     div_rst_n  0  5f
+
+* controls: en vco_en cp_en preset mon_en mon_swap
+Xtop     vdd 0 ref vdd vdd {cp_en} 0 vdd 0 div_rst_n {bits} {trim} {icp_bits} vdd
++        loip loin loqp loqn div_out in_window vt_low vt_high comp_out seq vtune  ampquadlo
+
+.ic {ics}
+
+.control
+save {save}
+tran 0.1p {stop:.6g} 0 {step:.4g}
+write loop.raw
+.endc
+.end
+"""
+
+
+def loop_deck(env, band, start, cp_en, reference, stop, title, icp=1):
+    ics = (f"v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)={start:.5f} "
+           f"v(xtop.xfilter.zero)={start:.5f}")
+    step = 1 / (POINTS_PER_CYCLE * bench.NDIV * bench.FREF)
+    return top(env, band, cp_en, ics, reference,
+               "v(refsrc) v(ref) v(div_out) v(vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn)",
+               stop, step, title, icp)
+
+
+# ------------------------------------------------------------------------------
+# Preset state
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Preset:
+    start:     float    # .ic of vtune and C1's node, V
+    div_edge:  float    # first divider edge after the reset's release, s
+    ref_delay: float    # reference source edge to the PFD's reference input, s
+    vtune:     float    # vtune at the first reference edge, phase_error before it, V
+    zero:      float    # C1's node then, V
+    cpu:       float    # CPU of the two phase runs, s
+    simulated: float    # time they simulated, s
+
+
+def phase_run(env, band, start, name, phase_error, icp=1):
+    """First divider edge after the reset's release, vtune phase_error before it, and the
+    reference path's delay, with the pump off and the reference held until the divider
+    has started."""
+    folder = env.folder / name
+    deck = loop_deck(env, band, start, "0", bench.reference(RESET_RELEASE + 2e-9),
+                     PHASE_STOP, f"loop phase run {name}", icp)
+    _, cpu = spice.run_timed(deck, folder, name="loop")
+    wave = spice.read_raw(folder / "loop.raw")
+    t, half = wave["time"], env.vdd / 2
+    div = measure.crossings(t, wave["v(div_out)"], half, +1)
+    div = div[div > RESET_RELEASE]
+    source = measure.crossings(t, wave["v(refsrc)"], half, +1)
+    ref = measure.crossings(t, wave["v(ref)"], half, +1)
+    if div.size < 1 or source.size < 1 or ref.size < 1:
+        raise spice.SimulationError("phase run shows no divider or reference edges")
+    vtune = float(np.interp(div[0] - phase_error, t, wave["v(vtune)"]))
+    zero = float(np.interp(div[0] - phase_error, t, wave["v(xtop.xfilter.zero)"]))
+    return div[0], ref[0] - source[0], vtune, zero, cpu
+
+
+def preset(env, band, target, phase_error, icp=1):
+    """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
+    when the first reference edge arrives."""
+    _, _, moved, _, cpu1 = phase_run(env, band, target, "phase1", phase_error, icp)
+    start = target - (moved - target)
+    div_edge, ref_delay, vtune, zero, cpu2 = phase_run(env, band, start, "phase2",
+                                                       phase_error, icp)
+    return Preset(start=start, div_edge=div_edge, ref_delay=ref_delay, vtune=vtune,
+                  zero=zero, cpu=cpu1 + cpu2, simulated=2 * PHASE_STOP)
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class ClosedRun:
+    t:          np.ndarray
+    wave:       dict
+    first_ref:  float
+    cpu:        float
+
+
+def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=1):
+    """The whole transistor deck from the preset state for a number of reference cycles,
+    the first reference edge phase_error before the first divider edge."""
+    first_ref = state.div_edge - phase_error
+    stop = first_ref + cycles / bench.FREF
+    deck = loop_deck(env, band, state.start, "vdd",
+                     bench.reference(first_ref - state.ref_delay - 50e-12), stop,
+                     f"loop closed on transistors, {cycles} reference cycles", icp)
+    if extra_save:
+        deck = deck.replace("save v(refsrc)", f"save {extra_save} v(refsrc)")
+    _, cpu = spice.run_timed(deck, env.folder / name, name="loop")
+    wave = spice.read_raw(env.folder / name / "loop.raw")
+
+    t = wave["time"]
+    before = t < first_ref - 100e-12
+    quiet = max(wave["v(xtop.up)"][before].max(), wave["v(xtop.dn)"][before].max())
+    if quiet > env.vdd / 2:
+        raise spice.SimulationError(f"the pump acted before the first reference edge "
+                                    f"({quiet:.2f} V on up or dn), so the preset state is lost")
+    return ClosedRun(t=t, wave=wave, first_ref=first_ref, cpu=cpu)
+
+
+def edges(env, run):
+    """Reference and divider rising edges at the PFD's inputs from the first reference
+    edge on, with vtune and C1's node just before each reference edge."""
+    half = env.vdd / 2
+    t = run.t
+    ref = measure.crossings(t, run.wave["v(ref)"], half, +1)
+    div = measure.crossings(t, run.wave["v(div_out)"], half, +1)
+    ref = ref[ref > run.first_ref - 100e-12]
+    div = div[div > run.first_ref - 2e-9]
+    before = ref - 20e-12
+    return (ref, div, np.interp(before, t, run.wave["v(vtune)"]),
+            np.interp(before, t, run.wave["v(xtop.xfilter.zero)"]))
+
+
+def check(env, band, state, phase_error, cycles, icp=1):
+    """A few reference cycles on transistors: 32 QVCO cycles to each divider cycle, and a
+    correction of the right sign (a late divider pumps vtune up and the offset shrinks)."""
+    run = closed(env, band, state, phase_error, cycles, "check", "v(xtop.ip) v(xtop.in)", icp)
+    t = run.t
+    vco = measure.crossings(t, run.wave["v(xtop.ip)"] - run.wave["v(xtop.in)"], 0.0, +1)
+    ref, div, vtune, _ = edges(env, run)
+    if div.size < cycles or ref.size < cycles:
+        raise spice.SimulationError(f"check run has {div.size} divider and {ref.size} "
+                                    f"reference edges, fewer than {cycles}")
+    counts = [int(np.sum((vco > a) & (vco <= b))) for a, b in zip(div[:-1], div[1:])]
+    offsets = measure.edge_offsets(ref[:cycles - 1], div)
+    vtune_last = float(np.mean(run.wave["v(vtune)"][t > t[-1] - 1 / bench.FREF]))
+    sign_ok = vtune_last > vtune[0] and abs(offsets[-1]) < abs(offsets[0])
+    return {"counts": counts, "count_ok": all(count == bench.NDIV for count in counts),
+            "sign_ok": sign_ok, "vtune_rise": vtune_last - vtune[0],
+            "offset_first": offsets[0], "offset_last": offsets[-1], "cpu": run.cpu}
+
+
+# ------------------------------------------------------------------------------
+# Settling run: behavioural oscillator and dividers, transistor PFD, pump and filter
+# ------------------------------------------------------------------------------
+
+def settle(env, points, cvar, start, ref_delay, phase_error, run_time):
+    """The loop from the preset state with the QVCO and its dividers as one excess-phase
+    integrator through three (vtune, frequency) points of this corner's curve."""
+    (v0, f0), (v1, f1), (v2, f2) = points
+    c2, c1, c0 = np.polyfit([v0, v1, v2], [f0, f1, f2], 2)
+    source = 5e-9
+    first_ref = source + 50e-12 + ref_delay
+    first_div = first_ref + phase_error
+    stop = first_ref + run_time
+    target = bench.FREF * bench.NDIV
+    deck = bench.head(env, "loop settling, behavioural oscillator and dividers") + f"""
+Vdd      vdd    0  {{vdd}}
+{bench.reference(source)}
+* QVCO and dividers: phi is the divider's excess phase, fvco fitted at this corner
+Bphi     0  phi  I = 2*pi*(({c2:.8e})*v(vtune)*v(vtune) + ({c1:.8e})*v(vtune) + ({c0:.8e}) - {target:.8e})/{bench.NDIV}
+Cphi     phi  0  1
+Bdiv     div_out  0  V = {{vdd}}/2*(1 + tanh(40*sin(2*pi*{bench.FREF:.8e}*(time - {first_div:.6e}) + v(phi))))
+Cvar     vtune  0  {cvar:.5e}
+
+Xpfd     vdd 0 ref div_out up upb dn dnb in_window  pfd
+Xcp      vdd 0 up upb dn dnb vtune vdd vdd 0  cp
+Xfilter  vtune 0  loop_filter
+
+.ic v(vtune)={start:.5f} v(xfilter.zero)={start:.5f} v(phi)=0
+
+.control
+save v(ref) v(div_out) v(vtune) v(up) v(dn)
+tran 0.1p {stop:.6g} 0 {SETTLE_STEP:.3g}
+write settle.raw
+.endc
+.end
+"""
+    _, cpu = spice.run_timed(deck, env.folder / "settle", name="settle")
+    wave = spice.read_raw(env.folder / "settle" / "settle.raw")
+    state, offsets, ref_edges = measure.loop_lock(wave["time"], wave["v(ref)"],
+                                                  wave["v(div_out)"], wave["v(vtune)"],
+                                                  env.vdd / 2)
+    return state, offsets, cpu

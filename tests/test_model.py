@@ -1,0 +1,235 @@
+# ==============================================================================
+# test_model.py   loop model, loop gain and fits
+# ==============================================================================
+
+import json
+
+import numpy as np
+import pytest
+
+from ampquadlo import characterise, fit, loopgain, measure, plant
+from ampquadlo import loopmodel as lm
+
+FREF = 81.25e6
+
+
+def parameters(**changes):
+    volts = list(fit.VOLTS)
+    values = dict(
+        corner="tt", vdd=1.2, volts=volts,
+        tune=[[2.45e9 + band * 48e6 + 180e6 * (v - 0.575) for v in volts] for band in range(8)],
+        swept=[3, 4, 5], cvar=[1e-12] * len(volts), i_up=[400e-6] * len(volts),
+        i_dn=[400e-6] * len(volts), icp_code=1, r=7e3, c1=52e-12, c2=1.6e-12,
+        t_reset=200e-12, t_window=1e-9, t_div=0.5e-9, i_leak=0.0, q_edge=0.0,
+        v_preset=0.575, r_preset=6e3, v_low=0.30, v_high=0.85, tau_vtf=200e-9,
+        t_start=20e-9, wrong=0.02, trim_gain=0.42, comp_off_gain=3.0, monitor_tau=8e-9)
+    values.update(changes)
+    return plant.Parameters(**values)
+
+
+# ------------------------------------------------------------------------------
+# Equations
+# ------------------------------------------------------------------------------
+
+def test_filter_response_conserves_charge_and_settles():
+    r, c1, c2, current = 7e3, 52e-12, 2e-12, 100e-6
+    v, z = lm.filter_response(0.5, 0.5, current, 1e-9, r, c1, c2)
+    assert c2 * v + c1 * z == pytest.approx(c2 * 0.5 + c1 * 0.5 + current * 1e-9, rel=1e-12)
+    tau = r * c1 * c2 / (c1 + c2)
+    v, z = lm.filter_response(0.5, 0.5, current, 100 * tau, r, c1, c2)
+    assert v - z == pytest.approx(current * r * c1 / (c1 + c2), rel=1e-9)
+
+
+def test_filter_relaxes_without_current():
+    v, z = lm.filter_response(0.6, 0.5, 0.0, 1e-6, 7e3, 52e-12, 2e-12)
+    assert v == pytest.approx(z, abs=1e-12)
+    assert v == pytest.approx((2e-12 * 0.6 + 52e-12 * 0.5) / 54e-12, rel=1e-12)
+
+
+def test_table_interpolates_and_extrapolates():
+    xs = np.array([0.0, 1.0, 2.0])
+    ys = np.array([0.0, 10.0, 30.0])
+    assert lm.table(0.5, xs, ys) == pytest.approx(5.0)
+    assert lm.table(1.5, xs, ys) == pytest.approx(20.0)
+    assert lm.table(3.0, xs, ys) == pytest.approx(50.0)
+    assert lm.table(-1.0, xs, ys) == pytest.approx(-10.0)
+
+
+def test_late_divider_pumps_up_and_window_follows_pulse_width():
+    p = parameters()
+    band = 4
+    v0 = p.lock_vtune(band, 32 * FREF)
+    for offset, window in ((300e-12, 1), (2e-9, 0)):
+        state = plant.start_state(p, FREF, band, v0, v0, offset)
+        vtune, offsets = plant.closed_loop(p, FREF, band, state, 2)
+        # the UP pulse raises vtune and so brings a far divider edge in a little
+        assert offsets[0] == pytest.approx(offset, abs=20e-12)
+        assert state[lm.S_V] > v0
+        assert state[lm.S_WINDOW] == window
+
+
+def test_model_locks_from_a_phase_step_and_the_offset_shrinks():
+    p = parameters()
+    band = 4
+    v0 = p.lock_vtune(band, 32 * FREF)
+    state = plant.start_state(p, FREF, band, v0, v0, 300e-12)
+    vtune, offsets = plant.closed_loop(p, FREF, band, state, 120)
+    assert abs(offsets[-1]) < 5e-12
+    assert vtune[-1] == pytest.approx(v0, abs=1e-3)
+    cycles = measure.first_lock(offsets)
+    assert cycles is not None and 25 < cycles < 80
+
+
+def test_pump_mismatch_moves_the_static_offset():
+    band = 4
+    results = []
+    for i_dn in (380e-6, 420e-6):
+        p = parameters(i_dn=[i_dn] * 7)
+        v0 = p.lock_vtune(band, 32 * FREF)
+        state = plant.start_state(p, FREF, band, v0, v0, 100e-12)
+        _, offsets = plant.closed_loop(p, FREF, band, state, 400)
+        results.append(offsets[-1])
+    # a stronger DN needs a longer UP: the divider settles late
+    assert results[0] < 0 < results[1]
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def test_crossover_matches_the_plan():
+    point = loopgain.crossover(400e-6, 150e6, 7.0e3, 52e-12, 2.6e-12, FREF, 0.5e-9)
+    assert point.bandwidth == pytest.approx(1.99e6, rel=0.01)
+    assert point.margin == pytest.approx(60.6, abs=0.2)
+    doubled = loopgain.crossover(800e-6, 150e6, 7.0e3, 52e-12, 2.6e-12, FREF, 0.5e-9)
+    assert doubled.bandwidth > 1.5 * point.bandwidth
+
+
+def test_crossover_rejects_bad_values():
+    with pytest.raises(ValueError):
+        loopgain.crossover(0.0, 150e6, 7e3, 52e-12, 2.6e-12, FREF)
+    with pytest.raises(ValueError):
+        loopgain.crossover(400e-6, float("nan"), 7e3, 52e-12, 2.6e-12, FREF)
+
+
+def test_worst_picks_in_both_orders():
+    a = loopgain.Crossover(bandwidth=1.5e6, margin=58.0)
+    b = loopgain.Crossover(bandwidth=2.3e6, margin=52.0)
+    assert loopgain.worst([a, b])[:4] == (1.5e6, 0, 52.0, 1)
+    assert loopgain.worst([b, a])[:4] == (1.5e6, 1, 52.0, 0)
+    with pytest.raises(ValueError):
+        loopgain.worst([])
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def test_filter_fit_recovers_values():
+    f = np.array(characterise.FILTER_FREQUENCIES)
+    y = characterise.filter_admittance(f, 7e3, 52e-12, 1.6e-12)
+    values = characterise.fit_filter(f, y)
+    assert values.r == pytest.approx(7e3, rel=1e-6)
+    assert values.c1 == pytest.approx(52e-12, rel=1e-6)
+    assert values.c2 == pytest.approx(1.6e-12, rel=1e-6)
+    with pytest.raises(ValueError):
+        characterise.fit_filter(f[:2], y[:2])
+    with pytest.raises(ValueError):
+        characterise.fit_filter(f, np.where(f > 1e6, np.nan, y))
+
+
+def test_stage_delay_pairs_each_output_with_its_input():
+    inputs = np.arange(10) * 1e-9
+    outputs = inputs[::2] + 0.2e-9
+    assert characterise.stage_delay(inputs, outputs, 1e-9) == pytest.approx(0.2e-9)
+    with pytest.raises(ValueError):
+        characterise.stage_delay([0.0, 5e-9], [1.5e-9], 1e-9)
+    with pytest.raises(ValueError):
+        characterise.stage_delay([], outputs, 1e-9)
+
+
+def test_chosen_bands_and_steps():
+    mid = [2.40e9 + 48e6 * band for band in range(8)]
+    bands = fit.chosen_bands(mid, fit.search_targets())
+    assert bands == [3, 4, 5]
+    with pytest.raises(ValueError):
+        fit.chosen_bands(mid[::-1], fit.search_targets())
+    curves = {band: (fit.VOLTS, [mid[band] + 180e6 * (v - 0.575) for v in fit.VOLTS])
+              for band in bands}
+    assert fit.stepped_bands(bands, curves, [mid[3] - 60e6]) == [2]
+    assert fit.stepped_bands(bands, curves, [mid[5] + 60e6]) == [6]
+
+
+def test_lock_point_and_slope():
+    volts = fit.VOLTS
+    freqs = [2.6e9 + 150e6 * (v - 0.575) + 100e6 * (v - 0.575) ** 2 for v in volts]
+    v = fit.lock_point(volts, freqs, 2.6e9 + 15e6)
+    assert v == pytest.approx(0.669, abs=2e-3)
+    assert fit.lock_point(volts, freqs, 1e9) is None
+    assert fit.slope(volts, freqs, 0.575) == pytest.approx(150e6, rel=0.02)
+    assert fit.slope(volts, freqs, 0.85) > fit.slope(volts, freqs, 0.30)
+
+
+def test_resample_uses_the_settled_vtune():
+    points = [(v + 0.01, 2.6e9 + 200e6 * v) for v in fit.VOLTS]
+    curve = fit.resample(points)
+    assert curve[3] == pytest.approx(2.6e9 + 200e6 * (0.575 - 0.01), rel=1e-9)
+    with pytest.raises(ValueError):
+        fit.resample([(0.5, 1.0), (0.5, 2.0)])
+
+
+def test_band_table_shifts_unswept_bands():
+    mid = [2.4e9 + 50e6 * band for band in range(8)]
+    swept = {4: [mid[4] + 180e6 * (v - 0.575) for v in fit.VOLTS]}
+    table = fit.band_table(fit.VOLTS, swept, mid)
+    assert table[6][3] == pytest.approx(mid[6])
+    assert table[0][3] == pytest.approx(mid[0])
+
+
+def test_preset_resistance_reproduces_the_settling():
+    r = fit.preset_resistance(2.2e-6, 0.575, 7e3, 52e-12, 2.4e-12)
+    assert fit.preset_settle(r, 0.575, 7e3, 52e-12, 2.4e-12) == pytest.approx(2.2e-6, rel=0.01)
+    assert fit.preset_resistance(4.4e-6, 0.575, 7e3, 52e-12, 2.4e-12) > 1.8 * r
+
+
+# ------------------------------------------------------------------------------
+# Plant and parameter set
+# ------------------------------------------------------------------------------
+
+def test_parameter_set_round_trip_and_errors(tmp_path):
+    p = parameters()
+    path = tmp_path / "set.json"
+    p.save(path, "test")
+    assert plant.Parameters.load(path).tune == p.tune
+    data = json.loads(path.read_text())
+    del data["r"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        plant.Parameters.load(path)
+    with pytest.raises(FileNotFoundError):
+        plant.Parameters.load(tmp_path / "none.json")
+    with pytest.raises(ValueError):
+        parameters(tune=[[1.0] * 7] * 7).check()
+
+
+def test_search_keeps_the_closer_band():
+    p = parameters()
+    f4 = p.frequency(4, 0.575)
+    assert plant.search(p, (f4 + 10e6) / 32) == 4
+    assert plant.search(p, (f4 + 38e6) / 32) == 5
+    assert plant.search(p, (f4 - 38e6) / 32) == 3
+    assert plant.search(p, 3.0e9 / 32) == 7
+
+
+def test_monitor_sign_and_swap():
+    p = parameters()
+    loop = plant.Plant(p, fref=FREF, iq_error_deg=2.0, monitor_offset_deg=0.5)
+    on = dict(en=1, vco_en=1, mon_en=1, comp_en=1, div_rst_n=1, band=4, trim=16)
+    for _ in range(20):
+        plain = loop.cycle(plant.Controls(mon_swap=0, **on))
+    # error above zero: the plain reading says lower the code
+    assert plain.comp_out == 0
+    for _ in range(20):
+        swapped = loop.cycle(plant.Controls(mon_swap=1, **on))
+    assert swapped.comp_out == 1
+    assert plain.seq == 1
