@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full clean
+.PHONY: all setup test signoff tables plots blocks loop-full params clean
 
 all: signoff
 
@@ -60,7 +60,12 @@ blocks: setup
 clean:
 	rm -rf build
 
-# the whole transistor loop for 1.2 us at one corner: make loop-full CORNER=tt
+# the whole transistor loop for 1.2 us from 20 mV below lock: make loop-full CORNER=tt
 loop-full: setup
 	signoff sim signoff/ampquadlo.toml loop --corner $(CORNER) -D loop_mode=--full \
 	  --out build/loop_full/$(CORNER)
+
+# the typical parameter set of the logic bench, fitted by the model bench at tt
+params: setup
+	signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
+	$(PYTHON) -m ampquadlo.plant build/params ampquadlo/data/model_tt.json

@@ -8,10 +8,10 @@ from ampquadlo import loopmodel as lm
 
 NDIV = 32
 BANDS = 8
-MID = 0.575
-# at most 0.1 V apart over the lock window
-VOLTS = (0.30, 0.40, 0.50, 0.575, 0.65, 0.75, 0.85)
-WINDOW = (0.30, 0.85)
+MID = 0.45
+# at most 0.1 V apart over 0.30 to 0.85 V, so over the lock window too
+VOLTS = (0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775, 0.85)
+WINDOW = (0.30, 0.60)
 FREF_RANGE = (80.0e6, 83.0e6)
 
 
@@ -236,11 +236,12 @@ STATED = {
 def corner(env, tuning, pump_currents, pfd_timing):
     """Measure every block at this corner and fit the model.
 
-    tuning(runs), pump_currents(volts) and pfd_timing() are the measurements; the bench
-    passes functions bound to its environment. Returns the parameter set, the bands the
-    loop can be left in, and the measured figures for the record.
+    tuning(runs), pump_currents(volts) and pfd_timing(cvar, iup, idn) are the
+    measurements; the bench passes functions bound to its environment. Returns the
+    parameter set, the bands the loop can be left in, and the measured figures for the
+    record.
     """
-    from ampquadlo import characterise, plant
+    from ampquadlo import characterise, plant, pump
 
     mid, bands, swept, cpu = qvco_curves(tuning)
     table = band_table(VOLTS, swept, mid)
@@ -250,21 +251,26 @@ def corner(env, tuning, pump_currents, pfd_timing):
     t_div = characterise.divider_delay(env, lock_band, MID)
     preset = characterise.preset(env, float(np.interp(MID, VOLTS, cvar)))
     i_up, i_dn = pump_currents(VOLTS)
-    timing = pfd_timing()
+    middle = VOLTS.index(MID)
+    timing = pfd_timing(float(cvar[middle]), float(i_up[middle]), float(i_dn[middle]))
     r_preset = preset_resistance(preset.settle, preset.tap, values.r, values.c1,
                                  values.c2 + float(np.interp(MID, VOLTS, cvar)))
 
     parameters = plant.Parameters(
         corner=env.corner, vdd=env.vdd, volts=list(VOLTS), tune=table.tolist(),
         swept=sorted(swept), cvar=[float(c) for c in cvar],
-        i_up=[float(i) for i in i_up], i_dn=[float(i) for i in i_dn], icp_code=1,
+        i_up=[float(i) for i in i_up], i_dn=[float(i) for i in i_dn],
+        icp_code=pump.ICP_CODE[0] + 2 * pump.ICP_CODE[1],
         r=values.r, c1=values.c1, c2=values.c2,
         t_reset=timing["t_reset"], t_window=timing["t_window"], t_div=t_div,
-        i_leak=timing.get("i_leak", 0.0), q_edge=timing.get("q_edge", 0.0),
+        i_leak=0.0, q_edge=timing["q_edge"],
         v_preset=preset.tap, r_preset=r_preset, v_low=preset.low, v_high=preset.high,
         **STATED)
     parameters.check()
     record = {"tuning_cpu_s": cpu, "preset_settle_us": preset.settle * 1e6,
               "divider_delay_ps": t_div * 1e12, "filter_r_kohm": values.r / 1e3,
-              "filter_c1_pf": values.c1 * 1e12, "filter_c2_pf": values.c2 * 1e12}
+              "filter_c1_pf": values.c1 * 1e12, "filter_c2_pf": values.c2 * 1e12,
+              "reset_overlap_ps": timing["t_reset"] * 1e12,
+              "window_sample_ns": timing["t_window"] * 1e9,
+              "static_offset_ps": timing["offset"] * 1e12}
     return parameters, bands, record

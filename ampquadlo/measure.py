@@ -180,6 +180,19 @@ def range_covered(bands):
     return float(np.min(array[:, 0])), float(np.max(array[:, 1]))
 
 
+def pushing(supplies, frequencies):
+    """Frequency change per volt of supply, Hz/V, the least-squares slope over two or more runs."""
+    supply = _vector(supplies, "supplies")
+    frequency = _vector(frequencies, "frequencies")
+    if supply.size != frequency.size:
+        raise ValueError(f"{supply.size} supplies but {frequency.size} frequencies")
+    if supply.size < 2:
+        raise ValueError("pushing needs runs at two supplies at least")
+    if np.ptp(supply) == 0:
+        raise ValueError("every run has the same supply")
+    return float(np.polyfit(supply, frequency, 1)[0])
+
+
 # ------------------------------------------------------------------------------
 # Quadrature
 # ------------------------------------------------------------------------------

@@ -19,7 +19,7 @@ SETTLE_STEP = 20e-12
 # Decks
 # ------------------------------------------------------------------------------
 
-def top(env, band, cp_en, ics, reference, save, stop, step, title, icp=1):
+def top(env, band, cp_en, ics, reference, save, stop, step, title, icp=0):
     """The whole top level with the logic's controls held at their values in lock."""
     bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
     trim = " ".join(bench.level((TRIM_MID >> k) & 1) for k in range(5))
@@ -47,7 +47,7 @@ write loop.raw
 """
 
 
-def loop_deck(env, band, start, cp_en, reference, stop, title, icp=1):
+def loop_deck(env, band, start, cp_en, reference, stop, title, icp=0):
     ics = (f"v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)={start:.5f} "
            f"v(xtop.xfilter.zero)={start:.5f}")
     step = 1 / (POINTS_PER_CYCLE * bench.NDIV * bench.FREF)
@@ -71,7 +71,7 @@ class Preset:
     simulated: float    # time they simulated, s
 
 
-def phase_run(env, band, start, name, phase_error, icp=1):
+def phase_run(env, band, start, name, phase_error, icp=0):
     """First divider edge after the reset's release, vtune phase_error before it, and the
     reference path's delay, with the pump off and the reference held until the divider
     has started."""
@@ -92,7 +92,7 @@ def phase_run(env, band, start, name, phase_error, icp=1):
     return div[0], ref[0] - source[0], vtune, zero, cpu
 
 
-def preset(env, band, target, phase_error, icp=1):
+def preset(env, band, target, phase_error, icp=0):
     """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
     when the first reference edge arrives."""
     _, _, moved, _, cpu1 = phase_run(env, band, target, "phase1", phase_error, icp)
@@ -115,7 +115,7 @@ class ClosedRun:
     cpu:        float
 
 
-def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=1):
+def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
     """The whole transistor deck from the preset state for a number of reference cycles,
     the first reference edge phase_error before the first divider edge."""
     first_ref = state.div_edge - phase_error
@@ -151,13 +151,13 @@ def edges(env, run):
             np.interp(before, t, run.wave["v(xtop.xfilter.zero)"]))
 
 
-def check(env, band, state, phase_error, cycles, icp=1):
+def check(env, band, state, phase_error, cycles, icp=0):
     """A few reference cycles on transistors: 32 QVCO cycles to each divider cycle, and a
     correction of the right sign (a late divider pumps vtune up and the offset shrinks)."""
     run = closed(env, band, state, phase_error, cycles, "check", "v(xtop.ip) v(xtop.in)", icp)
     t = run.t
     vco = measure.crossings(t, run.wave["v(xtop.ip)"] - run.wave["v(xtop.in)"], 0.0, +1)
-    ref, div, vtune, _ = edges(env, run)
+    ref, div, vtune, zero = edges(env, run)
     if div.size < cycles or ref.size < cycles:
         raise spice.SimulationError(f"check run has {div.size} divider and {ref.size} "
                                     f"reference edges, fewer than {cycles}")
@@ -167,7 +167,8 @@ def check(env, band, state, phase_error, cycles, icp=1):
     sign_ok = vtune_last > vtune[0] and abs(offsets[-1]) < abs(offsets[0])
     return {"counts": counts, "count_ok": all(count == bench.NDIV for count in counts),
             "sign_ok": sign_ok, "vtune_rise": vtune_last - vtune[0],
-            "offset_first": offsets[0], "offset_last": offsets[-1], "cpu": run.cpu}
+            "offset_first": offsets[0], "offset_last": offsets[-1], "cpu": run.cpu,
+            "offsets": offsets, "vtune": vtune[:offsets.size], "zero": zero[:offsets.size]}
 
 
 # ------------------------------------------------------------------------------

@@ -8,8 +8,8 @@ import functools
 
 import numpy as np
 
-from ampquadlo import (bench, characterise, fit, logicbench, loopgain, measure, plant, pump,
-                       transistor)
+from ampquadlo import (bench, characterise, fit, logicbench, loopgain, measure, noise, plant,
+                       pump, transistor)
 
 FREF = bench.FREF
 TARGET_BANDWIDTH = 2e6
@@ -28,8 +28,8 @@ CPU_LIMIT = 30 * 60
 
 def fitted(env):
     tuning = functools.partial(characterise.tuning, env)
-    return fit.corner(env, tuning, functools.partial(pump.currents, env),
-                      functools.partial(pump.pfd_timing, env))
+    return fit.corner(env, tuning, functools.partial(pump.pump_currents, env),
+                      functools.partial(pump.detector_timing, env))
 
 
 def loop_gain(parameters, bands):
@@ -72,7 +72,32 @@ def model(env):
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"phase_margin_deg = {margin:.3f}")
     print(f"lock_time_us = {lock_time:.3f}")
+
+    # the jitter row is held at typical only
+    if env.corner == "tt":
+        result = noise.jitter(env, lock_loop(parameters))
+        noise.write_table(result, env.folder / "phase_noise.csv")
+        for name, share in result.shares.items():
+            print(f"jitter_{name}_ps = {share:.4f}")
+        print(f"noise_cpu_s = {result.cpu:.1f}")
+        print(f"jitter_ps = {result.total:.4f}")
     return 0
+
+
+def lock_loop(parameters):
+    """The loop at the lock point that the band search leaves it in at 81.25 MHz."""
+    band = plant.search(parameters, FREF)
+    vtune = parameters.lock_vtune(band, bench.NDIV * FREF)
+    if vtune is None:
+        raise ValueError(f"band {band} cannot reach {bench.NDIV * FREF / 1e9:.4f} GHz")
+    volts = parameters.volts
+    icp = 0.5 * float(np.interp(vtune, volts, parameters.i_up) +
+                      np.interp(vtune, volts, parameters.i_dn))
+    return noise.Loop(icp=icp, kvco=fit.slope(volts, parameters.tune[band], vtune),
+                      r=parameters.r, c1=parameters.c1,
+                      c2=parameters.c2 + float(np.interp(vtune, volts, parameters.cvar)),
+                      fref=FREF, t_div=parameters.t_div, band=band, vtune=vtune,
+                      t_reset=parameters.t_reset, icp_code=parameters.icp_code)
 
 
 # ------------------------------------------------------------------------------
@@ -166,6 +191,8 @@ def loop(env, full):
     settled, settle_offsets, settle_cpu = transistor.settle(
         env, points, cvar, state.vtune, state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
     result = transistor.check(env, band, state, PHASE_ERROR, CHECK_CYCLES)
+    share, offset_error, _ = compare(parameters, band, result["vtune"], result["zero"],
+                                     result["offsets"])
     print(f"form_whole = 0")
     print(f"settle_offset_ps = {settled.offset * 1e12:.3f}")
     print(f"settle_drift_ps = {settled.drift * 1e12:.4f}")
@@ -177,7 +204,9 @@ def loop(env, full):
     print(f"check_offset_first_ps = {result['offset_first'] * 1e12:.2f}")
     print(f"check_offset_last_ps = {result['offset_last'] * 1e12:.2f}")
     print(f"cpu_s = {result['cpu']:.1f}")
-    print(f"agreement_pct = {result['agreement']:.2f}")
+    # the comparison is made against the check run, the corner's transistor run
+    print(f"model_offset_error_ps = {offset_error * 1e12:.2f}")
+    print(f"agreement_pct = {share:.2f}")
     print(f"locked = {int(settled.locked and result['count_ok'] and result['sign_ok'])}")
     return 0
 

@@ -19,8 +19,8 @@ Xrefinv2 ref     refmid  vdd  0  sg13g2_inv_1
 * Top level in band 3 at mid trim, pump on, monitor on
 * ------------------------------------------------------------------------------
 
-* controls      en  vco cp  pre mon swap rst  band     trim           icp    comp
-Xtop  vdd 0 ref vdd vdd vdd 0   vdd 0    vdd  vdd vdd 0  0 0 0 0 vdd  vdd 0  vdd
+* controls      en  vco cp  pre mon swap rst  band     trim           icp  comp
+Xtop  vdd 0 ref vdd vdd vdd 0   vdd 0    vdd  vdd vdd 0  0 0 0 0 vdd  0 0  vdd
 +     loip loin loqp loqn div_out in_window vt_low vt_high comp_out seq vtune  ampquadlo
 
 .ic v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)=0.575

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tune.py   QVCO tuning curves, band overlap and phase sequence
+# tune.py   QVCO tuning curves, band overlap, drift and pushing
 # ==============================================================================
 
 import concurrent.futures
@@ -18,14 +18,16 @@ STEP = 7e-12
 TARGET = 2.6e9
 SEARCH_LEFT = 34e6
 TEMPS = (-40, 125)
+PUSH = 0.06
 
 
-def fixture(env, band, vtune, sign, temp=None):
+def fixture(env, band, vtune, sign, temp=None, supply=None):
     """QVCO with its coils and every block that loads the tanks."""
+    source = "{vdd}" if supply is None else f"{supply:.4f}"
     bits = [bench.level((band >> k) & 1) for k in range(3)]
     trim = [bench.level((TRIM_MID >> k) & 1) for k in range(5)]
     return bench.head(env, f"tune band {band} vtune {vtune} start {sign:+d}") + f"""
-Vdd      vdd    0  {{vdd}}
+Vdd      vdd    0  {source}
 Vtune    vtune  0  {vtune}
 
 Xbias    vdd 0 vdd vdd pbias nbias nbias_mon vcm  bias
@@ -61,11 +63,13 @@ write tune.raw
 """
 
 
-def measure_run(env, band, vtune, sign, temp=None):
+def measure_run(env, band, vtune, sign, temp=None, supply=None):
     folder = env.folder / f"b{band}_v{vtune:.3f}_{'p' if sign > 0 else 'n'}"
     if temp is not None:
         folder = folder.with_name(folder.name + f"_t{temp}")
-    spice.run(fixture(env, band, vtune, sign, temp), folder, name="tune")
+    if supply is not None:
+        folder = folder.with_name(folder.name + f"_s{supply:.3f}")
+    _, cpu = spice.run_timed(fixture(env, band, vtune, sign, temp, supply), folder, name="tune")
     wave = spice.read_raw(folder / "tune.raw")
     t = wave["time"]
     vi = wave["v(ip)"] - wave["v(in)"]
@@ -77,6 +81,7 @@ def measure_run(env, band, vtune, sign, temp=None):
         "leads":   measure.sequence_i_leads(t[tail], vi[tail], vq[tail], cycles=8),
         "swing":   float(vi[tail].max()),
         "seq":     float(wave["v(seq)"][-1]) > env.vdd / 2,
+        "cpu":     cpu,
     }
 
 
@@ -89,6 +94,15 @@ def main():
         done = pool.map(lambda case: measure_run(env, *case), cases)
         runs = dict(zip(cases, done))
 
+        # drift over temperature and pushing by the supply, in the band that holds
+        # 2.6 GHz near mid-window
+        held = min(BANDS, key=lambda band: abs(runs[band, VTUNE[1], +1]["f"] - TARGET))
+        supplies = (env.vdd - PUSH, env.vdd + PUSH)
+        options = [{"temp": temp} for temp in TEMPS] + [{"supply": vdd} for vdd in supplies]
+        done = pool.map(lambda option: measure_run(env, held, VTUNE[1], +1, **option), options)
+        held_runs = list(done)
+        cold, hot, at_low, at_high = (run["f"] for run in held_runs)
+
     # frequency from the + start; the - start must agree on the mode
     curves = [(runs[band, VTUNE[0], +1]["f"], runs[band, VTUNE[-1], +1]["f"]) for band in BANDS]
     overlap, pair = measure.band_overlap(curves)
@@ -96,9 +110,6 @@ def main():
     sequence_ok = all(run["leads"] for run in runs.values())
     detector_ok = all(run["seq"] == run["leads"] for run in runs.values())
 
-    # held-band drift over temperature, in the band that holds 2.6 GHz near mid-window
-    held = min(BANDS, key=lambda band: abs(runs[band, VTUNE[1], +1]["f"] - TARGET))
-    cold, hot = (measure_run(env, held, VTUNE[1], +1, temp)["f"] for temp in TEMPS)
     drift = hot - cold
     room = (min(high - low for low, high in curves) - 2 * SEARCH_LEFT) / 2
 
@@ -115,10 +126,14 @@ def main():
     print(f"drift_mhz = {drift / 1e6:.3f}")
     print(f"drift_room_mhz = {room / 1e6:.3f}")
     print(f"drift_margin_mhz = {(room - abs(drift)) / 1e6:.3f}")
+    print(f"pushing_f_low_ghz = {at_low / 1e9:.5f}")
+    print(f"pushing_f_high_ghz = {at_high / 1e9:.5f}")
+    print(f"pushing_mhz_per_v = {measure.pushing(supplies, (at_low, at_high)) / 1e6:.2f}")
     print(f"fmin_ghz = {fmin / 1e9:.5f}")
     print(f"fmax_ghz = {fmax / 1e9:.5f}")
     print(f"overlap_mhz = {overlap / 1e6:.3f}")
     print(f"sequence_ok = {int(sequence_ok)}")
+    print(f"cpu_s = {sum(run['cpu'] for run in [*runs.values(), *held_runs]):.1f}")
     return 0
 
 

@@ -66,9 +66,11 @@ XMp   sp    pbias  vdd  vdd  sg13_lv_pmos  w=320u  l=0.5u  ng=40
 XSu   out   upb    sp   vdd  sg13_lv_pmos  w=14u  l=0.13u  ng=20
 XSud  vd    up     sp   vdd  sg13_lv_pmos  w=14u  l=0.13u  ng=20
 
-XMn   sn    nbias  vss  vss  sg13_lv_nmos  w=160u  l=0.5u  ng=20
-XSd   out   dn     sn   vss  sg13_lv_nmos  w=4u  l=0.13u  ng=20
-XSdd  vd    dnb    sn   vss  sg13_lv_nmos  w=4u  l=0.13u  ng=20
+* The DN source is 3 um long and its switches 8 um wide, so that the one-finger
+* replica matches within about 1.5 % rms with mismatch (4 % at 0.5 um).
+XMn   sn    nbias  vss  vss  sg13_lv_nmos  w=200u  l=3u    ng=20
+XSd   out   dn     sn   vss  sg13_lv_nmos  w=8u  l=0.13u  ng=20
+XSdd  vd    dnb    sn   vss  sg13_lv_nmos  w=8u  l=0.13u  ng=20
 XSnd  nbias enb    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
@@ -80,8 +82,8 @@ XSnd  nbias enb    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 * too at every vtune.
 XPr   xp    pbias  vdd  vdd  sg13_lv_pmos  w=16u  l=0.5u  ng=2
 XSur  xr    vss    xp   vdd  sg13_lv_pmos  w=0.7u  l=0.13u  ng=1
-XSdr  xr    vdd    xn   vss  sg13_lv_nmos  w=0.2u  l=0.13u  ng=1
-XNr   xn    nbias  vss  vss  sg13_lv_nmos  w=8u  l=0.5u  ng=1
+XSdr  xr    vdd    xn   vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
+XNr   xn    nbias  vss  vss  sg13_lv_nmos  w=10u  l=3u  ng=1
 
 * rail-to-rail transconductor with both pairs summed into one output
 XA2tn  a2tn  nb    vss  vss  sg13_lv_nmos  w=4u  l=1u  ng=2

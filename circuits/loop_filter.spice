@@ -5,30 +5,30 @@
 .subckt loop_filter vtune vss
 
 * ------------------------------------------------------------------------------
-* Zero resistor, 7.0 kOhm
+* Zero resistor, 6.0 kOhm
 * ------------------------------------------------------------------------------
 
-XR1  vtune  zero  vss  rppd  w=2u  l=53.9u
+XR1  vtune  zero  vss  rppd  w=2u  l=46.2u
 
 * ------------------------------------------------------------------------------
-* C1, 52 pF in eight 6.5 pF units
+* C1, 60 pF in eight 7.5 pF units
 * ------------------------------------------------------------------------------
 
-XC1  zero  vss  cap_cmim  w=65.77u  l=65.77u
-XC2  zero  vss  cap_cmim  w=65.77u  l=65.77u
-XC3  zero  vss  cap_cmim  w=65.77u  l=65.77u
-XC4  zero  vss  cap_cmim  w=65.77u  l=65.77u
-XC5  zero  vss  cap_cmim  w=65.77u  l=65.77u
-XC6  zero  vss  cap_cmim  w=65.77u  l=65.77u
-XC7  zero  vss  cap_cmim  w=65.77u  l=65.77u
-XC8  zero  vss  cap_cmim  w=65.77u  l=65.77u
+XC1  zero  vss  cap_cmim  w=70.65u  l=70.65u
+XC2  zero  vss  cap_cmim  w=70.65u  l=70.65u
+XC3  zero  vss  cap_cmim  w=70.65u  l=70.65u
+XC4  zero  vss  cap_cmim  w=70.65u  l=70.65u
+XC5  zero  vss  cap_cmim  w=70.65u  l=70.65u
+XC6  zero  vss  cap_cmim  w=70.65u  l=70.65u
+XC7  zero  vss  cap_cmim  w=70.65u  l=70.65u
+XC8  zero  vss  cap_cmim  w=70.65u  l=70.65u
 
 * ------------------------------------------------------------------------------
-* C2, 1.60 pF
+* C2, 0.60 pF
 * ------------------------------------------------------------------------------
 
-* The loop needs 2.6 pF in total on vtune, and about 1 pF of that is the QVCO's
-* varactors, so this unit is trimmed once the QVCO's vtune load is measured.
-XC9  vtune  vss  cap_cmim  w=32.61u  l=32.61u
+* The QVCO's varactors add 0.6 to 2.9 pF on vtune over the lock window, more than
+* this unit, so C2 is kept small and the loop is designed on the measured total.
+XC9  vtune  vss  cap_cmim  w=19.97u  l=19.97u
 
 .ends loop_filter

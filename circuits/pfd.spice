@@ -45,6 +45,24 @@ XNA  y   a  vss  vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
 XNB  y   b  vss  vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
 .ends pfd_nor2
 
+* exclusive OR of two signals given in both polarities
+.subckt pfd_xor2 y a an b bn vdd vss
+XPA  y   a   p1   vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XPB  y   b   p1   vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XPC  p1  an  vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XPD  p1  bn  vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XNA  y   a   n1   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XNB  n1  b   vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XNC  y   an  n2   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XND  n2  bn  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+.ends pfd_xor2
+
+* weak inverter that holds a node between writes
+.subckt pfd_keeper y a vdd vss
+XP  y  a  vdd  vdd  sg13_lv_pmos  w=0.3u  l=1u  ng=1
+XN  y  a  vss  vss  sg13_lv_nmos  w=0.3u  l=1u  ng=1
+.ends pfd_keeper
+
 * ------------------------------------------------------------------------------
 * Phase-frequency detector
 * ------------------------------------------------------------------------------
@@ -103,15 +121,41 @@ Xdnb   dnb   dnx   vdd vss  pfd_inv  wn=0.4u  wp=3u
 * Lock window
 * ------------------------------------------------------------------------------
 
-* The sampling clock rises about 1 ns after the earlier of the two input edges.
-Xwe   early  refn  divn  vdd vss  pfd_nand2
-XRw   early  wdly  vss  rppd  w=0.5u  l=57u
-XCw   wdly   vss   cap_cmim  w=5u    l=5u
-Xwd1  wdlyn  wdly   vdd vss  pfd_inv  wn=0.3u  wp=0.5u
-Xwd2  wclk   wdlyn  vdd vss  pfd_inv
+* The window is sampled about 1 ns after the first of UP and DN rises, so it is
+* sampled once every cycle whatever the offset. A clock taken from the input
+* levels never rose while the two inputs' high phases covered the whole cycle.
 
 * idle is high when neither pulse is on
 Xwi   idle  up  dn  vdd vss  pfd_nor2
+Xwb   busy  idle    vdd vss  pfd_inv
+
+* toggle flop, TSPC as in the divider, with a keeper for the long low phase of busy
+XTP1  tp1  tb    vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
+XTP2  tx1  busy  tp1  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
+XTN1  tx1  tb    vss  vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
+XTP3  tx2  busy  vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
+XTN2  tx2  tx1   tn1  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=1
+XTN3  tn1  busy  vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=1
+XTP4  tb   tx2   vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XTN4  tb   busy  tn2  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+XTN5  tn2  tx2   vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
+Xtq   tq   tb    vdd vss  pfd_inv  wn=0.5u  wp=1.2u
+Xtk   tb   tq    vdd vss  pfd_keeper
+Xtqn  tqn  tq    vdd vss  pfd_inv  wn=0.5u  wp=1.2u
+
+* a pulse after every toggle, as wide as the first delay
+XRp   tq     pr     vss  rppd  w=0.5u  l=40u
+XCp   pr     vss    cap_cmim  w=5u  l=5u
+Xpa   pn     pr     vdd vss  pfd_inv  wn=0.3u  wp=0.5u
+Xpb   pd     pn     vdd vss  pfd_inv
+Xpx   pulse  tq  tqn  pd  pn  vdd vss  pfd_xor2
+
+* The sampling clock is the pulse's rising edge delayed, so every cycle's
+* sample goes through the same edge of the same RC.
+XRs   pulse  sr     vss  rppd  w=0.5u  l=20u
+XCs   sr     vss    cap_cmim  w=5u  l=5u
+Xsa   srn    sr     vdd vss  pfd_inv  wn=0.3u  wp=0.5u
+Xsb   wclk   srn    vdd vss  pfd_inv
 
 * TSPC flip-flop, wq holds the inverse of idle from the sampling edge
 XWP1  w1   idle  vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
@@ -124,6 +168,7 @@ XWP4  wq   ws2   vdd  vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
 XWN4  wq   wclk  w3   vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
 XWN5  w3   ws2   vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=1
 Xwo   in_window  wq  vdd vss  pfd_inv
+Xwk   wq   in_window  vdd vss  pfd_keeper
 
 * wire loads, removed once drawn
 Cw_up   up   vss  3f

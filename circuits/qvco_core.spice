@@ -33,26 +33,28 @@ XMswp    sc   comp_enb  x  vdd  sg13_lv_pmos  w=20u  l=0.13u  ng=4
 * Varactor sections
 * ------------------------------------------------------------------------------
 
-* three sections with gate biases 0.225 V apart spread the C-V step over the
-* lock window; the channel sits on vtune, the gate on the tank through Cc
-XCc1p    p    g1p  cap_cmim  w=20u  l=20u
-XCc1n    n    g1n  cap_cmim  w=20u  l=20u
-XRb1p    g1p  vb1  vss  rppd  w=0.5u  l=40u
-XRb1n    g1n  vb1  vss  rppd  w=0.5u  l=40u
+* three sections with gate biases 0.17 V apart spread the C-V step over the
+* lock window; the channel sits on vtune, the gate on the tank through Cc.
+* 25 um Cc gives 85 MHz of span in band 0 at slow, and 100 um gate resistors
+* with the gate's 1 pF filter the bias noise above 3 MHz.
+XCc1p    p    g1p  cap_cmim  w=25u  l=25u
+XCc1n    n    g1n  cap_cmim  w=25u  l=25u
+XRb1p    g1p  vb1  vss  rppd  w=0.5u  l=100u
+XRb1n    g1n  vb1  vss  rppd  w=0.5u  l=100u
 XMv1p    vtune  g1p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 XMv1n    vtune  g1n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 
-XCc2p    p    g2p  cap_cmim  w=20u  l=20u
-XCc2n    n    g2n  cap_cmim  w=20u  l=20u
-XRb2p    g2p  vb2  vss  rppd  w=0.5u  l=40u
-XRb2n    g2n  vb2  vss  rppd  w=0.5u  l=40u
+XCc2p    p    g2p  cap_cmim  w=25u  l=25u
+XCc2n    n    g2n  cap_cmim  w=25u  l=25u
+XRb2p    g2p  vb2  vss  rppd  w=0.5u  l=100u
+XRb2n    g2n  vb2  vss  rppd  w=0.5u  l=100u
 XMv2p    vtune  g2p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 XMv2n    vtune  g2n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 
-XCc3p    p    g3p  cap_cmim  w=20u  l=20u
-XCc3n    n    g3n  cap_cmim  w=20u  l=20u
-XRb3p    g3p  vb3  vss  rppd  w=0.5u  l=40u
-XRb3n    g3n  vb3  vss  rppd  w=0.5u  l=40u
+XCc3p    p    g3p  cap_cmim  w=25u  l=25u
+XCc3n    n    g3n  cap_cmim  w=25u  l=25u
+XRb3p    g3p  vb3  vss  rppd  w=0.5u  l=100u
+XRb3n    g3n  vb3  vss  rppd  w=0.5u  l=100u
 XMv3p    vtune  g3p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 
@@ -61,7 +63,7 @@ XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 * ------------------------------------------------------------------------------
 
 XCfix1   p    n    cap_cmim  w=21u  l=21u
-XCfix2   p    n    cap_cmim  w=22u  l=22u
+XCfix2   p    n    cap_cmim  w=21.7u  l=21.7u
 
 * A bank bit at 0 switches its pair in. When off, the switch's drains are
 * pulled to vdd through the bias resistors, so its junctions stay reversed.
@@ -119,12 +121,38 @@ XMb1p    bandb1  band1  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMb2n    bandb2  band2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMb2p    bandb2  band2  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-* varactor gate biases, 1.2 V over 48 kohm, 25 uA; en cuts the ladder
-XRv0     vdd   vb3   vss  rppd  w=0.5u  l=7.7u
-XRv1     vb3   vb2   vss  rppd  w=0.5u  l=17.3u
-XRv2     vb2   vb1   vss  rppd  w=0.5u  l=17.3u
-XRv3     vb1   vbot  vss  rppd  w=0.5u  l=50u
-XMvoff   vbot  en    vss  vss  sg13_lv_nmos  w=2u  l=0.13u  ng=1
+* ------------------------------------------------------------------------------
+* Varactor bias
+* ------------------------------------------------------------------------------
+
+* A shunt regulator holds its drain at a multiple of its replica's Vgs plus a
+* chain drop. The replica is built from the varactor's own 2 um fingers, so
+* the taps follow the varactor threshold over temperature and process instead
+* of vdd. The chain current is Vgs over rhigh, whose falling resistance
+* cancels most of the fall of Vgs, so the section offsets stay flat. Both
+* regulators draw from pb, so en cuts them.
+
+* vb1 and vb2
+* 4 um leaves 23 uA in the replica at tt, in weak inversion
+XMvp12   vb2   pb    vdd  vdd  sg13_lv_pmos   w=4u   l=0.5u  ng=1
+XMvr12   vb2   vg12  vss  vss  sg13_lv_nmos   w=80u  l=0.5u  ng=40  rfmode=1
+* 9 uA of chain current
+XRvb12   vg12  vss   vss  rhigh  w=0.5u  l=8.1u
+* Vgs times 1.5 sets the taps' slope near -1 mV/K at tt: -0.53 for the C-V
+* step, the rest for the tank's own drift as its swing grows with temperature
+XRva12   vg12  vm12  vss  rppd   w=0.5u  l=25u
+XRv1     vm12  vb1   vss  rppd   w=0.5u  l=70.1u
+XRv2     vb1   vb2   vss  rppd   w=0.5u  l=37.8u
+
+* vb3 has a regulator of its own, because its source leaves saturation within
+* 0.2 V of vdd and a shared one would pass that supply dependence on to vb1 and
+* vb2. 5 um still leaves 7 uA in its replica at 1.14 V, ss and -40 C.
+XMvp3    vb3   pb    vdd  vdd  sg13_lv_pmos   w=5u   l=0.5u  ng=1
+XMvr3    vb3   vg3   vss  vss  sg13_lv_nmos   w=80u  l=0.5u  ng=40  rfmode=1
+XRvb3    vg3   vss   vss  rhigh  w=0.5u  l=8.1u
+XRva3    vg3   vm3   vss  rppd   w=0.5u  l=25u
+XRv3     vm3   vb3   vss  rppd   w=0.5u  l=145u
+
 XCv1     vb1   vss   cap_cmim  w=10u  l=10u
 XCv2     vb2   vss   cap_cmim  w=10u  l=10u
 XCv3     vb3   vss   cap_cmim  w=10u  l=10u

@@ -5,14 +5,14 @@
 .subckt vt_preset vdd vss vtune preset clk vt_low vt_high en
 
 * ------------------------------------------------------------------------------
-* Ladder, 48 units of 2.5 kOhm: taps at 12, 23 and 34 units
+* Ladder, 48 units of 2.5 kOhm: taps at 12, 18 and 24 units (0.30, 0.45, 0.60 V)
 * ------------------------------------------------------------------------------
 
 * bottom unit shortened by the enable switch's resistance
 XRl1  tlow   lbot   vss  rppd  w=0.5u  l=57.9u
-XRl2  tmid   tlow   vss  rppd  w=0.5u  l=53.5u
-XRl3  thigh  tmid   vss  rppd  w=0.5u  l=53.5u
-XRl4  vdd    thigh  vss  rppd  w=0.5u  l=68.1u
+XRl2  tmid   tlow   vss  rppd  w=0.5u  l=29.18u
+XRl3  thigh  tmid   vss  rppd  w=0.5u  l=29.18u
+XRl4  vdd    thigh  vss  rppd  w=0.5u  l=116.7u
 XSl   lbot   en     vss  vss  sg13_lv_nmos  w=2u  l=0.13u  ng=1
 
 * hold the reference taps against comparator kickback
@@ -35,11 +35,11 @@ XCf   vtf    vss   cap_cmim  w=36.4u  l=36.4u
 XIpp  presetb  preset  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XIpn  presetb  preset  vss  vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
 
-* A second divider of the same 25:23 ratio carries 60 uA while preset is high,
-* because the ladder alone would take several microseconds to charge vtune's 55 pF.
+* A second divider of the same 30:18 ratio carries 60 uA while preset is high,
+* because the ladder alone would take several microseconds to charge vtune's 61 pF.
 XSbt  btop   presetb  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
-XRbt  btop   tmid     vss  rppd  w=2u  l=80.4u
-XRbb  tmid   bbot     vss  rppd  w=2u  l=74u
+XRbt  btop   tmid     vss  rppd  w=2u  l=96.5u
+XRbb  tmid   bbot     vss  rppd  w=2u  l=57.9u
 XSbb  bbot   preset   vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=1
 
 XTn   vtune  preset   tmid  vss  sg13_lv_nmos  w=3u  l=0.13u  ng=1

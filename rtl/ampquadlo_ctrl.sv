@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module ampquadlo_ctrl #(
-  parameter logic [1:0] IcpReset     = 2'b01,
+  parameter logic [1:0] IcpReset     = 2'b00,
   parameter int         PresetCycles = 288,
   parameter int         LockTimeout  = 512,
   parameter int         TrimSettle   = 4

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module ctrl_regs #(
-  parameter logic [1:0] IcpReset = 2'b01
+  parameter logic [1:0] IcpReset = 2'b00
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -29,6 +29,8 @@ module lock_detect #(
   localparam logic [Width-1:0] SlipHigh = Width'(Target + SlipLimit);
   localparam logic [Width-1:0] SlipLow  = Width'(Target - SlipLimit);
 
+  logic [1:0]          window_sync;
+  logic                window_flag;
   logic [RunBits-1:0]  in_run;
   logic [LossBits-1:0] out_run;
   logic                own_window;
@@ -37,18 +39,28 @@ module lock_detect #(
   assign slip = own_window && window_valid &&
                 (window_count >= SlipHigh || window_count <= SlipLow);
 
+  // The PFD updates in_window about 1 ns after the cycle's first pulse edge, which
+  // falls on the reference edge when the divider leads by that much, so the flag is
+  // taken through two flip-flops.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) window_sync <= '0;
+    else        window_sync <= {window_sync[0], in_window};
+  end
+
+  assign window_flag = window_sync[1];
+
   // consecutive cycles in and out of the window
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       in_run  <= '0;
       out_run <= '0;
     end else begin
-      in_run  <= (acquire && in_window) ? in_run + 1'b1 : '0;
-      out_run <= (monitor && !in_window) ? out_run + 1'b1 : '0;
+      in_run  <= (acquire && window_flag) ? in_run + 1'b1 : '0;
+      out_run <= (monitor && !window_flag) ? out_run + 1'b1 : '0;
     end
   end
 
-  assign lock_found = acquire && in_window && (in_run == RunBits'(LockCycles - 1));
+  assign lock_found = acquire && window_flag && (in_run == RunBits'(LockCycles - 1));
 
   // Count slip, over back-to-back windows of this block's own
   always_ff @(posedge clk or negedge rst_n) begin
@@ -63,6 +75,6 @@ module lock_detect #(
   end
 
   assign lock_lost = monitor &&
-                     ((!in_window && out_run == LossBits'(LossCycles - 1)) || slip);
+                     ((!window_flag && out_run == LossBits'(LossCycles - 1)) || slip);
 
 endmodule

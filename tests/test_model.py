@@ -84,7 +84,7 @@ def test_pump_mismatch_moves_the_static_offset():
     band = 4
     results = []
     for i_dn in (380e-6, 420e-6):
-        p = parameters(i_dn=[i_dn] * 7)
+        p = parameters(i_dn=[i_dn] * len(fit.VOLTS))
         v0 = p.lock_vtune(band, 32 * FREF)
         state = plant.start_state(p, FREF, band, v0, v0, 100e-12)
         _, offsets = plant.closed_loop(p, FREF, band, state, 400)
@@ -173,17 +173,19 @@ def test_lock_point_and_slope():
 def test_resample_uses_the_settled_vtune():
     points = [(v + 0.01, 2.6e9 + 200e6 * v) for v in fit.VOLTS]
     curve = fit.resample(points)
-    assert curve[3] == pytest.approx(2.6e9 + 200e6 * (0.575 - 0.01), rel=1e-9)
+    middle = fit.VOLTS.index(fit.MID)
+    assert curve[middle] == pytest.approx(2.6e9 + 200e6 * (fit.MID - 0.01), rel=1e-9)
     with pytest.raises(ValueError):
         fit.resample([(0.5, 1.0), (0.5, 2.0)])
 
 
 def test_band_table_shifts_unswept_bands():
     mid = [2.4e9 + 50e6 * band for band in range(8)]
-    swept = {4: [mid[4] + 180e6 * (v - 0.575) for v in fit.VOLTS]}
+    swept = {4: [mid[4] + 180e6 * (v - fit.MID) for v in fit.VOLTS]}
     table = fit.band_table(fit.VOLTS, swept, mid)
-    assert table[6][3] == pytest.approx(mid[6])
-    assert table[0][3] == pytest.approx(mid[0])
+    middle = fit.VOLTS.index(fit.MID)
+    assert table[6][middle] == pytest.approx(mid[6])
+    assert table[0][middle] == pytest.approx(mid[0])
 
 
 def test_preset_resistance_reproduces_the_settling():

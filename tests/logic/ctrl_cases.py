@@ -107,7 +107,7 @@ async def cold_start_83_0(dut):
 async def register_reset_values(dut):
     harness = LoopHarness(dut)
     await harness.start(closed=False)
-    reset_values = {CTRL: CTRL_DEFAULT, BAND: 4, TRIM: 16, ICP: 0b01, STATUS: 0, COUNT_LOW: 0,
+    reset_values = {CTRL: CTRL_DEFAULT, BAND: 4, TRIM: 16, ICP: 0b00, STATUS: 0, COUNT_LOW: 0,
                     COUNT_HIGH: 0, TRIM_A: 0, TRIM_B: 0}
     for addr, value in reset_values.items():
         read = await harness.read(addr)

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# pump.py   pump matching, vtune ripple and reference spur
+# ==============================================================================
+
+import resource
+
+import numpy as np
+
+from ampquadlo import bench, characterise, measure, pump, spice
+
+TARGET = bench.FREF * bench.NDIV
+TREF = 1 / bench.FREF
+VTUNE = pump.VTUNE
+MISMATCH_POINTS = (0.30, 0.45, 0.575, 0.85)
+BAND_STEP = 48e6
+KVCO_SPAN = 0.05
+
+# The capacitor corners move the bands by about 2 steps, so the search starts from
+# the band that held the target at each corner the last time it was run.
+BAND_GUESS = {"tt": 3, "slow": 6, "fast": 1}
+
+# ------------------------------------------------------------------------------
+# QVCO gain, driven through the filter's R and C2
+# ------------------------------------------------------------------------------
+
+def qvco_run(env, band, vtune):
+    """Frequency and mean vtune over the last few nanoseconds of a tuning run."""
+    folder = env.folder / f"qvco_b{band}_v{vtune:.3f}"
+    spice.run(characterise.tuning_deck(env, band, vtune, held=False), folder, name="tuning")
+    wave = spice.read_raw(folder / "tuning.raw")
+    t = wave["time"]
+    start = characterise.TUNE_STOP - characterise.TUNE_WINDOW
+    f = measure.frequency(t, wave["v(ip)"] - wave["v(in)"], 0.0, t_start=start)
+    tail = t >= start
+    mean_vtune = np.trapezoid(wave["v(vtune)"][tail], t[tail]) / (t[tail][-1] - t[tail][0])
+    return f, float(mean_vtune)
+
+
+def varactor_load(env, band):
+    """Capacitance and DC current that the biased QVCO puts on vtune at the operating
+    point, from its operating point and an ac run at 1 MHz."""
+    folder = env.folder / "varactor_load"
+    deck = bench.head(env, "QVCO load on vtune") + f"""
+Vdd      vdd    0  {{vdd}}
+Vrst     div_rst_n  0  0
+Vtune    vtune  0  dc {VTUNE} ac 1
+{characterise.qvco_fixture(band)}
+.control
+op
+let leak = -i(Vtune)
+echo "leak = $&leak"
+ac lin 1 1e6 1e6
+let cload = -imag(i(Vtune)) / (2 * pi * 1e6)
+echo "cload = $&cload"
+.endc
+.end
+"""
+    found = spice.figures(spice.run(deck, folder, name="load"))
+    for key in ("leak", "cload"):
+        if key not in found:
+            raise spice.SimulationError(f"the varactor load run printed no {key}")
+    return found["cload"], found["leak"]
+
+
+def qvco_gain(env):
+    """Band that the closer-band search would keep for the target, and its gain as the
+    secant between two vtune values around the operating point."""
+    band, tried = BAND_GUESS.get(env.corner, 3), {}
+    for _ in range(4):
+        low = qvco_run(env, band, VTUNE - KVCO_SPAN)
+        high = qvco_run(env, band, VTUNE + KVCO_SPAN)
+        slope = (high[0] - low[0]) / (high[1] - low[1])
+        if slope <= 0:
+            raise spice.SimulationError(f"band {band} does not tune up with vtune")
+        f_mid = low[0] + slope * (VTUNE - low[1])
+        tried[band] = (f_mid, slope)
+        following = min(max(band + int(np.round((TARGET - f_mid) / BAND_STEP)), 0), 7)
+        if following in tried:
+            break
+        band = following
+    band = min(tried, key=lambda key: abs(tried[key][0] - TARGET))
+    return band, *tried[band]
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    env = bench.environment()
+
+    # pump currents with the switches held on
+    iup, idn = pump.pump_currents(env, MISMATCH_POINTS)
+    mismatch, worst = pump.mismatch_pct(iup, idn)
+    operating = MISMATCH_POINTS.index(VTUNE)
+    icp = (iup[operating] + idn[operating]) / 2
+
+    # QVCO gain and load in the band that holds the target
+    band, f_mid, kvco = qvco_gain(env)
+    cvar, leak = varactor_load(env, band)
+
+    # ripple and timing at zero net charge
+    zero = pump.zero_charge(env, cvar, icp)
+    amplitude = abs(zero["tone"])
+    spur = pump.spur_dbc(kvco, amplitude, bench.FREF)
+
+    # Static offset and its parts. The detector's part is its own width error between
+    # the inner input nodes and the switch gates, the edge part the difference of its
+    # two identical input inverters' delays, and what is left comes from switching.
+    up_share = iup[operating]
+    part_mismatch = zero["dn"] * (idn[operating] - iup[operating]) / up_share
+    part_detector = -((zero["up"] - zero["dn"]) - zero["inner"])
+    part_edge = -(zero["div_delay"] - zero["ref_delay"])
+    part_switching = zero["offset"] - part_mismatch - part_detector - part_edge
+    part_leak = leak * TREF / up_share
+
+    for vtune, up, down in zip(MISMATCH_POINTS, iup, idn):
+        label = f"{vtune:.3f}".replace(".", "")
+        label = label[:-1] if label.endswith("0") else label
+        print(f"iup_ua_{label} = {up * 1e6:.3f}")
+        print(f"idn_ua_{label} = {down * 1e6:.3f}")
+    print(f"mismatch_worst_vtune_v = {MISMATCH_POINTS[worst]:.3f}")
+    print(f"band = {band}")
+    print(f"f_operating_ghz = {f_mid / 1e9:.5f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"varactor_load_pf = {cvar * 1e12:.4f}")
+    print(f"varactor_leak_na = {leak * 1e9:.4f}")
+    print(f"reference_loads = {int(bool(pump.reference_loads(env)))}")
+    print(f"charge_last_fc = {zero['charge_last'] * 1e15:.4f}")
+    print(f"ripple_fref_mv = {amplitude * 1e3:.5f}")
+    print(f"ripple_pp_mv = {zero['ripple_pp'] * 1e3:.4f}")
+    print(f"up_ps = {zero['up'] * 1e12:.2f}")
+    print(f"dn_ps = {zero['dn'] * 1e12:.2f}")
+    print(f"ref_rise_ps = {zero['ref_rise'] * 1e12:.2f}")
+    print(f"div_rise_ps = {zero['div_rise'] * 1e12:.2f}")
+    print(f"static_offset_ps = {zero['offset'] * 1e12:.2f}")
+    print(f"offset_mismatch_ps = {part_mismatch * 1e12:.2f}")
+    print(f"offset_detector_ps = {part_detector * 1e12:.2f}")
+    print(f"offset_edge_ps = {part_edge * 1e12:.2f}")
+    print(f"offset_switching_ps = {part_switching * 1e12:.2f}")
+    print(f"offset_leak_ps = {part_leak * 1e12:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"mismatch_pct = {mismatch:.3f}")
+    # this process and every ngspice run it waited for
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run(main)
