@@ -48,6 +48,7 @@ tables: setup
 
 plots: setup
 	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/phase_noise.py
 
 # block benches at one corner: make blocks CORNER=slow
 CORNER ?= tt

@@ -62,6 +62,23 @@ def reference(delay, node="ref", period=1 / FREF):
     ])
 
 
+def reference_edges(rises, node="ref", period=1 / FREF):
+    """The reference with its rising edges at the given times (a phase-stepped source),
+    through the same 50 ohm and two kit inverters as reference()."""
+    high = period / 2 - 100e-12
+    points = ["0 0"]
+    for rise in rises:
+        points.append(f"{rise:.6e} 0 {rise + 100e-12:.6e} {{vdd}} "
+                      f"{rise + 100e-12 + high:.6e} {{vdd}} {rise + 200e-12 + high:.6e} 0")
+    return "\n".join([
+        f"Vrefsrc  refsrc  0  pwl({' '.join(points)})",
+        "Rrefsrc  refsrc  refpad  50",
+        "Xrefinv1 refmid  refpad  vdd  0  sg13g2_inv_1",
+        f"Xrefinv2 {node}  refmid  vdd  0  sg13g2_inv_1",
+        "",
+    ])
+
+
 def level(bit, vdd="vdd"):
     return vdd if bit else "0"
 

@@ -165,7 +165,7 @@ def resample(points, volts=VOLTS):
     return [float(lm.table(v, x, y)) for v in volts]
 
 
-def qvco_curves(tuning):
+def qvco_curves(tuning, targets=None):
     """The bands that the search and the window check can leave the loop in, each at every
     sample point, and every band's frequency at the preset vtune (measured where the
     search needs it, otherwise on the line through the measured ones).
@@ -184,7 +184,7 @@ def qvco_curves(tuning):
             cpu += result[2]
 
     measure([(band, MID) for band in FIRST_BANDS])
-    targets = search_targets()
+    targets = search_targets() if targets is None else targets
     while True:
         mid = predicted_mid({band: results[band, MID][0] for band, v in results if v == MID})
         bands = chosen_bands(mid, targets)
@@ -233,17 +233,18 @@ STATED = {
 }
 
 
-def corner(env, tuning, pump_currents, pfd_timing):
+def corner(env, tuning, pump_currents, pfd_timing, targets=None):
     """Measure every block at this corner and fit the model.
 
     tuning(runs), pump_currents(volts) and pfd_timing(cvar, iup, idn) are the
     measurements; the bench passes functions bound to its environment. Returns the
     parameter set, the bands the loop can be left in, and the measured figures for the
-    record.
+    record. targets (output frequencies) narrow the bands swept to those that the search
+    keeps for them; the default is the whole reference range.
     """
     from ampquadlo import characterise, plant, pump
 
-    mid, bands, swept, cpu = qvco_curves(tuning)
+    mid, bands, swept, cpu = qvco_curves(tuning, targets)
     table = band_table(VOLTS, swept, mid)
     cvar = characterise.vtune_load(env, VOLTS, band=bands[len(bands) // 2])
     values = characterise.loop_filter(env)

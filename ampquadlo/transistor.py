@@ -10,7 +10,7 @@ from ampquadlo import bench, measure, spice
 
 TRIM_MID = 16
 RESET_RELEASE = 10e-9
-PHASE_STOP = RESET_RELEASE + 4.5e-9
+PHASE_STOP = RESET_RELEASE + 17e-9
 POINTS_PER_CYCLE = 40
 SETTLE_STEP = 20e-12
 
@@ -63,7 +63,8 @@ def loop_deck(env, band, start, cp_en, reference, stop, title, icp=0):
 @dataclasses.dataclass(frozen=True)
 class Preset:
     start:     float    # .ic of vtune and C1's node, V
-    div_edge:  float    # first divider edge after the reset's release, s
+    div_first: float    # first divider edge after the reset's release, s
+    div_edge:  float    # the next one, the first a whole divider period long, s
     ref_delay: float    # reference source edge to the PFD's reference input, s
     vtune:     float    # vtune at the first reference edge, phase_error before it, V
     zero:      float    # C1's node then, V
@@ -72,9 +73,13 @@ class Preset:
 
 
 def phase_run(env, band, start, name, phase_error, icp=0):
-    """First divider edge after the reset's release, vtune phase_error before it, and the
-    reference path's delay, with the pump off and the reference held until the divider
-    has started."""
+    """The first two divider edges after the reset's release, vtune and C1's node
+    phase_error before the second, and the reference path's delay, with the pump off and
+    the reference held until the divider has started.
+
+    The first edge follows the release, not the QVCO's phase, so it comes early by up to
+    a cycle of the first stage's clock, and the loop's phase step is set on the second.
+    """
     folder = env.folder / name
     deck = loop_deck(env, band, start, "0", bench.reference(RESET_RELEASE + 2e-9),
                      PHASE_STOP, f"loop phase run {name}", icp)
@@ -85,22 +90,23 @@ def phase_run(env, band, start, name, phase_error, icp=0):
     div = div[div > RESET_RELEASE]
     source = measure.crossings(t, wave["v(refsrc)"], half, +1)
     ref = measure.crossings(t, wave["v(ref)"], half, +1)
-    if div.size < 1 or source.size < 1 or ref.size < 1:
-        raise spice.SimulationError("phase run shows no divider or reference edges")
-    vtune = float(np.interp(div[0] - phase_error, t, wave["v(vtune)"]))
-    zero = float(np.interp(div[0] - phase_error, t, wave["v(xtop.xfilter.zero)"]))
-    return div[0], ref[0] - source[0], vtune, zero, cpu
+    if div.size < 2 or source.size < 1 or ref.size < 1:
+        raise spice.SimulationError("phase run shows fewer than two divider edges or no "
+                                    "reference edge")
+    vtune = float(np.interp(div[1] - phase_error, t, wave["v(vtune)"]))
+    zero = float(np.interp(div[1] - phase_error, t, wave["v(xtop.xfilter.zero)"]))
+    return div[0], div[1], ref[0] - source[0], vtune, zero, cpu
 
 
 def preset(env, band, target, phase_error, icp=0):
     """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
     when the first reference edge arrives."""
-    _, _, moved, _, cpu1 = phase_run(env, band, target, "phase1", phase_error, icp)
+    _, _, _, moved, _, cpu1 = phase_run(env, band, target, "phase1", phase_error, icp)
     start = target - (moved - target)
-    div_edge, ref_delay, vtune, zero, cpu2 = phase_run(env, band, start, "phase2",
-                                                       phase_error, icp)
-    return Preset(start=start, div_edge=div_edge, ref_delay=ref_delay, vtune=vtune,
-                  zero=zero, cpu=cpu1 + cpu2, simulated=2 * PHASE_STOP)
+    div_first, div_edge, ref_delay, vtune, zero, cpu2 = phase_run(env, band, start, "phase2",
+                                                                  phase_error, icp)
+    return Preset(start=start, div_first=div_first, div_edge=div_edge, ref_delay=ref_delay,
+                  vtune=vtune, zero=zero, cpu=cpu1 + cpu2, simulated=2 * PHASE_STOP)
 
 
 # ------------------------------------------------------------------------------
@@ -116,12 +122,18 @@ class ClosedRun:
 
 
 def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
-    """The whole transistor deck from the preset state for a number of reference cycles,
-    the first reference edge phase_error before the first divider edge."""
+    """The whole transistor deck from the preset state for a number of reference cycles.
+
+    A reference edge meets the divider's first edge, so the pump does not act on it, and
+    the next comes phase_error before the divider's second edge, which is the phase step;
+    the reference is regular from there on.
+    """
     first_ref = state.div_edge - phase_error
     stop = first_ref + cycles / bench.FREF
-    deck = loop_deck(env, band, state.start, "vdd",
-                     bench.reference(first_ref - state.ref_delay - 50e-12), stop,
+    lead = state.ref_delay + 50e-12
+    rises = [state.div_first - lead] + [first_ref - lead + k / bench.FREF
+                                        for k in range(cycles + 1)]
+    deck = loop_deck(env, band, state.start, "vdd", bench.reference_edges(rises), stop,
                      f"loop closed on transistors, {cycles} reference cycles", icp)
     if extra_save:
         deck = deck.replace("save v(refsrc)", f"save {extra_save} v(refsrc)")
@@ -129,7 +141,7 @@ def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
     wave = spice.read_raw(env.folder / name / "loop.raw")
 
     t = wave["time"]
-    before = t < first_ref - 100e-12
+    before = t < state.div_first - 300e-12
     quiet = max(wave["v(xtop.up)"][before].max(), wave["v(xtop.dn)"][before].max())
     if quiet > env.vdd / 2:
         raise spice.SimulationError(f"the pump acted before the first reference edge "
@@ -168,7 +180,8 @@ def check(env, band, state, phase_error, cycles, icp=0):
     return {"counts": counts, "count_ok": all(count == bench.NDIV for count in counts),
             "sign_ok": sign_ok, "vtune_rise": vtune_last - vtune[0],
             "offset_first": offsets[0], "offset_last": offsets[-1], "cpu": run.cpu,
-            "offsets": offsets, "vtune": vtune[:offsets.size], "zero": zero[:offsets.size]}
+            "offsets": offsets, "vtune": vtune[:offsets.size], "zero": zero[:offsets.size],
+            "times": ref[:offsets.size]}
 
 
 # ------------------------------------------------------------------------------

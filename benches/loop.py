@@ -5,6 +5,7 @@
 
 import argparse
 import functools
+import sys
 
 import numpy as np
 
@@ -26,10 +27,10 @@ CPU_LIMIT = 30 * 60
 # Model
 # ------------------------------------------------------------------------------
 
-def fitted(env):
+def fitted(env, targets=None):
     tuning = functools.partial(characterise.tuning, env)
     return fit.corner(env, tuning, functools.partial(pump.pump_currents, env),
-                      functools.partial(pump.detector_timing, env))
+                      functools.partial(pump.detector_timing, env), targets)
 
 
 def loop_gain(parameters, bands):
@@ -49,7 +50,14 @@ def model(env):
     parameters, bands, record = fitted(env)
     path = env.folder / "model.json"
     parameters.save(path, "benches/loop.py model at this corner")
-    lock_time, starts = logicbench.lock_time(env.folder, path)
+
+    # A cold start that never locks leaves the lock-time row without a figure, which
+    # fails it, while the loop-gain figures still stand.
+    try:
+        lock_time, starts = logicbench.lock_time(env.folder, path)
+    except logicbench.BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        lock_time, starts = None, {}
 
     bandwidth, far, margin, low, crossings = loop_gain(parameters, bands)
     low_limit, high_limit = LIMITS["bandwidth"]
@@ -71,7 +79,9 @@ def model(env):
     print(f"preset_slot_room_us = {slot - record['preset_settle_us']:.3f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"phase_margin_deg = {margin:.3f}")
-    print(f"lock_time_us = {lock_time:.3f}")
+    print(f"cold_starts_finished = {int(lock_time is not None)}")
+    if lock_time is not None:
+        print(f"lock_time_us = {lock_time:.3f}")
 
     # the jitter row is held at typical only
     if env.corner == "tt":
@@ -123,7 +133,8 @@ def compare(parameters, band, vtune, zero, offsets):
     model_vtune, model_offsets = plant.closed_loop(parameters, FREF, band, state, vtune.size)
     count = min(offsets.size, model_offsets.size)
     return (measure.agreement(vtune, model_vtune),
-            float(np.max(np.abs(model_offsets[:count] - offsets[:count]))), model_vtune)
+            float(np.max(np.abs(model_offsets[:count] - offsets[:count]))),
+            (model_offsets[:offsets.size], model_vtune))
 
 
 def whole(env, parameters, band, state, cycles):
@@ -133,15 +144,22 @@ def whole(env, parameters, band, state, cycles):
     offsets = measure.edge_offsets(ref, div)
     vtune, zero = vtune[:offsets.size], zero[:offsets.size]
     lock = measure.lock_state(offsets, float(run.wave["v(vtune)"][-1]))
-    share, offset_error, model_vtune = compare(parameters, band, vtune, zero, offsets)
-    np.savetxt(env.folder / "trajectory.csv",
-               np.column_stack([ref[:offsets.size] - ref[0], offsets, vtune, model_vtune]),
-               delimiter=",", header="time_s,offset_s,vtune_v,model_vtune_v", comments="")
+    share, offset_error, model = compare(parameters, band, vtune, zero, offsets)
+    trajectory(env, ref[:offsets.size], offsets, vtune, model)
     return lock, offsets, share, offset_error, run.cpu
 
 
+def trajectory(env, times, offsets, vtune, model):
+    """The transistor run and the model, once a reference cycle, for the lock plot."""
+    np.savetxt(env.folder / "trajectory.csv",
+               np.column_stack([times - times[0], offsets, vtune, model[0], model[1]]),
+               delimiter=",", header="time_s,offset_s,vtune_v,model_offset_s,model_vtune_v",
+               comments="")
+
+
 def loop(env, full):
-    parameters, bands, _ = fitted(env)
+    # only the band that the search keeps for 81.25 MHz is swept
+    parameters, bands, _ = fitted(env, [bench.NDIV * FREF])
     band = plant.search(parameters, FREF)
     vlock, f_run, v_run = lock_point(env, parameters, band)
     model_lock = parameters.lock_vtune(band, bench.NDIV * FREF)
@@ -191,8 +209,9 @@ def loop(env, full):
     settled, settle_offsets, settle_cpu = transistor.settle(
         env, points, cvar, state.vtune, state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
     result = transistor.check(env, band, state, PHASE_ERROR, CHECK_CYCLES)
-    share, offset_error, _ = compare(parameters, band, result["vtune"], result["zero"],
-                                     result["offsets"])
+    share, offset_error, model = compare(parameters, band, result["vtune"], result["zero"],
+                                         result["offsets"])
+    trajectory(env, result["times"], result["offsets"], result["vtune"], model)
     print(f"form_whole = 0")
     print(f"settle_offset_ps = {settled.offset * 1e12:.3f}")
     print(f"settle_drift_ps = {settled.drift * 1e12:.4f}")

@@ -5,10 +5,12 @@
 
 import concurrent.futures
 
+import numpy as np
+
 from ampquadlo import bench, measure, spice
 
 BANDS = range(8)
-VTUNE = (0.25, 0.575, 0.90)
+VTUNE = (0.25, 0.45, 0.90)
 SIGNS = (+1, -1)
 TRIM_MID = 16
 STOP = 12e-9
@@ -16,7 +18,7 @@ WINDOW = 4e-9
 WORKERS = 3
 STEP = 7e-12
 TARGET = 2.6e9
-SEARCH_LEFT = 34e6
+COUNT_CYCLES = 256
 TEMPS = (-40, 125)
 PUSH = 0.06
 
@@ -85,6 +87,24 @@ def measure_run(env, band, vtune, sign, temp=None, supply=None):
     }
 
 
+def search_left(centres):
+    """Largest error the closer-band search hands the loop, Hz.
+
+    centres holds each band's frequency at the preset vtune, lowest band first.
+    """
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size < 2:
+        raise ValueError(f"search_left needs two bands or more, got shape {centres.shape}")
+    if not np.all(np.isfinite(centres)):
+        raise ValueError("a band centre is NaN or infinite")
+    steps = np.diff(centres)
+    if np.any(steps <= 0):
+        band = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise ValueError(f"band {band} is not above band {band - 1} at the preset vtune")
+    count = bench.NDIV * bench.FREF / COUNT_CYCLES
+    return steps.max() / 2 + count
+
+
 def main():
     env = bench.environment()
     cases = [(band, vtune, sign) for band in BANDS for vtune in VTUNE for sign in SIGNS]
@@ -95,7 +115,7 @@ def main():
         runs = dict(zip(cases, done))
 
         # drift over temperature and pushing by the supply, in the band that holds
-        # 2.6 GHz near mid-window
+        # 2.6 GHz at the preset vtune
         held = min(BANDS, key=lambda band: abs(runs[band, VTUNE[1], +1]["f"] - TARGET))
         supplies = (env.vdd - PUSH, env.vdd + PUSH)
         options = [{"temp": temp} for temp in TEMPS] + [{"supply": vdd} for vdd in supplies]
@@ -110,18 +130,22 @@ def main():
     sequence_ok = all(run["leads"] for run in runs.values())
     detector_ok = all(run["seq"] == run["leads"] for run in runs.values())
 
+    centres = [runs[band, VTUNE[1], +1]["f"] for band in BANDS]
+    left = search_left(centres)
     drift = hot - cold
-    room = (min(high - low for low, high in curves) - 2 * SEARCH_LEFT) / 2
+    room = (min(high - low for low, high in curves) - 2 * left) / 2
 
     for band in BANDS:
         low, mid, high = (runs[band, vtune, +1]["f"] for vtune in VTUNE)
         print(f"band{band}_f025_ghz = {low / 1e9:.5f}")
-        print(f"band{band}_f0575_ghz = {mid / 1e9:.5f}")
+        print(f"band{band}_f045_ghz = {mid / 1e9:.5f}")
         print(f"band{band}_f090_ghz = {high / 1e9:.5f}")
         print(f"band{band}_kvco_mhz_per_v = {(high - low) / (VTUNE[-1] - VTUNE[0]) / 1e6:.2f}")
     print(f"overlap_pair = {pair}")
     print(f"swing_min_v = {min(run['swing'] for run in runs.values()):.4f}")
     print(f"mon_seq_agrees = {int(detector_ok)}")
+    print(f"band_step_max_mhz = {np.diff(centres).max() / 1e6:.3f}")
+    print(f"search_left_mhz = {left / 1e6:.3f}")
     print(f"drift_band = {held}")
     print(f"drift_mhz = {drift / 1e6:.3f}")
     print(f"drift_room_mhz = {room / 1e6:.3f}")

@@ -63,7 +63,7 @@ XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
 * ------------------------------------------------------------------------------
 
 XCfix1   p    n    cap_cmim  w=21u  l=21u
-XCfix2   p    n    cap_cmim  w=21.7u  l=21.7u
+XCfix2   p    n    cap_cmim  w=21.72u  l=21.72u
 
 * A bank bit at 0 switches its pair in. When off, the switch's drains are
 * pulled to vdd through the bias resistors, so its junctions stay reversed.
@@ -129,33 +129,39 @@ XMb2p    bandb2  band2  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * chain drop. The replica is built from the varactor's own 2 um fingers, so
 * the taps follow the varactor threshold over temperature and process instead
 * of vdd. The chain current is Vgs over rhigh, whose falling resistance
-* cancels most of the fall of Vgs, so the section offsets stay flat. Both
-* regulators draw from pb, so en cuts them.
+* cancels part of the fall of Vgs. Both regulators draw from pb, so en cuts
+* them.
+
+* The replica's finger count sets the taps' slope, about -0.63 mV/K at tt with
+* 22 fingers, which zeroes the held-band drift at the preset vtune of 0.45 V.
+* 40 fingers gave -1.0 mV/K and +13 MHz of drift there.
 
 * vb1 and vb2
-* 4 um leaves 23 uA in the replica at tt, in weak inversion
-XMvp12   vb2   pb    vdd  vdd  sg13_lv_pmos   w=4u   l=0.5u  ng=1
-XMvr12   vb2   vg12  vss  vss  sg13_lv_nmos   w=80u  l=0.5u  ng=40  rfmode=1
-* 9 uA of chain current
+XMvp12   vb2r  pb    vdd  vdd  sg13_lv_pmos   w=4u   l=0.5u  ng=1
+XMvr12   vb2r  vg12  vss  vss  sg13_lv_nmos   w=44u  l=0.5u  ng=22  rfmode=1
 XRvb12   vg12  vss   vss  rhigh  w=0.5u  l=8.1u
-* Vgs times 1.5 sets the taps' slope near -1 mV/K at tt: -0.53 for the C-V
-* step, the rest for the tank's own drift as its swing grows with temperature
-XRva12   vg12  vm12  vss  rppd   w=0.5u  l=25u
-XRv1     vm12  vb1   vss  rppd   w=0.5u  l=70.1u
-XRv2     vb1   vb2   vss  rppd   w=0.5u  l=37.8u
+XRva12   vg12  vm12  vss  rppd   w=0.5u  l=21.73u
+XRv1     vm12  vb1r  vss  rppd   w=0.5u  l=60.92u
+XRv2     vb1r  vb2r  vss  rppd   w=0.5u  l=34.59u
 
 * vb3 has a regulator of its own, because its source leaves saturation within
 * 0.2 V of vdd and a shared one would pass that supply dependence on to vb1 and
-* vb2. 5 um still leaves 7 uA in its replica at 1.14 V, ss and -40 C.
-XMvp3    vb3   pb    vdd  vdd  sg13_lv_pmos   w=5u   l=0.5u  ng=1
-XMvr3    vb3   vg3   vss  vss  sg13_lv_nmos   w=80u  l=0.5u  ng=40  rfmode=1
+* vb2. 5 um still leaves 9 uA in its replica at 1.14 V, ss and -40 C.
+XMvp3    vb3r  pb    vdd  vdd  sg13_lv_pmos   w=5u   l=0.5u  ng=1
+XMvr3    vb3r  vg3   vss  vss  sg13_lv_nmos   w=44u  l=0.5u  ng=22  rfmode=1
 XRvb3    vg3   vss   vss  rhigh  w=0.5u  l=8.1u
-XRva3    vg3   vm3   vss  rppd   w=0.5u  l=25u
-XRv3     vm3   vb3   vss  rppd   w=0.5u  l=145u
+XRva3    vg3   vm3   vss  rppd   w=0.5u  l=22.22u
+XRv3     vm3   vb3r  vss  rppd   w=0.5u  l=128.86u
 
-XCv1     vb1   vss   cap_cmim  w=10u  l=10u
-XCv2     vb2   vss   cap_cmim  w=10u  l=10u
-XCv3     vb3   vss   cap_cmim  w=10u  l=10u
+* Each tap reaches the gate resistors through a 660 kHz low-pass. A capacitor
+* straight on a regulator output raises the noise near 1 MHz instead, because
+* the shunt loop's output impedance rises with frequency there.
+XRf1     vb1r  vb1   vss  rhigh  w=0.5u  l=36.8u
+XRf2     vb2r  vb2   vss  rhigh  w=0.5u  l=36.8u
+XRf3     vb3r  vb3   vss  rhigh  w=0.5u  l=36.8u
+XCv1     vb1   vss   cap_cmim  w=40u  l=40u
+XCv2     vb2   vss   cap_cmim  w=40u  l=40u
+XCv3     vb3   vss   cap_cmim  w=40u  l=40u
 
 * ------------------------------------------------------------------------------
 * Tanks and coupling

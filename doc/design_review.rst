@@ -8,8 +8,10 @@ ampquadlo design review table
 The plan was reviewed before any circuit was designed, by reviewers who had
 only the specification and the plan. Each finding below is named R1 to R12 as
 in the review of the plan. Table 1.1 gives the failing case, the severity, the
-fix and the test or run that covers it now. A run named "tune" or "loop" is the
-signoff bench of that name on the schematic.
+fix and the test or run that covers it now. A run named after a bench (tune,
+pump, iq, skew, model, loop, logic) is the signoff bench of that name, on the
+schematic, in CI's signoff run. A logic case is a case of the logic bench,
+which closes the logic's loops around the loop model.
 
 .. list-table:: Table 1.1  Findings R1 to R12
    :header-rows: 1
@@ -35,9 +37,12 @@ signoff bench of that name on the schematic.
      - Closer-band rule, the wider span of R1, and the two window
        comparators in vt_preset read after lock. The logic steps one band
        toward the centre and relocks once, else band_fail.
-     - vt_preset's block bench (trip points). The logic bench cases at band
-       edges and the model's cold start are not built yet and are listed in
-       signoff/pending.
+     - Logic cases lock_point_low_edge and lock_point_high_edge (locks at the
+       window's edges are accepted), lock_point_above_window and
+       lock_point_below_window (one band step, then a lock inside), and the
+       cold starts at 80.0, 81.25 and 83.0 MHz. The model bench repeats the
+       cold starts around the parameter set fitted at tt, slow and fast.
+       The window is now 0.30 to 0.60 V (V6).
    * - R3
      - cap_cmim and wiring move the tank by -3.8/+4.3 % and the QVCO runs
        about 2 % off its tank, so a 2.44 to 2.78 GHz design misses the range.
@@ -52,39 +57,38 @@ signoff bench of that name on the schematic.
      - serious
      - Offset-binary trim of +-15.5 LSB steering the coupling tails, mon_xor as
        two half cells with exchanged ports, comparator sigma at most 1 mV.
-     - The trim reach is measured on the QVCO at tt (see the datasheet's QVCO
-       section). The iq bench with mismatch and the logic cases at +-5.8,
-       +-6.0 and +-6.3 deg are not built yet and are listed in
-       signoff/pending.
+     - Logic cases r4_trim_plus_5_8 to r4_trim_minus_6_3: with 0.42 deg a
+       code, +6.3 deg saturates the search and fails the trim as it must, and
+       the other five pass. The iq bench with mismatch at tt, slow and fast
+       (iq.quad_pass and iq.error_deg).
    * - R5
      - The four varactors move C2 by up to +-30 % and the PFD's sampling
        costs 4.4 deg, leaving about 46 deg of phase margin at the fast corner.
      - serious
      - R 7.0 kohm, C1 52 pF, C2 2.6 pF in total on vtune (C1/C2 = 20), with
        the model taking C2 as a function of vtune.
-     - loop_filter's block bench measures R, C1 and the zero. The loop bench
-       measures the QVCO's load on vtune at each corner's lock point: 0.78,
-       1.33 and 2.58 pF at tt, slow and fast, so C2 moves well beyond the
-       planned 1 pF share at the fast corner's low lock point.
-       model.bandwidth_mhz and model.phase_margin_deg are not built yet and
-       are listed in signoff/pending.
+     - model.bandwidth_mhz and model.phase_margin_deg at tt, slow and fast,
+       with C2 as the filter's own capacitor plus the QVCO's load measured at
+       every sampled vtune (0.6 to 2.9 pF), and the PFD's sampling and the
+       measured divider delay in the loop gain. The filter was resized (V6).
    * - R6
      - A binary divider count read across the clock crossing can be sampled
        mid-carry and fake a slip of 256.
      - serious
      - Gray-coded counter with a two-flop synchroniser on the reference's
        falling edge.
-     - The logic is not built yet. Its cocotb case with divider edges within
-       +-20 ps of the reference is listed in signoff/pending.
+     - Logic case r6_counter_crossing: divider edges within +-20 ps of the
+       reference with old or new bits taken at random, every 256-cycle count
+       read 255 to 257 over 4327 reads. A binary counter fails the case.
    * - R7
      - A count-based lock detector accepts a loop railed 5 MHz short, and
        relock repeats forever.
      - serious
      - Phase-based lock from the PFD's in_window flag, the vtune window check
        and at most three relocks before lock_fail.
-     - The PFD's block bench checks in_window at +-0.5 and +-2 ns. The logic
-       bench's can't-succeed case is not built yet and is listed in
-       signoff/pending.
+     - Logic cases band_beyond_top (a target above the top band ends in
+       band_fail) and fourth_loss_sets_lock_fail. The PFD's block bench shows
+       in_window at 0, +-0.5, +-2, +-5.5 and +-6 ns.
    * - R8
      - A parallel QVCO can run with I leading or lagging Q, and the XOR reads
        both alike, so the trim can converge on the image.
@@ -101,29 +105,31 @@ signoff bench of that name on the schematic.
      - serious
      - 20 mV start offset, 1.2 us at 40 points a cycle, and the two-run split
        where a corner still passes 30 minutes.
-     - The loop bench prints the CPU time of its transistor run (loop.cpu_s)
-       and of its settling run at every corner, and the README records them.
-       The whole 1.2 us transistor run took 3023 s of CPU at tt (make
-       loop-full) and locked, so CI uses the two-run split at every corner.
+     - The loop bench runs the whole transistor loop from a 300 ps phase step
+       at the loop's own lock point for as many cycles as the model says the
+       lock criterion needs plus eight, where the CPU that its phase runs
+       predict fits in 30 minutes, and the split elsewhere. It prints which
+       form ran and the CPU of each run (V5).
    * - R10
      - quad_pass stayed set after writes that change the error.
      - minor
      - Any write to comp_en, BAND or TRIM clears it.
-     - The logic is not built yet. Its bench case is listed in signoff/pending.
+     - Logic case r10_writes_clear_quad_pass.
    * - R11
      - TRIM_AB could not hold c1 and c2, and a synchronous reset never reaches
        the divider clock domain while the QVCO is off.
      - minor
      - TRIM_A and TRIM_B of 5 bits each, and an asynchronous reset of the
        divider domain.
-     - The Icarus reset test and the logic case with a large monitor offset
-       are not built yet and are listed in signoff/pending.
+     - The Icarus reset test (no output unknown after reset, with every other
+       input at X or Z) and the logic case trim_cannot_succeed (8 deg of error
+       and 1.2 deg of monitor offset, TRIM_A and TRIM_B read back).
    * - R12
      - The rounded mean of c1 and c2 can be one LSB (0.42 deg) off, not half.
      - minor
      - Budgeted at one LSB.
-     - The iq bench against the stretch row is not built yet and is listed in
-       signoff/pending.
+     - The iq bench against the stretch row iq_error_stretch, printed at tt,
+       slow and fast.
 
 2. Cases from a second review
 =============================
@@ -147,8 +153,9 @@ kept here with its outcome in Table 2.1.
      - serious
      - Rule for the logic: quad_pass is cleared at every sequence start, and
        with auto_trim at 0 the QVCO starts with the code held in TRIM.
-     - The logic is not built yet. The rule is in the control logic's
-       description and the case is listed in signoff/pending.
+     - Logic case s1_frozen_trim_after_relock, and the logic fault
+       logic_quad_pass_kept (quad_pass left set at a sequence start), which the
+       logic bench catches.
    * - S2
      - With mon_en cleared, an automatic relock reads an unpowered monitor,
        so the sequence check and the trim fail or pass at random.
@@ -157,22 +164,19 @@ kept here with its outcome in Table 2.1.
        QVCO start until the trim ends, and CTRL.mon_en decides only whether
        they stay on. In the circuit, mon_en gates the monitor's bias tap and
        mon_seq's enable, so one output of the logic serves both.
-     - The logic is not built yet. The rule is in the control logic's
-       description and the case is listed in signoff/pending.
+     - Logic case s2_monitor_held_through_relock.
    * - S3
      - A band spans about 82 MHz and the search may leave the target 34 MHz
        from its centre, so about +-7 MHz remains for drift after lock. A
        varactor threshold that moves by 1 mV/K shifts the curve by far more
        over -40 to 125 C, and the window is checked only once.
      - serious
-     - The case holds for this design. With band and vtune held, the QVCO
-       moves by -20.7 MHz from -40 to 125 C at the slow corner's process and
-       supply, against 4.8 MHz of room. The fix at the cause is a varactor
-       gate bias that tracks the varactor's threshold instead of a resistive
-       ladder from vdd. It is not built yet, so the row stays unmet.
-     - The project row held_band_drift, from two more runs of the tune bench
-       at -40 and 125 C with band and vtune held, at tt, slow and fast. It is
-       listed in signoff/pending with its figures.
+     - The case held for the first core: -20.7 MHz from -40 to 125 C at the
+       slow corner against 4.8 MHz of room. The varactor gate biases now track
+       the varactor's threshold (V1).
+     - The project row held_band_drift, from two runs of the tune bench at
+       -40 and 125 C with band and vtune held at the preset vtune, at tt,
+       slow and fast.
    * - S4
      - Bandwidth and phase margin can pass on a Kvco averaged over 0.25 to
        0.575 V while a valid lock point with a local Kvco hump fails.
@@ -180,5 +184,9 @@ kept here with its outcome in Table 2.1.
      - Rule for the model: Kvco is sampled at most 0.1 V apart over 0.30 to
        0.85 V in the bands used, and the bandwidth furthest from 2 MHz and the
        smallest phase margin over those points are reported.
-     - The model is not built yet. The rule is in the model's description and
-       the case is listed in signoff/pending.
+     - The model bench samples the tuning curve 0.075 to 0.1 V apart over 0.30
+       to 0.85 V in every band that the search or the window check can leave
+       the loop in, and reports the bandwidth furthest from 2 MHz and the
+       smallest margin over the samples inside the lock window, with the point
+       that gave each. The filter fault filter_resistor_short moves
+       model.phase_margin_deg and is caught.

@@ -2,9 +2,9 @@
 ampquadlo failure notes
 =======================
 
-Each note gives a design failure met while the first transistor loop was
-built, its cause and its fix. Figures are from the schematic at tt unless a
-corner is named.
+Each note gives a design failure met while the blocks, the logic and the loop
+model were built, its cause and its fix. Figures are from the schematic at tt
+unless a corner is named.
 
 1. QVCO
 =======
@@ -47,6 +47,49 @@ capacitors, and band 0 spans about 88 MHz.
 The 2 um pass gates that feed pbias to several picofarads of tail gates are
 about 10 kohm at slow and cold, so the tail currents drifted for tens of
 nanoseconds after the swing began. They are now 10 um.
+
+1.6 Held band drifted out of its room
+-------------------------------------
+
+With band and vtune held, the QVCO moved by -20.7 to -22.7 MHz from -40 to
+125 C against 4.8 to 14.9 MHz of room, and pushed at -129 MHz/V. The varactor
+gate biases came from a ladder off vdd while the varactor threshold falls by
+about 1 mV/K. The biases now come from two shunt regulators built around a
+replica of the varactor device, so they follow its threshold (design review
+V1).
+
+1.7 Section offsets grew with temperature
+-----------------------------------------
+
+The first replica bias fed its rppd offsets from the constant-gm current, which
+rises by about 70 % from -40 to 125 C, so the 0.17 V section offsets grew by
+over 100 mV. The chain current is now the replica's Vgs over an rhigh
+resistor.
+
+1.8 Top varactor tap had no headroom
+------------------------------------
+
+A bias that tracks the threshold cannot rise above about vdd - 0.1 V at 1.14 V
+and -40 C, so the ladder's 1.10 V top tap became 1.0 V, and Kvco falls above
+about 0.6 V of vtune (to 80 to 90 MHz/V at 0.85 V). This is why the lock window
+moved to 0.30 to 0.60 V (see 3.5).
+
+1.9 Replica bias pushed and was noisy
+-------------------------------------
+
+The first build pushed at -60 to -68 MHz/V because the vb3 regulator's PMOS
+feed went into triode near vdd, and it put 110 to 140 nV/rtHz on the varactor
+gates at 1 MHz, mostly pbias flicker through a PTAT sink. vb3 got the same
+multiplier as the main regulator, the sink was replaced by the rhigh chain, and
+the gate resistors were lengthened to 100 um. The gates now see 60 to 85
+nV/rtHz at 1 MHz.
+
+1.10 Band 0 too narrow at slow
+------------------------------
+
+With the new bias, band 0 spanned 77.5 MHz at slow and left 4.7 MHz of room.
+The coupling capacitors of the varactor sections grew from 20 to 25 um, giving
+85.3 MHz.
 
 2. CML chain and bias
 =====================
@@ -120,6 +163,35 @@ the loop bench uses the specification's two-run split. KLU and looser
 tolerances saved under 15 %. The whole run is kept as make loop-full, and its
 result is recorded in the README.
 
+3.5 Loop bandwidth could not be held over 0.30 to 0.85 V
+--------------------------------------------------------
+
+With Kvco falling from about 240 MHz/V at 0.45 V to 80 to 90 MHz/V at 0.85 V,
+the model gave 1.10 to 3.00 MHz of bandwidth over the old lock window at tt
+alone, and 0.89 to 3.29 MHz over the three corners, so no pump current could
+meet 1.4 to 2.6 MHz. The lock window moved to 0.30 to 0.60 V with the preset at
+0.45 V, where Kvco stays within 200 to 250 MHz/V, and the filter was set from
+the measured gain and load: R 6.0 kohm, C1 60 pF, C2 0.6 pF (the varactors add
+0.6 to 2.9 pF), and the pump's reset code 00 (design review V6).
+
+3.6 Tuning runs read vtune 13 mV high
+-------------------------------------
+
+When the QVCO starts, its varactors push charge into vtune, which then drains
+through the filter's R with a time constant of about 20 ns, so a 12 ns tuning
+run driven through the filter ends with vtune about 13 mV above C1's node. The
+model pairs each run's frequency with the vtune measured over its last 4 ns,
+not with the driving voltage.
+
+3.7 Static offset came from the reference's edge
+------------------------------------------------
+
+The whole loop settled with the divider 34 to 58 ps late, against -25 ps in
+the split's settling run. One kit inverter drives the PFD, both window
+comparators and the monitor's comparator, so the reference's edge at the PFD
+is 178 ps instead of 29 ps, which moves the offset by about +40 ps. The pump
+bench and the model's detector fit now place those loads on the reference.
+
 4. Measurement code
 ===================
 
@@ -129,6 +201,29 @@ result is recorded in the README.
 The reader split complex values at the comma, which shifted every row, and a
 cut-off file raised numpy's error instead of the project's. Complex values are
 now parsed as pairs and a short row is reported as cut off.
+
+4.2 CPU of runs side by side
+----------------------------
+
+The CPU of a run was the growth of the children's resource usage across it,
+which also counted every other run that ended meanwhile in another thread, so
+three workers read three times the CPU. Each run's CPU is now read from its own
+process with wait4.
+
+4.3 Zero-net-charge search
+--------------------------
+
+A residual of 0.7 fC a cycle changed the fref tone by about 15 %, and the net
+charge grows about 1.4 times as fast as Icp with the offset, not once. The
+pump bench interpolates the tone and the timing to zero charge between two runs
+that end at the same instant.
+
+4.4 Window sample after the end of a run
+----------------------------------------
+
+The zero-charge runs ended 1 ns after the last reference edge, before the
+window's sample (1.4 ns at slow), so the model bench found no sampling edge.
+They now end 2.5 ns after it.
 
 5. Quadrature monitor
 =====================
@@ -224,6 +319,40 @@ then pumped for 10 ns every cycle. The block bench starts it idle with .ic,
 and the loop bench checks that UP and DN stay low until the first reference
 edge.
 
+6.7 Stale in_window near half a period
+--------------------------------------
+
+The window flip-flop's clock came from the reference and divider levels and
+never rose when their high phases covered the whole cycle, so in_window kept
+its old value at offsets near half a period. A TSPC toggle flip-flop now
+changes state at the first rising edge of UP or DN in every cycle, an XOR with
+a delayed copy makes a pulse of each toggle, and that pulse's delayed edge
+clocks the window flip-flop 0.73 to 1.51 ns after the first pulse edge
+(design review V4).
+
+6.8 Toggle flip-flop toggled twice
+----------------------------------
+
+A static master-slave toggle clocked by the busy signal and its inverse
+toggled twice on a 280 ps pulse, because both transmission gates conducted at
+the falling edge. It is a TSPC stage now.
+
+6.9 Alternating window sample delay
+-----------------------------------
+
+With the XOR taken straight after the toggle, the sample delay alternated by
+60 to 110 ps from cycle to cycle. The pulse is made first and only its rising
+edge is delayed, which leaves 10 to 25 ps. A 0.6 ns pulse did not pass the
+second RC at tt and slow, so the first RC was lengthened to widen it.
+
+6.10 DN replica matched to 4 % rms
+----------------------------------
+
+The one-finger replica at 0.5 um ran in weak inversion and the sampled pump
+reached 9.2 % of UP/DN mismatch. The DN source is now 200 um by 3 um, its
+replica 10 um by 3 um, and the DN switches 8 um, which gives 1.4 to 1.8 % rms
+and at most 4.1 % over 20 seeds.
+
 7. Benches
 ==========
 
@@ -232,3 +361,42 @@ edge.
 
 The first step of a run started from .ic failed with a time step too small at
 a cap_cmim's 55 mohm series node. A first step of 0.1 ps lets every run start.
+
+7.2 Frozen operating points of the noise runs
+---------------------------------------------
+
+The tank's operating point frozen at a phase of the cycle did not converge
+with the divider running, so the noise decks hold the divider in reset.
+ngspice's .noise needs an ac input, so every noise deck has a dummy one.
+
+7.3 ISF kicks clustered
+-----------------------
+
+Kicks spaced by 7/24 of a cycle clustered when the QVCO ran 0.8 % fast, and a
+single crossing a tank read the I/Q mode's ringing as about 0.1 mrad of phase.
+The kicks are now spaced by the golden ratio of a cycle, and each phase step is
+read from both edges of I and Q at the same instants.
+
+8. Control logic
+================
+
+8.1 A port named ref
+--------------------
+
+ref is a keyword of SystemVerilog, so the port did not parse. It is the escaped
+identifier \ref.
+
+8.2 Icarus Verilog 13 limits
+----------------------------
+
+Icarus stopped at inside expressions and wanted a cast on a ternary of enum
+values, so the controls are decoded with a case and the next state with
+if and else. Its $isunknown misread a masked value inside an automatic task,
+so the reset test compares the reduction XOR of the masked value with X.
+
+8.3 in_window changes near the sampling edge
+--------------------------------------------
+
+The PFD updates in_window 0.7 to 1.6 ns after the cycle's first pulse edge,
+which falls on the reference edge when the divider leads by about that much.
+The lock detector takes the flag through two flip-flops.

@@ -30,10 +30,10 @@ def figures(log):
 
 def tuning_curves(run, corner, out):
     found = figures(run / "tune" / corner / "command.log")
-    vtune = [0.25, 0.575, 0.90]
+    vtune = [0.25, 0.45, 0.90]
     fig, axis = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band in range(8):
-        keys = [f"band{band}_f025_ghz", f"band{band}_f0575_ghz", f"band{band}_f090_ghz"]
+        keys = [f"band{band}_f025_ghz", f"band{band}_f045_ghz", f"band{band}_f090_ghz"]
         if not all(key in found for key in keys):
             raise SystemExit(f"error: band {band} is missing from the tune log")
         axis.plot(vtune, [found[key] for key in keys], marker="o", label=f"band {band}")
@@ -47,17 +47,30 @@ def tuning_curves(run, corner, out):
     fig.savefig(out)
 
 
-def lock_transient(full, corner, out):
-    """The whole transistor loop of make loop-full."""
+def lock_transient(run, full, corner, out):
+    """The transistor loop with the model's trajectory over it: make loop-full's whole
+    run where it exists, else the loop bench's run of the signoff run."""
     folder = full / corner / "spec" / "loop" / corner
-    wave = spice.read_raw(folder / "closed" / "loop.raw")
-    offsets = np.loadtxt(folder / "offsets.csv", delimiter=",", skiprows=1)
+    title = "make loop-full, 20 mV below lock"
+    if not (folder / "trajectory.csv").is_file():
+        folder = run / "loop" / corner
+        title = "loop bench, 300 ps phase step"
+    path = folder / "trajectory.csv"
+    if not path.is_file():
+        raise SystemExit(f"error: {path} does not exist; run signoff first")
+    table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if table.shape[1] != 5:
+        raise SystemExit(f"error: {path} does not hold five columns")
+    t = table[:, 0] * 1e6
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
-    top.plot(wave["time"] * 1e6, wave["v(vtune)"] * 1e3, lw=0.6)
+    top.plot(t, table[:, 2] * 1e3, marker=".", ms=3, lw=0.8, label="transistors")
+    top.plot(t, table[:, 4] * 1e3, lw=0.8, ls="--", label="model")
     top.set_ylabel("vtune (mV)")
-    top.set_title(f"Lock from the preset state (make loop-full), schematic, {corner}", fontsize=9)
+    top.set_title(f"Lock ({title}), schematic and model, {corner}", fontsize=9)
+    top.legend(fontsize=7)
     top.grid(alpha=0.3)
-    bottom.plot(offsets[:, 0] * 1e6, offsets[:, 1] * 1e12, marker=".", ms=3, lw=0.6)
+    bottom.plot(t, table[:, 1] * 1e12, marker=".", ms=3, lw=0.8, label="transistors")
+    bottom.plot(t, table[:, 3] * 1e12, lw=0.8, ls="--", label="model")
     bottom.axhspan(-100, 100, color="0.9", zorder=0)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("divider - reference (ps)")
@@ -73,7 +86,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     options = parser.parse_args()
     tuning_curves(options.run, options.corner, HERE / "tuning_curves.png")
-    lock_transient(options.full, options.corner, HERE / "lock_transient.png")
+    lock_transient(options.run, options.full, options.corner, HERE / "lock_transient.png")
     return 0
 
 
