@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params clean
+.PHONY: all setup test signoff tables plots blocks loop-full params compensation reach clean
 
 all: signoff
 
@@ -36,6 +36,7 @@ signoff: setup
 	  name=$$(basename $$config .toml); \
 	  cat build/signoff/$$name/spec/table.md 2>/dev/null || true; \
 	done; \
+	$(PYTHON) -m ampquadlo.cpu_report || status=1; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -70,3 +71,13 @@ loop-full: setup
 params: setup
 	signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
 	$(PYTHON) -m ampquadlo.plant build/params ampquadlo/data/model_tt.json
+
+# untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt
+compensation: setup
+	signoff sim signoff/ampquadlo.toml iq --corner tt --samples 8 -D iq_mode=--compensation \
+	  --out build/compensation
+
+# trim reach from mid-code with nominal devices: make reach CORNER=slow
+reach: setup
+	signoff sim signoff/ampquadlo.toml skew --corner $(CORNER) -D skew_mode=--reach \
+	  --out build/reach/$(CORNER)

@@ -5,6 +5,7 @@
 import dataclasses
 import os
 import pathlib
+import resource
 import sys
 
 from ampquadlo import spice
@@ -84,9 +85,17 @@ def level(bit, vdd="vdd"):
 
 
 def run(main):
-    """Run a bench's main(); a failed simulation or measure exits non-zero with its reason."""
+    """Run a bench's main(); a failed simulation or measure exits non-zero with its reason.
+    The bench's own CPU and that of every ngspice run it waited for is printed last."""
     try:
-        sys.exit(main())
+        status = main()
     except (spice.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)

@@ -23,6 +23,7 @@ def main():
     seconds = sum(usage.ru_utime + usage.ru_stime for usage in cpu)
     print(f"logic bench CPU {seconds:.1f} s", file=sys.stderr)
 
+    print(f"bench_cpu_s = {seconds:.1f}")
     print(f"cases = {cases}")
     print(f"unlisted_failures = {unlisted}")
     print(f"reset_unknown_outputs = {unknown}")

@@ -64,7 +64,7 @@ Xpreset   vdd vss vtune preset ref vt_low vt_high en  vt_preset
 Xmonsel   vdd vss loip loin loqp loqn mon_swap ap an bp bn nbias_mon  mon_select
 Xmonxor   vdd vss ap an bp bn xp xn nbias_mon  mon_xor
 Xmonflt   xp xn fp fn vss  mon_filter
-Xmoncmp   vdd vss fp fn ref comp_out  mon_comp
+Xmoncmp   vdd vss fn fp ref comp_out  mon_comp
 Xmonseq   vdd vss loip loin loqp loqn seq mon_en nbias  mon_seq
 
 .ends ampquadlo

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module trim_search #(
-  parameter int SettleCycles = 4
+  parameter int SettleCycles = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,

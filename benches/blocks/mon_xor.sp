@@ -80,14 +80,14 @@ let out_normal = vector(5)
 let out_swap   = vector(5)
 let skew       = vector(2)
 let operating  = vector(4)
+let residual   = vector(4)
 
 * average over two reference cycles after four of settling
 let t_from = 1e-9 + 4 * 12.3077e-9
 let t_to   = t_from + 2 * 12.3077e-9
 
-* swap test: set at a reference edge, read four cycles later
+* swap test: set at a reference edge, read one to four cycles later
 let t_change = t_from
-let t_read   = t_change + 4 * 12.3077e-9
 let t_final  = t_change + 10 * 12.3077e-9
 let t_stop   = t_final + 0.1e-9
 
@@ -132,7 +132,8 @@ while s < 2
   let const.s = s + 1
 end
 
-* swap set at a reference edge at 92 deg, read four and ten cycles later
+* swap set at a reference edge at 92 deg, and the step's residual read one to
+* four cycles later; a reading uses the decision of the cycle before it
 alterparam phase = 92
 alterparam swap = 0
 alterparam swap_to = 1
@@ -140,9 +141,17 @@ alterparam t_swap = $&t_change
 reset
 tran 7.5p $&t_stop 0 7.5p
 let vout = v(fltp) - v(fltn)
-meas tran v_read find vout at=$&t_read
+meas tran v_before find vout at=$&t_change
 meas tran v_final find vout at=$&t_final
-let const.operating[3] = v_read - v_final
+let swap_step = v_final - v_before
+let j = 1
+while j < 5
+  let t_read = t_change + j * 12.3077e-9
+  meas tran v_read find vout at=$&t_read
+  let const.residual[j - 1] = (v_read - v_final) / swap_step
+  let j = j + 1
+end
+let const.operating[3] = 1e3 * swap_step
 setplot const
 
 * least-squares slope, the phases are symmetric about 90 deg
@@ -162,7 +171,12 @@ let skew_swap     = skew[1]
 let select_ma     = operating[0]
 let xor_ma        = operating[1]
 let out_cm_v      = operating[2]
-let swap_error_mv = 1e3 * operating[3]
+let residual_pct  = 100 * residual
+let swap_step_mv  = operating[3]
+let settle_1_pct  = residual_pct[0]
+let settle_2_pct  = residual_pct[1]
+let settle_3_pct  = residual_pct[2]
+let settle_4_pct  = residual_pct[3]
 
 echo "phases_deg: $&phases"
 echo "out_normal_mv: $&out_normal_mv"
@@ -180,7 +194,11 @@ echo "tap_skew_swap_deg = $&skew_swap"
 echo "select_ma = $&select_ma"
 echo "xor_ma = $&xor_ma"
 echo "out_cm_v = $&out_cm_v"
-echo "swap_error_mv = $&swap_error_mv"
+echo "swap_step_mv = $&swap_step_mv"
+echo "swap_residual_1_pct = $&settle_1_pct"
+echo "swap_residual_2_pct = $&settle_2_pct"
+echo "swap_residual_3_pct = $&settle_3_pct"
+echo "swap_residual_4_pct = $&settle_4_pct"
 .endc
 
 .end

@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# iq.py   I/Q error after the co-simulated trim, and the skew check
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+
+from ampquadlo import bench, characterise, fit, logicbench, measure, spice, trim
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+
+F_LO = bench.FREF * bench.NDIV
+T_REF = 1 / bench.FREF
+VTUNE = fit.MID
+BAND_STEP = 48e6
+TRIM_MID = 16
+CYCLES = 20
+
+# first band tried, by process
+BAND_GUESS = {"tt": 3, "ss": 6, "ff": 1}
+
+# A reading uses the decision made one reference cycle before it. The monitor
+# leaves 26, 3.8 and 0.55 % of a swap step one, two and three cycles after it
+# at slow (mon_xor block bench), so the logic's reading waits three cycles.
+SETTLE_CYCLES = logicbench.parameter("TrimSettle")
+START_CYCLES = 0
+FINISH_CYCLES = 1
+SLACK_CYCLES = 6
+
+# ngspice's own step control runs near 31 points a cycle. A trim run at tt gave
+# the same codes and errors within 0.01 deg at 256 points a cycle (--points 256).
+POINTS_PER_CYCLE = 24
+PROBE_STOP = 16e-9
+RECORD_STOP = 40e-9
+LOGIC_DELAY = 100e-12
+EDGE = 100e-12
+
+# raising the trim code raises the error (Q lags I further)
+TRIM_RAISES_ERROR = True
+
+# two opposite plates across one tank, 4.6 fF in all: +2.0 deg before trim on Q at tt,
+# and -1.7 deg on I, because the core without skew sits at +0.2 deg
+SKEW_CAP = "w=1.18u  l=1.18u"
+
+HARNESS = spice.ROOT / "benches" / "iq_trim.sv"
+TRIM_SEARCH = spice.ROOT / "rtl" / "trim_search.sv"
+
+
+# ------------------------------------------------------------------------------
+# Fixture
+# ------------------------------------------------------------------------------
+
+def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID):
+    """QVCO with coils, buffers, mixer loads, divider input, dummy and the whole monitor.
+
+    With logic (a compiled harness) the trim bits and mon_swap come from the co-simulated
+    trim search through kit inverters; without it the trim is held at a fixed code.
+    """
+    bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
+    vdd = env.vdd
+    stage = "\n".join(f"Xtrim{k}   trim{k}  trimb{k}  vdd  0  sg13g2_inv_1" for k in range(5))
+    stage += "\nXswap    swap   swapb   vdd  0  sg13g2_inv_1\n"
+    if logic is None:
+        held = "\n".join(f"Vtrimb{k}  trimb{k}  0  {0 if (code >> k) & 1 else '{vdd}'}"
+                         for k in range(5))
+        controls = f"""
+* trim held at code {code}, through the logic's output stage
+{held}
+Vswapb   swapb   0  {{vdd}}
+"""
+    else:
+        controls = f"""
+* trim search in Icarus, clocked by the reference
+asense   [ref comp_out] [ref_d comp_d]  iq_sense
+alogic   [ref_d comp_d] [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d finished_d]  iq_logic
+adrive   [~trim0_d ~trim1_d ~trim2_d ~trim3_d ~trim4_d ~swap_d finished_d]
++        [trimb0 trimb1 trimb2 trimb3 trimb4 swapb finished]  iq_drive
+.model iq_sense adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p
+.model iq_logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay={LOGIC_DELAY:.3g}
+.model iq_drive dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g}
++        t_rise={EDGE:.3g} t_fall={EDGE:.3g}
+"""
+    controls += f"""
+* output stage of the logic; a held run keeps it so that it draws the same mismatch
+{stage}"""
+    if skew is None:
+        injected = ""
+    else:
+        p, n = ("qp", "qn") if skew > 0 else ("ip", "in")
+        injected = f"""
+* injected tank skew
+XCskew1  {p}  {n}  cap_cmim  {SKEW_CAP}
+XCskew2  {n}  {p}  cap_cmim  {SKEW_CAP}
+"""
+    return bench.head(env, title) + f"""
+Vdd      vdd    0  {{vdd}}
+{bench.reference(1e-9)}
+* vtune as the loop holds it, from a source at the filter's C1 node
+{characterise.drive(VTUNE, held=False)}{controls}
+Xbias    vdd 0 vdd vdd pbias nbias nbias_mon vcm  bias
+Xqvco    vdd 0 ip in qp qn vtune {bits} trim0 trim1 trim2 trim3 trim4 {bench.level(comp_en)} vdd pbias  qvco_core
+Xcoili   ip in 0 0  coil
+Xcoilq   qp qn 0 0  coil
+{injected}
+Xbufi    vdd 0 ip in loip loin vdd nbias vcm  lo_buffer
+Xbufq    vdd 0 qp qn loqp loqn vdd nbias vcm  lo_buffer
+Xmixip   loip  0  cap_cmim  w=10u  l=10u
+Xmixin   loin  0  cap_cmim  w=10u  l=10u
+Xmixqp   loqp  0  cap_cmim  w=10u  l=10u
+Xmixqn   loqn  0  cap_cmim  w=10u  l=10u
+
+Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
+Xconv    vdd 0 d2p d2n d2 nbias  cml2cmos
+
+* comparator inputs crossed, so comp_out is 1 when the code is too low
+Xmonsel  vdd 0 loip loin loqp loqn swap ap an bp bn nbias_mon  mon_select
+Xmonxor  vdd 0 ap an bp bn xp xn nbias_mon  mon_xor
+Xmonflt  xp xn fp fn 0  mon_filter
+Xmoncmp  vdd 0 fn fp ref comp_out  mon_comp
+Xmonseq  vdd 0 loip loin loqp loqn seq vdd nbias  mon_seq
+
+.options klu
+.ic v(ip)=0.05 v(in)=-0.05 v(qp)=0.05 v(qn)=-0.05
+"""
+
+
+def transient(stop, save, name, stop_when=None, points=POINTS_PER_CYCLE):
+    step = 1 / (points * F_LO)
+    condition = f"stop when {stop_when}\n" if stop_when else ""
+    return f"""
+.control
+save {save}
+
+* ngspice drops trtol to 1 when a deck holds XSPICE devices, which takes ten
+* times the points a cycle; 7 is the value the error was checked at
+set xtrtol=7
+{condition}tran 0.1p {stop:.6g} 0 {step:.4g}
+write {name}.raw
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Band probe at mid-code
+# ------------------------------------------------------------------------------
+
+def probe(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_MID):
+    """Frequency and I/Q error over the last LO cycles of a run with the trim held."""
+    folder = env.folder / name
+    deck = fixture(env, band, f"iq probe band {band} code {code}", skew=skew, comp_en=comp_en,
+                   code=code)
+    deck += transient(stop, "v(loip) v(loin) v(loqp) v(loqn)", "probe")
+    _, cpu = spice.run_timed(deck, folder, name="probe")
+    wave = spice.read_raw(folder / "probe.raw")
+    t = wave["time"]
+    vi = wave["v(loip)"] - wave["v(loin)"]
+    vq = wave["v(loqp)"] - wave["v(loqn)"]
+    return {"f":     measure.frequency(t, vi, 0.0, t_start=stop - CYCLES / F_LO),
+            "error": trim.quadrature_error(t, vi, vq, CYCLES),
+            "cpu":   cpu}
+
+
+def choose_band(env, name):
+    """The band that holds the LO nearest 2.6 GHz at the preset vtune."""
+    band = BAND_GUESS.get(os.environ.get("SIGNOFF_PROCESS", "tt"), 4)
+    tried = {}
+    while band not in tried:
+        tried[band] = probe(env, band, f"{name}_b{band}")
+        step = int(round((F_LO - tried[band]["f"]) / BAND_STEP))
+        band = min(7, max(0, band + step))
+    band = min(tried, key=lambda b: abs(tried[b]["f"] - F_LO))
+    return band, tried
+
+
+# ------------------------------------------------------------------------------
+# Trim run
+# ------------------------------------------------------------------------------
+
+def compile_logic(folder, source):
+    folder.mkdir(parents=True, exist_ok=True)
+    if not source.is_file():
+        raise spice.SimulationError(f"the trim search {source} does not exist")
+    vvp = folder / "iq_trim.vvp"
+    overrides = [f"-Piq_trim.SettleCycles={SETTLE_CYCLES}",
+                 f"-Piq_trim.StartCycles={START_CYCLES}",
+                 f"-Piq_trim.FinishCycles={FINISH_CYCLES}"]
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-s", "iq_trim", *overrides, "-o", str(vvp),
+                               str(HARNESS), str(source)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise spice.SimulationError("iverilog is not installed") from None
+    if done.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed on {source}: {done.stderr.strip()}")
+    return vvp
+
+
+def trim_run(env, band, name, source, skew=None, points=POINTS_PER_CYCLE):
+    """One free-running trim from mid-code; errors before and after, codes and the flag."""
+    folder = env.folder / name
+    vvp = compile_logic(folder, source)
+    cycles = START_CYCLES + 2 + 10 * SETTLE_CYCLES + FINISH_CYCLES + 3 + SLACK_CYCLES
+    limit = 1e-9 + cycles * T_REF
+    deck = fixture(env, band, f"iq trim band {band}", skew=skew, logic=vvp)
+    save = ("v(loip) v(loin) v(loqp) v(loqn) v(ref) v(comp_out) v(swap) v(finished) "
+            + " ".join(f"v(trim{k})" for k in range(5)))
+    deck += transient(limit, save, "iq", stop_when=f"v(finished) > {env.vdd / 2:.4g}",
+                      points=points)
+    log, cpu = spice.run_timed(deck, folder, name="iq")
+    wave = spice.read_raw(folder / "iq.raw")
+    t = wave["time"]
+    if wave["v(finished)"][-1] < env.vdd / 2:
+        raise spice.SimulationError(f"{name}: the trim search did not finish in "
+                                    f"{cycles} reference cycles")
+
+    found = spice.figures(log)
+    missing = [key for key in ("logic_c1", "logic_c2", "logic_trim", "logic_pass")
+               if key not in found]
+    if missing:
+        raise spice.SimulationError(f"{name}: the harness did not report {', '.join(missing)}")
+
+    # before trim: the mid-code stretch of search 1, up to its first change (mon_swap is bit 5)
+    word = trim.codes(t, [wave[f"v(trim{k})"] for k in range(5)] + [wave["v(swap)"]], env.vdd)
+    before_end = trim.first_change(t, word, TRIM_MID) - 0.2e-9
+
+    # after trim: the last CYCLES LO cycles, with the final code held well before them
+    held = t[-1] - trim.held_since(t, word)
+    if held < CYCLES / F_LO + 5e-9:
+        raise spice.SimulationError(f"{name}: the final code was held only {held * 1e9:.1f} ns")
+    if word[-1] != int(found["logic_trim"]):
+        raise spice.SimulationError(f"{name}: the analog code {word[-1]} differs from the "
+                                    f"logic's {int(found['logic_trim'])}")
+
+    # error at the pulse centres; the edges alone also carry the buffers' duty error
+    vi = wave["v(loip)"] - wave["v(loin)"]
+    vq = wave["v(loqp)"] - wave["v(loqn)"]
+    rising, falling = trim.edge_errors(t, vi, vq, CYCLES)
+    return {"before":  trim.quadrature_error(*trim.window(t, vi, vq, end=before_end), CYCLES),
+            "after":   (rising + falling) / 2,
+            "rising":  rising,
+            "falling": falling,
+            "c1":      int(found["logic_c1"]),
+            "c2":      int(found["logic_c2"]),
+            "code":    int(found["logic_trim"]),
+            "pass":    int(found["logic_pass"]),
+            "first":   trim.first_decision(int(found["logic_c1"])),
+            "run":     t[-1],
+            "cpu":     cpu}
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def iq_bench(env, source, points):
+    band, tried = choose_band(env, "probe")
+    result = trim_run(env, band, "trim", source, points=points)
+    print(f"band = {band}")
+    print(f"f_ghz = {tried[band]['f'] / 1e9:.5f}")
+    print(f"c1 = {result['c1']}")
+    print(f"c2 = {result['c2']}")
+    print(f"code = {result['code']}")
+    print(f"settle_cycles = {SETTLE_CYCLES}")
+    print(f"error_before_deg = {result['before']:.4f}")
+    print(f"error_after_deg = {result['after']:.4f}")
+    print(f"error_after_rising_deg = {result['rising']:.4f}")
+    print(f"error_after_falling_deg = {result['falling']:.4f}")
+    print(f"run_us = {result['run'] * 1e6:.4f}")
+    print(f"cpu_s = {result['cpu']:.1f}")
+    print(f"probe_cpu_s = {sum(run['cpu'] for run in tried.values()):.1f}")
+    print(f"quad_pass = {result['pass']}")
+    print(f"error_deg = {abs(result['after']):.4f}")
+    return 0
+
+
+def skew_bench(env, source):
+    band, tried = choose_band(env, "probe")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = dict(zip((+1, -1), pool.map(
+            lambda sign: trim_run(env, band, f"skew_{'plus' if sign > 0 else 'minus'}",
+                                  source, skew=sign), (+1, -1))))
+
+    sign_ok = trim.skew_signs_read({sign: run["first"] for sign, run in runs.items()},
+                                   TRIM_RAISES_ERROR)
+    print(f"band = {band}")
+    for sign, label in ((+1, "plus"), (-1, "minus")):
+        run = runs[sign]
+        print(f"{label}_error_before_deg = {run['before']:.4f}")
+        print(f"{label}_error_after_deg = {run['after']:.4f}")
+        print(f"{label}_c1 = {run['c1']}")
+        print(f"{label}_c2 = {run['c2']}")
+        print(f"{label}_code = {run['code']}")
+        print(f"{label}_quad_pass = {run['pass']}")
+        print(f"{label}_run_us = {run['run'] * 1e6:.4f}")
+        print(f"{label}_cpu_s = {run['cpu']:.1f}")
+    print(f"sign_ok = {int(sign_ok)}")
+    print(f"residual_deg = {trim.worst_magnitude([run['after'] for run in runs.values()]):.4f}")
+    return 0
+
+
+def compensation_bench(env):
+    """Error at mid-code with the compensation on and off, for the record."""
+    band, _ = choose_band(env, "probe")
+    on = probe(env, band, "comp_on", stop=RECORD_STOP)
+    off = probe(env, band, "comp_off", stop=RECORD_STOP, comp_en=False)
+    print(f"band = {band}")
+    print(f"error_comp_on_deg = {on['error']:.4f}")
+    print(f"error_comp_off_deg = {off['error']:.4f}")
+    print(f"cpu_s = {on['cpu'] + off['cpu']:.1f}")
+    return 0
+
+
+def reach_bench(env):
+    """Error at the end codes and at mid-code, which bound what a search can correct."""
+    band, _ = choose_band(env, "probe")
+    errors = {code: probe(env, band, f"code{code}", stop=RECORD_STOP, code=code)["error"]
+              for code in (0, TRIM_MID, 31)}
+    print(f"band = {band}")
+    for code, error in errors.items():
+        print(f"error_code{code}_deg = {error:.4f}")
+    print(f"reach_down_deg = {errors[0] - errors[TRIM_MID]:.4f}")
+    print(f"reach_up_deg = {errors[31] - errors[TRIM_MID]:.4f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="I/Q error after the co-simulated trim.")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--skew", action="store_true",
+                      help="trim a +2 and a -2 deg injected tank skew")
+    mode.add_argument("--compensation", action="store_true",
+                      help="error at mid-code with comp_en 0 and 1, no trim")
+    mode.add_argument("--reach", action="store_true",
+                      help="error at codes 0, 16 and 31, no trim")
+    parser.add_argument("--logic", type=pathlib.Path, default=TRIM_SEARCH,
+                        help="trim search source (default rtl/trim_search.sv)")
+    parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE,
+                        help="fewest points a LO cycle, 256 for the density check")
+    options = parser.parse_args()
+
+    env = bench.environment()
+    if options.compensation:
+        return compensation_bench(env)
+    if options.reach:
+        return reach_bench(env)
+    if options.skew:
+        return skew_bench(env, options.logic.resolve())
+    return iq_bench(env, options.logic.resolve(), options.points)
+
+
+if __name__ == "__main__":
+    bench.run(main)
