@@ -10,8 +10,12 @@ import numpy as np
 from ampquadlo import bench, measure, spice
 
 TRIM_MID = 16
-TUNE_STOP = 12e-9
-TUNE_WINDOW = 4e-9
+# The envelope has settled by 7 ns from the 50 mV start at every corner, and the
+# frequency over 7-10 ns came within 1.2 MHz of that over 8-12 ns in 21 tune runs of
+# tt, slow and fast; the divider's delay run keeps 12 ns for the cascade after release.
+TUNE_STOP = 10e-9
+TUNE_WINDOW = 3e-9
+DIVIDER_STOP = 12e-9
 TUNE_STEP = 7e-12
 WORKERS = 3
 
@@ -20,10 +24,19 @@ WORKERS = 3
 # QVCO with every block that loads its tanks
 # ------------------------------------------------------------------------------
 
-def qvco_fixture(band, trim=TRIM_MID, comp_en=True):
-    """QVCO, coils, LO buffers with their mixer loads, divider input, monitor taps."""
+def qvco_fixture(band, trim=TRIM_MID, comp_en=True, divider=True):
+    """QVCO, coils, LO buffers with their mixer loads, divider input, monitor taps.
+
+    Without divider the chain stops at the first TSPC stage, which is all that loads
+    cml2cmos: the three stages behind it change no tank node (a tuning run at tt gave
+    the same frequency to 1 kHz) and cost 15 % of a tuning run's CPU.
+    """
     bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
     code = " ".join(bench.level((trim >> k) & 1) for k in range(5))
+    chain = """
+Xdiv8    vdd 0 d4 d8 d8b div_rst_n  div_tspc
+Xdiv16   vdd 0 d8 d16 d16b div_rst_n  div_tspc
+Xdiv32   vdd 0 d16 div_out d32b div_rst_n  div_tspc""" if divider else ""
     return f"""
 Xbias    vdd 0 vdd vdd pbias nbias nbias_mon vcm  bias
 Xqvco    vdd 0 ip in qp qn vtune {bits} {code} {bench.level(comp_en)} vdd pbias  qvco_core
@@ -39,10 +52,7 @@ Xmixqn   loqn  0  cap_cmim  w=10u  l=10u
 
 Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
 Xconv    vdd 0 d2p d2n d2 nbias  cml2cmos
-Xdiv4    vdd 0 d2 d4 d4b div_rst_n  div_tspc
-Xdiv8    vdd 0 d4 d8 d8b div_rst_n  div_tspc
-Xdiv16   vdd 0 d8 d16 d16b div_rst_n  div_tspc
-Xdiv32   vdd 0 d16 div_out d32b div_rst_n  div_tspc
+Xdiv4    vdd 0 d2 d4 d4b div_rst_n  div_tspc{chain}
 
 Xmonsel  vdd 0 loip loin loqp loqn 0 ap an bp bn nbias_mon  mon_select
 Xmonxor  vdd 0 ap an bp bn xp xn nbias_mon  mon_xor
@@ -59,19 +69,20 @@ def drive(vtune, held):
             f"Vc1      xfilter.zero  0  {vtune:.5f}\n")
 
 
-def tuning_deck(env, band, vtune, held=False, save_divider=False, release=1e-9):
+def tuning_deck(env, band, vtune, held=False, save_divider=False, release=1e-9,
+                stop=TUNE_STOP):
     save = "v(ip) v(in) v(qp) v(qn) v(vtune)" + (" v(d2) v(d4) v(d8) v(d16) v(div_out) v(div_rst_n)"
                                                   if save_divider else "")
     return bench.head(env, f"QVCO tuning band {band} vtune {vtune:.4f}") + f"""
 Vdd      vdd    0  {{vdd}}
 Vrst     div_rst_n  0  pwl(0 0 {release:.4g} 0 {release + 100e-12:.4g} {{vdd}})
-{drive(vtune, held)}{qvco_fixture(band)}
+{drive(vtune, held)}{qvco_fixture(band, divider=save_divider)}
 .ic v(ip)=0.05 v(in)=-0.05 v(qp)=0.05 v(qn)=-0.05 v(vtune)={vtune:.5f}
 
 * a first step of 0.1 ps, because a start from .ic can stall at the fast corner
 .control
 save {save}
-tran 0.1p {TUNE_STOP:.6g} 0 {TUNE_STEP:.4g}
+tran 0.1p {stop:.6g} 0 {TUNE_STEP:.4g}
 write tuning.raw
 .endc
 .end
@@ -246,7 +257,7 @@ def divider_delay(env, band, vtune):
     """
     folder = env.folder / "divider_delay"
     deck = tuning_deck(env, band, vtune, held=False, save_divider=True,
-                       release=DIVIDER_RELEASE)
+                       release=DIVIDER_RELEASE, stop=DIVIDER_STOP)
     spice.run(deck, folder, name="tuning")
     wave = spice.read_raw(folder / "tuning.raw")
     t = wave["time"]

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import functools
 import sys
 
@@ -206,9 +207,12 @@ def loop(env, full):
     # the split: settling run on behavioural QVCO and dividers, check run on transistors
     points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
     cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
-    settled, settle_offsets, settle_cpu = transistor.settle(
-        env, points, cvar, state.vtune, state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
-    result = transistor.check(env, band, state, PHASE_ERROR, CHECK_CYCLES)
+    # the two runs start from the same preset state, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(transistor.settle, env, points, cvar, state.vtune,
+                               state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
+        checking = pool.submit(transistor.check, env, band, state, PHASE_ERROR, CHECK_CYCLES)
+        (settled, settle_offsets, settle_cpu), result = settling.result(), checking.result()
     share, offset_error, model = compare(parameters, band, result["vtune"], result["zero"],
                                          result["offsets"])
     trajectory(env, result["times"], result["offsets"], result["vtune"], model)

@@ -13,8 +13,10 @@ BANDS = range(8)
 VTUNE = (0.25, 0.45, 0.90)
 SIGNS = (+1, -1)
 TRIM_MID = 16
-STOP = 12e-9
-WINDOW = 4e-9
+# 7 to 10 ns: settled at every corner, within 1.2 MHz of 8 to 12 ns (see characterise)
+STOP = 10e-9
+WINDOW = 3e-9
+SEQUENCE_WINDOW = 4e-9     # eight cycles even at the lowest band and slow
 WORKERS = 3
 STEP = 7e-12
 TARGET = 2.6e9
@@ -78,9 +80,10 @@ def measure_run(env, band, vtune, sign, temp=None, supply=None):
     vq = wave["v(qp)"] - wave["v(qn)"]
     start = STOP - WINDOW
     tail = t >= start
+    late = t >= STOP - SEQUENCE_WINDOW
     return {
         "f":       measure.frequency(t, vi, 0.0, t_start=start),
-        "leads":   measure.sequence_i_leads(t[tail], vi[tail], vq[tail], cycles=8),
+        "leads":   measure.sequence_i_leads(t[late], vi[late], vq[late], cycles=8),
         "swing":   float(vi[tail].max()),
         "seq":     float(wave["v(seq)"][-1]) > env.vdd / 2,
         "cpu":     cpu,

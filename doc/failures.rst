@@ -159,9 +159,13 @@ corrected voltage.
 1.2 us at 40 points a cycle is 126,000 time points, and each took about
 four Newton iterations over about 490 transistors, or 21 to 24 ms of CPU. The
 whole run took 3023 s at tt, over the 30 minutes a corner that CI allows, so
-the loop bench uses the specification's two-run split. KLU and looser
-tolerances saved under 15 %. The whole run is kept as make loop-full, and its
-result is recorded in the README.
+the loop bench used the specification's two-run split. KLU and looser
+tolerances saved under 15 %. The whole 1.2 us run from a frequency step is kept
+as make loop-full, and its result is recorded in the README. Since the loop
+starts at its own in-loop lock point with a 300 ps phase step (V5), the bench
+predicts the whole run's CPU from its two phase runs and runs it whole where
+that fits in 30 minutes, keeping the split elsewhere; at tt the prediction was
+2433 s for 46 cycles (loop bench at tt, schematic), so tt still takes the split.
 
 3.5 Loop bandwidth could not be held over 0.30 to 0.85 V
 --------------------------------------------------------
@@ -400,3 +404,15 @@ so the reset test compares the reduction XOR of the masked value with X.
 The PFD updates in_window 0.7 to 1.6 ns after the cycle's first pulse edge,
 which falls on the reference edge when the divider leads by about that much.
 The lock detector takes the flag through two flip-flops.
+
+8.4 Window-edge cases fixed to the old window
+---------------------------------------------
+
+The four lock-point cases of the logic bench asked for lock points near 0.30
+and 0.85 V, the window of the hand-written parameter set. With the set fitted
+at tt (lock window 0.30 to 0.60 V, tuning measured from 0.30 V) three of them
+found no reference that gave such a lock point and failed before the logic ran.
+The cases now take the window from the parameter set's comparator levels, and
+the case finder continues each tuning curve beyond its end points with the end
+slopes, as the model does. All 26 cases passed on the fitted set (logic bench,
+signoff sim at tt).

@@ -496,36 +496,49 @@ async def lock_point(dut, name, lock_low, lock_high, step=0):
     return harness, released, end
 
 
+# The window's edges are the comparator levels of the parameter set (vt_preset's taps).
+
 @cocotb.test()
 async def lock_point_low_edge(dut):
-    _, _, end = await lock_point(dut, "lock_point_low_edge", 0.305, 0.33)
-    expect(0.30 < end.vtune < 0.35, f"lock point {end.vtune:.3f} V not just inside 0.30 V")
+    window = LoopHarness(dut).parameters
+    low = window.v_low
+    _, _, end = await lock_point(dut, "lock_point_low_edge", low + 0.005, low + 0.03)
+    expect(low < end.vtune < low + 0.05, f"lock point {end.vtune:.3f} V not just inside {low:.3f} V")
 
 
 @cocotb.test()
 async def lock_point_high_edge(dut):
-    _, _, end = await lock_point(dut, "lock_point_high_edge", 0.82, 0.845)
-    expect(0.80 < end.vtune < 0.85, f"lock point {end.vtune:.3f} V not just inside 0.85 V")
+    window = LoopHarness(dut).parameters
+    high = window.v_high
+    _, _, end = await lock_point(dut, "lock_point_high_edge", high - 0.03, high - 0.005)
+    expect(high - 0.05 < end.vtune < high,
+           f"lock point {end.vtune:.3f} V not just inside {high:.3f} V")
 
 
 @cocotb.test()
 async def lock_point_above_window(dut):
-    harness, released, end = await lock_point(dut, "lock_point_above_window", 0.86, 0.89, step=1)
+    window = LoopHarness(dut).parameters
+    harness, released, end = await lock_point(dut, "lock_point_above_window",
+                                              window.v_high + 0.01, window.v_high + 0.04, step=1)
     stepped = next(sample for sample in harness.since(released.cycle)
                    if sample.controls["band"] != released.controls["band"])
     before = harness.trace[harness.trace.index(stepped) - 1]
-    expect(before.vtune > 0.85, f"band stepped with vtune at {before.vtune:.3f} V")
-    expect(0.35 < end.vtune < 0.80, f"lock point {end.vtune:.3f} V after the step")
+    expect(before.vtune > window.v_high, f"band stepped with vtune at {before.vtune:.3f} V")
+    expect(window.v_low < end.vtune < window.v_high,
+           f"lock point {end.vtune:.3f} V after the step")
 
 
 @cocotb.test()
 async def lock_point_below_window(dut):
-    harness, released, end = await lock_point(dut, "lock_point_below_window", 0.26, 0.29, step=-1)
+    window = LoopHarness(dut).parameters
+    harness, released, end = await lock_point(dut, "lock_point_below_window",
+                                              window.v_low - 0.04, window.v_low - 0.01, step=-1)
     stepped = next(sample for sample in harness.since(released.cycle)
                    if sample.controls["band"] != released.controls["band"])
     before = harness.trace[harness.trace.index(stepped) - 1]
-    expect(before.vtune < 0.30, f"band stepped with vtune at {before.vtune:.3f} V")
-    expect(0.35 < end.vtune < 0.80, f"lock point {end.vtune:.3f} V after the step")
+    expect(before.vtune < window.v_low, f"band stepped with vtune at {before.vtune:.3f} V")
+    expect(window.v_low < end.vtune < window.v_high,
+           f"lock point {end.vtune:.3f} V after the step")
 
 
 # ------------------------------------------------------------------------------

@@ -45,21 +45,31 @@ def picks_from_counts(counts):
     return pick, margin
 
 
-def lock_point_case(parameters, lock_low, lock_high, step=0, inside=(0.40, 0.75),
+def inverse(volts, curve, targets):
+    """vtune at which a sampled tuning curve reaches each target, continued with the end
+    slopes as the model's table is."""
+    inside = np.interp(targets, curve, volts)
+    below = volts[0] + (targets - curve[0]) * (volts[1] - volts[0]) / (curve[1] - curve[0])
+    above = volts[-1] + (targets - curve[-1]) * (volts[-1] - volts[-2]) / (curve[-1] - curve[-2])
+    return np.where(targets < curve[0], below, np.where(targets > curve[-1], above, inside))
+
+
+def lock_point_case(parameters, lock_low, lock_high, step=0, inside=None,
                     frefs=np.arange(80e6, 83e6, 2e3), margin=1.1):
     """A preset voltage and reference for which the search keeps a band whose lock point
-    lies within lock_low..lock_high. With step, the band step from there must lock inside.
-    The preset moves away from its nominal tap in 5 mV steps until such a case exists."""
+    lies within lock_low..lock_high. With step, the band step from there must lock inside
+    (by default 30 mV within the window's comparator levels). The preset moves away from
+    its nominal tap in 5 mV steps until such a case exists."""
     volts = np.asarray(parameters.volts, float)
     tune = np.asarray(parameters.tune, float)
+    if inside is None:
+        inside = (parameters.v_low + 0.03, parameters.v_high - 0.03)
     centre = 0.5 * (lock_low + lock_high)
     targets = NDIV * frefs
 
-    # inverse of each sampled curve, exact between its end points
-    lock_points = np.full((frefs.size, 8), np.nan)
-    for band in range(8):
-        reach = (targets >= tune[band, 0]) & (targets <= tune[band, -1])
-        lock_points[reach, band] = np.interp(targets[reach], tune[band], volts)
+    # inverse of each sampled curve, within the supply
+    lock_points = np.column_stack([inverse(volts, tune[band], targets) for band in range(8)])
+    lock_points[(lock_points < 0) | (lock_points > parameters.vdd)] = np.nan
     rows = np.arange(frefs.size)
 
     for shift in np.arange(0.0, 0.25, 0.005):
