@@ -9,7 +9,7 @@
 * The tank nodes p and n sit at 0 V through the coil's grounded centre tap, so
 * every n+ junction here sees them only through a capacitor.
 
-.subckt qvco_tank vdd vss p n gp gn sc vtune pb pbc vb1 vb2 vb3
+.subckt qvco_tank vdd vss p n gp gn sc vtune pb pt pbc vb1 vb2 vb3
 + band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb
 
 * core: 80 units, 4.0 mA, for 0.55 V peak differential on the 270 ohm loaded tank
@@ -17,8 +17,10 @@ XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80
 XMcore1  p    n    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
 XMcore2  n    p    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
 
-* coupling: 24 units here plus the trim DAC's share, 1.59 mA at mid-code (m about 0.4)
-XMctail  sc   pb   vdd  vdd  sg13_lv_pmos  w=144u  l=0.5u   ng=24
+* coupling: 1.17 mA here plus the trim DAC's share, 1.59 mA at mid-code (m about 0.4).
+* The tail sits on pt at about a quarter of the core's current density, so it
+* stays saturated although sc rises to 0.9 V at slow and leaves it 0.24 V.
+XMctail  sc   pt   vdd  vdd  sg13_lv_pmos  w=520u  l=0.5u   ng=80
 XMcpl1   p    gp   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
 XMcpl2   n    gn   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
 
@@ -174,33 +176,46 @@ XRl2     qn    gin   vss  rppd  w=1u  l=3u
 XRl3     in    gqp   vss  rppd  w=1u  l=3u
 XRl4     ip    gqn   vss  rppd  w=1u  l=3u
 
-Xtanki   vdd vss ip in gip gin sci vtune pb pbc vb1 vb2 vb3
+Xtanki   vdd vss ip in gip gin sci vtune pb pt pbc vb1 vb2 vb3
 +        band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
-Xtankq   vdd vss qp qn gqp gqn scq vtune pb pbc vb1 vb2 vb3
+Xtankq   vdd vss qp qn gqp gqn scq vtune pb pt pbc vb1 vb2 vb3
 +        band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
 
 * ------------------------------------------------------------------------------
 * Trim DAC
 * ------------------------------------------------------------------------------
 
-* Offset binary: each cell steers 2^k * 25 uA to the I coupling tail when its
+* Offset binary: each cell steers 2^k * 27 uA to the I coupling tail when its
 * bit is 1 and to the Q tail when 0, so mid-code 15.5 balances the tanks.
-XMt0     t0    pb    vdd  vdd  sg13_lv_pmos  w=3u   l=0.5u  ng=1
-XMt1     t1    pb    vdd  vdd  sg13_lv_pmos  w=6u   l=0.5u  ng=1
-XMt2     t2    pb    vdd  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=2
-XMt3     t3    pb    vdd  vdd  sg13_lv_pmos  w=24u  l=0.5u  ng=4
-XMt4     t4    pb    vdd  vdd  sg13_lv_pmos  w=48u  l=0.5u  ng=8
 
-XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
-XMt0q    scq   trim0   t0  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
-XMt1i    sci   trimb1  t1  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
-XMt1q    scq   trim1   t1  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
-XMt2i    sci   trimb2  t2  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
-XMt2q    scq   trim2   t2  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
-XMt3i    sci   trimb3  t3  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=2
-XMt3q    scq   trim3   t3  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=2
-XMt4i    sci   trimb4  t4  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=4
-XMt4q    scq   trim4   t4  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=4
+* The cells and both coupling tails take their gate from pt, a 54 uA diode at
+* 2.25 uA/um instead of pb's 8.3 uA/um. On pb they were in triode at slow,
+* with 0.14 V across the MSB cell and an MSB to LSB ratio of 12.9.
+XMtref   tn    pb    vdd  vdd  sg13_lv_pmos  w=6.48u  l=0.5u   ng=2
+XMtdn    tn    tn    vss  vss  sg13_lv_nmos  w=2u     l=0.5u   ng=1
+XMtsink  pt    tn    vss  vss  sg13_lv_nmos  w=2u     l=0.5u   ng=1
+XMtdp    pt    pt    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=4
+XMptoff  pt    en    vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1
+
+* 27 uA an LSB rather than 25 uA, because slow gives only 0.38 deg a code
+* and needs 0.40 for +6 deg from code 16
+XMt0     t0    pt    vdd  vdd  sg13_lv_pmos  w=12u    l=0.5u   ng=2
+XMt1     t1    pt    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=4
+XMt2     t2    pt    vdd  vdd  sg13_lv_pmos  w=48u    l=0.5u   ng=8
+XMt3     t3    pt    vdd  vdd  sg13_lv_pmos  w=96u    l=0.5u   ng=16
+XMt4     t4    pt    vdd  vdd  sg13_lv_pmos  w=192u   l=0.5u   ng=32
+
+* switches sized for 50 mV at slow, which leaves the cells 0.19 V
+XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+XMt0q    scq   trim0   t0  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+XMt1i    sci   trimb1  t1  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XMt1q    scq   trim1   t1  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XMt2i    sci   trimb2  t2  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=4
+XMt2q    scq   trim2   t2  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=4
+XMt3i    sci   trimb3  t3  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+XMt3q    scq   trim3   t3  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+XMt4i    sci   trimb4  t4  vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=16
+XMt4q    scq   trim4   t4  vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=16
 
 XMtb0n   trimb0  trim0  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtb0p   trimb0  trim0  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1

@@ -91,6 +91,19 @@ With the new bias, band 0 spanned 77.5 MHz at slow and left 4.7 MHz of room.
 The coupling capacitors of the varactor sections grew from 20 to 25 um, giving
 85.3 MHz.
 
+1.11 Trim reach short at slow
+-----------------------------
+
+With trim codes 0 and 31 the I/Q error moved only -4.29 and +4.03 deg from
+mid-code at slow (make reach, nominal devices), against the +-6 deg that the
+specification asks of the trim. The DAC's cells and both coupling tails took
+their gates from pb at 8.3 uA/um, so at 1.14 V the MSB cell had 0.14 V across
+it and sat in triode, and the MSB carried only 12.9 LSBs. They now take their
+gate from pt, a diode at 2.25 uA/um fed from pb, with the cells four times
+wider, the LSB at 27 uA and the switches sized for 50 mV at slow. make reach
+then gave -6.66/+6.40 deg at slow, -8.76/+8.32 deg at tt and -9.76/+9.13 deg
+at fast (schematic).
+
 2. CML chain and bias
 =====================
 
