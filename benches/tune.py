@@ -110,7 +110,10 @@ def search_left(centres):
 
 def main():
     env = bench.environment()
-    cases = [(band, vtune, sign) for band in BANDS for vtune in VTUNE for sign in SIGNS]
+    # both starts at the ends of the tuning range, where the modes are least balanced, and
+    # the + start alone at the preset vtune
+    cases = [(band, vtune, sign) for band in BANDS for vtune in VTUNE for sign in SIGNS
+             if sign > 0 or vtune != VTUNE[1]]
 
     # a few single-thread ngspice runs side by side, each in its own folder
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:

@@ -96,8 +96,9 @@ which closes the logic's loops around the loop model.
      - A lag at the coupling gates (rppd in series with the coupling gates)
        leaves the I-leading mode as the only one with spare gain, and mon_seq
        confirms the sequence after each start.
-     - tune.sequence_ok from both signs of start in every band at tt, slow and
-       fast (row sequence). The tune bench also prints whether mon_seq agreed
+     - tune.sequence_ok from both signs of start in every band, at vtune 0.25
+       and 0.90 V, with the + start also at 0.45 V, at tt, slow and fast (row
+       sequence). The tune bench also prints whether mon_seq agreed
        in every run.
    * - R9
      - The transistor loop run either ends before the lock criterion is met
