@@ -226,7 +226,7 @@ def lock_points(parameters, bands):
 STATED = {
     "t_start":       20e-9,     # QVCO start-up from enable to full swing
     "wrong":         0.02,      # the Q-leading mode runs about m/2Q higher
-    "trim_gain":     0.42,      # deg a trim LSB, the plan's figure at typical
+    "trim_gain":     0.42,      # deg a trim LSB: make reach gave 0.42, 0.55, 0.61 at slow, tt, fast
     "comp_off_gain": 3.0,       # untrimmed error without compensation over that with it
     "monitor_tau":   8e-9,      # XOR and two 3 ns filter poles, one equivalent pole
     "tau_vtf":       200e-9,    # comparators' low-pass on vtune

@@ -13,6 +13,8 @@ RESET_RELEASE = 10e-9
 PHASE_STOP = RESET_RELEASE + 17e-9
 POINTS_PER_CYCLE = 40
 SETTLE_STEP = 20e-12
+MISS = 5e-3          # largest start error left to the loop, V
+PHASE_RUNS = 3
 
 
 # ------------------------------------------------------------------------------
@@ -100,13 +102,28 @@ def phase_run(env, band, start, name, phase_error, icp=0):
 
 def preset(env, band, target, phase_error, icp=0):
     """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
-    when the first reference edge arrives."""
-    _, _, _, moved, _, cpu1 = phase_run(env, band, target, "phase1", phase_error, icp)
+    when the first reference edge arrives.
+
+    The first correction takes the move as independent of the start. At slow it was
+    not (+28 mV from 0.490 V, -6 mV from 0.466 V), so where the second run still misses
+    by more than MISS a third run starts on the secant through the first two.
+    """
+    _, _, _, moved, _, cpu = phase_run(env, band, target, "phase1", phase_error, icp)
+    starts, reached = [target], [moved]
     start = target - (moved - target)
-    div_first, div_edge, ref_delay, vtune, zero, cpu2 = phase_run(env, band, start, "phase2",
-                                                                  phase_error, icp)
+    runs = 1
+    while True:
+        div_first, div_edge, ref_delay, vtune, zero, used = phase_run(
+            env, band, start, f"phase{runs + 1}", phase_error, icp)
+        cpu, runs = cpu + used, runs + 1
+        starts.append(start)
+        reached.append(vtune)
+        slope = (reached[-1] - reached[-2]) / (starts[-1] - starts[-2])
+        if abs(vtune - target) <= MISS or runs == PHASE_RUNS or slope <= 0:
+            break
+        start = start + (target - vtune) / slope
     return Preset(start=start, div_first=div_first, div_edge=div_edge, ref_delay=ref_delay,
-                  vtune=vtune, zero=zero, cpu=cpu1 + cpu2, simulated=2 * PHASE_STOP)
+                  vtune=vtune, zero=zero, cpu=cpu, simulated=runs * PHASE_STOP)
 
 
 # ------------------------------------------------------------------------------

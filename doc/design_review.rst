@@ -60,7 +60,11 @@ which closes the logic's loops around the loop model.
      - Logic cases r4_trim_plus_5_8 to r4_trim_minus_6_3: with 0.42 deg a
        code, +6.3 deg saturates the search and fails the trim as it must, and
        the other five pass. The iq bench with mismatch at tt, slow and fast
-       (iq.quad_pass and iq.error_deg).
+       (iq.quad_pass and iq.error_deg). make reach with nominal devices
+       (schematic): codes 0 and 31 move the error -6.66/+6.40 deg from
+       mid-code at slow, -8.76/+8.32 at tt and -9.76/+9.13 at fast, so the
+       trim covers +-6 deg at every corner and 0.42 deg a code is the slow
+       corner's step.
    * - R5
      - The four varactors move C2 by up to +-30 % and the PFD's sampling
        costs 4.4 deg, leaving about 46 deg of phase margin at the fast corner.
@@ -191,3 +195,157 @@ kept here with its outcome in Table 2.1.
        smallest margin over the samples inside the lock window, with the point
        that gave each. The filter fault filter_resistor_short moves
        model.phase_margin_deg and is caught.
+
+3. Review of the first loop
+===========================
+
+The first transistor loop was read as a designer would at its review. Each
+finding is named V1 to V7, and Table 3.1 gives its outcome.
+
+.. list-table:: Table 3.1  Review of the first loop, V1 to V7
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - With band and vtune held, the core moved -20.7 to -22.7 MHz from -40 to
+       125 C against 4.8 to 14.9 MHz of room, and pushed at -129 MHz/V,
+       because the varactor gate biases came from a ladder off vdd.
+     - serious
+     - The gate biases come from two shunt regulators, each built around a
+       replica of the varactor device fed from the core's own bias, so they
+       follow the threshold at about -1 mV/K and the section offsets stay
+       flat. The drift is nulled at the preset vtune, 0.45 V.
+     - held_band_drift and the pushing at tt, slow and fast (tune)
+       (CI's signoff run of commit a684166, schematic): drift -0.36/+2.54/-1.44 MHz
+       and drift margin 16.0/7.2/21.6 MHz at tt/slow/fast; pushing -21.3,
+       -45.5 and -9.5 MHz/V (was -129 MHz/V at tt).
+   * - V2
+     - The whole transistor loop settled with vtune 25 mV above the lock value
+       of source-held tuning runs, so no fit to those runs could agree with it.
+     - serious
+     - Every QVCO gain and lock point that the model and the loop bench use
+       comes from tuning runs whose vtune is driven through the filter's R and
+       C2 from a source at C1's node, each paired with the vtune it settled
+       at. The QVCO's start-up leaves vtune about 13 mV above C1's node for
+       tens of nanoseconds, which the source-held runs could not show.
+     - The loop bench's lock vtune against the whole loop's settled vtune
+       (CI's signoff run of commit a684166, schematic): the bench's in-loop lock vtune and the
+       settling run's final vtune differ by -0.15, +3.5 and +0.6 mV at
+       tt/slow/fast. make loop-full at tt is recorded in the README.
+   * - V3
+     - vt_preset settled in 2.3 us at tt and 2.9 us at slow against a 1.0 us
+       start slot.
+     - serious
+     - A slot of 288 reference cycles (3.5 us at 81.25 MHz, 3.47 us at 83 MHz),
+       included in the model's lock time.
+     - model.lock_time_us and preset_slot_room_us at tt, slow and fast (model)
+       (CI's signoff run of commit a684166, schematic): preset settling 2.02/2.50/1.63
+       us, slot room 1.45/0.97/1.84 us, lock time 18.5/18.9/19.0 us.
+   * - V4
+     - in_window kept its old value at offsets near half a period, because its
+       sampling clock came from the input levels.
+     - serious
+     - A toggle flip-flop on the first pulse edge of every cycle clocks the
+       window flip-flop 0.73 to 1.51 ns later, so the flag is fresh every
+       cycle. The model samples its window the same way, with the delay
+       measured at each corner, and the logic takes the flag through two
+       flip-flops.
+     - pfd's block bench at 0, +-0.5, +-2, +-5.5 and +-6 ns from both flag
+       states at tt, slow and fast, all correct (the old circuit read in
+       window at +-5.5 and +-6 ns)
+   * - V5
+     - The loop bench used the split at every corner although the whole loop
+       from a phase step at its own lock point fits in 30 minutes.
+     - minor
+     - The bench predicts the whole run's CPU from its phase runs and runs it
+       whole where it fits, with the split kept for a corner where it does
+       not. It prints which form ran.
+     - loop.locked, form_whole and the CPU of each corner's run (loop)
+       (CI's signoff run of commit a684166, schematic): the whole run was predicted at
+       2396/3664/3513 s of CPU at tt/slow/fast, over 30 minutes, so every
+       corner ran the split, and each was locked.
+   * - V6
+     - Kvco of 173 to 189 MHz/V against 150 and 0.78 to 2.58 pF of varactor
+       load left bandwidth and margin on their limits. On the new core Kvco
+       falls from about 240 MHz/V at 0.45 V to 80 to 90 MHz/V at 0.85 V, so
+       the model gave 0.89 to 3.29 MHz over the old window and the corners.
+     - serious
+     - The lock window moved to 0.30 to 0.60 V with the preset at 0.45 V, and
+       the loop was designed on the measured gain and load: R 6.0 kohm, C1
+       60 pF, C2 0.6 pF and the pump's reset code 00 (300 uA at tt).
+     - model.bandwidth_mhz and model.phase_margin_deg at tt, slow and fast,
+       with bandwidth_room_mhz and phase_margin_room_deg (model)
+       (CI's signoff run of commit a684166, schematic): bandwidth 2.24/1.54/2.44 MHz,
+       0.36/0.14/0.16 MHz inside its limits; phase margin 60.5/61.9/58.6 deg,
+       10.5/11.9/8.6 deg over 50.
+   * - V7
+     - The loop bench chose its band by a rule of its own and ran a check at
+       the top of band 4, where it failed.
+     - serious
+     - The loop bench keeps the band that the logic's closer-band search keeps
+       for 81.25 MHz, from the measured band frequencies at the preset vtune,
+       and starts at that band's in-loop lock point. Locks at the window's
+       edges (0.30 and 0.60 V since V6) are covered by the pump bench's
+       currents there and by logic cases.
+     - loop.band (loop); pump.mismatch_pct at 0.30, 0.45, 0.575 and 0.85 V
+       (pump), at most 3.97 % in CI's run of commit a684166; logic cases
+       lock_point_low_edge and lock_point_high_edge (lock points just inside
+       the window) and lock_point_above_window and lock_point_below_window
+       (the window check's band step), all passing.
+
+4. Review of the work that follows
+==================================
+
+One reading of the plan of the next three pieces of work looked for faults
+between them. Table 4.1 keeps its findings W1 to W5.
+
+.. list-table:: Table 4.1  Review of the work that follows, W1 to W5
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - W1
+     - Magic writes one device a finger, so the extracted core grows from 80
+       to about 690 devices and its benches slow 2 to 3.6 times.
+     - serious
+     - The loop bench keeps both forms and chooses per corner from measured
+       CPU. The device count and the CPU of each bench are taken before the
+       drawn core's benches are budgeted.
+     - The drawing of the QVCO core, which is the next piece of work. Until
+       then the loop bench prints which form ran and each run's CPU.
+   * - W2
+     - A 0.6 us iq run can end with quad_pass unwritten.
+     - serious
+     - The iq run ends a few cycles after the trim ends plus the 20 LO cycles
+       it measures, with the cycles a reading set from the monitor's measured
+       settling, and prints its length.
+     - iq.run_us (iq) (CI's signoff run of commit a684166, schematic): 0.4075 us, ending a reference
+       cycle after quad_pass is written, at three reference cycles a reading.
+   * - W3
+     - A pump slip that only shares charge leaves the spur 18 dB inside its
+       limit, so no row catches it.
+     - minor
+     - pump.mismatch_pct is a project row held to 5 %.
+     - pump_mismatch at tt, slow and fast (pump). The circuit fault aimed at
+       it comes with the last piece of work (logic to GDS, crossings and the
+       datasheet), and stands as fault_circuit in the pending list.
+   * - W4
+     - A stale in_window cannot be mended in the logic.
+     - serious
+     - Mended in pfd (V4).
+     - pfd's block bench.
+   * - W5
+     - The work was ordered against its dependencies.
+     - minor
+     - Circuit repairs, the model's fit, the logic, lock time, the loop's gain,
+       the loop bench, the pump, then the iq and skew benches.
+     - The order of this work.

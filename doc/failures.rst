@@ -104,6 +104,16 @@ wider, the LSB at 27 uA and the switches sized for 50 mV at slow. make reach
 then gave -6.66/+6.40 deg at slow, -8.76/+8.32 deg at tt and -9.76/+9.13 deg
 at fast (schematic).
 
+1.12 Compensation does not lower the mismatch error
+---------------------------------------------------
+
+make compensation (8 mismatch samples at tt, trim at mid-code, schematic) gave
+an untrimmed I/Q error of 1.01 deg rms with comp_en high and 0.91 deg rms with
+it low; before the trim DAC's change it was 0.67 and 0.52 deg rms. The samples
+keep their sign and roughly their size with the compensation on or off, so the
+error that mismatch leaves is not the source-node phase error that the
+compensation acts on. The cause is not found yet, and the item stays pending.
+
 2. CML chain and bias
 =====================
 
@@ -208,6 +218,39 @@ the split's settling run. One kit inverter drives the PFD, both window
 comparators and the monitor's comparator, so the reference's edge at the PFD
 is 178 ps instead of 29 ps, which moves the offset by about +40 ps. The pump
 bench and the model's detector fit now place those loads on the reference.
+
+3.8 Model and check run disagree by 29 %
+----------------------------------------
+
+In CI's run of commit a684166 the model, started from the check run's state at
+its first reference edge, differed from the transistors' vtune by 28.8 % of
+the run's excursion at tt and 29.6 % at fast (15.4 % at slow), against 20 %.
+At that edge the check run's vtune stood 24 mV above C1's node at tt, about
+4 uA through the filter's 6 kohm with the pump idle, and the difference fell
+to 8 mV by the tenth edge. The current is the QVCO's start-up: the varactors'
+mean charge moves as the swing grows, and the part that the varactor bias
+network takes back through its 100 kohm and decoupling arrives for some
+hundred nanoseconds. The model has no such current, so its vtune falls to C1's
+node within two cycles, while the ten-cycle excursion it is compared with is
+only 12 mV. Not fixed in this work (first attempt): the fix is either a
+start-up current fitted from a longer driven QVCO run at each corner, or a
+check run whose QVCO has run long enough before the loop closes. The row
+stays pending.
+
+3.9 Preset missed the lock point by 33 mV at slow
+-------------------------------------------------
+
+The preset's first phase run starts at the lock vtune, and the second starts
+shifted by the move that the first saw, as if the QVCO's start-up moved vtune
+by the same amount from any start. At slow it did not: +28 mV from 0.490 V and
+-6 mV from 0.466 V, so the check run began 33 mV below lock (it still locked,
+with 279 ps falling to 207 ps in ten cycles). Where the second run misses by
+more than 5 mV, a third now starts on the secant through the first two. At slow
+the third (start 0.480 V) moved -10 mV as the second had, so the move jumps
+between 0.480 and 0.490 V and the start was still 19.9 mV below lock; the
+check run then fell from 279 to 124 ps and the loop locked (loop bench at
+slow, schematic). A search that brackets the jump would need more phase runs
+than the 110 s of CPU each is worth here.
 
 4. Measurement code
 ===================
@@ -393,6 +436,20 @@ Kicks spaced by 7/24 of a cycle clustered when the QVCO ran 0.8 % fast, and a
 single crossing a tank read the I/Q mode's ringing as about 0.1 mrad of phase.
 The kicks are now spaced by the golden ratio of a cycle, and each phase step is
 read from both edges of I and Q at the same instants.
+
+7.4 CI over its 60 minutes
+--------------------------
+
+The landing of the control logic, model and iq benches took 81 minutes in CI.
+The tuning runs now stop at 10 ns instead of 12 ns (the frequency over 7-10 ns
+came within 1.2 MHz of that over 8-12 ns at every corner), leave out the three
+divider stages that load no tank node (15 % of a run), the tune bench starts
+from the negative initial condition only at the ends of the tuning range, and
+the loop bench runs its settling and check runs side by side. CI then took 74
+minutes: 63 for the rows, at 85 % of the eight cores (25,637 s of bench CPU),
+10 for the faults and 1 for the set-up. The 18 co-simulated trims of the iq
+and skew benches take 44 % of the CPU, and each runs 0.41 us at 27 points a
+QVCO cycle, with the step held by accuracy rather than by the bench.
 
 8. Control logic
 ================

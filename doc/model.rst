@@ -2,16 +2,114 @@
 ampquadlo model
 ===============
 
-The loop model is not built yet. This description holds the rules that it must
-follow beyond the plan's edge-by-edge loop with per-corner fits.
+The loop model is an edge-by-edge time-domain loop, fitted at each corner to
+block runs of the transistor schematics that the same bench makes. It serves
+three things: the loop gain and cold-start lock time rows (bench model), the
+comparison with the whole transistor loop (bench loop), and the plant that the
+control logic's cocotb bench closes its loops around (the committed typical
+set). Every figure it gives is a model figure and says so.
 
-1. Loop gain over the lock window
+1. The loop, edge by edge
+=========================
+
+loopmodel.py steps from one PFD or reference event to the next, with these
+parts, each measured at the corner:
+
+- QVCO: a frequency table per band against vtune, linear between the sampled
+  points and continued with the end slopes beyond them, plus the QVCO's load
+  on vtune, cvar(vtune), which adds to C2.
+- Divider: div_out follows the QVCO's phase with the measured delay t_div
+  from a QVCO rising edge to the div_out edge at the PFD.
+- PFD: UP and DN rise on the reference and divider edges and reset together
+  t_reset after the later one, so both pumps run for the reset overlap every
+  cycle. The lock window is sampled t_window after the cycle's first pulse
+  edge, as the circuit's toggle flip-flop does (review V4).
+- Pump: i_up(vtune) and i_dn(vtune) from tables, and a charge q_edge on vtune
+  at each reset that stands for the switches' injection, so that the static
+  offset comes out as in the pump bench.
+- Filter: series R-C1 with shunt C2 + cvar, driven by a constant current for
+  each interval and solved exactly: the total charge C2 v + C1 z grows by
+  I dt, and v - z relaxes with tau = R C1 C2 / (C1 + C2) toward I tau / C2.
+- Preset: while the start slot runs, vt_preset's tap drives C1's node through
+  its fitted source resistance; v_low and v_high are the window comparators'
+  levels.
+
+plant.py holds the parameter set (a JSON file), a Plant that the cocotb
+harness steps once a reference cycle with the logic's controls (band, cp_en,
+preset, QVCO enable and trim), the closed loop from a given state for the
+loop bench, and the band search that the logic makes (three binary steps and
+the closer neighbour over 256-cycle windows at the preset vtune).
+
+2. Loop gain over the lock window
 =================================
 
-Bandwidth and phase margin are reported at the worst lock point, not at an
-averaged Kvco (design review case S4). The model samples the tuning curve at
-most 0.1 V apart over 0.30 to 0.85 V in every band that the band search can
-leave the loop in, and reports the bandwidth furthest from 2 MHz and the
-smallest phase margin over those points. C2 is taken as the filter's own
-capacitor plus the QVCO's load on vtune at each point (0.78 pF at tt and
-0.75 V, from the loop bench's vtune load run).
+loopgain.py gives the open-loop gain
+
+    L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s (T/2 + t_div))
+
+with Z the filter's impedance with C2 + cvar, the PFD's sampling counted as
+half a reference period of delay, and t_div the divider's. Bandwidth and phase
+margin are reported at the worst lock point, not at an averaged Kvco (review
+case S4): the tuning curve is sampled at most 0.1 V apart over 0.30 to 0.85 V
+(0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775 and 0.85 V) in every band that
+the search or the window check can leave the loop in, Kvco is the local slope
+there, and model.bandwidth_mhz is the unity-gain frequency furthest from 2 MHz
+and model.phase_margin_deg the smallest margin over the points inside the lock
+window 0.30 to 0.60 V, each printed with its band and vtune.
+
+3. Fits
+=======
+
+fit.py and characterise.py measure each block through signoff's header and
+netlist at the corner:
+
+- QVCO tuning with vtune driven as the loop drives it, through the filter's R
+  and C2 from a source at C1's node, each frequency paired with the vtune it
+  settled at (review V2); 10 ns runs, frequency over the last 3 ns.
+- The QVCO's load on vtune from ac runs at its operating point.
+- R, C1 and C2 from the filter block's impedance.
+- The divider's delay, stage by stage, from a run that releases its reset.
+- Pump currents over vtune, and the PFD's reset overlap, window sample delay,
+  edge charge and static offset from ripple runs at the zero-net-charge
+  offset, with the reference's other loads on its edge.
+- vt_preset's settling and taps, and the source resistance that gives the
+  same settling into the filter.
+
+A few values are stated rather than measured, and fit.py lists them with
+their sources: the QVCO's start-up time, the wrong mode's frequency offset,
+the trim's step in degrees a code (0.42, the slow corner's step from make
+reach), the compensation's ratio, the monitor's time constant and the window
+comparators' low-pass.
+
+4. Lock time
+============
+
+model.lock_time_us is the slowest of three cold starts, at 80.0, 81.25 and
+83.0 MHz, of the control logic in Icarus under cocotb around the model fitted
+at the corner: enable, start slot, band search, lock, window check and trim,
+with the monitor taken as a sign decision on the I/Q error plus a stated
+offset. It includes the 288-cycle start slot that vt_preset's measured
+settling needs (review V3).
+
+5. Jitter estimate
+==================
+
+model.jitter_ps is integrated from 10 kHz to 40 MHz at tt. The QVCO's phase
+noise comes from its impulse sensitivity function, read from 20 small charge
+kicks spread by the golden ratio over the cycle in one transient, and from
+.noise of the tank devices at the cycle's bias points; the varactor bias, the
+pump, the filter resistor and the divider come from .noise, and the reference
+from a stated floor. Each source is shaped by the closed loop of section 2.
+ngspice has no periodic noise analysis, so the figure is an estimate, and the
+plot of phase noise by source in the plots folder says so.
+
+6. Agreement with the transistors
+=================================
+
+The loop bench starts the model from the transistor run's state at its first
+reference edge (vtune, C1's node and the edge offset) and compares vtune once
+a reference cycle, just before each reference edge. loop.agreement_pct is the
+largest difference as a share of the transistor trajectory's largest
+excursion; the edge offsets are compared the same way and printed. The
+QVCO's start-up current into vtune, which the model lacks, is the known cause
+of the misses (failure notes, 3.8).

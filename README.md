@@ -15,85 +15,158 @@ control logic trims after lock.
        │                 │                                           ├─► lo_buffer Q ─┤
        │   div_tspc x4 ◄─┴─ cml2cmos ◄── div_cml (dummy input on Q) ◄┘                │
        │                                                                              ▼
-       └─► mon_comp ◄── mon_filter ◄── mon_xor ◄── mon_select ◄─────────── I and Q buffer outputs
-                                                   mon_seq ◄──────────────  (sequence check)
+       ├─► mon_comp ◄── mon_filter ◄── mon_xor ◄── mon_select ◄─────────── I and Q buffer outputs
+       │                                           mon_seq ◄──────────────  (sequence check)
+       └─► control logic (rtl/): start-up sequence, band search, lock and window check, trim
 ```
 
 ## Results
 
-Every block is a transistor schematic with junction areas and estimated wire loads. No figure here
-comes from an extracted layout, and the loop model does not exist yet.
+Every analog block is a transistor schematic with junction areas and estimated wire loads; no figure
+here comes from an extracted layout (the QVCO core is drawn in the next piece of work). The control
+logic is SystemVerilog, simulated in Icarus; it has not been through the OpenROAD flow yet.
 
-The results table below comes from `signoff run signoff/ampquadlo.toml` in CI's `.ci/run` on a clean
-clone of commit 268b9bd (2026-12-20), except the last two lines, which come from `make loop-full
-CORNER=tt` on the same circuits.
+The results table comes from CI's `signoff run signoff/ampquadlo.toml` (`.ci/run` on a clean clone of
+commit a684166, 2026-12-21), SIGNOFF OPEN. "S" marks a figure measured on the transistor schematics and
+"M" one from the loop model fitted at that corner to schematic block runs (signoff's table calls both
+"schematic", since no layout is extracted). A row with samples gives the worst of its four mismatch
+samples. The limits are the specification's.
 
-| figure | row | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.25 V (GHz) | range_low | ≤ 2.54 | 2.401 | 2.300 | 2.510 |
-| highest frequency, band 7 at 0.90 V (GHz) | range_high | ≥ 2.67 | 2.807 | 2.691 | 2.929 |
-| smallest band overlap (MHz) | band_overlap | ≥ 10 | 51.9 | 42.0 | 61.6 |
-| I leads Q from both starts in every band | sequence | 1 | 1 | 1 | 1 |
-| held-band drift margin (MHz), project row | held_band_drift | ≥ 0 | −12.7 (unmet) | −15.9 (unmet) | −7.2 (unmet) |
-| power with the monitor on (mW) | power | ≤ 36 | 23.6 | | |
-| loop locked, two-run split | lock_typical, lock | 1 | 1 | 1 | 1 |
-| settling run: final edge offset (ps) | | ±100 | −24.7 | −18.8 | −10.0 |
-| settling run: drift over the last 20 cycles (ps a cycle) | | < 2 | 0.11 | 0.05 | 0.03 |
-| check run: QVCO cycles per divider cycle | | 32 | 32 | 32 | 32 |
-| check run: edge offset, first and tenth cycle (ps) | | shrinks | 300 → 168 | 300 → 200 | 300 → 138 |
-| CPU of the transistor check run, 10 cycles (s) | | | 374 | 370 | 368 |
-| CPU of the settling run (s) | | | 215 | 219 | 216 |
-| whole transistor loop, 1.2 µs from the preset state: locked, final offset (ps), drift (ps a cycle) | | | 1, +33.6, 0.24 | not run | not run |
-| whole transistor loop, 1.2 µs: CPU (s) | | | 3023 | not run | not run |
+| row | figure | limit | tt | slow | fast | from |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency, band 0 at 0.25 V (GHz) | ≤ 2.54 | 2.400 | 2.298 | 2.512 | S, tune |
+| range_high | highest frequency, band 7 at 0.90 V (GHz) | ≥ 2.67 | 2.827 | 2.708 | 2.955 | S, tune |
+| band_overlap | smallest band overlap (MHz) | ≥ 10 | 66.4 | 52.6 | 79.6 | S, tune |
+| sequence | I leads Q from both starts in every band | 1 | 1 | 1 | 1 | S, tune |
+| held_band_drift (project) | room less drift, −40 to 125 °C, band and vtune held (MHz) | ≥ 0 | 16.0 | 7.2 | 21.6 | S, tune |
+| | drift itself (MHz) | | −0.36 | +2.54 | −1.44 | S, tune |
+| | pushing, vdd ±60 mV in the band that holds 2.6 GHz (MHz/V) | | −21.3 | −45.5 | −9.5 | S, tune |
+| iq_error | I/Q error after trim, worst of 4 samples (°) | ≤ 1.5 | 0.208 | 0.357 | 0.244 | S, iq |
+| iq_error_stretch | the same, stretch | ≤ 0.75 | 0.208 | 0.357 | 0.244 | S, iq |
+| iq_pass | quad_pass from the co-simulated register | 1 | 1 | 1 | 1 | S, iq |
+| | error before trim, largest of 4 samples (°) | | 1.12 | 0.79 | 1.17 | S, iq |
+| skew_sign | first decision has the sign of a ±2° skew | 1 | 1 | 1 | 1 | S, skew |
+| skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.062 | 0.424 | 0.550 | S, skew |
+| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.528 | | | M, model |
+| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 2.238 | 1.540 | 2.442 | M, model |
+| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 60.5 | 61.9 | 58.6 | M, model |
+| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 18.54 | 18.93 | 19.03 | M, model and logic |
+| | vt_preset settling against the 288-cycle start slot, room (µs) | | 1.45 | 0.97 | 1.84 | S, model |
+| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −77.3 | −73.0 | −81.4 | S, pump |
+| pump_mismatch (project) | UP/DN mismatch at 0.30–0.85 V, worst of 4 samples (%) | ≤ 5 | 3.65 | 3.37 | 3.97 | S, pump |
+| power | whole IP with the monitor on (mW) | ≤ 36 | 23.99 | | | S, power |
+| lock_typical, lock | closed transistor loop locked (split at every corner) | 1 | 1 | 1 | 1 | S, loop |
+| model_agreement | largest vtune difference, model against the check run, share of its excursion (%) | ≤ 20 | 28.8 (unmet) | 15.4 | 29.6 (unmet) | S and M, loop |
+| logic_bench | unlisted failures of the cocotb cases | 0 | 0 | | | logic (RTL around the model) |
+| logic_cases | cases run | ≥ 8 | 26 | | | logic |
+| logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
+| flow_route, setup_slow, hold_slow, setup_fast, hold_fast | OpenROAD flow of the logic | | not built | | | |
 
-The loop bench uses the specification's two-run split at every corner, because the whole transistor
-loop takes about 50 minutes of CPU a corner (3023 s at tt), over the 30 minutes allowed. The split is
-a settling run of 1.2 µs from the preset state (300 ps of phase error, vtune 20 mV from its lock value)
-with the QVCO and its dividers as an excess-phase integrator fitted to that corner's tuning runs and
-the PFD, pump and filter on transistors, and ten reference cycles of the whole transistor deck, started
-at the lock vtune with 300 ps of phase error. loop.locked is 1 only when the settling run is locked and
-the check run shows the right count and a correction of the right sign. The loop is locked when the
-edge offset stays within ±100 ps and moves by less than 2 ps a cycle over the last 20 reference cycles,
-with vtune inside 0.25–0.90 V.
+Both [[fault]] entries were caught in the same run: filter_resistor_short (the filter's zero resistor at a
+tenth of its length) fails phase_margin through the model bench, and logic_quad_pass_kept (quad_pass not
+cleared at a sequence start) fails logic_bench.
 
-The whole transistor run at tt starts 19.8 mV below the lock vtune that its tuning runs find (0.7496 V,
-with vtune held by a source) and 300 ps late. It settles more slowly than the split's settling run
-(the offset falls below 100 ps at about 0.55 µs instead of 0.15 µs), and its vtune settles at 0.775 V,
-25 mV above the tuning runs' value, so the in-loop tuning curve differs from the source-held one. The
-model will have to be fitted to the loop's own operating point. Its plot is `doc/plots/lock_transient.png`,
-and the tuning curves of all bands at tt are in `doc/plots/tuning_curves.png`.
+Trim reach, from `make reach` with nominal devices (schematic): codes 0 and 31 move the error −6.66/+6.40°
+from mid-code at slow, −8.76/+8.32° at tt and −9.76/+9.13° at fast, against the ±6° that the trim must cover.
 
-Rows that are not met yet, and every part of the specification that is not built yet, are listed in
+The compensation's own result, from `make compensation` (untrimmed error at mid-code, 8 mismatch samples
+at tt, schematic, same circuits): 1.01° rms with comp_en high and 0.91° rms with it low, so in this core
+the compensation does not lower the error that mismatch leaves; it stays in the pending list.
+
+
+### The closed loop on transistors
+
+The loop bench fits the model at its corner, leaves the loop in the band that the logic's closer-band
+search keeps for 81.25 MHz, finds the in-loop lock vtune from tuning runs driven through the filter's R
+and C2 from a source at C1's node, and presets the whole transistor deck there with a 300 ps phase step on
+the second divider edge. From its two phase runs it predicts the CPU of the whole run until lock can be
+judged (the model's lock cycles plus 8) and runs it whole where that fits in 30 minutes; otherwise it runs
+the specification's split: a settling run with the QVCO and dividers behavioural and fitted at that corner
+(PFD, pump and filter on transistors), beside ten reference cycles of the whole transistor deck that must
+show 32 QVCO cycles a divider cycle and a correction of the right sign. Same run as the table:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, in-loop lock vtune (V) | 4, 0.4382 | 6, 0.4895 | 1, 0.4888 |
+| start vtune at the first reference edge, from the lock vtune (mV) | 0.0 | −33.1 | −0.3 |
+| predicted CPU of the whole run (s), form that ran | 2396, split | 3664, split | 3513, split |
+| settling run: final offset (ps), drift (ps a cycle), vtune (V) | −32.1, 0.49, 0.4381 | −40.5, 0.48, 0.4930 | −19.1, 0.19, 0.4894 |
+| check run: offset at the first and tenth reference edge (ps) | 281 → 72 | 279 → 207 | 278 → −11 |
+| CPU: phase runs, settling run, check run (s) | 225, 216, 593 | 233, 303, 597 | 221, 295, 588 |
+| CPU of the whole loop bench with its fit (s) | 1486 | 1572 | 1577 |
+
+At slow the preset's one-step correction missed: the QVCO's start-up moved vtune by +28 mV from a start
+at 0.490 V and by −6 mV from 0.466 V, so the check run began 33 mV below lock (failure notes, 3.9). The
+preset now runs a third phase run on the secant where the second misses by more than 5 mV. A loop bench
+run at slow on the final circuits (signoff sim, schematic) then started 19.9 mV below lock after three
+phase runs (the move jumps between 0.480 and 0.490 V), settled to −44.4 ps, took the check run from 279 to
+124 ps and was locked, with 27.1 % of agreement.
+
+The model's agreement is judged against the check run, the corner's transistor run, and is unmet at tt
+and fast: the QVCO's start-up leaves vtune 24 mV above C1's node at the first reference edge at tt
+(about 4 µA into vtune, falling over some hundred nanoseconds as the varactor bias network's 100 kΩ and
+decoupling settle), and the model, started from that state, has no such current, while the ten-cycle
+excursion it is compared with is only 12 mV. It stays in the pending list with this analysis.
+
+### The whole transistor loop from a frequency step
+
+`make loop-full` runs the whole transistor deck for 1.2 µs from 20 mV below the in-loop lock vtune with
+the 300 ps phase step, and compares the model with it (not in CI).
+
+The run at tt on the circuits of this work was still running when this was written.
+
+Earlier whole runs, on the circuits before this work (first core, first filter, vtune held by a source in
+the tuning runs that set their start): at tt (the first loop's landing) locked, final offset +33.6 ps,
+drift 0.24 ps a cycle, 3023 s of CPU, with vtune settling 25 mV above the source-held lock value; at slow
+and fast (at the review of commit 4e5c290) both locked, vtune settling 17 and 22 mV above their source-held
+lock values, final offsets +57.9 and +36.5 ps, drift 0.62 and 0.16 ps a cycle, 3500 and 3494 s of CPU.
+That gap is what review V2 traced to the QVCO's start-up moving vtune, which source-held runs cannot show.
+
+
+Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up and use
 
 The project needs the `signoff` command (the project's sign-off, installed on the machine), ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and make. Only SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list.
+with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (for the logic bench and the trim logic
+that the iq and skew benches co-simulate through ngspice's d_cosim), Python 3.11 and make. Only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make signoff     # main job: set-up, then signoff on every configuration, results and pending list
     make test        # the tests of the measurement code
 
-Both commands create the virtual environment `.venv` with the Python packages on first use. CI runs
-`.ci/run`, which installs what it uses, calls `make test` and then `make signoff`. The CI run of
-commit 268b9bd took 23 minutes on 8 cores, and a repeat on commit 33759fc took 20 minutes with the
-same figures.
+Both commands create the virtual environment `.venv` with the Python packages (numpy, matplotlib,
+numba, cocotb, pytest) on first use. CI runs `.ci/run`, which installs what it uses, calls `make
+test` and then `make signoff`, and prints the CPU of every bench run after the results.
 
-Longer runs are make targets: `make blocks CORNER=slow` runs every block bench at one corner, `make
-loop-full CORNER=tt` runs the whole transistor loop for 1.2 µs (about 50 minutes; signoff sim exits
-non-zero there because the model_agreement row is not measured yet, and the figures are in
-`build/loop_full/CORNER/spec/loop/CORNER/command.log`), `make tables` regenerates the gm/ID and
-delay tables, and `make plots` redraws the plots in `doc/plots/` from the last signoff run.
+CI's run of commit a684166 took 74 minutes on 8 cores, over the 60 minutes that CI aims at: 63 minutes for
+the rows (25,637 s of bench CPU, printed run by run after the results, with the machine 85 % busy), 10 for
+the two faults and 1 for the set-up and the 233 tests. The 18 co-simulated trims of the iq and skew
+benches take 44 % of the CPU; the failure notes (7.4) say what was cut and what is left. The earlier
+landing of this work took 81 minutes.
+
+Longer runs and generated files are make targets:
+
+| target | what it does |
+|---|---|
+| `make loop-full CORNER=tt` | the whole transistor loop for 1.2 µs from 20 mV below the in-loop lock point (a frequency step), about an hour of CPU |
+| `make params` | refits the model at tt and writes the logic bench's parameter set `ampquadlo/data/model_tt.json` |
+| `make compensation` | untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt |
+| `make reach CORNER=slow` | I/Q error at trim codes 0, 16 and 31 with nominal devices |
+| `make blocks CORNER=slow` | every block bench at one corner |
+| `make tables` | the gm/ID and delay tables |
+| `make plots` | the plots in `doc/plots/` from the last signoff run |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file as a SPICE subcircuit, and the top level `ampquadlo.spice` |
-| benches/ | signoff benches (`tune.py`, `power.sp`, `loop.py`), the behavioural reference loop and the block benches in `benches/blocks/` |
-| ampquadlo/ | measurement code and run helpers |
+| rtl/ | the control logic, one SystemVerilog module a file (`ampquadlo_ctrl.sv` is the top) |
+| benches/ | signoff benches (`tune.py`, `loop.py` for the model and loop benches, `iq.py` for the iq and skew benches with `iq_trim.sv`, `pump.py`, `logic.py`, `power.sp`), the behavioural reference loop and the block benches in `benches/blocks/` |
+| ampquadlo/ | the loop model (`loopmodel.py`, `plant.py`, `loopgain.py`), its fits (`fit.py`, `characterise.py`), the measurement code, the noise estimate and run helpers |
 | tables/ | the gm/ID and delay sweep and its generated tables |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table, failure notes, plots |
-| tests/ | unit tests of the measurement code |
+| doc/ | control logic, model, design review table, failure notes, plots |
+| tests/ | unit tests of the measurement code, the logic's cocotb cases and reset test (`tests/logic/`), its listed misses (`tests/cases/`) and the planted faults (`tests/faults/`) |
