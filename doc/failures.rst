@@ -225,9 +225,9 @@ bench and the model's detector fit now place those loads on the reference.
 In CI's run of commit a684166 the model, started from the check run's state at
 its first reference edge, differed from the transistors' vtune by 28.8 % of
 the run's excursion at tt and 29.6 % at fast (15.4 % at slow), against 20 %.
-At that edge the check run's vtune stood 24 mV above C1's node at tt, about
+At that edge the check run's vtune stood 23 mV above C1's node at tt, about
 4 uA through the filter's 6 kohm with the pump idle, and the difference fell
-to 8 mV by the tenth edge. The current is the QVCO's start-up: the varactors'
+to 7 mV by the tenth edge. The current is the QVCO's start-up: the varactors'
 mean charge moves as the swing grows, and the part that the varactor bias
 network takes back through its 100 kohm and decoupling arrives for some
 hundred nanoseconds. The model has no such current, so its vtune falls to C1's

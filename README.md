@@ -45,6 +45,7 @@ samples. The limits are the specification's.
 | iq_error_stretch | the same, stretch | ≤ 0.75 | 0.208 | 0.357 | 0.244 | S, iq |
 | iq_pass | quad_pass from the co-simulated register | 1 | 1 | 1 | 1 | S, iq |
 | | error before trim, largest of 4 samples (°) | | 1.12 | 0.79 | 1.17 | S, iq |
+| | monitor offset a search, (c1 − c2)/2 codes at the corner's step from make reach, worst of 4 (°) | ≤ 1.2 (plan) | 0.83 | 0.84 | 0.61 | S, iq and reach |
 | skew_sign | first decision has the sign of a ±2° skew | 1 | 1 | 1 | 1 | S, skew |
 | skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.062 | 0.424 | 0.550 | S, skew |
 | jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.528 | | | M, model |
@@ -103,7 +104,7 @@ phase runs (the move jumps between 0.480 and 0.490 V), settled to −44.4 ps, to
 124 ps and was locked, with 27.1 % of agreement.
 
 The model's agreement is judged against the check run, the corner's transistor run, and is unmet at tt
-and fast: the QVCO's start-up leaves vtune 24 mV above C1's node at the first reference edge at tt
+and fast: the QVCO's start-up leaves vtune 23 mV above C1's node at the first reference edge at tt
 (about 4 µA into vtune, falling over some hundred nanoseconds as the varactor bias network's 100 kΩ and
 decoupling settle), and the model, started from that state, has no such current, while the ten-cycle
 excursion it is compared with is only 12 mV. It stays in the pending list with this analysis.
