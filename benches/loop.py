@@ -22,6 +22,9 @@ FULL_RUN = 1.2e-6
 JUDGE_MARGIN = 8
 CHECK_CYCLES = 10
 CPU_LIMIT = 30 * 60
+# The phase runs' CPU a nanosecond, which is mostly the QVCO's start-up, understated
+# the whole runs' by 19 and 38 % at tt and slow in CI's run of commit 7b3c5d7
+RATE_MARGIN = 1.4
 
 
 # ------------------------------------------------------------------------------
@@ -186,7 +189,7 @@ def loop(env, full):
         raise ValueError("the model does not lock from the preset state in 200 cycles")
     else:
         cycles = needed + JUDGE_MARGIN
-    predicted = cpu_rate * (state.div_edge + cycles / FREF)
+    predicted = RATE_MARGIN * cpu_rate * (state.div_edge + cycles / FREF)
     print(f"model_lock_cycles = {needed if needed is not None else -1}")
     print(f"run_cycles = {cycles}")
     print(f"predicted_cpu_s = {predicted:.0f}")

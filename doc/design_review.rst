@@ -233,10 +233,12 @@ finding is named V1 to V7, and Table 3.1 gives its outcome.
        C2 from a source at C1's node, each paired with the vtune it settled
        at. The QVCO's start-up leaves vtune about 13 mV above C1's node for
        tens of nanoseconds, which the source-held runs could not show.
-     - The loop bench's lock vtune against the whole loop's settled vtune
-       (CI's signoff run of commit a684166, schematic): the bench's in-loop lock vtune and the
-       settling run's final vtune differ by -0.15, +3.5 and +0.6 mV at
-       tt/slow/fast. make loop-full at tt is recorded in the README.
+     - The loop bench's lock vtune against the whole transistor loop's
+       settled vtune (CI's signoff run of commit 7b3c5d7, schematic): the
+       whole loop from the phase step settled 5.0 mV above the in-loop lock
+       vtune at tt and 4.3 mV above it at slow, where the first loop settled
+       25 mV above the source-held value. make loop-full on these circuits is
+       still to run (pending).
    * - V3
      - vt_preset settled in 2.3 us at tt and 2.9 us at slow against a 1.0 us
        start slot.
@@ -266,9 +268,12 @@ finding is named V1 to V7, and Table 3.1 gives its outcome.
        whole where it fits, with the split kept for a corner where it does
        not. It prints which form ran.
      - loop.locked, form_whole and the CPU of each corner's run (loop)
-       (CI's signoff run of commit a684166, schematic): the whole run was predicted at
-       2396/3664/3513 s of CPU at tt/slow/fast, over 30 minutes, so every
-       corner ran the split, and each was locked.
+       (CI's signoff runs, schematic): on commit a684166 the whole run was
+       predicted at 2396/3664/3513 s of CPU at tt/slow/fast, so every corner
+       ran the split, and each was locked; on commit 7b3c5d7 at 1522/1646/
+       2066 s, so tt and slow ran whole (1818 and 2270 s, both locked) and
+       fast the split. The prediction now takes 1.4 times the phase runs'
+       CPU rate, which those two whole runs measured.
    * - V6
      - Kvco of 173 to 189 MHz/V against 150 and 0.78 to 2.58 pF of varactor
        load left bandwidth and margin on their limits. On the new core Kvco

@@ -451,6 +451,14 @@ minutes: 63 for the rows, at 85 % of the eight cores (25,637 s of bench CPU),
 and skew benches take 44 % of the CPU, and each runs 0.41 us at 27 points a
 QVCO cycle, with the step held by accuracy rather than by the bench.
 
+7.5 make loop-full stopped by its time-out
+------------------------------------------
+
+The loop bench's 90-minute time-out was set for make loop-full, whose whole
+1.2 us run took 3023 s alone. Run beside a CI run, it reached 1.11 us in 90
+minutes and signoff stopped it, so it left no figures. The time-out is now
+180 minutes; the loop bench in CI stays under 30.
+
 8. Control logic
 ================
 
@@ -486,3 +494,15 @@ The cases now take the window from the parameter set's comparator levels, and
 the case finder continues each tuning curve beyond its end points with the end
 slopes, as the model does. All 26 cases passed on the fitted set (logic bench,
 signoff sim at tt).
+
+7.6 Whole loop run took more CPU than predicted
+-----------------------------------------------
+
+The loop bench predicts the whole run's CPU from its two or three phase runs,
+and their rate depends on the machine's load: CI's run of commit a684166
+predicted 2396/3664/3513 s at tt/slow/fast and took the split everywhere,
+while the run of commit 7b3c5d7, whose phase runs met a quieter machine,
+predicted 1522 and 1646 s at tt and slow, ran them whole and used 1818 and
+2270 s, 19 and 38 % more, and CI took 102 minutes. The phase runs' rate is
+mostly the QVCO's start-up, which costs less a nanosecond than the locked
+loop. The prediction now takes 1.4 times the phase runs' rate.

@@ -80,8 +80,9 @@ the compensation does not lower the error that mismatch leaves; it stays in the 
 The loop bench fits the model at its corner, leaves the loop in the band that the logic's closer-band
 search keeps for 81.25 MHz, finds the in-loop lock vtune from tuning runs driven through the filter's R
 and C2 from a source at C1's node, and presets the whole transistor deck there with a 300 ps phase step on
-the second divider edge. From its two phase runs it predicts the CPU of the whole run until lock can be
-judged (the model's lock cycles plus 8) and runs it whole where that fits in 30 minutes; otherwise it runs
+the second divider edge. From its phase runs it predicts the CPU of the whole run until lock can be
+judged (the model's lock cycles plus 8, at 1.4 times the phase runs' CPU rate) and runs it whole where
+that fits in 30 minutes; otherwise it runs
 the specification's split: a settling run with the QVCO and dividers behavioural and fitted at that corner
 (PFD, pump and filter on transistors), beside ten reference cycles of the whole transistor deck that must
 show 32 QVCO cycles a divider cycle and a correction of the right sign. Same run as the table:
@@ -98,23 +99,40 @@ show 32 QVCO cycles a divider cycle and a correction of the right sign. Same run
 
 At slow the preset's one-step correction missed: the QVCO's start-up moved vtune by +28 mV from a start
 at 0.490 V and by −6 mV from 0.466 V, so the check run began 33 mV below lock (failure notes, 3.9). The
-preset now runs a third phase run on the secant where the second misses by more than 5 mV. A loop bench
-run at slow on the final circuits (signoff sim, schematic) then started 19.9 mV below lock after three
-phase runs (the move jumps between 0.480 and 0.490 V), settled to −44.4 ps, took the check run from 279 to
-124 ps and was locked, with 27.1 % of agreement.
+preset now runs a third phase run on the secant where the second misses by more than 5 mV; at slow it then
+starts 19.9 mV below lock (the move jumps between 0.480 and 0.490 V).
 
-The model's agreement is judged against the check run, the corner's transistor run, and is unmet at tt
-and fast: the QVCO's start-up leaves vtune 23 mV above C1's node at the first reference edge at tt
-(about 4 µA into vtune, falling over some hundred nanoseconds as the varactor bias network's 100 kΩ and
-decoupling settle), and the model, started from that state, has no such current, while the ten-cycle
-excursion it is compared with is only 12 mV. It stays in the pending list with this analysis.
+CI's run of the next commit, 7b3c5d7 (with the third phase run, the other circuits as above), measured less
+CPU in its phase runs, predicted 1522, 1646 and 2066 s for the whole run at tt, slow and fast, and so ran the
+whole transistor loop at tt and slow and the split at fast. Every row met in the first run was met again:
+
+| whole transistor loop from the phase step (commit 7b3c5d7) | tt | slow |
+|---|---|---|
+| reference cycles run, locked | 45, 1 | 53, 1 |
+| final edge offset (ps), drift (ps a cycle), peak offset over the last 20 cycles (ps) | +12.8, 0.65, 17.3 | +22.2, 0.21, 23.4 |
+| settled vtune (V), and against the in-loop lock vtune (mV) | 0.4433, +5.0 | 0.4938, +4.3 |
+| CPU of the whole run (s), against its prediction | 1818, 1522 | 2270, 1646 |
+| model_agreement (%) | 27.6 | 27.1 |
+
+The whole transistor loop now settles within 5 mV of the in-loop lock vtune that the tuning runs driven
+through the filter give, where the first loop settled 25 mV above the source-held value (review V2). Both
+whole runs took more CPU than predicted, by 19 and 38 %, because the phase runs' rate is mostly the
+QVCO's start-up; the bench now predicts with 1.4 times the phase runs' rate, which would have chosen the
+split at every corner of both runs. That run took 102 minutes, with a make loop-full run beside it for
+most of the time.
+
+The model's agreement is judged against the corner's transistor run (the whole run, or the split's
+check run), and is unmet: the QVCO's start-up leaves vtune 23 mV above C1's node at the first reference
+edge at tt (about 4 µA into vtune, falling over some hundred nanoseconds as the varactor bias network's
+100 kΩ and decoupling settle), and the model, started from that state, has no such current. It stays in
+the pending list with this analysis.
 
 ### The whole transistor loop from a frequency step
 
 `make loop-full` runs the whole transistor deck for 1.2 µs from 20 mV below the in-loop lock vtune with
 the 300 ps phase step, and compares the model with it (not in CI).
 
-The run at tt on the circuits of this work was still running when this was written.
+It has not run on the circuits of this work: a first run at tt was stopped by the bench's 90-minute time-out at 1.11 µs while it shared the machine with a CI run (failure notes, 7.5), and a second did not finish in the session. The time-out is now 180 minutes, and the run stays in the pending list.
 
 Earlier whole runs, on the circuits before this work (first core, first filter, vtune held by a source in
 the tuning runs that set their start): at tt (the first loop's landing) locked, final offset +33.6 ps,
@@ -145,7 +163,10 @@ CI's run of commit a684166 took 74 minutes on 8 cores, over the 60 minutes that 
 the rows (25,637 s of bench CPU, printed run by run after the results, with the machine 85 % busy), 10 for
 the two faults and 1 for the set-up and the 233 tests. The 18 co-simulated trims of the iq and skew
 benches take 44 % of the CPU; the failure notes (7.4) say what was cut and what is left. The earlier
-landing of this work took 81 minutes.
+landing of this work took 81 minutes. CI's run of commit 7b3c5d7 took 102 minutes, with a make loop-full run beside it for most of
+the time and the whole transistor loop chosen at tt and slow; the final commit predicts the whole run with
+1.4 times the phase runs' rate, which would have chosen the split at every corner in both runs, as in
+the 74-minute run.
 
 Longer runs and generated files are make targets:
 
