@@ -234,8 +234,12 @@ hundred nanoseconds. The model has no such current, so its vtune falls to C1's
 node within two cycles, while the ten-cycle excursion it is compared with is
 only 12 mV. Not fixed in this work (first attempt): the fix is either a
 start-up current fitted from a longer driven QVCO run at each corner, or a
-check run whose QVCO has run long enough before the loop closes. The row
-stays pending.
+check run whose QVCO has run long enough before the loop closes. In CI's run
+of commit 7b3c5d7, which ran the whole loop at tt and slow, the larger part of
+the 27.6 and 27.1 % was the settled vtune: the transistors settled 5.0 and
+4.3 mV above the in-loop lock vtune that the model takes from its 10 ns
+tuning runs, while the edge offsets agreed within 21 ps. The row stays
+pending.
 
 3.9 Preset missed the lock point by 33 mV at slow
 -------------------------------------------------

@@ -124,8 +124,10 @@ most of the time.
 The model's agreement is judged against the corner's transistor run (the whole run, or the split's
 check run), and is unmet: the QVCO's start-up leaves vtune 23 mV above C1's node at the first reference
 edge at tt (about 4 µA into vtune, falling over some hundred nanoseconds as the varactor bias network's
-100 kΩ and decoupling settle), and the model, started from that state, has no such current. It stays in
-the pending list with this analysis.
+100 kΩ and decoupling settle), and the model, started from that state, has no such current. In the whole
+runs the larger part is the settled vtune: the transistors settle 5 mV above the model's lock vtune at tt
+while the edge offsets agree within 21 ps (`doc/plots/lock_transient.png`, from the whole run at tt of
+commit 7b3c5d7). It stays in the pending list with this analysis.
 
 ### The whole transistor loop from a frequency step
 
