@@ -238,7 +238,7 @@ check run whose QVCO has run long enough before the loop closes. In CI's run
 of commit 7b3c5d7, which ran the whole loop at tt and slow, the larger part of
 the 27.6 and 27.1 % was the settled vtune: the transistors settled 5.0 and
 4.3 mV above the in-loop lock vtune that the model takes from its 10 ns
-tuning runs, while the edge offsets agreed within 21 ps. The row stays
+tuning runs, while the edge offsets agreed within 21 and 24 ps. The row stays
 pending.
 
 3.9 Preset missed the lock point by 33 mV at slow
