@@ -473,9 +473,13 @@ async def r6_counter_crossing(dut):
 # whenever its pick is beyond doubt, so these cases move the preset tap until the
 # band search leaves the lock point where the case needs it.
 
-async def lock_point(dut, name, lock_low, lock_high, step=0):
-    typical = LoopHarness(dut).parameters
-    moved, fref, band, vtune = expected.lock_point_case(typical, lock_low, lock_high, step)
+async def lock_point(dut, name, edge, low, high, step=0):
+    """A case whose lock point lies between low and high volts from a window edge
+    ("v_low" or "v_high", the comparator levels of the parameter set, vt_preset's taps).
+    Returns the harness, the sample where cp_en rose, the last sample and the window."""
+    window = LoopHarness(dut).parameters
+    level = getattr(window, edge)
+    moved, fref, band, vtune = expected.lock_point_case(window, level + low, level + high, step)
     dut._log.info(f"{name}: preset {moved.v_preset:.3f} V, fref {fref / 1e6:.3f} MHz, "
                   f"band {band} locks at {vtune:.3f} V")
     harness = LoopHarness(dut, fref=fref, parameters=moved, iq_error_deg=IQ_ERROR_DEG,
@@ -493,36 +497,35 @@ async def lock_point(dut, name, lock_low, lock_high, step=0):
     changes = sum(1 for before, now in zip(bands, bands[1:]) if now != before)
     expect(changes == (1 if step else 0), f"{changes} band changes after the search")
     expect(end.controls["band"] == band + step, f"ended in band {end.controls['band']}")
-    return harness, released, end
+    return harness, released, end, window
 
 
-# The window's edges are the comparator levels of the parameter set (vt_preset's taps).
+def before_step(harness, released):
+    """The last sample before the window check changed the band."""
+    stepped = next(sample for sample in harness.since(released.cycle)
+                   if sample.controls["band"] != released.controls["band"])
+    return harness.trace[harness.trace.index(stepped) - 1]
+
 
 @cocotb.test()
 async def lock_point_low_edge(dut):
-    window = LoopHarness(dut).parameters
-    low = window.v_low
-    _, _, end = await lock_point(dut, "lock_point_low_edge", low + 0.005, low + 0.03)
-    expect(low < end.vtune < low + 0.05, f"lock point {end.vtune:.3f} V not just inside {low:.3f} V")
+    _, _, end, window = await lock_point(dut, "lock_point_low_edge", "v_low", 0.005, 0.03)
+    expect(window.v_low < end.vtune < window.v_low + 0.05,
+           f"lock point {end.vtune:.3f} V not just inside {window.v_low:.3f} V")
 
 
 @cocotb.test()
 async def lock_point_high_edge(dut):
-    window = LoopHarness(dut).parameters
-    high = window.v_high
-    _, _, end = await lock_point(dut, "lock_point_high_edge", high - 0.03, high - 0.005)
-    expect(high - 0.05 < end.vtune < high,
-           f"lock point {end.vtune:.3f} V not just inside {high:.3f} V")
+    _, _, end, window = await lock_point(dut, "lock_point_high_edge", "v_high", -0.03, -0.005)
+    expect(window.v_high - 0.05 < end.vtune < window.v_high,
+           f"lock point {end.vtune:.3f} V not just inside {window.v_high:.3f} V")
 
 
 @cocotb.test()
 async def lock_point_above_window(dut):
-    window = LoopHarness(dut).parameters
-    harness, released, end = await lock_point(dut, "lock_point_above_window",
-                                              window.v_high + 0.01, window.v_high + 0.04, step=1)
-    stepped = next(sample for sample in harness.since(released.cycle)
-                   if sample.controls["band"] != released.controls["band"])
-    before = harness.trace[harness.trace.index(stepped) - 1]
+    harness, released, end, window = await lock_point(dut, "lock_point_above_window",
+                                                      "v_high", 0.01, 0.04, step=1)
+    before = before_step(harness, released)
     expect(before.vtune > window.v_high, f"band stepped with vtune at {before.vtune:.3f} V")
     expect(window.v_low < end.vtune < window.v_high,
            f"lock point {end.vtune:.3f} V after the step")
@@ -530,12 +533,9 @@ async def lock_point_above_window(dut):
 
 @cocotb.test()
 async def lock_point_below_window(dut):
-    window = LoopHarness(dut).parameters
-    harness, released, end = await lock_point(dut, "lock_point_below_window",
-                                              window.v_low - 0.04, window.v_low - 0.01, step=-1)
-    stepped = next(sample for sample in harness.since(released.cycle)
-                   if sample.controls["band"] != released.controls["band"])
-    before = harness.trace[harness.trace.index(stepped) - 1]
+    harness, released, end, window = await lock_point(dut, "lock_point_below_window",
+                                                      "v_low", -0.04, -0.01, step=-1)
+    before = before_step(harness, released)
     expect(before.vtune < window.v_low, f"band stepped with vtune at {before.vtune:.3f} V")
     expect(window.v_low < end.vtune < window.v_high,
            f"lock point {end.vtune:.3f} V after the step")
