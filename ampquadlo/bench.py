@@ -13,6 +13,12 @@ from ampquadlo import spice
 FREF = 81.25e6
 NDIV = 32
 
+# The trapezoidal rule slows a simulated LC oscillator by about (w h)^2 / 12, 2.5 MHz
+# more at this step than at 7 ps (driven tuning runs at tt, band 4, vtune 0.45 V), so
+# every QVCO run whose frequency the model takes or is compared with uses this one step,
+# 40 points of a 2.6 GHz cycle.
+QVCO_STEP = 1 / (40 * NDIV * FREF)
+
 
 @dataclasses.dataclass(frozen=True)
 class Environment:

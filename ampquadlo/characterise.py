@@ -10,13 +10,15 @@ import numpy as np
 from ampquadlo import bench, measure, spice
 
 TRIM_MID = 16
-# The envelope has settled by 7 ns from the 50 mV start at every corner, and the
-# frequency over 7-10 ns came within 1.2 MHz of that over 8-12 ns in 21 tune runs of
-# tt, slow and fast; the divider's delay run keeps 12 ns for the cascade after release.
-TUNE_STOP = 10e-9
+# From the 50 mV start the frequency rings for some 10 ns: in 40 ns driven runs at
+# vtune 0.45 V (tt band 4, slow band 6, fast band 1) the window 7-10 ns read 1.8, 2.7
+# and 1.6 MHz below the frequency over 27-40 ns at the same vtune, and 11-14 ns read
+# 0.3, 0.6 and -0.2 MHz below it. The divider's delay run keeps 12 ns for the cascade
+# after release. The step is the loop decks' own (bench.QVCO_STEP).
+TUNE_STOP = 14e-9
 TUNE_WINDOW = 3e-9
 DIVIDER_STOP = 12e-9
-TUNE_STEP = 7e-12
+TUNE_STEP = bench.QVCO_STEP
 WORKERS = 3
 
 

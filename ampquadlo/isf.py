@@ -9,8 +9,10 @@ import numpy as np
 
 from ampquadlo import bench, characterise, measure, spice
 
-# kicks
-START = 8e-9
+# kicks, from after the start-up's frequency ringing (about 14 ns, see characterise):
+# starting at 8 ns the half-charge kicks at tt differed from the ISF by 10.3 % of its
+# rms, starting at 16 ns by 8.6 % (model bench's lock point, band 4, 0.442 V)
+START = 16e-9
 SPACING = 3
 KICK_WIDTH = 5e-12
 KICK_CHARGE = 10e-15

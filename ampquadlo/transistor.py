@@ -10,8 +10,8 @@ from ampquadlo import bench, measure, spice
 
 TRIM_MID = 16
 RESET_RELEASE = 10e-9
-PHASE_STOP = RESET_RELEASE + 17e-9
-POINTS_PER_CYCLE = 40
+TIMING_STOP = RESET_RELEASE + 3.5e-9
+EDGE_SLIP = 100e-12   # largest move of the divider's first edge between runs, s
 SETTLE_STEP = 20e-12
 MISS = 5e-3          # largest start error left to the loop, V
 PHASE_RUNS = 3
@@ -52,7 +52,7 @@ write loop.raw
 def loop_deck(env, band, start, cp_en, reference, stop, title, icp=0):
     ics = (f"v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)={start:.5f} "
            f"v(xtop.xfilter.zero)={start:.5f}")
-    step = 1 / (POINTS_PER_CYCLE * bench.NDIV * bench.FREF)
+    step = bench.QVCO_STEP
     return top(env, band, cp_en, ics, reference,
                "v(refsrc) v(ref) v(div_out) v(vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn)",
                stop, step, title, icp)
@@ -70,21 +70,22 @@ class Preset:
     ref_delay: float    # reference source edge to the PFD's reference input, s
     vtune:     float    # vtune at the first reference edge, phase_error before it, V
     zero:      float    # C1's node then, V
-    cpu:       float    # CPU of the two phase runs, s
+    runs:      int      # phase runs after the timing run
+    cpu:       float    # CPU of the timing and phase runs, s
     simulated: float    # time they simulated, s
 
 
-def phase_run(env, band, start, name, phase_error, icp=0):
-    """The first two divider edges after the reset's release, vtune and C1's node
-    phase_error before the second, and the reference path's delay, with the pump off and
-    the reference held until the divider has started.
+def timing_run(env, band, start, icp=0):
+    """The divider's first edge after the reset's release and the reference path's delay,
+    with the pump off and the reference held until the divider has started.
 
     The first edge follows the release, not the QVCO's phase, so it comes early by up to
-    a cycle of the first stage's clock, and the loop's phase step is set on the second.
+    a cycle of the first stage's clock. With cp_en low the pump's switch nodes float and
+    share charge with vtune at every UP or DN edge, so this run's vtune is not used.
     """
-    folder = env.folder / name
+    folder = env.folder / "timing"
     deck = loop_deck(env, band, start, "0", bench.reference(RESET_RELEASE + 2e-9),
-                     PHASE_STOP, f"loop phase run {name}", icp)
+                     TIMING_STOP, "loop timing run", icp)
     _, cpu = spice.run_timed(deck, folder, name="loop")
     wave = spice.read_raw(folder / "loop.raw")
     t, half = wave["time"], env.vdd / 2
@@ -92,38 +93,66 @@ def phase_run(env, band, start, name, phase_error, icp=0):
     div = div[div > RESET_RELEASE]
     source = measure.crossings(t, wave["v(refsrc)"], half, +1)
     ref = measure.crossings(t, wave["v(ref)"], half, +1)
-    if div.size < 2 or source.size < 1 or ref.size < 1:
-        raise spice.SimulationError("phase run shows fewer than two divider edges or no "
-                                    "reference edge")
-    vtune = float(np.interp(div[1] - phase_error, t, wave["v(vtune)"]))
-    zero = float(np.interp(div[1] - phase_error, t, wave["v(xtop.xfilter.zero)"]))
-    return div[0], div[1], ref[0] - source[0], vtune, zero, cpu
+    if div.size < 1 or source.size < 1 or ref.size < 1:
+        raise spice.SimulationError("timing run shows no divider edge or no reference edge")
+    return div[0], ref[0] - source[0], cpu
+
+
+def phase_run(env, band, start, name, phase_error, div_first, ref_delay, icp=0):
+    """The check run's deck up to its second divider edge: the pump on and one reference
+    edge meeting the divider's first, so vtune and C1's node phase_error before the second
+    divider edge are where the check run starts."""
+    folder = env.folder / name
+    lead = ref_delay + 50e-12
+    stop = div_first + 1 / bench.FREF + 1e-9
+    deck = loop_deck(env, band, start, "vdd", bench.reference_edges([div_first - lead]),
+                     stop, f"loop phase run {name}", icp)
+    _, cpu = spice.run_timed(deck, folder, name="loop")
+    wave = spice.read_raw(folder / "loop.raw")
+    t, half = wave["time"], env.vdd / 2
+    div = measure.crossings(t, wave["v(div_out)"], half, +1)
+    div = div[div > RESET_RELEASE]
+    if div.size < 2:
+        raise spice.SimulationError(f"phase run {name} shows fewer than two divider edges")
+    if abs(div[0] - div_first) > EDGE_SLIP:
+        raise spice.SimulationError(f"phase run {name}: the divider's first edge moved by "
+                                    f"{(div[0] - div_first) * 1e12:.0f} ps from the timing run's")
+    before = div[1] - phase_error - 20e-12
+    vtune = float(np.interp(before, t, wave["v(vtune)"]))
+    zero = float(np.interp(before, t, wave["v(xtop.xfilter.zero)"]))
+    return div[1], vtune, zero, cpu, stop
 
 
 def preset(env, band, target, phase_error, icp=0):
     """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
     when the first reference edge arrives.
 
-    The first correction takes the move as independent of the start. At slow it was
-    not (+28 mV from 0.490 V, -6 mV from 0.466 V), so where the second run still misses
-    by more than MISS a third run starts on the secant through the first two.
+    A timing run places the reference; the phase runs are then the check run's own deck
+    up to its start. The first correction takes the move as independent of the start;
+    where the second run still misses by more than MISS a third starts on the secant.
     """
-    _, _, _, moved, _, cpu = phase_run(env, band, target, "phase1", phase_error, icp)
-    starts, reached = [target], [moved]
-    start = target - (moved - target)
-    runs = 1
+    div_first, ref_delay, cpu = timing_run(env, band, target, icp)
+    simulated = TIMING_STOP
+    starts, reached = [], []
+    start = target
+    runs = 0
     while True:
-        div_first, div_edge, ref_delay, vtune, zero, used = phase_run(
-            env, band, start, f"phase{runs + 1}", phase_error, icp)
-        cpu, runs = cpu + used, runs + 1
+        div_edge, vtune, zero, used, stop = phase_run(env, band, start, f"phase{runs + 1}",
+                                                      phase_error, div_first, ref_delay, icp)
+        cpu, simulated, runs = cpu + used, simulated + stop, runs + 1
         starts.append(start)
         reached.append(vtune)
+        if abs(vtune - target) <= MISS or runs == PHASE_RUNS:
+            break
+        if runs == 1:
+            start = target - (vtune - target)
+            continue
         slope = (reached[-1] - reached[-2]) / (starts[-1] - starts[-2])
-        if abs(vtune - target) <= MISS or runs == PHASE_RUNS or slope <= 0:
+        if slope <= 0:
             break
         start = start + (target - vtune) / slope
     return Preset(start=start, div_first=div_first, div_edge=div_edge, ref_delay=ref_delay,
-                  vtune=vtune, zero=zero, cpu=cpu, simulated=runs * PHASE_STOP)
+                  vtune=vtune, zero=zero, runs=runs, cpu=cpu, simulated=simulated)
 
 
 # ------------------------------------------------------------------------------

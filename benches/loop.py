@@ -176,7 +176,7 @@ def loop(env, full):
     state = transistor.preset(env, band, start, PHASE_ERROR)
     cpu_rate = state.cpu / state.simulated
     print(f"start_vtune_offset_mv = {(state.vtune - vlock) * 1e3:.2f}")
-    print(f"phase_runs = {round(state.simulated / transistor.PHASE_STOP)}")
+    print(f"phase_runs = {state.runs}")
     print(f"phase_runs_cpu_s = {state.cpu:.1f}")
 
     # the model says how long the transistors must run before lock can be judged

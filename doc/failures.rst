@@ -112,7 +112,22 @@ an untrimmed I/Q error of 1.01 deg rms with comp_en high and 0.91 deg rms with
 it low; before the trim DAC's change it was 0.67 and 0.52 deg rms. The samples
 keep their sign and roughly their size with the compensation on or off, so the
 error that mismatch leaves is not the source-node phase error that the
-compensation acts on. The cause is not found yet, and the item stays pending.
+compensation acts on.
+
+Cause (second look, block bench qvco_source at its operating point, schematic):
+the coupling source node sc is already a low impedance at the second harmonic,
+60.5/56.8/58.1 ohm at 5.2 GHz at tt/slow/fast, set by the coupling pair's own
+1/2gm and the capacitance of the 520 um tail and the switches. The compensation
+branch (switch in series with the self-biased device's 1/gm at 0.4 mA) adds
+about 650 ohm in parallel (from the 1 GHz figures, 92.5 ohm off, 80.9 ohm on),
+so it lowers |Z| at 5.2 GHz by only 9.3/6.9/10.2 %. By the thesis's factor
+(1 + GM R_C)/(1 + GM R_C') (Design of CMOS Quadrature VCO with Mismatch
+Compensation Technique, section 3.1) with GM about 40 mS that is about 7 % less
+error, well inside the scatter of an rms over 8 samples (about 25 %). Halving
+the error would need R_C' near 20 ohm, a branch about ten times stronger (some
+4 mA a tank and a switch to match), against 12 mW of room in the power row;
+not built. The circuit is the one the specification describes and does lower
+the source impedance; its effect on the error stays listed as unmet.
 
 2. CML chain and bias
 =====================
@@ -167,6 +182,9 @@ With cp_en low, the pump's current sources are off and their switch nodes
 float. Each UP or DN edge then shares charge with vtune, which fell by 27 mV
 in the loop bench's phase run. The phase run now holds the reference until the
 divider's first edge has been measured, so the pump's switches do not move.
+That did not hold: the held reference made the first DN pulse 1.9 ns long, and
+the phase runs kept sharing charge with vtune until the second attempt at the
+model's agreement (3.10) moved them onto the check run's own deck.
 
 3.3 QVCO start-up moves vtune
 -----------------------------
@@ -230,7 +248,7 @@ At that edge the check run's vtune stood 23 mV above C1's node at tt, about
 to 7 mV by the tenth edge. The current is the QVCO's start-up: the varactors'
 mean charge moves as the swing grows, and the part that the varactor bias
 network takes back through its 100 kohm and decoupling arrives for some
-hundred nanoseconds. The model has no such current, so its vtune falls to C1's
+hundred nanoseconds (wrong: see 3.10). The model has no such current, so its vtune falls to C1's
 node within two cycles, while the ten-cycle excursion it is compared with is
 only 12 mV. Not fixed in this work (first attempt): the fix is either a
 start-up current fitted from a longer driven QVCO run at each corner, or a
@@ -255,6 +273,46 @@ between 0.480 and 0.490 V and the start was still 19.9 mV below lock; the
 check run then fell from 279 to 124 ps and the loop locked (loop bench at
 slow, schematic). A search that brackets the jump would need more phase runs
 than the 110 s of CPU each is worth here.
+
+3.10 Model agreement, second attempt
+------------------------------------
+
+Four causes were found, each with its run, and mended in the benches; no
+circuit changed.
+
+- Time step. ngspice's trapezoidal rule slows a simulated LC oscillator by
+  about (w h)^2 / 12. The model's tuning runs took 7 ps steps and the loop
+  decks 9.6 ps (40 points a cycle), and a driven tuning run at tt (band 4,
+  0.45 V) ran 2.5 MHz slower at 9.6 ps than at 7 ps, some 10 mV of vtune. Every
+  QVCO run whose frequency the model takes or is compared with now uses the
+  loop decks' step. The tune bench keeps 7 ps, so its frequencies read about
+  2.5 MHz above the model's.
+- Tuning window. From the 50 mV start the frequency rings for some 10 ns: in
+  40 ns driven runs at 0.45 V the window 7-10 ns read 1.8, 2.7 and 1.6 MHz
+  below the frequency over 27-40 ns at tt, slow and fast, and 11-14 ns reads
+  0.3, 0.6 and -0.2 MHz off it. The tuning runs now last 14 ns.
+- Phase runs. The preset's phase runs still shared charge between vtune and
+  the disabled pump (3.2), so the check run began 11.8, 15.4 and 12.3 mV above
+  the vtune that they had measured (tt, slow, fast, CI's run of commit
+  a684166), and make loop-full at tt began 8.8 mV below lock instead of 20. A
+  timing run with the pump off now finds the divider's first edge, and the
+  phase runs are the check run's own deck up to its start, pump on.
+- Start-up current. A 300 ns driven tuning run at tt shows the start-up's push
+  into vtune decaying with 12.2 ns, the filter's R with 2.0 pF on vtune; the
+  hundred-nanosecond current through the varactor bias network that 3.8 named
+  is not there.
+
+The ISF's kicks also moved after the ringing (7.7). Loop bench at tt after
+these changes (schematic, split): agreement 22.6 % (28.8 % before), edge
+offsets within 10.6 ps (21 ps before), and the phase step 299.8 ps as set
+(281 ps before). The rest is not explained: over the first five cycles of a
+14 mV excursion the transistors' vtune stays 2.3 to 3.2 mV above the model's,
+as if vtune carried about 0.5 pF more than the model's 2.26 pF (the model
+replayed with C2 0.5 pF larger gives 13.8 %), while the QVCO's small-signal
+load at its operating point falls from 1.79 pF at 10 kHz to 1.58 pF at
+100 MHz and the rest of the top level adds 28 fF. The pump's charge at a
+234.6 ps offset (66.1 fC, ripple run) is what the model gives within 3 fC. The
+row stays pending (second attempt).
 
 4. Measurement code
 ===================
@@ -510,3 +568,11 @@ predicted 1522 and 1646 s at tt and slow, ran them whole and used 1818 and
 2270 s, 19 and 38 % more, and CI took 102 minutes. The phase runs' rate is
 mostly the QVCO's start-up, which costs less a nanosecond than the locked
 loop. The prediction now takes 1.4 times the phase runs' rate.
+
+7.7 ISF kicks inside the start-up's ringing
+-------------------------------------------
+
+With the tuning runs' new lock point the model bench stopped at tt: its
+half-charge kicks differed from the ISF by 10.3 % of its rms, against 10 %.
+The kicks began at 8 ns, inside the frequency's start-up ringing (3.10); from
+16 ns the same check gives 8.6 % at the same lock point.

@@ -65,7 +65,10 @@ netlist at the corner:
 
 - QVCO tuning with vtune driven as the loop drives it, through the filter's R
   and C2 from a source at C1's node, each frequency paired with the vtune it
-  settled at (review V2); 10 ns runs, frequency over the last 3 ns.
+  settled at (review V2); 14 ns runs, frequency over the last 3 ns, after
+  the start-up's ringing, at the loop decks' own time step, because the
+  trapezoidal rule slows a simulated oscillator by about (w h)^2 / 12
+  (failure notes, 3.10).
 - The QVCO's load on vtune from ac runs at its operating point.
 - R, C1 and C2 from the filter block's impedance.
 - The divider's delay, stage by stage, from a run that releases its reset.
@@ -111,5 +114,11 @@ reference edge (vtune, C1's node and the edge offset) and compares vtune once
 a reference cycle, just before each reference edge. loop.agreement_pct is the
 largest difference as a share of the transistor trajectory's largest
 excursion; the edge offsets are compared the same way and printed. The
-QVCO's start-up current into vtune, which the model lacks, is the known cause
-of the misses (failure notes, 3.8).
+preset's phase runs are the check run's own deck up to its start, so the
+check run starts where they measured. The second attempt at the row found
+and mended a time step that differed between the tuning runs and the loop
+decks, a tuning window inside the start-up's ringing and phase runs that
+shared charge with the disabled pump; what is left is a vtune that stays 2
+to 3 mV above the model's over the first cycles, as if vtune carried some
+0.5 pF more than the model, whose cause is not found (failure notes, 3.8 and
+3.10).

@@ -72,7 +72,10 @@ from mid-code at slow, −8.76/+8.32° at tt and −9.76/+9.13° at fast, agains
 
 The compensation's own result, from `make compensation` (untrimmed error at mid-code, 8 mismatch samples
 at tt, schematic, same circuits): 1.01° rms with comp_en high and 0.91° rms with it low, so in this core
-the compensation does not lower the error that mismatch leaves; it stays in the pending list.
+the compensation does not lower the error that mismatch leaves; it stays in the pending list. The block
+bench `benches/blocks/qvco_source.sp` (schematic, operating point) shows why: the coupling source node is
+already near 60 Ω at 5.2 GHz (60.5/56.8/58.1 Ω at tt/slow/fast), and the compensation lowers that by only
+9.3/6.9/10.2 %, about 7 % less error by the thesis's factor, which 8 samples cannot resolve.
 
 
 ### The closed loop on transistors
