@@ -237,8 +237,11 @@ finding is named V1 to V7, and Table 3.1 gives its outcome.
        settled vtune (CI's signoff run of commit 7b3c5d7, schematic): the
        whole loop from the phase step settled 5.0 mV above the in-loop lock
        vtune at tt and 4.3 mV above it at slow, where the first loop settled
-       25 mV above the source-held value. make loop-full on these circuits is
-       still to run (pending).
+       25 mV above the source-held value. make loop-full at tt on these
+       circuits, from 20 mV below lock (bench of commit 029dd6f, whose
+       tuning runs take the loop decks' time step after the start-up's
+       ringing): locked, settled 2.5 mV above the in-loop lock vtune, and the
+       model within 18.7 % of the transistors' vtune.
    * - V3
      - vt_preset settled in 2.3 us at tt and 2.9 us at slow against a 1.0 us
        start slot.

@@ -311,8 +311,12 @@ as if vtune carried about 0.5 pF more than the model's 2.26 pF (the model
 replayed with C2 0.5 pF larger gives 13.8 %), while the QVCO's small-signal
 load at its operating point falls from 1.79 pF at 10 kHz to 1.58 pF at
 100 MHz and the rest of the top level adds 28 fF. The pump's charge at a
-234.6 ps offset (66.1 fC, ripple run) is what the model gives within 3 fC. The
-row stays pending (second attempt).
+234.6 ps offset (66.1 fC, ripple run) is what the model gives within 3 fC.
+CI's run of commit 029dd6f (split at every corner): 22.6, 24.9 and 14.6 % at
+tt, slow and fast. make loop-full at tt on the same commit, the whole loop
+from the frequency step: 18.7 %, edge offsets within 21.6 ps, the transistors
+settling 3.1 mV above the model's vtune. The row stays pending (second
+attempt), since CI measures it on the split.
 
 4. Measurement code
 ===================
@@ -519,7 +523,10 @@ QVCO cycle, with the step held by accuracy rather than by the bench.
 The loop bench's 90-minute time-out was set for make loop-full, whose whole
 1.2 us run took 3023 s alone. Run beside a CI run, it reached 1.11 us in 90
 minutes and signoff stopped it, so it left no figures. The time-out is now
-180 minutes; the loop bench in CI stays under 30.
+180 minutes; the loop bench in CI stays under 30. With it, make loop-full at
+tt ran to the end twice on the circuits of this work: 3987 s of CPU with the
+bench of commit 814639f and 4391 s with that of commit 029dd6f, the second
+beside a CI run, in 73 and 102 minutes.
 
 8. Control logic
 ================

@@ -27,7 +27,7 @@ here comes from an extracted layout (the QVCO core is drawn in the next piece of
 logic is SystemVerilog, simulated in Icarus; it has not been through the OpenROAD flow yet.
 
 The results table comes from CI's `signoff run signoff/ampquadlo.toml` (`.ci/run` on a clean clone of
-commit a684166, 2026-12-21), SIGNOFF OPEN. "S" marks a figure measured on the transistor schematics and
+commit 029dd6f, 2026-12-21), SIGNOFF OPEN. "S" marks a figure measured on the transistor schematics and
 "M" one from the loop model fitted at that corner to schematic block runs (signoff's table calls both
 "schematic", since no layout is extracted). A row with samples gives the worst of its four mismatch
 samples. The limits are the specification's.
@@ -48,16 +48,16 @@ samples. The limits are the specification's.
 | | monitor offset a search, (c1 − c2)/2 codes at the corner's step from make reach, worst of 4 (°) | ≤ 1.2 (plan) | 0.83 | 0.84 | 0.61 | S, iq and reach |
 | skew_sign | first decision has the sign of a ±2° skew | 1 | 1 | 1 | 1 | S, skew |
 | skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.062 | 0.424 | 0.550 | S, skew |
-| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.528 | | | M, model |
-| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 2.238 | 1.540 | 2.442 | M, model |
-| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 60.5 | 61.9 | 58.6 | M, model |
-| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 18.54 | 18.93 | 19.03 | M, model and logic |
+| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.525 | | | M, model |
+| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 1.768 | 1.520 | 2.446 | M, model |
+| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 60.7 | 62.1 | 58.6 | M, model |
+| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 19.09 | 19.14 | 18.53 | M, model and logic |
 | | vt_preset settling against the 288-cycle start slot, room (µs) | | 1.45 | 0.97 | 1.84 | S, model |
-| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −77.3 | −73.0 | −81.4 | S, pump |
+| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −77.4 | −73.2 | −81.6 | S, pump |
 | pump_mismatch (project) | UP/DN mismatch at 0.30–0.85 V, worst of 4 samples (%) | ≤ 5 | 3.65 | 3.37 | 3.97 | S, pump |
 | power | whole IP with the monitor on (mW) | ≤ 36 | 23.99 | | | S, power |
 | lock_typical, lock | closed transistor loop locked (split at every corner) | 1 | 1 | 1 | 1 | S, loop |
-| model_agreement | largest vtune difference, model against the check run, share of its excursion (%) | ≤ 20 | 28.8 (unmet) | 15.4 | 29.6 (unmet) | S and M, loop |
+| model_agreement | largest vtune difference, model against the check run, share of its excursion (%) | ≤ 20 | 22.6 (unmet) | 24.9 (unmet) | 14.6 | S and M, loop |
 | logic_bench | unlisted failures of the cocotb cases | 0 | 0 | | | logic (RTL around the model) |
 | logic_cases | cases run | ≥ 8 | 26 | | | logic |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
@@ -83,61 +83,64 @@ already near 60 Ω at 5.2 GHz (60.5/56.8/58.1 Ω at tt/slow/fast), and the compe
 The loop bench fits the model at its corner, leaves the loop in the band that the logic's closer-band
 search keeps for 81.25 MHz, finds the in-loop lock vtune from tuning runs driven through the filter's R
 and C2 from a source at C1's node, and presets the whole transistor deck there with a 300 ps phase step on
-the second divider edge. From its phase runs it predicts the CPU of the whole run until lock can be
-judged (the model's lock cycles plus 8, at 1.4 times the phase runs' CPU rate) and runs it whole where
-that fits in 30 minutes; otherwise it runs
-the specification's split: a settling run with the QVCO and dividers behavioural and fitted at that corner
-(PFD, pump and filter on transistors), beside ten reference cycles of the whole transistor deck that must
-show 32 QVCO cycles a divider cycle and a correction of the right sign. Same run as the table:
+the second divider edge. A timing run with the pump off finds the divider's first edge; the phase runs are
+then the check run's own deck up to its start, pump on, so the check run starts where they measured. From
+its phase runs the bench predicts the CPU of the whole run until lock can be judged (the model's lock
+cycles plus 8, at 1.4 times the phase runs' CPU rate) and runs it whole where that fits in 30 minutes;
+otherwise it runs the specification's split: a settling run with the QVCO and dividers behavioural and
+fitted at that corner (PFD, pump and filter on transistors), beside ten reference cycles of the whole
+transistor deck that must show 32 QVCO cycles a divider cycle and a correction of the right sign. Same run
+as the table:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, in-loop lock vtune (V) | 4, 0.4382 | 6, 0.4895 | 1, 0.4888 |
-| start vtune at the first reference edge, from the lock vtune (mV) | 0.0 | −33.1 | −0.3 |
-| predicted CPU of the whole run (s), form that ran | 2396, split | 3664, split | 3513, split |
-| settling run: final offset (ps), drift (ps a cycle), vtune (V) | −32.1, 0.49, 0.4381 | −40.5, 0.48, 0.4930 | −19.1, 0.19, 0.4894 |
-| check run: offset at the first and tenth reference edge (ps) | 281 → 72 | 279 → 207 | 278 → −11 |
-| CPU: phase runs, settling run, check run (s) | 225, 216, 593 | 233, 303, 597 | 221, 295, 588 |
-| CPU of the whole loop bench with its fit (s) | 1486 | 1572 | 1577 |
+| band, in-loop lock vtune (V) | 4, 0.4419 | 6, 0.4930 | 1, 0.4927 |
+| start vtune at the first reference edge, from the lock vtune (mV), phase runs | −0.2, 2 | +3.9, 1 | −0.7, 1 |
+| predicted CPU of the whole run (s), form that ran | 3084, split | 3120, split | 2686, split |
+| settling run: final offset (ps), drift (ps a cycle), vtune (V) | −31.2, 0.42, 0.4415 | −65.9, 0.61, 0.4946 | −25.0, 0.51, 0.4924 |
+| check run: offset at the first and tenth reference edge (ps) | 300 → 130 | 300 → 55 | 300 → 43 |
+| model against the check run: vtune (% of its excursion), edge offsets (ps) | 22.6, 10.6 | 24.9, 32.4 | 14.6, 4.2 |
+| CPU: timing and phase runs, settling run, check run (s) | 216, 200, 510 | 136, 194, 497 | 127, 185, 521 |
+| CPU of the whole loop bench with its fit (s) | 1313 | 1226 | 1227 |
 
-At slow the preset's one-step correction missed: the QVCO's start-up moved vtune by +28 mV from a start
-at 0.490 V and by −6 mV from 0.466 V, so the check run began 33 mV below lock (failure notes, 3.9). The
-preset now runs a third phase run on the secant where the second misses by more than 5 mV; at slow it then
-starts 19.9 mV below lock (the move jumps between 0.480 and 0.490 V).
+The model's agreement is the second attempt's (failure notes, 3.10): the tuning runs that the model is
+fitted to now take the loop decks' own time step (the trapezoidal rule had made the loop decks' QVCO
+2.5 MHz slower than the 7 ps tuning runs at tt), read their frequency after the start-up's ringing
+(11-14 ns), and the phase runs no longer share charge with the disabled pump, which had started the check
+run 12 to 15 mV above where the preset meant. The earlier figures, CI's run of commit a684166: 28.8, 15.4
+and 29.6 %, edge offsets within 21 ps. At tt and slow the row is still unmet: the transistors' vtune stays
+up to 3.2 and 5.7 mV above the model's over the first cycles of a 14.0 and 22.8 mV excursion (at tt as if
+vtune carried about 0.5 pF more than the model); the cause is not found, and the row stays in the pending
+list.
 
-CI's run of the next commit, 7b3c5d7 (with the third phase run, the other circuits as above), measured less
-CPU in its phase runs, predicted 1522, 1646 and 2066 s for the whole run at tt, slow and fast, and so ran the
-whole transistor loop at tt and slow and the split at fast. Every row met in the first run was met again:
-
-| whole transistor loop from the phase step (commit 7b3c5d7) | tt | slow |
-|---|---|---|
-| reference cycles run, locked | 45, 1 | 53, 1 |
-| final edge offset (ps), drift (ps a cycle), peak offset over the last 20 cycles (ps) | +12.8, 0.65, 17.3 | +22.2, 0.21, 23.4 |
-| settled vtune (V), and against the in-loop lock vtune (mV) | 0.4433, +5.0 | 0.4938, +4.3 |
-| CPU of the whole run (s), against its prediction | 1818, 1522 | 2270, 1646 |
-| model_agreement (%) | 27.6 | 27.1 |
-
-The whole transistor loop now settles within 5 mV of the in-loop lock vtune that the tuning runs driven
-through the filter give, where the first loop settled 25 mV above the source-held value (review V2). Both
-whole runs took more CPU than predicted, by 19 and 38 %, because the phase runs' rate is mostly the
-QVCO's start-up; the bench now predicts with 1.4 times the phase runs' rate, which would have chosen the
-split at every corner of both runs. That run took 102 minutes, with a make loop-full run beside it for
-most of the time.
-
-The model's agreement is judged against the corner's transistor run (the whole run, or the split's
-check run), and is unmet: the QVCO's start-up leaves vtune 23 mV above C1's node at the first reference
-edge at tt (about 4 µA into vtune, falling over some hundred nanoseconds as the varactor bias network's
-100 kΩ and decoupling settle), and the model, started from that state, has no such current. In the whole
-runs the larger part is the settled vtune: the transistors settle 5 mV above the model's lock vtune at tt
-while the edge offsets agree within 21 ps (`doc/plots/lock_transient.png`, from the whole run at tt of
-commit 7b3c5d7). It stays in the pending list with this analysis.
+Earlier CI runs of this work, on the same circuits with the bench before the second attempt: commit
+7b3c5d7 ran the whole transistor loop at tt and slow (45 and 53 cycles, both locked, final offsets +12.8
+and +22.2 ps, vtune settled 5.0 and 4.3 mV above the in-loop lock vtune, 1818 and 2270 s of CPU against
+1522 and 1646 s predicted, agreement 27.6 and 27.1 %) and the split at fast, where the first loop had
+settled 25 mV above the source-held value (review V2). Those two whole runs took 19 and 38 % more CPU than
+predicted, so the bench predicts with 1.4 times the phase runs' rate.
 
 ### The whole transistor loop from a frequency step
 
 `make loop-full` runs the whole transistor deck for 1.2 µs from 20 mV below the in-loop lock vtune with
 the 300 ps phase step, and compares the model with it (not in CI).
 
-It has not run on the circuits of this work: a first run at tt was stopped by the bench's 90-minute time-out at 1.11 µs while it shared the machine with a CI run (failure notes, 7.5), and a second did not finish in the session. The time-out is now 180 minutes, and the run stays in the pending list.
+| make loop-full at tt, schematic | bench of commit 814639f | bench of commit 029dd6f |
+|---|---|---|
+| start from the in-loop lock vtune (mV), as the phase runs measured / as it was | −20.0 / −8.8 | −20.2 / −20.2 |
+| reference cycles, locked | 98, 1 | 98, 1 |
+| final edge offset (ps), drift (ps a cycle), peak over the last 20 cycles (ps) | +25.7, 0.64, 26.9 | +26.3, 0.63, 28.1 |
+| settled vtune (V), and against the in-loop lock vtune (mV) | 0.4442, +6.0 | 0.4444, +2.5 |
+| CPU of the whole run (s), against its prediction | 3987, 4319 | 4391, 6251 |
+| model_agreement (%), edge offsets (ps) | 41.8, 33.2 | 18.7 (met), 21.6 |
+
+Both runs used the circuits of this work. The first began 8.8 mV below lock instead of 20 mV, because its
+phase runs shared charge with the disabled pump, and settled 6.0 mV above the in-loop lock vtune that the
+7 ps tuning runs gave; that run and its trajectory led to the second attempt. The second, from the
+frequency step that the specification names, meets the 20 % of model_agreement at tt: the transistors
+settle 3.1 mV above the model's vtune over a 23.1 mV excursion, and the largest difference is 4.3 mV
+(`doc/plots/lock_transient.png`). CI measures the row on the split at every corner, where it stays unmet
+at tt and slow.
 
 Earlier whole runs, on the circuits before this work (first core, first filter, vtune held by a source in
 the tuning runs that set their start): at tt (the first loop's landing) locked, final offset +33.6 ps,
@@ -164,14 +167,12 @@ Both commands create the virtual environment `.venv` with the Python packages (n
 numba, cocotb, pytest) on first use. CI runs `.ci/run`, which installs what it uses, calls `make
 test` and then `make signoff`, and prints the CPU of every bench run after the results.
 
-CI's run of commit a684166 took 74 minutes on 8 cores, over the 60 minutes that CI aims at: 63 minutes for
-the rows (25,637 s of bench CPU, printed run by run after the results, with the machine 85 % busy), 10 for
-the two faults and 1 for the set-up and the 233 tests. The 18 co-simulated trims of the iq and skew
-benches take 44 % of the CPU; the failure notes (7.4) say what was cut and what is left. The earlier
-landing of this work took 81 minutes. CI's run of commit 7b3c5d7 took 102 minutes, with a make loop-full run beside it for most of
-the time and the whole transistor loop chosen at tt and slow; the final commit predicts the whole run with
-1.4 times the phase runs' rate, which would have chosen the split at every corner in both runs, as in
-the 74-minute run.
+The harness's CI run of commit 814639f, the previous landing, took 58 minutes (3463 s) on 8 cores. CI's
+run of commit 029dd6f on this machine took 78 minutes, with a make loop-full run (and for its first 20
+minutes a loop bench) beside it: 68 minutes for the rows (25,366 s of bench CPU, printed run by run after
+the results), 9 for the two faults and 1 for the set-up and the 233 tests. The bench CPU is that of CI's
+run of commit a684166 (25,637 s), which took 74 minutes with nothing beside it. The 18 co-simulated trims
+of the iq and skew benches take 44 % of the CPU; the failure notes (7.4) say what was cut and what is left.
 
 Longer runs and generated files are make targets:
 
