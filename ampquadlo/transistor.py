@@ -12,6 +12,8 @@ TRIM_MID = 16
 RESET_RELEASE = 10e-9
 TIMING_STOP = RESET_RELEASE + 3.5e-9
 EDGE_SLIP = 100e-12   # largest move of the divider's first edge between runs, s
+REF_LEAD = 50e-12     # reference at the PFD ahead of the divider edge it meets, s
+SAMPLE_BEFORE = 20e-12   # vtune and C1's node are read this long before a reference edge, s
 SETTLE_STEP = 20e-12
 MISS = 5e-3          # largest start error left to the loop, V
 PHASE_RUNS = 3
@@ -56,6 +58,14 @@ def loop_deck(env, band, start, cp_en, reference, stop, title, icp=0):
     return top(env, band, cp_en, ics, reference,
                "v(refsrc) v(ref) v(div_out) v(vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn)",
                stop, step, title, icp)
+
+
+def reference_rises(div_first, first_ref, ref_delay, count):
+    """Reference source edges of a closed run: one meeting the divider's first edge, so
+    the pump does not act on it, then count regular edges from first_ref on, each
+    reaching the PFD REF_LEAD ahead of its instant."""
+    lead = ref_delay + REF_LEAD
+    return [div_first - lead] + [first_ref - lead + k / bench.FREF for k in range(count)]
 
 
 # ------------------------------------------------------------------------------
@@ -103,9 +113,9 @@ def phase_run(env, band, start, name, phase_error, div_first, ref_delay, icp=0):
     edge meeting the divider's first, so vtune and C1's node phase_error before the second
     divider edge are where the check run starts."""
     folder = env.folder / name
-    lead = ref_delay + 50e-12
     stop = div_first + 1 / bench.FREF + 1e-9
-    deck = loop_deck(env, band, start, "vdd", bench.reference_edges([div_first - lead]),
+    deck = loop_deck(env, band, start, "vdd",
+                     bench.reference_edges(reference_rises(div_first, None, ref_delay, 0)),
                      stop, f"loop phase run {name}", icp)
     _, cpu = spice.run_timed(deck, folder, name="loop")
     wave = spice.read_raw(folder / "loop.raw")
@@ -117,7 +127,8 @@ def phase_run(env, band, start, name, phase_error, div_first, ref_delay, icp=0):
     if abs(div[0] - div_first) > EDGE_SLIP:
         raise spice.SimulationError(f"phase run {name}: the divider's first edge moved by "
                                     f"{(div[0] - div_first) * 1e12:.0f} ps from the timing run's")
-    before = div[1] - phase_error - 20e-12
+    # where the check run's first reference edge reaches the PFD
+    before = div[1] - phase_error - REF_LEAD - SAMPLE_BEFORE
     vtune = float(np.interp(before, t, wave["v(vtune)"]))
     zero = float(np.interp(before, t, wave["v(xtop.xfilter.zero)"]))
     return div[1], vtune, zero, cpu, stop
@@ -176,9 +187,7 @@ def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
     """
     first_ref = state.div_edge - phase_error
     stop = first_ref + cycles / bench.FREF
-    lead = state.ref_delay + 50e-12
-    rises = [state.div_first - lead] + [first_ref - lead + k / bench.FREF
-                                        for k in range(cycles + 1)]
+    rises = reference_rises(state.div_first, first_ref, state.ref_delay, cycles + 1)
     deck = loop_deck(env, band, state.start, "vdd", bench.reference_edges(rises), stop,
                      f"loop closed on transistors, {cycles} reference cycles", icp)
     if extra_save:
@@ -204,7 +213,7 @@ def edges(env, run):
     div = measure.crossings(t, run.wave["v(div_out)"], half, +1)
     ref = ref[ref > run.first_ref - 100e-12]
     div = div[div > run.first_ref - 2e-9]
-    before = ref - 20e-12
+    before = ref - SAMPLE_BEFORE
     return (ref, div, np.interp(before, t, run.wave["v(vtune)"]),
             np.interp(before, t, run.wave["v(xtop.xfilter.zero)"]))
 

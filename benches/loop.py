@@ -23,7 +23,9 @@ JUDGE_MARGIN = 8
 CHECK_CYCLES = 10
 CPU_LIMIT = 30 * 60
 # The phase runs' CPU a nanosecond, which is mostly the QVCO's start-up, understated
-# the whole runs' by 19 and 38 % at tt and slow in CI's run of commit 7b3c5d7
+# the whole runs' by 19 and 38 % at tt and slow in CI's run of commit 7b3c5d7; with
+# the timing run counted in (commit 029dd6f) make loop-full at tt was predicted at
+# 6251 s and took 4391 s
 RATE_MARGIN = 1.4
 
 

@@ -13,7 +13,10 @@ BANDS = range(8)
 VTUNE = (0.25, 0.45, 0.90)
 SIGNS = (+1, -1)
 TRIM_MID = 16
-# 7 to 10 ns: settled at every corner, within 1.2 MHz of 8 to 12 ns (see characterise)
+# 7 to 10 ns: the envelope has settled, but the frequency still rings and read 1.8, 2.7
+# and 1.6 MHz low at 0.45 V at tt, slow and fast (characterise), against 28 MHz or more
+# of room in range_low and range_high; the drift and pushing rows take differences of
+# runs read alike. The 7 ps step reads about 2.5 MHz above the loop decks' step.
 STOP = 10e-9
 WINDOW = 3e-9
 SEQUENCE_WINDOW = 4e-9     # eight cycles even at the lowest band and slow
