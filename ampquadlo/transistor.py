@@ -127,8 +127,7 @@ def phase_run(env, band, start, name, phase_error, div_first, ref_delay, icp=0):
     if abs(div[0] - div_first) > EDGE_SLIP:
         raise spice.SimulationError(f"phase run {name}: the divider's first edge moved by "
                                     f"{(div[0] - div_first) * 1e12:.0f} ps from the timing run's")
-    # where the check run's first reference edge reaches the PFD
-    before = div[1] - phase_error - REF_LEAD - SAMPLE_BEFORE
+    before = div[1] - phase_error - SAMPLE_BEFORE
     vtune = float(np.interp(before, t, wave["v(vtune)"]))
     zero = float(np.interp(before, t, wave["v(xtop.xfilter.zero)"]))
     return div[1], vtune, zero, cpu, stop

@@ -61,6 +61,8 @@ def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID
 
     With logic (a compiled harness) the trim bits and mon_swap come from the co-simulated
     trim search through kit inverters; without it the trim is held at a fixed code.
+    ngspice lowercases the deck, a quoted path too, so the harness is named by its file
+    alone, in the run's own folder, where ngspice runs.
     """
     bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
     vdd = env.vdd
@@ -82,7 +84,7 @@ alogic   [ref_d comp_d] [trim4_d trim3_d trim2_d trim1_d trim0_d swap_d finished
 adrive   [~trim0_d ~trim1_d ~trim2_d ~trim3_d ~trim4_d ~swap_d finished_d]
 +        [trimb0 trimb1 trimb2 trimb3 trimb4 swapb finished]  iq_drive
 .model iq_sense adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p
-.model iq_logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay={LOGIC_DELAY:.3g}
+.model iq_logic d_cosim simulation="ivlng" sim_args=["{logic.name}"] delay={LOGIC_DELAY:.3g}
 .model iq_drive dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g}
 +        t_rise={EDGE:.3g} t_fall={EDGE:.3g}
 """

@@ -318,6 +318,22 @@ from the frequency step: 18.7 %, edge offsets within 21.6 ps, the transistors
 settling 3.1 mV above the model's vtune. The row stays pending (second
 attempt), since CI measures it on the split.
 
+3.11 The divider's first edge moved between phase runs
+------------------------------------------------------
+
+The phase runs place their one reference edge on the divider's first edge as
+the timing run found it. In CI's run of commit 03a8103 (the phase runs' vtune
+read 50 ps earlier, so the second started elsewhere) the second phase run at tt
+saw that edge 343 ps away, since the first edge follows the release and the
+QVCO's phase there, and the bench stopped. A retry with the reference on the
+edge that the phase run saw was tried (loop bench at tt, schematic, with that
+sample instant): its start came out 175 mV from lock, so it was not kept, and a
+moved edge still stops the bench, as a check that cannot run must. The sample
+instant went back to that of commit 029dd6f, whose decks CI's run of that
+commit passed at every corner. Not fixed: placing the phase runs' reference
+needs the first edge of each run's own start, which the timing run does not
+give.
+
 4. Measurement code
 ===================
 
@@ -583,3 +599,13 @@ With the tuning runs' new lock point the model bench stopped at tt: its
 half-charge kicks differed from the ISF by 10.3 % of its rms, against 10 %.
 The kicks began at 8 ns, inside the frequency's start-up ringing (3.10); from
 16 ns the same check gives 8.6 % at the same lock point.
+
+7.8 The trim logic could not be opened from a path with capitals
+----------------------------------------------------------------
+
+CI's run of commit 03a8103 on a clone under mktemp's folder failed every iq and
+skew run: ngspice lowercases the deck, the quoted d_cosim argument too, so
+Icarus was handed a path that does not exist, the iq runs hung until
+signoff's 30-minute time-out and the skew runs' trim never finished. The
+harness is now named by its file alone, in the run's folder where ngspice
+runs.

@@ -173,6 +173,13 @@ minutes a loop bench) beside it: 68 minutes for the rows (25,366 s of bench CPU,
 the results), 9 for the two faults and 1 for the set-up and the 233 tests. The bench CPU is that of CI's
 run of commit a684166 (25,637 s), which took 74 minutes with nothing beside it. The 18 co-simulated trims
 of the iq and skew benches take 44 % of the CPU; the failure notes (7.4) say what was cut and what is left.
+CI's run of the review commit 03a8103, on a clone under a mktemp folder, failed: the iq and skew runs could
+not open the trim logic from a path with capitals (failure notes, 7.8), and the loop bench at tt stopped
+when the divider's first edge moved between phase runs (3.11). The final commit names the trim logic by its
+file in the run's folder, and returns the phase runs to the decks and sample instants of commit 029dd6f,
+whose CI run passed; a moved first edge still stops the bench (not fixed, 3.11). The final commit has not
+had a whole CI run of its own: its iq bench ran at tt from a folder with capitals, and its other code is
+that of 029dd6f.
 
 Longer runs and generated files are make targets:
 
