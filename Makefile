@@ -28,15 +28,31 @@ setup: .venv/ready
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole; the results table and the open items follow.
+# Every configuration runs whole and side by side, each into its own log; the logs, the
+# results tables and the CPU of every run follow in order, and the open items last.
+LOGS := build/signoff_logs
+
 signoff: setup
-	@status=0; \
+	@rm -rf $(LOGS); mkdir -p $(LOGS); \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
 	  name=$$(basename $$config .toml); \
-	  cat build/signoff/$$name/spec/table.md 2>/dev/null || true; \
+	  ( signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
 	done; \
-	$(PYTHON) -m ampquadlo.cpu_report || status=1; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "== signoff run $$config"; cat $(LOGS)/$$name.log; \
+	  if [ "$$(cat $(LOGS)/$$name.status 2>/dev/null)" != 0 ]; then \
+	    echo "error: signoff run $$config failed"; status=1; \
+	  fi; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "Results of $$name:"; \
+	  cat build/signoff/$$name/spec/table.md || status=1; \
+	done; \
+	echo; $(PYTHON) -m ampquadlo.cpu_report || status=1; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -289,11 +289,41 @@ def divider_delay(env, band, vtune):
 class PresetValues:
     tap:        float    # vtune that the preset settles to, V
     settle:     float    # from 0 V to within 10 mV of the tap, s
-    low:        float    # window comparator taps, V
-    high:       float
 
 
 PRESET_STOP = 5e-6
+
+
+def window_edges(found, vdd):
+    """Lock window (low, high) from the taps that the window run printed, V."""
+    missing = [key for key in ("low", "high") if key not in found]
+    if missing:
+        raise spice.SimulationError(f"the window run printed no {' or '.join(missing)}")
+    low, high = float(found["low"]), float(found["high"])
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high < vdd):
+        raise spice.SimulationError(f"window taps {low:.4f} and {high:.4f} V do not lie "
+                                    f"in order between 0 and {vdd:.3f} V")
+    return low, high
+
+
+def lock_window(env):
+    """vtune span in which the logic accepts a lock: vt_preset's comparator taps at
+    this corner, from an operating point with the ladder enabled and preset low."""
+    folder = env.folder / "window"
+    deck = bench.head(env, "lock window taps") + """
+Vdd      vdd    0  {vdd}
+Vtune    vtune  0  0.45
+Xpreset  vdd 0 vtune 0 0 vt_low vt_high vdd  vt_preset
+.control
+op
+let low = v(xpreset.tlow)
+echo "low = $&low"
+let high = v(xpreset.thigh)
+echo "high = $&high"
+.endc
+.end
+"""
+    return window_edges(spice.figures(spice.run(deck, folder, name="window")), env.vdd)
 
 
 def preset(env, load):
@@ -313,22 +343,17 @@ Cvar     vtune  0  {load:.4e}
 tran 1n {PRESET_STOP:.6g} 0 5n
 let tap = v(xpreset.tmid)[length(v(xpreset.tmid)) - 1]
 echo "tap = $&tap"
-let low = v(xpreset.tlow)[length(v(xpreset.tlow)) - 1]
-echo "low = $&low"
-let high = v(xpreset.thigh)[length(v(xpreset.thigh)) - 1]
-echo "high = $&high"
 write preset.raw v(vtune)
 .endc
 .end
 """
     found = spice.figures(spice.run(deck, folder, name="preset"))
-    for key in ("tap", "low", "high"):
-        if key not in found:
-            raise spice.SimulationError(f"the preset run printed no {key}")
+    if "tap" not in found:
+        raise spice.SimulationError("the preset run printed no tap")
     wave = spice.read_raw(folder / "preset.raw")
     t, v = wave["time"], wave["v(vtune)"]
     outside = np.flatnonzero(np.abs(v - found["tap"]) > 10e-3)
     if outside.size == 0 or outside[-1] == t.size - 1:
         raise spice.SimulationError("vtune did not settle within 10 mV of the preset tap")
     settle = float(t[outside[-1] + 1] - 10.1e-9)
-    return PresetValues(tap=found["tap"], settle=settle, low=found["low"], high=found["high"])
+    return PresetValues(tap=found["tap"], settle=settle)

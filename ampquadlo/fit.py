@@ -9,9 +9,8 @@ from ampquadlo import loopmodel as lm
 NDIV = 32
 BANDS = 8
 MID = 0.45
-# at most 0.1 V apart over 0.30 to 0.85 V, so over the lock window too
+# at most 0.1 V apart over 0.30 to 0.85 V
 VOLTS = (0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775, 0.85)
-WINDOW = (0.30, 0.60)
 FREF_RANGE = (80.0e6, 83.0e6)
 
 
@@ -35,10 +34,11 @@ def search_targets(count=25):
     return np.linspace(NDIV * low, NDIV * high, count)
 
 
-def stepped_bands(bands, curves, targets):
+def stepped_bands(bands, curves, targets, window):
     """Bands that the window check's one band step can add: where a chosen band's lock
-    point for one of its targets lies outside the lock window, the neighbour toward the
-    window's centre."""
+    point for one of its targets lies outside the lock window (low, high), the neighbour
+    toward the window's centre."""
+    low, high = window
     extra = set()
     for band in bands:
         volts, freqs = curves[band]
@@ -46,9 +46,9 @@ def stepped_bands(bands, curves, targets):
             v = lock_point(volts, freqs, target)
             if v is None:
                 continue
-            if v > WINDOW[1] and band < BANDS - 1:
+            if v > high and band < BANDS - 1:
                 extra.add(band + 1)
-            if v < WINDOW[0] and band > 0:
+            if v < low and band > 0:
                 extra.add(band - 1)
     return sorted(extra - set(bands))
 
@@ -165,7 +165,7 @@ def resample(points, volts=VOLTS):
     return [float(lm.table(v, x, y)) for v in volts]
 
 
-def qvco_curves(tuning, targets=None):
+def qvco_curves(tuning, window, targets=None):
     """The bands that the search and the window check can leave the loop in, each at every
     sample point, and every band's frequency at the preset vtune (measured where the
     search needs it, otherwise on the line through the measured ones).
@@ -199,26 +199,45 @@ def qvco_curves(tuning, targets=None):
         measure([(band, v) for band in pending for v in VOLTS])
         for band in pending:
             swept[band] = resample([(results[band, v][1], results[band, v][0]) for v in VOLTS])
-        pending = [band for band in stepped_bands(bands, {b: (VOLTS, c) for b, c in swept.items()},
-                                                  targets) if band not in swept]
+        curves = {b: (VOLTS, c) for b, c in swept.items()}
+        pending = [band for band in stepped_bands(bands, curves, targets, window)
+                   if band not in swept]
     mid = predicted_mid({band: results[band, MID][0] for band, v in results if v == MID})
     return mid, bands, swept, cpu
 
 
+def window_volts(volts, low, high):
+    """The lock window's edges and every sample point between them, in order."""
+    volts = np.asarray(volts, float)
+    if not low < high:
+        raise ValueError(f"lock window {low:.4f} to {high:.4f} V is not (low, high)")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("the sample points do not rise")
+
+    # An edge outside the samples takes the end segment's slope and the end point's
+    # current and load, so it may lie at most half a step beyond them.
+    reach = 0.5 * min(volts[1] - volts[0], volts[-1] - volts[-2])
+    if low < volts[0] - reach or high > volts[-1] + reach:
+        raise ValueError(f"lock window {low:.4f} to {high:.4f} V lies beyond the sample "
+                         f"points {volts[0]:.3f} to {volts[-1]:.3f} V")
+    inside = volts[(volts > low) & (volts < high)]
+    return [float(low), *map(float, inside), float(high)]
+
+
 def lock_points(parameters, bands):
-    """The sampled lock points: every sample point inside the lock window in each band
-    that the loop can be left in, with the local gain, pump current and vtune load there."""
+    """The sampled lock points: both edges of the lock window and every sample point
+    between them, in each band that the loop can be left in, with the local gain, pump
+    current and vtune load there."""
     volts = np.asarray(parameters.volts, float)
     tune = np.asarray(parameters.tune, float)
     points = []
     for band in bands:
-        for k, v in enumerate(volts):
-            if WINDOW[0] <= v <= WINDOW[1]:
-                icp = 0.5 * (parameters.i_up[k] + parameters.i_dn[k])
-                points.append({"band": band, "vtune": float(v),
-                               "kvco": slope(volts, tune[band], v),
-                               "icp": float(icp),
-                               "c2": parameters.c2 + parameters.cvar[k]})
+        for v in window_volts(volts, parameters.v_low, parameters.v_high):
+            icp = 0.5 * (np.interp(v, volts, parameters.i_up) + np.interp(v, volts, parameters.i_dn))
+            points.append({"band": band, "vtune": v,
+                           "kvco": slope(volts, tune[band], v),
+                           "icp": float(icp),
+                           "c2": parameters.c2 + float(np.interp(v, volts, parameters.cvar))})
     return points
 
 
@@ -244,7 +263,8 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
     """
     from ampquadlo import characterise, plant, pump
 
-    mid, bands, swept, cpu = qvco_curves(tuning, targets)
+    window = characterise.lock_window(env)
+    mid, bands, swept, cpu = qvco_curves(tuning, window, targets)
     table = band_table(VOLTS, swept, mid)
     cvar = characterise.vtune_load(env, VOLTS, band=bands[len(bands) // 2])
     values = characterise.loop_filter(env)
@@ -265,7 +285,7 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
         r=values.r, c1=values.c1, c2=values.c2,
         t_reset=timing["t_reset"], t_window=timing["t_window"], t_div=t_div,
         i_leak=0.0, q_edge=timing["q_edge"],
-        v_preset=preset.tap, r_preset=r_preset, v_low=preset.low, v_high=preset.high,
+        v_preset=preset.tap, r_preset=r_preset, v_low=window[0], v_high=window[1],
         **STATED)
     parameters.check()
     record = {"tuning_cpu_s": cpu, "preset_settle_us": preset.settle * 1e6,

@@ -102,6 +102,10 @@ def edge_offsets(ref_edges, div_edges):
     return div[nearest] - ref
 
 
+# charge pump output compliance, V
+COMPLIANCE = (0.25, 0.90)
+
+
 @dataclasses.dataclass(frozen=True)
 class LockState:
     locked:      bool
@@ -112,7 +116,7 @@ class LockState:
 
 
 def lock_state(offsets, vtune_final, window=20, limit=100e-12, drift=2e-12,
-               vtune_range=(0.25, 0.90)):
+               vtune_range=COMPLIANCE):
     """Lock judged on the last `window` reference cycles of edge offsets.
 
     Locked means every offset in the window within +-limit, every cycle-to-cycle change
@@ -178,6 +182,17 @@ def range_covered(bands):
     """Lowest fmin and highest fmax over all bands, Hz."""
     array = _bands(bands)
     return float(np.min(array[:, 0])), float(np.max(array[:, 1]))
+
+
+def held_room(at_floor, at_low, at_high, at_ceiling):
+    """Room between a lock at either window edge and the pump's compliance limit beyond
+    it, in one band: the smaller of f(low) - f(floor) and f(ceiling) - f(high), Hz.
+    The frequencies are given in order of vtune."""
+    f = _vector([at_floor, at_low, at_high, at_ceiling], "held-band frequencies")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("the held band's frequency does not rise from one compliance limit "
+                         "through the window's edges to the other")
+    return float(min(f[1] - f[0], f[3] - f[2]))
 
 
 def pushing(supplies, frequencies):

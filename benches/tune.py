@@ -7,18 +7,17 @@ import concurrent.futures
 
 import numpy as np
 
-from ampquadlo import bench, measure, spice
+from ampquadlo import bench, characterise, fit, measure, spice
 
 BANDS = range(8)
-VTUNE = (0.25, 0.45, 0.90)
 SIGNS = (+1, -1)
 TRIM_MID = 16
 # 7 to 10 ns: the envelope has settled, but the frequency still rings and read 1.8, 2.7
-# and 1.6 MHz low at 0.45 V at tt, slow and fast (characterise), against 28 MHz or more
-# of room in range_low and range_high; the drift and pushing rows take differences of
-# runs read alike. The 7 ps step reads about 2.5 MHz above the loop decks' step.
+# and 1.6 MHz low at 0.45 V at tt, slow and fast (characterise), while the 7 ps step
+# reads about 2.5 MHz above the loop decks' step. The drift and pushing rows take
+# differences of runs read alike.
 STOP = 10e-9
-WINDOW = 3e-9
+TAIL = 3e-9
 SEQUENCE_WINDOW = 4e-9     # eight cycles even at the lowest band and slow
 WORKERS = 3
 STEP = 7e-12
@@ -71,7 +70,7 @@ write tune.raw
 
 
 def measure_run(env, band, vtune, sign, temp=None, supply=None):
-    folder = env.folder / f"b{band}_v{vtune:.3f}_{'p' if sign > 0 else 'n'}"
+    folder = env.folder / f"b{band}_v{vtune:.4f}_{'p' if sign > 0 else 'n'}"
     if temp is not None:
         folder = folder.with_name(folder.name + f"_t{temp}")
     if supply is not None:
@@ -81,7 +80,7 @@ def measure_run(env, band, vtune, sign, temp=None, supply=None):
     t = wave["time"]
     vi = wave["v(ip)"] - wave["v(in)"]
     vq = wave["v(qp)"] - wave["v(qn)"]
-    start = STOP - WINDOW
+    start = STOP - TAIL
     tail = t >= start
     late = t >= STOP - SEQUENCE_WINDOW
     return {
@@ -113,10 +112,16 @@ def search_left(centres):
 
 def main():
     env = bench.environment()
-    # both starts at the ends of the tuning range, where the modes are least balanced, and
-    # the + start alone at the preset vtune
-    cases = [(band, vtune, sign) for band in BANDS for vtune in VTUNE for sign in SIGNS
-             if sign > 0 or vtune != VTUNE[1]]
+    low, high = characterise.lock_window(env)
+    floor, ceiling = measure.COMPLIANCE
+    record = (floor, fit.MID, ceiling)
+    if len({round(v, 4) for v in (low, high, *record)}) != 5:
+        raise ValueError(f"a window edge ({low:.4f}, {high:.4f} V) falls on a record point")
+
+    # both starts at the window's edges, where the modes are least balanced, and the
+    # + start alone at the compliance limits and the preset vtune
+    cases = [(band, vtune, sign) for band in BANDS for vtune in (low, high) for sign in SIGNS]
+    cases += [(band, vtune, +1) for band in BANDS for vtune in record]
 
     # a few single-thread ngspice runs side by side, each in its own folder
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -125,32 +130,47 @@ def main():
 
         # drift over temperature and pushing by the supply, in the band that holds
         # 2.6 GHz at the preset vtune
-        held = min(BANDS, key=lambda band: abs(runs[band, VTUNE[1], +1]["f"] - TARGET))
+        held = min(BANDS, key=lambda band: abs(runs[band, fit.MID, +1]["f"] - TARGET))
         supplies = (env.vdd - PUSH, env.vdd + PUSH)
         options = [{"temp": temp} for temp in TEMPS] + [{"supply": vdd} for vdd in supplies]
-        done = pool.map(lambda option: measure_run(env, held, VTUNE[1], +1, **option), options)
+        done = pool.map(lambda option: measure_run(env, held, fit.MID, +1, **option), options)
         held_runs = list(done)
         cold, hot, at_low, at_high = (run["f"] for run in held_runs)
 
-    # frequency from the + start; the - start must agree on the mode
-    curves = [(runs[band, VTUNE[0], +1]["f"], runs[band, VTUNE[-1], +1]["f"]) for band in BANDS]
-    overlap, pair = measure.band_overlap(curves)
-    fmin, fmax = measure.range_covered(curves)
-    sequence_ok = all(run["leads"] for run in runs.values())
+    def frequency(band, vtune):
+        return runs[band, vtune, +1]["f"]
+
+    # window figures from the + start; the - start must agree on the mode
+    inside = [(frequency(band, low), frequency(band, high)) for band in BANDS]
+    overlap, pair = measure.band_overlap(inside)
+    fmin, fmax = measure.range_covered(inside)
+    sequence_ok = all(runs[band, vtune, sign]["leads"]
+                      for band in BANDS for vtune in (low, high) for sign in SIGNS)
     detector_ok = all(run["seq"] == run["leads"] for run in runs.values())
 
-    centres = [runs[band, VTUNE[1], +1]["f"] for band in BANDS]
+    compliance = [(frequency(band, floor), frequency(band, ceiling)) for band in BANDS]
+    overlap_compliance, _ = measure.band_overlap(compliance)
+    fmin_compliance, fmax_compliance = measure.range_covered(compliance)
+
+    centres = [frequency(band, fit.MID) for band in BANDS]
     left = search_left(centres)
     drift = hot - cold
-    room = (min(high - low for low, high in curves) - 2 * left) / 2
+    room = measure.held_room(*(frequency(held, v) for v in (floor, low, high, ceiling)))
 
+    print(f"window_low_v = {low:.4f}")
+    print(f"window_high_v = {high:.4f}")
     for band in BANDS:
-        low, mid, high = (runs[band, vtune, +1]["f"] for vtune in VTUNE)
-        print(f"band{band}_f025_ghz = {low / 1e9:.5f}")
-        print(f"band{band}_f045_ghz = {mid / 1e9:.5f}")
-        print(f"band{band}_f090_ghz = {high / 1e9:.5f}")
-        print(f"band{band}_kvco_mhz_per_v = {(high - low) / (VTUNE[-1] - VTUNE[0]) / 1e6:.2f}")
+        print(f"band{band}_f025_ghz = {frequency(band, floor) / 1e9:.5f}")
+        print(f"band{band}_flow_ghz = {frequency(band, low) / 1e9:.5f}")
+        print(f"band{band}_f045_ghz = {frequency(band, fit.MID) / 1e9:.5f}")
+        print(f"band{band}_fhigh_ghz = {frequency(band, high) / 1e9:.5f}")
+        print(f"band{band}_f090_ghz = {frequency(band, ceiling) / 1e9:.5f}")
+        kvco = (frequency(band, high) - frequency(band, low)) / (high - low)
+        print(f"band{band}_kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"overlap_pair = {pair}")
+    print(f"fmin_025_ghz = {fmin_compliance / 1e9:.5f}")
+    print(f"fmax_090_ghz = {fmax_compliance / 1e9:.5f}")
+    print(f"overlap_025_090_mhz = {overlap_compliance / 1e6:.3f}")
     print(f"swing_min_v = {min(run['swing'] for run in runs.values()):.4f}")
     print(f"mon_seq_agrees = {int(detector_ok)}")
     print(f"band_step_max_mhz = {np.diff(centres).max() / 1e6:.3f}")

@@ -152,6 +152,29 @@ def test_edge_offsets_reject_bad_input(ref, div, message):
 
 
 # ------------------------------------------------------------------------------
+# held_room
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("frequencies, room", [
+    ((2.600e9, 2.612e9, 2.670e9, 2.690e9), 12e6),
+    ((2.600e9, 2.620e9, 2.670e9, 2.681e9), 11e6),
+])
+def test_held_room_takes_the_smaller_side(frequencies, room):
+    assert measure.held_room(*frequencies) == pytest.approx(room, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies", [
+    (2.600e9, 2.670e9, 2.612e9, 2.690e9),
+    (2.612e9, 2.600e9, 2.670e9, 2.690e9),
+    (2.600e9, 2.612e9, 2.612e9, 2.690e9),
+    (2.600e9, float("nan"), 2.670e9, 2.690e9),
+])
+def test_held_room_refuses_a_curve_that_does_not_rise(frequencies):
+    with pytest.raises(ValueError):
+        measure.held_room(*frequencies)
+
+
+# ------------------------------------------------------------------------------
 # lock_state
 # ------------------------------------------------------------------------------
 
@@ -222,6 +245,12 @@ def test_lock_state_largest_values_in_either_order():
 ])
 def test_lock_state_vtune_window(vtune, locked):
     assert measure.lock_state(settled(0.0), vtune).locked is locked
+
+
+def test_lock_state_range_is_the_pump_compliance():
+    floor, ceiling = measure.COMPLIANCE
+    assert measure.lock_state(settled(0.0), floor).locked
+    assert not measure.lock_state(settled(0.0), ceiling + 1e-3).locked
 
 
 def test_lock_state_rejects_short_run():

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from ampquadlo import characterise, fit, loopgain, measure, plant
+from ampquadlo import characterise, fit, loopgain, measure, plant, spice
 from ampquadlo import loopmodel as lm
 
 FREF = 81.25e6
@@ -156,8 +156,77 @@ def test_chosen_bands_and_steps():
         fit.chosen_bands(mid[::-1], fit.search_targets())
     curves = {band: (fit.VOLTS, [mid[band] + 180e6 * (v - 0.575) for v in fit.VOLTS])
               for band in bands}
-    assert fit.stepped_bands(bands, curves, [mid[3] - 60e6]) == [2]
-    assert fit.stepped_bands(bands, curves, [mid[5] + 60e6]) == [6]
+    assert fit.stepped_bands(bands, curves, [mid[3] - 60e6], (0.30, 0.60)) == [2]
+    assert fit.stepped_bands(bands, curves, [mid[5] + 60e6], (0.30, 0.60)) == [6]
+
+    # band 5 reaches this target at 0.58 V, inside the typical window but above slow's
+    target = [mid[5] + 0.9e6]
+    assert fit.stepped_bands(bands, curves, target, (0.30, 0.60)) == []
+    assert fit.stepped_bands(bands, curves, target, (0.2863, 0.5720)) == [6]
+
+
+# ------------------------------------------------------------------------------
+# Lock window
+# ------------------------------------------------------------------------------
+
+def test_window_edges_from_the_printed_taps():
+    assert characterise.window_edges({"low": 0.2863, "high": 0.5720}, 1.14) == (0.2863, 0.5720)
+
+
+@pytest.mark.parametrize("found", [
+    {"low": 0.2863},
+    {"high": 0.5720},
+    {"low": 0.5720, "high": 0.2863},
+    {"low": float("nan"), "high": 0.5720},
+    {"low": 0.2863, "high": 1.20},
+    {"low": -0.01, "high": 0.5720},
+])
+def test_window_edges_refuse_a_garbled_run(found):
+    with pytest.raises(spice.SimulationError):
+        characterise.window_edges(found, 1.14)
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (0.2863, 0.5720, [0.2863, 0.30, 0.375, 0.45, 0.525, 0.5720]),
+    (0.30076, 0.60195, [0.30076, 0.375, 0.45, 0.525, 0.60, 0.60195]),
+    (0.31565, 0.63223, [0.31565, 0.375, 0.45, 0.525, 0.60, 0.63223]),
+])
+def test_window_volts_hold_both_edges(low, high, expected):
+    assert fit.window_volts(fit.VOLTS, low, high) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("low, high", [(0.60, 0.30), (0.45, 0.45), (0.20, 0.60), (0.30, 0.95)])
+def test_window_volts_refuse_a_bad_window(low, high):
+    with pytest.raises(ValueError):
+        fit.window_volts(fit.VOLTS, low, high)
+
+
+def test_window_volts_refuse_unordered_samples():
+    with pytest.raises(ValueError):
+        fit.window_volts(fit.VOLTS[::-1], 0.30, 0.60)
+
+
+def test_lock_points_take_the_edges_from_the_curves():
+    volts = np.array(fit.VOLTS)
+    p = parameters(v_low=0.2863, v_high=0.5720,
+                   tune=[(2.45e9 + band * 48e6 + 180e6 * (volts - 0.575)).tolist()
+                         for band in range(8)],
+                   i_up=(400e-6 + 100e-6 * (volts - 0.30)).tolist(),
+                   i_dn=(380e-6 + 100e-6 * (volts - 0.30)).tolist(),
+                   cvar=(1e-12 + 2e-12 * (volts - 0.30)).tolist())
+    points = fit.lock_points(p, [3, 4])
+    assert [point["band"] for point in points] == [3] * 6 + [4] * 6
+    high = points[5]
+    assert high["vtune"] == pytest.approx(0.5720)
+    assert high["kvco"] == pytest.approx(180e6, rel=1e-9)
+    assert high["icp"] == pytest.approx(390e-6 + 100e-6 * 0.2720, rel=1e-9)
+    assert high["c2"] == pytest.approx(1.6e-12 + 1e-12 + 2e-12 * 0.2720, rel=1e-9)
+
+    # below the first sample point the end point's current and load hold
+    low = points[0]
+    assert low["vtune"] == pytest.approx(0.2863)
+    assert low["icp"] == pytest.approx(390e-6, rel=1e-9)
+    assert low["c2"] == pytest.approx(2.6e-12, rel=1e-9)
 
 
 def test_lock_point_and_slope():
