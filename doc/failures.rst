@@ -609,3 +609,24 @@ Icarus was handed a path that does not exist, the iq runs hung until
 signoff's 30-minute time-out and the skew runs' trim never finished. The
 harness is now named by its file alone, in the run's folder where ngspice
 runs.
+
+7.9 Coverage measured outside the lock window
+---------------------------------------------
+
+The tune bench judged range_low, range_high and band_overlap at 0.25 and 0.90 V,
+the pump's compliance limits, and its held-band room over that span, while the
+logic accepts a lock only between vt_preset's window taps. The fit and the lock
+points of the bandwidth and phase-margin rows took 0.30 to 0.60 V at every
+corner, although the taps are a quarter and a half of vdd. Held-out runs of the
+tune bench (schematic) gave 2.6732 GHz at the top of band 7 at slow with its
+points at 0.30 and 0.60 V, and 2.6673 GHz with 15.6 MHz of overlap at 0.285 and
+0.570 V, against CI's 2.708 GHz and 52.6 MHz at 0.25 and 0.90 V. The edges are
+now read at each corner from an operating point of vt_preset with preset low,
+and the tune bench, the fit and the lock points take them from there. The lock
+points hold both edges, an edge beyond the sample points taking the end
+segment's slope. The preset run read the taps 2 to 4 mV higher, because the
+preset's second divider still loads the ladder. At slow the edges are 0.2863
+and 0.5720 V, and the tune bench gives 2.66774 GHz at the top, 2.3 MHz under
+range_high, 15.76 MHz of overlap and 3.97 MHz of held-band room less drift
+(band 6, 6.52 MHz from a lock at the low edge down to 0.25 V, drift +2.54 MHz),
+in 912 s of CPU (commit 3b715ba, schematic).

@@ -54,8 +54,12 @@ case S4): the tuning curve is sampled at most 0.1 V apart over 0.30 to 0.85 V
 (0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775 and 0.85 V) in every band that
 the search or the window check can leave the loop in, Kvco is the local slope
 there, and model.bandwidth_mhz is the unity-gain frequency furthest from 2 MHz
-and model.phase_margin_deg the smallest margin over the points inside the lock
-window 0.30 to 0.60 V, each printed with its band and vtune.
+and model.phase_margin_deg the smallest margin over the lock points, each
+printed with its band and vtune. The lock points are both edges of the lock
+window and every sample point between them. The edges are vt_preset's
+comparator taps in an operating point at that corner (a quarter and a half of
+vdd, so 0.2863 to 0.5720 V at slow), and an edge below 0.30 V takes the slope
+of the curve's first segment.
 
 3. Fits
 =======
