@@ -118,8 +118,8 @@ def main():
     if len({round(v, 4) for v in (low, high, *record)}) != 5:
         raise ValueError(f"a window edge ({low:.4f}, {high:.4f} V) falls on a record point")
 
-    # both starts at the window's edges, where the modes are least balanced, and the
-    # + start alone at the compliance limits and the preset vtune
+    # both starts at the window's edges, the + start alone at the compliance limits and
+    # the preset vtune
     cases = [(band, vtune, sign) for band in BANDS for vtune in (low, high) for sign in SIGNS]
     cases += [(band, vtune, +1) for band in BANDS for vtune in record]
 

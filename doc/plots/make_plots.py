@@ -30,14 +30,19 @@ def figures(log):
 
 def tuning_curves(run, corner, out):
     found = figures(run / "tune" / corner / "command.log")
-    vtune = [0.25, 0.45, 0.90]
+    if "window_low_v" not in found or "window_high_v" not in found:
+        raise SystemExit("error: the tune log has no lock window")
+    low, high = found["window_low_v"], found["window_high_v"]
+    vtune = [0.25, low, 0.45, high, 0.90]
     fig, axis = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band in range(8):
-        keys = [f"band{band}_f025_ghz", f"band{band}_f045_ghz", f"band{band}_f090_ghz"]
+        keys = [f"band{band}_f{point}_ghz" for point in ("025", "low", "045", "high", "090")]
         if not all(key in found for key in keys):
             raise SystemExit(f"error: band {band} is missing from the tune log")
         axis.plot(vtune, [found[key] for key in keys], marker="o", label=f"band {band}")
     axis.axhspan(2.54, 2.67, color="0.9", zorder=0, label="range to cover")
+    for edge, label in ((low, "lock window"), (high, None)):
+        axis.axvline(edge, color="0.4", linestyle="--", linewidth=0.8, label=label)
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(f"QVCO tuning (tune bench), schematic, {corner}", fontsize=9)
