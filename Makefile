@@ -28,8 +28,8 @@ setup: .venv/ready
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole and side by side, each into its own log; the logs, the
-# results tables and the CPU of every run follow in order, and the open items last.
+# Every configuration runs whole, beside the others and into its own log. The logs, the
+# results tables and the CPU report follow in order, and the pending list comes last.
 LOGS := build/signoff_logs
 
 signoff: setup
