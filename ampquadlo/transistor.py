@@ -10,7 +10,7 @@ from ampquadlo import bench, measure, spice
 
 TRIM_MID = 16
 RESET_RELEASE = 10e-9
-TIMING_STOP = RESET_RELEASE + 3.5e-9
+TIMING_LENGTH = 3.5e-9   # timing run past its release, s
 EDGE_SLIP = 100e-12   # largest move of the divider's first edge between runs, s
 REF_LEAD = 50e-12     # reference at the PFD ahead of the divider edge it meets, s
 SAMPLE_BEFORE = 20e-12   # vtune and C1's node are read this long before a reference edge, s
@@ -23,7 +23,8 @@ PHASE_RUNS = 3
 # Decks
 # ------------------------------------------------------------------------------
 
-def top(env, band, cp_en, ics, reference, save, stop, step, title, icp=0):
+def top(env, band, cp_en, ics, reference, save, stop, step, title, icp=0,
+        release=RESET_RELEASE):
     """The whole top level with the logic's controls held at their values in lock."""
     bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
     trim = " ".join(bench.level((TRIM_MID >> k) & 1) for k in range(5))
@@ -32,7 +33,7 @@ def top(env, band, cp_en, ics, reference, save, stop, step, title, icp=0):
 Vdd      vdd    0  {{vdd}}
 {reference}
 * reset of the divider chain, as the logic's flip-flop releases it
-Vrst     rstsrc  0  pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 100e-12:.6g} {{vdd}})
+Vrst     rstsrc  0  pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})
 Rrst     rstsrc  div_rst_n  1k
 Crst     div_rst_n  0  5f
 
@@ -51,13 +52,15 @@ write loop.raw
 """
 
 
-def loop_deck(env, band, start, cp_en, reference, stop, title, icp=0):
+def loop_deck(env, band, start, cp_en, reference, stop, title, icp=0,
+              release=RESET_RELEASE):
     ics = (f"v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)={start:.5f} "
            f"v(xtop.xfilter.zero)={start:.5f}")
     step = bench.QVCO_STEP
     return top(env, band, cp_en, ics, reference,
-               "v(refsrc) v(ref) v(div_out) v(vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn)",
-               stop, step, title, icp)
+               "v(refsrc) v(ref) v(div_out) v(vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn) "
+               "v(xtop.d2) v(xtop.d4) v(div_rst_n)",
+               stop, step, title, icp, release)
 
 
 def reference_rises(div_first, first_ref, ref_delay, count):
@@ -69,89 +72,168 @@ def reference_rises(div_first, first_ref, ref_delay, count):
 
 
 # ------------------------------------------------------------------------------
+# Divider release
+# ------------------------------------------------------------------------------
+
+def _edges_around(edges, instant):
+    earlier, later = edges[edges <= instant], edges[edges > instant]
+    if earlier.size < 1 or later.size < 1:
+        raise ValueError("the clock has no edge on one side of the reset's release")
+    return earlier[-1], later[0]
+
+
+def release_margin(rises, falls, crossing):
+    """Reset crossing to the nearer edge of the first stage's clock, negative when the
+    clock is high there, so the first stage evaluates as the reset lets go."""
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    last_rise, next_rise = _edges_around(rises, crossing)
+    last_fall, next_fall = _edges_around(falls, crossing)
+    if last_fall > last_rise:
+        return float(min(crossing - last_fall, next_rise - crossing))
+    return float(-min(crossing - last_rise, next_fall - crossing))
+
+
+@dataclasses.dataclass(frozen=True)
+class Release:
+    time:      float    # start of the reset source's ramp, s
+    div_first: float    # first divider edge that it gives, s
+    margin:    float    # reset crossing to either edge of its clock low phase, s
+
+
+def plan_release(rises, falls, crossing, reset_delay, d4_rises, div_first):
+    """A release whose reset crossing sits mid-way through the last clock low phase
+    before the timing run's own crossing, and the divider edge it gives.
+
+    While d2 is high the first TSPC stage evaluates, so a reset crossing there starts
+    the chain at the crossing and not on a QVCO edge. The d2-to-d4 delay is read on
+    d4's second rise, which a d2 edge always starts.
+    """
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    d4_rises = np.asarray(d4_rises, float)
+    rise = rises[rises <= crossing]
+    if rise.size < 2:
+        raise ValueError("no whole clock cycle before the reset's release")
+    fall = falls[falls < rise[-1]]
+    if fall.size < 1 or fall[-1] <= rise[-2]:
+        raise ValueError("no clock low phase before the reset's release")
+    low_start, low_end = fall[-1], rise[-1]
+    period = rise[-1] - rise[-2]
+
+    after = d4_rises[d4_rises > crossing]
+    if after.size < 2:
+        raise ValueError("d4 rose fewer than twice after the reset's release")
+    stage = after[1] - rises[rises < after[1]][-1]
+    tail = div_first - after[0]
+    if not (0 < stage < period and tail > 0):
+        raise ValueError("the divider's edges do not follow its clock")
+    return Release(time=float(0.5 * (low_start + low_end) - reset_delay),
+                   div_first=float(low_end + stage + tail),
+                   margin=float(0.5 * (low_end - low_start)))
+
+
+def divider_start(env, wave):
+    """d2's edges, the reset's crossing and the divider's edges after it, from one run."""
+    t, half = wave["time"], env.vdd / 2
+    crossing = measure.crossings(t, wave["v(div_rst_n)"], half, +1)
+    if crossing.size < 1:
+        raise spice.SimulationError("the divider's reset never rose")
+    div = measure.crossings(t, wave["v(div_out)"], half, +1)
+    return (measure.crossings(t, wave["v(xtop.d2)"], half, +1),
+            measure.crossings(t, wave["v(xtop.d2)"], half, -1),
+            float(crossing[0]), div[div > crossing[0]])
+
+
+# ------------------------------------------------------------------------------
 # Preset state
 # ------------------------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
 class Preset:
     start:     float    # .ic of vtune and C1's node, V
+    release:   float    # start of the reset's ramp, s
     div_first: float    # first divider edge after the reset's release, s
     div_edge:  float    # the next one, the first a whole divider period long, s
     ref_delay: float    # reference source edge to the PFD's reference input, s
     vtune:     float    # vtune at the first reference edge, phase_error before it, V
     zero:      float    # C1's node then, V
+    margin:    float    # smallest release margin of the phase runs, s
     runs:      int      # phase runs after the timing run
     cpu:       float    # CPU of the timing and phase runs, s
     simulated: float    # time they simulated, s
 
 
-def timing_run(env, band, start, icp=0):
-    """The divider's first edge after the reset's release and the reference path's delay,
-    with the pump off and the reference held until the divider has started.
+def timing_run(env, band, start, icp=0, shift=0.0):
+    """The release that every later run uses, the divider edge it gives and the reference
+    path's delay, with the pump off and the reference held until the divider has started.
 
-    The first edge follows the release, not the QVCO's phase, so it comes early by up to
-    a cycle of the first stage's clock. With cp_en low the pump's switch nodes float and
-    share charge with vtune at every UP or DN edge, so this run's vtune is not used.
+    shift moves this run's own release, which stands for another QVCO phase there. With
+    cp_en low the pump's switch nodes float and share charge with vtune at every UP or DN
+    edge, so this run's vtune is not used.
     """
     folder = env.folder / "timing"
-    deck = loop_deck(env, band, start, "0", bench.reference(RESET_RELEASE + 2e-9),
-                     TIMING_STOP, "loop timing run", icp)
+    release = RESET_RELEASE + shift
+    stop = release + TIMING_LENGTH
+    deck = loop_deck(env, band, start, "0", bench.reference(release + 2e-9), stop,
+                     "loop timing run", icp, release)
     _, cpu = spice.run_timed(deck, folder, name="loop")
     wave = spice.read_raw(folder / "loop.raw")
     t, half = wave["time"], env.vdd / 2
-    div = measure.crossings(t, wave["v(div_out)"], half, +1)
-    div = div[div > RESET_RELEASE]
+    rises, falls, crossing, div = divider_start(env, wave)
     source = measure.crossings(t, wave["v(refsrc)"], half, +1)
     ref = measure.crossings(t, wave["v(ref)"], half, +1)
+    d4 = measure.crossings(t, wave["v(xtop.d4)"], half, +1)
     if div.size < 1 or source.size < 1 or ref.size < 1:
         raise spice.SimulationError("timing run shows no divider edge or no reference edge")
-    return div[0], ref[0] - source[0], cpu
+    plan = plan_release(rises, falls, crossing, crossing - release, d4, div[0])
+    return plan, ref[0] - source[0], cpu, stop
 
 
-def phase_run(env, band, start, name, phase_error, div_first, ref_delay, icp=0):
+def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0):
     """The check run's deck up to its second divider edge: the pump on and one reference
     edge meeting the divider's first, so vtune and C1's node phase_error before the second
     divider edge are where the check run starts."""
     folder = env.folder / name
-    stop = div_first + 1 / bench.FREF + 1e-9
+    stop = plan.div_first + 1 / bench.FREF + 1e-9
     deck = loop_deck(env, band, start, "vdd",
-                     bench.reference_edges(reference_rises(div_first, None, ref_delay, 0)),
-                     stop, f"loop phase run {name}", icp)
+                     bench.reference_edges(reference_rises(plan.div_first, None, ref_delay, 0)),
+                     stop, f"loop phase run {name}", icp, plan.time)
     _, cpu = spice.run_timed(deck, folder, name="loop")
     wave = spice.read_raw(folder / "loop.raw")
-    t, half = wave["time"], env.vdd / 2
-    div = measure.crossings(t, wave["v(div_out)"], half, +1)
-    div = div[div > RESET_RELEASE]
+    t = wave["time"]
+    rises, falls, crossing, div = divider_start(env, wave)
     if div.size < 2:
         raise spice.SimulationError(f"phase run {name} shows fewer than two divider edges")
-    if abs(div[0] - div_first) > EDGE_SLIP:
-        raise spice.SimulationError(f"phase run {name}: the divider's first edge moved by "
-                                    f"{(div[0] - div_first) * 1e12:.0f} ps from the timing run's")
+    if abs(div[0] - plan.div_first) > EDGE_SLIP:
+        raise spice.SimulationError(f"phase run {name}: the divider's first edge is "
+                                    f"{(div[0] - plan.div_first) * 1e12:.0f} ps from the "
+                                    f"timing run's prediction")
+    margin = release_margin(rises, falls, crossing)
     before = div[1] - phase_error - SAMPLE_BEFORE
     vtune = float(np.interp(before, t, wave["v(vtune)"]))
     zero = float(np.interp(before, t, wave["v(xtop.xfilter.zero)"]))
-    return div[1], vtune, zero, cpu, stop
+    return div[1], vtune, zero, margin, cpu, stop
 
 
-def preset(env, band, target, phase_error, icp=0):
+def preset(env, band, target, phase_error, icp=0, shift=0.0):
     """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
     when the first reference edge arrives.
 
-    A timing run places the reference; the phase runs are then the check run's own deck
-    up to its start. The first correction takes the move as independent of the start;
-    where the second run still misses by more than MISS a third starts on the secant.
+    A timing run places the release and the reference; the phase runs are then the check
+    run's own deck up to its start. The first correction takes the move as independent of
+    the start; where the second run still misses by more than MISS a third starts on the
+    secant.
     """
-    div_first, ref_delay, cpu = timing_run(env, band, target, icp)
-    simulated = TIMING_STOP
-    starts, reached = [], []
+    plan, ref_delay, cpu, simulated = timing_run(env, band, target, icp, shift)
+    starts, reached, margins = [], [], []
     start = target
     runs = 0
     while True:
-        div_edge, vtune, zero, used, stop = phase_run(env, band, start, f"phase{runs + 1}",
-                                                      phase_error, div_first, ref_delay, icp)
+        div_edge, vtune, zero, margin, used, stop = phase_run(
+            env, band, start, f"phase{runs + 1}", phase_error, plan, ref_delay, icp)
         cpu, simulated, runs = cpu + used, simulated + stop, runs + 1
         starts.append(start)
         reached.append(vtune)
+        margins.append(margin)
         if abs(vtune - target) <= MISS or runs == PHASE_RUNS:
             break
         if runs == 1:
@@ -161,8 +243,9 @@ def preset(env, band, target, phase_error, icp=0):
         if slope <= 0:
             break
         start = start + (target - vtune) / slope
-    return Preset(start=start, div_first=div_first, div_edge=div_edge, ref_delay=ref_delay,
-                  vtune=vtune, zero=zero, runs=runs, cpu=cpu, simulated=simulated)
+    return Preset(start=start, release=plan.time, div_first=plan.div_first,
+                  div_edge=div_edge, ref_delay=ref_delay, vtune=vtune, zero=zero,
+                  margin=min(margins), runs=runs, cpu=cpu, simulated=simulated)
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +271,8 @@ def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
     stop = first_ref + cycles / bench.FREF
     rises = reference_rises(state.div_first, first_ref, state.ref_delay, cycles + 1)
     deck = loop_deck(env, band, state.start, "vdd", bench.reference_edges(rises), stop,
-                     f"loop closed on transistors, {cycles} reference cycles", icp)
+                     f"loop closed on transistors, {cycles} reference cycles", icp,
+                     state.release)
     if extra_save:
         deck = deck.replace("save v(refsrc)", f"save {extra_save} v(refsrc)")
     _, cpu = spice.run_timed(deck, env.folder / name, name="loop")

@@ -163,7 +163,7 @@ def trajectory(env, times, offsets, vtune, model):
                comments="")
 
 
-def loop(env, full):
+def loop(env, full, shift=0.0):
     # only the band that the search keeps for 81.25 MHz is swept
     parameters, bands, _ = fitted(env, [bench.NDIV * FREF])
     band = plant.search(parameters, FREF)
@@ -175,8 +175,12 @@ def loop(env, full):
     print(f"lock_run_offset_mhz = {(f_run - bench.NDIV * FREF) / 1e6:.3f}")
 
     start = vlock + (FREQUENCY_STEP if full else 0.0)
-    state = transistor.preset(env, band, start, PHASE_ERROR)
+    state = transistor.preset(env, band, start, PHASE_ERROR,
+                              shift=shift / (bench.NDIV * FREF))
     cpu_rate = state.cpu / state.simulated
+    print(f"release_shift_qvco_periods = {shift:.3f}")
+    print(f"release_ns = {state.release * 1e9:.4f}")
+    print(f"release_margin_ps = {state.margin * 1e12:.1f}")
     print(f"start_vtune_offset_mv = {(state.vtune - vlock) * 1e3:.2f}")
     print(f"phase_runs = {state.runs}")
     print(f"phase_runs_cpu_s = {state.cpu:.1f}")
@@ -245,11 +249,14 @@ def main():
     parser.add_argument("mode", choices=("model", "loop"))
     parser.add_argument("--full", action="store_true",
                         help="the whole transistor loop for 1.2 us from 20 mV below lock")
+    parser.add_argument("--release-shift", type=float, default=0.0, metavar="PERIODS",
+                        help="move the timing run's divider release by this many QVCO "
+                             "periods at the lock frequency")
     options = parser.parse_args()
     env = bench.environment()
     if options.mode == "model":
         return model(env)
-    return loop(env, options.full)
+    return loop(env, options.full, options.release_shift)
 
 
 if __name__ == "__main__":
