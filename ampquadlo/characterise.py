@@ -72,13 +72,13 @@ def drive(vtune, held):
 
 
 def tuning_deck(env, band, vtune, held=False, save_divider=False, release=1e-9,
-                stop=TUNE_STOP):
+                stop=TUNE_STOP, extra=""):
     save = "v(ip) v(in) v(qp) v(qn) v(vtune)" + (" v(d2) v(d4) v(d8) v(d16) v(div_out) v(div_rst_n)"
                                                   if save_divider else "")
     return bench.head(env, f"QVCO tuning band {band} vtune {vtune:.4f}") + f"""
 Vdd      vdd    0  {{vdd}}
 Vrst     div_rst_n  0  pwl(0 0 {release:.4g} 0 {release + 100e-12:.4g} {{vdd}})
-{drive(vtune, held)}{qvco_fixture(band, divider=save_divider)}
+{drive(vtune, held)}{extra}{qvco_fixture(band, divider=save_divider)}
 .ic v(ip)=0.05 v(in)=-0.05 v(qp)=0.05 v(qn)=-0.05 v(vtune)={vtune:.5f}
 
 * a first step of 0.1 ps, because a start from .ic can stall at the fast corner
@@ -138,6 +138,105 @@ Vtune    vtune  0  dc 0.5 ac 1
             raise spice.SimulationError(f"the vtune load run printed no capacitance at {v:.4f} V")
         values.append(found[f"cload_{k}"])
     return np.array(values)
+
+
+# ------------------------------------------------------------------------------
+# Settled QVCO at the lock point
+# ------------------------------------------------------------------------------
+
+# The frequency window starts once the start-up's push into vtune (12 ns through the
+# filter's R) has fallen to a fifth. The charge pulse is about the size of the pump's
+# in the loop's first cycles.
+SETTLED_WINDOW = (22e-9, 32e-9)
+PULSE_START = 32.5e-9
+PULSE_EDGE = 20e-12
+PULSE_WIDTH = 480e-12
+PULSE_CURRENT = 60e-6
+PULSE_CHARGE = PULSE_CURRENT * (PULSE_WIDTH + PULSE_EDGE)
+STEP_BEFORE = (5e-9, 0.3e-9)   # fit windows from the pulse's centre, s
+STEP_AFTER = (1e-9, 9.5e-9)
+SETTLED_STOP = PULSE_START + STEP_AFTER[1] + 0.1e-9
+
+
+def _decay_fit(t, v, centre, tau):
+    """Least-squares offset, decay and step at centre for one time constant."""
+    decay = np.exp(-(t - centre) / tau)
+    basis = np.column_stack([np.ones_like(t), decay, np.where(t > centre, decay, 0.0)])
+    coefficients, residual, _, _ = np.linalg.lstsq(basis, v, rcond=None)
+    return coefficients, float(np.sum((basis @ coefficients - v) ** 2))
+
+
+def step_capacitance(t, v, centre, charge, before, after):
+    """Capacitance on a node fed through a resistor, from its step when a known charge
+    arrives at centre, and the decay's time constant.
+
+    The node before and after the pulse is fitted as one offset, one decay from earlier
+    events and the pulse's own step, both decaying with one time constant. The waveform
+    is resampled evenly, so a ripple much faster than the decay averages out.
+    """
+    t, v = measure._waveform(t, ("v", v))
+    if not (charge > 0 and before[0] > before[1] >= 0 and 0 <= after[0] < after[1]):
+        raise ValueError("step capacitance needs a positive charge and ordered windows")
+    if t[0] > centre - before[0] or t[-1] < centre + after[1]:
+        raise ValueError("the waveform does not cover the windows around the pulse")
+    spacing = (before[0] + after[1]) / 4000
+    grid = np.concatenate([np.arange(centre - before[0], centre - before[1], spacing),
+                           np.arange(centre + after[0], centre + after[1], spacing)])
+    sampled = np.interp(grid, t, v)
+
+    # golden-section search for the time constant on a logarithmic scale
+    low, high = np.log(0.2 * before[0]), np.log(200 * before[0])
+    ratio = (np.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+
+    def cost(x):
+        return _decay_fit(grid, sampled, centre, np.exp(x))[1]
+
+    fa, fb = cost(a), cost(b)
+    for _ in range(80):
+        if fa < fb:
+            high, b, fb = b, a, fa
+            a = high - ratio * (high - low)
+            fa = cost(a)
+        else:
+            low, a, fa = a, b, fb
+            b = low + ratio * (high - low)
+            fb = cost(b)
+    tau = float(np.exp(0.5 * (low + high)))
+    coefficients, _ = _decay_fit(grid, sampled, centre, tau)
+    step = coefficients[2]
+    if not step > 0:
+        raise ValueError(f"the node stepped by {step * 1e3:.3f} mV, not up, at the pulse")
+    return float(charge / step), tau
+
+
+@dataclasses.dataclass(frozen=True)
+class Settled:
+    frequency:   float    # over SETTLED_WINDOW, Hz
+    vtune:       float    # mean vtune there, V
+    capacitance: float    # on vtune from the pulse's step, filter C2 included, F
+    tau:         float    # decay of the step through the filter's R, s
+    cpu:         float
+
+
+def settled_run(env, band, vtune):
+    """A driven tuning run long enough for the start-up to have settled: its frequency,
+    then a charge pulse into vtune with the QVCO oscillating, whose step gives the load."""
+    folder = env.folder / f"settled_b{band}_v{vtune:.4f}"
+    pulse = (f"Ipulse   0  vtune  pulse(0 {PULSE_CURRENT:.6g} {PULSE_START:.6g} "
+             f"{PULSE_EDGE:.6g} {PULSE_EDGE:.6g} {PULSE_WIDTH:.6g} 1)\n")
+    deck = tuning_deck(env, band, vtune, stop=SETTLED_STOP, extra=pulse)
+    _, cpu = spice.run_timed(deck, folder, name="tuning")
+    wave = spice.read_raw(folder / "tuning.raw")
+    t = wave["time"]
+    start, stop = SETTLED_WINDOW
+    f = measure.frequency(t, wave["v(ip)"] - wave["v(in)"], 0.0, t_start=start, t_stop=stop)
+    window = (t >= start) & (t <= stop)
+    centre = PULSE_START + PULSE_EDGE + PULSE_WIDTH / 2
+    capacitance, tau = step_capacitance(t, wave["v(vtune)"], centre, PULSE_CHARGE,
+                                        STEP_BEFORE, STEP_AFTER)
+    return Settled(frequency=f, vtune=float(np.mean(wave["v(vtune)"][window])),
+                   capacitance=capacitance, tau=tau, cpu=cpu)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -35,8 +35,35 @@ RATE_MARGIN = 1.4
 
 def fitted(env, targets=None):
     tuning = functools.partial(characterise.tuning, env)
-    return fit.corner(env, tuning, functools.partial(pump.pump_currents, env),
-                      functools.partial(pump.detector_timing, env), targets)
+    parameters, bands, record = fit.corner(env, tuning,
+                                           functools.partial(pump.pump_currents, env),
+                                           functools.partial(pump.detector_timing, env),
+                                           targets)
+
+    # The short tuning runs read the frequency before the start-up has settled, and the
+    # ac load is that of a QVCO that does not oscillate. One long run at the lock point
+    # measures both, and the whole table and load curve are moved by what it shows.
+    band = plant.search(parameters, FREF)
+    guess = parameters.lock_vtune(band, bench.NDIV * FREF)
+    if guess is None:
+        raise ValueError(f"band {band} cannot reach {bench.NDIV * FREF / 1e9:.4f} GHz "
+                         "in the model")
+    settled = characterise.settled_run(env, band, round(guess, 4))
+    load_ac = float(np.interp(settled.vtune, parameters.volts, parameters.cvar))
+    load = settled.capacitance - parameters.c2
+    shift = settled.frequency - parameters.frequency(band, settled.vtune)
+    parameters.cvar = [c + load - load_ac for c in parameters.cvar]
+    parameters.tune = (np.asarray(parameters.tune, float) + shift).tolist()
+    parameters.check()
+    record.update({"settled_band":              band,
+                   "settled_vtune_v":           settled.vtune,
+                   "settled_frequency_hz":      settled.frequency,
+                   "settled_shift_mhz":         shift / 1e6,
+                   "vtune_load_ac_pf":          load_ac * 1e12,
+                   "vtune_load_oscillating_pf": load * 1e12,
+                   "vtune_load_decay_pf":       (settled.tau / parameters.r - parameters.c2) * 1e12,
+                   "settled_cpu_s":             settled.cpu})
+    return parameters, bands, record
 
 
 def loop_gain(parameters, bands):
@@ -120,18 +147,6 @@ def lock_loop(parameters):
 # Closed loop on transistors
 # ------------------------------------------------------------------------------
 
-def lock_point(env, parameters, band):
-    """In-loop lock vtune: the model's, then one secant step on a tuning run driven as the
-    loop drives vtune."""
-    target = bench.NDIV * FREF
-    guess = parameters.lock_vtune(band, target)
-    if guess is None:
-        raise ValueError(f"band {band} cannot reach {target / 1e9:.4f} GHz in the model")
-    (f, v, _), = characterise.tuning(env, [(band, round(guess, 4))])
-    gain = fit.slope(parameters.volts, parameters.tune[band], v)
-    return v + (target - f) / gain, f, v
-
-
 def compare(parameters, band, vtune, zero, offsets):
     """The model from the transistor run's first state: the largest vtune difference as a
     share of the transistors' excursion, and the largest edge offset difference."""
@@ -165,14 +180,24 @@ def trajectory(env, times, offsets, vtune, model):
 
 def loop(env, full, shift=0.0):
     # only the band that the search keeps for 81.25 MHz is swept
-    parameters, bands, _ = fitted(env, [bench.NDIV * FREF])
+    target = bench.NDIV * FREF
+    parameters, bands, record = fitted(env, [target])
     band = plant.search(parameters, FREF)
-    vlock, f_run, v_run = lock_point(env, parameters, band)
-    model_lock = parameters.lock_vtune(band, bench.NDIV * FREF)
+    if band != record["settled_band"]:
+        raise ValueError(f"the search keeps band {band} after the settled run's shift, "
+                         f"band {record['settled_band']} before it")
+
+    # in-loop lock vtune: one secant step from the settled run
+    f_run, v_run = record["settled_frequency_hz"], record["settled_vtune_v"]
+    vlock = v_run + (target - f_run) / fit.slope(parameters.volts, parameters.tune[band], v_run)
+    model_lock = parameters.lock_vtune(band, target)
     print(f"band = {band}")
     print(f"lock_vtune_v = {vlock:.5f}")
     print(f"model_lock_vtune_v = {model_lock:.5f}")
-    print(f"lock_run_offset_mhz = {(f_run - bench.NDIV * FREF) / 1e6:.3f}")
+    print(f"lock_run_offset_mhz = {(f_run - target) / 1e6:.3f}")
+    for key in ("settled_shift_mhz", "vtune_load_ac_pf", "vtune_load_oscillating_pf",
+                "vtune_load_decay_pf", "settled_cpu_s"):
+        print(f"{key} = {record[key]:.4f}")
 
     start = vlock + (FREQUENCY_STEP if full else 0.0)
     state = transistor.preset(env, band, start, PHASE_ERROR,
