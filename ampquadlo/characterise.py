@@ -145,17 +145,20 @@ Vtune    vtune  0  dc 0.5 ac 1
 # ------------------------------------------------------------------------------
 
 # The frequency window starts once the start-up's push into vtune (12 ns through the
-# filter's R) has fallen to a fifth. The charge pulse is about the size of the pump's
-# in the loop's first cycles.
+# filter's R) has fallen to a fifth. The pulse carries half the pump's charge at the
+# loop's first edge. Its step is read from 2 ns on, because a faster part of the
+# response (about 0.3 mV at 1.5 ns at tt) is over by then and the model samples vtune
+# a whole reference cycle after each pulse.
 SETTLED_WINDOW = (22e-9, 32e-9)
 PULSE_START = 32.5e-9
 PULSE_EDGE = 20e-12
 PULSE_WIDTH = 480e-12
 PULSE_CURRENT = 60e-6
 PULSE_CHARGE = PULSE_CURRENT * (PULSE_WIDTH + PULSE_EDGE)
+PULSE_CENTRE = PULSE_START + PULSE_EDGE + PULSE_WIDTH / 2
 STEP_BEFORE = (5e-9, 0.3e-9)   # fit windows from the pulse's centre, s
-STEP_AFTER = (1e-9, 9.5e-9)
-SETTLED_STOP = PULSE_START + STEP_AFTER[1] + 0.1e-9
+STEP_AFTER = (2e-9, 9.5e-9)
+SETTLED_STOP = PULSE_CENTRE + STEP_AFTER[1] + 0.2e-9
 
 
 def _decay_fit(t, v, centre, tau):
@@ -232,8 +235,7 @@ def settled_run(env, band, vtune):
     start, stop = SETTLED_WINDOW
     f = measure.frequency(t, wave["v(ip)"] - wave["v(in)"], 0.0, t_start=start, t_stop=stop)
     window = (t >= start) & (t <= stop)
-    centre = PULSE_START + PULSE_EDGE + PULSE_WIDTH / 2
-    capacitance, tau = step_capacitance(t, wave["v(vtune)"], centre, PULSE_CHARGE,
+    capacitance, tau = step_capacitance(t, wave["v(vtune)"], PULSE_CENTRE, PULSE_CHARGE,
                                         STEP_BEFORE, STEP_AFTER)
     return Settled(frequency=f, vtune=float(np.mean(wave["v(vtune)"][window])),
                    capacitance=capacitance, tau=tau, cpu=cpu)
