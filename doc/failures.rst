@@ -334,6 +334,45 @@ commit passed at every corner. Not fixed: placing the phase runs' reference
 needs the first edge of each run's own start, which the timing run does not
 give.
 
+3.12 Divider release on a known clock phase
+-------------------------------------------
+
+The first TSPC stage evaluates while its clock d2 (half the QVCO frequency) is
+high, so a reset that lets go then starts the chain at the release, and one
+that lets go while d2 is low starts it on the next rise of d2. A release close
+to a fall of d2 therefore moves the first divider edge by a whole low phase
+(385 ps at tt) when d2 moves by a few picoseconds, which is how the edge of
+3.11 moved. The timing run now records d2, and every later run releases the
+reset so that it crosses mid-way through the last low phase before the timing
+run's own crossing. The first divider edge is predicted from the d2 rise that
+ends that phase and the chain's delay, whose first stage is read on d4's
+second rise because a d2 edge always starts that one. Each phase run reports
+how far its own crossing lies from either edge of d2.
+
+Loop bench at tt (schematic, split, commit 42ac7e0 for the shifted case and
+e6b56fb with its follow-up for the normal one) with the timing run's release
+at 10 ns and moved by half a QVCO period (``-D loop_mode=--release-shift=0.5``).
+A crossing's distance is negative inside a high phase of d2.
+
+====================================================  ==========  ===========
+figure                                                normal      half period
+====================================================  ==========  ===========
+timing run's own crossing to the nearer d2 edge (ps)  -155        -35
+release of the later runs (ns)                        9.6530      9.6524
+phase runs' crossings to the nearer d2 edge (ps)      192, 180    192, 180
+phase runs' first edges from the prediction (ps)      -3.6, +8.3  -2.6, +9.3
+phase runs and their CPU (s)                          2, 216.9    2, 197.5
+start_vtune_offset_mv                                 0.70        0.70
+====================================================  ==========  ===========
+
+The phase runs' d2 moved 11 ps between their two starts, 12 mV apart. In the
+shifted case the old scheme's deck, with the timing run's own release, at the
+second phase run's start (a scratch run) crossed 47 ps before the fall, so a
+move of d2 by that much would have stopped the bench. The shifted case's check
+run counted 32 QVCO cycles in every divider cycle and pumped the right way
+(299.9 ps falling to 127.0 ps in ten cycles), its settling run locked, and the
+model agreed within 23.6 %.
+
 4. Measurement code
 ===================
 
