@@ -40,9 +40,9 @@ def fitted(env, targets=None):
                                            functools.partial(pump.detector_timing, env),
                                            targets)
 
-    # The short tuning runs read the frequency before the start-up has settled, and the
-    # ac load is that of a QVCO that does not oscillate. One long run at the lock point
-    # measures both, and the whole table and load curve are moved by what it shows.
+    # The ac load is that of a QVCO that does not oscillate, so one settled run at the
+    # lock point gives the load and the frequency, and the whole table and load curve
+    # are moved by what it shows. The pump and preset fits keep the ac load.
     band = plant.search(parameters, FREF)
     guess = parameters.lock_vtune(band, bench.NDIV * FREF)
     if guess is None:
