@@ -350,9 +350,9 @@ second rise because a d2 edge always starts that one. Each phase run reports
 how far its own crossing lies from either edge of d2.
 
 Loop bench at tt (schematic, split, commit 42ac7e0 for the shifted case and
-e6b56fb with its follow-up for the normal one) with the timing run's release
-at 10 ns and moved by half a QVCO period (``-D loop_mode=--release-shift=0.5``).
-A crossing's distance is negative inside a high phase of d2.
+65b791a for the normal one) with the timing run's release at 10 ns and moved
+by half a QVCO period (``-D loop_mode=--release-shift=0.5``). A crossing's
+distance is negative inside a high phase of d2.
 
 ====================================================  ==========  ===========
 figure                                                normal      half period
@@ -365,13 +365,72 @@ phase runs and their CPU (s)                          2, 216.9    2, 197.5
 start_vtune_offset_mv                                 0.70        0.70
 ====================================================  ==========  ===========
 
-The phase runs' d2 moved 11 ps between their two starts, 12 mV apart. In the
+The phase runs' d2 moved 11 ps between their two starts, 12 mV apart. At slow
+(commit d2cb9f2) the timing run crossed 74 ps inside a high phase, the one
+phase run crossed 192 ps from either edge with its first edge 4.8 ps ahead of
+the prediction, and the start was 3.43 mV from lock. In the
 shifted case the old scheme's deck, with the timing run's own release, at the
 second phase run's start (a scratch run) crossed 47 ps before the fall, so a
 move of d2 by that much would have stopped the bench. The shifted case's check
 run counted 32 QVCO cycles in every divider cycle and pumped the right way
 (299.9 ps falling to 127.0 ps in ten cycles), its settling run locked, and the
 model agreed within 23.6 %.
+
+3.13 Model agreement, third attempt
+-----------------------------------
+
+The model took the QVCO's load on vtune from an ac run with the QVCO biased but
+not oscillating, and its lock point from a 14 ns tuning run. A settled run at
+the model's lock point now replaces both: a 42 ns tuning run driven through the
+filter, whose frequency is read over 22-32 ns, followed by a 30 fC charge pulse
+into vtune whose step and decay through the filter's R give the capacitance on
+vtune with the QVCO oscillating. The model's tuning table is moved by the
+settled frequency's offset from it at the same vtune and its load curve by the
+difference between the two loads there, and the loop bench takes its lock point
+from that run. The pump fit and the preset fit still use the ac load.
+
+At the same vtune the 11-14 ns tuning runs read 0.09 MHz below the settled run
+at tt and 0.65 MHz below it at slow, so at tt the 0.3 MHz of 3.10 was mostly
+vtune still settling, which the model already pairs with each frequency. At tt
+(band 4, drive 0.4417 V) a 48 ns run without the pulse (scratch run, 68 s of
+CPU) read 2601.28 MHz at 0.4467 V over 22-32 ns and 2600.39 MHz at 0.4434 V
+over 32-48 ns, a step within 0.15 MHz of what the local 249 MHz/V gives for
+the 3.2 mV between them, so the settled run's window stands. The load with the QVCO oscillating is within 0.08 pF of the ac
+one, smaller at tt and larger at slow, so it does not explain the transistors'
+vtune standing above the model's.
+
+Loop bench (schematic, split, commit 65b791a at tt and d2cb9f2, the same code, at
+slow). The figures with the ac load are the half-period case of 3.12 at tt and
+CI's run of commit 029dd6f at slow.
+
+===============================================  =======  =======
+figure                                           tt       slow
+===============================================  =======  =======
+lock band                                        4        6
+settled run's offset from the table (MHz)        +0.088   +0.646
+load on vtune, ac (pF)                           1.665    1.339
+load on vtune, oscillating, from the step (pF)   1.586    1.375
+load on vtune, oscillating, from the decay (pF)  1.521    1.235
+settled run's CPU (s)                            65.3     63.0
+lock vtune (V)                                   0.44143  0.49177
+start_vtune_offset_mv                            0.70     3.43
+check run's CPU (s)                              454.4    439.0
+model_offset_error_ps                            12.14    16.37
+agreement_pct                                    26.60    23.57
+agreement_pct with the ac load                   23.61    24.9
+locked                                           1        1
+bench CPU (s)                                    1235.7   1091.6
+===============================================  =======  =======
+
+At tt the transistors' vtune still stays 2.5 to 3.6 mV above the model's over
+the first five cycles of a 13.6 mV excursion, against 2.3 to 3.2 mV with the ac
+load, and at slow up to 5.4 mV over 23.0 mV. The settled runs also show the
+frequency following the pulse's vtune step by 230 falling to 211 MHz/V at tt
+and 210 falling to 203 MHz/V at slow from 1.5 to 8 ns after it, against about
+249 and 225 MHz/V between the tuning runs. A tuning gain that low for some
+nanoseconds after each pump pulse would leave the transistors' vtune above the
+model's in the same way, but it was not put into the model or tested. The row
+stays pending (third attempt).
 
 4. Measurement code
 ===================
