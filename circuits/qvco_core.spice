@@ -37,55 +37,60 @@ XMswp    sc   comp_enb  x  vdd  sg13_lv_pmos  w=20u  l=0.13u  ng=4
 
 * three sections with gate biases 0.17 V apart spread the C-V step over the
 * lock window; the channel sits on vtune, the gate on the tank through Cc.
-* 25 um Cc gives 85 MHz of span in band 0 at slow, and 100 um gate resistors
-* with the gate's 1 pF filter the bias noise above 3 MHz.
-XCc1p    p    g1p  cap_cmim  w=25u  l=25u
-XCc1n    n    g1n  cap_cmim  w=25u  l=25u
+* Cc and the varactor are scaled together, for 69 MHz of span over the window
+* in band 0 at slow, so adjacent bands overlap by 20 MHz there. 100 um gate
+* resistors with the gate's 1.25 pF filter the bias noise above 2.5 MHz.
+XCc1p    p    g1p  cap_cmim  w=27.95u  l=27.95u
+XCc1n    n    g1n  cap_cmim  w=27.95u  l=27.95u
 XRb1p    g1p  vb1  vss  rppd  w=0.5u  l=100u
 XRb1n    g1n  vb1  vss  rppd  w=0.5u  l=100u
-XMv1p    vtune  g1p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
-XMv1n    vtune  g1n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+XMv1p    vtune  g1p  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
+XMv1n    vtune  g1n  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
 
-XCc2p    p    g2p  cap_cmim  w=25u  l=25u
-XCc2n    n    g2n  cap_cmim  w=25u  l=25u
+XCc2p    p    g2p  cap_cmim  w=27.95u  l=27.95u
+XCc2n    n    g2n  cap_cmim  w=27.95u  l=27.95u
 XRb2p    g2p  vb2  vss  rppd  w=0.5u  l=100u
 XRb2n    g2n  vb2  vss  rppd  w=0.5u  l=100u
-XMv2p    vtune  g2p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
-XMv2n    vtune  g2n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+XMv2p    vtune  g2p  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
+XMv2n    vtune  g2n  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
 
-XCc3p    p    g3p  cap_cmim  w=25u  l=25u
-XCc3n    n    g3n  cap_cmim  w=25u  l=25u
+XCc3p    p    g3p  cap_cmim  w=27.95u  l=27.95u
+XCc3n    n    g3n  cap_cmim  w=27.95u  l=27.95u
 XRb3p    g3p  vb3  vss  rppd  w=0.5u  l=100u
 XRb3n    g3n  vb3  vss  rppd  w=0.5u  l=100u
-XMv3p    vtune  g3p  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
-XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=32u  l=0.5u  ng=16  rfmode=1
+XMv3p    vtune  g3p  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
+XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
 
 * ------------------------------------------------------------------------------
 * Fixed capacitance and bank
 * ------------------------------------------------------------------------------
 
-XCfix1   p    n    cap_cmim  w=21u  l=21u
-XCfix2   p    n    cap_cmim  w=21.72u  l=21.72u
+* sets band 7 at the window's top to 2.74 GHz at slow
+XCfix1   p    n    cap_cmim  w=20.25u  l=20.25u
+XCfix2   p    n    cap_cmim  w=20.25u  l=20.25u
 
 * A bank bit at 0 switches its pair in. When off, the switch's drains are
 * pulled to vdd through the bias resistors, so its junctions stay reversed.
-XCb0p    p    a0   cap_cmim  w=9.6u   l=9.6u
-XCb0n    n    c0   cap_cmim  w=9.6u   l=9.6u
+* Binary steps of 45 to 67 MHz at slow stay under the varactor span. The
+* switches are 1.9 times the width that the caps alone ask, which lifts band 0's
+* swing at slow and the window's low edge from 0.29 to 0.32 V.
+XCb0p    p    a0   cap_cmim  w=11.07u  l=11.07u
+XCb0n    n    c0   cap_cmim  w=11.07u  l=11.07u
 XRa0     a0   band0  vss  rppd  w=0.5u  l=40u
 XRc0     c0   band0  vss  rppd  w=0.5u  l=40u
-XMsw0    a0   bandb0  c0  vss  sg13_lv_nmos  w=24u  l=0.13u  ng=8
+XMsw0    a0   bandb0  c0  vss  sg13_lv_nmos  w=45u   l=0.13u  ng=15
 
-XCb1p    p    a1   cap_cmim  w=13.6u  l=13.6u
-XCb1n    n    c1   cap_cmim  w=13.6u  l=13.6u
+XCb1p    p    a1   cap_cmim  w=15.69u  l=15.69u
+XCb1n    n    c1   cap_cmim  w=15.69u  l=15.69u
 XRa1     a1   band1  vss  rppd  w=0.5u  l=40u
 XRc1     c1   band1  vss  rppd  w=0.5u  l=40u
-XMsw1    a1   bandb1  c1  vss  sg13_lv_nmos  w=48u  l=0.13u  ng=16
+XMsw1    a1   bandb1  c1  vss  sg13_lv_nmos  w=90u   l=0.13u  ng=30
 
-XCb2p    p    a2   cap_cmim  w=19.2u  l=19.2u
-XCb2n    n    c2   cap_cmim  w=19.2u  l=19.2u
+XCb2p    p    a2   cap_cmim  w=22.14u  l=22.14u
+XCb2n    n    c2   cap_cmim  w=22.14u  l=22.14u
 XRa2     a2   band2  vss  rppd  w=0.5u  l=40u
 XRc2     c2   band2  vss  rppd  w=0.5u  l=40u
-XMsw2    a2   bandb2  c2  vss  sg13_lv_nmos  w=96u  l=0.13u  ng=32
+XMsw2    a2   bandb2  c2  vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60
 
 * wire loads, removed once drawn
 Cw_p     p    vss  20f
