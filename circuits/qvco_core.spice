@@ -140,8 +140,9 @@ XMb2p    bandb2  band2  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * them.
 
 * The replica's finger count sets the taps' slope, about -0.63 mV/K at tt with
-* 22 fingers, which zeroes the held-band drift at the preset vtune of 0.45 V.
-* 40 fingers gave -1.0 mV/K and +13 MHz of drift there.
+* 22 fingers, which leaves +3.0 MHz of held-band drift at the preset vtune of
+* 0.45 V with the present varactors. 40 fingers gave -1.0 mV/K and +13 MHz of
+* drift there with varactors a quarter smaller.
 
 * vb1 and vb2
 XMvp12   vb2r  pb    vdd  vdd  sg13_lv_pmos   w=4u   l=0.5u  ng=1

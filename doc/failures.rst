@@ -129,6 +129,34 @@ the error would need R_C' near 20 ohm, a branch about ten times stronger (some
 not built. The circuit is the one the specification describes and does lower
 the source impedance; its effect on the error stays listed as unmet.
 
+1.13 Range measured outside the lock window
+-------------------------------------------
+
+The range rows were first read at 0.25 and 0.90 V, the pump's compliance
+limits, although the logic accepts a lock only between the window taps of
+vt_preset. Read at 0.30, 0.45 and 0.60 V (tune bench, 7 ps step), band 0 at
+0.30 V ran at 2.4078/2.3055/2.5201 GHz and band 7 at 0.60 V at
+2.7852/2.6732/2.9026 GHz at tt/slow/fast, and the smallest overlap inside the
+window was 26.6/18.4/31.6 MHz. At slow the window's own top (0.572 V, from an
+operating point of vt_preset) left band 7 at 2.6677 GHz, under range_high,
+with 15.6 MHz of overlap. The tuning ratio had to grow by about a quarter, so
+the bank caps and the varactor sections (coupling caps and devices together)
+were scaled by 1.25 in area and the fixed capacitance was cut from 913 to
+820 um2. The bank switches were widened to 1.9 times, because at 1.25 times
+their loss left band 0 only 0.29 V of swing at slow.
+
+At each corner's simulated window edges (0.301-0.602, 0.286-0.572 and
+0.316-0.632 V) band 0 at the low edge now runs at 2.3646/2.2644/2.4753 GHz,
+band 7 at the high edge at 2.8588/2.7414/2.9813 GHz, and adjacent bands
+overlap by at least 34.8/20.1/44.7 MHz. Every start in every band still
+settles with I leading Q. These are runs of the tune bench's fixture and
+measurement at the window edges, schematic. Kvco in the band that holds
+2.6 GHz rose from 239 to 312 MHz/V at tt (secant over the window), the
+smallest settled swing fell from 0.41 to 0.32 V (band 0 at slow), and the
+held-band drift moved by about +3 MHz at every corner, to
++2.97/+5.24/+2.23 MHz, inside 12.3/8.2/14.6 MHz of room between a lock at
+either window edge and the pump's limits.
+
 2. CML chain and bias
 =====================
 
