@@ -523,6 +523,20 @@ reached 9.2 % of UP/DN mismatch. The DN source is now 200 um by 3 um, its
 replica 10 um by 3 um, and the DN switches 8 um, which gives 1.4 to 1.8 % rms
 and at most 4.1 % over 20 seeds.
 
+6.11 Pump current lowered for the larger Kvco
+---------------------------------------------
+
+The wider varactor span of 1.13 raised Kvco over the lock window by 1.24 to
+1.36 times at tt (the band that holds 2.6 GHz from 239 to 312 MHz/V), and the
+fast corner's bandwidth was already 2.446 MHz against 2.6 MHz at code 00. The
+pump's reference units were cut from 5 to 3.85 uA (rppd 114.3 to 148.6 um
+long), so code 00 gives 235 uA at tt instead of 300 uA, and R and C1 were
+kept. The model bench then gave 1.737 to 2.245, 1.524 to 1.959 and 1.836 to
+2.411 MHz of bandwidth over the sampled lock points at tt, slow and fast
+(1.768, 1.520 and 2.446 MHz furthest from 2 MHz before), phase margins of
+58.6/60.1/56.8 deg and lock times of 18.96/19.28/18.66 us. The pump bench at
+tt gave 0.40 % UP/DN mismatch and a -81.4 dBc spur with nominal devices.
+
 7. Benches
 ==========
 
