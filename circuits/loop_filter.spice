@@ -27,7 +27,7 @@ XC8  zero  vss  cap_cmim  w=70.65u  l=70.65u
 * C2, 0.60 pF
 * ------------------------------------------------------------------------------
 
-* The QVCO's varactors add 0.6 to 2.9 pF on vtune over the lock window, more than
+* The QVCO's varactors add 1.1 to 3.2 pF on vtune over the lock window, more than
 * this unit, so C2 is kept small and the loop is designed on the measured total.
 XC9  vtune  vss  cap_cmim  w=19.97u  l=19.97u
 
