@@ -535,7 +535,9 @@ kept. The model bench then gave 1.737 to 2.245, 1.524 to 1.959 and 1.836 to
 2.411 MHz of bandwidth over the sampled lock points at tt, slow and fast
 (1.768, 1.520 and 2.446 MHz furthest from 2 MHz before), phase margins of
 58.6/60.1/56.8 deg and lock times of 18.96/19.28/18.66 us. The pump bench at
-tt gave 0.40 % UP/DN mismatch and a -81.4 dBc spur with nominal devices.
+tt gave 0.40 % UP/DN mismatch and a -81.4 dBc spur with nominal devices, and
+at most 3.90 % and -77.4 dBc over its 4 mismatch samples (3.65 % and
+-77.4 dBc before).
 
 7. Benches
 ==========
