@@ -537,7 +537,11 @@ kept. The model bench then gave 1.737 to 2.245, 1.524 to 1.959 and 1.836 to
 58.6/60.1/56.8 deg and lock times of 18.96/19.28/18.66 us. The pump bench at
 tt gave 0.40 % UP/DN mismatch and a -81.4 dBc spur with nominal devices, and
 at most 3.90 % and -77.4 dBc over its 4 mismatch samples (3.65 % and
--77.4 dBc before).
+-77.4 dBc before). At tt the model bench printed these loop figures and then
+stopped in its jitter step, because the half-charge kicks differed from the
+ISF by 12.7 % of its rms against 10 %. Kicks of 5 fC gave the same 12.7 % and
+kicks from 24 ns gave 13.7 %, so the difference does not come from the kicks'
+size or the start-up, and the jitter row has no figure for this QVCO yet.
 
 7. Benches
 ==========
