@@ -129,6 +129,34 @@ the error would need R_C' near 20 ohm, a branch about ten times stronger (some
 not built. The circuit is the one the specification describes and does lower
 the source impedance; its effect on the error stays listed as unmet.
 
+1.13 Range measured outside the lock window
+-------------------------------------------
+
+The range rows were first read at 0.25 and 0.90 V, the pump's compliance
+limits, although the logic accepts a lock only between the window taps of
+vt_preset. Read at 0.30, 0.45 and 0.60 V (tune bench, 7 ps step), band 0 at
+0.30 V ran at 2.4078/2.3055/2.5201 GHz and band 7 at 0.60 V at
+2.7852/2.6732/2.9026 GHz at tt/slow/fast, and the smallest overlap inside the
+window was 26.6/18.4/31.6 MHz. At slow the window's own top (0.572 V, from an
+operating point of vt_preset) left band 7 at 2.6677 GHz, under range_high,
+with 15.6 MHz of overlap. The tuning ratio had to grow by about a quarter, so
+the bank caps and the varactor sections (coupling caps and devices together)
+were scaled by 1.25 in area and the fixed capacitance was cut from 913 to
+820 um2. The bank switches were widened to 1.9 times, because at 1.25 times
+their loss left band 0 only 0.29 V of swing at slow.
+
+At each corner's simulated window edges (0.301-0.602, 0.286-0.572 and
+0.316-0.632 V) band 0 at the low edge now runs at 2.3646/2.2644/2.4753 GHz,
+band 7 at the high edge at 2.8588/2.7414/2.9813 GHz, and adjacent bands
+overlap by at least 34.8/20.1/44.7 MHz. Every start in every band still
+settles with I leading Q. These are runs of the tune bench's fixture and
+measurement at the window edges, schematic. Kvco in the band that holds
+2.6 GHz rose from 239 to 312 MHz/V at tt (secant over the window), the
+smallest settled swing fell from 0.41 to 0.32 V (band 0 at slow), and the
+held-band drift moved by about +3 MHz at every corner, to
++2.97/+5.24/+2.23 MHz, inside 12.3/8.2/14.6 MHz of room between a lock at
+either window edge and the pump's limits.
+
 2. CML chain and bias
 =====================
 
@@ -592,6 +620,26 @@ The one-finger replica at 0.5 um ran in weak inversion and the sampled pump
 reached 9.2 % of UP/DN mismatch. The DN source is now 200 um by 3 um, its
 replica 10 um by 3 um, and the DN switches 8 um, which gives 1.4 to 1.8 % rms
 and at most 4.1 % over 20 seeds.
+
+6.11 Pump current lowered for the larger Kvco
+---------------------------------------------
+
+The wider varactor span of 1.13 raised Kvco over the lock window by 1.24 to
+1.36 times at tt (the band that holds 2.6 GHz from 239 to 312 MHz/V), and the
+fast corner's bandwidth was already 2.446 MHz against 2.6 MHz at code 00. The
+pump's reference units were cut from 5 to 3.85 uA (rppd 114.3 to 148.6 um
+long), so code 00 gives 235 uA at tt instead of 300 uA, and R and C1 were
+kept. The model bench then gave 1.737 to 2.245, 1.524 to 1.959 and 1.836 to
+2.411 MHz of bandwidth over the sampled lock points at tt, slow and fast
+(1.768, 1.520 and 2.446 MHz furthest from 2 MHz before), phase margins of
+58.6/60.1/56.8 deg and lock times of 18.96/19.28/18.66 us. The pump bench at
+tt gave 0.40 % UP/DN mismatch and a -81.4 dBc spur with nominal devices, and
+at most 3.90 % and -77.4 dBc over its 4 mismatch samples (3.65 % and
+-77.4 dBc before). At tt the model bench printed these loop figures and then
+stopped in its jitter step, because the half-charge kicks differed from the
+ISF by 12.7 % of its rms against 10 %. Kicks of 5 fC gave the same 12.7 % and
+kicks from 24 ns gave 13.7 %, so the difference does not come from the kicks'
+size or the start-up, and the jitter row has no figure for this QVCO yet.
 
 7. Benches
 ==========
