@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params compensation reach clean
+.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach clean
 
 all: signoff
 
@@ -72,12 +72,22 @@ params: setup
 	signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
 	$(PYTHON) -m ampquadlo.plant build/params ampquadlo/data/model_tt.json
 
-# untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt
+# untrimmed I/Q error of each injected mismatch with comp_en high and low, nominal devices
+CORNERS ?= tt slow fast
 compensation: setup
-	signoff sim signoff/ampquadlo.toml iq --corner tt --samples 8 -D iq_mode=--compensation \
-	  --out build/compensation
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/ampquadlo.toml iq --corner $$corner --samples 0 \
+	    -D iq_mode=--compensation --out build/compensation/$$corner || exit 1; \
+	done
 
-# trim reach from mid-code with nominal devices: make reach CORNER=slow
+# untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt
+compensation-samples: setup
+	signoff sim signoff/ampquadlo.toml iq --corner tt --samples 8 \
+	  -D iq_mode=--compensation-samples --out build/compensation_samples
+
+# trim reach from mid-code with nominal devices: make reach CORNER=slow [COMP_EN=0]
+COMP_EN ?= 1
+REACH_MODE := --reach$(if $(filter 0,$(COMP_EN)), --comp-off)
 reach: setup
-	signoff sim signoff/ampquadlo.toml skew --corner $(CORNER) -D skew_mode=--reach \
-	  --out build/reach/$(CORNER)
+	signoff sim signoff/ampquadlo.toml skew --corner $(CORNER) -D skew_mode="$(REACH_MODE)" \
+	  --out build/reach/$(CORNER)$(if $(filter 0,$(COMP_EN)),_comp_off)

@@ -136,3 +136,26 @@ def worst_magnitude(values):
     """Largest magnitude of a set of errors."""
     array = measure._vector(values, "values")
     return float(np.max(np.abs(array)))
+
+
+# ------------------------------------------------------------------------------
+# Trim step and compensation
+# ------------------------------------------------------------------------------
+
+def trim_gain(errors):
+    """I/Q error a trim code, deg, from the errors at two or more held codes: the slope of
+    the straight line through them."""
+    if len(errors) < 2:
+        raise ValueError(f"the trim gain needs errors at two codes, got {len(errors)}")
+    codes = np.array(sorted(errors), float)
+    values = np.array([errors[code] for code in sorted(errors)], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("an error is not finite")
+    return float(np.polyfit(codes, values, 1)[0])
+
+
+def error_ratio(off, on):
+    """Size of an error with comp_en low over its size with comp_en high."""
+    if not (np.isfinite(off) and np.isfinite(on)) or on == 0:
+        raise ValueError(f"no ratio of {off} over {on}")
+    return abs(off) / abs(on)

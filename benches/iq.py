@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
+import re
 import subprocess
 
 from ampquadlo import bench, characterise, fit, logicbench, measure, spice, trim
@@ -48,6 +49,16 @@ TRIM_RAISES_ERROR = True
 # and -1.7 deg on I, because the core without skew sits at +0.2 deg
 SKEW_CAP = "w=1.18u  l=1.18u"
 
+# deterministic mismatches of the compensation cases: the Q tank's core tail 2 fingers
+# wider (82 against 80), and the coupling tails 4 LSB apart
+CORE_TAIL_EXTRA = 2
+COUPLING_CODE = TRIM_MID + 4
+CASES = {"none":          {},
+         "tank_cap":      {"skew": +1},
+         "core_tail":     {"core_tail": True},
+         "coupling_tail": {"code": COUPLING_CODE}}
+WORKERS = characterise.WORKERS
+
 HARNESS = spice.ROOT / "benches" / "iq_trim.sv"
 TRIM_SEARCH = spice.ROOT / "rtl" / "trim_search.sv"
 
@@ -56,7 +67,19 @@ TRIM_SEARCH = spice.ROOT / "rtl" / "trim_search.sv"
 # Fixture
 # ------------------------------------------------------------------------------
 
-def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID):
+def core_tail_finger():
+    """Width and length of one finger of the core tail, from the core's own netlist."""
+    source = (spice.ROOT / "circuits" / "qvco_core.spice").read_text()
+    found = re.search(r"^XMtail\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s+"
+                      r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", source, re.MULTILINE)
+    if found is None:
+        raise spice.SimulationError("no XMtail line in circuits/qvco_core.spice")
+    width, length, fingers = float(found[1]), float(found[2]), int(found[3])
+    return width / fingers, length
+
+
+def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID,
+            core_tail=False):
     """QVCO with coils, buffers, mixer loads, divider input, dummy and the whole monitor.
 
     With logic (a compiled harness) the trim bits and mon_swap come from the co-simulated
@@ -99,6 +122,12 @@ adrive   [~trim0_d ~trim1_d ~trim2_d ~trim3_d ~trim4_d ~swap_d finished_d]
 * injected tank skew
 XCskew1  {p}  {n}  cap_cmim  {SKEW_CAP}
 XCskew2  {n}  {p}  cap_cmim  {SKEW_CAP}
+"""
+    if core_tail:
+        width, length = core_tail_finger()
+        injected += f"""
+* Q tank's core tail {CORE_TAIL_EXTRA} fingers wider, on the core tail's own gate
+XMtailx  xqvco.xtankq.sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  w={CORE_TAIL_EXTRA * width:.4g}u  l={length:.4g}u  ng={CORE_TAIL_EXTRA}
 """
     return bench.head(env, title) + f"""
 Vdd      vdd    0  {{vdd}}
@@ -153,11 +182,12 @@ write {name}.raw
 # Band probe at mid-code
 # ------------------------------------------------------------------------------
 
-def probe(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_MID):
+def probe(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_MID,
+          core_tail=False):
     """Frequency and I/Q error over the last LO cycles of a run with the trim held."""
     folder = env.folder / name
     deck = fixture(env, band, f"iq probe band {band} code {code}", skew=skew, comp_en=comp_en,
-                   code=code)
+                   code=code, core_tail=core_tail)
     deck += transient(stop, "v(loip) v(loin) v(loqp) v(loqn)", "probe")
     _, cpu = spice.run_timed(deck, folder, name="probe")
     wave = spice.read_raw(folder / "probe.raw")
@@ -306,28 +336,61 @@ def skew_bench(env, source):
     return 0
 
 
+def probes(env, band, runs):
+    """Record-length probes side by side, each (name, keyword arguments of probe)."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        done = pool.map(lambda run: probe(env, band, run[0], stop=RECORD_STOP, **run[1]), runs)
+        return dict(zip((name for name, _ in runs), done))
+
+
 def compensation_bench(env):
-    """Error at mid-code with the compensation on and off, for the record."""
+    """Untrimmed error of each injected mismatch with comp_en high and low, nominal devices."""
     band, _ = choose_band(env, "probe")
-    on = probe(env, band, "comp_on", stop=RECORD_STOP)
-    off = probe(env, band, "comp_off", stop=RECORD_STOP, comp_en=False)
+    runs = [(f"{case}_{'on' if comp_en else 'off'}", {**kwargs, "comp_en": comp_en})
+            for case, kwargs in CASES.items() for comp_en in (True, False)]
+    results = probes(env, band, runs)
     print(f"band = {band}")
-    print(f"error_comp_on_deg = {on['error']:.4f}")
-    print(f"error_comp_off_deg = {off['error']:.4f}")
-    print(f"cpu_s = {on['cpu'] + off['cpu']:.1f}")
+    for case in CASES:
+        on = results[f"{case}_on"]["error"]
+        off = results[f"{case}_off"]["error"]
+        print(f"{case}_comp_on_deg = {on:.4f}")
+        print(f"{case}_comp_off_deg = {off:.4f}")
+        print(f"{case}_off_over_on = {trim.error_ratio(off, on):.3f}")
+    coupling = trim.trim_gain({TRIM_MID: results["none_off"]["error"],
+                               COUPLING_CODE: results["coupling_tail_off"]["error"]})
+    coupling /= trim.trim_gain({TRIM_MID: results["none_on"]["error"],
+                                COUPLING_CODE: results["coupling_tail_on"]["error"]})
+    print(f"coupling_step_off_over_on = {coupling:.3f}")
+    print(f"cpu_s = {sum(run['cpu'] for run in results.values()):.1f}")
     return 0
 
 
-def reach_bench(env):
+def compensation_samples_bench(env):
+    """Error at mid-code with the compensation on and off, under the mismatch samples."""
+    band, _ = choose_band(env, "probe")
+    results = probes(env, band, [("comp_on", {}), ("comp_off", {"comp_en": False})])
+    print(f"band = {band}")
+    print(f"error_comp_on_deg = {results['comp_on']['error']:.4f}")
+    print(f"error_comp_off_deg = {results['comp_off']['error']:.4f}")
+    print(f"cpu_s = {sum(run['cpu'] for run in results.values()):.1f}")
+    return 0
+
+
+def reach_bench(env, comp_en):
     """Error at the end codes and at mid-code, which bound what a search can correct."""
     band, _ = choose_band(env, "probe")
-    errors = {code: probe(env, band, f"code{code}", stop=RECORD_STOP, code=code)["error"]
-              for code in (0, TRIM_MID, 31)}
+    codes = (0, TRIM_MID, 31)
+    results = probes(env, band, [(f"code{code}", {"code": code, "comp_en": comp_en})
+                                 for code in codes])
+    errors = {code: results[f"code{code}"]["error"] for code in codes}
     print(f"band = {band}")
+    print(f"comp_en = {int(comp_en)}")
     for code, error in errors.items():
         print(f"error_code{code}_deg = {error:.4f}")
     print(f"reach_down_deg = {errors[0] - errors[TRIM_MID]:.4f}")
     print(f"reach_up_deg = {errors[31] - errors[TRIM_MID]:.4f}")
+    print(f"gain_deg_per_code = {trim.trim_gain(errors):.4f}")
+    print(f"cpu_s = {sum(run['cpu'] for run in results.values()):.1f}")
     return 0
 
 
@@ -337,9 +400,13 @@ def main():
     mode.add_argument("--skew", action="store_true",
                       help="trim a +2 and a -2 deg injected tank skew")
     mode.add_argument("--compensation", action="store_true",
+                      help="injected mismatches with comp_en 0 and 1, no trim")
+    mode.add_argument("--compensation-samples", action="store_true",
                       help="error at mid-code with comp_en 0 and 1, no trim")
     mode.add_argument("--reach", action="store_true",
                       help="error at codes 0, 16 and 31, no trim")
+    parser.add_argument("--comp-off", action="store_true",
+                        help="reach with comp_en low")
     parser.add_argument("--logic", type=pathlib.Path, default=TRIM_SEARCH,
                         help="trim search source (default rtl/trim_search.sv)")
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE,
@@ -349,8 +416,10 @@ def main():
     env = bench.environment()
     if options.compensation:
         return compensation_bench(env)
+    if options.compensation_samples:
+        return compensation_samples_bench(env)
     if options.reach:
-        return reach_bench(env)
+        return reach_bench(env, comp_en=not options.comp_off)
     if options.skew:
         return skew_bench(env, options.logic.resolve())
     return iq_bench(env, options.logic.resolve(), options.points)
