@@ -7,7 +7,7 @@ import dataclasses
 
 import numpy as np
 
-from ampquadlo import bench, measure, spice
+from ampquadlo import bench, measure, spice, trim
 
 TRIM_MID = 16
 # From the 50 mV start the frequency rings for some 10 ns: in 40 ns driven runs at
@@ -20,6 +20,11 @@ TUNE_WINDOW = 3e-9
 DIVIDER_STOP = 12e-9
 TUNE_STEP = bench.QVCO_STEP
 WORKERS = 3
+
+# trim step runs: two held codes with comp_en high and low
+TRIM_CODES = (TRIM_MID - 8, TRIM_MID + 8)
+TRIM_STOP = 20e-9
+TRIM_CYCLES = 20
 
 
 # ------------------------------------------------------------------------------
@@ -108,6 +113,50 @@ def tuning(env, runs, held=False, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda run: tuning_run(env, *run, held=held), runs))
     return results
+
+
+# ------------------------------------------------------------------------------
+# Trim step
+# ------------------------------------------------------------------------------
+
+def trim_deck(env, band, code, comp_en, vtune, stop):
+    return bench.head(env, f"QVCO trim band {band} code {code} comp_en {int(comp_en)}") + f"""
+Vdd      vdd    0  {{vdd}}
+Vrst     div_rst_n  0  0
+{drive(vtune, held=False)}{qvco_fixture(band, trim=code, comp_en=comp_en, divider=False)}
+.ic v(ip)=0.05 v(in)=-0.05 v(qp)=0.05 v(qn)=-0.05 v(vtune)={vtune:.5f}
+
+.control
+save v(loip) v(loin) v(loqp) v(loqn)
+tran 0.1p {stop:.6g} 0 {TUNE_STEP:.4g}
+write trim.raw
+.endc
+.end
+"""
+
+
+def trim_error(env, band, code, comp_en, vtune, stop=TRIM_STOP, cycles=TRIM_CYCLES):
+    """I/Q error at the LO buffers over the last cycles of a run with the trim held."""
+    folder = env.folder / f"trim_b{band}_c{code}_{'on' if comp_en else 'off'}"
+    _, cpu = spice.run_timed(trim_deck(env, band, code, comp_en, vtune, stop), folder,
+                             name="trim")
+    wave = spice.read_raw(folder / "trim.raw")
+    vi = wave["v(loip)"] - wave["v(loin)"]
+    vq = wave["v(loqp)"] - wave["v(loqn)"]
+    return trim.quadrature_error(wave["time"], vi, vq, cycles), cpu
+
+
+def trim_gains(env, band, vtune, codes=TRIM_CODES, stop=TRIM_STOP, workers=WORKERS):
+    """Trim step with comp_en high and low, and their ratio, which is the compensation's
+    factor on a coupling-tail mismatch."""
+    runs = [(code, comp_en) for comp_en in (True, False) for code in codes]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        done = list(pool.map(lambda run: trim_error(env, band, *run, vtune, stop), runs))
+    errors = {run: error for run, (error, _) in zip(runs, done)}
+    on = trim.trim_gain({code: errors[code, True] for code in codes})
+    off = trim.trim_gain({code: errors[code, False] for code in codes})
+    return {"trim_gain": on, "trim_gain_off": off, "comp_off_gain": trim.error_ratio(off, on),
+            "errors": errors, "cpu": sum(cpu for _, cpu in done)}
 
 
 # ------------------------------------------------------------------------------

@@ -226,8 +226,6 @@ def lock_points(parameters, bands):
 STATED = {
     "t_start":       20e-9,     # QVCO start-up from enable to full swing
     "wrong":         0.02,      # the Q-leading mode runs about m/2Q higher
-    "trim_gain":     0.42,      # deg a trim LSB: make reach gave 0.42, 0.55, 0.61 at slow, tt, fast
-    "comp_off_gain": 3.0,       # untrimmed error without compensation over that with it
     "monitor_tau":   8e-9,      # XOR and two 3 ns filter poles, one equivalent pole
     "tau_vtf":       200e-9,    # comparators' low-pass on vtune
 }
@@ -256,6 +254,7 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
     timing = pfd_timing(float(cvar[middle]), float(i_up[middle]), float(i_dn[middle]))
     r_preset = preset_resistance(preset.settle, preset.tap, values.r, values.c1,
                                  values.c2 + float(np.interp(MID, VOLTS, cvar)))
+    gains = characterise.trim_gains(env, lock_band, MID)
 
     parameters = plant.Parameters(
         corner=env.corner, vdd=env.vdd, volts=list(VOLTS), tune=table.tolist(),
@@ -266,12 +265,14 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
         t_reset=timing["t_reset"], t_window=timing["t_window"], t_div=t_div,
         i_leak=0.0, q_edge=timing["q_edge"],
         v_preset=preset.tap, r_preset=r_preset, v_low=preset.low, v_high=preset.high,
-        **STATED)
+        trim_gain=gains["trim_gain"], trim_gain_off=gains["trim_gain_off"],
+        comp_off_gain=gains["comp_off_gain"], **STATED)
     parameters.check()
     record = {"tuning_cpu_s": cpu, "preset_settle_us": preset.settle * 1e6,
               "divider_delay_ps": t_div * 1e12, "filter_r_kohm": values.r / 1e3,
               "filter_c1_pf": values.c1 * 1e12, "filter_c2_pf": values.c2 * 1e12,
               "reset_overlap_ps": timing["t_reset"] * 1e12,
               "window_sample_ns": timing["t_window"] * 1e9,
-              "static_offset_ps": timing["offset"] * 1e12}
+              "static_offset_ps": timing["offset"] * 1e12,
+              "trim_cpu_s": gains["cpu"]}
     return parameters, bands, record

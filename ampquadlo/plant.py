@@ -49,6 +49,7 @@ class Parameters:
     t_start:       float     # QVCO start-up, s
     wrong:         float     # relative frequency step of the wrong mode
     trim_gain:     float     # I/Q error per trim LSB, deg (raising the code raises the error)
+    trim_gain_off: float     # the same with comp_en low
     comp_off_gain: float     # untrimmed error with comp_en low over that with comp_en high
     monitor_tau:   float     # monitor filter and XOR settling, s
     notes:         dict = dataclasses.field(default_factory=dict)
@@ -86,7 +87,7 @@ class Parameters:
             if np.asarray(getattr(self, name), float).shape != volts.shape:
                 raise ValueError(f"{name} must have one value at each of the {volts.size} points")
         for name in ("r", "c1", "c2", "t_reset", "t_window", "r_preset", "tau_vtf",
-                     "monitor_tau"):
+                     "monitor_tau", "trim_gain", "trim_gain_off", "comp_off_gain"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be positive, got {value}")
@@ -203,9 +204,12 @@ class Plant:
         return float(self.state[lm.S_T])
 
     def iq_error(self, controls):
-        untrimmed = self.iq_error_deg * (1.0 if controls.comp_en else
-                                         self.parameters.comp_off_gain)
-        return untrimmed + self.parameters.trim_gain * (controls.trim - TRIM_MID)
+        if controls.comp_en:
+            untrimmed, gain = self.iq_error_deg, self.parameters.trim_gain
+        else:
+            untrimmed = self.iq_error_deg * self.parameters.comp_off_gain
+            gain = self.parameters.trim_gain_off
+        return untrimmed + gain * (controls.trim - TRIM_MID)
 
     def kick(self, phase_s):
         """Delay every pending and future divider edge by phase_s (a phase step)."""

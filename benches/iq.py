@@ -57,7 +57,6 @@ CASES = {"none":          {},
          "tank_cap":      {"skew": +1},
          "core_tail":     {"core_tail": True},
          "coupling_tail": {"code": COUPLING_CODE}}
-WORKERS = characterise.WORKERS
 
 HARNESS = spice.ROOT / "benches" / "iq_trim.sv"
 TRIM_SEARCH = spice.ROOT / "rtl" / "trim_search.sv"
@@ -336,19 +335,19 @@ def skew_bench(env, source):
     return 0
 
 
-def probes(env, band, runs):
+def probes(env, band, runs, workers=characterise.WORKERS):
     """Record-length probes side by side, each (name, keyword arguments of probe)."""
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         done = pool.map(lambda run: probe(env, band, run[0], stop=RECORD_STOP, **run[1]), runs)
         return dict(zip((name for name, _ in runs), done))
 
 
-def compensation_bench(env):
+def compensation_bench(env, workers):
     """Untrimmed error of each injected mismatch with comp_en high and low, nominal devices."""
     band, _ = choose_band(env, "probe")
     runs = [(f"{case}_{'on' if comp_en else 'off'}", {**kwargs, "comp_en": comp_en})
             for case, kwargs in CASES.items() for comp_en in (True, False)]
-    results = probes(env, band, runs)
+    results = probes(env, band, runs, workers)
     print(f"band = {band}")
     for case in CASES:
         on = results[f"{case}_on"]["error"]
@@ -376,12 +375,12 @@ def compensation_samples_bench(env):
     return 0
 
 
-def reach_bench(env, comp_en):
+def reach_bench(env, comp_en, workers):
     """Error at the end codes and at mid-code, which bound what a search can correct."""
     band, _ = choose_band(env, "probe")
     codes = (0, TRIM_MID, 31)
     results = probes(env, band, [(f"code{code}", {"code": code, "comp_en": comp_en})
-                                 for code in codes])
+                                 for code in codes], workers)
     errors = {code: results[f"code{code}"]["error"] for code in codes}
     print(f"band = {band}")
     print(f"comp_en = {int(comp_en)}")
@@ -407,6 +406,8 @@ def main():
                       help="error at codes 0, 16 and 31, no trim")
     parser.add_argument("--comp-off", action="store_true",
                         help="reach with comp_en low")
+    parser.add_argument("--workers", type=int, default=characterise.WORKERS,
+                        help="ngspice runs side by side in the record modes")
     parser.add_argument("--logic", type=pathlib.Path, default=TRIM_SEARCH,
                         help="trim search source (default rtl/trim_search.sv)")
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE,
@@ -415,11 +416,11 @@ def main():
 
     env = bench.environment()
     if options.compensation:
-        return compensation_bench(env)
+        return compensation_bench(env, options.workers)
     if options.compensation_samples:
         return compensation_samples_bench(env)
     if options.reach:
-        return reach_bench(env, comp_en=not options.comp_off)
+        return reach_bench(env, not options.comp_off, options.workers)
     if options.skew:
         return skew_bench(env, options.logic.resolve())
     return iq_bench(env, options.logic.resolve(), options.points)

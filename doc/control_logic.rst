@@ -127,6 +127,10 @@ an unpowered monitor (design review case S2).
   such a write during the trim voids its pass.
 - With auto_trim at 0 the QVCO starts with the TRIM code and no trim runs, so a
   frozen trim survives a relock (S1).
+- comp_en low is a test mode outside the specification's rows. The trim still runs
+  and saturation still sets trim_fail, but quad_pass is never set, because the trim
+  then steps about twice as far a code and one code of rounding can leave more than
+  the 1.5° that the flag stands for.
 
 5. Timing parameters
 ====================

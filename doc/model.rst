@@ -77,12 +77,16 @@ netlist at the corner:
   offset, with the reference's other loads on its edge.
 - vt_preset's settling and taps, and the source resistance that gives the
   same settling into the filter.
+- The trim's step in degrees a code with comp_en high and with it low, from
+  short runs at codes 8 and 24 in the lock band with nominal devices. Their
+  ratio is the compensation's factor on a coupling-tail mismatch
+  (comp_off_gain). The model scales the whole untrimmed error by it when
+  comp_en is low, although make compensation finds the tank and core-tail
+  cases almost unchanged by comp_en.
 
 A few values are stated rather than measured, and fit.py lists them with
 their sources: the QVCO's start-up time, the wrong mode's frequency offset,
-the trim's step in degrees a code (0.42, the slow corner's step from make
-reach), the compensation's ratio, the monitor's time constant and the window
-comparators' low-pass.
+the monitor's time constant and the window comparators' low-pass.
 
 4. Lock time
 ============

@@ -322,8 +322,9 @@ module sequencer #(
       if (sequence_start)                trim_fail <= 1'b0;
       else if (trim_end)                 trim_fail <= trim_failed;
 
+      // comp_en low is a test mode: the trim runs, but its result is never passed.
       if (sequence_start || error_write) quad_pass <= 1'b0;
-      else if (trim_end)                 quad_pass <= trim_pass && !stale;
+      else if (trim_end)                 quad_pass <= trim_pass && !stale && ctrl_comp_en;
     end
   end
 

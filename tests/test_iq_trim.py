@@ -176,3 +176,31 @@ def test_worst_magnitude_either_order():
 def test_worst_magnitude_refuses_bad_input(values):
     with pytest.raises(ValueError):
         trim.worst_magnitude(values)
+
+
+# ------------------------------------------------------------------------------
+# trim_gain and error_ratio
+# ------------------------------------------------------------------------------
+
+def test_trim_gain_is_the_slope_in_either_order():
+    assert trim.trim_gain({8: -3.2, 24: 5.6}) == pytest.approx(0.55)
+    assert trim.trim_gain({24: 5.6, 8: -3.2}) == pytest.approx(0.55)
+    assert trim.trim_gain({0: 4.0, 16: 0.0, 31: -3.1}) < 0
+
+
+@pytest.mark.parametrize("errors", [{}, {16: 0.2}, {8: 1.0, 24: np.nan}])
+def test_trim_gain_refuses_bad_input(errors):
+    with pytest.raises(ValueError):
+        trim.trim_gain(errors)
+
+
+def test_error_ratio_is_off_over_on():
+    assert trim.error_ratio(2.508, 1.168) == pytest.approx(2.147, abs=1e-3)
+    assert trim.error_ratio(1.168, 2.508) == pytest.approx(0.466, abs=1e-3)
+    assert trim.error_ratio(-2.0, 1.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("off, on", [(1.0, 0.0), (np.nan, 1.0), (1.0, np.inf)])
+def test_error_ratio_refuses_bad_input(off, on):
+    with pytest.raises(ValueError):
+        trim.error_ratio(off, on)

@@ -22,7 +22,8 @@ def parameters(**changes):
         i_dn=[400e-6] * len(volts), icp_code=1, r=7e3, c1=52e-12, c2=1.6e-12,
         t_reset=200e-12, t_window=1e-9, t_div=0.5e-9, i_leak=0.0, q_edge=0.0,
         v_preset=0.575, r_preset=6e3, v_low=0.30, v_high=0.85, tau_vtf=200e-9,
-        t_start=20e-9, wrong=0.02, trim_gain=0.42, comp_off_gain=3.0, monitor_tau=8e-9)
+        t_start=20e-9, wrong=0.02, trim_gain=0.42, trim_gain_off=0.84, comp_off_gain=2.0,
+        monitor_tau=8e-9)
     values.update(changes)
     return plant.Parameters(**values)
 
@@ -221,6 +222,20 @@ def test_search_keeps_the_closer_band():
     assert plant.search(p, (f4 + 38e6) / 32) == 5
     assert plant.search(p, (f4 - 38e6) / 32) == 3
     assert plant.search(p, 3.0e9 / 32) == 7
+
+
+def test_trim_step_follows_comp_en():
+    p = parameters(trim_gain=0.3, trim_gain_off=0.7, comp_off_gain=1.5)
+    loop = plant.Plant(p, fref=FREF, iq_error_deg=2.0)
+    assert loop.iq_error(plant.Controls(comp_en=1, trim=20)) == pytest.approx(2.0 + 4.5 * 0.3)
+    assert loop.iq_error(plant.Controls(comp_en=0, trim=20)) == pytest.approx(3.0 + 4.5 * 0.7)
+    assert loop.iq_error(plant.Controls(comp_en=0, trim=11)) == pytest.approx(3.0 - 4.5 * 0.7)
+
+
+@pytest.mark.parametrize("name", ["trim_gain", "trim_gain_off", "comp_off_gain"])
+def test_trim_gains_must_be_positive(name):
+    with pytest.raises(ValueError):
+        parameters(**{name: 0.0}).check()
 
 
 def test_monitor_sign_and_swap():

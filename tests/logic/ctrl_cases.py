@@ -230,6 +230,27 @@ async def disable_and_restart(dut):
     expect(not status["busy"] and not status["locked"], f"after CTRL.en low: {status}")
 
 
+@cocotb.test()
+async def comp_en_low_trims_without_pass(dut):
+    # comp_en low is a test mode: the trim runs on the larger step, quad_pass stays low
+    harness = LoopHarness(dut, iq_error_deg=IQ_ERROR_DEG, monitor_offset_deg=MONITOR_OFFSET_DEG,
+                          wrong_starts=0, seed=1)
+    await harness.start()
+    _, end, status = await run_sequence(harness, fields=CTRL_DEFAULT & ~COMP_EN)
+    check_controls(harness)
+    expect(status["locked"] == 1, f"not locked at the end: {status}")
+    expect(not end.controls["comp_en"], "comp_en driven high with CTRL.comp_en low")
+
+    p = harness.parameters
+    c1, c2, code, searched = expected.trim_codes(IQ_ERROR_DEG * p.comp_off_gain,
+                                                 MONITOR_OFFSET_DEG, p.trim_gain_off)
+    found = (await harness.read(TRIM_A), await harness.read(TRIM_B), await harness.read(TRIM))
+    expect(found == (c1, c2, code), f"c1, c2, trim = {found}; expected {c1}, {c2}, {code}")
+    expect(searched, "the case's error should be inside the comp_en-low reach")
+    expect(status["quad_pass"] == 0 and status["trim_fail"] == 0,
+           f"quad_pass {status['quad_pass']}, trim_fail {status['trim_fail']}; expected 0, 0")
+
+
 # ------------------------------------------------------------------------------
 # Loss of lock
 # ------------------------------------------------------------------------------
