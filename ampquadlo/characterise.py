@@ -21,10 +21,12 @@ DIVIDER_STOP = 12e-9
 TUNE_STEP = bench.QVCO_STEP
 WORKERS = 3
 
-# trim step runs: two held codes with comp_en high and low
+# Trim step runs at two held codes with comp_en high and low. At tt the steps of
+# 16 ns runs read over their last 10 LO cycles came within 1 % of those of 40 ns
+# runs read over 20 (0.611 and 3.003 against 0.617 and 2.999 deg a code).
 TRIM_CODES = (TRIM_MID - 8, TRIM_MID + 8)
-TRIM_STOP = 20e-9
-TRIM_CYCLES = 20
+TRIM_STOP = 16e-9
+TRIM_CYCLES = 10
 
 
 # ------------------------------------------------------------------------------

@@ -274,5 +274,6 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
               "reset_overlap_ps": timing["t_reset"] * 1e12,
               "window_sample_ns": timing["t_window"] * 1e9,
               "static_offset_ps": timing["offset"] * 1e12,
-              "trim_cpu_s": gains["cpu"]}
+              "trim_gain_deg": gains["trim_gain"], "trim_gain_off_deg": gains["trim_gain_off"],
+              "comp_off_gain": gains["comp_off_gain"], "trim_cpu_s": gains["cpu"]}
     return parameters, bands, record

@@ -67,14 +67,20 @@ TRIM_SEARCH = spice.ROOT / "rtl" / "trim_search.sv"
 # ------------------------------------------------------------------------------
 
 def core_tail_finger():
-    """Width and length of one finger of the core tail, from the core's own netlist."""
+    """Width and length of one finger of the core tail, from the core's own netlist.
+
+    ngspice joins a dotted node name to the node inside the subcircuit, and a name
+    that no longer exists there would only leave the extra device floating, so the
+    tail's nodes and the Q tank's instance are checked here.
+    """
     source = (spice.ROOT / "circuits" / "qvco_core.spice").read_text()
-    found = re.search(r"^XMtail\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s+"
+    found = re.search(r"^XMtail\s+(\S+)\s+(\S+)\s+vdd\s+vdd\s+sg13_lv_pmos\s+"
                       r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", source, re.MULTILINE)
-    if found is None:
-        raise spice.SimulationError("no XMtail line in circuits/qvco_core.spice")
-    width, length, fingers = float(found[1]), float(found[2]), int(found[3])
-    return width / fingers, length
+    if found is None or (found[1], found[2]) != ("sx", "pb"):
+        raise spice.SimulationError("no XMtail from sx on gate pb in circuits/qvco_core.spice")
+    if not re.search(r"^Xtankq\s", source, re.MULTILINE):
+        raise spice.SimulationError("no Xtankq instance in circuits/qvco_core.spice")
+    return float(found[3]) / int(found[5]), float(found[4])
 
 
 def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID,

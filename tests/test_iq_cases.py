@@ -1,0 +1,61 @@
+# ==============================================================================
+# test_iq_cases.py   injected mismatches of the compensation cases
+# ==============================================================================
+
+import importlib.util
+import pathlib
+
+import pytest
+
+from ampquadlo import bench, spice
+
+SPEC = importlib.util.spec_from_file_location("iq", spice.ROOT / "benches" / "iq.py")
+iq = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(iq)
+
+TAIL = "XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80\n"
+TANK = "Xtankq   vdd vss qp qn gqp gqn scq vtune pb pt pbc  qvco_tank\n"
+
+
+def core(tmp_path, monkeypatch, text):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "qvco_core.spice").write_text(text)
+    monkeypatch.setattr(iq.spice, "ROOT", tmp_path)
+
+
+def environment():
+    path = pathlib.Path("unused.spice")
+    return bench.Environment(header=path, netlist=path, folder=path, corner="tt", vdd=1.2)
+
+
+def test_core_tail_finger_of_the_netlist():
+    width, length = iq.core_tail_finger()
+    assert width > 0 and length > 0
+
+
+def test_core_tail_finger_divides_by_the_fingers(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, TAIL + TANK)
+    assert iq.core_tail_finger() == pytest.approx((6.0, 0.5))
+
+
+def test_core_tail_deck_adds_two_fingers_on_the_q_tank(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, TAIL.replace("w=480u", "w=240u") + TANK)
+    deck = iq.fixture(environment(), 4, "title", core_tail=True)
+    lines = [line for line in deck.splitlines() if line.startswith("XMtailx")]
+    assert lines == ["XMtailx  xqvco.xtankq.sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  "
+                     "w=6u  l=0.5u  ng=2"]
+    assert "XMtailx" not in iq.fixture(environment(), 4, "title")
+
+
+@pytest.mark.parametrize("text", ["", TANK, TAIL, TAIL.replace(" pb ", " pt ") + TANK,
+                                  TAIL.replace(" sx ", " sy ") + TANK,
+                                  TAIL.replace("ng=80", "ng=eighty") + TANK])
+def test_core_tail_finger_refuses_a_changed_netlist(tmp_path, monkeypatch, text):
+    core(tmp_path, monkeypatch, text)
+    with pytest.raises(spice.SimulationError):
+        iq.core_tail_finger()
+
+
+def test_coupling_case_is_four_codes_above_mid():
+    assert iq.CASES["coupling_tail"] == {"code": iq.TRIM_MID + 4}
+    assert set(iq.CASES) == {"none", "tank_cap", "core_tail", "coupling_tail"}
