@@ -23,7 +23,7 @@ WORKERS = 3
 
 # Trim step runs at two held codes with comp_en high and low. At tt the steps of
 # 16 ns runs read over their last 10 LO cycles came within 1 % of those of 40 ns
-# runs read over 20 (0.611 and 3.003 against 0.617 and 2.999 deg a code).
+# runs read over 20 (0.527 and 0.580 against 0.531 and 0.581 deg a code).
 TRIM_CODES = (TRIM_MID - 8, TRIM_MID + 8)
 TRIM_STOP = 16e-9
 TRIM_CYCLES = 10

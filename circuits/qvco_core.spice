@@ -17,22 +17,20 @@ XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80
 XMcore1  p    n    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
 XMcore2  n    p    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
 
-* coupling: 0.13 mA here plus the trim DAC's share, 1.38 mA in the pair at
-* mid-code (m about 0.4) as before the DAC grew. The tail sits on pt at about a
-* quarter of the core's current density, so it stays saturated although sc
-* rises to 0.9 V at slow.
-XMctail  sc   pt   vdd  vdd  sg13_lv_pmos  w=58.5u  l=0.5u   ng=9
+* coupling: 1.17 mA here plus the trim DAC's share, 1.59 mA at mid-code (m about 0.4).
+* The tail sits on pt at about a quarter of the core's current density, so it
+* stays saturated although sc rises to 0.9 V at slow and leaves it 0.24 V.
+XMctail  sc   pt   vdd  vdd  sg13_lv_pmos  w=520u  l=0.5u   ng=80
 XMcpl1   p    gp   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
 XMcpl2   n    gn   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
 
-* compensation: a 3.7 mA source into an NMOS diode whose Vgs at that current
-* is sc's own, so the switch carries under 60 uA at the operating point. At
-* 0.4 mA it changed a 4-LSB coupling-tail imbalance by 1.10 times at tt.
-* The diode takes the same share of every trim step, so the DAC grew with it.
-XMcomps  x    pbc       vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80
-XMcal    x    x         vss  vss  sg13_lv_nmos  w=32u   l=0.13u  ng=10
-XMswn    sc   comp_en   x    vss  sg13_lv_nmos  w=200u  l=0.13u  ng=40
-XMswp    sc   comp_enb  x    vdd  sg13_lv_pmos  w=200u  l=0.13u  ng=40
+* compensation: self-biased NMOS at x fed by its own 0.4 mA. The 6 um diode
+* needs more than that to reach sc's voltage, so the switch takes about 0.18 mA
+* of the coupling tail's DC at tt and fast (0.17 mA at slow).
+XMcomps  x    pbc  vdd  vdd  sg13_lv_pmos  w=48u   l=0.5u   ng=8
+XMcal    x    x    vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XMswn    sc   comp_en   x  vss  sg13_lv_nmos  w=20u  l=0.13u  ng=4
+XMswp    sc   comp_enb  x  vdd  sg13_lv_pmos  w=20u  l=0.13u  ng=4
 
 * ------------------------------------------------------------------------------
 * Varactor sections
@@ -188,7 +186,7 @@ Xtankq   vdd vss qp qn gqp gqn scq vtune pb pt pbc vb1 vb2 vb3
 * Trim DAC
 * ------------------------------------------------------------------------------
 
-* Offset binary: each cell steers 2^k * 80 uA to the I coupling tail when its
+* Offset binary: each cell steers 2^k * 27 uA to the I coupling tail when its
 * bit is 1 and to the Q tail when 0, so mid-code 15.5 balances the tanks.
 
 * The cells and both coupling tails take their gate from pt, a 54 uA diode at
@@ -200,25 +198,25 @@ XMtsink  pt    tn    vss  vss  sg13_lv_nmos  w=2u     l=0.5u   ng=1
 XMtdp    pt    pt    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=4
 XMptoff  pt    en    vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
-* 80 uA an LSB, three times the 27 uA that gave +-6.4 deg at slow before the
-* compensation grew, because the compensation's diode takes part of each step
-XMt0     t0    pt    vdd  vdd  sg13_lv_pmos  w=36u    l=0.5u   ng=6
-XMt1     t1    pt    vdd  vdd  sg13_lv_pmos  w=72u    l=0.5u   ng=12
-XMt2     t2    pt    vdd  vdd  sg13_lv_pmos  w=144u   l=0.5u   ng=24
-XMt3     t3    pt    vdd  vdd  sg13_lv_pmos  w=288u   l=0.5u   ng=48
-XMt4     t4    pt    vdd  vdd  sg13_lv_pmos  w=576u   l=0.5u   ng=96
+* 27 uA an LSB rather than 25 uA, because slow gives only 0.38 deg a code
+* and needs 0.40 for +6 deg from code 16
+XMt0     t0    pt    vdd  vdd  sg13_lv_pmos  w=12u    l=0.5u   ng=2
+XMt1     t1    pt    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=4
+XMt2     t2    pt    vdd  vdd  sg13_lv_pmos  w=48u    l=0.5u   ng=8
+XMt3     t3    pt    vdd  vdd  sg13_lv_pmos  w=96u    l=0.5u   ng=16
+XMt4     t4    pt    vdd  vdd  sg13_lv_pmos  w=192u   l=0.5u   ng=32
 
-* switches sized for 58 mV at slow, which leaves the MSB cell 0.22 V
-XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=6u   l=0.13u  ng=3
-XMt0q    scq   trim0   t0  vdd  sg13_lv_pmos  w=6u   l=0.13u  ng=3
-XMt1i    sci   trimb1  t1  vdd  sg13_lv_pmos  w=12u  l=0.13u  ng=6
-XMt1q    scq   trim1   t1  vdd  sg13_lv_pmos  w=12u  l=0.13u  ng=6
-XMt2i    sci   trimb2  t2  vdd  sg13_lv_pmos  w=24u  l=0.13u  ng=12
-XMt2q    scq   trim2   t2  vdd  sg13_lv_pmos  w=24u  l=0.13u  ng=12
-XMt3i    sci   trimb3  t3  vdd  sg13_lv_pmos  w=48u  l=0.13u  ng=24
-XMt3q    scq   trim3   t3  vdd  sg13_lv_pmos  w=48u  l=0.13u  ng=24
-XMt4i    sci   trimb4  t4  vdd  sg13_lv_pmos  w=96u  l=0.13u  ng=48
-XMt4q    scq   trim4   t4  vdd  sg13_lv_pmos  w=96u  l=0.13u  ng=48
+* switches sized for 50 mV at slow, which leaves the cells 0.19 V
+XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+XMt0q    scq   trim0   t0  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+XMt1i    sci   trimb1  t1  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XMt1q    scq   trim1   t1  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XMt2i    sci   trimb2  t2  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=4
+XMt2q    scq   trim2   t2  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=4
+XMt3i    sci   trimb3  t3  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+XMt3q    scq   trim3   t3  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+XMt4i    sci   trimb4  t4  vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=16
+XMt4q    scq   trim4   t4  vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=16
 
 XMtb0n   trimb0  trim0  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtb0p   trimb0  trim0  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1

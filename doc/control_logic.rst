@@ -128,9 +128,10 @@ an unpowered monitor (design review case S2).
 - With auto_trim at 0 the QVCO starts with the TRIM code and no trim runs, so a
   frozen trim survives a relock (S1).
 - comp_en low is a test mode outside the specification's rows. The trim still runs
-  and saturation still sets trim_fail, but quad_pass is never set, because the trim
-  then steps about twice as far a code and one code of rounding can leave more than
-  the 1.5° that the flag stands for.
+  and saturation still sets trim_fail, but quad_pass is never set, because the
+  error and the trim's step then differ from those that the flag's budget assumes
+  (a coupling-tail mismatch reads 4.4 times larger at fast, and a compensation
+  strong enough to matter would make every code step about four times as far).
 
 5. Timing parameters
 ====================

@@ -133,34 +133,43 @@ the source impedance; its effect on the error stays listed as unmet.
 ----------------------------------------------------------------------
 
 Injected mismatches with nominal devices and the trim held (make compensation,
-band by probe) showed that the 0.4 mA branch acted on the coupling stage
-alone. At tt a 4.6 fF skew across the Q tank gave 2.07 deg with comp_en high
-and 1.99 deg with it low, the Q tank's core tail 2 fingers wider 1.39 and 1.38
-deg, and coupling tails 4 LSB apart (code 20) 2.31 and 2.54 deg, 1.10 times.
-Slow gave 0.96, 0.98 and 1.11 times for the same cases. Fast gave 1.93, 1.82
-and 4.37 times, with every case about 1 deg worse with comp_en low, for a
-reason not traced. The branch also took about 0.18 mA of the coupling
-tail's DC through its switch, because its 6 um diode needed more than the 0.4
-mA source to reach sc's voltage.
+band by probe, schematic) showed that the 0.4 mA branch acts on the coupling
+stage alone. At tt a 4.6 fF skew across the Q tank gave 2.07 deg with comp_en
+high and 1.99 deg with it low, the Q tank's core tail 2 fingers wider 1.39 and
+1.38 deg, and coupling tails 4 LSB apart (code 20) 2.31 and 2.54 deg, 1.10
+times. Slow gave 0.96, 0.98 and 1.11 times for the same cases. Fast gave 1.93,
+1.82 and 4.37 times, with every case about 1 deg worse with comp_en low, for a
+reason not traced. The fitted trim steps follow the coupling case (0.527 and
+0.580 deg a code at tt with comp_en high and low, 0.402 and 0.437 at slow,
+0.595 and 0.664 at fast, from the fit's 16 ns runs at codes 8 and 24). At fast
+these runs see no fourfold step with comp_en low, while the compensation
+case's 40 ns probe sees it from 16 ns on, so the two fixtures disagree there.
 
-The branch is the trim's load as well. The diode at sc shares every change of
-the coupling tail's current with the pair, so whatever it takes from a
-coupling mismatch it also takes from each trim step, and the DAC must grow
-with it. The source is now 3.7 mA a tank, and the diode (32 um) is sized so
-that its Vgs at that current equals sc's voltage, which leaves under 60 uA in
-the switch at the operating point at every corner. The DAC's LSB went from 27
-to 80 uA at the same current density, and the coupling tail from 1.17 to 0.13
-mA, so the pair still carries 1.38 mA at mid-code. make compensation then gave
-a coupling-case factor of 4.23, 4.30 and 4.58 at tt, slow and fast (the step
-over the no-mismatch case 4.22, 4.19 and 4.55 times). Note that 4 LSB are now
-three times the current, 2.70 and 11.40 deg at tt. make reach gave
--7.99/+7.53 deg at slow, -10.47/+9.85 deg at tt and -10.46/+9.80 deg at fast
-with comp_en high. With comp_en low the end codes reach about +-60 deg, 3.9 to
-4.2 deg a code, so comp_en low is a test mode in which quad_pass is never set.
-The tank and core-tail cases now read 1.76 and 1.74 times at tt, most of it
-the half LSB by which code 16 sits above the tanks' balance, which costs 1.14
-deg with comp_en low. The core draws 6.3 mA more at tt, and the power row
-reads 31.56 mW against 23.99 mW before, inside its 36 mW.
+Cause: the branch is also the trim's load. Its diode at sc shares every change
+of the coupling tail's current with the pair, so whatever it takes from a
+coupling mismatch it takes from each trim step as well, and a stronger branch
+needs a larger DAC. The branch also takes about 0.18 mA of the coupling tail's
+DC through its switch, because its 6 um diode needs more than the 0.4 mA
+source to reach sc's voltage.
+
+A sizing of both was simulated: a 3.7 mA source into a 32 um diode whose Vgs
+at that current is sc's own (under 60 uA in the switch at the operating point
+at every corner), the LSB at 80 uA instead of 27 uA at the same current
+density, and the coupling tail lowered to 0.13 mA so that the pair keeps 1.38
+mA at mid-code. make compensation gave coupling-case factors of 4.23, 4.30 and
+4.58 at tt, slow and fast (4 LSB being three times the current, 2.70 against
+11.40 deg at tt), make reach -7.99/+7.53, -10.47/+9.85 and -10.46/+9.80 deg at
+slow, tt and fast with comp_en high and about +-60 deg with it low, and the
+power row 31.56 mW against 23.99 mW. The model bench at tt then stopped in the
+jitter estimate: the half-charge kicks differed from the ISF by 12.1 % of its
+rms against the 10 % that keeps the kicks linear (8.6 % on this core). The
+larger DAC and smaller coupling tail alone, with the 0.4 mA branch, gave 12.7
+% in the same kick runs. That sizing was therefore not kept, and the branch
+and the DAC stay at their present size.
+
+What was changed: comp_en low is a declared test mode in which quad_pass is
+never set, and the model's trim steps and comp_en-low factor are fitted at
+every corner instead of stated (0.42 deg a code and 3.0 before).
 
 2. CML chain and bias
 =====================
