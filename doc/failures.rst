@@ -137,11 +137,12 @@ band by probe, schematic) showed that the 0.4 mA branch acts on the coupling
 stage alone. At tt a 4.6 fF skew across the Q tank gave 2.07 deg with comp_en
 high and 1.99 deg with it low, the Q tank's core tail 2 fingers wider 1.39 and
 1.38 deg, and coupling tails 4 LSB apart (code 20) 2.31 and 2.54 deg, 1.10
-times. Slow gave 0.96, 0.98 and 1.11 times for the same cases. The fitted trim
-steps follow the coupling case (0.527 and 0.580 deg a code at tt with comp_en
-high and low, 0.402 and 0.437 at slow, 0.595 and 0.664 at fast, from the fit's
-16 ns runs at codes 8 and 24). make reach with comp_en low gave -7.38/+6.95,
--9.81/+9.27 and -11.12/+10.44 deg at slow, tt and fast.
+times. Slow gave 0.96, 0.98 and 1.11 times for the same cases, and fast 0.96,
+0.99 and 1.11 times. The fitted trim steps follow the coupling case (0.527 and
+0.580 deg a code at tt with comp_en high and low, 0.402 and 0.437 at slow,
+0.595 and 0.664 at fast, from the fit's 16 ns runs at codes 8 and 24). make
+reach with comp_en low gave -7.38/+6.95, -9.81/+9.27 and -11.12/+10.44 deg at
+slow, tt and fast.
 
 Cause: the branch is also the trim's load. Its diode at sc shares every change
 of the coupling tail's current with the pair, so whatever it takes from a
