@@ -127,6 +127,11 @@ an unpowered monitor (design review case S2).
   such a write during the trim voids its pass.
 - With auto_trim at 0 the QVCO starts with the TRIM code and no trim runs, so a
   frozen trim survives a relock (S1).
+- comp_en low is a test mode outside the specification's rows. The trim still runs
+  and saturation still sets trim_fail, but quad_pass is never set, because the
+  error and the trim's step then differ from those that the flag's budget assumes,
+  and a compensation strong enough to matter would make every code step about four
+  times as far.
 
 5. Timing parameters
 ====================
