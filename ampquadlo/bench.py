@@ -19,6 +19,11 @@ NDIV = 32
 # 40 points of a 2.6 GHz cycle.
 QVCO_STEP = 1 / (40 * NDIV * FREF)
 
+# The capacitor corners move the bands by about two steps, so a search by probe starts
+# from the band that held 2.6 GHz at 0.45 V at each process on the schematic.
+BAND_GUESS = {"tt": 4, "ss": 5, "ff": 2}
+BAND_STEP = 48e6
+
 
 @dataclasses.dataclass(frozen=True)
 class Environment:
@@ -105,3 +110,8 @@ def run(main):
 def cpu_seconds():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def band_guess():
+    """First band that a search by probe tries at this corner's process."""
+    return BAND_GUESS.get(os.environ.get("SIGNOFF_PROCESS", "tt"), 4)

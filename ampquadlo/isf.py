@@ -13,7 +13,11 @@ from ampquadlo import bench, characterise, measure, spice
 # starting at 8 ns the half-charge kicks at tt differed from the ISF by 10.3 % of its
 # rms, starting at 16 ns by 8.6 % (model bench's lock point, band 4, 0.442 V)
 START = 16e-9
-SPACING = 3
+# The phase of a kick goes on moving for several cycles while the swing that it disturbed
+# recovers, through the varactors' AM-PM. With the larger varactor sections and
+# compensation branch the half-charge kicks at tt read 15.2, 9.8 and 3.3 % of the ISF's
+# rms at 3, 6 and 10 cycles apart (lock point of band 4, 0.415 V).
+SPACING = 10
 KICK_WIDTH = 5e-12
 KICK_CHARGE = 10e-15
 FULL_KICKS = 20
@@ -288,12 +292,18 @@ def run_pair(env, band, vtune, f0, charge, kicks):
 
 def jumps(kicked, reference, kicks, tank):
     """Differential voltage step across each kick, V. Both runs hold a sample at the
-    kick's start and end, because the reference carries the same breakpoints."""
+    kick's start and end, because the reference carries the same breakpoints.
+
+    The earlier kicks have already moved the kicked run's phase, so the difference of the
+    runs is itself a sine of some millivolts, whose slope over the kick's width is taken
+    off as it ran just before the kick.
+    """
     def difference(t):
         return (np.interp(t, kicked["time"], differential(kicked, tank))
                 - np.interp(t, reference["time"], differential(reference, tank)))
 
-    return np.array([difference(k.start + KICK_WIDTH) - difference(k.start) for k in kicks])
+    return np.array([difference(k.start + KICK_WIDTH) - 2 * difference(k.start)
+                     + difference(k.start - KICK_WIDTH) for k in kicks])
 
 
 def sensitivity(kicked, reference, kicks, charge, cpu=0.0):

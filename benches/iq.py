@@ -5,7 +5,6 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess
@@ -19,12 +18,8 @@ from ampquadlo import bench, characterise, fit, logicbench, measure, spice, trim
 F_LO = bench.FREF * bench.NDIV
 T_REF = 1 / bench.FREF
 VTUNE = fit.MID
-BAND_STEP = 48e6
 TRIM_MID = 16
 CYCLES = 20
-
-# first band tried, by process
-BAND_GUESS = {"tt": 3, "ss": 6, "ff": 1}
 
 # A reading uses the decision made one reference cycle before it. The monitor
 # leaves 26, 3.8 and 0.55 % of a swap step one, two and three cycles after it
@@ -206,11 +201,11 @@ def probe(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_M
 
 def choose_band(env, name):
     """The band that holds the LO nearest 2.6 GHz at the preset vtune."""
-    band = BAND_GUESS.get(os.environ.get("SIGNOFF_PROCESS", "tt"), 4)
+    band = bench.band_guess()
     tried = {}
     while band not in tried:
         tried[band] = probe(env, band, f"{name}_b{band}")
-        step = int(round((F_LO - tried[band]["f"]) / BAND_STEP))
+        step = int(round((F_LO - tried[band]["f"]) / bench.BAND_STEP))
         band = min(7, max(0, band + step))
     band = min(tried, key=lambda b: abs(tried[b]["f"] - F_LO))
     return band, tried

@@ -13,12 +13,7 @@ TARGET = bench.FREF * bench.NDIV
 TREF = 1 / bench.FREF
 VTUNE = pump.VTUNE
 MISMATCH_POINTS = (0.30, 0.45, 0.575, 0.85)
-BAND_STEP = 48e6
 KVCO_SPAN = 0.05
-
-# The capacitor corners move the bands by about 2 steps, so the search starts from
-# the band that held the target at each corner the last time it was run.
-BAND_GUESS = {"tt": 3, "slow": 6, "fast": 1}
 
 # ------------------------------------------------------------------------------
 # QVCO gain, driven through the filter's R and C2
@@ -66,7 +61,7 @@ echo "cload = $&cload"
 def qvco_gain(env):
     """Band that the closer-band search would keep for the target, and its gain as the
     secant between two vtune values around the operating point."""
-    band, tried = BAND_GUESS.get(env.corner, 3), {}
+    band, tried = bench.band_guess(), {}
     for _ in range(4):
         low = qvco_run(env, band, VTUNE - KVCO_SPAN)
         high = qvco_run(env, band, VTUNE + KVCO_SPAN)
@@ -75,7 +70,7 @@ def qvco_gain(env):
             raise spice.SimulationError(f"band {band} does not tune up with vtune")
         f_mid = low[0] + slope * (VTUNE - low[1])
         tried[band] = (f_mid, slope)
-        following = min(max(band + int(np.round((TARGET - f_mid) / BAND_STEP)), 0), 7)
+        following = min(max(band + int(np.round((TARGET - f_mid) / bench.BAND_STEP)), 0), 7)
         if following in tried:
             break
         band = following
