@@ -357,3 +357,129 @@ between them. Table 4.1 keeps its findings W1 to W5.
      - Circuit repairs, the model's fit, the logic, lock time, the loop's gain,
        the loop bench, the pump, then the iq and skew benches.
      - The order of this work.
+
+5. Review of the logic, model and corners
+=========================================
+
+The control logic, the model and the rows at three corners were read as a
+designer would at their review, with held-out runs of the project's own benches
+that changed one thing each. Table 5.1 keeps the findings X1 to X5. A run
+named "final" is a signoff sim run of that bench on the circuits of this
+section's fixes, schematic.
+
+.. list-table:: Table 5.1  Review of the logic, model and corners, X1 to X5
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - X1
+     - The tune bench judged range and overlap at 0.25 and 0.90 V, outside
+       the 0.30 to 0.60 V window in which the logic accepts a lock. Inside the
+       window band 7 reached 2.6732 GHz at slow (0.12 % above range_high) and
+       band 0 2.5201 GHz at fast (0.8 % under range_low).
+     - serious
+     - The tune bench reads range, overlap and sequence at the window's edges,
+       and the held-band room from a lock at either edge to the pump's
+       compliance limits. The bank and the varactor sections grew 1.25 times
+       in area, the fixed capacitance fell from 913 to 820 um2 and the bank
+       switches grew 1.9 times (failure note 1.13).
+     - range_low, range_high, band_overlap, sequence and held_band_drift
+       (tune) at every corner. Final runs: band 0 at the low edge 2.4797 GHz
+       at fast, band 7 at the high edge 2.7445 GHz at slow, both more than 2 %
+       inside the limits, overlap at least 20.1 MHz.
+   * - X2
+     - At 0.4 mA a tank the compensation changed a 4-LSB coupling-tail
+       imbalance by 1.10 times and a tank or core-tail mismatch by nothing,
+       and a stronger branch takes its share of every trim step.
+     - serious for the product's claim
+     - A 3.7 mA branch with a diode matched to sc, the trim LSB at 80 uA and
+       the coupling tail lowered to 0.13 mA, sized together from
+       deterministic injected mismatches at three corners (failure note 1.14).
+     - make compensation and make reach at tt, slow and fast (README), the
+       power row, and the iq and skew rows with mismatch.
+   * - X3
+     - The split's check run left the transistors' vtune 2.3 to 3.2 mV above
+       the model's at tt and up to 5.7 mV at slow.
+     - minor
+     - Third attempt: the load on vtune measured with the QVCO oscillating and
+       the lock point from a settled 42 ns run. The load moved by under
+       0.08 pF and the row stays unmet (failure note 3.13).
+     - model_agreement (loop) at every corner, listed in the pending list.
+   * - X4
+     - An edge 343 ps from the timing run's stopped the loop bench, and the
+       drawn core will move the QVCO's phase at the divider's release.
+     - serious
+     - Every run after the timing run releases the divider mid-way through a
+       low phase of the first stage's clock (failure note 3.12).
+     - The loop bench at every corner. With the timing run's release moved by
+       half a QVCO period at tt the release moved by 0.6 ps and the start
+       stayed 0.70 mV from the lock vtune.
+   * - X5
+     - CI took 58 to 78 minutes against 60, and the drawn core will slow every
+       bench that holds it.
+     - serious
+     - make signoff runs the configurations side by side, and the README
+       records each bench's CPU with CI's time.
+     - The CPU report that CI prints, and the README's CPU table.
+
+6. Review of the work that follows the logic, model and corners
+===============================================================
+
+One reviewer read the next three pieces of work (the core made final, the core
+drawn and extracted, and the flow, crossings and release) against the plan.
+Table 6.1 keeps the findings Y1 to Y5.
+
+.. list-table:: Table 6.1  Review of the work that follows, Y1 to Y5
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Y1
+     - vt_preset's window taps are a quarter and a half of vdd, 0.285 to
+       0.570 V at slow and 0.315 to 0.630 V at fast, while the benches and
+       the fit took 0.30 to 0.60 V. At 0.570 V band 7 read 2.6673 GHz at slow.
+     - serious
+     - The edges are read at each corner from an operating point of
+       vt_preset, in one function that the tune bench, the fit and the lock
+       points share (failure note 7.9). The pump's reference units fell from
+       5 to 3.85 uA for the wider span's Kvco (failure note 6.11).
+     - The tune rows at each corner's own edges, and bandwidth, phase_margin
+       and lock_time (model) at every corner.
+   * - Y2
+     - A compensation strong enough to matter halves the trim's step with
+       comp_en high, so the DAC that keeps the reach steps about three times
+       as far with comp_en low, while the model's trim gains were stated.
+     - serious
+     - comp_en low is a test mode in which quad_pass is never set, and
+       trim_gain, trim_gain_off and comp_off_gain are fitted at every corner
+       by the model bench.
+     - Logic case comp_en_low_trims_without_pass, and the fitted gains that
+       the model bench prints at every corner.
+   * - Y3
+     - Magic's netlist of the core has about 950 devices, and a merge that
+       drops rfmode loses some 13 % of Kvco.
+     - serious
+     - Not a fault of this work.
+     - The drawing of the QVCO core, which is the next piece of work.
+   * - Y4
+     - The co-simulated trims sit near their floor and the configurations ran
+       in series, so 45 minutes could not be reached.
+     - minor
+     - The configurations run side by side, and the bars are 60 minutes on
+       the schematic and 90 with the drawn core and the flow.
+     - The README's CPU table and CI's time.
+   * - Y5
+     - The passive crossings must be slow transistors with bcs passives and
+       fast transistors with wcs passives.
+     - minor
+     - Not a fault of this work.
+     - The crossings of the last piece of work (logic to GDS, crossings and
+       the datasheet), listed as crossings in the pending list.

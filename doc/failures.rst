@@ -188,14 +188,14 @@ mA at mid-code. make compensation gave coupling-case factors of 4.23, 4.30 and
 11.40 deg at tt), make reach -7.99/+7.53, -10.47/+9.85 and -10.46/+9.80 deg at
 slow, tt and fast with comp_en high and about +-60 deg with it low, and the
 power row 31.56 mW against 23.99 mW. The model bench at tt then stopped in the
-jitter estimate: the half-charge kicks differed from the ISF by 12.1 % of its
-rms against the 10 % that keeps the kicks linear (8.6 % on this core). The
-larger DAC and smaller coupling tail alone, with the 0.4 mA branch, gave 12.7
-% in the same kick runs. That sizing was therefore not kept, and the branch
-and the DAC stay at their present size.
+jitter estimate, because the half-charge kicks differed from the ISF by 12.1 %
+of its rms against the 10 % that keeps the kicks linear (8.6 % on the earlier
+core). That was the kick runs' spacing, not the circuit (7.10), and once the
+kicks were read after their AM-PM tail the sizing was kept. It is the core's
+final compensation and DAC, with the range of 1.13.
 
-What was changed: comp_en low is a declared test mode in which quad_pass is
-never set, and the model's trim steps and comp_en-low factor are fitted at
+comp_en low is a declared test mode in which quad_pass is never set, because
+the sized DAC steps about 3 deg a code there, and the model's trim steps and comp_en-low factor are fitted at
 every corner instead of stated (0.42 deg a code and 3.0 before).
 
 2. CML chain and bias
@@ -679,8 +679,8 @@ at most 3.90 % and -77.4 dBc over its 4 mismatch samples (3.65 % and
 -77.4 dBc before). At tt the model bench printed these loop figures and then
 stopped in its jitter step, because the half-charge kicks differed from the
 ISF by 12.7 % of its rms against 10 %. Kicks of 5 fC gave the same 12.7 % and
-kicks from 24 ns gave 13.7 %, so the difference does not come from the kicks'
-size or the start-up, and the jitter row has no figure for this QVCO yet.
+kicks from 24 ns gave 13.7 %, so the difference came from neither the kicks'
+size nor the start-up. Its cause was the kicks' spacing (7.10).
 
 7. Benches
 ==========
