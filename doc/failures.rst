@@ -194,6 +194,30 @@ core). That was the kick runs' spacing, not the circuit (7.10), and once the
 kicks were read after their AM-PM tail the sizing was kept. It is the core's
 final compensation and DAC, with the range of 1.13.
 
+On the final core (range of 1.13 with this sizing, nominal devices,
+schematic, make compensation and make reach) the cases read as follows.
+
+=======================================  ===============  ===============  ===============
+untrimmed error, comp_en high / low      tt               slow             fast
+=======================================  ===============  ===============  ===============
+none (deg)                               0.200 / 1.037    -0.002 / 0.540   0.304 / 1.257
+4.6 fF across the Q tank (deg)           1.816 / 3.095    1.765 / 2.623    1.536 / 2.969
+Q tank's core tail 2 fingers wider       1.354 / 2.316    1.181 / 1.838    1.375 / 2.520
+coupling tails 4 LSB apart (deg)         2.669 / 10.928   1.729 / 7.130    2.825 / 12.640
+coupling case, low over high             4.10             4.12             4.48
+reach from mid-code, comp_en high (deg)  -10.68 / +9.97   -7.38 / +6.91    -10.84 / +10.13
+reach from mid-code, comp_en low (deg)   -66.1 / +64.4    -61.8 / +61.1    -67.9 / +65.8
+=======================================  ===============  ===============  ===============
+
+With comp_en low the DAC steps about 4 deg a code and code 16 lies half a
+step from balance, so the "none" case itself reads 0.5 to 1.3 deg there. Taken about each state's own "none" error, the tank case is
+1.27 times and the core-tail case 1.11 times lower with comp_en high at tt.
+Over 8 mismatch samples at tt (make compensation-samples) the untrimmed error
+is 1.15 deg rms with comp_en high and 1.67 deg rms with it low, or 1.01 and
+0.83 deg rms about each state's own error, so a lowering of random mismatch
+is not resolved and the compensation stays in the pending list. The power row
+reads 31.41 mW at tt (power bench), against 23.99 mW before.
+
 comp_en low is a declared test mode in which quad_pass is never set, because
 the sized DAC steps about 3 deg a code there, and the model's trim steps and comp_en-low factor are fitted at
 every corner instead of stated (0.42 deg a code and 3.0 before).
@@ -816,4 +840,32 @@ preset's second divider still loads the ladder. At slow the edges are 0.2863
 and 0.5720 V, and the tune bench gives 2.66774 GHz at the top, 2.3 MHz under
 range_high, 15.76 MHz of overlap and 3.97 MHz of held-band room less drift
 (band 6, 6.52 MHz from a lock at the low edge down to 0.25 V, drift +2.54 MHz),
-in 912 s of CPU (commit 3b715ba, schematic).
+in 912 s of CPU (commit 3b715ba, schematic). On the final core of 1.13 and 1.14 the tune
+bench gives band 0 at the low edge 2.36724/2.26596/2.47969 GHz, band 7 at the
+high edge 2.86287/2.74452/2.98729 GHz, at least 34.70/20.08/45.08 MHz of
+overlap and 9.38/3.71/11.07 MHz of held-band room less drift at tt/slow/fast
+(signoff sim of the tune bench at each corner, schematic).
+
+7.10 ISF kicks read before their phase had settled
+--------------------------------------------------
+
+With the wider varactor sections (1.13) or the sized compensation (1.14) the
+model bench at tt stopped in its jitter step, because the half-charge kicks
+differed from the ISF by 12.1 to 15.2 % of its rms against the 10 % that keeps
+the kicks linear. The difference did not change with the kicks' size, so it
+was not a nonlinearity. A kick disturbs the swing as well as the phase, and
+while the swing recovers over several cycles the varactors' AM-PM keeps moving
+the phase, so a step read 3 cycles after its kick also carried the tail of the
+kick before. A half kick follows a full one, so its error a coulomb doubles.
+On the final core (lock point of band 4, 0.415 V, scratch runs of the ISF
+alone) the half kicks read 15.2, 9.8 and 3.3 % at 3, 6 and 10 cycles apart,
+and the fit residual 3.0 and 1.6 % at 6 and 10 cycles, for 141, 244 and 369 s
+of CPU. The kicks are now 10 cycles apart.
+
+The tank capacitance that the kicks' voltage jumps give read 4.8 % low in the
+lossless test tanks once the run grew, because the earlier kicks have moved
+the kicked run's phase and their difference from the reference has a slope of
+its own across the 5 ps kick. That slope, as it ran just before the kick, is
+now taken off each jump. Only the reported Gamma figures use that capacitance.
+The model bench at tt then gave 0.573 ps of jitter (0.525 ps on the earlier
+core) with 432 s of CPU in the noise step.
