@@ -525,6 +525,22 @@ nanoseconds after each pump pulse would leave the transistors' vtune above the
 model's in the same way, but it was not put into the model or tested. The row
 stays pending (third attempt).
 
+3.14 Loop bench left in a band it had not swept
+-----------------------------------------------
+
+In CI's run of commit f09a9a3 the loop bench stopped at slow: the search keeps
+band 5 after the settled run's shift, band 6 before it. The loop bench swept
+only the band nearest 81.25 MHz at the preset vtune (band 5), and bands 3 to 5
+were measured there, so band 6 stood on band 5's curve moved to a predicted
+frequency. The logic's search, run on that table, chose band 6, and the
+settled run in band 6 then read 5.1 MHz off the table (a scratch rerun of the
+same bench), which moved the choice back. The model bench, which sweeps every
+band that the search can keep over 80 to 83 MHz, had settled in band 6 at slow
+with a shift of -0.34 MHz. The loop bench now sweeps the same bands as the
+model bench, and it stays in the band of its settled run, printing the band
+that the search would keep after the shift, because a shift of a MHz is far
+inside the search's count of 10 MHz.
+
 4. Measurement code
 ===================
 

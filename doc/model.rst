@@ -73,7 +73,11 @@ netlist at the corner:
   the start-up's ringing, at the loop decks' own time step, because the
   trapezoidal rule slows a simulated oscillator by about (w h)^2 / 12
   (failure notes, 3.10).
-- The QVCO's load on vtune from ac runs at its operating point.
+- The QVCO's load on vtune from ac runs at its operating point, and at the
+  lock point from a settled 42 ns run whose 30 fC charge step into vtune
+  gives the load while the QVCO oscillates. The whole table is moved by that
+  run's frequency offset and the load curve by the difference of the two
+  loads there (failure notes, 3.13).
 - R, C1 and C2 from the filter block's impedance.
 - The divider's delay, stage by stage, from a run that releases its reset.
 - Pump currents over vtune, and the PFD's reset overlap, window sample delay,
@@ -86,7 +90,8 @@ netlist at the corner:
   ratio is the compensation's factor on a coupling-tail mismatch
   (comp_off_gain). The model scales the whole untrimmed error by it when
   comp_en is low, although make compensation finds the tank and core-tail
-  cases almost unchanged by comp_en.
+  cases changed far less (1.27 and 1.11 times at tt, each taken about its
+  state's own error with no mismatch).
 
 A few values are stated rather than measured, and fit.py lists them with
 their sources: the QVCO's start-up time, the wrong mode's frequency offset,
@@ -107,7 +112,8 @@ settling needs (review V3).
 
 model.jitter_ps is integrated from 10 kHz to 40 MHz at tt. The QVCO's phase
 noise comes from its impulse sensitivity function, read from 20 small charge
-kicks spread by the golden ratio over the cycle in one transient, and from
+kicks spread by the golden ratio over the cycle in one transient, 10 cycles
+apart so that each kick's AM-PM tail has settled (failure notes, 7.10), and from
 .noise of the tank devices at the cycle's bias points; the varactor bias, the
 pump, the filter resistor and the divider come from .noise, and the reference
 from a stated floor. Each source is shaped by the closed loop of section 2.

@@ -7,6 +7,7 @@ import argparse
 import pathlib
 import re
 import sys
+import tomllib
 
 import matplotlib
 
@@ -14,11 +15,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ampquadlo import spice
+from ampquadlo import fit, measure, spice
 
 HERE = pathlib.Path(__file__).resolve().parent
 RUN = spice.ROOT / "build" / "signoff" / "ampquadlo" / "spec"
 FULL = spice.ROOT / "build" / "loop_full"
+LIMITS = spice.ROOT / "signoff" / "ampquadlo.limits.toml"
+
+
+def range_to_cover(path=LIMITS):
+    """range_low's max and range_high's min from the locked rows, GHz."""
+    with open(path, "rb") as file:
+        rows = {row["name"]: row for row in tomllib.load(file).get("spec", [])}
+    try:
+        return rows["range_low"]["max"], rows["range_high"]["min"]
+    except KeyError as missing:
+        raise SystemExit(f"error: {path} has no range row or bound {missing}") from None
 
 
 def figures(log):
@@ -33,14 +45,14 @@ def tuning_curves(run, corner, out):
     if "window_low_v" not in found or "window_high_v" not in found:
         raise SystemExit("error: the tune log has no lock window")
     low, high = found["window_low_v"], found["window_high_v"]
-    vtune = [0.25, low, 0.45, high, 0.90]
+    vtune = [measure.COMPLIANCE[0], low, fit.MID, high, measure.COMPLIANCE[1]]
     fig, axis = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band in range(8):
         keys = [f"band{band}_f{point}_ghz" for point in ("025", "low", "045", "high", "090")]
         if not all(key in found for key in keys):
             raise SystemExit(f"error: band {band} is missing from the tune log")
         axis.plot(vtune, [found[key] for key in keys], marker="o", label=f"band {band}")
-    axis.axhspan(2.54, 2.67, color="0.9", zorder=0, label="range to cover")
+    axis.axhspan(*range_to_cover(), color="0.9", zorder=0, label="range to cover")
     for edge, label in ((low, "lock window"), (high, None)):
         axis.axvline(edge, color="0.4", linestyle="--", linewidth=0.8, label=label)
     axis.set_xlabel("vtune (V)")
