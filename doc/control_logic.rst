@@ -129,9 +129,9 @@ an unpowered monitor (design review case S2).
   frozen trim survives a relock (S1).
 - comp_en low is a test mode outside the specification's rows. The trim still runs
   and saturation still sets trim_fail, but quad_pass is never set, because the
-  error and the trim's step then differ from those that the flag's budget assumes,
-  and a compensation strong enough to matter would make every code step about four
-  times as far.
+  error and the trim's step then differ from those that the flag's budget assumes.
+  Without the compensation each code steps about five times as far (2.9 deg
+  against 0.62 deg at tt, fitted by the model bench).
 
 5. Timing parameters
 ====================

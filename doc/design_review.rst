@@ -408,7 +408,9 @@ section's fixes, schematic.
      - Third attempt: the load on vtune measured with the QVCO oscillating and
        the lock point from a settled 42 ns run. The load moved by under
        0.08 pF and the row stays unmet (failure note 3.13).
-     - model_agreement (loop) at every corner, listed in the pending list.
+     - model_agreement (loop) at every corner: 36.1 % at tt (split), 18.8 %
+       at slow and 16.9 % at fast (whole loop) in CI's run of commit 27f4cbe,
+       listed in the pending list.
    * - X4
      - An edge 343 ps from the timing run's stopped the loop bench, and the
        drawn core will move the QVCO's phase at the divider's release.
@@ -424,7 +426,9 @@ section's fixes, schematic.
      - serious
      - make signoff runs the configurations side by side, and the README
        records each bench's CPU with CI's time.
-     - The CPU report that CI prints, and the README's CPU table.
+     - The CPU report that CI prints, and the README's CPU table. CI's run of
+       commit 27f4cbe took 61 minutes, which stands in the pending list as
+       ci_time.
 
 6. Review of the work that follows the logic, model and corners
 ===============================================================

@@ -20,46 +20,56 @@ control logic trims after lock.
        └─► control logic (rtl/): start-up sequence, band search, lock and window check, trim
 ```
 
-## Results
+## 1. Results
 
-Every analog block is a transistor schematic with junction areas and estimated wire loads; no figure
+Every analog block is a transistor schematic with junction areas and estimated wire loads, and no figure
 here comes from an extracted layout (the QVCO core is drawn in the next piece of work). The control
-logic is SystemVerilog, simulated in Icarus; it has not been through the OpenROAD flow yet.
+logic is SystemVerilog, simulated in Icarus, and has not been through the OpenROAD flow yet. The QVCO
+core is final in this state: its bank, fixed capacitance and varactor sections were set for coverage
+inside the lock window, and its compensation branch and trim DAC were sized together (failure notes
+1.13 and 1.14).
 
-The results table comes from CI's `signoff run signoff/ampquadlo.toml` (`.ci/run` on a clean clone of
-commit 029dd6f, 2026-12-21), SIGNOFF OPEN. "S" marks a figure measured on the transistor schematics and
+### 1.1 Rows
+
+The table below comes from CI's `signoff run signoff/ampquadlo.toml` (`.ci/run` on a clean clone of
+commit 27f4cbe, 2026-12-21), SIGNOFF OPEN. "S" marks a figure measured on the transistor schematics and
 "M" one from the loop model fitted at that corner to schematic block runs (signoff's table calls both
 "schematic", since no layout is extracted). A row with samples gives the worst of its four mismatch
-samples. The limits are the specification's.
+samples. The limits are the specification's, and the range rows are read at each corner's own lock
+window, the comparator taps of vt_preset from an operating point at that corner.
 
 | row | figure | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency, band 0 at 0.25 V (GHz) | ≤ 2.54 | 2.400 | 2.298 | 2.512 | S, tune |
-| range_high | highest frequency, band 7 at 0.90 V (GHz) | ≥ 2.67 | 2.827 | 2.708 | 2.955 | S, tune |
-| band_overlap | smallest band overlap (MHz) | ≥ 10 | 66.4 | 52.6 | 79.6 | S, tune |
-| sequence | I leads Q from both starts in every band | 1 | 1 | 1 | 1 | S, tune |
-| held_band_drift (project) | room less drift, −40 to 125 °C, band and vtune held (MHz) | ≥ 0 | 16.0 | 7.2 | 21.6 | S, tune |
-| | drift itself (MHz) | | −0.36 | +2.54 | −1.44 | S, tune |
-| | pushing, vdd ±60 mV in the band that holds 2.6 GHz (MHz/V) | | −21.3 | −45.5 | −9.5 | S, tune |
-| iq_error | I/Q error after trim, worst of 4 samples (°) | ≤ 1.5 | 0.208 | 0.357 | 0.244 | S, iq |
-| iq_error_stretch | the same, stretch | ≤ 0.75 | 0.208 | 0.357 | 0.244 | S, iq |
+| | lock window, vt_preset's simulated taps (V) | | 0.3008–0.6020 | 0.2863–0.5720 | 0.3156–0.6322 | S, tune |
+| range_low | band 0 at the window's low edge (GHz) | ≤ 2.54 | 2.36724 | 2.26596 | 2.47969 | S, tune |
+| range_high | band 7 at the window's high edge (GHz) | ≥ 2.67 | 2.86287 | 2.74452 | 2.98729 | S, tune |
+| band_overlap | smallest overlap of adjacent bands inside the window (MHz) | ≥ 10 | 34.70 | 20.08 | 45.08 | S, tune |
+| sequence | I leads Q from both starts at both window edges in every band | 1 | 1 | 1 | 1 | S, tune |
+| held_band_drift (project) | room less drift in the band that holds 2.6 GHz (MHz) | ≥ 0 | 9.38 | 3.71 | 11.07 | S, tune |
+| | room from a lock at either edge to the pump's limits 0.25 and 0.90 V (MHz) | | 12.29 | 8.20 | 14.75 | S, tune |
+| | drift, −40 to 125 °C, band and vtune held (MHz) | | +2.91 | +4.49 | +3.68 | S, tune |
+| | pushing, vdd ±60 mV (MHz/V) | | −38.8 | −57.8 | −22.3 | S, tune |
+| | record at 0.25 and 0.90 V: band 0, band 7 (GHz), overlap (MHz) | | 2.35707, 2.91803, 81.6 | 2.25978, 2.79861, 65.6 | 2.46630, 3.04565, 99.3 | S, tune |
+| iq_error | I/Q error after trim, worst of 4 samples (°) | ≤ 1.5 | 0.326 | 0.155 | 0.242 | S, iq |
+| iq_error_stretch | the same, stretch | ≤ 0.75 | 0.326 | 0.155 | 0.242 | S, iq |
 | iq_pass | quad_pass from the co-simulated register | 1 | 1 | 1 | 1 | S, iq |
-| | error before trim, largest of 4 samples (°) | | 1.12 | 0.79 | 1.17 | S, iq |
-| | monitor offset a search, (c1 − c2)/2 codes at the corner's step from make reach, worst of 4 (°) | ≤ 1.2 (plan) | 0.83 | 0.84 | 0.61 | S, iq and reach |
+| | error before trim, largest of 4 samples (°) | | 1.21 | 0.75 | 1.21 | S, iq |
+| | monitor offset of a search, largest (c1 − c2)/2 in codes at the fitted step (°) | ≤ 1.2 (plan) | 0.62 | 0.93 | 0.65 | S, iq and M, model |
 | skew_sign | first decision has the sign of a ±2° skew | 1 | 1 | 1 | 1 | S, skew |
-| skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.062 | 0.424 | 0.550 | S, skew |
-| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.525 | | | M, model |
-| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 1.768 | 1.520 | 2.446 | M, model |
-| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 60.7 | 62.1 | 58.6 | M, model |
-| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 19.09 | 19.14 | 18.53 | M, model and logic |
-| | vt_preset settling against the 288-cycle start slot, room (µs) | | 1.45 | 0.97 | 1.84 | S, model |
-| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −77.4 | −73.2 | −81.6 | S, pump |
-| pump_mismatch (project) | UP/DN mismatch at 0.30–0.85 V, worst of 4 samples (%) | ≤ 5 | 3.65 | 3.37 | 3.97 | S, pump |
-| power | whole IP with the monitor on (mW) | ≤ 36 | 23.99 | | | S, power |
-| lock_typical, lock | closed transistor loop locked (split at every corner) | 1 | 1 | 1 | 1 | S, loop |
-| model_agreement | largest vtune difference, model against the check run, share of its excursion (%) | ≤ 20 | 22.6 (unmet) | 24.9 (unmet) | 14.6 | S and M, loop |
+| skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.532 | 0.284 | 0.389 | S, skew |
+| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.573 | | | M, model |
+| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 2.267 | 1.637 | 2.437 | M, model |
+| | range over the sampled lock points (MHz) | | 1.744–2.267 | 1.637–1.979 | 1.888–2.437 | M, model |
+| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 58.9 | 60.8 | 57.5 | M, model |
+| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 18.95 | 18.93 | 18.55 | M, model and logic |
+| | trim step fitted with comp_en high and low (° a code), low over high | | 0.622, 2.930, 4.71 | 0.463, 2.183, 4.71 | 0.653, 3.461, 5.30 | S, model |
+| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −77.3 | −73.5 | −83.1 | S, pump |
+| pump_mismatch (project) | UP/DN mismatch at 0.30–0.85 V, worst of 4 samples (%) | ≤ 5 | 3.90 | 3.52 | 4.24 | S, pump |
+| power | whole IP with the monitor on (mW) | ≤ 36 | 31.41 | | | S, power |
+| lock_typical, lock | closed transistor loop locked | 1 | 1 | 1 | 1 | S, loop |
+| model_agreement | largest vtune difference, model against the transistors, share of its excursion (%) | ≤ 20 | 36.1 (unmet) | 18.8 | 16.9 | S and M, loop |
 | logic_bench | unlisted failures of the cocotb cases | 0 | 0 | | | logic (RTL around the model) |
-| logic_cases | cases run | ≥ 8 | 26 | | | logic |
+| logic_cases | cases run | ≥ 8 | 27 | | | logic |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 | flow_route, setup_slow, hold_slow, setup_fast, hold_fast | OpenROAD flow of the logic | | not built | | | |
 
@@ -67,93 +77,111 @@ Both [[fault]] entries were caught in the same run: filter_resistor_short (the f
 tenth of its length) fails phase_margin through the model bench, and logic_quad_pass_kept (quad_pass not
 cleared at a sequence start) fails logic_bench.
 
-Trim reach, from `make reach` with nominal devices (schematic): codes 0 and 31 move the error −6.66/+6.40°
-from mid-code at slow, −8.76/+8.32° at tt and −9.76/+9.13° at fast, against the ±6° that the trim must cover.
+### 1.2 Coverage inside the lock window
 
-The compensation's own result, from `make compensation` (untrimmed error at mid-code, 8 mismatch samples
-at tt, schematic, same circuits): 1.01° rms with comp_en high and 0.91° rms with it low, so in this core
-the compensation does not lower the error that mismatch leaves; it stays in the pending list. The block
-bench `benches/blocks/qvco_source.sp` (schematic, operating point) shows why: the coupling source node is
-already near 60 Ω at 5.2 GHz (60.5/56.8/58.1 Ω at tt/slow/fast), and the compensation lowers that by only
-9.3/6.9/10.2 %, about 7 % less error by the thesis's factor, which 8 samples cannot resolve.
+The logic accepts a lock only between vt_preset's comparator taps, which sit at a quarter and a half of
+vdd, so every bench and the model's fit read those edges at each corner from one operating-point run of
+vt_preset. Inside the window the first core missed range_high at slow by 2.3 MHz (failure notes 1.13 and
+7.9). The bank capacitors and the varactor sections now have 1.25 times their area, the fixed
+capacitance fell from 913 to 820 µm², and the bank switches are 1.9 times wider. On the schematic, range_low
+holds with 2.4 % to spare at fast and range_high with 2.8 % at slow, for the extraction of the drawn core
+to use. The wider span raised Kvco in the band that holds 2.6 GHz from 239 to 312 MHz/V at tt, so the
+pump's reference units were cut from 5 to 3.85 µA (235 µA at code 00 at tt) and the filter kept, which
+holds bandwidth, phase margin and lock time over the new lock points (failure note 6.11).
 
+### 1.3 Compensation and trim
 
-### The closed loop on transistors
+The compensation branch and the trim DAC were sized together from deterministic injected mismatches:
+a 3.7 mA source into an NMOS diode whose Vgs at that current is the coupling source's own, an 80 µA
+LSB, and the coupling tail lowered to 0.13 mA so that the coupling pair keeps 1.38 mA at mid-code
+(failure note 1.14). The untrimmed error with comp_en high and low is given below for each injected
+case, nominal devices, trim held, band by probe (`make compensation` and `make reach`, schematic, commit
+f09a9a3's circuits).
 
-The loop bench fits the model at its corner, leaves the loop in the band that the logic's closer-band
-search keeps for 81.25 MHz, finds the in-loop lock vtune from tuning runs driven through the filter's R
-and C2 from a source at C1's node, and presets the whole transistor deck there with a 300 ps phase step on
-the second divider edge. A timing run with the pump off finds the divider's first edge; the phase runs are
-then the check run's own deck up to its start, pump on, so the check run starts where they measured. From
-its phase runs the bench predicts the CPU of the whole run until lock can be judged (the model's lock
-cycles plus 8, at 1.4 times the phase runs' CPU rate) and runs it whole where that fits in 30 minutes;
-otherwise it runs the specification's split: a settling run with the QVCO and dividers behavioural and
-fitted at that corner (PFD, pump and filter on transistors), beside ten reference cycles of the whole
-transistor deck that must show 32 QVCO cycles a divider cycle and a correction of the right sign. Same run
-as the table:
+| untrimmed error, comp_en high / low (°) | tt | slow | fast |
+|---|---|---|---|
+| none | 0.200 / 1.037 | −0.002 / 0.540 | 0.304 / 1.257 |
+| 4.6 fF across the Q tank | 1.816 / 3.095 | 1.765 / 2.623 | 1.536 / 2.969 |
+| Q tank's core tail 2 fingers wider (82 against 80) | 1.354 / 2.316 | 1.181 / 1.838 | 1.375 / 2.520 |
+| coupling tails 4 LSB apart (code 20) | 2.669 / 10.928 | 1.729 / 7.130 | 2.825 / 12.640 |
+| compensation's factor on the coupling case | 4.10 | 4.12 | 4.48 |
+| reach from mid-code, comp_en high | −10.68 / +9.97 | −7.38 / +6.91 | −10.84 / +10.13 |
+| reach from mid-code, comp_en low | −66.1 / +64.4 | −61.8 / +61.1 | −67.9 / +65.8 |
+
+With comp_en low the DAC steps about 4° a code, so comp_en low is a test mode outside the rows: the
+logic never sets quad_pass in it (logic case comp_en_low_trims_without_pass, doc/control_logic.rst). The
+model's trim steps in both states are fitted by the model bench at every corner (table of 1.1). Over 8
+mismatch samples at tt (`make compensation-samples`) the untrimmed error is 1.15° rms with comp_en high
+and 1.67° rms with it low, or 1.01° and 0.83° rms about each state's error with no mismatch, so the
+compensation lowers the coupling stage's mismatch about four times, but a lowering of random mismatch
+is not resolved by 8 samples; it stays in the pending list as compensation.
+
+The supply current at tt is 26.2 mA (power bench, 31.41 mW). The QVCO core's share comes from an
+operating point at tt of the same compensation and DAC before the range of 1.2 was merged, which changes
+no current (schematic).
+
+| part, tt | current (mA) |
+|---|---|
+| QVCO core in all | 18.07 |
+| compensation branches, two tanks | 7.44 |
+| trim DAC, 31 LSB of 79.7 µA and its 55 µA reference | 2.53 |
+| coupling tails, two tanks | 0.26 |
+| rest of the core (core tails, biases, bank and trim drivers), by difference | 7.84 |
+| every other block, by difference from the power bench | 8.10 |
+
+### 1.4 The closed loop on transistors
+
+The loop bench fits the model at its corner, takes the lock point and the QVCO's load on vtune from a
+settled 42 ns run in the band that the search keeps for 81.25 MHz (with a 30 fC charge step that gives
+the load while the QVCO oscillates), and presets the whole transistor deck there with a 300 ps phase
+step on the second divider edge. Every run after its timing run releases the divider mid-way through a
+low phase of the first stage's clock, so the divider's first edge no longer depends on where the
+release falls (failure note 3.12). It runs the whole loop until lock can be judged where its predicted
+CPU fits in 30 minutes, and otherwise the specification's split: a settling run with the QVCO and
+dividers behavioural and fitted at that corner, beside ten reference cycles of the whole transistor
+deck that must show 32 QVCO cycles a divider cycle and a correction of the right sign. Same run as the
+table:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, in-loop lock vtune (V) | 4, 0.4419 | 6, 0.4930 | 1, 0.4927 |
-| start vtune at the first reference edge, from the lock vtune (mV), phase runs | −0.2, 2 | +3.9, 1 | −0.7, 1 |
-| predicted CPU of the whole run (s), form that ran | 3084, split | 3120, split | 2686, split |
-| settling run: final offset (ps), drift (ps a cycle), vtune (V) | −31.2, 0.42, 0.4415 | −65.9, 0.61, 0.4946 | −25.0, 0.51, 0.4924 |
-| check run: offset at the first and tenth reference edge (ps) | 300 → 130 | 300 → 55 | 300 → 43 |
-| model against the check run: vtune (% of its excursion), edge offsets (ps) | 22.6, 10.6 | 24.9, 32.4 | 14.6, 4.2 |
-| CPU: timing and phase runs, settling run, check run (s) | 216, 200, 510 | 136, 194, 497 | 127, 185, 521 |
-| CPU of the whole loop bench with its fit (s) | 1313 | 1226 | 1227 |
+| band, in-loop lock vtune (V) | 4, 0.4084 | 6, 0.3296 | 2, 0.4108 |
+| start vtune from the lock vtune (mV), phase runs | +0.56, 2 | +3.57, 1 | +1.27, 1 |
+| release's distance from the first stage's clock edges (ps) | 174 | 192 | 191 |
+| predicted CPU of the whole run (s), form that ran | 1900, split | 1701, whole | 1717, whole |
+| whole run: final offset (ps), drift (ps a cycle), vtune (V) | | 5.9, 1.06, 0.3316 | 7.6, 1.84, 0.4123 |
+| settling run: final offset (ps), drift (ps a cycle), vtune (V) | −27.1, 0.39, 0.4083 | | |
+| check run: offset at the first and tenth reference edge (ps) | 300 → 170 | | |
+| model against the transistors: vtune (%), edge offsets (ps) | 36.1, 23.4 | 18.8, 15.5 | 16.9, 9.9 |
+| CPU of the whole loop bench with its fit (s) | 1056 | 1762 | 1868 |
 
-The model's agreement is the second attempt's (failure notes, 3.10): the tuning runs that the model is
-fitted to now take the loop decks' own time step (the trapezoidal rule had made the loop decks' QVCO
-2.5 MHz slower than the 7 ps tuning runs at tt), read their frequency after the start-up's ringing
-(11-14 ns), and the phase runs no longer share charge with the disabled pump, which had started the check
-run 12 to 15 mV above where the preset meant. The earlier figures, CI's run of commit a684166: 28.8, 15.4
-and 29.6 %, edge offsets within 21 ps. At tt and slow the row is still unmet: the transistors' vtune stays
-up to 3.2 and 5.7 mV above the model's over the first cycles of a 14.0 and 22.8 mV excursion (at tt as if
-vtune carried about 0.5 pF more than the model); the cause is not found, and the row stays in the pending
-list.
+`doc/plots/lock_transient.png` shows the whole loop at fast from CI's run of commit f09a9a3, with the
+model over it (schematic and model). The row model_agreement has had three recorded attempts (failure
+notes 3.8, 3.10 and 3.13). It stays unmet at tt, where the split ran, and is met at slow and fast, where
+the whole loop ran. At tt the transistors' vtune stays above the model's over the first cycles of the
+check run as before. The third attempt measured the load on vtune with the QVCO oscillating, which lies
+within 0.1 pF of the ac figure (2.14 against 2.23 pF at tt), and moved the model's table by the settled
+run's offset (−0.38 MHz at tt). The settled runs also show the frequency following a vtune step with 8
+to 15 % less gain for some nanoseconds after it, a lead that the model does not hold yet.
 
-Earlier CI runs of this work, on the same circuits with the bench before the second attempt: commit
-7b3c5d7 ran the whole transistor loop at tt and slow (45 and 53 cycles, both locked, final offsets +12.8
-and +22.2 ps, vtune settled 5.0 and 4.3 mV above the in-loop lock vtune, 1818 and 2270 s of CPU against
-1522 and 1646 s predicted, agreement 27.6 and 27.1 %) and the split at fast, where the first loop had
-settled 25 mV above the source-held value (review V2). Those two whole runs took 19 and 38 % more CPU than
-predicted, so the bench predicts with 1.4 times the phase runs' rate.
+With the timing run's release moved by half a QVCO period at tt (loop bench option `--release-shift=0.5`,
+commit 42ac7e0 on the earlier core, schematic) the later runs released the divider within 0.6 ps of the
+normal run's instant and the start stayed 0.70 mV from the lock vtune, as in the normal run.
 
-### The whole transistor loop from a frequency step
+### 1.5 Earlier whole-loop runs
 
-`make loop-full` runs the whole transistor deck for 1.2 µs from 20 mV below the in-loop lock vtune with
-the 300 ps phase step, and compares the model with it (not in CI).
-
-| make loop-full at tt, schematic | bench of commit 814639f | bench of commit 029dd6f |
-|---|---|---|
-| start from the in-loop lock vtune (mV), as the phase runs measured / as it was | −20.0 / −8.8 | −20.2 / −20.2 |
-| reference cycles, locked | 98, 1 | 98, 1 |
-| final edge offset (ps), drift (ps a cycle), peak over the last 20 cycles (ps) | +25.7, 0.64, 26.9 | +26.3, 0.63, 28.1 |
-| settled vtune (V), and against the in-loop lock vtune (mV) | 0.4442, +6.0 | 0.4444, +2.5 |
-| CPU of the whole run (s), against its prediction | 3987, 4319 | 4391, 6251 |
-| model_agreement (%), edge offsets (ps) | 41.8, 33.2 | 18.7 (met), 21.6 |
-
-Both runs used the circuits of this work. The first began 8.8 mV below lock instead of 20 mV, because its
-phase runs shared charge with the disabled pump, and settled 6.0 mV above the in-loop lock vtune that the
-7 ps tuning runs gave; that run and its trajectory led to the second attempt. The second, from the
-frequency step that the specification names, meets the 20 % of model_agreement at tt: the transistors
-settle 3.1 mV above the model's vtune over a 23.1 mV excursion, and the largest difference is 4.3 mV
-(`doc/plots/lock_transient.png`). CI measures the row on the split at every corner, where it stays unmet
-at tt and slow.
-
-Earlier whole runs, on the circuits before this work (first core, first filter, vtune held by a source in
-the tuning runs that set their start): at tt (the first loop's landing) locked, final offset +33.6 ps,
-drift 0.24 ps a cycle, 3023 s of CPU, with vtune settling 25 mV above the source-held lock value; at slow
-and fast (at the review of commit 4e5c290) both locked, vtune settling 17 and 22 mV above their source-held
-lock values, final offsets +57.9 and +36.5 ps, drift 0.62 and 0.16 ps a cycle, 3500 and 3494 s of CPU.
-That gap is what review V2 traced to the QVCO's start-up moving vtune, which source-held runs cannot show.
-
+These runs used earlier cores and are kept for the record (schematic). `make loop-full` at tt, which
+runs the whole transistor deck for 1.2 µs from 20 mV below the in-loop lock vtune (a frequency step),
+locked in 98 reference cycles on the core before this one (commit 029dd6f), with a final edge offset of
++26.3 ps and 0.63 ps a cycle of drift, in 4391 s of CPU, and the model agreed with it within 18.7 %.
+It has not been run on the final core. CI's run of commit 7b3c5d7 ran the whole loop at tt and slow (45
+and 53 cycles, both locked), and the first core's whole runs locked at every corner with vtune settling
+17 to 25 mV above the source-held lock values, which led to taking every lock point from runs driven
+through the filter (review V2).
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending` with their reasons, and CI prints that list.
 
-## Set-up and use
+## 2. Set-up and use
 
 The project needs the `signoff` command (the project's sign-off, installed on the machine), ngspice 45
 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (for the logic bench and the trim logic
@@ -165,21 +193,31 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 
 Both commands create the virtual environment `.venv` with the Python packages (numpy, matplotlib,
 numba, cocotb, pytest) on first use. CI runs `.ci/run`, which installs what it uses, calls `make
-test` and then `make signoff`, and prints the CPU of every bench run after the results.
+test` and then `make signoff`, and prints the CPU of every bench run after the results. make signoff
+starts every configuration in `signoff/` at once, each into its own log, and prints the logs, the
+results tables, the CPU report and the pending list in that order when all have finished.
 
-The harness's CI run of commit 814639f, the previous landing, took 58 minutes (3463 s) on 8 cores. CI's
-run of commit 029dd6f on this machine took 78 minutes, with a make loop-full run (and for its first 20
-minutes a loop bench) beside it: 68 minutes for the rows (25,366 s of bench CPU, printed run by run after
-the results), 9 for the two faults and 1 for the set-up and the 233 tests. The bench CPU is that of CI's
-run of commit a684166 (25,637 s), which took 74 minutes with nothing beside it. The 18 co-simulated trims
-of the iq and skew benches take 44 % of the CPU; the failure notes (7.4) say what was cut and what is left.
-CI's run of the review commit 03a8103, on a clone under a mktemp folder, failed: the iq and skew runs could
-not open the trim logic from a path with capitals (failure notes, 7.8), and the loop bench at tt stopped
-when the divider's first edge moved between phase runs (3.11). The final commit names the trim logic by its
-file in the run's folder, and returns the phase runs to the decks and sample instants of commit 029dd6f,
-whose CI run passed; a moved first edge still stops the bench (not fixed, 3.11). The final commit has not
-had a whole CI run of its own: its iq bench ran at tt from a folder with capitals, and its other code is
-that of 029dd6f.
+CI's run of commit 27f4cbe on a clean clone with an empty HOME, with nothing beside it on 8 cores,
+took 61 minutes, one more than the 60 that this state of the design asks, so the CI time stands in the
+pending list. The set-up and the 294 tests took 1 minute, the rows 55 (3281 s) and the two faults 6
+(371 s). signoff starts the benches in the order of the locked rows, so the loop bench starts about 30
+minutes in, behind 33 other runs, and its whole transistor runs at slow and fast, the specification's
+form wherever a corner's run fits in 30 minutes, end the rows. CI's first run of this state (commit
+f09a9a3) took 54 minutes, because its loop bench stopped at slow (failure note 3.14). The CPU of each
+bench in the run of commit 27f4cbe is given below; the faults' runs are not in the CPU report, which
+reads the rows' runs only.
+
+| bench | runs | CPU of a run (s) | all runs (s) | CI's run of commit e495fde (s) |
+|---|---|---|---|---|
+| iq | 12 | 305–484 | 4984 | 390–590 a run |
+| loop | 3 | 1056 at tt (split), 1762 at slow and 1868 at fast (whole) | 4686 | about 1050 a run, split |
+| tune | 3 | 852–991 | 2789 | 760–900 a run |
+| skew | 3 | 573–902 | 2283 | 850–1180 a run |
+| model | 3 | 474–978 | 2049 | 670–870 a run |
+| pump | 12 | 76–108 | 1042 | 100–170 a run |
+| logic | 1 | 26 | 26 | 32 |
+| power | 1 | not printed (a plain deck) | | |
+| all | | | 17,860 | 18,900 |
 
 Longer runs and generated files are make targets:
 
@@ -187,13 +225,17 @@ Longer runs and generated files are make targets:
 |---|---|
 | `make loop-full CORNER=tt` | the whole transistor loop for 1.2 µs from 20 mV below the in-loop lock point (a frequency step), about an hour of CPU |
 | `make params` | refits the model at tt and writes the logic bench's parameter set `ampquadlo/data/model_tt.json` |
-| `make compensation` | untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt |
-| `make reach CORNER=slow` | I/Q error at trim codes 0, 16 and 31 with nominal devices |
+| `make compensation` | untrimmed I/Q error of each injected mismatch with comp_en high and low, nominal devices, at tt, slow and fast (`CORNERS=...` narrows it) |
+| `make compensation-samples` | untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt |
+| `make reach CORNER=slow [COMP_EN=0]` | I/Q error at trim codes 0, 16 and 31 with nominal devices |
 | `make blocks CORNER=slow` | every block bench at one corner |
 | `make tables` | the gm/ID and delay tables |
 | `make plots` | the plots in `doc/plots/` from the last signoff run |
 
-## Layout of the project
+make reach and make compensation-samples end with signoff's note that the iq or skew rows were not
+measured, because those modes print record figures and no row figure.
+
+## 3. Layout of the project
 
 | folder | contents |
 |---|---|
