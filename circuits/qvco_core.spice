@@ -76,7 +76,7 @@ XCfix2   p    n    cap_cmim  w=20.25u  l=20.25u
 * pulled to vdd through the bias resistors, so its junctions stay reversed.
 * Binary steps of 45 to 67 MHz at slow stay under the varactor span. The
 * switches are 1.9 times the width that the caps alone ask, which lifts band 0's
-* swing at slow and the window's low edge from 0.29 to 0.32 V.
+* swing at slow from 0.29 to 0.32 V.
 XCb0p    p    a0   cap_cmim  w=11.07u  l=11.07u
 XCb0n    n    c0   cap_cmim  w=11.07u  l=11.07u
 XRa0     a0   band0  vss  rppd  w=0.5u  l=40u
