@@ -95,11 +95,6 @@ XRa2     a2   band2  vss  rppd  w=0.5u  l=40u
 XRc2     c2   band2  vss  rppd  w=0.5u  l=40u
 XMsw2    a2   bandb2  c2  vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60
 
-* wire loads, removed once drawn
-Cw_p     p    vss  20f
-Cw_n     n    vss  20f
-Cw_sx    sx   vss  10f
-Cw_sc    sc   vss  10f
 
 .ends qvco_tank
 
@@ -237,12 +232,5 @@ XMtb3p   trimb3  trim3  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMtb4n   trimb4  trim4  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtb4p   trimb4  trim4  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-* wire loads, removed once drawn
-Cw_vtune vtune vss  30f
-Cw_pb    pb    vss  20f
-Cw_gip   gip   vss  3f
-Cw_gin   gin   vss  3f
-Cw_gqp   gqp   vss  3f
-Cw_gqn   gqn   vss  3f
 
 .ends qvco_core
