@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach clean
+.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach merged clean
 
 all: signoff
 
@@ -77,6 +77,13 @@ blocks: setup
 
 clean:
 	rm -rf build
+
+# Magic's extraction of the drawn core, then the project's own with its parallel fingers
+# merged, which the core's extracted key names through [vars] merged. The extraction runs
+# with merged empty because signoff extract copies the netlist that the key names.
+merged: setup
+	signoff extract signoff/qvco_core.toml qvco_core -D merged=
+	$(PYTHON) -m ampquadlo.merge qvco_core
 
 # the whole transistor loop for 1.2 us from 20 mV below lock: make loop-full CORNER=tt
 loop-full: setup
