@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach clean
+.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach core clean
 
 all: signoff
 
@@ -107,3 +107,7 @@ REACH_MODE := --reach$(if $(filter 0,$(COMP_EN)), --comp-off)
 reach: setup
 	signoff sim signoff/ampquadlo.toml skew --corner $(CORNER) -D skew_mode="$(REACH_MODE)" \
 	  --out build/reach/$(CORNER)$(if $(filter 0,$(COMP_EN)),_comp_off)
+
+# I/Q error of the QVCO core alone at one corner: make core CORNER=slow
+core: setup
+	signoff sim signoff/qvco_core.toml core --corner $(CORNER) --out build/core_$(CORNER)

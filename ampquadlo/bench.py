@@ -32,6 +32,8 @@ class Environment:
     folder:  pathlib.Path
     corner:  str
     vdd:     float
+    # blocks that the configuration does not hand over, from their schematics
+    outside: tuple = ()
 
 
 def environment():
@@ -57,6 +59,7 @@ def head(env, title, top=False):
     lines = [title,
              f".include {env.header}",
              f".include {env.netlist}"]
+    lines += [f".include {spice.ROOT / 'circuits' / f'{block}.spice'}" for block in env.outside]
     if top:
         lines.append(f".include {spice.ROOT / 'circuits' / 'ampquadlo.spice'}")
     return "\n".join(lines) + "\n"

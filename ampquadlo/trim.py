@@ -100,6 +100,26 @@ def quadrature_error(t, vi, vq, cycles=20):
     return (rising + falling) / 2
 
 
+def settled_error(t, vi, vq, cycles=20, tolerance=0.02):
+    """I/Q error of the last `cycles` I cycles, deg, and its drift from the `cycles` before.
+
+    Both windows are read as quadrature_error reads one. An error that moved by more than
+    tolerance deg between them has not settled, which is an error.
+    """
+    t, vi, vq = measure._waveform(t, ("vi", vi), ("vq", vq))
+    edges = measure.crossings(t, vi, 0.0, +1)
+    if edges.size < 2 * cycles + 2:
+        raise ValueError(f"a settled error needs {2 * cycles + 2} rising I crossings, "
+                         f"found {edges.size}")
+    last = quadrature_error(t, vi, vq, cycles)
+    earlier = quadrature_error(*window(t, vi, vq, end=edges[-cycles - 1]), cycles)
+    drift = last - earlier
+    if not abs(drift) <= tolerance:
+        raise ValueError(f"the I/Q error moved {drift:+.4f} deg between the last two windows "
+                         f"of {cycles} cycles, more than {tolerance} deg")
+    return last, drift
+
+
 def window(t, *signals, end):
     """The samples up to end, of t and of each signal."""
     checked = measure._waveform(t, *((f"signal {index}", signal)

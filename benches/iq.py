@@ -79,14 +79,17 @@ def core_tail_finger():
 
 
 def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID,
-            core_tail=False):
+            core_tail=False, monitor=True, divider=True):
     """QVCO with coils, buffers, mixer loads, divider input, dummy and the whole monitor.
 
     With logic (a compiled harness) the trim bits and mon_swap come from the co-simulated
     trim search through kit inverters; without it the trim is held at a fixed code.
     ngspice lowercases the deck, a quoted path too, so the harness is named by its file
-    alone, in the run's own folder, where ngspice runs.
+    alone, in the run's own folder, where ngspice runs. Without the monitor the reference,
+    which only clocks its comparator, is left out too.
     """
+    if logic is not None and not monitor:
+        raise ValueError("the trim search needs the monitor")
     bits = " ".join(bench.level((band >> k) & 1) for k in range(3))
     vdd = env.vdd
     stage = "\n".join(f"Xtrim{k}   trim{k}  trimb{k}  vdd  0  sg13g2_inv_1" for k in range(5))
@@ -129,9 +132,21 @@ XCskew2  {n}  {p}  cap_cmim  {SKEW_CAP}
 * Q tank's core tail {CORE_TAIL_EXTRA} fingers wider, on the core tail's own gate
 XMtailx  xqvco.xtankq.sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  w={CORE_TAIL_EXTRA * width:.4g}u  l={length:.4g}u  ng={CORE_TAIL_EXTRA}
 """
+    divider_stage = """
+Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
+Xconv    vdd 0 d2p d2n d2 nbias  cml2cmos
+""" if divider else ""
+    monitor_stage = """
+* comparator inputs crossed, so comp_out is 1 when the code is too low
+Xmonsel  vdd 0 loip loin loqp loqn swap ap an bp bn nbias_mon  mon_select
+Xmonxor  vdd 0 ap an bp bn xp xn nbias_mon  mon_xor
+Xmonflt  xp xn fp fn 0  mon_filter
+Xmoncmp  vdd 0 fn fp ref comp_out  mon_comp
+Xmonseq  vdd 0 loip loin loqp loqn seq vdd nbias  mon_seq
+""" if monitor else ""
     return bench.head(env, title) + f"""
 Vdd      vdd    0  {{vdd}}
-{bench.reference(1e-9)}
+{bench.reference(1e-9) if monitor else ""}
 * vtune as the loop holds it, from a source at the filter's C1 node
 {characterise.drive(VTUNE, held=False)}{controls}
 Xbias    vdd 0 vdd vdd pbias nbias nbias_mon vcm  bias
@@ -145,17 +160,7 @@ Xmixip   loip  0  cap_cmim  w=10u  l=10u
 Xmixin   loin  0  cap_cmim  w=10u  l=10u
 Xmixqp   loqp  0  cap_cmim  w=10u  l=10u
 Xmixqn   loqn  0  cap_cmim  w=10u  l=10u
-
-Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
-Xconv    vdd 0 d2p d2n d2 nbias  cml2cmos
-
-* comparator inputs crossed, so comp_out is 1 when the code is too low
-Xmonsel  vdd 0 loip loin loqp loqn swap ap an bp bn nbias_mon  mon_select
-Xmonxor  vdd 0 ap an bp bn xp xn nbias_mon  mon_xor
-Xmonflt  xp xn fp fn 0  mon_filter
-Xmoncmp  vdd 0 fn fp ref comp_out  mon_comp
-Xmonseq  vdd 0 loip loin loqp loqn seq vdd nbias  mon_seq
-
+{divider_stage}{monitor_stage}
 .options klu
 .ic v(ip)=0.05 v(in)=-0.05 v(qp)=0.05 v(qn)=-0.05
 """
@@ -182,29 +187,33 @@ write {name}.raw
 # Band probe at mid-code
 # ------------------------------------------------------------------------------
 
-def probe(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_MID,
-          core_tail=False):
-    """Frequency and I/Q error over the last LO cycles of a run with the trim held."""
+def held_run(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_MID,
+             core_tail=False, monitor=True, divider=True):
+    """Time, I and Q at the LO buffers of a run with the trim held, and its CPU."""
     folder = env.folder / name
     deck = fixture(env, band, f"iq probe band {band} code {code}", skew=skew, comp_en=comp_en,
-                   code=code, core_tail=core_tail)
+                   code=code, core_tail=core_tail, monitor=monitor, divider=divider)
     deck += transient(stop, "v(loip) v(loin) v(loqp) v(loqn)", "probe")
     _, cpu = spice.run_timed(deck, folder, name="probe")
     wave = spice.read_raw(folder / "probe.raw")
-    t = wave["time"]
-    vi = wave["v(loip)"] - wave["v(loin)"]
-    vq = wave["v(loqp)"] - wave["v(loqn)"]
+    return (wave["time"], wave["v(loip)"] - wave["v(loin)"], wave["v(loqp)"] - wave["v(loqn)"],
+            cpu)
+
+
+def probe(env, band, name, stop=PROBE_STOP, **options):
+    """Frequency and I/Q error over the last LO cycles of a run with the trim held."""
+    t, vi, vq, cpu = held_run(env, band, name, stop, **options)
     return {"f":     measure.frequency(t, vi, 0.0, t_start=stop - CYCLES / F_LO),
             "error": trim.quadrature_error(t, vi, vq, CYCLES),
             "cpu":   cpu}
 
 
-def choose_band(env, name):
+def choose_band(env, name, **loads):
     """The band that holds the LO nearest 2.6 GHz at the preset vtune."""
     band = bench.band_guess()
     tried = {}
     while band not in tried:
-        tried[band] = probe(env, band, f"{name}_b{band}")
+        tried[band] = probe(env, band, f"{name}_b{band}", **loads)
         step = int(round((F_LO - tried[band]["f"]) / bench.BAND_STEP))
         band = min(7, max(0, band + step))
     band = min(tried, key=lambda b: abs(tried[b]["f"] - F_LO))

@@ -59,3 +59,32 @@ def test_core_tail_finger_refuses_a_changed_netlist(tmp_path, monkeypatch, text)
 def test_coupling_case_is_four_codes_above_mid():
     assert iq.CASES["coupling_tail"] == {"code": iq.TRIM_MID + 4}
     assert set(iq.CASES) == {"none", "tank_cap", "core_tail", "coupling_tail"}
+
+
+def instances(deck):
+    return {line.split()[0] for line in deck.splitlines() if line and line[0] in "XV"}
+
+
+def test_fixture_without_monitor_and_divider_keeps_both_tanks_loaded_alike():
+    whole = instances(iq.fixture(environment(), 4, "title"))
+    bare = instances(iq.fixture(environment(), 4, "title", monitor=False, divider=False))
+    assert whole - bare == {"Xdivcml", "Xconv", "Xmonsel", "Xmonxor", "Xmonflt", "Xmoncmp",
+                            "Xmonseq", "Vrefsrc", "Xrefinv1", "Xrefinv2"}
+    assert bare <= whole
+    assert {"Xcoili", "Xcoilq", "Xbufi", "Xbufq", "Xmixip", "Xmixin", "Xmixqp",
+            "Xmixqn"} <= bare
+
+
+def test_fixture_refuses_a_trim_search_without_the_monitor():
+    with pytest.raises(ValueError):
+        iq.fixture(environment(), 4, "title", logic=pathlib.Path("iq_trim.vvp"), monitor=False)
+
+
+def test_head_includes_the_blocks_outside_the_configuration():
+    env = bench.Environment(header=pathlib.Path("h.spice"), netlist=pathlib.Path("n.spice"),
+                            folder=pathlib.Path("."), corner="tt", vdd=1.2,
+                            outside=("bias", "coil"))
+    lines = bench.head(env, "title").splitlines()
+    assert lines[1:] == [".include h.spice", ".include n.spice",
+                         f".include {spice.ROOT / 'circuits' / 'bias.spice'}",
+                         f".include {spice.ROOT / 'circuits' / 'coil.spice'}"]

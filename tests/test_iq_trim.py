@@ -124,6 +124,43 @@ def test_quadrature_error_needs_enough_cycles():
         trim.quadrature_error(t, vi, vq, cycles=20)
 
 
+def drifting_quadrature(error_start, error_end, cycles=60, points_per_cycle=64):
+    """Differential I and Q with Q delayed by 90 deg plus an error that ramps linearly."""
+    t = np.arange(int(cycles * points_per_cycle) + 1) / (F_LO * points_per_cycle)
+    error = error_start + (error_end - error_start) * t / t[-1]
+    vi = 0.6 * np.sin(2 * np.pi * F_LO * t)
+    vq = 0.6 * np.sin(2 * np.pi * F_LO * t - np.deg2rad(90 + error))
+    return t, vi, vq
+
+
+@pytest.mark.parametrize("start, end", [(0.30, 0.33), (0.33, 0.30), (-0.30, -0.33)])
+def test_settled_error_reads_the_last_window_and_its_drift(start, end):
+    # windows of 20 cycles, 20 cycles apart, on a ramp over 60 cycles
+    last, drift = trim.settled_error(*drifting_quadrature(start, end))
+    assert drift == pytest.approx((end - start) / 3, abs=0.002)
+    assert last == pytest.approx(start + (end - start) * 50 / 60, abs=0.005)
+
+
+@pytest.mark.parametrize("start, end", [(0.30, 0.40), (0.40, 0.30)])
+def test_settled_error_refuses_a_moving_error(start, end):
+    with pytest.raises(ValueError, match="moved"):
+        trim.settled_error(*drifting_quadrature(start, end))
+    last, _ = trim.settled_error(*drifting_quadrature(start, end), tolerance=0.05)
+    assert last == pytest.approx(start + (end - start) * 50 / 60, abs=0.005)
+
+
+def test_settled_error_refuses_bad_input():
+    t, vi, vq = quadrature(0.0, cycles=30)
+    with pytest.raises(ValueError, match="crossings"):
+        trim.settled_error(t, vi, vq)
+    t, vi, vq = drifting_quadrature(0.3, 0.3)
+    vq[100] = np.nan
+    with pytest.raises(ValueError):
+        trim.settled_error(t, vi, vq)
+    with pytest.raises(ValueError):
+        trim.settled_error(t, vi[:-1], vq)
+
+
 def test_window_refuses_bad_input():
     t, vi, vq = quadrature(0.0)
     with pytest.raises(ValueError):
