@@ -16,16 +16,21 @@ LOADS = {"monitor": False, "divider": False}
 
 # The start of the oscillation lifts vtune by some 25 mV, which decays through the
 # filter's zero resistor in about 15 ns and moves the error with it. At tt on the
-# schematic the error read 0.169 deg at 40 ns, 0.275 at 90 ns and 0.288 at 150 ns, so
-# the run is 100 ns long and its last two windows must agree within 0.02 deg.
-STOP = 100e-9
+# schematic the error read 0.177, 0.291, 0.300 and 0.307 deg at 40, 100, 120 and 150 ns,
+# so the run is 120 ns long and its last two windows must agree within 0.02 deg.
+STOP = 120e-9
 SETTLED = 0.02
+
+# At the probes' 24 points a cycle the error of a 20-cycle window scatters by 0.015 deg
+# at fast, which blurs the settling check, so the record run takes 64.
+POINTS = 64
 
 
 def main():
     env = dataclasses.replace(bench.environment(), outside=OUTSIDE)
     band, tried = iq.choose_band(env, "probe", **LOADS)
-    t, vi, vq, cpu = iq.held_run(env, band, "core", stop=STOP, code=iq.TRIM_MID, **LOADS)
+    t, vi, vq, cpu = iq.held_run(env, band, "core", stop=STOP, code=iq.TRIM_MID,
+                                 points=POINTS, **LOADS)
     error, drift = trim.settled_error(t, vi, vq, iq.CYCLES, SETTLED)
     f = measure.frequency(t, vi, 0.0, t_start=STOP - iq.CYCLES / iq.F_LO)
 

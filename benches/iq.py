@@ -188,12 +188,12 @@ write {name}.raw
 # ------------------------------------------------------------------------------
 
 def held_run(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_MID,
-             core_tail=False, monitor=True, divider=True):
+             core_tail=False, monitor=True, divider=True, points=POINTS_PER_CYCLE):
     """Time, I and Q at the LO buffers of a run with the trim held, and its CPU."""
     folder = env.folder / name
     deck = fixture(env, band, f"iq probe band {band} code {code}", skew=skew, comp_en=comp_en,
                    code=code, core_tail=core_tail, monitor=monitor, divider=divider)
-    deck += transient(stop, "v(loip) v(loin) v(loqp) v(loqn)", "probe")
+    deck += transient(stop, "v(loip) v(loin) v(loqp) v(loqn)", "probe", points=points)
     _, cpu = spice.run_timed(deck, folder, name="probe")
     wave = spice.read_raw(folder / "probe.raw")
     return (wave["time"], wave["v(loip)"] - wave["v(loin)"], wave["v(loqp)"] - wave["v(loqn)"],
