@@ -32,7 +32,7 @@ test: setup
 # results tables and the CPU report follow in order, and the pending list comes last.
 LOGS := build/signoff_logs
 
-signoff: setup
+signoff: merged
 	@rm -rf $(LOGS); mkdir -p $(LOGS); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -60,12 +60,18 @@ signoff: setup
 # Generated files and longer runs
 # ------------------------------------------------------------------------------
 
+# the drawn QVCO core, from its script and the kit's PCells; never committed
+layout: setup
+	$(PYTHON) layout/qvco_core.py
+
 tables: setup
 	$(PYTHON) tables/sweep.py
 
 plots: setup
 	$(PYTHON) doc/plots/make_plots.py
 	$(PYTHON) doc/plots/phase_noise.py
+	klayout -zz -r doc/plots/core_layout.py -rd gds=build/gds/qvco_core.gds \
+	  -rd out=doc/plots/core_layout.png
 
 # block benches at one corner: make blocks CORNER=slow
 CORNER ?= tt
@@ -81,7 +87,7 @@ clean:
 # Magic's extraction of the drawn core, then the project's own with its parallel fingers
 # merged, which the core's extracted key names through [vars] merged. The extraction runs
 # with merged empty because signoff extract copies the netlist that the key names.
-merged: setup
+merged: layout
 	signoff extract signoff/qvco_core.toml qvco_core -D merged=
 	$(PYTHON) -m ampquadlo.merge qvco_core
 

@@ -69,28 +69,28 @@ XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
 * ------------------------------------------------------------------------------
 
 * sets band 7 at the window's top to 2.74 GHz at slow
-XCfix1   p    n    cap_cmim  w=20.25u  l=20.25u
-XCfix2   p    n    cap_cmim  w=20.25u  l=20.25u
+XCfix1   p    n    cap_cmim  w=19.10u  l=19.10u
+XCfix2   p    n    cap_cmim  w=19.10u  l=19.10u
 
 * A bank bit at 0 switches its pair in. When off, the switch's drains are
 * pulled to vdd through the bias resistors, so its junctions stay reversed.
 * Binary steps of 45 to 67 MHz at slow stay under the varactor span. The
 * switches are 1.9 times the width that the caps alone ask, which lifts band 0's
 * swing at slow from 0.29 to 0.32 V.
-XCb0p    p    a0   cap_cmim  w=11.07u  l=11.07u
-XCb0n    n    c0   cap_cmim  w=11.07u  l=11.07u
+XCb0p    p    a0   cap_cmim  w=11.51u  l=11.51u
+XCb0n    n    c0   cap_cmim  w=11.51u  l=11.51u
 XRa0     a0   band0  vss  rppd  w=0.5u  l=40u
 XRc0     c0   band0  vss  rppd  w=0.5u  l=40u
 XMsw0    a0   bandb0  c0  vss  sg13_lv_nmos  w=45u   l=0.13u  ng=15
 
-XCb1p    p    a1   cap_cmim  w=15.69u  l=15.69u
-XCb1n    n    c1   cap_cmim  w=15.69u  l=15.69u
+XCb1p    p    a1   cap_cmim  w=15.73u  l=15.73u
+XCb1n    n    c1   cap_cmim  w=15.73u  l=15.73u
 XRa1     a1   band1  vss  rppd  w=0.5u  l=40u
 XRc1     c1   band1  vss  rppd  w=0.5u  l=40u
 XMsw1    a1   bandb1  c1  vss  sg13_lv_nmos  w=90u   l=0.13u  ng=30
 
-XCb2p    p    a2   cap_cmim  w=22.14u  l=22.14u
-XCb2n    n    c2   cap_cmim  w=22.14u  l=22.14u
+XCb2p    p    a2   cap_cmim  w=21.92u  l=21.92u
+XCb2n    n    c2   cap_cmim  w=21.92u  l=21.92u
 XRa2     a2   band2  vss  rppd  w=0.5u  l=40u
 XRc2     c2   band2  vss  rppd  w=0.5u  l=40u
 XMsw2    a2   bandb2  c2  vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60
