@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach merged clean
+.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach merged varactor-cv clean
 
 all: signoff
 
@@ -114,3 +114,8 @@ REACH_MODE := --reach$(if $(filter 0,$(COMP_EN)), --comp-off)
 reach: setup
 	signoff sim signoff/ampquadlo.toml skew --corner $(CORNER) -D skew_mode="$(REACH_MODE)" \
 	  --out build/reach/$(CORNER)$(if $(filter 0,$(COMP_EN)),_comp_off)
+
+# C-V of the I tank's first varactor section on the schematic, Magic's netlist and the
+# merged one at tt, from the netlists that the extraction and the merge left in build/
+varactor-cv: setup
+	$(PYTHON) benches/varactor_cv.py
