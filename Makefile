@@ -124,3 +124,8 @@ reach: setup
 # I/Q error of the QVCO core alone at one corner: make core CORNER=slow
 core: setup
 	signoff sim signoff/qvco_core.toml core --corner $(CORNER) --out build/core_$(CORNER)
+
+# C-V of the I tank's first varactor section on the schematic, Magic's netlist and the
+# merged one at tt, from the netlists that the extraction and the merge left in build/
+varactor-cv: setup
+	$(PYTHON) benches/varactor_cv.py
