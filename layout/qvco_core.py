@@ -206,15 +206,15 @@ DEVICES = Devices()
 class Columns:
     """Vertical Metal3 lines, one a net, that a group's straps end on."""
 
-    def __init__(self, x, nets, direction=+1):
+    def __init__(self, x, nets):
         self.x, self.width, self.reach = {}, {}, {}
         position = x
         for net in nets:
             width = WIDE if net in WIDE_NETS else COLUMN
-            self.x[net] = position + direction * width / 2
+            self.x[net] = position + width / 2
             self.width[net] = width
             self.reach[net] = []
-            position += direction * (width + COLUMN_GAP)
+            position += width + COLUMN_GAP
         self.end = position
 
     def touch(self, net, y):
@@ -257,14 +257,12 @@ class Rows:
 
     # MOS -----------------------------------------------------------------------
 
-    def mos(self, device, nets=None, units=1):
-        """One MOS row; nets maps d g s b to the group's nets. units > 1 repeats it."""
-        d, g, s, b = nets or device["nets"]
+    def mos(self, device):
+        """One MOS row: gate strap below the active, source over it, drain above it."""
+        d, g, s, b = device["nets"]
         model = device["model"]
         w, l, ng = (micron(device["parameters"]["w"]), micron(device["parameters"]["l"]),
                     int(device["parameters"].get("ng", 1)))
-        if units > 1:
-            w, ng = w / units, ng // units
         finger = w / ng
         pitch = l + 0.38
         length = ng * pitch + 0.3
@@ -277,33 +275,29 @@ class Rows:
         extension = 0.0 if varactor else 0.3 + height + 0.1
         top = self.y
         y0 = top - finger - extension
-        span = units * length + (units - 1) * 0.6
+        span = length
         x0 = self.x_end - span
         cell = self.cell
+        cell.add(gdstk.Reference(cell_name, (snap(x0), snap(y0))))
+        rows = 2 if bigger else 1
 
-        for unit in range(units):
-            ux = x0 + unit * (length + 0.6)
-            self.cell.add(gdstk.Reference(cell_name, (snap(ux), snap(y0))))
+        # source strips (and every strip of a varactor) over the active, drains above it
+        for k in range(ng + 1):
+            x = x0 + k * pitch + 0.15
+            if k % 2 == 0 or varactor:
+                box(cell, METAL1, x - 0.105, y0 + finger / 2 - height / 2 - 0.05,
+                    x + 0.105, y0 + finger / 2 + height / 2 + 0.05)
+                vias(cell, VIA1, x, y0 + finger / 2, rows=rows)
+            else:
+                box(cell, METAL1, x - 0.105, y0 + finger - 0.05, x + 0.105,
+                    y0 + finger + extension)
+                vias(cell, VIA1, x, y0 + finger + 0.3 + height / 2, rows=rows)
 
-            # source (and a varactor's every strip) over the active
-            for k in range(ng + 1):
-                x = ux + k * pitch + 0.15
-                if k % 2 == 0 or varactor:
-                    rows = 2 if bigger else 1
-                    box(cell, METAL1, x - 0.105, y0 + finger / 2 - height / 2 - 0.05,
-                        x + 0.105, y0 + finger / 2 + height / 2 + 0.05)
-                    vias(cell, VIA1, x, y0 + finger / 2, rows=rows)
-                else:
-                    box(cell, METAL1, x - 0.105, y0 + finger - 0.05, x + 0.105,
-                        y0 + finger + extension)
-                    vias(cell, VIA1, x, y0 + finger + 0.3 + height / 2,
-                         rows=2 if bigger else 1)
-
-            # gate bar below the active
-            box(cell, GATPOLY, ux + 0.24, y0 - 0.48, ux + (ng - 1) * pitch + 0.34 + l + 0.1,
-                y0 - 0.18)
-            for j in range(ng):
-                vias(cell, CONT, ux + j * pitch + 0.34 + l / 2, y0 - 0.33, size=0.16)
+        # gate bar below the active, contacted at every finger
+        box(cell, GATPOLY, x0 + 0.24, y0 - 0.48, x0 + (ng - 1) * pitch + 0.34 + l + 0.1,
+            y0 - 0.18)
+        for j in range(ng):
+            vias(cell, CONT, x0 + j * pitch + 0.34 + l / 2, y0 - 0.33, size=0.16)
         first_contact = x0 + 0.34 + l / 2
         x_gate = self.x_end + 0.45
         box(cell, METAL1, first_contact - 0.13, y0 - 0.41, x_gate + 0.145, y0 - 0.25)
@@ -324,7 +318,7 @@ class Rows:
         tap_name = DEVICES.name("ntap1" if pmos else "ptap1",
                                 {"w": f"{tap_length:.4g}u", "l": f"{TAP:.4g}u"})
         y_tap = y0 - 0.9 - TAP
-        self.cell.add(gdstk.Reference(tap_name, (snap(self.x_end - tap_length), snap(y_tap))))
+        cell.add(gdstk.Reference(tap_name, (snap(self.x_end - tap_length), snap(y_tap))))
         box(cell, METAL2, self.x_end - tap_length + 0.3, y_tap + TAP / 2 - 0.1,
             self.x_end, y_tap + TAP / 2 + 0.1)
         vias(cell, VIA1, self.x_end - 0.4, y_tap + TAP / 2)
@@ -404,9 +398,9 @@ class Rows:
 
     # resistors -----------------------------------------------------------------
 
-    def resistor(self, device, nets=None):
+    def resistor(self, device):
         """A kit resistor laid along x, its near end at x_end."""
-        first, second = (nets or device["nets"])[:2]
+        first, second = device["nets"][:2]
         l, w = micron(device["parameters"]["l"]), micron(device["parameters"]["w"])
         cell_name = DEVICES.name(device["model"], {"w": f"{w:.4g}u", "l": f"{l:.4g}u"})
         top = self.y
@@ -574,13 +568,11 @@ def centroid(counts, rows=DAC_ROWS, slots=DAC_SLOTS):
     pairs = sorted(((r, c) for r in range(rows) for c in range(slots)
                     if (r, c) < (rows - 1 - r, slots - 1 - c)),
                    key=lambda rc: ((rc[0] - centre[0]) ** 2 + (rc[1] - centre[1]) ** 2, rc))
-    given = {code: 0 for code in counts}
     for r, c in pairs:
         code = max((code for code in remaining if remaining[code] > 0),
                    key=lambda code: (remaining[code] / counts[code], counts[code]))
         grid[r][c] = grid[rows - 1 - r][slots - 1 - c] = code
         remaining[code] -= 2
-        given[code] += 2
     return grid
 
 
