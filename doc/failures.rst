@@ -888,3 +888,83 @@ its own across the 5 ps kick. That slope, as it ran just before the kick, is
 now taken off each jump. Only the reported Gamma figures use that capacitance.
 The model bench at tt then gave 0.573 ps of jitter (0.525 ps on the earlier
 core) with 432 s of CPU in the noise step.
+
+9. Layout of the QVCO core
+==========================
+
+9.1 Cuts at the ends of straps and columns
+------------------------------------------
+
+The first GDS of layout/qvco_core.py failed 519 checks of the kit's KLayout deck,
+all of them enclosures of Via1 to Via3 (M2.c1, V2.c1, M3.c, M4.c, M4.c1, V3.c,
+V3.c1). Each strap ended 0.15 um past its column's centre, which left no endcap
+on the two-cut arrays of the wide columns, the Metal4 straps of the capacitors
+were 0.60 um high for two rows of cuts 0.41 um apart, and the columns stopped
+0.30 um past their last cut. Straps now run 0.06 um past the outer cut, the
+Metal4 straps are 0.62 um high, and a column runs 0.45 um past its last cut.
+
+9.2 Coupling resistors too close
+--------------------------------
+
+The four coupling resistors stood 1.5 um apart at the centre line, and their
+pSD, EXTBlock and SalBlock shapes, which the PCell draws 0.18 to 0.20 um around
+the body, came 0.14 um apart (pSD.b, EXTB.b, EXTB.c, Sal.b). They now stand
+2.5 um apart, still as mirror pairs about the centre line.
+
+9.3 Bias line of the DAC shorted to vdd
+---------------------------------------
+
+The layout comparison found pt joined to vdd. The Metal1 gate line of each DAC
+row ran on to the row's gate via past the dummy at the row's end, and crossed
+that dummy's gate bar, which is tied to vdd. The gate line now leaves Metal1 in
+the gap before the last dummy and reaches the column on Metal2.
+
+9.4 Implant gaps and a gate bar in the DAC array
+------------------------------------------------
+
+The DAC's units stand 0.6 um apart, so the pSD that each PCell draws 0.18 um
+around its active left gaps of 0.24 um (pSD.b, 96 places), and a unit's Metal1
+gate bar ran 0.54 um past its last finger, 0.13 um from the next dummy (M1.b).
+One pSD rectangle now covers each row, and the bar stops 0.05 um past the last
+finger. DRC and the layout comparison then passed (signoff run of a scratch
+configuration with --only drc,lvs).
+
+9.5 Magic's netlist too large to simulate
+-----------------------------------------
+
+Magic's extraction of the drawn core holds 1515 MOS lines, one a finger,
+against the schematic's 88 instances, which would make each bench with the core
+several times slower. ampquadlo/merge.py merges the parallel fingers of one
+model, net, length and parameter set into one device with its w summed and ng
+the finger count, keeps every parameter that signoff writes (pre_layout=0 on
+all, rfmode=1 on the varactors), sums the junction areas, and keeps the 1447
+parasitic capacitors. The merged netlist has 89 MOS lines (the 88 devices and
+the DAC's dummies, all on vdd) and the same 4.89 pF of wiring capacitance.
+
+The merged form is the one that the kit's model describes for a drawn
+multi-finger device. On Magic's netlist the RF model applies its few-finger
+terms to every finger, so one varactor section carries 1.13 times the merged
+section's capacitance at 0.45 V, and its swing over the lock window is 1.067
+times as large (make varactor-cv, tt, commit c9498d6). A merge that dropped
+rfmode would lose 15 % of that swing.
+
+9.6 Extraction moved the range down
+-----------------------------------
+
+On the first extraction the tune bench at tt gave band 0 at the window's low
+edge at 2.30736 GHz and band 7 at its high edge at 2.70033 GHz, against
+2.36724 and 2.86287 GHz on the schematic, so the drawn core moved band 0 down
+by 60 MHz (2.5 %) and band 7 by 163 MHz (5.7 %). Each tank node carries 147 fF
+of wiring, 46.7 fF of it to the other node of its tank, mostly on the long
+Metal3 columns and Metal4 rows that join the tank's devices, capacitors and
+coil port. The smallest overlap fell from 34.7 to 17.8 MHz, between bands 3 and
+4, because the wiring on the bank's switch nodes shrinks the small steps more
+than the large one: the three bits switched 69, 151 and 311 fF of differential
+capacitance, 1 to 2.19 to 4.5 (signoff sim of the tune bench at tt, first
+extraction).
+
+The fixed capacitors went from 20.25 to 19.10 um a side, 136 fF less across the
+tank, which lifts band 7 at slow by the 4 % that range_high needs with 1 % to
+spare. The bank capacitors went from 11.07, 15.69 and 22.14 um to 11.51, 15.73
+and 21.92 um, which makes the three steps binary again with the switch nodes'
+wiring counted.
