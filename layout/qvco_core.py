@@ -3,21 +3,6 @@
 # qvco_core.py   layout of the QVCO core, drawn with gdstk
 # ==============================================================================
 
-# Floorplan, top to bottom:
-#   coupling rows    ip, in, qp, qn and the four coupling gates on Metal4, with the
-#                    four coupling resistors at the centre line
-#   tanks            I on the left as the mirror image of Q on the right; in each, the
-#                    device rows at the inner side, the tank's net columns (Metal3), then
-#                    the capacitors in pairs at the outer side, where the coil ports sit
-#   buses            the shared nets on Metal4, one line each across the core
-#   shared blocks    varactor bias on the left, trim DAC under the centre line, enable,
-#                    comp_en and bank inverters on the right
-#
-# Every device is a kit PCell, sized from circuits/qvco_core.spice, so the drawn sizes
-# and the schematic's are one set. Each device row takes its nets to the group's
-# columns on Metal2 straps (gate below the active, source over it, drain above it);
-# capacitors reach the columns on Metal4.
-
 import argparse
 import json
 import math
@@ -455,8 +440,12 @@ def capacitor_pair(cell, columns, devices, x_near, y_top):
 
 
 # ------------------------------------------------------------------------------
-# Tank
+# Groups
 # ------------------------------------------------------------------------------
+
+# Every device is a kit PCell sized from circuits/qvco_core.spice, so the drawing and
+# the schematic hold one set of sizes. A row takes its nets to the group's Metal3
+# columns on Metal2 straps, and a capacitor on Metal4.
 
 def by_name(devices):
     return {device["name"]: device for device in devices}
@@ -492,7 +481,13 @@ class Group:
         return y
 
 
-# tank rows, top to bottom, and the capacitor pairs from the top of the outer side
+# ------------------------------------------------------------------------------
+# Tank
+# ------------------------------------------------------------------------------
+
+# Device rows at the tank's inner side, its net columns, then the capacitors in pairs
+# at the outer side, where the coil port sits. The cell is drawn once in Q's
+# orientation, and I is its mirror image, so both tanks carry the same wiring.
 TANK_PMOS = ["XMcore1", "XMcore2", "XMtail", "XMcpl1", "XMcpl2", "XMctail", "XMcomps", "XMswp"]
 TANK_NMOS = ["XMswn", "XMcal", "XMv1p", "XMv1n", "XMv2p", "XMv2n", "XMv3p", "XMv3n",
              "XMsw0", "XMsw1", "XMsw2"]
@@ -532,6 +527,8 @@ def tank_group(tank):
 # Shared blocks
 # ------------------------------------------------------------------------------
 
+# Below the buses: the varactor bias on the left, the trim DAC with its columns on the
+# centre line, and the enable, comp_en and bank inverters on the right.
 BIAS_MOS = ["XMvp12", "XMvp3", "XMvr12", "XMvr3"]
 BIAS_RES = ["XRvb12", "XRva12", "XRv1", "XRv2", "XRvb3", "XRva3", "XRv3", "XRf1", "XRf2", "XRf3"]
 BIAS_CAPS = [("XCv1", "XCv2"), ("XCv3",)]
@@ -697,7 +694,8 @@ def main():
     tank_q = Placed(tank, inner, 0.0, False, mapping["Xtankq"])
     tank_i = Placed(tank, -inner, 0.0, True, mapping["Xtanki"])
 
-    # shared blocks: the DAC's columns straddle the centre line, sci leftmost, scq rightmost
+    # shared blocks: the DAC's columns straddle the centre line with sci leftmost and scq
+    # rightmost, so the two coupling sources reach their tanks over mirror-image buses
     dac_width = dac.columns.end - 2.0
     dac_x = -2.0 - dac_width / 2
     bus_top = tank.bottom - 4.0
@@ -756,7 +754,12 @@ def main():
         for placed, local in users[net]:
             placed.connect(top, local, bus_y[net])
 
-    # coupling rows above the tanks: gates nearest, the tank nodes above the resistors
+    # Coupling rows above the tanks. I takes Q direct and Q takes I inverted, so the
+    # resistors stand as mirror pairs about the centre line (XRl1 with XRl4, XRl2 with
+    # XRl3) and each input row runs from one tank to the far pair. The rows that cross
+    # the centre line (qp with ip, qn with in) are mirror images one row apart, and a
+    # gate row holds one gate of each tank (gip with gqn, gin with gqp), so every
+    # coupling gate sees the same length of wire.
     gate_rows = {"gip": 3.0, "gqn": 3.0, "gin": 4.2, "gqp": 4.2}
     node_rows = {"qp": 12.0, "ip": 13.2, "qn": 14.4, "in": 15.6}
     resistors = by_name(shared)
