@@ -78,6 +78,26 @@ def core_tail_finger():
     return float(found[3]) / int(found[5]), float(found[4])
 
 
+def core_tail_node(netlist):
+    """The Q tank's core-tail source node, as the netlist of this run names it.
+
+    The schematic keeps the tank as a subcircuit (xqvco.xtankq.sx), while an extracted
+    core is flat with the instance path joined by underscores (xqvco.xtankq_sx).
+    """
+    text = pathlib.Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+qvco_core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL |
+                      re.IGNORECASE)
+    if found is None:
+        raise spice.SimulationError(f"{netlist} holds no qvco_core subcircuit")
+    block = found[0]
+    if re.search(r"^Xtankq\s", block, re.MULTILINE | re.IGNORECASE):
+        return "xqvco.xtankq.sx"
+    if re.search(r"(?<!\S)xtankq_sx(?!\S)", block, re.IGNORECASE):
+        return "xqvco.xtankq_sx"
+    raise spice.SimulationError(f"the qvco_core of {netlist} has neither an Xtankq instance "
+                                f"nor a net xtankq_sx")
+
+
 def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID,
             core_tail=False, monitor=True, divider=True):
     """QVCO with coils, buffers, mixer loads, divider input, dummy and the whole monitor.
@@ -128,9 +148,10 @@ XCskew2  {n}  {p}  cap_cmim  {SKEW_CAP}
 """
     if core_tail:
         width, length = core_tail_finger()
+        source = core_tail_node(env.netlist)
         injected += f"""
 * Q tank's core tail {CORE_TAIL_EXTRA} fingers wider, on the core tail's own gate
-XMtailx  xqvco.xtankq.sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  w={CORE_TAIL_EXTRA * width:.4g}u  l={length:.4g}u  ng={CORE_TAIL_EXTRA}
+XMtailx  {source}  xqvco.pb  vdd  vdd  sg13_lv_pmos  w={CORE_TAIL_EXTRA * width:.4g}u  l={length:.4g}u  ng={CORE_TAIL_EXTRA}
 """
     divider_stage = """
 Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml

@@ -968,3 +968,14 @@ tank, which lifts band 7 at slow by the 4 % that range_high needs with 1 % to
 spare. The bank capacitors went from 11.07, 15.69 and 22.14 um to 11.51, 15.73
 and 21.92 um, which makes the three steps binary again with the switch nodes'
 wiring counted.
+
+9.7 Core-tail case floated on the extracted core
+------------------------------------------------
+
+make compensation on the extracted core gave the Q tank's wider core tail
+(82 fingers against 80) the same untrimmed error as no mismatch at slow,
+−0.158° against −0.170°, where the schematic had given 1.181°. The injected
+fingers were placed on xqvco.xtankq.sx, the node inside the tank subcircuit,
+but the extracted core is flat and names that node xtankq_sx, so ngspice made
+a new node and the fingers floated. The bench now takes the node's name from
+the netlist that signoff hands it and fails when neither form is there.

@@ -23,9 +23,36 @@ def core(tmp_path, monkeypatch, text):
     monkeypatch.setattr(iq.spice, "ROOT", tmp_path)
 
 
-def environment():
+HIERARCHICAL = ".subckt qvco_core vdd vss\n" + TANK + ".ends qvco_core\n"
+FLAT = (".subckt qvco_core vdd vss\n"
+        "X3 vdd pb xtankq_sx vdd sg13_lv_pmos w=480u l=0.5u ng=80\n"
+        ".ends qvco_core\n")
+
+
+def environment(netlist=None):
     path = pathlib.Path("unused.spice")
-    return bench.Environment(header=path, netlist=path, folder=path, corner="tt", vdd=1.2)
+    return bench.Environment(header=path, netlist=netlist or path, folder=path, corner="tt",
+                             vdd=1.2)
+
+
+def handed(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text("* the cells of bench iq\n" + text)
+    return path
+
+
+@pytest.mark.parametrize("text, node", [(HIERARCHICAL, "xqvco.xtankq.sx"),
+                                        (FLAT, "xqvco.xtankq_sx")])
+def test_core_tail_node_follows_the_netlist(tmp_path, text, node):
+    assert iq.core_tail_node(handed(tmp_path, text)) == node
+
+
+@pytest.mark.parametrize("text", ["", FLAT.replace("xtankq_sx", "xtanki_sx"),
+                                  FLAT.replace("xtankq_sx", "xtankq_sxa"),
+                                  FLAT.replace("qvco_core", "qvco_tank")])
+def test_core_tail_node_refuses_a_netlist_without_the_tail(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        iq.core_tail_node(handed(tmp_path, text))
 
 
 def test_core_tail_finger_of_the_netlist():
@@ -40,9 +67,9 @@ def test_core_tail_finger_divides_by_the_fingers(tmp_path, monkeypatch):
 
 def test_core_tail_deck_adds_two_fingers_on_the_q_tank(tmp_path, monkeypatch):
     core(tmp_path, monkeypatch, TAIL.replace("w=480u", "w=240u") + TANK)
-    deck = iq.fixture(environment(), 4, "title", core_tail=True)
+    deck = iq.fixture(environment(handed(tmp_path, FLAT)), 4, "title", core_tail=True)
     lines = [line for line in deck.splitlines() if line.startswith("XMtailx")]
-    assert lines == ["XMtailx  xqvco.xtankq.sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  "
+    assert lines == ["XMtailx  xqvco.xtankq_sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  "
                      "w=6u  l=0.5u  ng=2"]
     assert "XMtailx" not in iq.fixture(environment(), 4, "title")
 
