@@ -20,6 +20,10 @@ PHASE_ERROR = 300e-12
 FREQUENCY_STEP = -20e-3
 FULL_RUN = 1.2e-6
 JUDGE_MARGIN = 8
+# The run is sized from the model's lock with a quarter of the lock criterion's drift
+# to spare. On the extracted core at fast the transistors still moved 2.02 ps a cycle
+# where the model's lock at 2 ps had been judged (failure note 3.15).
+JUDGE_DRIFT = 1.5e-12
 CHECK_CYCLES = 10
 CPU_LIMIT = 30 * 60
 # The phase runs' CPU a nanosecond, which is mostly the QVCO's start-up, understated
@@ -218,7 +222,7 @@ def loop(env, full, shift=0.0):
     # the model says how long the transistors must run before lock can be judged
     probe = plant.start_state(parameters, FREF, band, state.vtune, state.zero, PHASE_ERROR)
     _, model_offsets = plant.closed_loop(parameters, FREF, band, probe, 200)
-    needed = measure.first_lock(model_offsets)
+    needed = measure.first_lock(model_offsets, drift=JUDGE_DRIFT)
     if full:
         cycles = int(round(FULL_RUN * FREF))
     elif needed is None:
