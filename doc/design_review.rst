@@ -487,3 +487,62 @@ Table 6.1 keeps the findings Y1 to Y5.
      - Not a fault of this work.
      - The crossings of the last piece of work (logic to GDS, crossings and
        the datasheet), listed as crossings in the pending list.
+
+7. Findings read again on the extracted core
+============================================
+
+The findings that the drawn core could reopen were run again on the project's
+merged extraction of the core, which every bench with the core now simulates.
+Table 7.1 gives each with the run on the extracted core. The sizes of the
+fixed and bank capacitors were set from the first extraction's shift (failure
+note 9.6), and every figure below is from the netlist that CI simulates.
+
+.. list-table:: Table 7.1  R3, V1, W1, X1 and Y3 on the extracted core
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R3
+     - Wiring moved band 0 at the window's low edge down by 2.5 % and band 7
+       at the high edge by 5.7 % at tt on the first extraction, so band 7
+       would have missed 2.67 GHz at slow.
+     - serious
+     - Fixed capacitors 20.25 to 19.10 um a side and the bank steps made
+       binary again with the switch nodes' wiring counted. Band 0 at the low
+       edge is 2.37753/2.28380/2.48149 GHz and band 7 at the high edge
+       2.81032/2.70656/2.91830 GHz at tt/slow/fast, so range_low keeps 2.4 %
+       and range_high 1.4 % to spare.
+     - The tune bench at tt, slow and fast (signoff sim, extracted core,
+       commit bbe4d7e's circuits), and range_low and range_high in CI.
+   * - V1
+     - The held band's drift could grow with the drawn core's wiring on the
+       varactor gates.
+     - minor
+     - None needed. Room less drift is 9.82/7.00/12.47 MHz at tt/slow/fast.
+     - The same tune runs, and held_band_drift in CI.
+   * - W1
+     - Magic's netlist holds 1515 MOS lines against the schematic's 88
+       instances.
+     - serious
+     - ampquadlo/merge.py merges the parallel fingers (89 MOS lines, the
+       DAC's dummies being the 89th) and keeps the 1447 parasitic capacitors,
+       so no bench needs more devices than on the schematic.
+     - The device counts and the CPU table of the README.
+   * - X1
+     - Coverage inside the lock window with the drawn core.
+     - serious
+     - Measured at each corner's own window edges, with the smallest overlap
+       13.21 MHz at slow and held-band room less drift at least 7.00 MHz.
+     - The tune rows in CI.
+   * - Y3
+     - Sizing on one extracted netlist while CI simulates another.
+     - serious
+     - Every sizing and record of this work uses the merged netlist that CI
+       simulates. One varactor section swings 112.8 fF over the lock window on
+       the schematic, 115.2 fF on Magic's netlist and 108.0 fF on the merged
+       one, with rfmode and pre_layout kept.
+     - make varactor-cv (tt, commit c9498d6) and failure note 9.5.

@@ -544,6 +544,21 @@ bench at slow settled in band 6 at 0.3296 V with a shift of -0.34 MHz, ran the
 whole loop and locked (final offset 5.9 ps, 1.06 ps a cycle of drift), and
 agreed with the model within 18.8 %.
 
+3.15 Whole loop judged before it had settled
+-------------------------------------------
+
+On the extracted core the whole transistor loop at fast ran the 46 reference
+cycles that the model's lock (38 cycles) and the 8-cycle margin asked, and was
+judged unlocked: its last 20 offsets moved at most 2.02 ps a cycle against the
+criterion's 2 ps, while the mean offset was 0.9 ps and the model's own window
+moved 1.71 ps a cycle (make signoff on the extracted core, the other blocks as
+schematics). The run is now sized from the
+model's lock with a drift of 1.5 ps a cycle, a quarter of the criterion to
+spare, and the criterion itself is unchanged. At fast the model's lock moved to
+54 cycles, the whole run's predicted CPU to 1837 s, past the bench's 30 minutes,
+so the split ran there and locked, with 11.6 % model agreement (signoff sim of
+the loop bench at fast, with the pump of failure note 6.12).
+
 4. Measurement code
 ===================
 
@@ -724,6 +739,20 @@ stopped in its jitter step, because the half-charge kicks differed from the
 ISF by 12.7 % of its rms against 10 %. Kicks of 5 fC gave the same 12.7 % and
 kicks from 24 ns gave 13.7 %, so the difference came from neither the kicks'
 size nor the start-up. Its cause was the kicks' spacing (7.10).
+
+6.12 Pump current raised for the extracted core
+-----------------------------------------------
+
+The drawn core's wiring adds capacitance that the varactors do not tune, so
+Kvco fell and the model bench on the extracted core gave 1.525 to 1.944,
+1.434 to 1.756 and 1.643 to 2.082 MHz of bandwidth over the sampled lock points
+at tt, slow and fast, 34 kHz above the specification's 1.4 MHz at slow. The
+pump's reference units went from 3.85 to 4.43 uA (rppd 148.6 to 129.2 um), 1.15
+times, which centres the range on 2 MHz. The model bench then gave 1.727 to
+2.201, 1.626 to 1.990 and 1.856 to 2.356 MHz, phase margins of
+58.75/60.26/57.43 deg and lock times of 18.94/18.93/18.95 us at tt/slow/fast,
+and the pump bench at fast 4.10 % UP/DN mismatch and a -83.1 dBc spur at worst
+over its 4 samples (signoff sim of the model and pump benches, extracted core).
 
 7. Benches
 ==========
