@@ -25,6 +25,11 @@ Xtop  vdd 0 ref vdd vdd vdd 0   vdd 0    vdd  vdd vdd 0  0 0 0 0 vdd  0 0  vdd
 
 .ic v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)=0.575
 
+* A picoamp path from every node to ground lets source stepping find the operating
+* point, which it missed once the pump's units were raised (failure note 7.11). It
+* adds a few nanoamps to the supply current.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 tran 7p 30n 0 7p

@@ -918,6 +918,18 @@ now taken off each jump. Only the reported Gamma figures use that capacitance.
 The model bench at tt then gave 0.573 ps of jitter (0.525 ps on the earlier
 core) with 432 s of CPU in the noise step.
 
+7.11 Power deck's operating point lost with the raised pump
+-----------------------------------------------------------
+
+With the pump units of 6.12 the power bench's operating point failed in CI's
+run of commit 8f47238: gmin stepping and source stepping both failed, and the
+transient operating point that ngspice tried next had not finished after the
+bench's 30 minutes. The same deck with the earlier units finished source
+stepping and gave 31.4406 mW, as did the deck with the new units and
+.options rshunt=1e12, which gave 31.483 mW (scratch runs of CI's deck at tt).
+gminsteps and srcsteps of 40, or gmin of 1e-10, did not help. The power deck
+now sets rshunt.
+
 9. Layout of the QVCO core
 ==========================
 

@@ -45,7 +45,7 @@ def main():
     axis.set_xlabel(f"offset from {f0 / 1e9:.3f} GHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"Output phase noise by source ({args.run})\n"
-                   "model estimate from ISF and .noise, schematic", fontsize=8)
+                   "model estimate from ISF and .noise, extracted core", fontsize=8)
     axis.legend(fontsize=6, loc="lower left")
     axis.grid(alpha=0.3, which="both", lw=0.4)
     fig.tight_layout()
