@@ -88,6 +88,22 @@ def write_spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text(text)
 
 
+def logical_lines(text):
+    """A netlist's lines with their continuations joined, comments and blanks left out."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation {stripped!r} with no line before it")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def run(deck_text, folder, name="deck", timeout=None):
     """Run one deck in its own folder with one thread; return the log text.
 

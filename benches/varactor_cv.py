@@ -40,22 +40,6 @@ class SectionError(ValueError):
 # Netlists
 # ------------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Lines with their continuations joined, comments and blanks left out."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise SectionError(f"continuation {stripped!r} with no line before it")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
 class Section:
     """The MOS lines whose gate is one net, and the capacitors on that net."""
 
@@ -106,7 +90,7 @@ def schematic_section(text, source="schematic"):
     """The section's device as the schematic tank writes it."""
     inside = False
     devices = []
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         first = words[0].lower()
         if first == ".subckt":
@@ -125,7 +109,7 @@ def schematic_section(text, source="schematic"):
 def flat_section(text, source, gate=FLAT_GATE):
     """Every MOS line whose gate is the net, and every capacitor on it, as written."""
     devices, capacitors = [], []
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         first = words[0].lower()
         if first.startswith("x") and len(words) > 2 and words[2].lower() == gate:
@@ -143,7 +127,7 @@ def flat_section(text, source, gate=FLAT_GATE):
 def mos_count(text, top=None):
     """MOS lines in a netlist, through its subcircuits from top when one is named."""
     bodies, current = {}, None
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         first = words[0].lower()
         if first == ".subckt":

@@ -15,6 +15,8 @@ import tempfile
 
 import gdstk
 
+from ampquadlo import spice
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "circuits" / "qvco_core.spice"
 PCELLS = ROOT / "layout" / "pcells.py"
@@ -99,21 +101,8 @@ def stack(cell, x, y, bottom, top, columns=2, rows=2):
 
 def read_schematic(path=SCHEMATIC):
     """Subcircuits of the core: ports and instances (name, nets, model, parameters)."""
-    text = path.read_text()
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"{path}: continuation before any line")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
     subcircuits, current = {}, None
-    for line in lines:
+    for line in spice.logical_lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -454,7 +443,8 @@ def by_name(devices):
 class Group:
     """A cell of device rows, right-aligned at x = 0, with its net columns to the right."""
 
-    def __init__(self, name, devices, ports, first=("vdd",), last=("vss",)):
+    def __init__(self, name, devices, ports=None, first=("vdd",), last=("vss",)):
+        """ports are the nets that reach the top cell; None lets every net of the group."""
         self.cell = gdstk.Cell(name)
         nets = []
         for device in devices:
@@ -462,7 +452,7 @@ class Group:
         order = list(first) + [net for net in nets if net not in first and net not in last]
         order += [net for net in last if net in nets or net in ("vdd", "vss")]
         self.nets = set(order)
-        self.ports = ports
+        self.ports = self.nets if ports is None else set(ports)
         self.columns = Columns(2.0, list(dict.fromkeys(order)))
         self.rows = Rows(self.cell, self.columns, 0.0, 0.0)
         self.bottom = 0.0
@@ -576,8 +566,7 @@ def centroid(counts, rows=DAC_ROWS, slots=DAC_SLOTS):
 def bias_group(core):
     devices = by_name(core["devices"])
     group = Group("bias", [devices[name] for name in BIAS_MOS + BIAS_RES +
-                           [name for pair in BIAS_CAPS for name in pair]], core["ports"])
-    group.rows.x_end = 0.0
+                           [name for pair in BIAS_CAPS for name in pair]])
     for name in BIAS_MOS:
         group.rows.mos(devices[name])
     for name in BIAS_RES:
@@ -588,7 +577,7 @@ def bias_group(core):
 
 def control_group(core):
     devices = by_name(core["devices"])
-    group = Group("control", [devices[name] for name in CONTROL_MOS], core["ports"])
+    group = Group("control", [devices[name] for name in CONTROL_MOS])
     for name in CONTROL_MOS:
         group.rows.mos(devices[name])
     group.finish(0.0)
@@ -609,12 +598,10 @@ def dac_group(core):
                                       "l": cells[0]["parameters"]["l"], "ng": "2"})
     switches_i = [f"XMt{k}i" for k in range(5)]
     switches_q = [f"XMt{k}q" for k in range(5)]
-    ordered = ["sci"] + [net for net in ("vdd", "t0", "t1", "t2", "t3", "t4", "pt", "pb", "tn",
-                                        "en") ] + \
-              [f"trim{k}" for k in range(5)] + [f"trimb{k}" for k in range(5)] + ["vss", "scq"]
-    group = Group("dac", cells + [devices[name] for name in DAC_PMOS + DAC_NMOS], core["ports"])
-    group.columns = Columns(2.0, ordered)
-    group.rows.columns = group.columns
+    first = ["sci", "vdd", "t0", "t1", "t2", "t3", "t4", "pt", "pb", "tn", "en"] + \
+            [f"trim{k}" for k in range(5)] + [f"trimb{k}" for k in range(5)]
+    group = Group("dac", cells + [devices[name] for name in DAC_PMOS + DAC_NMOS],
+                  first=first, last=("vss", "scq"))
     grid = centroid(counts)
 
     # dummies close every row at both ends, so no edge unit sees a different neighbour
@@ -684,8 +671,6 @@ def main():
     bias = bias_group(core)
     dac = dac_group(core)
     control = control_group(core)
-    for group in (bias, dac, control):
-        group.ports = set(group.nets)
 
     # tanks: Q as drawn on the right, I mirrored on the left
     mapping = {device["name"]: dict(zip(circuits["qvco_tank"]["ports"], device["nets"]))

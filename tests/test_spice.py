@@ -158,3 +158,13 @@ def test_figures_takes_good_lines_only():
 
 def test_figures_of_empty_log():
     assert spice.figures("") == {}
+
+
+def test_logical_lines_join_continuations_and_drop_comments():
+    text = "* title\n\nXM1  d g\n+ s b  sg13_lv_nmos\n  + w=1u\n* note\nR1 a b 1k\n"
+    assert spice.logical_lines(text) == ["XM1  d g s b  sg13_lv_nmos w=1u", "R1 a b 1k"]
+
+
+def test_logical_lines_refuse_a_leading_continuation():
+    with pytest.raises(ValueError, match="continuation"):
+        spice.logical_lines("* title\n+ w=1u\nR1 a b 1k\n")
