@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach layout merged core varactor-cv clean
+.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach layout merged core varactor-cv clean
 
 all: signoff
 
@@ -72,6 +72,14 @@ plots: setup
 	$(PYTHON) doc/plots/phase_noise.py
 	klayout -zz -r doc/plots/core_layout.py -rd gds=build/gds/qvco_core.gds \
 	  -rd out=doc/plots/core_layout.png
+
+# the datasheet's tables from the last make signoff: make datasheet RUN="CI's run of commit abc1234"
+datasheet: setup
+	@test -n "$(RUN)" || { echo "error: name the run, RUN=..." >&2; exit 1; }
+	$(PYTHON) -m ampquadlo.datasheet --run "$(RUN)" \
+	  --config signoff/ampquadlo.toml=build/signoff/ampquadlo/spec/values.csv \
+	  --config signoff/qvco_core.toml=build/signoff/qvco_core/spec/values.csv \
+	  --flow-log build/signoff/ampquadlo/spec/flow/tt/command.log --out doc/datasheet_tables.rst
 
 # block benches at one corner: make blocks CORNER=slow
 CORNER ?= tt

@@ -52,7 +52,7 @@ Table 2.1.
    0x0   CTRL    5     relock_en   1      read and write
    0x1   BAND    2:0   band        4      written with auto_band 0, reads the band in use
    0x2   TRIM    4:0   trim        16     written with auto_trim 0, reads the code in use
-   0x3   ICP     1:0   icp         01     read and write, reset set by IcpReset
+   0x3   ICP     1:0   icp         00     read and write, reset set by IcpReset
    0x4   STATUS  0     locked      0      read
    0x4   STATUS  1     lol_sticky  0      read, write 1 to clear
    0x4   STATUS  2     quad_pass   0      read
@@ -85,7 +85,7 @@ The steps are listed in Table 3.1, with lengths at 81.25 MHz.
    band search      four counts of 256 cycles, each after 8 to settle    about 1066 cycles
    lock wait        preset low, cp_en high                               64 cycles in window
    window check     vt_low and vt_high read once after lock              1 cycle
-   trim             two searches of five readings, 4 cycles a reading    42 cycles
+   trim             two searches of five readings, 3 cycles a reading    about 32 cycles
    ===============  ===================================================  ========================
 
 The preset slot follows the preset's settling at the slow corner (2.9 us to within
@@ -145,8 +145,8 @@ The parameters are listed in Table 5.1. The first four can be set at the top lev
    =============  ==============  =====  ==========================================
    PresetCycles   ampquadlo_ctrl  288    preset slot after QVCO start (3.5 us)
    LockTimeout    ampquadlo_ctrl  512    lock wait before it counts as not locked
-   TrimSettle     ampquadlo_ctrl  4      cycles from a code change to a reading
-   IcpReset       ampquadlo_ctrl  01     reset value of ICP
+   TrimSettle     ampquadlo_ctrl  3      cycles from a code change to a reading
+   IcpReset       ampquadlo_ctrl  00     reset value of ICP
    BiasCycles     sequencer       8      bias before QVCO start
    DividerDelay   sequencer       4      vco_en rise to div_rst_n release
    SeqCycles      sequencer       16     length of the sequence check

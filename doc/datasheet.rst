@@ -1,0 +1,244 @@
+=====================================================
+ampquadlo  2.56 to 2.656 GHz quadrature LO PLL
+=====================================================
+
+1. Features
+===========
+
+- Integer-N charge-pump PLL, N = 32, from an 80 to 83 MHz reference
+- I and Q straight from a parallel-coupled PMOS LC QVCO, with no divider in the LO path
+- Common-mode phase-error compensation at each coupling pair's source node
+- 5-bit trim of the I and Q coupling tails, run by the control logic after lock
+- On-chip I/Q phase monitor (CML XOR, RC filter, StrongARM comparator) with chopped
+  readings that cancel the gate's asymmetry and the comparator's offset
+- 3-bit capacitor bank per tank with an automatic band search, and a start-up
+  check that I leads Q
+- 2 MHz loop bandwidth, lock and trim within 19 us of enable
+- IHP SG13G2, 1.2 V +-5 %, -40 to 125 C
+
+2. Description
+==============
+
+The QVCO's two tanks are coupled through PMOS pairs whose gates see a small lag,
+so the mode with I leading Q is the only stable one. Each tank holds an sg13_lv
+MOS varactor and a 3-bit cap_cmim bank, and its coil (a pi model with a Q of 10)
+is outside the drawn core. A self-biased NMOS diode and a matching current source
+at each coupling pair's source node lower the second-harmonic impedance there, so
+that mismatch between the coupling transconductors turns into less phase error.
+The divider is a CML divide-by-2 on the I tank, with a matched dummy input on the
+Q tank, followed by four TSPC stages. A tri-state PFD, a current-steering pump
+with a replica branch held at vtune, and a passive second-order filter close the
+loop. Two comparators on vtune tell the logic when the loop has settled inside
+the window over which the loop gain is budgeted.
+
+After lock the monitor reads the sign of the I/Q error, and the logic runs two
+successive-approximation searches, with the XOR and comparator inputs exchanged
+in the second, and applies their rounded mean to the trim DAC. The block diagram
+is shown in Figure 2.1.
+
+.. code-block:: text
+
+   Figure 2.1  Block diagram
+
+    ref ──┬──────────────► pfd ──► cp ──► loop_filter ──┬── vtune ──► qvco_core ◄── coil x2
+          │                 ▲        ▲                  │               │ I      │ Q
+          │                 │        └── vt_preset ◄────┘               ├─► lo_buffer I ─┬─► LO outputs
+          │                 │                                           ├─► lo_buffer Q ─┤
+          │   div_tspc x4 ◄─┴─ cml2cmos ◄── div_cml (dummy input on Q) ◄┘                │
+          │                                                                              ▼
+          ├─► mon_comp ◄── mon_filter ◄── mon_xor ◄── mon_select ◄─────────── I and Q buffer outputs
+          │                                           mon_seq ◄──────────────  (sequence check)
+          └─► control logic: start-up sequence, band search, lock and window check, trim
+
+3. Pins
+=======
+
+The IP's pins are listed in Table 3.1. The analog top level and the control logic
+are joined by the nets of Table 3.2, which are not pins of the IP.
+
+.. table:: Table 3.1  Pins
+
+   ==========  =========  ===============================================================
+   pin         direction  function
+   ==========  =========  ===============================================================
+   vdd         supply     1.2 V supply of every block
+   vss         supply     ground
+   ref         input      80 to 83 MHz reference, CMOS levels
+   rst_n       input      asynchronous reset of the control logic, active low
+   reg_we      input      register write strobe, taken at the rising edge of ref
+   reg_addr    input      register address, 4 bits
+   reg_wdata   input      register write data, 8 bits
+   reg_rdata   output     register read data, 8 bits, follows reg_addr in the same cycle
+   loip, loin  output     I output of the LO buffer, CML, for a mixer load of 150 fF a node
+   loqp, loqn  output     Q output of the LO buffer, CML, 90 deg after I
+   vtune       analog     loop filter node, for observation only
+   ==========  =========  ===============================================================
+
+.. table:: Table 3.2  Nets between the control logic and the analog top level
+
+   ===========================  ====================================================
+   net                          function
+   ===========================  ====================================================
+   en, vco_en, cp_en, mon_en    bias, QVCO and buffers, pump, and monitor enables
+   preset                       holds vtune at the window's middle through vt_preset
+   div_rst_n                    holds the TSPC divider in reset while the QVCO is off
+   band[2:0], trim[4:0]         capacitor bank code and trim DAC code
+   icp[1:0], comp_en            pump current code and compensation enable
+   mon_swap                     exchanges the monitor's XOR and comparator inputs
+   div_out                      divided QVCO, 81.25 MHz in lock
+   in_window                    the PFD's pulse was shorter than about 1 ns
+   vt_low, vt_high              vtune below or above the lock window
+   comp_out                     the monitor comparator's decision, at each ref edge
+   seq                          I leads Q
+   ===========================  ====================================================
+
+4. Operating conditions
+=======================
+
+Every row of Section 5 holds at the three corners of Table 4.1. Outside CI, the
+block benches were also run at the crossings of these ranges (doc/crossings.rst).
+
+.. table:: Table 4.1  Corners
+
+   ======  ===========  =======  ===========  ========
+   corner  transistors  vdd (V)  temperature  passives
+   ======  ===========  =======  ===========  ========
+   tt      typical      1.20     27 C         typical
+   slow    ss           1.14     125 C        wcs
+   fast    ff           1.26     -40 C        bcs
+   ======  ===========  =======  ===========  ========
+
+5. Electrical characteristics
+=============================
+
+The tables of this section are generated by ampquadlo/datasheet.py from signoff's
+spec/values.csv of the run named in each caption. A row with mismatch samples gives
+its worst sample, and a row that is not met is marked. E is a figure from the
+transistors, with the QVCO core's merged extraction and every other block as its
+schematic with estimated wire loads. M is a figure from the loop model, fitted at
+that corner to E runs. The jitter is an estimate from the oscillator's impulse
+sensitivity function and .noise runs of each block. The lock time comes from the
+logic's RTL closed around the model, so it is an estimate of the same kind.
+
+.. include:: datasheet_tables.rst
+   :end-before: .. table:: Table P.1
+
+The limits and the way each figure is measured are listed in Table 5.1.
+
+.. table:: Table 5.1  Rows
+
+   ================  ===================================================================================
+   row               figure
+   ================  ===================================================================================
+   range_low         band 0 at the lock window's low edge (vt_preset's lower tap at that corner)
+   range_high        band 7 at the lock window's high edge
+   band_overlap      smallest overlap of adjacent bands inside the window
+   sequence          I leads Q from both signs of start-up, in every band at both edges
+   held_band_drift   room that the band search leaves, less the drift from -40 to 125 C with band held
+   iq_error          I/Q error at the buffer outputs after trim, 4 mismatch samples
+   iq_pass           quad_pass read from the co-simulated register
+   skew_sign         the first decision has the sign of a +-2 deg tank skew
+   skew_residual     error left after trimming a +2 deg and a -2 deg skew, the worse one
+   jitter            integrated 10 kHz to 40 MHz
+   bandwidth         unity-gain frequency furthest from 2 MHz over the sampled lock points
+   phase_margin      smallest over the sampled lock points
+   lock_time         enable to locked and trimmed, slowest of three cold starts (80, 81.25, 83 MHz)
+   spur              reference spur from the pump's ripple and the oscillator's gain
+   pump_mismatch     UP against DN current at vtune 0.30, 0.575 and 0.85 V
+   power             whole analog top level with the monitor on
+   lock, lock_typ.   the closed transistor loop reaches and holds lock at 2.6 GHz
+   model_agreement   largest vtune difference of model and transistors, share of the excursion
+   logic_*           self-checking bench of the logic, and its reset test in Icarus
+   flow_route,       the routed logic's violations and its worst setup and hold slack, each
+   setup_*, hold_*   corner timed alone with a 5 % derate
+   core_symmetry     I/Q error of the extracted core alone, nominal devices, trim at 16
+   ================  ===================================================================================
+
+model_agreement is not met at tt and slow. The transistors' vtune rises further
+than the model's over the first cycles after the phase step and settles about
+2 mV above it at tt. Three attempts to close the gap are recorded in the failure
+notes (3.8, 3.10 and 3.13), and the row is listed as unmet.
+
+6. Control
+==========
+
+6.1 Registers
+-------------
+
+A write is taken at the rising edge of ref while reg_we is high, and reg_rdata
+follows reg_addr in the same cycle. Unused bits and addresses read 0. The map is
+given in the table below, which is taken from the control logic's own document.
+
+.. include:: control_logic.rst
+   :start-after: Table 2.1  Register map
+   :end-before: 3. Sequence
+
+6.2 Start-up sequence
+---------------------
+
+Writing CTRL.en high starts the sequence. STATUS.busy stays high until the loop is
+locked and trimmed, or until a fail flag is set. The steps are listed in the table
+below, with their lengths at 81.25 MHz.
+
+.. include:: control_logic.rst
+   :start-after: Table 3.1  Start-up sequence
+   :end-before: The preset slot follows
+
+The whole sequence from enable to quad_pass takes the lock time of Table E.1 (the
+slowest of three cold starts at 80, 81.25 and 83 MHz). The special cases (a wrong
+sequence, a window check that fails, loss of lock) are described in the control
+logic's own document, Section 4.
+
+6.3 Calibration
+---------------
+
+The band search counts divider edges over 256 reference cycles in a 3-step binary
+search over the bank, and keeps whichever band of the bracketing pair counts
+closer to 256. After lock the window check confirms that vtune settled between
+the comparators' taps, or steps the band once. The trim then runs two searches of
+five decisions each, the second with mon_swap high, and applies the rounded mean
+of their codes. quad_pass is set when neither search ends at code 0 or 31, and
+trim_fail otherwise. comp_en low is a test mode in which quad_pass is never set,
+because the DAC then steps about 3 deg a code.
+
+7. Power
+========
+
+The analog figure comes from the power bench, which runs the whole analog top
+level on transistors at tt. The logic's figure is the routed logic's report_power
+at 83 MHz with the flow's default switching activity, so it is an estimate.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. table:: Table P.1
+
+8. Layout
+=========
+
+The QVCO core is drawn by a gdstk script from its netlist's sizes, with the kit's
+PCells for every device (Figure 8.1). The I tank is the mirror image of the Q tank
+and the trim DAC is one point-symmetric array with dummies at both ends of each
+row. The control logic is placed and routed by the kit's stock OpenROAD flow
+(Figure 8.2).
+
+.. figure:: plots/core_layout.png
+
+   Figure 8.1  The drawn QVCO core
+
+.. figure:: plots/routed_logic.png
+
+   Figure 8.2  The routed control logic
+
+9. Typical performance
+======================
+
+.. figure:: plots/tuning_curves.png
+
+   Figure 9.1  Tuning curves of the eight bands at tt (tune bench, E), with the lock window
+
+.. figure:: plots/lock_transient.png
+
+   Figure 9.2  Lock transient of the whole transistor loop at tt (loop bench, E), with the model over it
+
+.. figure:: plots/phase_noise.png
+
+   Figure 9.3  Phase noise at the output by source at tt (model bench, an estimate)
