@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach layout merged core varactor-cv clean
+.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach layout merged core varactor-cv flow div-clock clean
 
 all: signoff
 
@@ -72,6 +72,8 @@ plots: setup
 	$(PYTHON) doc/plots/phase_noise.py
 	klayout -zz -r doc/plots/core_layout.py -rd gds=build/gds/qvco_core.gds \
 	  -rd out=doc/plots/core_layout.png
+	klayout -zz -r doc/plots/routed_logic.py -rd gds=$(FLOW_GDS) \
+	  -rd out=doc/plots/routed_logic.png
 
 # block benches at one corner: make blocks CORNER=slow
 CORNER ?= tt
@@ -83,6 +85,18 @@ blocks: setup
 
 clean:
 	rm -rf build
+
+# the control logic through the kit's stock OpenROAD flow, into build/flow
+FLOW_GDS := build/flow/results/ihp-sg13g2/ampquadlo_ctrl/base/6_final.gds
+flow: setup
+	$(PYTHON) flow/run_flow.py
+
+# The divider clock record from a run that holds the tune bench:
+# make div-clock VALUES=build/signoff/ampquadlo/spec/values.csv RUN="commit abc1234, tune bench"
+VALUES ?= build/signoff/ampquadlo/spec/values.csv
+div-clock: setup
+	@test -n "$(RUN)" || { echo "error: name the run that wrote $(VALUES) with RUN=..."; exit 1; }
+	$(PYTHON) -m ampquadlo.flow div-clock $(VALUES) --run "$(RUN)"
 
 # Magic's extraction of the drawn core, then the project's own with its parallel fingers
 # merged, which the core's extracted key names through [vars] merged. The extraction runs

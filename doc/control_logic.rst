@@ -171,3 +171,41 @@ reference cycle, and each case checks its own outcome. A case that fails stays i
 and is listed with its reason in tests/cases/logic_known_misses.txt. The model
 bench runs the three cold starts again around the parameter set fitted at its
 corner to give the lock time.
+
+7. Implementation
+=================
+
+The logic is taken to a routed GDS by the kit's stock OpenROAD flow (ORFS, platform
+ihp-sg13g2) with flow/config.mk and flow/constraint.sdc. ``make flow`` runs
+flow/run_flow.py, which sets the clock periods and leaves every result in build/flow.
+Synthesis reads the SystemVerilog through the slang frontend of Yosys. The flow
+repairs timing at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty
+together, with 0.1 ns of hold margin.
+
+Both clocks are constrained 10 % faster than their fastest use, as given in Table 7.1.
+The divider clock is the highest output frequency of band 7 at the lock window's top
+at the fast corner (range_high), divided by N = 32. It is read from flow/div_clock.json,
+which ``make div-clock`` writes from the spec/values.csv of a run that holds the tune
+bench. The 10 % also covers vtune above the window's top, up to the pump's limit.
+
+.. table:: Table 7.1  Clocks
+
+   =====  =======  ===================  ===========================================
+   clock  port     period (ns)          from
+   =====  =======  ===================  ===========================================
+   ref    ref      10.953               top of the 80–83 MHz reference range, +10 %
+   div    div_out  9.968                2.91830 GHz / 32 (range_high, fast), +10 %
+   =====  =======  ===================  ===========================================
+
+Every other input and every output has a delay of 20 % of the ref period, against
+ref, with a sg13g2_buf_4 driver and a 10 fF load. The Gray count and div_rst_n cross
+between the domains with no hold check and a setup bound of one div period, with clock
+latency ignored, which keeps the Gray bits within one count of each other at the
+falling-edge flip-flops.
+
+The bench flow (benches/flow.py) runs the flow and then OpenSTA on the final netlist
+and the flow's extracted parasitics, with one corner's Liberty loaded at a time and a
+5 % derate (0.95 early, 1.05 late). It prints the detailed router's last violation
+count, the worst setup and hold slack at slow and fast, and the power from
+report_power at typical, with both clocks at 83 MHz as at lock and OpenSTA's default
+input activity.

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# run_flow.py   control logic through the stock ORFS flow
+# ==============================================================================
+
+import argparse
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ampquadlo import flow  # noqa: E402
+
+WORK = ROOT / "build" / "flow"
+DESIGN = "ampquadlo_ctrl"
+PLATFORM = "ihp-sg13g2"
+
+
+def folders(work=WORK):
+    tail = pathlib.Path(PLATFORM) / DESIGN / "base"
+    return {name: work / name / tail for name in ("results", "reports", "logs")}
+
+
+def clock_environment():
+    record = flow.read_record()
+    return {
+        "REF_PERIOD_NS": f"{flow.reference_period_ns():.4f}",
+        "DIV_PERIOD_NS": f"{flow.divider_period_ns(record):.4f}",
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--keep", action="store_true", help="continue a previous run")
+    args = parser.parse_args()
+
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        print("error: FLOW_HOME is not set", file=sys.stderr)
+        return 1
+    try:
+        clocks = clock_environment()
+    except flow.FlowError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if not args.keep and WORK.exists():
+        shutil.rmtree(WORK)
+
+    environment = dict(os.environ, PROJECT_ROOT=str(ROOT), **clocks)
+    command = ["make", "-f", f"{flow_home}/Makefile",
+               f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+               f"WORK_HOME={WORK}", "finish"]
+    print(" ".join(f"{key}={value}" for key, value in clocks.items()), " ".join(command), flush=True)
+    WORK.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(command, cwd=WORK, env=environment)
+    if done.returncode != 0:
+        print(f"error: the flow stopped with status {done.returncode}", file=sys.stderr)
+        return 1
+
+    results = folders()["results"]
+    for name in ("6_final.gds", "6_final.odb", "6_final.v", "6_final.spef"):
+        if not (results / name).is_file():
+            print(f"error: the flow left no {results / name}", file=sys.stderr)
+            return 1
+    print(f"results in {results}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
