@@ -16,17 +16,10 @@ sys.path.insert(0, str(ROOT / "flow"))
 import run_flow  # noqa: E402
 from ampquadlo import bench, fit, flow  # noqa: E402
 
-LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-LIBS = {
-    "slow":    LIBRARY / "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "fast":    LIBRARY / "sg13g2_stdcell_fast_1p32V_m40C.lib",
-    "typical": LIBRARY / "sg13g2_stdcell_typ_1p20V_25C.lib",
-}
 
-
-def sta(folder, lib, results, check, clocks):
+def sta(folder, libs, results, check, clocks):
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, STA_LIB=str(lib), STA_NETLIST=str(results / "6_final.v"),
+    environment = dict(os.environ, STA_LIB=libs, STA_NETLIST=str(results / "6_final.v"),
                        STA_SPEF=str(results / "6_final.spef"),
                        STA_SDC=str(ROOT / "flow" / "constraint.sdc"),
                        STA_OUT=str(folder), STA_CHECK=check, **clocks)
@@ -61,7 +54,7 @@ def main():
         clocks = run_flow.clock_environment()
         for corner in ("slow", "fast"):
             work = folder / "sta" / corner
-            sta(work, LIBS[corner], results, "timing", clocks)
+            sta(work, run_flow.variable(f"{corner.upper()}_LIB_FILES"), results, "timing", clocks)
             problems = flow.setup_problems(work / "check_setup.rpt")
             if problems:
                 raise flow.FlowError(f"check_setup at {corner}: {problems[0]}")
@@ -71,7 +64,7 @@ def main():
         # Power is read at typical with both clocks at the top reference frequency, as at lock.
         lock_period = f"{1e9 / max(fit.FREF_RANGE):.4f}"
         work = folder / "sta" / "power"
-        sta(work, LIBS["typical"], results, "power",
+        sta(work, run_flow.variable("TYP_LIB_FILES"), results, "power",
             {"REF_PERIOD_NS": lock_period, "DIV_PERIOD_NS": lock_period})
         figures["power_mw"] = flow.power_mw(work / "power.rpt")
 

@@ -33,27 +33,41 @@ def clock_environment():
     }
 
 
+def make(*targets):
+    """The ORFS command and its environment."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise flow.FlowError("FLOW_HOME is not set")
+    command = ["make", "-f", f"{flow_home}/Makefile",
+               f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={WORK}", *targets]
+    return command, dict(os.environ, PROJECT_ROOT=str(ROOT), **clock_environment())
+
+
+def variable(name):
+    """A setting as the flow sees it, from config.mk and the platform."""
+    command, environment = make(f"print-{name}")
+    done = subprocess.run(command, env=environment, cwd=ROOT, capture_output=True, text=True)
+    found = [line.split(":", 1)[1].strip() for line in done.stdout.splitlines()
+             if line.startswith(f"{name}:")]
+    if done.returncode != 0 or len(found) != 1 or not found[0]:
+        raise flow.FlowError(f"the flow gives no {name}: {done.stderr.strip()[-300:]}")
+    return found[0]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--keep", action="store_true", help="continue a previous run")
     args = parser.parse_args()
 
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        print("error: FLOW_HOME is not set", file=sys.stderr)
-        return 1
     try:
-        clocks = clock_environment()
+        command, environment = make("finish")
     except flow.FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if not args.keep and WORK.exists():
         shutil.rmtree(WORK)
 
-    environment = dict(os.environ, PROJECT_ROOT=str(ROOT), **clocks)
-    command = ["make", "-f", f"{flow_home}/Makefile",
-               f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-               f"WORK_HOME={WORK}", "finish"]
+    clocks = {name: environment[name] for name in ("REF_PERIOD_NS", "DIV_PERIOD_NS")}
     print(" ".join(f"{key}={value}" for key, value in clocks.items()), " ".join(command), flush=True)
     WORK.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(command, cwd=WORK, env=environment)

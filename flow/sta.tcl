@@ -5,7 +5,9 @@
 # sta -no_init -exit flow/sta.tcl, with STA_LIB, STA_NETLIST, STA_SPEF, STA_SDC, STA_OUT
 # and STA_CHECK (timing or power) set by benches/flow.py
 
-read_liberty $::env(STA_LIB)
+foreach lib $::env(STA_LIB) {
+  read_liberty $lib
+}
 read_verilog $::env(STA_NETLIST)
 link_design ampquadlo_ctrl
 read_spef $::env(STA_SPEF)
