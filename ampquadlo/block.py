@@ -9,6 +9,15 @@ import sys
 from ampquadlo import spice
 
 
+def prepare(folder, corner):
+    """Write the corner's header and the kit's cell include beside the deck, which
+    reaches both by relative names."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(spice.corner_header(corner))
+    (folder / "stdcells.spice").write_text(f'.include "{spice.stdcells()}"\n')
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a block bench deck at one corner.")
     parser.add_argument("deck", type=pathlib.Path)
@@ -18,9 +27,8 @@ def main(argv=None):
 
     text = options.deck.read_text()
     folder = options.out or spice.ROOT / "build" / "blocks" / options.deck.stem / options.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(spice.corner_header(options.corner))
     try:
+        prepare(folder, options.corner)
         log = spice.run(text, folder, name=options.deck.stem)
     except spice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -61,14 +61,16 @@ def corner_header(name):
     ])
 
 
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
 def ROOT_MODELS():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models"
+    return f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models"
 
 
 def stdcells():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return f"{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return f"{pdk_root()}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 # ------------------------------------------------------------------------------
@@ -76,8 +78,7 @@ def stdcells():
 # ------------------------------------------------------------------------------
 
 def write_spiceinit(folder):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/osdi"
     text = "\n".join([
         "set num_threads=1",
         "set ng_nomodcheck",

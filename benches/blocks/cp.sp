@@ -4,7 +4,7 @@ charge pump currents, matching and ripple
 * ==============================================================================
 
 .include corner.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 .include circuits/cp.spice
 .include circuits/pfd.spice
 .include circuits/loop_filter.spice

@@ -4,7 +4,7 @@ TSPC divider chain at 1.3 GHz
 * ==============================================================================
 
 .include corner.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 .include circuits/div_tspc.spice
 .include circuits/pfd.spice
 

@@ -6,7 +6,7 @@ mon_comp decisions, threshold and hysteresis behind mon_filter
 .include corner.spice
 .include circuits/mon_filter.spice
 .include circuits/mon_comp.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 
 * ------------------------------------------------------------------------------
 * Supply

@@ -5,7 +5,7 @@ mon_seq output for I leading and lagging Q, and its load on the LO taps
 
 .include corner.spice
 .include circuits/mon_seq.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 
 .param phase=90  en_start=0  ac_ip=0  ac_in=0  ac_qp=0  ac_qn=0
 .param lo_cm={vdd-0.3}  lo_amp=0.29  lo_freq=2.6e9

@@ -8,7 +8,7 @@ mon_xor phase slope and offset through mon_select and mon_filter
 .include circuits/mon_xor.spice
 .include circuits/mon_filter.spice
 .include circuits/mon_comp.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 
 .param phase=90  swap=0  swap_to=0  t_swap=1
 .param lo_cm={vdd-0.3}  lo_amp=0.29  lo_freq=2.6e9

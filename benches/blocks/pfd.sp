@@ -4,7 +4,7 @@ phase-frequency detector pulse widths and lock window
 * ==============================================================================
 
 .include corner.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 .include circuits/pfd.spice
 .include circuits/cp.spice
 .include circuits/div_tspc.spice

@@ -4,7 +4,7 @@ vtune preset and window comparators
 * ==============================================================================
 
 .include corner.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include stdcells.spice
 .include circuits/vt_preset.spice
 .include circuits/loop_filter.spice
 
