@@ -546,3 +546,53 @@ note 9.6), and every figure below is from the netlist that CI simulates.
        the schematic, 115.2 fF on Magic's netlist and 108.0 fF on the merged
        one, with rfmode and pre_layout kept.
      - make varactor-cv (tt, commit c9498d6) and failure note 9.5.
+
+8. Findings read again for the flow, the last fault and the crossings
+======================================================================
+
+The findings that the control logic's flow, the second circuit fault and the
+crossings of the specification's ranges close are given in Table 8.1, each
+with the run that covers it.
+
+.. list-table:: Table 8.1  R6, W3, Y4, Y5 and the divider clock of the flow
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R6
+     - The Gray count crosses from div_out into the reference's falling-edge
+       flip-flops, and a crossing left unconstrained by the flow could skew
+       its bits by more than a divider period.
+     - serious
+     - The crossing is bounded at one divider period with clock latency
+       ignored and no hold check, in both directions, and no same-domain
+       path is excluded. The longest Gray bit takes 0.34 ns against the
+       9.97 ns bound at slow.
+     - The flow bench (setup and hold rows at slow and fast, with a 5 %
+       derate) and the logic case r6_counter_crossing.
+   * - W3
+     - A pump slip that only shares charge leaves the spur 18 dB inside its
+       limit, so no row catches it.
+     - minor
+     - The fault pump_replica_short draws the DN servo's replica source
+       0.5 um long, the length of the PMOS replica beside it, in place of the
+       pump's 3 um. The servo then biases the pump for a stronger replica and
+       DN falls to about half of UP. Exchanging the servo's inputs was tried
+       first and turns it into positive feedback, which rails or latches with
+       the sweep's order and can crash the bench, so it makes no reliable
+       catch.
+     - pump_mismatch reads 57.6 to 65.0 % over the four samples at tt with
+       the patch against 1.3 to 3.8 % without, while the spur stays met
+       (-47.5 dBc at worst), and CI's fault run.
+   * - minor
+     - The flow's divider clock must come from the final core's top
+       frequency at fast, not from an earlier core's.
+     - minor
+     - flow/div_clock.json is written by make div-clock from the tune
+       bench's range_high at fast in a signoff run on the extracted core
+       (2.91830 GHz), and the SDC reads the period from it, 10 % faster.
+     - The flow bench reads the record at every run.
