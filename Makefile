@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach layout merged core varactor-cv clean
+.PHONY: all setup test signoff tables plots blocks loop-full params compensation compensation-samples reach crossings layout merged core varactor-cv clean
 
 all: signoff
 
@@ -115,11 +115,39 @@ compensation-samples: setup
 	  -D iq_mode=--compensation-samples --out build/compensation_samples
 
 # trim reach from mid-code with nominal devices: make reach CORNER=slow [COMP_EN=0]
-COMP_EN ?= 1
+COMP_EN    ?= 1
+CONFIG     ?= signoff/ampquadlo.toml
 REACH_MODE := --reach$(if $(filter 0,$(COMP_EN)), --comp-off)
+REACH_OUT  ?= build/reach/$(CORNER)$(if $(filter 0,$(COMP_EN)),_comp_off)
 reach: setup
-	signoff sim signoff/ampquadlo.toml skew --corner $(CORNER) -D skew_mode="$(REACH_MODE)" \
-	  --out build/reach/$(CORNER)$(if $(filter 0,$(COMP_EN)),_comp_off)
+	signoff sim $(CONFIG) skew --corner $(CORNER) -D skew_mode="$(REACH_MODE)" \
+	  --out $(REACH_OUT)
+
+# Reach, tune, pump (nominal devices) and div_cml's block bench once at each crossing,
+# one bench after another because each bench runs up to three ngspice processes itself.
+# A failed bench is reported at the end and does not stop the others.
+CROSSINGS      ?= slow_cold fast_hot slow_bcs fast_wcs
+CROSSINGS_DIR  := build/crossings
+crossings: setup
+	@status=0; \
+	for crossing in $(CROSSINGS); do \
+	  dir=$(CROSSINGS_DIR)/$$crossing; mkdir -p $$dir; \
+	  for bench in reach tune pump div_cml; do \
+	    echo "== $$crossing $$bench"; \
+	    case $$bench in \
+	      reach) $(MAKE) --no-print-directory reach CONFIG=benches/crossings.toml \
+	               CORNER=$$crossing REACH_OUT=$$dir/reach ;; \
+	      tune) signoff sim benches/crossings.toml tune --corner $$crossing --out $$dir/tune ;; \
+	      pump) signoff sim benches/crossings.toml pump --corner $$crossing --samples 0 \
+	              --out $$dir/pump ;; \
+	      div_cml) $(PYTHON) -m ampquadlo.block benches/blocks/div_cml.sp --corner $$crossing \
+	                 --out $$dir/div_cml ;; \
+	    esac > $$dir/$$bench.log 2>&1; \
+	    code=$$?; cat $$dir/$$bench.log; \
+	    if [ $$code != 0 ]; then echo "error: $$bench at $$crossing failed"; status=1; fi; \
+	  done; \
+	done; \
+	exit $$status
 
 # I/Q error of the QVCO core alone at one corner: make core CORNER=slow
 core: setup

@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ampquadlo.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 
 
 class SimulationError(RuntimeError):
@@ -23,20 +24,16 @@ class SimulationError(RuntimeError):
 # Corners
 # ------------------------------------------------------------------------------
 
-# crossings that the specification's ranges allow, run by hand outside CI
-EXTRA_CORNERS = {
-    "slow_cold":    {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    "fast_hot_low": {"process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    "tt_res_wcs":   {"process": "tt", "vdd": 1.2,  "temp": 27,  "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    "tt_res_bcs":   {"process": "tt", "vdd": 1.2,  "temp": 27,  "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-}
-
-
 def corners():
-    with open(LIMITS, "rb") as stream:
-        table = tomllib.load(stream)
-    found = {entry["name"]: entry for entry in table["corner"]}
-    found.update({name: {"name": name, **values} for name, values in EXTRA_CORNERS.items()})
+    """Every corner by name: the locked ones, then the crossings run outside CI."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+        for entry in table.get("corner", []):
+            if entry["name"] in found:
+                raise SimulationError(f"corner {entry['name']!r} defined twice ({path})")
+            found[entry["name"]] = entry
     return found
 
 
