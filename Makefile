@@ -125,12 +125,12 @@ reach: setup
 
 # Reach, tune, pump (nominal devices) and div_cml's block bench once at each crossing,
 # one bench after another because each bench runs up to three ngspice processes itself.
-# A failed bench is reported at the end and does not stop the others.
-CROSSINGS      ?= slow_cold fast_hot slow_bcs fast_wcs
-CROSSINGS_DIR  := build/crossings
+# The figures are judged at the end from the logs: make reach always exits 1, since the
+# skew rows are not printed in reach mode.
+CROSSINGS     ?= slow_cold fast_hot slow_bcs fast_wcs
+CROSSINGS_DIR := build/crossings
 crossings: setup
-	@status=0; \
-	for crossing in $(CROSSINGS); do \
+	@for crossing in $(CROSSINGS); do \
 	  dir=$(CROSSINGS_DIR)/$$crossing; mkdir -p $$dir; \
 	  for bench in reach tune pump div_cml; do \
 	    echo "== $$crossing $$bench"; \
@@ -143,11 +143,10 @@ crossings: setup
 	      div_cml) $(PYTHON) -m ampquadlo.block benches/blocks/div_cml.sp --corner $$crossing \
 	                 --out $$dir/div_cml ;; \
 	    esac > $$dir/$$bench.log 2>&1; \
-	    code=$$?; cat $$dir/$$bench.log; \
-	    if [ $$code != 0 ]; then echo "error: $$bench at $$crossing failed"; status=1; fi; \
+	    echo "exit $$?" >> $$dir/$$bench.log; cat $$dir/$$bench.log; \
 	  done; \
-	done; \
-	exit $$status
+	done
+	$(PYTHON) -m ampquadlo.crossings --runs $(CROSSINGS_DIR)
 
 # I/Q error of the QVCO core alone at one corner: make core CORNER=slow
 core: setup

@@ -21,12 +21,13 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(spice.corner_header(options.corner))
     try:
-        log = spice.run(text, folder, name=options.deck.stem)
+        log, cpu = spice.run_timed(text, folder, name=options.deck.stem)
     except spice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in spice.figures(log).items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -2,6 +2,8 @@
 # test_spice.py   ngspice raw files, logs and figures
 # ==============================================================================
 
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -168,3 +170,68 @@ def test_logical_lines_join_continuations_and_drop_comments():
 def test_logical_lines_refuse_a_leading_continuation():
     with pytest.raises(ValueError, match="continuation"):
         spice.logical_lines("* title\n+ w=1u\nR1 a b 1k\n")
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corner_file(path, *entries):
+    blocks = [f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
+              f'res = "{res}"\ncap = "{res}"\n' for name, process, vdd, temp, res in entries]
+    path.write_text("\n".join(blocks))
+    return path
+
+
+@pytest.fixture
+def corner_files(tmp_path, monkeypatch):
+    limits = corner_file(tmp_path / "limits.toml", ("slow", "ss", 1.14, 125, "wcs"))
+    crossings = corner_file(tmp_path / "crossings.toml", ("slow_bcs", "ss", 1.14, 125, "bcs"),
+                            ("fast_wcs", "ff", 1.26, -40, "wcs"))
+    monkeypatch.setattr(spice, "LIMITS", limits)
+    monkeypatch.setattr(spice, "CROSSINGS", crossings)
+    return limits, crossings
+
+
+def test_corners_read_locked_and_crossing_files(corner_files):
+    assert list(spice.corners()) == ["slow", "slow_bcs", "fast_wcs"]
+
+
+def test_corner_header_of_a_crossing(corner_files):
+    header = spice.corner_header("fast_wcs").splitlines()
+    assert header[1].endswith("cornerMOSlv.lib mos_ff")
+    assert header[2].endswith("cornerRES.lib res_wcs")
+    assert header[3].endswith("cornerCAP.lib cap_wcs")
+    assert header[4:6] == [".temp -40", ".param vdd=1.26"]
+
+
+def test_corner_header_keeps_passives_apart_from_transistors(corner_files):
+    slow, crossing = spice.corner_header("slow"), spice.corner_header("slow_bcs")
+    assert "mos_ss" in slow and "mos_ss" in crossing
+    assert "res_wcs" in slow and "res_bcs" in crossing
+
+
+def test_corner_defined_twice_fails(corner_files):
+    _, crossings = corner_files
+    corner_file(crossings, ("slow", "ss", 1.14, -40, "wcs"))
+    with pytest.raises(spice.SimulationError, match="twice"):
+        spice.corners()
+
+
+def test_unknown_corner_fails(corner_files):
+    with pytest.raises(spice.SimulationError, match="unknown corner"):
+        spice.corner_header("slow_hot")
+
+
+def test_missing_crossing_file_fails(corner_files, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CROSSINGS", tmp_path / "absent.toml")
+    with pytest.raises(FileNotFoundError):
+        spice.corners()
+
+
+def test_project_crossings_give_headers():
+    with open(spice.CROSSINGS, "rb") as stream:
+        names = [entry["name"] for entry in tomllib.load(stream)["corner"]]
+    assert len(names) == 4
+    for name in names:
+        assert spice.corner_header(name).startswith(f"* {name}\n")
