@@ -95,10 +95,24 @@ are joined by the nets of Table 3.2, which are not pins of the IP.
 4. Operating conditions
 =======================
 
-Every row of Section 5 holds at the three corners of Table 4.1. Outside CI, the
+The IP is specified over the range of Table 4.1.
+
+.. table:: Table 4.1  Operating range
+
+   ===========================  =================  =======================
+   quantity                     range              note
+   ===========================  =================  =======================
+   supply vdd                   1.14 to 1.26 V     1.2 V +-5 %
+   temperature                  -40 to 125 C
+   reference                    80 to 83 MHz       81.25 MHz gives 2.6 GHz
+   LO output                    2.56 to 2.656 GHz  N = 32
+   load on each LO output node  150 fF             a mixer's switch gates
+   ===========================  =================  =======================
+
+Every row of Section 5 holds at the three corners of Table 4.2. Outside CI, the
 block benches were also run at the crossings of these ranges (doc/crossings.rst).
 
-.. table:: Table 4.1  Corners
+.. table:: Table 4.2  Corners
 
    ======  ===========  =======  ===========  ========
    corner  transistors  vdd (V)  temperature  passives
@@ -211,6 +225,25 @@ at 83 MHz with the flow's default switching activity, so it is an estimate.
 .. include:: datasheet_tables.rst
    :start-after: .. table:: Table P.1
 
+The analog figure is 26.2 mA from the supply. The QVCO core's part of it is
+given below, from an operating point at tt of the schematic core, whose
+currents the later changes to its capacitors left as they were, and the rest
+of the analog blocks by difference from the power bench. These are
+estimates from one operating point, not bench rows.
+
+.. table:: Table 7.2  Supply current at tt by part
+
+   ==========================================================  ============
+   part                                                        current (mA)
+   ==========================================================  ============
+   QVCO core in all                                            18.07
+   compensation branches, two tanks                            7.44
+   trim DAC, 31 LSB of 79.7 uA and its 55 uA reference         2.53
+   coupling tails, two tanks                                   0.26
+   rest of the core (core tails, biases, bank, trim drivers)   7.84
+   every other analog block, by difference                     8.17
+   ==========================================================  ============
+
 8. Layout
 =========
 
@@ -233,12 +266,12 @@ row. The control logic is placed and routed by the kit's stock OpenROAD flow
 
 .. figure:: plots/tuning_curves.png
 
-   Figure 9.1  Tuning curves of the eight bands at tt (tune bench, E), with the lock window
+   Figure 9.1  Tuning curves of the eight bands at tt, with the lock window (tune bench, E, CI's run of commit 8f47238)
 
 .. figure:: plots/lock_transient.png
 
-   Figure 9.2  Lock transient of the whole transistor loop at tt (loop bench, E), with the model over it
+   Figure 9.2  Lock transient of the whole transistor loop at tt, with the model over it (loop bench, E and M, CI's run of commit 8f47238)
 
 .. figure:: plots/phase_noise.png
 
-   Figure 9.3  Phase noise at the output by source at tt (model bench, an estimate)
+   Figure 9.3  Phase noise at the output by source at tt (model bench, M, an estimate, CI's run of commit 8f47238)

@@ -596,3 +596,26 @@ with the run that covers it.
        bench's range_high at fast in a signoff run on the extracted core
        (2.91830 GHz), and the SDC reads the period from it, 10 % faster.
      - The flow bench reads the record at every run.
+   * - Y5
+     - Slow transistors with bcs passives carry about 1.5 times the
+       constant-gm current, which squeezes the trim DAC's cells and the
+       coupling tails, and fast transistors with wcs passives about two
+       thirds, the small swing that once stopped div_cml.
+     - minor
+     - None needed. At the four crossings (slow and cold, fast and hot at
+       1.14 V, slow with bcs passives, fast with wcs passives) the trim
+       reaches at least -6.98/+6.58 deg, every range row and the held-band
+       margin are met (smallest overlap 12.77 MHz and margin 3.35 MHz, both
+       slow with bcs passives), the nominal pump mismatch stays under
+       0.52 %, and div_cml divides by 2 within 0.0001 with at least 0.247 V
+       of output swing.
+     - make crossings (commit a9480fd, extracted core) and the crossings
+       document. No case is kept as a CI row, because none missed.
+   * - Y4
+     - With the flow bench and the last fault added, CI could pass the 90
+       minutes allowed with the drawn core and the flow.
+     - minor
+     - None needed. The configurations run side by side, and the flow bench
+       takes 365 s of CPU on two threads beside the analog benches.
+     - CI's run of commit 646b215 on a clean clone: 50 minutes, 16,931 s of
+       bench CPU, with the CPU table in the README.

@@ -24,12 +24,13 @@ control logic trims after lock.
 
 The QVCO core is drawn and every bench that holds it simulates the project's merged extraction of its
 layout (1.2). The other analog blocks are transistor schematics with junction areas and estimated wire
-loads. The control logic is SystemVerilog, simulated in Icarus, and has not been through the OpenROAD
-flow yet.
+loads. The control logic is SystemVerilog, simulated in Icarus and taken to a routed GDS by the kit's
+stock OpenROAD flow (1.8). The release's datasheet is `doc/datasheet.rst`, whose tables are generated
+from signoff's values by `ampquadlo/datasheet.py` (`make datasheet`).
 
 ### 1.1 Rows
 
-The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 950dc22, 2026-12-22):
+The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 646b215, 2026-12-22):
 SIGNOFF OPEN for the PLL's configuration and SIGNOFF PASS for the drawn core's. "E" marks a figure measured on the transistors with the
 drawn core extracted and the other blocks as schematics (signoff's table says "schematic" because only
 the core has a layout), and "M" one from the loop model fitted at that corner to such runs. A row with
@@ -61,18 +62,29 @@ at that corner.
 | phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 58.8 | 60.3 | 57.4 | M, model |
 | lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 18.94 | 18.93 | 18.95 | M, model and logic |
 | spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −78.3 | −73.8 | −83.1 | E, pump |
-| pump_mismatch (project) | UP/DN mismatch at 0.30–0.85 V, worst of 4 samples (%) | ≤ 5 | 3.77 | 3.39 | 4.10 | E, pump |
-| power | whole IP with the monitor on (mW) | ≤ 36 | 31.48 | | | E, power |
+| pump_mismatch (project) | UP/DN mismatch at vtune 0.30, 0.45, 0.575 and 0.85 V, worst of 4 samples (%) | ≤ 5 | 3.77 | 3.39 | 4.10 | E, pump |
+| power | whole analog top level with the monitor on (mW) | ≤ 36 | 31.48 | | | E, power |
+| | control logic at 83 MHz, report_power of the routed logic (mW, an estimate) | | 1.63 | | | flow |
 | lock_typical, lock | closed transistor loop locked | 1 | 1 | 1 | 1 | E, loop |
-| model_agreement | largest vtune difference, model against the transistors, share of its excursion (%) | ≤ 20 | 31.91 (unmet) | 23.10 (unmet) | 13.44 | E and M, loop |
+| model_agreement | largest vtune difference, model against the transistors, share of its excursion (%) | ≤ 20 | 31.91 (unmet) | 23.10 (unmet) | 11.56 | E and M, loop |
 | logic_bench | unlisted failures of the cocotb cases | 0 | 0 | | | logic (RTL around the model) |
 | logic_cases | cases run | ≥ 8 | 27 | | | logic |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
-| flow_route, setup_slow, hold_slow, setup_fast, hold_fast | OpenROAD flow of the logic | | not built | | | |
+| flow_route | detailed router's violations in the routed logic | ≤ 0 | 0 | | | flow |
+| setup_slow, hold_slow | worst setup and hold slack, slow Liberty alone, 5 % derate (ns) | ≥ 0 | 1.085, 0.236 | | | flow |
+| setup_fast, hold_fast | worst setup and hold slack, fast Liberty alone, 5 % derate (ns) | ≥ 0 | 2.944, 0.098 | | | flow |
 
-The three [[fault]] entries were caught: filter_resistor_short (the filter's zero resistor at a tenth of its length)
-fails phase_margin through the model bench, logic_quad_pass_kept (quad_pass not cleared at a sequence
-start) fails logic_bench, and dac_centroid_unmirrored fails the drawn core's layout comparison.
+The flow rows stand at tt because the flow bench runs once and times its own slow and fast corners.
+The four [[fault]] entries were caught: filter_resistor_short (the filter's zero resistor at a tenth of
+its length) fails phase_margin through the model bench, pump_replica_short (the DN servo's replica
+source drawn 0.5 µm long, the length of the PMOS replica beside it, in place of 3 µm) fails
+pump_mismatch, logic_quad_pass_kept (quad_pass not cleared at a sequence start) fails logic_bench, and
+dac_centroid_unmirrored fails the drawn core's layout comparison. With pump_replica_short the servo biases
+the pump for a stronger replica, DN falls to about half of UP and the mismatch reads 57.6 to 65.0 % over
+the four samples at tt, while the spur stays met at −47.5 dBc at worst (`signoff sim ... pump` at tt with
+the patch applied, commit 70631ee's circuits). Exchanging the servo's inputs was tried first: it turns
+the servo into positive feedback, which rails or latches with the sweep's order and can crash the bench,
+so it makes no reliable catch (design review table, W3).
 
 ### 1.2 The drawn QVCO core
 
@@ -173,23 +185,15 @@ On the schematic core the same cases gave a factor of 4.10/4.12/4.48 on the coup
 at least −7.38/+6.91° at slow with comp_en high (commit f09a9a3's circuits). With comp_en low the DAC
 steps about 3° a code, so comp_en low is a test mode outside the rows: the logic never sets quad_pass in
 it (logic case comp_en_low_trims_without_pass, doc/control_logic.rst). Over 8 mismatch samples at tt on
-the schematic core (`make compensation-samples`) the untrimmed error was 1.15° rms with comp_en high
-and 1.67° rms with it low, or 1.01° and 0.83° rms about each state's error with no mismatch, so a
-lowering of random mismatch is not resolved by 8 samples, and that run has not been repeated on the
-extracted core; it stays in the pending list as compensation.
+the extracted core (`make compensation-samples`, commit 61773a5) the untrimmed error was 1.13° rms with
+comp_en high and 1.04° rms with it low, or 1.13° and 0.95° rms about each state's error with no
+mismatch (1.15 and 1.67, or 1.01 and 0.83° rms on the schematic core). Random mismatch is therefore not
+lowered, which an rms over 8 samples could not resolve below about 25 % in any case, so the
+compensation is judged on the injected cases above, and the random error is what the trim removes
+(failure note 1.12).
 
-The supply current at tt is 26.2 mA (power bench, 31.48 mW). The QVCO core's share comes from an
-operating point at tt of the schematic core before the range of the issue before this one was merged,
-which changes no current.
-
-| part, tt | current (mA) |
-|---|---|
-| QVCO core in all | 18.07 |
-| compensation branches, two tanks | 7.44 |
-| trim DAC, 31 LSB of 79.7 µA and its 55 µA reference | 2.53 |
-| coupling tails, two tanks | 0.26 |
-| rest of the core (core tails, biases, bank and trim drivers), by difference | 7.84 |
-| every other block, by difference from the power bench | 8.17 |
+The supply current at tt is 26.2 mA (power bench, 31.48 mW). Its split by part, an estimate from one
+operating point, and the logic's power from the flow are in the datasheet's power section.
 
 ### 1.6 The closed loop on transistors
 
@@ -202,7 +206,8 @@ judged where its predicted CPU fits in 30 minutes, the run sized from the model'
 of the lock criterion's drift to spare (failure note 3.15), and otherwise the specification's split: a
 settling run with the QVCO and dividers behavioural and fitted at that corner, beside ten reference
 cycles of the whole transistor deck that must show 32 QVCO cycles a divider cycle and a correction of
-the right sign. Same run as the table:
+the right sign. Same run as the table, with the whole runs of CI's run of commit 950dc22 on the same
+circuits beside it:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -210,20 +215,25 @@ the right sign. Same run as the table:
 | start vtune from the lock vtune (mV), phase runs | +0.85, 2 | +0.28, 2 | +1.45, 1 |
 | release's distance from the first stage's clock edges (ps) | 176.5 | 185.0 | 190.8 |
 | model's lock and the run (reference cycles) | 46, 54 | 42, 50 | 54, 62 |
-| predicted CPU of the whole run (s), form that ran | 1477, whole | 1362, whole | 1765, whole |
-| whole run: final offset (ps), drift (ps a cycle), vtune (V) | 26.6, 0.28, 0.47213 | 18.8, 0.29, 0.41084 | 16.4, 0.68, 0.46091 |
-| model against the transistors: vtune (%), edge offsets (ps) | 31.91, 20.6 | 23.10, 17.2 | 13.44, 7.9 |
-| CPU of the whole loop bench with its fit (s) | 1746 | 1644 | 1882 |
+| predicted CPU of the whole run (s), form that ran | 2259, split | 2144, split | 2542, split |
+| settling run: final offset (ps), drift (ps a cycle), vtune (V), locked | −30.6, 0.36, 0.47029, 1 | −57.6, 0.44, 0.40814, 1 | −18.6, 0.29, 0.45962, 1 |
+| ten transistor cycles: count and sign right, offset first and last (ps) | 1, 1, 299.9 → 140.6 | 1, 1, 300.0 → 99.8 | 1, 1, 299.9 → 41.3 |
+| model against the transistors: vtune (%), edge offsets (ps) | 31.91, 8.9 | 23.10, 12.5 | 11.56, 3.8 |
+| CPU of the loop bench with its fit (s) | 1250 | 1234 | 1218 |
+| run of commit 950dc22, whole: predicted CPU (s), final offset (ps), drift (ps a cycle) | 1477, 26.6, 0.28 | 1362, 18.8, 0.29 | 1765, 16.4, 0.68 |
+| run of commit 950dc22, whole: agreement (%), CPU of the bench (s) | 31.91, 1746 | 23.10, 1644 | 13.44, 1882 |
 
 The form follows the predicted CPU, which is read from the phase runs' own CPU and so moves with the
-load on the machine: in CI's run of commit 8f47238 fast was predicted at 1875 s and ran the split,
-which locked with 11.56 % agreement, and in the run of commit 950dc22 above it was predicted at 1765 s
-and ran whole.
+load on the machine. In the run of commit 950dc22 every corner was predicted under 1800 s and ran
+whole. In the run of commit 646b215 the flow bench and the pump fault ran beside the phase runs, every
+prediction passed 1800 s, and every corner ran the split, which locked at each.
 
 `doc/plots/lock_transient.png` shows the whole loop at tt from CI's run of commit 8f47238, with the model
 over it (extracted core and model). The row model_agreement has had three recorded attempts (failure
-notes 3.8, 3.10 and 3.13). On the extracted core it is unmet at tt and slow and met at fast. The transistors' vtune rises further than the model's over the
-first cycles after the phase step and settles about 2 mV above it at tt.
+notes 3.8, 3.10 and 3.13). On the extracted core it is unmet at tt and slow and met at fast, in both
+forms. The transistors' vtune rises further than the model's over the first cycles after the phase step
+and settles about 2 mV above it at tt. It is the one row listed as unmet, and out_of_reach is set in the
+locked rows at their next review from those records.
 
 With the timing run's release moved by half a QVCO period at tt (loop bench option `--release-shift=0.5`,
 commit 42ac7e0 on an earlier core, schematic) the later runs released the divider within 0.6 ps of the
@@ -240,6 +250,63 @@ and 53 cycles, both locked), and the first core's whole runs locked at every cor
 17 to 25 mV above the source-held lock values, which led to taking every lock point from runs driven
 through the filter (review V2).
 
+### 1.8 The control logic through the OpenROAD flow
+
+`flow/run_flow.py` (`make flow`) takes the control logic from `rtl/` through the kit's stock OpenROAD
+flow in `$FLOW_HOME`, platform ihp-sg13g2, with `flow/config.mk` and `flow/constraint.sdc`, and leaves
+every result in `build/flow`. Synthesis reads the SystemVerilog through Yosys's slang frontend, and the
+flow repairs timing at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty together, which
+lie outside the project's 1.14 and 1.26 V. The flow's `make lvs` fails as installed, so the script does
+not run it, and the routed logic has no layout comparison. The clocks are given below.
+
+| clock | period (ns) | from |
+|---|---|---|
+| ref | 10.953 | 83 MHz, the top of the reference range (`ampquadlo/fit.py`), 10 % faster |
+| div (div_out) | 9.968 | band 7 at the window's top at fast, 2.91830 GHz, divided by 32, 10 % faster |
+
+The divider clock is read from `flow/div_clock.json`, which `make div-clock` writes from the tune bench's
+range_high at fast (here CI's run of commit 950dc22 on the extracted core). The Gray count and div_rst_n
+cross between the domains with a setup bound of one divider period, clock latency ignored, and no hold
+check, and every other port has 20 % of the ref period against ref. The bench flow then times the
+routed netlist with the flow's parasitics in OpenSTA, one corner's Liberty at a time, with a 5 % derate
+(0.95 early, 1.05 late), and reads the power at typical with both clocks at 83 MHz. The figures of CI's
+run of commit 646b215 are given below.
+
+| figure | value |
+|---|---|
+| route violations | 0 |
+| worst setup and hold slack at slow (ns) | 1.085, 0.236 |
+| worst setup and hold slack at fast (ns) | 2.944, 0.098 |
+| standard cells (fill not counted), cell area (µm²) | 1508, 22943 |
+| core and die area (µm², utilisation 0.437) | 52472, 71158 |
+| power at 83 MHz, OpenSTA's default activity (mW, an estimate) | 1.63 |
+| flow's wall time, bench CPU (s) | 301, 365 |
+
+`doc/plots/routed_logic.png` is rendered from the routed GDS by `doc/plots/routed_logic.py`.
+
+### 1.9 Crossings
+
+`make crossings` runs, outside CI, the trim reach, the tune bench, the pump bench (nominal devices) and
+div_cml's block bench once at each crossing of the specification's ranges: slow transistors at −40 °C,
+fast transistors at 125 °C and 1.14 V, slow transistors with bcs passives (1.14 V, 125 °C) and fast
+transistors with wcs passives (1.26 V, −40 °C). The crossings are corners of `benches/crossings.toml`,
+which includes the signoff configuration, and the block benches read the same entries. Every figure
+was met (commit a9480fd, extracted core), so no circuit changed and no crossing is kept as a CI row. The
+tightest are at slow with bcs passives: a trim reach of −6.98/+6.58°, an overlap of 12.77 MHz and a
+held-band margin of 3.35 MHz. `doc/crossings.rst` gives every figure with its run.
+
+### 1.10 Release
+
+`signoff run --release` was run once on each configuration, side by side, on a clean clone of commit
+646b215 after CI's run of the same commit. The drawn core's configuration gave SIGNOFF PASS: DRC, the
+layout comparison, the extraction, core_symmetry at every corner and its fault. The PLL's configuration
+gave SIGNOFF FAIL, and the only item that failed is model_agreement, unmet at tt and slow (31.91 and
+23.10 %, 11.56 % at fast). A release admits no open row, and out_of_reach, the locked rows' key that
+lets a row measured as out of reach stand at a release, is not set for it yet. Every other row passed
+(26 of 27) and its three faults were caught. The records of the row's three attempts are failure notes
+3.8, 3.10 and 3.13, and it stays in `signoff/pending` until out_of_reach is set at the locked rows' next
+review. Every other row of the specification is built and met, so the pending list holds that row alone.
+
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending` with their reasons, and CI prints that list.
 
@@ -248,7 +315,8 @@ Rows that are not met, and every part of the specification that is not built yet
 The project needs the `signoff` command (the project's sign-off, installed on the machine), ngspice 45
 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 (for the logic bench and the trim logic
 that the iq and skew benches co-simulate through ngspice's d_cosim), KLayout (the kit's PCells and DRC),
-Magic and Netgen (signoff's extraction and layout comparison), Python 3.11 and make. Only SIGNOFF PASS
+Magic and Netgen (signoff's extraction and layout comparison), the stock OpenROAD flow with OpenROAD,
+Yosys and OpenSTA under `$FLOW_HOME` (the control logic's flow bench), bc, Python 3.11 and make. Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make signoff     # main job: set-up, the drawn core and its extraction, then signoff on every configuration
@@ -261,29 +329,33 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
-CI's run of commit 950dc22 on a clean clone with an empty HOME, with nothing beside it on 8 cores,
-took 60 minutes with both configurations side by side, within the 90 minutes that the drawn core allows
-and at the 60 aimed at. The set-up and the 351 tests took under a minute and the layout, extraction and
-merge seconds. The PLL's configuration took 3168 s for its rows and 434 s for its two faults, and the
-drawn core's configuration ran DRC, the layout comparison, its extraction, its three core runs (170 s)
-and its fault beside it. signoff starts the benches in the order of the locked rows, so the loop bench
-starts about 30 minutes in, and its three whole transistor runs end the rows.
+CI's run of commit 646b215 on a clean clone with an empty HOME, with nothing beside it on 8 cores,
+took 50 minutes with both configurations side by side, within the 90 minutes that the drawn core and
+the flow allow and inside the 60 aimed at. The set-up and the 428 tests took under a minute and the
+layout, extraction and merge seconds. The PLL's configuration took 2468 s for its rows and 502 s for its
+three faults, and the drawn core's configuration ran DRC (26 s), the layout comparison and its
+extraction (4 s each), its three core runs (180 s) and its fault (15 s) beside it. signoff starts the
+benches in the order of the locked rows, so the loop bench starts about 25 minutes in, and its three
+runs end the rows. Every loop corner ran the split in this run (1.6), which is why the loop bench took
+less CPU than in the run of commit 950dc22 (60 minutes), where every corner ran whole.
 
-The CPU of each bench in that run is given below, beside CI's run of commit 27f4cbe on the schematic
-core; the faults' runs are not in the CPU report, which reads the rows' runs only.
+The CPU of each bench in that run is given below, beside CI's run of commit 950dc22 on the same circuits
+and CI's run of commit 27f4cbe on the schematic core. The faults' runs are not in the CPU report, which
+reads the rows' runs only.
 
-| bench | runs | CPU of a run on the extracted core (s) | all runs, extracted core (s) | all runs, schematic core, commit 27f4cbe (s) |
-|---|---|---|---|---|
-| iq | 12 | 256–380 | 3726 | 4984 |
-| loop | 3 | 1746 at tt, 1644 at slow and 1882 at fast, all whole | 5272 | 4686 (split at tt) |
-| model | 3 | 579–960 | 2161 | 2049 |
-| skew | 3 | 600–853 | 2095 | 2283 |
-| tune | 3 | 628–718 | 2045 | 2789 |
-| pump | 12 | 72–112 | 1045 | 1042 |
-| logic | 1 | 22 | 22 | 26 |
-| power | 1 | not printed (a plain deck) | | |
-| core (drawn core's configuration) | 3 | 70–73 | 212 | 51–55 a run on the schematic core (commit 8acbb7f) |
-| all | | | 16,578 | 17,860 |
+| bench | runs | CPU of a run, commit 646b215 (s) | all runs, commit 646b215 (s) | all runs, commit 950dc22 (s) | all runs, schematic core, commit 27f4cbe (s) |
+|---|---|---|---|---|---|
+| iq | 12 | 262–427 | 4135 | 3726 | 4984 |
+| loop | 3 | 1250 at tt, 1234 at slow and 1218 at fast, all split | 3703 | 5272 (all whole) | 4686 (split at tt) |
+| model | 3 | 650–1148 | 2481 | 2161 | 2049 |
+| skew | 3 | 701–958 | 2379 | 2095 | 2283 |
+| tune | 3 | 770–865 | 2468 | 2045 | 2789 |
+| pump | 12 | 78–121 | 1131 | 1045 | 1042 |
+| flow | 1 | 365 | 365 | | |
+| logic | 1 | 28 | 28 | 22 | 26 |
+| power | 1 | not printed (a plain deck) | | | |
+| core (drawn core's configuration) | 3 | 78–82 | 240 | 212 | 51–55 a run on the schematic core (commit 8acbb7f) |
+| all | | | 16,931 | 16,578 | 17,860 |
 
 Longer runs and generated files are make targets:
 
@@ -299,8 +371,12 @@ Longer runs and generated files are make targets:
 | `make compensation-samples` | untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt |
 | `make reach CORNER=slow [COMP_EN=0]` | I/Q error at trim codes 0, 16 and 31 with nominal devices |
 | `make blocks CORNER=slow` | every block bench at one corner |
+| `make crossings` | the trim reach, tune, pump and div_cml benches at the four crossings of the specification's ranges, judged at the end |
+| `make flow` | the control logic through the stock OpenROAD flow into `build/flow` (the flow bench runs it in CI) |
+| `make div-clock VALUES=... RUN=...` | the flow's divider-clock record `flow/div_clock.json` from a signoff run's values.csv |
+| `make datasheet RUN=...` | the datasheet's tables `doc/datasheet_tables.rst` from the last make signoff |
 | `make tables` | the gm/ID and delay tables |
-| `make plots` | the plots in `doc/plots/` from the last signoff run |
+| `make plots` | the plots in `doc/plots/` from the last signoff run and the built layouts |
 
 make reach and make compensation-samples end with signoff's note that the iq or skew rows were not
 measured, because those modes print record figures and no row figure.
@@ -311,10 +387,11 @@ measured, because those modes print record figures and no row figure.
 |---|---|
 | circuits/ | one block a file as a SPICE subcircuit, and the top level `ampquadlo.spice` |
 | rtl/ | the control logic, one SystemVerilog module a file (`ampquadlo_ctrl.sv` is the top) |
-| benches/ | signoff benches (`tune.py`, `loop.py` for the model and loop benches, `iq.py` for the iq and skew benches with `iq_trim.sv`, `pump.py`, `logic.py`, `power.sp`, and `core.py` for the drawn core), the varactor C-V comparison (`varactor_cv.py`), the behavioural reference loop and the block benches in `benches/blocks/` |
-| ampquadlo/ | the loop model (`loopmodel.py`, `plant.py`, `loopgain.py`), its fits (`fit.py`, `characterise.py`), the measurement code, the noise estimate, the merge of the core's extraction (`merge.py`) and run helpers |
+| benches/ | the crossings configuration (`crossings.toml`), signoff benches (`flow.py` for the flow, `tune.py`, `loop.py` for the model and loop benches, `iq.py` for the iq and skew benches with `iq_trim.sv`, `pump.py`, `logic.py`, `power.sp`, and `core.py` for the drawn core), the varactor C-V comparison (`varactor_cv.py`), the behavioural reference loop and the block benches in `benches/blocks/` |
+| ampquadlo/ | the loop model (`loopmodel.py`, `plant.py`, `loopgain.py`), its fits (`fit.py`, `characterise.py`), the measurement code, the noise estimate, the merge of the core's extraction (`merge.py`), the flow's records and report readers (`flow.py`), the crossings' judge (`crossings.py`), the datasheet's tables (`datasheet.py`) and run helpers |
 | tables/ | the gm/ID and delay sweep and its generated tables |
+| flow/ | the control logic's ORFS configuration, its constraints, the script that runs it, the OpenSTA script and the divider-clock record |
 | layout/ | the gdstk script of the drawn QVCO core and the KLayout script that makes its device cells from the kit's PCells |
 | signoff/ | the configurations of the PLL (models) and of the drawn core (analog), the locked limits and the pending list |
-| doc/ | control logic, model, design review table, failure notes, plots |
+| doc/ | datasheet and its generated tables, control logic, model, crossings, design review table, failure notes, plots |
 | tests/ | unit tests of the measurement code, the logic's cocotb cases and reset test (`tests/logic/`), its listed misses (`tests/cases/`) and the planted faults (`tests/faults/`) |
