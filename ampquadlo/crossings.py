@@ -33,17 +33,6 @@ class Check:
 # Limits
 # ------------------------------------------------------------------------------
 
-def spec_rows(config):
-    """Every [[spec]] row of a configuration and of the files it includes."""
-    config = pathlib.Path(config)
-    with open(config, "rb") as stream:
-        table = tomllib.load(stream)
-    rows = []
-    if "include" in table:
-        rows += spec_rows(spice.ROOT / table["include"])
-    return rows + table.get("spec", [])
-
-
 def bench_limits(bench, rows):
     """(figure, min, max) of the rows that judge a signoff bench's own figures."""
     limits = []
@@ -131,7 +120,7 @@ def main(argv=None):
     if not crossings:
         print(f"error: no crossing in {options.config}", file=sys.stderr)
         return 1
-    failed = report(options.runs, crossings, spec_rows(options.config))
+    failed = report(options.runs, crossings, list(spice.spec_rows(options.config).values()))
     print(f"{failed} figure(s) missed or missing" if failed else "every figure met its limit")
     return 1 if failed else 0
 

@@ -46,18 +46,10 @@ class DatasheetError(Exception):
 
 def load_rows(config):
     """Every [[spec]] row of a configuration, those of its included files first."""
-    path = pathlib.Path(config)
     try:
-        data = tomllib.loads(path.read_text())
+        return spice.spec_rows(config)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    rows = {}
-    include = data.get("include", [])
-    for name in [include] if isinstance(include, str) else include:
-        rows.update(load_rows(spice.ROOT / name))
-    for row in data.get("spec", []):
-        rows[row["name"]] = row
-    return rows
+        raise DatasheetError(f"{config}: {error}") from None
 
 
 def read_values(path):

@@ -10,10 +10,9 @@ import pathlib
 import re
 import sys
 
-from ampquadlo import bench, fit
+from ampquadlo import bench, fit, spice
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-RECORD = ROOT / "flow" / "div_clock.json"
+RECORD = spice.ROOT / "flow" / "div_clock.json"
 GENERATOR = "python -m ampquadlo.flow div-clock"
 
 # Both clocks are constrained 10 % faster than their fastest use. For the divider
@@ -135,8 +134,9 @@ def worst_slack(report):
     return min(slacks)
 
 
-def setup_problems(report):
-    """Lines of OpenSTA's check_setup -verbose: unclocked or unconstrained points, loops."""
+def listed_problems(report):
+    """Lines of a report that lists only problems: check_setup -verbose (unclocked or
+    unconstrained points, loops) or report_check_types -violators."""
     return [line.strip() for line in _read(report).splitlines() if line.strip()]
 
 

@@ -37,6 +37,19 @@ def corners():
     return found
 
 
+def spec_rows(config):
+    """Every [[spec]] row of a configuration by name, those of its included files first."""
+    with open(config, "rb") as stream:
+        table = tomllib.load(stream)
+    rows = {}
+    include = table.get("include", [])
+    for name in [include] if isinstance(include, str) else include:
+        rows.update(spec_rows(ROOT / name))
+    for row in table.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
 def corner_header(name):
     """The model, temperature and supply lines of a corner, as signoff writes them."""
     try:

@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
 import run_flow  # noqa: E402
-from ampquadlo import bench, fit, flow  # noqa: E402
+from ampquadlo import bench, flow  # noqa: E402
 
 
 def sta(folder, libs, results, check, clocks):
@@ -55,14 +55,15 @@ def main():
         for corner in ("slow", "fast"):
             work = folder / "sta" / corner
             sta(work, run_flow.variable(f"{corner.upper()}_LIB_FILES"), results, "timing", clocks)
-            problems = flow.setup_problems(work / "check_setup.rpt")
-            if problems:
-                raise flow.FlowError(f"check_setup at {corner}: {problems[0]}")
+            for report in ("check_setup.rpt", "electrical.rpt"):
+                problems = flow.listed_problems(work / report)
+                if problems:
+                    raise flow.FlowError(f"{report} at {corner}: {problems[0]}")
             figures[f"setup_slack_{corner}_ns"] = flow.worst_slack(work / "setup.rpt")
             figures[f"hold_slack_{corner}_ns"] = flow.worst_slack(work / "hold.rpt")
 
         # Power is read at typical with both clocks at the top reference frequency, as at lock.
-        lock_period = f"{1e9 / max(fit.FREF_RANGE):.4f}"
+        lock_period = f"{flow.reference_period_ns(margin=0.0):.4f}"
         work = folder / "sta" / "power"
         sta(work, run_flow.variable("TYP_LIB_FILES"), results, "power",
             {"REF_PERIOD_NS": lock_period, "DIV_PERIOD_NS": lock_period})

@@ -208,4 +208,6 @@ and the flow's extracted parasitics, with one corner's Liberty loaded at a time 
 5 % derate (0.95 early, 1.05 late). It prints the detailed router's last violation
 count, the worst setup and hold slack at slow and fast, and the power from
 report_power at typical, with both clocks at 83 MHz as at lock and OpenSTA's default
-input activity.
+input activity. It fails when check_setup lists an unclocked or unconstrained
+point, or when a net breaks the Liberty's slew, capacitance or fanout limit, at
+either corner.

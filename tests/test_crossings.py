@@ -4,7 +4,7 @@
 
 import pytest
 
-from ampquadlo import crossings
+from ampquadlo import crossings, spice
 
 LIMITS = """
 [[corner]]
@@ -75,12 +75,12 @@ def run(tmp_path, config, texts, capsys):
 
 
 def test_rows_follow_the_include(config):
-    names = [row["name"] for row in crossings.spec_rows(config)]
+    names = list(spice.spec_rows(config))
     assert names == ["range_low", "range_high", "skew_residual", "pump_mismatch"]
 
 
 def test_bench_limits_keep_their_own_bench(config):
-    rows = crossings.spec_rows(config)
+    rows = list(spice.spec_rows(config).values())
     assert crossings.bench_limits("tune", rows) == [("fmin_ghz", None, 2.54), ("fmax_ghz", 2.67, None)]
     assert crossings.bench_limits("pump", rows) == [("mismatch_pct", None, 5)]
 

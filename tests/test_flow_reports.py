@@ -160,14 +160,14 @@ def test_worst_slack_missing(tmp_path):
         flow.worst_slack(tmp_path / "setup.rpt")
 
 
-def test_setup_problems(tmp_path):
+def test_listed_problems(tmp_path):
     path = tmp_path / "check_setup.rpt"
     with pytest.raises(flow.FlowError):
-        flow.setup_problems(path)
+        flow.listed_problems(path)
     path.write_text("\n")
-    assert flow.setup_problems(path) == []
+    assert flow.listed_problems(path) == []
     path.write_text("Warning: There is 1 unclocked register/latch pin.\n  u_sync.stage1[0]/CLK\n")
-    assert len(flow.setup_problems(path)) == 2
+    assert len(flow.listed_problems(path)) == 2
 
 
 # ------------------------------------------------------------------------------
