@@ -52,7 +52,7 @@ signoff: merged
 	  echo; echo "Results of $$name:"; \
 	  cat build/signoff/$$name/spec/table.md || status=1; \
 	done; \
-	echo; $(PYTHON) -m ampquadlo.cpu_report || status=1; \
+	echo; $(PYTHON) -m ampquadlo.runs.cpu_report || status=1; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -78,7 +78,7 @@ plots: setup
 # the datasheet's tables from the last make signoff: make datasheet RUN="CI's run of commit abc1234"
 datasheet: setup
 	@test -n "$(RUN)" || { echo "error: name the run, RUN=..." >&2; exit 1; }
-	$(PYTHON) -m ampquadlo.datasheet --run "$(RUN)" \
+	$(PYTHON) -m ampquadlo.runs.datasheet --run "$(RUN)" \
 	  --config signoff/ampquadlo.toml=build/signoff/ampquadlo/spec/values.csv \
 	  --config signoff/qvco_core.toml=build/signoff/qvco_core/spec/values.csv \
 	  --flow-log build/signoff/ampquadlo/spec/flow/tt/command.log --out doc/datasheet_tables.rst
@@ -88,7 +88,7 @@ CORNER ?= tt
 blocks: setup
 	@for deck in benches/blocks/*.sp; do \
 	  echo "== $$deck $(CORNER)"; \
-	  $(PYTHON) -m ampquadlo.block $$deck --corner $(CORNER) || exit 1; \
+	  $(PYTHON) -m ampquadlo.runs.block $$deck --corner $(CORNER) || exit 1; \
 	done
 
 clean:
@@ -104,14 +104,14 @@ flow: setup
 VALUES ?= build/signoff/ampquadlo/spec/values.csv
 div-clock: setup
 	@test -n "$(RUN)" || { echo "error: name the run that wrote $(VALUES) with RUN=..."; exit 1; }
-	$(PYTHON) -m ampquadlo.flow div-clock $(VALUES) --run "$(RUN)"
+	$(PYTHON) -m ampquadlo.runs.flow div-clock $(VALUES) --run "$(RUN)"
 
 # Magic's extraction of the drawn core, then the project's own with its parallel fingers
 # merged, which the core's extracted key names through [vars] merged. The extraction runs
 # with merged empty because signoff extract copies the netlist that the key names.
 merged: layout
 	signoff extract signoff/qvco_core.toml qvco_core -D merged=
-	$(PYTHON) -m ampquadlo.merge qvco_core
+	$(PYTHON) -m ampquadlo.measurement.merge qvco_core
 
 # the whole transistor loop for 1.2 us from 20 mV below lock: make loop-full CORNER=tt
 loop-full: setup
@@ -121,7 +121,7 @@ loop-full: setup
 # the typical parameter set of the logic bench, fitted by the model bench at tt
 params: setup
 	signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
-	$(PYTHON) -m ampquadlo.plant build/params ampquadlo/data/model_tt.json
+	$(PYTHON) -m ampquadlo.model.plant build/params ampquadlo/data/model_tt.json
 
 # untrimmed I/Q error of each injected mismatch with comp_en high and low, nominal devices
 CORNERS ?= tt slow fast
@@ -162,13 +162,13 @@ crossings: setup
 	      tune) signoff sim benches/crossings.toml tune --corner $$crossing --out $$dir/tune ;; \
 	      pump) signoff sim benches/crossings.toml pump --corner $$crossing --samples 0 \
 	              --out $$dir/pump ;; \
-	      div_cml) $(PYTHON) -m ampquadlo.block benches/blocks/div_cml.sp --corner $$crossing \
+	      div_cml) $(PYTHON) -m ampquadlo.runs.block benches/blocks/div_cml.sp --corner $$crossing \
 	                 --out $$dir/div_cml ;; \
 	    esac > $$dir/$$bench.log 2>&1; \
 	    echo "exit $$?" >> $$dir/$$bench.log; cat $$dir/$$bench.log; \
 	  done; \
 	done
-	$(PYTHON) -m ampquadlo.crossings --runs $(CROSSINGS_DIR)
+	$(PYTHON) -m ampquadlo.runs.crossings --runs $(CROSSINGS_DIR)
 
 # I/Q error of the QVCO core alone at one corner: make core CORNER=slow
 core: setup

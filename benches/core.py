@@ -6,7 +6,8 @@
 import dataclasses
 
 import iq
-from ampquadlo import bench, measure, trim
+from ampquadlo.measurement import measure, trim
+from ampquadlo.runs import bench
 
 # blocks around the core that this configuration does not hold as cells
 OUTSIDE = ("bias", "coil", "lo_buffer", "loop_filter")

@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
 import run_flow  # noqa: E402
-from ampquadlo import bench, flow  # noqa: E402
+from ampquadlo.runs import bench, flow  # noqa: E402
 
 
 def sta(folder, libs, results, check, clocks):

@@ -9,7 +9,9 @@ import pathlib
 import re
 import subprocess
 
-from ampquadlo import bench, characterise, fit, logicbench, measure, spice, trim
+from ampquadlo.measurement import characterise, measure, trim
+from ampquadlo.model import fit
+from ampquadlo.runs import bench, logicbench, spice
 
 # ------------------------------------------------------------------------------
 # Run plan

@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 
-from ampquadlo.logicbench import BenchError, check_inputs, cocotb_cases, reset_test
+from ampquadlo.runs.logicbench import BenchError, check_inputs, cocotb_cases, reset_test
 
 
 def main():

@@ -10,8 +10,9 @@ import sys
 
 import numpy as np
 
-from ampquadlo import (bench, characterise, fit, logicbench, loopgain, measure, noise, plant,
-                       pump, transistor)
+from ampquadlo.measurement import characterise, measure, pump, transistor
+from ampquadlo.model import fit, loopgain, noise, plant
+from ampquadlo.runs import bench, logicbench
 
 FREF = bench.FREF
 TARGET_BANDWIDTH = 2e6

@@ -7,7 +7,8 @@ import resource
 
 import numpy as np
 
-from ampquadlo import bench, characterise, measure, pump, spice
+from ampquadlo.measurement import characterise, measure, pump
+from ampquadlo.runs import bench, spice
 
 TARGET = bench.FREF * bench.NDIV
 TREF = 1 / bench.FREF

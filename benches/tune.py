@@ -7,7 +7,9 @@ import concurrent.futures
 
 import numpy as np
 
-from ampquadlo import bench, characterise, fit, measure, spice
+from ampquadlo.measurement import characterise, measure
+from ampquadlo.model import fit
+from ampquadlo.runs import bench, spice
 
 BANDS = range(8)
 SIGNS = (+1, -1)

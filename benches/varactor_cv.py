@@ -9,7 +9,8 @@ import sys
 
 import numpy as np
 
-from ampquadlo import merge, spice
+from ampquadlo.measurement import merge
+from ampquadlo.runs import spice
 
 ROOT = spice.ROOT
 SCHEMATIC = ROOT / "circuits" / "qvco_core.spice"
@@ -309,7 +310,7 @@ def read(path, what):
         return path.read_text()
     except OSError as error:
         raise SectionError(f"{what} {path}: {error.strerror}; build it with the extraction and "
-                           f"python -m ampquadlo.merge qvco_core") from None
+                           f"python -m ampquadlo.measurement.merge qvco_core") from None
 
 
 def main(argv=None):

@@ -41,14 +41,14 @@ judges the figures from the logs at the end. Every run simulates the merged
 extraction of the drawn QVCO core with the other blocks as schematics, as CI
 does, at commit a9480fd. The commands are listed below.
 
-========  ==============================================================================
+========  ========================================================================================
 Bench     Command
-========  ==============================================================================
+========  ========================================================================================
 reach     ``make reach CONFIG=benches/crossings.toml CORNER=CROSSING``
 tune      ``signoff sim benches/crossings.toml tune --corner CROSSING``
 pump      ``signoff sim benches/crossings.toml pump --corner CROSSING --samples 0``
-div_cml   ``.venv/bin/python -m ampquadlo.block benches/blocks/div_cml.sp --corner CROSSING``
-========  ==============================================================================
+div_cml   ``.venv/bin/python -m ampquadlo.runs.block benches/blocks/div_cml.sp --corner CROSSING``
+========  ========================================================================================
 
 Each run is kept in its own folder, build/crossings/CROSSING/BENCH, with its
 log beside it. make reach reads the error at trim codes 0, 16 and 31 with

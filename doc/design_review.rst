@@ -528,9 +528,9 @@ note 9.6), and every figure below is from the netlist that CI simulates.
      - Magic's netlist holds 1515 MOS lines against the schematic's 88
        instances.
      - serious
-     - ampquadlo/merge.py merges the parallel fingers (89 MOS lines, the
-       DAC's dummies being the 89th) and keeps the 1447 parasitic capacitors,
-       so no bench needs more devices than on the schematic.
+     - ampquadlo/measurement/merge.py merges the parallel fingers (89 MOS
+       lines, the DAC's dummies being the 89th) and keeps the 1447 parasitic
+       capacitors, so no bench needs more devices than on the schematic.
      - The device counts and the CPU table of the README.
    * - X1
      - Coverage inside the lock window with the drawn core.

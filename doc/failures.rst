@@ -985,11 +985,11 @@ configuration with --only drc,lvs).
 
 Magic's extraction of the drawn core holds 1515 MOS lines, one a finger,
 against the schematic's 88 instances, which would make each bench with the core
-several times slower. ampquadlo/merge.py merges the parallel fingers of one
-model, net, length and parameter set into one device with its w summed and ng
-the finger count, keeps every parameter that signoff writes (pre_layout=0 on
-all, rfmode=1 on the varactors), sums the junction areas, and keeps the 1447
-parasitic capacitors. The merged netlist has 89 MOS lines (the 88 devices and
+several times slower. ampquadlo/measurement/merge.py merges the parallel
+fingers of one model, net, length and parameter set into one device with its w
+summed and ng the finger count, keeps every parameter that signoff writes
+(pre_layout=0 on all, rfmode=1 on the varactors), sums the junction areas, and
+keeps the 1447 parasitic capacitors. The merged netlist has 89 MOS lines (the 88 devices and
 the DAC's dummies, all on vdd) and the same 4.89 pF of wiring capacitance.
 
 The merged form is the one that the kit's model describes for a drawn

@@ -13,7 +13,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ampquadlo import flow  # noqa: E402
+from ampquadlo.runs import flow  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
 DESIGN = "ampquadlo_ctrl"

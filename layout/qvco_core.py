@@ -15,7 +15,7 @@ import tempfile
 
 import gdstk
 
-from ampquadlo import spice
+from ampquadlo.runs import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "circuits" / "qvco_core.spice"

@@ -14,7 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the project is not installed as a package, so a plain script run needs the root on the path
 sys.path.insert(0, str(ROOT))
 
-from ampquadlo import measure, spice  # noqa: E402
+from ampquadlo.measurement import measure  # noqa: E402
+from ampquadlo.runs import spice  # noqa: E402
 
 TABLES = ROOT / "tables"
 BUILD = ROOT / "build" / "tables"

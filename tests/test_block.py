@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from ampquadlo import block, spice
+from ampquadlo.runs import block, spice
 
 DECKS = sorted((spice.ROOT / "benches" / "blocks").glob("*.sp"))
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ampquadlo import characterise
+from ampquadlo.measurement import characterise
 
 R = 6e3
 VC1 = 0.45

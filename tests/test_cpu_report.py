@@ -2,7 +2,7 @@
 # test_cpu_report.py   CPU table of the signoff runs
 # ==============================================================================
 
-from ampquadlo import cpu_report
+from ampquadlo.runs import cpu_report
 
 
 def bench_run(spec, bench, run, log):

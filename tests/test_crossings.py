@@ -4,7 +4,7 @@
 
 import pytest
 
-from ampquadlo import crossings, spice
+from ampquadlo.runs import crossings, spice
 
 LIMITS = """
 [[corner]]

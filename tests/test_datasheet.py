@@ -4,7 +4,7 @@
 
 import pytest
 
-from ampquadlo import datasheet
+from ampquadlo.runs import datasheet
 
 HEADER = "row,where,value,unit\n"
 UPPER = {"name": "spur", "figure": "pump.spur_dbc", "max": -42, "unit": "dBc"}

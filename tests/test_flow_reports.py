@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from ampquadlo import flow
+from ampquadlo.runs import flow
 
 
 # ------------------------------------------------------------------------------

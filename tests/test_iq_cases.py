@@ -7,7 +7,7 @@ import pathlib
 
 import pytest
 
-from ampquadlo import bench, spice
+from ampquadlo.runs import bench, spice
 
 SPEC = importlib.util.spec_from_file_location("iq", spice.ROOT / "benches" / "iq.py")
 iq = importlib.util.module_from_spec(SPEC)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ampquadlo import trim
+from ampquadlo.measurement import trim
 
 F_LO = 2.6e9
 VDD = 1.2

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from ampquadlo import logicbench as logic
+from ampquadlo.runs import logicbench as logic
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ampquadlo import measure
+from ampquadlo.measurement import measure
 
 F_LO = 2.6e9
 T_REF = 1 / 81.25e6

@@ -4,7 +4,7 @@
 
 import pytest
 
-from ampquadlo import merge
+from ampquadlo.measurement import merge
 
 # X1 has its drain and source exchanged, X3 another length, X6 no rfmode
 EXTRACTED = """* cell, extracted by Magic
@@ -96,7 +96,7 @@ def test_capacitors_summed_in_both_orders(result):
 
 def test_header_and_ports(result):
     lines = result[0].splitlines()
-    assert lines[0].startswith("* cell, fingers merged by python -m ampquadlo.merge")
+    assert lines[0].startswith("* cell, fingers merged by python -m ampquadlo.measurement.merge")
     assert "never edit or commit" in lines[1]
     assert lines[2] == ".subckt cell d g s vt gv r1 r2 c1 c2 vss"
     assert lines[-1] == ".ends cell"

@@ -7,8 +7,10 @@ import json
 import numpy as np
 import pytest
 
-from ampquadlo import characterise, fit, loopgain, measure, plant, spice
-from ampquadlo import loopmodel as lm
+from ampquadlo.measurement import characterise, measure
+from ampquadlo.model import fit, loopgain, plant
+from ampquadlo.model import loopmodel as lm
+from ampquadlo.runs import spice
 
 FREF = 81.25e6
 

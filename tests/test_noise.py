@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from ampquadlo import isf, noise, spice
+from ampquadlo.model import isf, noise
+from ampquadlo.runs import spice
 
 F0 = 2.6e9
 LOOP = noise.Loop(icp=400e-6, kvco=180e6, r=7.0e3, c1=52e-12, c2=2.4e-12, fref=81.25e6,

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ampquadlo import pump
+from ampquadlo.measurement import pump
 
 F_REF = 81.25e6
 T_REF = 1 / F_REF

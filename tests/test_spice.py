@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from ampquadlo import spice
+from ampquadlo.runs import spice
 
 R = 1e3
 C = 1e-9

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ampquadlo import transistor
+from ampquadlo.measurement import transistor
 
 PERIOD = 770e-12
 HIGH = 0.4 * PERIOD

@@ -7,7 +7,8 @@ import importlib.util
 import numpy as np
 import pytest
 
-from ampquadlo import measure, spice
+from ampquadlo.measurement import measure
+from ampquadlo.runs import spice
 
 SPEC = importlib.util.spec_from_file_location("tune", spice.ROOT / "benches" / "tune.py")
 tune = importlib.util.module_from_spec(SPEC)

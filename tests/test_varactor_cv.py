@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from ampquadlo import spice
+from ampquadlo.runs import spice
 
 SPEC = importlib.util.spec_from_file_location("varactor_cv", spice.ROOT / "benches" / "varactor_cv.py")
 cv = importlib.util.module_from_spec(SPEC)

@@ -15,7 +15,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from ampquadlo import fit, measure, spice
+from ampquadlo.measurement import measure
+from ampquadlo.model import fit
+from ampquadlo.runs import spice
 
 HERE = pathlib.Path(__file__).resolve().parent
 RUN = spice.ROOT / "build" / "signoff" / "ampquadlo" / "spec"

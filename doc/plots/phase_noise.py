@@ -11,7 +11,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from ampquadlo import bench, noise, spice
+from ampquadlo.model import noise
+from ampquadlo.runs import bench, spice
 
 HERE = pathlib.Path(__file__).resolve().parent
 TABLE = spice.ROOT / "build" / "signoff" / "ampquadlo" / "spec" / "model" / "tt" / "phase_noise.csv"

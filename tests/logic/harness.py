@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import cocotb
-from ampquadlo import plant
+from ampquadlo.model import plant
 
 # register map
 CTRL, BAND, TRIM, ICP, STATUS, COUNT_LOW, COUNT_HIGH, TRIM_A, TRIM_B = range(9)

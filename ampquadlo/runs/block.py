@@ -6,7 +6,7 @@ import argparse
 import pathlib
 import sys
 
-from ampquadlo import spice
+from ampquadlo.runs import spice
 
 
 def prepare(folder, corner):

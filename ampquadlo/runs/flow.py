@@ -10,10 +10,11 @@ import pathlib
 import re
 import sys
 
-from ampquadlo import bench, fit, spice
+from ampquadlo.model import fit
+from ampquadlo.runs import bench, spice
 
 RECORD = spice.ROOT / "flow" / "div_clock.json"
-GENERATOR = "python -m ampquadlo.flow div-clock"
+GENERATOR = "python -m ampquadlo.runs.flow div-clock"
 
 # Both clocks are constrained 10 % faster than their fastest use. For the divider
 # domain this also covers vtune beyond the lock window's top, up to the pump's limit.

@@ -7,7 +7,8 @@ import dataclasses
 
 import numpy as np
 
-from ampquadlo import bench, characterise, measure, spice
+from ampquadlo.measurement import characterise, measure
+from ampquadlo.runs import bench, spice
 
 # kicks, from after the start-up's frequency ringing (about 14 ns, see characterise):
 # starting at 8 ns the half-charge kicks at tt differed from the ISF by 10.3 % of its

@@ -8,7 +8,7 @@ import re
 import sys
 from collections import defaultdict
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 KIT_DEVICES = {"cap_cmim": 2, "rppd": 3, "rhigh": 3, "rsil": 3}
@@ -188,7 +188,7 @@ def merged(group):
 def merge(text, cell, source="Magic's netlist"):
     """The merged netlist's text and its summary figures."""
     found = read(text, cell)
-    lines = [f"* {cell}, fingers merged by python -m ampquadlo.merge from {source}",
+    lines = [f"* {cell}, fingers merged by python -m ampquadlo.measurement.merge from {source}",
              "* generated in the build; never edit or commit it",
              *found["cards"], f".subckt {found['name']} {' '.join(found['ports'])}"]
     devices = 0

@@ -8,7 +8,9 @@ import pathlib
 
 import numpy as np
 
-from ampquadlo import bench, characterise, isf, loopgain, measure, spice
+from ampquadlo.measurement import characterise, measure
+from ampquadlo.model import isf, loopgain
+from ampquadlo.runs import bench, spice
 
 NDIV = loopgain.NDIV
 BAND = (10e3, 40e6)

@@ -11,7 +11,7 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ROOT / "tests" / "logic"
 RESET_TB = TESTS / "reset_tb.sv"

@@ -7,7 +7,7 @@ import re
 import sys
 import tomllib
 
-from ampquadlo import spice
+from ampquadlo.runs import spice
 
 CONFIGS = spice.ROOT / "signoff"
 BUILD = spice.ROOT / "build" / "signoff"

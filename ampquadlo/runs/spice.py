@@ -11,7 +11,7 @@ import tomllib
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ampquadlo.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 

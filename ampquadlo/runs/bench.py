@@ -8,7 +8,7 @@ import pathlib
 import resource
 import sys
 
-from ampquadlo import spice
+from ampquadlo.runs import spice
 
 FREF = 81.25e6
 NDIV = 32

@@ -4,7 +4,8 @@
 
 import numpy as np
 
-from ampquadlo import bench, measure, spice
+from ampquadlo.measurement import measure
+from ampquadlo.runs import bench, spice
 
 # icp[1:0] = 00, the logic's reset code, as (icp0, icp1)
 ICP_CODE = (0, 0)

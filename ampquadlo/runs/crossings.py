@@ -8,7 +8,7 @@ import pathlib
 import sys
 import tomllib
 
-from ampquadlo import spice
+from ampquadlo.runs import spice
 
 RUNS = spice.ROOT / "build" / "crossings"
 

@@ -6,7 +6,8 @@ import dataclasses
 
 import numpy as np
 
-from ampquadlo import bench, measure, spice
+from ampquadlo.measurement import measure
+from ampquadlo.runs import bench, spice
 
 TRIM_MID = 16
 RESET_RELEASE = 10e-9

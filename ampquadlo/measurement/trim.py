@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from ampquadlo import measure
+from ampquadlo.measurement import measure
 
 MID_CODE = 16
 TOP_CODE = 31

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from ampquadlo import loopmodel as lm
+from ampquadlo.model import loopmodel as lm
 
 NDIV = 32
 BANDS = 8
@@ -259,7 +259,8 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
     record. targets (output frequencies) narrow the bands swept to those that the search
     keeps for them; the default is the whole reference range.
     """
-    from ampquadlo import characterise, plant, pump
+    from ampquadlo.measurement import characterise, pump
+    from ampquadlo.model import plant
 
     window = characterise.lock_window(env)
     mid, bands, swept, cpu = qvco_curves(tuning, window, targets)

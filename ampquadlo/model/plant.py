@@ -9,9 +9,9 @@ import pathlib
 
 import numpy as np
 
-from ampquadlo import loopmodel as lm
+from ampquadlo.model import loopmodel as lm
 
-TYPICAL = pathlib.Path(__file__).resolve().parent / "data" / "model_tt.json"
+TYPICAL = pathlib.Path(__file__).resolve().parent.parent / "data" / "model_tt.json"
 
 # pump current of each icp code, relative to code 01
 ICP_RATIO = (0.75, 1.0, 1.25, 1.5)
@@ -295,7 +295,7 @@ def start_state(parameters, fref, band, vtune, zero, offset):
 def closed_loop(parameters, fref, band, state, cycles, icp=None):
     """The locked loop's controls for a number of cycles: vtune just before each reference
     edge and the edge offsets at the PFD (divider less reference, one a reference edge)."""
-    from ampquadlo import measure
+    from ampquadlo.measurement import measure
 
     p = parameters.scalars(fref, icp)
     controls = np.array([1, 1, 1, 0, 1, band, 0], float)

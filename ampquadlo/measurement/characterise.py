@@ -7,7 +7,8 @@ import dataclasses
 
 import numpy as np
 
-from ampquadlo import bench, measure, spice, trim
+from ampquadlo.measurement import measure, trim
+from ampquadlo.runs import bench, spice
 
 TRIM_MID = 16
 # From the 50 mV start the frequency rings for some 10 ns: in 40 ns driven runs at

@@ -26,7 +26,7 @@ The QVCO core is drawn and every bench that holds it simulates the project's mer
 layout (1.2). The other analog blocks are transistor schematics with junction areas and estimated wire
 loads. The control logic is SystemVerilog, simulated in Icarus and taken to a routed GDS by the kit's
 stock OpenROAD flow (1.8). The release's datasheet is `doc/datasheet.rst`, whose tables are generated
-from signoff's values by `ampquadlo/datasheet.py` (`make datasheet`).
+from signoff's values by `ampquadlo/runs/datasheet.py` (`make datasheet`).
 
 ### 1.1 Rows
 
@@ -102,7 +102,7 @@ extraction, and measures core_symmetry on the extracted core at every corner (SI
 the middle row only) is caught by the layout comparison.
 
 Magic writes a device for each finger, so every bench simulates the project's merged extraction
-instead (`make merged`, which runs `signoff extract` and `ampquadlo/merge.py`, and writes
+instead (`make merged`, which runs `signoff extract` and `ampquadlo/measurement/merge.py`, and writes
 `build/merged/qvco_core.spice`, never committed). The device counts of the core are given below.
 
 | netlist of the core | MOS | all devices | wiring capacitors (pF in all) |
@@ -261,7 +261,7 @@ not run it, and the routed logic has no layout comparison. The clocks are given 
 
 | clock | period (ns) | from |
 |---|---|---|
-| ref | 10.953 | 83 MHz, the top of the reference range (`ampquadlo/fit.py`), 10 % faster |
+| ref | 10.953 | 83 MHz, the top of the reference range (`ampquadlo/model/fit.py`), 10 % faster |
 | div (div_out) | 9.968 | band 7 at the window's top at fast, 2.91830 GHz, divided by 32, 10 % faster |
 
 The divider clock is read from `flow/div_clock.json`, which `make div-clock` writes from the tune bench's
@@ -388,7 +388,7 @@ measured, because those modes print record figures and no row figure.
 | circuits/ | one block a file as a SPICE subcircuit, and the top level `ampquadlo.spice` |
 | rtl/ | the control logic, one SystemVerilog module a file (`ampquadlo_ctrl.sv` is the top) |
 | benches/ | the crossings configuration (`crossings.toml`), signoff benches (`flow.py` for the flow, `tune.py`, `loop.py` for the model and loop benches, `iq.py` for the iq and skew benches with `iq_trim.sv`, `pump.py`, `logic.py`, `power.sp`, and `core.py` for the drawn core), the varactor C-V comparison (`varactor_cv.py`), the behavioural reference loop and the block benches in `benches/blocks/` |
-| ampquadlo/ | the loop model (`loopmodel.py`, `plant.py`, `loopgain.py`), its fits (`fit.py`, `characterise.py`), the measurement code, the noise estimate, the merge of the core's extraction (`merge.py`), the flow's records and report readers (`flow.py`), the crossings' judge (`crossings.py`), the datasheet's tables (`datasheet.py`) and run helpers |
+| ampquadlo/ | the loop model in `model/` (`loopmodel.py`, `plant.py`, `loopgain.py`) with its fits (`fit.py`) and the noise estimate (`noise.py`), the measurement code in `measurement/` with the block fits (`characterise.py`) and the merge of the core's extraction (`merge.py`), the run helpers in `runs/` with the flow's records and report readers (`flow.py`), the crossings' judge (`crossings.py`) and the datasheet's tables (`datasheet.py`), and the logic bench's typical parameter set in `data/` |
 | tables/ | the gm/ID and delay sweep and its generated tables |
 | flow/ | the control logic's ORFS configuration, its constraints, the script that runs it, the OpenSTA script and the divider-clock record |
 | layout/ | the gdstk script of the drawn QVCO core and the KLayout script that makes its device cells from the kit's PCells |
