@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from ampquadlo.model import isf, noise
+from ampquadlo.model import isf, noise, noise_sources, noise_spice
 from ampquadlo.runs import spice
 
 F0 = 2.6e9
@@ -117,12 +117,12 @@ def test_bias_noise_moves_the_qvco_as_vtune_does():
 
 
 def test_gating_keeps_the_duty_share_of_white_noise():
-    current = noise.Current(f=np.logspace(3, 10, 71), density=np.full(71, 1e-22), dc=0.0,
-                            cpu=0.0)
+    current = noise_sources.Current(f=np.logspace(3, 10, 71), density=np.full(71, 1e-22),
+                                    dc=0.0, cpu=0.0)
     f = np.array([1e4, 1e6])
-    assert noise.gated(current, 0.02, 81.25e6, f) == pytest.approx([2e-24, 2e-24], rel=1e-6)
+    assert noise_sources.gated(current, 0.02, 81.25e6, f) == pytest.approx([2e-24, 2e-24], rel=1e-6)
     with pytest.raises(ValueError):
-        noise.gated(current, 0.0, 81.25e6, f)
+        noise_sources.gated(current, 0.0, 81.25e6, f)
 
 
 def test_bad_loop_fails():
@@ -142,10 +142,10 @@ def test_isf_method_matches_the_formula():
     q_max = 1e-12
     x = np.linspace(0, 2 * np.pi, 12, endpoint=False)
     sensitivity = lambda phase: np.cos(phase) / q_max
-    tanks = noise.TankNoise(phases={"i": x, "q": x}, white={"i": np.full(12, 1e-22),
-                                                            "q": np.full(12, 1e-22)},
-                            flicker={"i": [{}] * 12, "q": [{}] * 12}, cpu=0.0)
-    oscillator = noise.qvco_noise(sensitivity, tanks)
+    tanks = noise_sources.TankNoise(phases={"i": x, "q": x}, white={"i": np.full(12, 1e-22),
+                                                                    "q": np.full(12, 1e-22)},
+                                    flicker={"i": [{}] * 12, "q": [{}] * 12}, cpu=0.0)
+    oscillator = noise_sources.qvco_noise(sensitivity, tanks)
     expected = 2 * 0.5 * 1e-22 / (2 * q_max ** 2 * (2 * np.pi * 1e6) ** 2)
     assert noise.single_sideband(oscillator.density(1e6)) == pytest.approx(
         10 * np.log10(expected), abs=0.01)
@@ -155,16 +155,16 @@ def test_isf_method_matches_the_formula():
 def test_flicker_follows_the_dc_part_of_the_isf():
     x = np.linspace(0, 2 * np.pi, 12, endpoint=False)
     sensitivity = lambda phase: 1e11 + 5e11 * np.cos(phase)
-    tanks = noise.TankNoise(phases={"i": x}, white={"i": np.zeros(12)},
-                            flicker={"i": [{"m1": 4e-16}] * 12}, cpu=0.0)
-    assert noise.qvco_noise(sensitivity, tanks).flicker == pytest.approx(1e22 * 4e-16)
+    tanks = noise_sources.TankNoise(phases={"i": x}, white={"i": np.zeros(12)},
+                                    flicker={"i": [{"m1": 4e-16}] * 12}, cpu=0.0)
+    assert noise_sources.qvco_noise(sensitivity, tanks).flicker == pytest.approx(1e22 * 4e-16)
 
 
 def test_divider_edge_jitter():
-    edge = noise.EdgeNoise(node="d4", current=100e-6, white=1e-23, flicker=0.0,
-                           transition=80e-12)
+    edge = noise_sources.EdgeNoise(node="d4", current=100e-6, white=1e-23, flicker=0.0,
+                                   transition=80e-12)
     assert edge.sigma == pytest.approx(np.sqrt(1e-23 * 40e-12) / 100e-6)
-    divider = noise.Divider(edges=[edge, edge], cpu=0.0)
+    divider = noise_sources.Divider(edges=[edge, edge], cpu=0.0)
     assert divider.density(np.array([1e6]), 81.25e6)[0] == pytest.approx(
         2 * 2 * edge.sigma ** 2 / 81.25e6)
 
@@ -287,17 +287,17 @@ def test_flicker_sources_are_grouped_by_device(tmp_path):
              "onoise_n.xm1.nsg13_lv_nmos_idid", "onoise_n.xr1.nr1_body 1/f noise",
              "onoise_r.xcoil.rp_1overf", "onoise_spectrum"]
     noise_file(tmp_path / "n.raw", names, [1e5, 3e-9, 4e-9, 1e-8, 2e-9, 0.0, 1e-8])
-    found = noise.flicker_by_device(noise.read_densities(tmp_path / "n.raw"))
+    found = noise_spice.flicker_by_device(noise_spice.read_densities(tmp_path / "n.raw"))
     assert found == pytest.approx({"onoise_n.xm1.nsg13_lv_nmos": 25e-18,
                                    "onoise_n.xr1.nr1": 4e-18, "onoise_r.xcoil.rp": 0.0})
 
 
 def test_missing_or_cut_noise_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        noise.read_densities(tmp_path / "none.raw")
+        noise_spice.read_densities(tmp_path / "none.raw")
     noise_file(tmp_path / "cut.raw", ["frequency", "onoise_spectrum"], [1e5, 1e-8], cut=4)
     with pytest.raises(spice.SimulationError):
-        noise.read_densities(tmp_path / "cut.raw")
+        noise_spice.read_densities(tmp_path / "cut.raw")
 
 
 def test_table_round_trip(tmp_path):

@@ -388,7 +388,7 @@ measured, because those modes print record figures and no row figure.
 | circuits/ | one block a file as a SPICE subcircuit, and the top level `ampquadlo.spice` |
 | rtl/ | the control logic, one SystemVerilog module a file (`ampquadlo_ctrl.sv` is the top) |
 | benches/ | the crossings configuration (`crossings.toml`), signoff benches (`flow.py` for the flow, `tune.py`, `loop.py` for the model and loop benches, `iq.py` for the iq and skew benches with `iq_trim.sv`, `pump.py`, `logic.py`, `power.sp`, and `core.py` for the drawn core), the varactor C-V comparison (`varactor_cv.py`), the behavioural reference loop and the block benches in `benches/blocks/` |
-| ampquadlo/ | the loop model in `model/` (`loopmodel.py`, `plant.py`, `loopgain.py`) with its fits (`fit.py`) and the noise estimate (`noise.py`), the measurement code in `measurement/` with the block fits (`characterise.py`) and the merge of the core's extraction (`merge.py`), the run helpers in `runs/` with the flow's records and report readers (`flow.py`), the crossings' judge (`crossings.py`) and the datasheet's tables (`datasheet.py`), and the logic bench's typical parameter set in `data/` |
+| ampquadlo/ | the loop model in `model/` (`loopmodel.py`, `plant.py`, `loopgain.py`) with its fits (`fit.py`) and the noise estimate (`noise.py`, `noise_sources.py`, `noise_spice.py`), the measurement code in `measurement/` with the block fits (`characterise.py`) and the merge of the core's extraction (`merge.py`), the run helpers in `runs/` with the flow's records and report readers (`flow.py`), the crossings' judge (`crossings.py`) and the datasheet's tables (`datasheet.py`), and the logic bench's typical parameter set in `data/` |
 | tables/ | the gm/ID and delay sweep and its generated tables |
 | flow/ | the control logic's ORFS configuration, its constraints, the script that runs it, the OpenSTA script and the divider-clock record |
 | layout/ | the gdstk script of the drawn QVCO core and the KLayout script that makes its device cells from the kit's PCells |
