@@ -109,6 +109,58 @@ def test_frequency_rejects_empty_window():
 
 
 # ------------------------------------------------------------------------------
+# clock_mean
+# ------------------------------------------------------------------------------
+
+def ripple_on_ramp(points_per_cycle=40, cycles=20):
+    """A 1.3 GHz clock's rises and a 0.47 V node with a 2 mV/us ramp and a 5 mV ripple
+    at twice the clock's frequency, as vtune carries it."""
+    period = 1 / 1.3e9
+    t = np.arange(cycles * points_per_cycle + 1) * period / points_per_cycle
+    v = 0.47 + 2e3 * t + 5e-3 * np.sin(4 * np.pi * t / period + 0.7)
+    return t, v, np.arange(cycles + 1) * period
+
+
+def test_clock_mean_removes_the_ripple():
+    t, v, rises = ripple_on_ramp()
+    instant = rises[12] + 0.3 * (rises[1] - rises[0])
+    middle = 0.5 * (rises[8] + rises[12])
+    assert measure.clock_mean(t, v, rises, instant, 4) == pytest.approx(0.47 + 2e3 * middle,
+                                                                        abs=1e-7)
+    # one sample at the instant is off by the ripple
+    assert abs(np.interp(instant, t, v) - (0.47 + 2e3 * instant)) > 1e-3
+
+
+@pytest.mark.parametrize("periods, middle", [(4, 3.0), (2, 4.0)])
+def test_clock_mean_takes_the_last_periods(periods, middle):
+    t = np.linspace(0, 10, 1001)
+    rises = np.arange(11.0)
+    assert measure.clock_mean(t, t, rises, 5.5, periods) == pytest.approx(middle)
+    assert measure.clock_mean(t, t, rises, 5.0, periods) == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("rises, instant, periods, message", [
+    (np.arange(11.0), 3.5, 4, "fewer than 4"),
+    (np.arange(11.0), 5.5, 0, "at least 1"),
+    (np.array([0.0, 2.0, 1.0, 3.0, 4.0, 5.0]), 5.5, 2, "not increasing"),
+    (np.arange(-3.0, 8.0), 5.5, 8, "outside the waveform"),
+    (np.array([]), 5.5, 1, "empty"),
+])
+def test_clock_mean_rejects_bad_input(rises, instant, periods, message):
+    t = np.linspace(0, 10, 1001)
+    with pytest.raises(ValueError, match=message):
+        measure.clock_mean(t, t, rises, instant, periods)
+
+
+def test_clock_mean_rejects_nan():
+    t = np.linspace(0, 10, 1001)
+    v = t.copy()
+    v[400] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.clock_mean(t, v, np.arange(11.0), 5.5, 4)
+
+
+# ------------------------------------------------------------------------------
 # edge_offsets
 # ------------------------------------------------------------------------------
 

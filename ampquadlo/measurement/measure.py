@@ -84,6 +84,31 @@ def frequency(t, v, level=0.0, t_start=None, t_stop=None):
 # Loop lock
 # ------------------------------------------------------------------------------
 
+def clock_mean(t, v, rises, instant, periods):
+    """Mean of v over the last whole clock periods that end at or before instant.
+
+    rises are the clock's rising edges. A ripple at the clock's frequency or any of its
+    harmonics averages out exactly, and a slow ramp gives its value at the window's
+    middle.
+    """
+    t, v = _waveform(t, ("v", v))
+    rises = _vector(rises, "rises")
+    _increasing(rises, "rises", strict=True)
+    if periods < 1:
+        raise ValueError(f"periods must be at least 1, got {periods}")
+    before = rises[rises <= instant]
+    if before.size < periods + 1:
+        raise ValueError(f"fewer than {periods} whole clock periods end before "
+                         f"{instant:.6g} s")
+    start, stop = before[-1 - periods], before[-1]
+    if start < t[0] or stop > t[-1]:
+        raise ValueError("the averaging window lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
 def edge_offsets(ref_edges, div_edges):
     """Divider edge time less reference edge time, one value per reference edge, in s.
 

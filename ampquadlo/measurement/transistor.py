@@ -15,6 +15,12 @@ TIMING_LENGTH = 3.5e-9   # timing run past its release, s
 EDGE_SLIP = 100e-12   # largest move of the divider's first edge between runs, s
 REF_LEAD = 50e-12     # reference at the PFD ahead of the divider edge it meets, s
 SAMPLE_BEFORE = 20e-12   # vtune and C1's node are read this long before a reference edge, s
+# The varactors' channel charge follows the tank swing, so vtune carries a ripple of some
+# 10 mV peak to peak at harmonics of the QVCO frequency. vtune and C1's node are averaged
+# over whole periods of d2 (half the QVCO frequency), 8 QVCO periods, and not sampled.
+# At tt one sample 20 ps before the check run's first reference edge read 4.3 mV above
+# the average (failure notes, 3.16).
+SAMPLE_PERIODS = 4
 SETTLE_STEP = 20e-12
 MISS = 5e-3          # largest start error left to the loop, V
 PHASE_RUNS = 3
@@ -210,8 +216,8 @@ def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0):
                                     f"timing run's prediction")
     margin = release_margin(rises, falls, crossing)
     before = div[1] - phase_error - SAMPLE_BEFORE
-    vtune = float(np.interp(before, t, wave["v(vtune)"]))
-    zero = float(np.interp(before, t, wave["v(xtop.xfilter.zero)"]))
+    vtune = measure.clock_mean(t, wave["v(vtune)"], rises, before, SAMPLE_PERIODS)
+    zero = measure.clock_mean(t, wave["v(xtop.xfilter.zero)"], rises, before, SAMPLE_PERIODS)
     return div[1], vtune, zero, margin, cpu, stop
 
 
@@ -295,11 +301,14 @@ def edges(env, run):
     t = run.t
     ref = measure.crossings(t, run.wave["v(ref)"], half, +1)
     div = measure.crossings(t, run.wave["v(div_out)"], half, +1)
+    clock = measure.crossings(t, run.wave["v(xtop.d2)"], half, +1)
     ref = ref[ref > run.first_ref - 100e-12]
     div = div[div > run.first_ref - 2e-9]
     before = ref - SAMPLE_BEFORE
-    return (ref, div, np.interp(before, t, run.wave["v(vtune)"]),
-            np.interp(before, t, run.wave["v(xtop.xfilter.zero)"]))
+    vtune, zero = ([measure.clock_mean(t, run.wave[name], clock, instant, SAMPLE_PERIODS)
+                    for instant in before]
+                   for name in ("v(vtune)", "v(xtop.xfilter.zero)"))
+    return ref, div, np.array(vtune), np.array(zero)
 
 
 def check(env, band, state, phase_error, cycles, icp=0):
