@@ -139,9 +139,7 @@ def lock_loop(parameters):
     if vtune is None:
         raise ValueError(f"band {band} cannot reach {bench.NDIV * FREF / 1e9:.4f} GHz")
     volts = parameters.volts
-    icp = 0.5 * float(np.interp(vtune, volts, parameters.i_up) +
-                      np.interp(vtune, volts, parameters.i_dn))
-    return noise.Loop(icp=icp, kvco=fit.slope(volts, parameters.tune[band], vtune),
+    return noise.Loop(icp=parameters.pump_gain(vtune), kvco=fit.slope(volts, parameters.tune[band], vtune),
                       r=parameters.r, c1=parameters.c1,
                       c2=parameters.c2 + float(np.interp(vtune, volts, parameters.cvar)),
                       fref=FREF, t_div=parameters.t_div, band=band, vtune=vtune,

@@ -109,34 +109,50 @@ def test_frequency_rejects_empty_window():
 
 
 # ------------------------------------------------------------------------------
-# clock_mean
+# clock_mean and clock_value
 # ------------------------------------------------------------------------------
 
-def ripple_on_ramp(points_per_cycle=40, cycles=20):
-    """A 1.3 GHz clock's rises and a 0.47 V node with a 2 mV/us ramp and a 5 mV ripple
-    at twice the clock's frequency, as vtune carries it."""
+def ripple_on_ramp(points_per_cycle=40, cycles=20, slope=-1.5e6):
+    """A 1.3 GHz clock's rises and a 0.47 V node falling 1.5 mV a nanosecond with a 5 mV
+    ripple at twice the clock's frequency, as vtune carries it late in a cycle."""
     period = 1 / 1.3e9
     t = np.arange(cycles * points_per_cycle + 1) * period / points_per_cycle
-    v = 0.47 + 2e3 * t + 5e-3 * np.sin(4 * np.pi * t / period + 0.7)
+    v = 0.47 + slope * t + 5e-3 * np.sin(4 * np.pi * t / period + 0.7)
     return t, v, np.arange(cycles + 1) * period
 
 
 def test_clock_mean_removes_the_ripple():
     t, v, rises = ripple_on_ramp()
     instant = rises[12] + 0.3 * (rises[1] - rises[0])
-    middle = 0.5 * (rises[8] + rises[12])
-    assert measure.clock_mean(t, v, rises, instant, 4) == pytest.approx(0.47 + 2e3 * middle,
-                                                                        abs=1e-7)
-    # one sample at the instant is off by the ripple
-    assert abs(np.interp(instant, t, v) - (0.47 + 2e3 * instant)) > 1e-3
+    mean, start, stop = measure.clock_mean(t, v, rises, instant, 4)
+    assert (start, stop) == (pytest.approx(rises[8]), pytest.approx(rises[12]))
+    assert mean == pytest.approx(0.47 - 1.5e6 * 0.5 * (rises[8] + rises[12]), abs=1e-7)
+
+
+def test_clock_value_reads_the_instant_without_ripple_or_lag():
+    t, v, rises = ripple_on_ramp()
+    instant = rises[12] + 0.3 * (rises[1] - rises[0])
+    exact = 0.47 - 1.5e6 * instant
+    assert measure.clock_value(t, v, rises, instant, 4) == pytest.approx(exact, abs=2e-6)
+    # one sample is off by the ripple, and the plain mean by the ramp
+    assert abs(np.interp(instant, t, v) - exact) > 1e-3
+    assert measure.clock_mean(t, v, rises, instant, 4)[0] - exact > 1e-3
+
+
+@pytest.mark.parametrize("slope", [2e6, -2e6])
+def test_clock_value_follows_the_sign_of_the_slope(slope):
+    t, v, rises = ripple_on_ramp(slope=slope)
+    instant = rises[16]
+    assert measure.clock_value(t, v, rises, instant, 4) == pytest.approx(0.47 + slope * instant,
+                                                                         abs=2e-6)
 
 
 @pytest.mark.parametrize("periods, middle", [(4, 3.0), (2, 4.0)])
 def test_clock_mean_takes_the_last_periods(periods, middle):
     t = np.linspace(0, 10, 1001)
     rises = np.arange(11.0)
-    assert measure.clock_mean(t, t, rises, 5.5, periods) == pytest.approx(middle)
-    assert measure.clock_mean(t, t, rises, 5.0, periods) == pytest.approx(middle)
+    assert measure.clock_mean(t, t, rises, 5.5, periods)[0] == pytest.approx(middle)
+    assert measure.clock_mean(t, t, rises, 5.0, periods)[0] == pytest.approx(middle)
 
 
 @pytest.mark.parametrize("rises, instant, periods, message", [
@@ -152,12 +168,19 @@ def test_clock_mean_rejects_bad_input(rises, instant, periods, message):
         measure.clock_mean(t, t, rises, instant, periods)
 
 
+@pytest.mark.parametrize("periods", [0, 3])
+def test_clock_value_needs_an_even_count(periods):
+    t = np.linspace(0, 10, 1001)
+    with pytest.raises(ValueError, match="even"):
+        measure.clock_value(t, t, np.arange(11.0), 9.5, periods)
+
+
 def test_clock_mean_rejects_nan():
     t = np.linspace(0, 10, 1001)
     v = t.copy()
     v[400] = np.nan
     with pytest.raises(ValueError, match="NaN"):
-        measure.clock_mean(t, v, np.arange(11.0), 5.5, 4)
+        measure.clock_value(t, v, np.arange(11.0), 5.5, 4)
 
 
 # ------------------------------------------------------------------------------

@@ -22,8 +22,9 @@ def parameters(**changes):
         tune=[[2.45e9 + band * 48e6 + 180e6 * (v - 0.575) for v in volts] for band in range(8)],
         swept=[3, 4, 5], cvar=[1e-12] * len(volts), i_up=[400e-6] * len(volts),
         i_dn=[400e-6] * len(volts), icp_code=1, r=7e3, c1=52e-12, c2=1.6e-12,
-        t_reset=200e-12, t_window=1e-9, t_div=0.5e-9, i_leak=0.0, q_edge=0.0,
-        v_preset=0.575, r_preset=6e3, v_low=0.30, v_high=0.85, tau_vtf=200e-9,
+        t_reset=200e-12, t_window=1e-9, t_div=0.5e-9, i_leak=0.0,
+        edge_offset=[-100e-12, 0.0, 300e-12], edge_charge=[0.0, 0.0, 0.0],
+        v_preset=0.575, r_preset=6e3, v_low=0.30, v_high=0.85, tau_vtf=200e-9, c_vtf=0.0,
         t_start=20e-9, wrong=0.02, trim_gain=0.42, trim_gain_off=0.84, comp_off_gain=2.0,
         monitor_tau=8e-9)
     values.update(changes)
@@ -222,13 +223,15 @@ def test_lock_points_take_the_edges_from_the_curves():
     high = points[5]
     assert high["vtune"] == pytest.approx(0.5720)
     assert high["kvco"] == pytest.approx(180e6, rel=1e-9)
-    assert high["icp"] == pytest.approx(390e-6 + 100e-6 * 0.2720, rel=1e-9)
+    # i_up runs 20 uA above i_dn, so the static offset has the divider early and the
+    # small-signal gain is the DN current there
+    assert high["icp"] == pytest.approx(380e-6 + 100e-6 * 0.2720, rel=1e-9)
     assert high["c2"] == pytest.approx(1.6e-12 + 1e-12 + 2e-12 * 0.2720, rel=1e-9)
 
     # below the first sample point the end point's current and load hold
     low = points[0]
     assert low["vtune"] == pytest.approx(0.2863)
-    assert low["icp"] == pytest.approx(390e-6, rel=1e-9)
+    assert low["icp"] == pytest.approx(380e-6, rel=1e-9)
     assert low["c2"] == pytest.approx(2.6e-12, rel=1e-9)
 
 
@@ -321,3 +324,72 @@ def test_monitor_sign_and_swap():
         swapped = loop.cycle(plant.Controls(mon_swap=1, **on))
     assert swapped.comp_out == 1
     assert plain.seq == 1
+
+
+# ------------------------------------------------------------------------------
+# Edge charge, pump gain and the comparators' low-pass
+# ------------------------------------------------------------------------------
+
+def test_pump_gain_follows_the_edge_table():
+    # 0.4 times Icp more charge per second of offset between -100 and +100 ps, as the
+    # ripple runs show about the static offset
+    icp = 400e-6
+    p = parameters(edge_offset=[-300e-12, -100e-12, 100e-12, 300e-12],
+                   edge_charge=[-20e-15 - 0.4 * icp * 100e-12, -20e-15 - 0.4 * icp * 100e-12,
+                                -20e-15 + 0.4 * icp * 100e-12, -20e-15 + 0.4 * icp * 100e-12])
+    assert p.cycle_charge(0.5, 0.0) == pytest.approx(-20e-15, rel=1e-9)
+    offset = p.static_offset(0.5)
+    assert offset == pytest.approx(20e-15 / (1.4 * icp), rel=1e-6)
+    assert p.pump_gain(0.5) == pytest.approx(1.4 * icp, rel=1e-6)
+    # outside the table the correction holds, so the gain is Icp again
+    assert p.cycle_charge(0.5, 500e-12) - p.cycle_charge(0.5, 400e-12) == pytest.approx(
+        icp * 100e-12, rel=1e-9)
+
+
+def test_static_offset_needs_a_sign_change():
+    p = parameters(edge_offset=[-100e-12, 100e-12], edge_charge=[1e-12, 1e-12])
+    with pytest.raises(ValueError, match="does not change sign"):
+        p.static_offset(0.5)
+
+
+def test_edge_charge_lands_on_vtune_at_reset():
+    base = parameters()
+    charged = parameters(edge_offset=[-100e-12, 300e-12], edge_charge=[30e-15, 30e-15])
+    results = []
+    for p in (base, charged):
+        state = plant.start_state(p, FREF, 4, 0.5, 0.5, 150e-12)
+        vtune, _ = plant.closed_loop(p, FREF, 4, state, 2)
+        results.append(vtune[1])
+    # one reset in the cycle; the charge then shares with C1 through R before the next edge
+    c2 = 1.6e-12 + 1e-12
+    assert 0 < results[1] - results[0] < 30e-15 / c2
+    assert results[1] - results[0] > 30e-15 / (c2 + 52e-12) * 0.99
+
+
+def test_comparator_lowpass_draws_charge_from_vtune():
+    p = parameters(c_vtf=3e-12, tau_vtf=200e-9)
+    state = lm.initial_state(0.5)
+    state[lm.S_VTF] = 0.48
+    controls = np.array([1, 0, 0, 0, 0, 4, 0], float)
+    out_t, out_level = np.empty(lm.EVENTS), np.empty(lm.EVENTS)
+    lm.cycle(state, p.scalars(FREF), controls, *p.arrays(), out_t, out_level)
+    # 20 mV across the low-pass's 67 kohm for one 12.3 ns cycle, about 3.7 fC
+    drawn = 1.6e-12 * (0.5 - state[lm.S_V]) + 52e-12 * (0.5 - state[lm.S_Z]) + \
+        1e-12 * (0.5 - state[lm.S_V])
+    assert drawn == pytest.approx(20e-3 * 3e-12 / 200e-9 / FREF, rel=0.05)
+    assert state[lm.S_VTF] > 0.48
+
+
+def test_series_rc_recovers_both_values():
+    r, c, f = 67e3, 3e-12, 1e6
+    w = 2 * np.pi * f
+    admittance = 1j * w * c / (1 + 1j * w * r * c)
+    found = characterise.series_rc(admittance, f)
+    assert found[0] == pytest.approx(r, rel=1e-9)
+    assert found[1] == pytest.approx(c, rel=1e-9)
+
+
+@pytest.mark.parametrize("admittance", [complex(-1e-6, 1e-5), complex(1e-6, -1e-5), 0j])
+def test_series_rc_refuses_other_branches(admittance):
+    with pytest.raises(ValueError):
+        characterise.series_rc(admittance, 1e6)

@@ -479,6 +479,46 @@ echo "high = $&high"
     return window_edges(spice.figures(spice.run(deck, folder, name="window")), env.vdd)
 
 
+# The comparators' low-pass loads vtune as a series R-C, so its admittance at any one
+# frequency gives both. 1 MHz lies near its corner, where the branch dominates the
+# switches' junctions.
+LOWPASS_FREQUENCY = 1e6
+
+
+def series_rc(admittance, frequency):
+    """Resistance and capacitance of a series R-C branch from its admittance."""
+    admittance = complex(admittance)
+    if not (admittance.real > 0 and admittance.imag > 0 and frequency > 0):
+        raise ValueError(f"an admittance of {admittance:.4g} S is not a series R-C branch's")
+    impedance = 1 / admittance
+    return impedance.real, -1 / (2 * np.pi * frequency * impedance.imag)
+
+
+def comparator_lowpass(env):
+    """Time constant and capacitor of the low-pass between vtune and vt_preset's window
+    comparators, from an ac run at the window's middle with the ladder enabled and
+    preset low."""
+    folder = env.folder / "comparator_lowpass"
+    deck = bench.head(env, "comparator low-pass on vtune") + f"""
+Vdd      vdd    0  {{vdd}}
+Vtune    vtune  0  dc 0.45 ac 1
+Xpreset  vdd 0 vtune 0 0 vt_low vt_high vdd  vt_preset
+.control
+ac lin 1 {LOWPASS_FREQUENCY:.6g} {LOWPASS_FREQUENCY:.6g}
+let yre = -real(i(Vtune))
+let yim = -imag(i(Vtune))
+echo "yre = $&yre"
+echo "yim = $&yim"
+.endc
+.end
+"""
+    found = spice.figures(spice.run(deck, folder, name="lowpass"))
+    if "yre" not in found or "yim" not in found:
+        raise spice.SimulationError("the low-pass run printed no admittance")
+    r, c = series_rc(complex(found["yre"], found["yim"]), LOWPASS_FREQUENCY)
+    return r * c, c
+
+
 def preset(env, load):
     """vt_preset pulling the filter (with the QVCO's load on vtune) up from 0 V.
 

@@ -85,12 +85,9 @@ def frequency(t, v, level=0.0, t_start=None, t_stop=None):
 # ------------------------------------------------------------------------------
 
 def clock_mean(t, v, rises, instant, periods):
-    """Mean of v over the last whole clock periods that end at or before instant.
-
-    rises are the clock's rising edges. A ripple at the clock's frequency or any of its
-    harmonics averages out exactly, and a slow ramp gives its value at the window's
-    middle.
-    """
+    """Mean of v over the last whole clock periods that end at or before instant, and the
+    window's start and end. rises are the clock's rising edges. A ripple at the clock's
+    frequency or any of its harmonics averages out exactly."""
     t, v = _waveform(t, ("v", v))
     rises = _vector(rises, "rises")
     _increasing(rises, "rises", strict=True)
@@ -106,7 +103,24 @@ def clock_mean(t, v, rises, instant, periods):
     inside = (t > start) & (t < stop)
     times = np.concatenate([[start], t[inside], [stop]])
     values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+    mean = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start)
+    return float(mean), float(start), float(stop)
+
+
+def clock_value(t, v, rises, instant, periods):
+    """v at instant with a ripple at harmonics of a clock removed: the mean over the last
+    whole clock periods before it, moved to the instant along the slope between the means
+    of the window's two halves. periods must be even.
+
+    A node that relaxes after each pump pulse falls some 1.5 mV a nanosecond at the end of
+    a reference cycle, so the plain mean over 3 ns would read it 2 mV high.
+    """
+    if periods < 2 or periods % 2:
+        raise ValueError(f"periods must be even and at least 2, got {periods}")
+    late, middle, stop = clock_mean(t, v, rises, instant, periods // 2)
+    early, start, _ = clock_mean(t, v, rises, middle, periods // 2)
+    slope = (late - early) / (0.5 * (stop - start))
+    return 0.5 * (early + late) + slope * (instant - 0.5 * (start + stop))
 
 
 def edge_offsets(ref_edges, div_edges):

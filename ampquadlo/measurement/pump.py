@@ -2,6 +2,8 @@
 # pump.py   charge-pump currents, ripple tone and reference spur
 # ==============================================================================
 
+import concurrent.futures
+
 import numpy as np
 
 from ampquadlo.measurement import measure
@@ -18,6 +20,10 @@ CLOCK_TO_DIV = 15e-12
 OFFSET_GUESS = -20e-12
 CHARGE_SLOPE = 1.4
 RIPPLE_CYCLES = 6
+# divider source offsets of the edge charge's sweep, about 65 ps later at the PFD's
+# inputs at tt, from beyond the static offset to past the loop's 300 ps phase step
+SWEEP_OFFSETS = tuple(x * 1e-12 for x in (-60, -20, 20, 60, 100, 160, 240, 360, 480))
+SWEEP_WORKERS = 3
 RIPPLE_WINDOW = 2
 STEP_MAX = 20e-12
 
@@ -302,14 +308,39 @@ def zero_charge(env, cvar, icp):
     return figures
 
 
+def offset_sweep(env, cvar, offsets=SWEEP_OFFSETS, workers=SWEEP_WORKERS):
+    """Offset at the PFD's inputs and net charge a cycle of ripple runs whose divider
+    source is moved by each of offsets, side by side."""
+    def one(offset):
+        name = f"sweep_{offset * 1e12:+.0f}ps"
+        found = ripple_figures(env, ripple_run(env, offset, RIPPLE_CYCLES, cvar, name))
+        return found["offset"], found["charge"]
+
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(one, offsets))
+    measured = np.array([offset for offset, _ in found])
+    if np.any(np.diff(measured) <= 0):
+        raise spice.SimulationError("the offsets at the PFD's inputs do not follow those of "
+                                    "the sources")
+    return measured, np.array([charge for _, charge in found])
+
+
 def detector_timing(env, cvar, iup, idn):
-    """The loop model's PFD at this corner from the zero-net-charge runs: the reset overlap
-    (the later input's pulse), the window's sample delay after the first pulse edge, the
-    static offset at the PFD's inputs, and the charge at each reset that gives the model
-    that offset with the pump currents iup and idn at the operating point."""
+    """The loop model's PFD at this corner from ripple runs: the reset overlap (the later
+    input's pulse) and the window's sample delay after the first pulse edge at the
+    zero-net-charge offset, the static offset, and the charge at each reset against the
+    offset at the PFD's inputs that gives the model the measured net charge a cycle with
+    the pump currents iup and idn at the operating point.
+
+    Near the static offset the net charge grows about 1.4 times as fast as the pump's
+    current with the offset, and far from it a little slower, so the edge charge is a
+    table over the offset and not one value.
+    """
     zero = zero_charge(env, cvar, 0.5 * (iup + idn))
     overlap = min(zero["up"], zero["dn"])
-    offset = zero["offset"]
-    charge = idn * (overlap + max(0.0, -offset)) - iup * (overlap + max(0.0, offset))
-    return {"t_reset": overlap, "t_window": zero["sample"], "offset": offset,
-            "q_edge": charge}
+    offsets, charges = offset_sweep(env, cvar)
+    pulses = (iup * (overlap + np.maximum(offsets, 0.0))
+              - idn * (overlap + np.maximum(-offsets, 0.0)))
+    return {"t_reset": overlap, "t_window": zero["sample"], "offset": zero["offset"],
+            "edge_offset": offsets.tolist(), "edge_charge": (charges - pulses).tolist(),
+            "sweep_charge": charges.tolist()}

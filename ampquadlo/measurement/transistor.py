@@ -16,10 +16,10 @@ EDGE_SLIP = 100e-12   # largest move of the divider's first edge between runs, s
 REF_LEAD = 50e-12     # reference at the PFD ahead of the divider edge it meets, s
 SAMPLE_BEFORE = 20e-12   # vtune and C1's node are read this long before a reference edge, s
 # The varactors' channel charge follows the tank swing, so vtune carries a ripple of some
-# 10 mV peak to peak at harmonics of the QVCO frequency. vtune and C1's node are averaged
-# over whole periods of d2 (half the QVCO frequency), 8 QVCO periods, and not sampled.
-# At tt one sample 20 ps before the check run's first reference edge read 4.3 mV above
-# the average (failure notes, 3.16).
+# 10 mV peak to peak at harmonics of the QVCO frequency. vtune and C1's node are read from
+# their means over whole periods of d2 (half the QVCO frequency), 8 QVCO periods, and not
+# sampled. At tt one sample 20 ps before the check run's first reference edge read 4.3 mV
+# above that reading (failure notes, 3.16).
 SAMPLE_PERIODS = 4
 SETTLE_STEP = 20e-12
 MISS = 5e-3          # largest start error left to the loop, V
@@ -216,8 +216,9 @@ def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0):
                                     f"timing run's prediction")
     margin = release_margin(rises, falls, crossing)
     before = div[1] - phase_error - SAMPLE_BEFORE
-    vtune = measure.clock_mean(t, wave["v(vtune)"], rises, before, SAMPLE_PERIODS)
-    zero = measure.clock_mean(t, wave["v(xtop.xfilter.zero)"], rises, before, SAMPLE_PERIODS)
+    vtune = measure.clock_value(t, wave["v(vtune)"], rises, before, SAMPLE_PERIODS)
+    zero = measure.clock_value(t, wave["v(xtop.xfilter.zero)"], rises, before,
+                               SAMPLE_PERIODS)
     return div[1], vtune, zero, margin, cpu, stop
 
 
@@ -305,7 +306,7 @@ def edges(env, run):
     ref = ref[ref > run.first_ref - 100e-12]
     div = div[div > run.first_ref - 2e-9]
     before = ref - SAMPLE_BEFORE
-    vtune, zero = ([measure.clock_mean(t, run.wave[name], clock, instant, SAMPLE_PERIODS)
+    vtune, zero = ([measure.clock_value(t, run.wave[name], clock, instant, SAMPLE_PERIODS)
                     for instant in before]
                    for name in ("v(vtune)", "v(xtop.xfilter.zero)"))
     return ref, div, np.array(vtune), np.array(zero)

@@ -226,17 +226,16 @@ def window_volts(volts, low, high):
 
 def lock_points(parameters, bands):
     """The sampled lock points: both edges of the lock window and every sample point
-    between them, in each band that the loop can be left in, with the local gain, pump
-    current and vtune load there."""
+    between them, in each band that the loop can be left in, with the local gain, the
+    pump's small-signal gain and the vtune load there."""
     volts = np.asarray(parameters.volts, float)
     tune = np.asarray(parameters.tune, float)
     points = []
     for band in bands:
         for v in window_volts(volts, parameters.v_low, parameters.v_high):
-            icp = 0.5 * (np.interp(v, volts, parameters.i_up) + np.interp(v, volts, parameters.i_dn))
             points.append({"band": band, "vtune": v,
                            "kvco": slope(volts, tune[band], v),
-                           "icp": float(icp),
+                           "icp": parameters.pump_gain(v),
                            "c2": parameters.c2 + float(np.interp(v, volts, parameters.cvar))})
     return points
 
@@ -246,7 +245,6 @@ STATED = {
     "t_start":       20e-9,     # QVCO start-up from enable to full swing
     "wrong":         0.02,      # the Q-leading mode runs about m/2Q higher
     "monitor_tau":   8e-9,      # XOR and two 3 ns filter poles, one equivalent pole
-    "tau_vtf":       200e-9,    # comparators' low-pass on vtune
 }
 
 
@@ -276,6 +274,7 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
     r_preset = preset_resistance(preset.settle, preset.tap, values.r, values.c1,
                                  values.c2 + float(np.interp(MID, VOLTS, cvar)))
     gains = characterise.trim_gains(env, lock_band, MID)
+    tau_vtf, c_vtf = characterise.comparator_lowpass(env)
 
     parameters = plant.Parameters(
         corner=env.corner, vdd=env.vdd, volts=list(VOLTS), tune=table.tolist(),
@@ -284,7 +283,8 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
         icp_code=pump.ICP_CODE[0] + 2 * pump.ICP_CODE[1],
         r=values.r, c1=values.c1, c2=values.c2,
         t_reset=timing["t_reset"], t_window=timing["t_window"], t_div=t_div,
-        i_leak=0.0, q_edge=timing["q_edge"],
+        i_leak=0.0, edge_offset=timing["edge_offset"], edge_charge=timing["edge_charge"],
+        tau_vtf=tau_vtf, c_vtf=c_vtf,
         v_preset=preset.tap, r_preset=r_preset, v_low=window[0], v_high=window[1],
         trim_gain=gains["trim_gain"], trim_gain_off=gains["trim_gain_off"],
         comp_off_gain=gains["comp_off_gain"], **STATED)
@@ -295,6 +295,7 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
               "reset_overlap_ps": timing["t_reset"] * 1e12,
               "window_sample_ns": timing["t_window"] * 1e9,
               "static_offset_ps": timing["offset"] * 1e12,
+              "comparator_lowpass_ns": tau_vtf * 1e9, "comparator_lowpass_pf": c_vtf * 1e12,
               "trim_gain_deg": gains["trim_gain"], "trim_gain_off_deg": gains["trim_gain_off"],
               "comp_off_gain": gains["comp_off_gain"], "trim_cpu_s": gains["cpu"]}
     return parameters, bands, record

@@ -21,7 +21,7 @@ P_T_RESET   = 4     # overlap of UP and DN while the PFD resets, s
 P_T_WINDOW  = 5     # first pulse edge to the window sample, s
 P_T_DIV     = 6     # QVCO edge to div_out edge at the PFD input, s
 P_I_LEAK    = 7     # current into vtune with the pump idle, A
-P_Q_EDGE    = 8     # charge into vtune at each PFD reset, C
+P_C_VTF     = 8     # capacitor of the comparators' low-pass, loading vtune, F
 P_V_PRESET  = 9     # preset tap voltage, V
 P_R_PRESET  = 10    # preset source resistance, ohm
 P_V_LOW     = 11    # window comparator trip points, V
@@ -49,7 +49,9 @@ S_VTF       = 9     # vtune after the comparators' low-pass
 S_RUNNING   = 10    # time from which the QVCO oscillates, or inf
 S_DIVOUT    = 11    # div_out level at the QVCO side
 S_QUEUE     = 12    # EVENTS pending div_out edges at the PFD input: times, then levels
-STATE       = S_QUEUE + 2 * EVENTS
+S_UP_T      = S_QUEUE + 2 * EVENTS    # start of this cycle's UP pulse
+S_DN_T      = S_UP_T + 1              # start of this cycle's DN pulse
+STATE       = S_DN_T + 1
 
 MAX_STEP = 0.25e-9
 
@@ -78,6 +80,17 @@ def table(x, xs, ys):
         return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (x - xs[0])
     if x >= xs[n - 1]:
         return ys[n - 1] + (ys[n - 1] - ys[n - 2]) / (xs[n - 1] - xs[n - 2]) * (x - xs[n - 1])
+    k = np.searchsorted(xs, x) - 1
+    return ys[k] + (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]) * (x - xs[k])
+
+
+@njit
+def held(x, xs, ys):
+    """Linear interpolation in a sampled curve, held at its end values beyond it."""
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[xs.size - 1]:
+        return ys[ys.size - 1]
     k = np.searchsorted(xs, x) - 1
     return ys[k] + (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]) * (x - xs[k])
 
@@ -138,6 +151,7 @@ def pfd_edge(state, t, p, divider):
     if state[which] == 1.0:
         return
     state[which] = 1.0
+    state[S_DN_T if divider else S_UP_T] = t
     if idle and state[S_SAMPLE] == np.inf:
         state[S_SAMPLE] = t + p[P_T_WINDOW]
     if state[S_UP] == 1.0 and state[S_DN] == 1.0 and state[S_RESET] == np.inf:
@@ -149,7 +163,8 @@ def pfd_edge(state, t, p, divider):
 # ------------------------------------------------------------------------------
 
 @njit
-def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, out_t, out_level):
+def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_charge,
+          out_t, out_level):
     """Advance the loop by one reference period from the reference edge at state[S_T].
 
     controls: en, vco_en, cp_en, preset, div_rst_n, band, wrong_mode.
@@ -192,6 +207,7 @@ def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, out_t, out_level):
             v = state[S_V]
             c2 = p[P_C2] + table(v, volts, cvar)
             current = p[P_I_LEAK] if en == 1.0 else 0.0
+            current -= (v - state[S_VTF]) * p[P_C_VTF] / p[P_TAU_VTF]
             if cp_en == 1.0 and en == 1.0:
                 current += pump_current(v, state[S_UP], state[S_DN], p, volts, i_up, i_dn)
             if preset == 1.0 and en == 1.0:
@@ -237,7 +253,9 @@ def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, out_t, out_level):
             state[S_DN] = 0.0
             state[S_RESET] = np.inf
             if cp_en == 1.0 and en == 1.0:
-                state[S_V] += p[P_Q_EDGE] / (p[P_C2] + table(state[S_V], volts, cvar))
+                charge = p[P_ICP_SCALE] * held(state[S_DN_T] - state[S_UP_T], edge_offset,
+                                               edge_charge)
+                state[S_V] += charge / (p[P_C2] + table(state[S_V], volts, cvar))
         if state[S_SAMPLE] <= t:
             busy = state[S_UP] == 1.0 or state[S_DN] == 1.0
             state[S_WINDOW] = 0.0 if busy else 1.0
@@ -248,7 +266,8 @@ def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, out_t, out_level):
 
 
 @njit
-def run(state, p, controls, volts, tune, cvar, i_up, i_dn, cycles, vtune, ref_edges, div_edges):
+def run(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_charge, cycles,
+        vtune, ref_edges, div_edges):
     """A number of reference periods with fixed controls. Records vtune just before each
     reference edge, the reference edge times, and the rising div_out edges at the PFD
     input; returns how many divider edges were recorded."""
@@ -258,7 +277,8 @@ def run(state, p, controls, volts, tune, cvar, i_up, i_dn, cycles, vtune, ref_ed
     for k in range(cycles):
         vtune[k] = state[S_V]
         ref_edges[k] = state[S_T]
-        count = cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, out_t, out_level)
+        count = cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset,
+                      edge_charge, out_t, out_level)
         for j in range(count):
             if out_level[j] == 1.0 and edges < div_edges.size:
                 div_edges[edges] = ref_edges[k] + out_t[j]

@@ -16,6 +16,8 @@ TYPICAL = pathlib.Path(__file__).resolve().parent.parent / "data" / "model_tt.js
 # pump current of each icp code, relative to code 01
 ICP_RATIO = (0.75, 1.0, 1.25, 1.5)
 TRIM_MID = 15.5
+# half the span of the pump gain's slope, well inside the edge table's spacing
+PUMP_GAIN_STEP = 5e-12
 
 
 # ------------------------------------------------------------------------------
@@ -40,12 +42,14 @@ class Parameters:
     t_window:      float     # first pulse edge to window sample, s
     t_div:         float     # QVCO edge to div_out edge at the PFD, s
     i_leak:        float     # current into vtune with the pump idle, A
-    q_edge:        float     # charge into vtune at each PFD reset, C
+    edge_offset:   list      # divider less reference pulse start at the PFD, s
+    edge_charge:   list      # charge into vtune at each PFD reset against edge_offset, C
     v_preset:      float
     r_preset:      float
     v_low:         float
     v_high:        float
-    tau_vtf:       float
+    tau_vtf:       float     # comparators' low-pass on vtune, s
+    c_vtf:         float     # its capacitor, which loads vtune through the low-pass's R, F
     t_start:       float     # QVCO start-up, s
     wrong:         float     # relative frequency step of the wrong mode
     trim_gain:     float     # I/Q error per trim LSB, deg (raising the code raises the error)
@@ -86,6 +90,14 @@ class Parameters:
         for name in ("cvar", "i_up", "i_dn"):
             if np.asarray(getattr(self, name), float).shape != volts.shape:
                 raise ValueError(f"{name} must have one value at each of the {volts.size} points")
+        offsets = np.asarray(self.edge_offset, float)
+        if offsets.ndim != 1 or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+            raise ValueError("edge_offset must be at least two increasing offsets")
+        if np.asarray(self.edge_charge, float).shape != offsets.shape:
+            raise ValueError(f"edge_charge must have one value at each of the {offsets.size} "
+                             "offsets")
+        if not (math.isfinite(self.c_vtf) and self.c_vtf >= 0):
+            raise ValueError(f"c_vtf must be zero or positive, got {self.c_vtf}")
         for name in ("r", "c1", "c2", "t_reset", "t_window", "r_preset", "tau_vtf",
                      "monitor_tau", "trim_gain", "trim_gain_off", "comp_off_gain"):
             value = getattr(self, name)
@@ -98,7 +110,8 @@ class Parameters:
     def arrays(self):
         return (np.asarray(self.volts, float), np.asarray(self.tune, float),
                 np.asarray(self.cvar, float), np.asarray(self.i_up, float),
-                np.asarray(self.i_dn, float))
+                np.asarray(self.i_dn, float), np.asarray(self.edge_offset, float),
+                np.asarray(self.edge_charge, float))
 
     def scalars(self, fref, icp=None):
         p = np.zeros(lm.SCALARS)
@@ -110,7 +123,7 @@ class Parameters:
         p[lm.P_T_WINDOW] = self.t_window
         p[lm.P_T_DIV] = self.t_div
         p[lm.P_I_LEAK] = self.i_leak
-        p[lm.P_Q_EDGE] = self.q_edge
+        p[lm.P_C_VTF] = self.c_vtf
         p[lm.P_V_PRESET] = self.v_preset
         p[lm.P_R_PRESET] = self.r_preset
         p[lm.P_V_LOW] = self.v_low
@@ -125,6 +138,38 @@ class Parameters:
     def frequency(self, band, vtune):
         volts, tune = np.asarray(self.volts), np.asarray(self.tune)
         return float(lm.table(float(vtune), volts, tune[band]))
+
+    def cycle_charge(self, vtune, offset):
+        """Net charge into vtune in one reference cycle whose divider pulse starts offset
+        after the reference pulse, as the kernel pumps it at a fixed vtune."""
+        volts = np.asarray(self.volts, float)
+        i_up = float(np.interp(vtune, volts, self.i_up))
+        i_dn = float(np.interp(vtune, volts, self.i_dn))
+        edge = float(np.interp(offset, self.edge_offset, self.edge_charge))
+        return (i_up * (self.t_reset + max(offset, 0.0))
+                - i_dn * (self.t_reset + max(-offset, 0.0)) + edge)
+
+    def static_offset(self, vtune):
+        """Offset at which the net charge of a cycle is zero, by bisection over the edge
+        table's span."""
+        low, high = self.edge_offset[0], self.edge_offset[-1]
+        if not self.cycle_charge(vtune, low) < 0 < self.cycle_charge(vtune, high):
+            raise ValueError(f"the net charge at {vtune:.3f} V does not change sign over the "
+                             "edge table")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.cycle_charge(vtune, middle) < 0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def pump_gain(self, vtune, step=PUMP_GAIN_STEP):
+        """Small-signal gain of PFD and pump about the static offset: the net charge's slope
+        against the offset, A. It takes the place of Icp in the loop gain."""
+        offset = self.static_offset(vtune)
+        return (self.cycle_charge(vtune, offset + step)
+                - self.cycle_charge(vtune, offset - step)) / (2 * step)
 
     def lock_vtune(self, band, target):
         """vtune at which band runs at target, by bisection on the sampled curve, or None
