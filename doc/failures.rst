@@ -569,6 +569,90 @@ spare, and the criterion itself is unchanged. At fast the model's lock moved to
 so the split ran there and locked, with 11.6 % model agreement (signoff sim of
 the loop bench at fast, with the pump of failure note 6.12).
 
+3.16 Model agreement, fourth attempt
+------------------------------------
+
+At tt the check run's vtune rose 7.4 mV in its first cycle against the
+model's 5.2 mV, while its edge offset corrected 6 to 9 ps more slowly over
+cycles 1 to 4 (CI's run of commit e193dc3, 31.91 %). The runs below looked
+for the cause. They are scratch runs of the loop bench at tt on that commit's
+benches with the extracted core, through a configuration outside the
+project that adds 0 V sources in the branches of vtune. The loop bench
+reproduced 31.92 %.
+
+Where the charge of each cycle goes was read from the 0 V sources in the
+pump's, the filter's, vt_preset's and the QVCO's branches (whole form, 54
+cycles), with each running charge read as below and not sampled. The table
+gives the first four cycles. The model's pump charge is that of its own
+pulses at the transistors' offsets.
+
+============================================  ======  ======  ======  ======
+charge in cycle (fC)                           0       1       2       3
+============================================  ======  ======  ======  ======
+edge offset at the PFD's inputs (ps)           299.9   285.2   263.2   240.5
+pump, transistors                              73.74   72.32   65.30   61.85
+pump, model at the same offset                 73.25   69.30   63.39   57.28
+filter, C1 and C2                              53.31   61.26   59.82   57.99
+QVCO                                           17.50    7.61    2.14    0.70
+QVCO, model load times the step of vtune       18.51    7.83    1.93    0.45
+vt_preset                                       2.93    3.44    3.34    3.16
+============================================  ======  ======  ======  ======
+
+- Pump. The transistors pumped 0.5 to 8.2 fC a cycle more than the model over
+  the first 15 cycles, most between 100 and 200 ps, and about 3 fC near the
+  static offset. Ripple runs of the pump bench's deck at eight divider
+  offsets give the same curve within about 1.5 fC between 27 and 235 ps,
+  the span of those runs. Its slope is 0.37 fC/ps
+  about the static offset, 1.37 times the pump's 268.6 uA, and 0.24 to
+  0.27 fC/ps beyond 85 ps. The model's single edge charge had set the static
+  offset with a slope of exactly the pump's current.
+- QVCO. Its charge is the model's load times the step of vtune within
+  1.1 fC. Over whole QVCO cycles in the quiet part of each cycle, the
+  frequency stood 0.03, 0.12, 0.14 and 0.14 MHz below the table at the same
+  vtune, at most 0.5 mV of vtune at 278 MHz/V. A QVCO held at 0.4414 V
+  drifts 0.34 MHz down between 27 and 240 ns after its start (a 240 ns
+  scratch run), so most of that is the start-up still settling, not a
+  slower tuning gain. A 10 mV step of a held vtune at 40 ns moved the
+  frequency 2.62 MHz at once and 2.76 MHz 180 ns later.
+- Path from vtune to the varactors. In the extracted core the varactors'
+  channels sit on vtune with no series resistance (the extraction is of
+  capacitance only). Their gates reach the tank through Cc and their bias
+  taps through the 100 um rppd resistors, and the taps reach their
+  regulators through the 660 kHz low-pass. An ac run of the QVCO with its
+  loads at 0.4414 V (band 4) gives a load on vtune of 2.249 pF at 1 kHz,
+  2.082 pF at 1 MHz and 2.014 pF at 100 MHz. The varactors' voltage per volt
+  of vtune, over the twelve gates, is 1.000, 0.976, 0.926 and 0.896 at the
+  same frequencies. Over the loop's first cycles this is a few percent of
+  the tuning gain, within the frequency offsets above.
+- vt_preset. The window comparators' 195.7 ns low-pass (97.7 kohm and
+  2.00 pF at tt, from its admittance, which is a series R-C within 2 % up to
+  3 MHz) draws 2.1 fC a cycle at the 16.6 mV across it in cycle 1. It took
+  3.4 fC there, and 28.4 fC over nine cycles. The model had no such load.
+  The third of it that the admittance does not give is not explained
+  (kickback of the clocked comparators through the low-pass is not tested).
+- The reading itself. The varactors' channel charge follows the swing, so
+  vtune carries about 10 mV peak to peak at harmonics of the QVCO frequency.
+  The one sample 20 ps before the first reference edge read 4.3 mV above
+  vtune's mean over the eight QVCO periods before it, and the model started
+  from that sample. The mean itself reads about 2 mV high, because vtune
+  still falls about 1.5 mV a nanosecond at the end of a cycle as C1 takes
+  the pulse's charge. vtune and C1's node are now read at each edge as the
+  mean over four periods of d2 moved to the edge along the slope between its
+  halves, in the check run, the whole run and the phase runs alike.
+
+Replays of the model from the transistor run's own start with that reading
+(run of the first paragraph) gave 12.15 % with the model of commit e193dc3,
+3.71 % with the edge charge table alone, 14.00 % with the comparators' load
+alone, and 6.71 % with both. Adding the held QVCO's start-up drift to the
+table gave 5.97 %, so it is left out of the model.
+
+The model now takes a table of the edge charge against the offset from nine
+ripple runs at each corner, and the comparators' low-pass from vt_preset's
+admittance at 1 MHz as a series R and C on vtune, in place of the stated
+200 ns. The loop gain takes the pump's small-signal gain at the static
+offset, the slope of the net charge, about 1.35 times the pump's current,
+in place of the pump's current (failure note 3.17).
+
 4. Measurement code
 ===================
 

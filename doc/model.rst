@@ -24,12 +24,20 @@ parts, each measured at the corner:
   t_reset after the later one, so both pumps run for the reset overlap every
   cycle. The lock window is sampled t_window after the cycle's first pulse
   edge, as the circuit's toggle flip-flop does (review V4).
-- Pump: i_up(vtune) and i_dn(vtune) from tables, and a charge q_edge on vtune
-  at each reset that stands for the switches' injection, so that the static
-  offset comes out as in the pump bench.
+- Pump: i_up(vtune) and i_dn(vtune) from tables, and a charge on vtune at
+  each reset that stands for the switches' injection and the PFD's own
+  timing. The charge is read from a table against the cycle's offset (the
+  divider's pulse start less the reference's), so that the net charge of a
+  cycle follows that of ripple runs at the same offset. The net charge grows
+  about 1.35 times as fast as the pump's current near the static offset and
+  about as fast beyond 100 ps (failure notes, 3.16).
 - Filter: series R-C1 with shunt C2 + cvar, driven by a constant current for
   each interval and solved exactly: the total charge C2 v + C1 z grows by
   I dt, and v - z relaxes with tau = R C1 C2 / (C1 + C2) toward I tau / C2.
+- Window comparators' low-pass: a series R and C_vtf from vtune, whose
+  capacitor's voltage the comparators read. It draws (v - v_vtf) C_vtf /
+  tau_vtf from vtune, a few femtocoulombs a cycle while the loop corrects a
+  phase step.
 - Preset: while the start slot runs, vt_preset's tap drives C1's node through
   its fitted source resistance; v_low and v_high are the window comparators'
   levels.
@@ -45,10 +53,13 @@ the closer neighbour over 256-cycle windows at the preset vtune).
 
 loopgain.py gives the open-loop gain
 
-    L(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s (T/2 + t_div))
+    L(s) = Kpd/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s (T/2 + t_div))
 
 with Z the filter's impedance with C2 + cvar, the PFD's sampling counted as
-half a reference period of delay, and t_div the divider's. Bandwidth and phase
+half a reference period of delay, and t_div the divider's. Kpd is the slope
+of the net charge a cycle against the offset at the static offset, from the
+pump's currents and the edge charge table, in place of the pump's current.
+It is about 1.35 times the pump's current at tt. Bandwidth and phase
 margin are reported at the worst lock point, not at an averaged Kvco (review
 case S4): the tuning curve is sampled at most 0.1 V apart over 0.30 to 0.85 V
 (0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775 and 0.85 V) in every band that
@@ -80,9 +91,14 @@ netlist at the corner:
   loads there (failure notes, 3.13).
 - R, C1 and C2 from the filter block's impedance.
 - The divider's delay, stage by stage, from a run that releases its reset.
-- Pump currents over vtune, and the PFD's reset overlap, window sample delay,
-  edge charge and static offset from ripple runs at the zero-net-charge
-  offset, with the reference's other loads on its edge.
+- Pump currents over vtune, and the PFD's reset overlap, window sample delay
+  and static offset from ripple runs at the zero-net-charge offset, with the
+  reference's other loads on its edge. The edge charge table comes from nine
+  more ripple runs with the divider's source moved from -60 to +480 ps
+  (about -125 to +415 ps at the PFD's inputs at tt), each giving the net
+  charge a cycle less the pump's currents over the model's pulses.
+- The window comparators' low-pass from vt_preset's admittance on vtune at
+  1 MHz, read as a series R and C.
 - vt_preset's settling and taps, and the source resistance that gives the
   same settling into the filter.
 - The trim's step in degrees a code with comp_en high and with it low, from
@@ -94,8 +110,8 @@ netlist at the corner:
   state's own error with no mismatch).
 
 A few values are stated rather than measured, and fit.py lists them with
-their sources: the QVCO's start-up time, the wrong mode's frequency offset,
-the monitor's time constant and the window comparators' low-pass.
+their sources: the QVCO's start-up time, the wrong mode's frequency offset
+and the monitor's time constant.
 
 4. Lock time
 ============
