@@ -26,6 +26,7 @@ JUDGE_MARGIN = 8
 # where the model's lock at 2 ps had been judged (failure note 3.15).
 JUDGE_DRIFT = 1.5e-12
 CHECK_CYCLES = 10
+DRIFT_MARGIN = 15e-9
 CPU_LIMIT = 30 * 60
 # The phase runs' CPU a nanosecond, which is mostly the QVCO's start-up, understated
 # the whole runs' by 19 and 38 % at tt and slow in CI's run of commit 7b3c5d7; with
@@ -109,6 +110,10 @@ def model(env):
     print(f"worst_bandwidth_vtune = {far['vtune']:.3f}")
     print(f"worst_margin_band = {low['band']}")
     print(f"worst_margin_vtune = {low['vtune']:.3f}")
+    icp = float(np.interp(fit.MID, parameters.volts, parameters.i_up))
+    print(f"pump_gain_ua = {parameters.pump_gain(fit.MID) * 1e6:.2f}")
+    print(f"pump_gain_ratio = {parameters.pump_gain(fit.MID) / icp:.4f}")
+    print(f"model_static_offset_ps = {parameters.static_offset(fit.MID) * 1e12:.3f}")
     print(f"bandwidth_room_mhz = {min(bandwidth - low_limit, high_limit - bandwidth) / 1e6:.4f}")
     print(f"phase_margin_room_deg = {margin - LIMITS['margin']:.3f}")
     for name, start in starts.items():
@@ -150,10 +155,11 @@ def lock_loop(parameters):
 # Closed loop on transistors
 # ------------------------------------------------------------------------------
 
-def compare(parameters, band, vtune, zero, offsets):
-    """The model from the transistor run's first state: the largest vtune difference as a
-    share of the transistors' excursion, and the largest edge offset difference."""
-    state = plant.start_state(parameters, FREF, band, vtune[0], zero[0], offsets[0])
+def compare(parameters, band, vtune, zero, offsets, started):
+    """The model from the transistor run's first state, its QVCO started as long before as
+    the transistors': the largest vtune difference as a share of the transistors'
+    excursion, and the largest edge offset difference."""
+    state = plant.start_state(parameters, FREF, band, vtune[0], zero[0], offsets[0], started)
     model_vtune, model_offsets = plant.closed_loop(parameters, FREF, band, state, vtune.size)
     count = min(offsets.size, model_offsets.size)
     return (measure.agreement(vtune, model_vtune),
@@ -161,14 +167,32 @@ def compare(parameters, band, vtune, zero, offsets):
             (model_offsets[:offsets.size], model_vtune))
 
 
-def whole(env, parameters, band, state, cycles):
-    run = transistor.closed(env, band, state, PHASE_ERROR, cycles, "closed")
+def with_drift(parameters, drift):
+    """The model with the QVCO's start-up drift of a held run, and the run's record."""
+    times, offsets, cpu = drift
+    parameters.drift_time = times.tolist()
+    parameters.drift_frequency = offsets.tolist()
+    parameters.check()
+    print(f"drift_at_first_edge_mhz = {offsets[0] / 1e6:.4f}")
+    print(f"drift_at_end_mhz = {offsets[-1] / 1e6:.4f}")
+    print(f"drift_cpu_s = {cpu:.1f}")
+    return parameters
+
+
+def whole(env, parameters, band, state, cycles, vlock):
+    # the held drift run lasts as long as the closed run and runs beside it
+    first_ref = state.div_edge - PHASE_ERROR
+    stop = first_ref + cycles / FREF + DRIFT_MARGIN
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        drift = pool.submit(characterise.startup_drift, env, band, round(vlock, 4), stop)
+        run = transistor.closed(env, band, state, PHASE_ERROR, cycles, "closed")
+        parameters = with_drift(parameters, drift.result())
     ref, div, vtune, zero = transistor.edges(env, run)
     ref = ref[ref <= run.t[-1] - 0.5 / FREF]
     offsets = measure.edge_offsets(ref, div)
     vtune, zero = vtune[:offsets.size], zero[:offsets.size]
     lock = measure.lock_state(offsets, float(run.wave["v(vtune)"][-1]))
-    share, offset_error, model = compare(parameters, band, vtune, zero, offsets)
+    share, offset_error, model = compare(parameters, band, vtune, zero, offsets, first_ref)
     trajectory(env, ref[:offsets.size], offsets, vtune, model)
     return lock, offsets, share, offset_error, run.cpu
 
@@ -234,7 +258,8 @@ def loop(env, full, shift=0.0):
     print(f"predicted_cpu_s = {predicted:.0f}")
 
     if full or predicted <= CPU_LIMIT:
-        lock, offsets, share, offset_error, cpu = whole(env, parameters, band, state, cycles)
+        lock, offsets, share, offset_error, cpu = whole(env, parameters, band, state, cycles,
+                                                        vlock)
         print(f"form_whole = 1")
         print(f"offset_first_ps = {offsets[0] * 1e12:.2f}")
         print(f"offset_ps = {lock.offset * 1e12:.3f}")
@@ -250,14 +275,19 @@ def loop(env, full, shift=0.0):
     # the split: settling run on behavioural QVCO and dividers, check run on transistors
     points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
     cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
-    # the two runs start from the same preset state, so they run side by side
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # the two runs start from the same preset state, so they run side by side, with the
+    # held drift run as long as the check run
+    first_ref = state.div_edge - PHASE_ERROR
+    stop = first_ref + CHECK_CYCLES / FREF + DRIFT_MARGIN
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         settling = pool.submit(transistor.settle, env, points, cvar, state.vtune,
                                state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
         checking = pool.submit(transistor.check, env, band, state, PHASE_ERROR, CHECK_CYCLES)
+        drift = pool.submit(characterise.startup_drift, env, band, round(vlock, 4), stop)
         (settled, settle_offsets, settle_cpu), result = settling.result(), checking.result()
+        parameters = with_drift(parameters, drift.result())
     share, offset_error, model = compare(parameters, band, result["vtune"], result["zero"],
-                                         result["offsets"])
+                                         result["offsets"], first_ref)
     trajectory(env, result["times"], result["offsets"], result["vtune"], model)
     print(f"form_whole = 0")
     print(f"settle_offset_ps = {settled.offset * 1e12:.3f}")

@@ -137,28 +137,32 @@ its supply is 1.26 V.
 5. Charge pump
 ==============
 
-The pump bench's figures with nominal devices are given below. The rows'
-worst of four samples at tt, slow and fast were −78.3, −73.8 and −83.1 dBc of
-spur and 3.77, 3.39 and 4.10 % of mismatch (project description, section
-1.1).
+The pump's reference unit was lowered to 0.7 of its current after these
+crossings were first run (model description, failure note 3.17), so the pump
+bench alone was run again at each crossing on commit b207027's circuits, with
+the same command. The tune, reach and CML divider benches do not hold the
+pump. The figures with nominal devices are given below. The rows' worst of
+four samples at tt, slow and fast on the same circuits were -79.8, -75.4 and
+-85.7 dBc of spur and 4.12, 3.71 and 4.48 % of mismatch.
 
 ===================  ======  =========  ========  ========  ========
 Figure               Limit   slow_cold  fast_hot  slow_bcs  fast_wcs
 ===================  ======  =========  ========  ========  ========
-spur (dBc)           <= -42  -74.33     -83.30    -76.57    -84.72
-pump_mismatch (%)    <= 5    0.307      0.515     0.478     0.510
+spur (dBc)           <= -42  -75.07     -84.95    -79.10    -86.02
+pump_mismatch (%)    <= 5    0.406      0.465     0.387     0.614
 At vtune (V)                 0.300      0.300     0.300     0.300
-UP at 0.575 V (uA)           222.94     288.01    277.57    262.28
-DN at 0.575 V (uA)           223.02     288.42    277.74    262.83
-Static offset (ps)           26.73      21.47     8.54      27.61
-Ripple at fref (mV)          0.0844     0.0528    0.1079    0.0317
+UP at 0.575 V (uA)           158.09     204.00    196.97    185.46
+DN at 0.575 V (uA)           158.16     204.44    197.14    185.98
+Static offset (ps)           18.82      23.70     19.11     29.41
+Ripple at fref (mV)          0.0775     0.0436    0.0806    0.0273
 Kvco (MHz/V)                 369.9      210.8     223.6     297.9
 Band                         6          2         2         5
 ===================  ======  =========  ========  ========  ========
 
-The spur stays 32 dB or more inside its limit and the nominal mismatch
-under 0.52 % at every crossing. The largest static offset is 27.61 ps, at
-fast_wcs.
+The spur stays 33 dB or more inside its limit and the nominal mismatch
+under 0.62 % at every crossing. The largest static offset is 29.41 ps, at
+fast_wcs. With the former unit the same runs (commit a9480fd) gave -74.33 to
+-84.72 dBc and at most 0.515 %.
 
 6. CML divider
 ==============

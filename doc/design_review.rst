@@ -607,10 +607,11 @@ with the run that covers it.
        reaches at least -6.98/+6.58 deg, every range row and the held-band
        margin are met (smallest overlap 12.77 MHz and margin 3.35 MHz, both
        slow with bcs passives), the nominal pump mismatch stays under
-       0.52 %, and div_cml divides by 2 within 0.0001 with at least 0.247 V
-       of output swing.
-     - make crossings (commit a9480fd, extracted core) and the crossings
-       document. No case is kept as a CI row, because none missed.
+       0.52 % (0.62 % with the pump's lower unit of Z2), and div_cml
+       divides by 2 within 0.0001 with at least 0.247 V of output swing.
+     - make crossings (commit a9480fd, extracted core), the pump bench at
+       each crossing again on commit b207027, and the crossings document.
+       No case is kept as a CI row, because none missed.
    * - Y4
      - With the flow bench and the last fault added, CI could pass the 90
        minutes allowed with the drawn core and the flow.
@@ -619,3 +620,47 @@ with the run that covers it.
        takes 365 s of CPU on two threads beside the analog benches.
      - CI's run of commit 646b215 on a clean clone: 50 minutes, 16,931 s of
        bench CPU, with the CPU table in the README.
+
+9. Findings on the model agreement
+==================================
+
+The fourth attempt at the model's agreement with the transistor loop found
+the causes listed in Table 9.1, and one of them moved the loop gain. Each is
+given with the run that covers it.
+
+.. list-table:: Table 9.1  The first cycles after the phase step, and the pump's gain
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Z1
+     - At tt the check run's vtune rose 7.4 mV in the first cycle after the
+       300 ps phase step against the model's 5.2 mV, while its edge offset
+       corrected 6 to 9 ps more slowly over cycles 1 to 4, and the model
+       missed the agreement row by 31.91 % against 20 %.
+     - serious
+     - Three causes, each measured (failure notes, 3.16). vtune carries about
+       10 mV peak to peak of ripple at harmonics of the QVCO frequency, and
+       the bench read it with one sample, 4.3 mV high at the first edge; it
+       now reads vtune and C1's node at each edge from whole periods of d2
+       with the trend between the halves. The PFD and pump's net charge a
+       cycle is not linear in the offset; the model takes the edge charge
+       from a table of nine ripple runs. vt_preset's 195.7 ns low-pass loads
+       vtune with 2.00 pF through 97.7 kohm; the model now carries it.
+     - The loop bench at every corner in CI (model_agreement) and make
+       loop-full at tt.
+   * - Z2
+     - The loop gain took the pump's current as the PFD and pump's gain,
+       while about the static offset the net charge grows 1.4 to 1.5 times
+       as fast with the offset, so the bandwidth was understated by about a
+       third and reached 3.34 MHz at fast once counted.
+     - serious
+     - The loop gain takes the net charge's slope at the static offset, and
+       the pump's reference unit is 0.7 of its former current (failure
+       notes, 3.17).
+     - The model bench's bandwidth, phase_margin and lock_time rows and the
+       pump bench's spur and pump_mismatch rows at every corner in CI.

@@ -653,6 +653,42 @@ admittance at 1 MHz as a series R and C on vtune, in place of the stated
 offset, the slope of the net charge, about 1.35 times the pump's current,
 in place of the pump's current (failure note 3.17).
 
+3.17 Loop bandwidth with the pump's gain at the static offset
+-------------------------------------------------------------
+
+With the edge charge table of 3.16 the loop gain takes the slope of the net
+charge a cycle against the offset at the static offset. At the sampled lock
+points' vtune of 0.45 V that slope was 369.9, 319.5 and 466.0 uA at tt, slow
+and fast, 1.38, 1.40 and 1.46 times the pump's 268.7, 228.6 and 320.0 uA
+(model bench at each corner, commit ca503f7). The bandwidth over the sampled
+lock points then ran 2.333 to 2.951, 2.233 to 2.711 and 2.601 to 3.336 MHz,
+above the 2.6 MHz limit at every corner, where the pump's current alone had
+given 1.727 to 2.201, 1.626 to 1.990 and 1.856 to 2.356 MHz (CI's run of
+commit 646b215). The ripple runs' slope near lock is also what the closed
+transistor loop showed, 0.40 fC/ps between offsets of 35 and 27 ps against
+the pump's 0.27 fC/ps (3.16, whole run at tt).
+
+The pump's reference resistors are now 185 um long in place of 129.2 um, so
+the unit is 0.7 of its former 4.43 uA. At the lower current the slope is
+1.46, 1.45 and 1.53 times the pump's current (278.0, 234.0 and 345.7 uA), so
+part of the extra slope does not scale with the current. Model bench at each
+corner on commit b207027's circuits:
+
+=====================================  ==============  ==============  ==============
+figure                                 tt              slow            fast
+=====================================  ==============  ==============  ==============
+bandwidth over the lock points (MHz)   1.785 - 2.269   1.663 - 2.032   1.989 - 2.529
+phase margin, smallest (deg)           58.57           60.11           57.28
+lock time, slowest cold start (us)     19.11           19.13           19.11
+=====================================  ==============  ==============  ==============
+
+The jitter estimate at tt is 0.531 ps. The pump bench on the same circuits
+gave a spur of -79.8, -75.4 and -85.7 dBc and a mismatch of 4.12, 3.71 and
+4.48 % (worst of four samples), against 3.77, 3.39 and 4.10 % before. The
+bandwidth stands 0.07 MHz under its limit at fast and the mismatch 0.52 %
+under its limit there, and a lower current would trade one margin for the
+other.
+
 4. Measurement code
 ===================
 

@@ -29,8 +29,8 @@ parts, each measured at the corner:
   timing. The charge is read from a table against the cycle's offset (the
   divider's pulse start less the reference's), so that the net charge of a
   cycle follows that of ripple runs at the same offset. The net charge grows
-  about 1.35 times as fast as the pump's current near the static offset and
-  about as fast beyond 100 ps (failure notes, 3.16).
+  about 1.45 times as fast as the pump's current near the static offset and
+  about as fast beyond 100 ps (failure notes, 3.16 and 3.17).
 - Filter: series R-C1 with shunt C2 + cvar, driven by a constant current for
   each interval and solved exactly: the total charge C2 v + C1 z grows by
   I dt, and v - z relaxes with tau = R C1 C2 / (C1 + C2) toward I tau / C2.
@@ -59,8 +59,9 @@ with Z the filter's impedance with C2 + cvar, the PFD's sampling counted as
 half a reference period of delay, and t_div the divider's. Kpd is the slope
 of the net charge a cycle against the offset at the static offset, from the
 pump's currents and the edge charge table, in place of the pump's current.
-It is about 1.35 times the pump's current at tt. Bandwidth and phase
-margin are reported at the worst lock point, not at an averaged Kvco (review
+It is about 1.46 times the pump's current at tt (failure notes, 3.17).
+
+Bandwidth and phase margin are reported at the worst lock point, not at an averaged Kvco (review
 case S4): the tuning curve is sampled at most 0.1 V apart over 0.30 to 0.85 V
 (0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775 and 0.85 V) in every band that
 the search or the window check can leave the loop in, Kvco is the local slope
@@ -112,6 +113,81 @@ netlist at the corner:
 A few values are stated rather than measured, and fit.py lists them with
 their sources: the QVCO's start-up time, the wrong mode's frequency offset
 and the monitor's time constant.
+
+3.1 Parameters
+--------------
+
+Table 3.1 lists the parameter set with the block run that sets each value at
+every corner. The typical values are those of the committed typical set,
+fitted by the model bench at tt on commit b207027's circuits (make params).
+
+.. list-table:: Table 3.1  Parameters of the loop model
+   :header-rows: 1
+   :widths: 16 34 34 16
+
+   * - parameter
+     - meaning
+     - set by
+     - tt
+   * - tune
+     - QVCO frequency against vtune, 8 bands at 8 points
+     - driven tuning runs, moved by the settled run
+     - bands 3 to 5 swept
+   * - cvar
+     - QVCO load on vtune against vtune
+     - ac runs at 1 MHz, moved by the settled run's charge step
+     - 2.050 pF at 0.45 V
+   * - i_up, i_dn
+     - pump currents against vtune, icp code 00
+     - pump current runs
+     - 190.2, 190.6 uA at 0.45 V
+   * - r, c1, c2
+     - filter's zero resistor, series and shunt capacitors
+     - filter block's impedance
+     - 6.005 kohm, 59.99 pF, 0.607 pF
+   * - t_reset, t_window
+     - PFD's reset overlap and window sample delay
+     - ripple runs at the zero-net-charge offset
+     - 245.2 ps, 1.005 ns
+   * - edge_offset, edge_charge
+     - charge into vtune at each reset against the cycle's offset
+     - nine ripple runs with the divider's source at -60 to +480 ps
+       (failure notes, 3.16)
+     - -9.30 fC at -125 ps to +0.83 fC at 95 ps and -5.19 fC at 415 ps
+   * - t_div
+     - QVCO edge to div_out edge at the PFD
+     - divider release run
+     - 573.5 ps
+   * - v_preset, r_preset
+     - preset tap and source resistance
+     - vt_preset settling run
+     - 0.4544 V, 4.99 kohm
+   * - v_low, v_high
+     - window comparators' levels
+     - vt_preset operating point
+     - 0.3008, 0.6020 V
+   * - tau_vtf, c_vtf
+     - window comparators' low-pass and its capacitor, loading vtune
+     - vt_preset's admittance at 1 MHz as a series R-C
+       (failure notes, 3.16)
+     - 195.7 ns, 2.004 pF
+   * - trim_gain, trim_gain_off, comp_off_gain
+     - trim step with comp_en high and low, and their ratio
+     - trim runs at codes 8 and 24
+     - 0.495, 2.021 deg, 4.08
+   * - i_leak
+     - current into vtune with the pump idle
+     - stated as zero; the ripple runs' net charge includes any leak
+     - 0
+   * - t_start, wrong, monitor_tau
+     - QVCO start-up, wrong mode's frequency step, monitor settling
+     - stated in fit.py with their sources
+     - 20 ns, 0.02, 8 ns
+
+The pump's small-signal gain at the static offset, which the loop gain uses,
+follows from i_up, i_dn, t_reset and the edge charge table. It is 278.0 uA
+at 0.45 V at tt, 1.46 times the pump's current, with the static offset at
+21.0 ps.
 
 4. Lock time
 ============

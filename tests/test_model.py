@@ -26,7 +26,7 @@ def parameters(**changes):
         edge_offset=[-100e-12, 0.0, 300e-12], edge_charge=[0.0, 0.0, 0.0],
         v_preset=0.575, r_preset=6e3, v_low=0.30, v_high=0.85, tau_vtf=200e-9, c_vtf=0.0,
         t_start=20e-9, wrong=0.02, trim_gain=0.42, trim_gain_off=0.84, comp_off_gain=2.0,
-        monitor_tau=8e-9)
+        monitor_tau=8e-9, drift_time=[0.0, 1e-6], drift_frequency=[0.0, 0.0])
     values.update(changes)
     return plant.Parameters(**values)
 

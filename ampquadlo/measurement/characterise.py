@@ -293,6 +293,37 @@ def settled_run(env, band, vtune):
                    capacitance=capacitance, tau=tau, cpu=cpu)
 
 
+# A QVCO started from its operating point keeps drifting for microseconds while the
+# varactors' gate and tap nodes settle behind their resistors, 0.34 MHz down between 27
+# and 240 ns at tt (failure notes, 3.18). The drift is read over 10 ns windows and given
+# against the settled run's window, which the tuning table stands for.
+DRIFT_WINDOW = 10e-9
+DRIFT_START = 12e-9
+
+
+def drift_windows(t, v, stop, reference=SETTLED_WINDOW, window=DRIFT_WINDOW,
+                  start=DRIFT_START):
+    """Window centres and the frequency in each against that over reference."""
+    f_reference = measure.frequency(t, v, 0.0, t_start=reference[0], t_stop=reference[1])
+    edges = np.arange(start, stop - window + 1e-15, window)
+    if edges.size < 2:
+        raise ValueError("the run is too short for two drift windows")
+    offsets = [measure.frequency(t, v, 0.0, t_start=a, t_stop=a + window) - f_reference
+               for a in edges]
+    return edges + window / 2, np.array(offsets)
+
+
+def startup_drift(env, band, vtune, stop):
+    """The QVCO's frequency against its settled window's from its start to stop, vtune
+    held by a source at the lock point."""
+    folder = env.folder / f"drift_b{band}_v{vtune:.4f}"
+    deck = tuning_deck(env, band, vtune, held=True, stop=stop)
+    _, cpu = spice.run_timed(deck, folder, name="tuning")
+    wave = spice.read_raw(folder / "tuning.raw")
+    times, offsets = drift_windows(wave["time"], wave["v(ip)"] - wave["v(in)"], stop)
+    return times, offsets, cpu
+
+
 @dataclasses.dataclass(frozen=True)
 class FilterValues:
     r:  float

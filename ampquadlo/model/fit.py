@@ -245,6 +245,9 @@ STATED = {
     "t_start":       20e-9,     # QVCO start-up from enable to full swing
     "wrong":         0.02,      # the Q-leading mode runs about m/2Q higher
     "monitor_tau":   8e-9,      # XOR and two 3 ns filter poles, one equivalent pole
+    # none: the loop bench measures the QVCO's start-up drift for its own comparison
+    "drift_time":      [0.0, 1e-6],
+    "drift_frequency": [0.0, 0.0],
 }
 
 

@@ -164,7 +164,7 @@ def pfd_edge(state, t, p, divider):
 
 @njit
 def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_charge,
-          out_t, out_level):
+          drift_time, drift_frequency, out_t, out_level):
     """Advance the loop by one reference period from the reference edge at state[S_T].
 
     controls: en, vco_en, cp_en, preset, div_rst_n, band, wrong_mode.
@@ -217,8 +217,10 @@ def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_c
 
             # QVCO phase, trapezoidal in frequency
             if t >= state[S_RUNNING] and div_rst_n == 1.0:
-                f0 = table(v, volts, tune[band])
-                f1 = table(v_new, volts, tune[band])
+                f0 = table(v, volts, tune[band]) + held(t - state[S_RUNNING], drift_time,
+                                                        drift_frequency)
+                f1 = table(v_new, volts, tune[band]) + held(t_next - state[S_RUNNING],
+                                                            drift_time, drift_frequency)
                 if wrong == 1.0:
                     f0 *= 1.0 + p[P_WRONG]
                     f1 *= 1.0 + p[P_WRONG]
@@ -266,8 +268,8 @@ def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_c
 
 
 @njit
-def run(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_charge, cycles,
-        vtune, ref_edges, div_edges):
+def run(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_charge,
+        drift_time, drift_frequency, cycles, vtune, ref_edges, div_edges):
     """A number of reference periods with fixed controls. Records vtune just before each
     reference edge, the reference edge times, and the rising div_out edges at the PFD
     input; returns how many divider edges were recorded."""
@@ -278,7 +280,7 @@ def run(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_cha
         vtune[k] = state[S_V]
         ref_edges[k] = state[S_T]
         count = cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset,
-                      edge_charge, out_t, out_level)
+                      edge_charge, drift_time, drift_frequency, out_t, out_level)
         for j in range(count):
             if out_level[j] == 1.0 and edges < div_edges.size:
                 div_edges[edges] = ref_edges[k] + out_t[j]

@@ -56,6 +56,8 @@ class Parameters:
     trim_gain_off: float     # the same with comp_en low
     comp_off_gain: float     # untrimmed error with comp_en low over that with comp_en high
     monitor_tau:   float     # monitor filter and XOR settling, s
+    drift_time:    list      # time since the QVCO started, s
+    drift_frequency: list    # its frequency against the table then, Hz
     notes:         dict = dataclasses.field(default_factory=dict)
 
     @classmethod
@@ -96,6 +98,12 @@ class Parameters:
         if np.asarray(self.edge_charge, float).shape != offsets.shape:
             raise ValueError(f"edge_charge must have one value at each of the {offsets.size} "
                              "offsets")
+        times = np.asarray(self.drift_time, float)
+        if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
+            raise ValueError("drift_time must be at least two increasing times")
+        if np.asarray(self.drift_frequency, float).shape != times.shape:
+            raise ValueError(f"drift_frequency must have one value at each of the {times.size} "
+                             "times")
         if not (math.isfinite(self.c_vtf) and self.c_vtf >= 0):
             raise ValueError(f"c_vtf must be zero or positive, got {self.c_vtf}")
         for name in ("r", "c1", "c2", "t_reset", "t_window", "r_preset", "tau_vtf",
@@ -111,7 +119,8 @@ class Parameters:
         return (np.asarray(self.volts, float), np.asarray(self.tune, float),
                 np.asarray(self.cvar, float), np.asarray(self.i_up, float),
                 np.asarray(self.i_dn, float), np.asarray(self.edge_offset, float),
-                np.asarray(self.edge_charge, float))
+                np.asarray(self.edge_charge, float), np.asarray(self.drift_time, float),
+                np.asarray(self.drift_frequency, float))
 
     def scalars(self, fref, icp=None):
         p = np.zeros(lm.SCALARS)
@@ -317,16 +326,16 @@ class Plant:
 # Runs with fixed controls
 # ------------------------------------------------------------------------------
 
-def start_state(parameters, fref, band, vtune, zero, offset):
+def start_state(parameters, fref, band, vtune, zero, offset, started=1.0):
     """The loop at a reference edge (t = 0) with vtune and C1's node given, the QVCO
-    running, and the next divider edge offset (at least 0) after the reference edge at the
-    PFD."""
+    running since started seconds before it, and the next divider edge offset (at least 0)
+    after the reference edge at the PFD."""
     if offset < 0:
         raise ValueError(f"the start state needs the divider edge after the reference edge, "
                          f"got an offset of {offset:.3g} s")
     state = lm.initial_state(vtune)
     state[lm.S_Z] = zero
-    state[lm.S_RUNNING] = -1.0
+    state[lm.S_RUNNING] = -started
     f = parameters.frequency(band, vtune)
     ahead = offset - parameters.t_div
     state[lm.S_PHI] = lm.HALF - f * ahead
