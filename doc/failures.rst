@@ -644,7 +644,8 @@ Replays of the model from the transistor run's own start with that reading
 (run of the first paragraph) gave 12.15 % with the model of commit e193dc3,
 3.71 % with the edge charge table alone, 14.00 % with the comparators' load
 alone, and 6.71 % with both. Adding the held QVCO's start-up drift to the
-table gave 5.97 %, so it is left out of the model.
+table gave 5.97 %. It was left out of the model at first and taken in after
+the next runs (3.18).
 
 The model now takes a table of the edge charge against the offset from nine
 ripple runs at each corner, and the comparators' low-pass from vt_preset's
@@ -688,6 +689,29 @@ gave a spur of -79.8, -75.4 and -85.7 dBc and a mismatch of 4.12, 3.71 and
 bandwidth stands 0.07 MHz under its limit at fast and the mismatch 0.52 %
 under its limit there, and a lower current would trade one margin for the
 other.
+
+3.18 Start-up drift in the whole loop
+------------------------------------
+
+With 3.16 and 3.17 the loop bench ran whole at every corner (commit b207027)
+and gave 12.57, 16.28 and 20.18 % at tt, slow and fast, with the edge offsets
+within 1.7, 16.9 and 9.8 ps of the model's. The pump's lower current had
+shrunk the excursion to 7.9, 6.7 and 9.0 mV, and what was left was a
+difference that grew along the run, to 0.97, 1.08 and 1.81 mV at its end,
+the transistors' vtune above the model's. It has the sign and rate of the
+QVCO's start-up drift of 3.16: the transistor decks start the QVCO from its
+operating point about 22 ns before the phase step, and its frequency falls
+for microseconds while the varactors' gate and tap nodes settle behind their
+resistors, so the loop raises vtune to hold the frequency.
+
+The loop bench now measures that drift at its corner with a held run at the
+lock point, started as the transistor decks start and as long as the
+transistor run, beside it on its own thread. The frequency over 10 ns
+windows against that over 22 to 32 ns, which the tuning table stands for,
+is the model's drift against time since the QVCO's start, and the model's
+QVCO starts as long before the comparison as the transistors'. The model
+bench leaves the drift out, because its rows start from a settled QVCO or
+take microseconds before lock.
 
 4. Measurement code
 ===================

@@ -18,6 +18,9 @@ parts, each measured at the corner:
 - QVCO: a frequency table per band against vtune, linear between the sampled
   points and continued with the end slopes beyond them, plus the QVCO's load
   on vtune, cvar(vtune), which adds to C2.
+- QVCO start-up drift: a frequency offset against the time since the QVCO
+  started, held at its end values. The loop bench fills it from a held run
+  beside its transistor run; elsewhere it is zero (failure notes, 3.18).
 - Divider: div_out follows the QVCO's phase with the measured delay t_div
   from a QVCO rising edge to the div_out edge at the PFD.
 - PFD: UP and DN rise on the reference and divider edges and reset together
@@ -179,6 +182,11 @@ fitted by the model bench at tt on commit b207027's circuits (make params).
      - current into vtune with the pump idle
      - stated as zero; the ripple runs' net charge includes any leak
      - 0
+   * - drift_time, drift_frequency
+     - QVCO frequency against the table by time since its start
+     - the loop bench's held run at the lock point, 10 ns windows against
+       the 22 to 32 ns window (failure notes, 3.18); zero in the model bench
+     - zero in the typical set
    * - t_start, wrong, monitor_tau
      - QVCO start-up, wrong mode's frequency step, monitor settling
      - stated in fit.py with their sources

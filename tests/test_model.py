@@ -393,3 +393,40 @@ def test_series_rc_recovers_both_values():
 def test_series_rc_refuses_other_branches(admittance):
     with pytest.raises(ValueError):
         characterise.series_rc(admittance, 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Start-up drift
+# ------------------------------------------------------------------------------
+
+def test_drift_windows_read_a_linear_drift():
+    # 2.6 GHz falling 20 MHz a microsecond from the start
+    t = np.arange(0, 100e-9, 1 / (2.6e9 * 40))
+    phase = 2 * np.pi * (2.6e9 * t - 0.5 * 2e13 * t ** 2)
+    centres, offsets = characterise.drift_windows(t, np.sin(phase), 100e-9)
+    assert centres[0] == pytest.approx(17e-9)
+    assert np.diff(centres) == pytest.approx(10e-9)
+    assert offsets == pytest.approx(-2e13 * (centres - 27e-9), abs=5e3)
+
+
+def test_drift_windows_need_two_windows():
+    t = np.arange(0, 33e-9, 1 / (2.6e9 * 40))
+    with pytest.raises(ValueError, match="too short"):
+        characterise.drift_windows(t, np.sin(2 * np.pi * 2.6e9 * t), 30e-9)
+
+
+@pytest.mark.parametrize("started, expected", [(0.0, -1e6), (1e-6, -3e6)])
+def test_drift_slows_the_qvco_by_its_time_since_start(started, expected):
+    p = parameters(drift_time=[0.0, 1e-6], drift_frequency=[-1e6, -3e6])
+    base = parameters()
+    phases = []
+    for q in (base, p):
+        state = plant.start_state(q, FREF, 4, 0.5, 0.5, 300e-12, started)
+        controls = np.array([1, 1, 0, 0, 1, 4, 0], float)
+        out_t, out_level = np.empty(lm.EVENTS), np.empty(lm.EVENTS)
+        lm.cycle(state, q.scalars(FREF), controls, *q.arrays(), out_t, out_level)
+        phases.append(state[lm.S_PHI])
+    # the drift table holds at its ends, and rises by 2 MHz a microsecond between them
+    slope = 0.0 if started >= 1e-6 else -2e12
+    assert phases[1] - phases[0] == pytest.approx(expected / FREF + 0.5 * slope / FREF ** 2,
+                                                   rel=1e-6)
