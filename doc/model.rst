@@ -224,15 +224,21 @@ plot of phase noise by source in the plots folder says so.
 =================================
 
 The loop bench starts the model from the transistor run's state at its first
-reference edge (vtune, C1's node and the edge offset) and compares vtune once
-a reference cycle, just before each reference edge. loop.agreement_pct is the
-largest difference as a share of the transistor trajectory's largest
-excursion; the edge offsets are compared the same way and printed. The
-preset's phase runs are the check run's own deck up to its start, so the
-check run starts where they measured. The second attempt at the row found
-and mended a time step that differed between the tuning runs and the loop
-decks, a tuning window inside the start-up's ringing and phase runs that
-shared charge with the disabled pump; what is left is a vtune that stays 2
-to 3 mV above the model's over the first cycles, as if vtune carried some
-0.5 pF more than the model, whose cause is not found (failure notes, 3.8 and
-3.10).
+reference edge (vtune, C1's node and the edge offset), with its QVCO started
+as long before as the transistors', and compares vtune once a reference
+cycle, at each reference edge. loop.agreement_pct is the largest difference
+as a share of the transistor trajectory's largest excursion; the edge
+offsets are compared the same way and printed. The transistors' vtune and
+C1's node are read at each edge from their means over the four periods of
+d2 before it, moved to the edge along the slope between the two halves,
+because vtune carries some 10 mV peak to peak of ripple at harmonics of the
+QVCO frequency and still falls about 1.5 mV a nanosecond at the end of a
+cycle. The preset's phase runs are the check run's own deck up to its start,
+so the check run starts where they measured.
+
+The four attempts at the row mended a time step that differed between the
+tuning runs and the loop decks, a tuning window inside the start-up's
+ringing and phase runs that shared charge with the disabled pump (failure
+notes, 3.10), the QVCO's load with it oscillating (3.13), and last the
+reading of vtune, the edge charge against the offset, the window
+comparators' low-pass and the QVCO's start-up drift (3.16 to 3.18).
