@@ -651,8 +651,9 @@ given with the run that covers it.
        cycle is not linear in the offset; the model takes the edge charge
        from a table of nine ripple runs. vt_preset's 195.7 ns low-pass loads
        vtune with 2.00 pF through 97.7 kohm; the model now carries it.
-     - The loop bench at every corner in CI (model_agreement) and make
-       loop-full at tt.
+     - The loop bench at every corner in CI (model_agreement: 6.30, 7.82
+       and 5.48 % in CI's run of commit 2eb4e0d) and make loop-full at tt
+       (6.45 %, commit 1b0f8fd).
    * - Z2
      - The loop gain took the pump's current as the PFD and pump's gain,
        while about the static offset the net charge grows 1.4 to 1.5 times
@@ -663,4 +664,6 @@ given with the run that covers it.
        the pump's reference unit is 0.7 of its former current (failure
        notes, 3.17).
      - The model bench's bandwidth, phase_margin and lock_time rows and the
-       pump bench's spur and pump_mismatch rows at every corner in CI.
+       pump bench's spur and pump_mismatch rows at every corner in CI
+       (bandwidth 2.269, 1.663 and 2.529 MHz and mismatch at most 4.48 % in
+       CI's run of commit 2eb4e0d).

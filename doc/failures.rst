@@ -713,6 +713,14 @@ QVCO starts as long before the comparison as the transistors'. The model
 bench leaves the drift out, because its rows start from a settled QVCO or
 take microseconds before lock.
 
+CI's run of commit 2eb4e0d (clean clone, empty HOME, whole form at every
+corner) gave 6.30, 7.82 and 5.48 % at tt, slow and fast, the edge offsets
+within 7.7, 9.6 and 6.6 ps, with the held QVCO drifting -0.36, -0.37 and
+-0.65 MHz by the runs' ends. make loop-full at tt (commit 1b0f8fd, 1.2 us
+from 19.6 mV below lock with the phase step) gave 6.45 %, the edge offsets
+within 10.9 ps, and locked with a final offset of 21.0 ps. The row is met at
+every corner (fourth attempt).
+
 4. Measurement code
 ===================
 

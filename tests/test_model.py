@@ -430,3 +430,14 @@ def test_drift_slows_the_qvco_by_its_time_since_start(started, expected):
     slope = 0.0 if started >= 1e-6 else -2e12
     assert phases[1] - phases[0] == pytest.approx(expected / FREF + 0.5 * slope / FREF ** 2,
                                                    rel=1e-6)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"edge_offset": [0.0, 0.0, 1e-10]}, "edge_offset must be at least two increasing"),
+    ({"edge_charge": [0.0, 0.0]}, "edge_charge must have one value"),
+    ({"drift_time": [1e-6, 0.0]}, "drift_time must be at least two increasing"),
+    ({"drift_frequency": [0.0]}, "drift_frequency must have one value"),
+])
+def test_parameters_refuse_garbled_tables(changes, message):
+    with pytest.raises(ValueError, match=message):
+        parameters(**changes).check()

@@ -92,18 +92,12 @@ class Parameters:
         for name in ("cvar", "i_up", "i_dn"):
             if np.asarray(getattr(self, name), float).shape != volts.shape:
                 raise ValueError(f"{name} must have one value at each of the {volts.size} points")
-        offsets = np.asarray(self.edge_offset, float)
-        if offsets.ndim != 1 or offsets.size < 2 or np.any(np.diff(offsets) <= 0):
-            raise ValueError("edge_offset must be at least two increasing offsets")
-        if np.asarray(self.edge_charge, float).shape != offsets.shape:
-            raise ValueError(f"edge_charge must have one value at each of the {offsets.size} "
-                             "offsets")
-        times = np.asarray(self.drift_time, float)
-        if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
-            raise ValueError("drift_time must be at least two increasing times")
-        if np.asarray(self.drift_frequency, float).shape != times.shape:
-            raise ValueError(f"drift_frequency must have one value at each of the {times.size} "
-                             "times")
+        for x, y in (("edge_offset", "edge_charge"), ("drift_time", "drift_frequency")):
+            points = np.asarray(getattr(self, x), float)
+            if points.ndim != 1 or points.size < 2 or np.any(np.diff(points) <= 0):
+                raise ValueError(f"{x} must be at least two increasing points")
+            if np.asarray(getattr(self, y), float).shape != points.shape:
+                raise ValueError(f"{y} must have one value at each of the {points.size} points")
         if not (math.isfinite(self.c_vtf) and self.c_vtf >= 0):
             raise ValueError(f"c_vtf must be zero or positive, got {self.c_vtf}")
         for name in ("r", "c1", "c2", "t_reset", "t_window", "r_preset", "tau_vtf",

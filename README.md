@@ -30,8 +30,8 @@ from signoff's values by `ampquadlo/runs/datasheet.py` (`make datasheet`).
 
 ### 1.1 Rows
 
-The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 646b215, 2026-12-22):
-SIGNOFF OPEN for the PLL's configuration and SIGNOFF PASS for the drawn core's. "E" marks a figure measured on the transistors with the
+The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 2eb4e0d, 2026-12-22):
+SIGNOFF PASS for the PLL's configuration and for the drawn core's. "E" marks a figure measured on the transistors with the
 drawn core extracted and the other blocks as schematics (signoff's table says "schematic" because only
 the core has a layout), and "M" one from the loop model fitted at that corner to such runs. A row with
 samples gives the worst of its four mismatch samples. The limits are the specification's, and the range
@@ -56,17 +56,18 @@ at that corner.
 | iq_pass | quad_pass from the co-simulated register | 1 | 1 | 1 | 1 | E, iq |
 | skew_sign | first decision has the sign of a ±2° skew | 1 | 1 | 1 | 1 | E, skew |
 | skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.296 | 0.434 | 0.212 | E, skew |
-| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.543 | | | M, model |
-| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 1.727 | 1.626 | 2.356 | M, model |
-| | range over the sampled lock points (MHz) | | 1.727–2.201 | 1.626–1.990 | 1.856–2.356 | M, model |
-| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 58.8 | 60.3 | 57.4 | M, model |
-| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 18.94 | 18.93 | 18.95 | M, model and logic |
-| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −78.3 | −73.8 | −83.1 | E, pump |
-| pump_mismatch (project) | UP/DN mismatch at vtune 0.30, 0.45, 0.575 and 0.85 V, worst of 4 samples (%) | ≤ 5 | 3.77 | 3.39 | 4.10 | E, pump |
-| power | whole analog top level with the monitor on (mW) | ≤ 36 | 31.48 | | | E, power |
+| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.531 | | | M, model |
+| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 2.269 | 1.663 | 2.529 | M, model |
+| | range over the sampled lock points (MHz) | | 1.785–2.269 | 1.663–2.032 | 1.989–2.529 | M, model |
+| | PFD and pump's gain at the static offset, 0.45 V (µA; times the pump's current) | | 278.0; 1.46 | 234.0; 1.45 | 345.7; 1.53 | M, model |
+| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 58.6 | 60.1 | 57.3 | M, model |
+| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 19.11 | 19.13 | 19.11 | M, model and logic |
+| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −79.8 | −75.4 | −85.7 | E, pump |
+| pump_mismatch (project) | UP/DN mismatch at vtune 0.30, 0.45, 0.575 and 0.85 V, worst of 4 samples (%) | ≤ 5 | 4.12 | 3.71 | 4.48 | E, pump |
+| power | whole analog top level with the monitor on (mW) | ≤ 36 | 31.38 | | | E, power |
 | | control logic at 83 MHz, report_power of the routed logic (mW, an estimate) | | 1.63 | | | flow |
 | lock_typical, lock | closed transistor loop locked | 1 | 1 | 1 | 1 | E, loop |
-| model_agreement | largest vtune difference, model against the transistors, share of its excursion (%) | ≤ 20 | 31.91 (unmet) | 23.10 (unmet) | 11.56 | E and M, loop |
+| model_agreement | largest vtune difference, model against the transistors, share of its excursion (%) | ≤ 20 | 6.30 | 7.82 | 5.48 | E and M, loop |
 | logic_bench | unlisted failures of the cocotb cases | 0 | 0 | | | logic (RTL around the model) |
 | logic_cases | cases run | ≥ 8 | 27 | | | logic |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
@@ -152,6 +153,9 @@ and the pump units of 4.43 µA, so a difference is the extraction and those repa
 | power at tt (mW) | 31.41 | 31.48 |
 | model agreement (%) | 36.1 / 18.8 / 16.9 | 31.91 / 23.10 / 13.44 |
 
+Both columns predate failure notes 3.16 to 3.18, which changed the loop model, the pump's unit and the
+loop bench's reading of vtune. The rows of 1.1 give the present figures.
+
 ### 1.4 Coverage inside the lock window
 
 The logic accepts a lock only between vt_preset's comparator taps, which sit at a quarter and a half of
@@ -206,49 +210,65 @@ judged where its predicted CPU fits in 30 minutes, the run sized from the model'
 of the lock criterion's drift to spare (failure note 3.15), and otherwise the specification's split: a
 settling run with the QVCO and dividers behavioural and fitted at that corner, beside ten reference
 cycles of the whole transistor deck that must show 32 QVCO cycles a divider cycle and a correction of
-the right sign. Same run as the table, with the whole runs of CI's run of commit 950dc22 on the same
-circuits beside it:
+the right sign. Same run as the table, with CI's run of commit 646b215 (old model, old reading and the
+pump's former unit, all split) beside it:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band, in-loop lock vtune (V) | 4, 0.47031 | 6, 0.40830 | 2, 0.45949 |
-| start vtune from the lock vtune (mV), phase runs | +0.85, 2 | +0.28, 2 | +1.45, 1 |
-| release's distance from the first stage's clock edges (ps) | 176.5 | 185.0 | 190.8 |
-| model's lock and the run (reference cycles) | 46, 54 | 42, 50 | 54, 62 |
-| predicted CPU of the whole run (s), form that ran | 2259, split | 2144, split | 2542, split |
-| settling run: final offset (ps), drift (ps a cycle), vtune (V), locked | −30.6, 0.36, 0.47029, 1 | −57.6, 0.44, 0.40814, 1 | −18.6, 0.29, 0.45962, 1 |
-| ten transistor cycles: count and sign right, offset first and last (ps) | 1, 1, 299.9 → 140.6 | 1, 1, 300.0 → 99.8 | 1, 1, 299.9 → 41.3 |
-| model against the transistors: vtune (%), edge offsets (ps) | 31.91, 8.9 | 23.10, 12.5 | 11.56, 3.8 |
-| CPU of the loop bench with its fit (s) | 1250 | 1234 | 1218 |
-| run of commit 950dc22, whole: predicted CPU (s), final offset (ps), drift (ps a cycle) | 1477, 26.6, 0.28 | 1362, 18.8, 0.29 | 1765, 16.4, 0.68 |
-| run of commit 950dc22, whole: agreement (%), CPU of the bench (s) | 31.91, 1746 | 23.10, 1644 | 13.44, 1882 |
+| start vtune from the lock vtune (mV), phase runs | +0.39, 2 | +0.21, 2 | +0.34, 2 |
+| release's distance from the first stage's clock edges (ps) | 181.8 | 180.5 | 182.3 |
+| model's lock and the run (reference cycles) | 46, 54 | 49, 57 | 43, 51 |
+| predicted CPU of the whole run (s), form that ran | 1593, whole | 1688, whole | 1505, whole |
+| whole run: first and final offset (ps), drift (ps a cycle), vtune (V), locked | 299.9 → 15.7, 0.30, 0.47186, 1 | 300.0 → 33.4, 0.65, 0.41043, 1 | 300.0 → 13.0, 0.74, 0.46090, 1 |
+| held QVCO's drift at the first edge and at the end (MHz), its CPU (s) | +0.014, −0.360, 543 | +0.024, −0.371, 548 | +0.091, −0.647, 499 |
+| model against the transistors: vtune (%), edge offsets (ps) | 6.30, 7.7 | 7.82, 9.6 | 5.48, 6.6 |
+| CPU of the whole run, of the loop bench with its fit (s) | 1126, 2345 | 1160, 2367 | 1055, 2232 |
+| run of commit 646b215, split: agreement (%), edge offsets (ps), CPU of the bench (s) | 31.91, 8.9, 1250 | 23.10, 12.5, 1234 | 11.56, 3.8, 1218 |
 
 The form follows the predicted CPU, which is read from the phase runs' own CPU and so moves with the
-load on the machine. In the run of commit 950dc22 every corner was predicted under 1800 s and ran
-whole. In the run of commit 646b215 the flow bench and the pump fault ran beside the phase runs, every
-prediction passed 1800 s, and every corner ran the split, which locked at each.
+load on the machine. In this run every corner was predicted under 1800 s and ran whole. In the run of
+commit 646b215 the flow bench and the pump fault ran beside the phase runs, every prediction passed
+1800 s, and every corner ran the split, which locked at each. The split was not run on this commit;
+a replay of the model with the new reading on the ten-cycle check run at tt of commit e193dc3 gave
+6.71 % (failure note 3.16), before the drift was added.
 
-`doc/plots/lock_transient.png` shows the whole loop at tt from CI's run of commit 8f47238, with the model
-over it (extracted core and model). The row model_agreement has had three recorded attempts (failure
-notes 3.8, 3.10 and 3.13). On the extracted core it is unmet at tt and slow and met at fast, in both
-forms. The transistors' vtune rises further than the model's over the first cycles after the phase step
-and settles about 2 mV above it at tt. It is the one row listed as unmet, and out_of_reach is set in the
-locked rows at their next review from those records.
+The transistors' vtune and C1's node are read at each reference edge from their means over four periods
+of d2 (8 QVCO periods), moved to the edge along the slope between the two halves, because vtune
+carries some 10 mV peak to peak of ripple at harmonics of the QVCO frequency. Beside the transistor run
+the bench runs the QVCO held at the lock point for as long, from the same start, and the model's QVCO
+takes that run's start-up drift (failure notes 3.16 to 3.18). The row model_agreement had been unmet
+at tt and slow after three attempts (31.91 and 23.10 % in CI's run of commit 646b215). The fourth found
+that the bench read vtune on its ripple, 4.3 mV high at the first edge, that the PFD and pump's net
+charge is not linear in the offset (1.4 to 1.5 times the pump's current near the static offset), that
+vt_preset's 196 ns low-pass loads vtune, and that the QVCO's frequency still drifts down after the
+decks start it. The model now carries the last three, and the row is met at every corner. The pump's
+net charge slope also enters the loop gain, which put the bandwidth above 2.6 MHz at every corner, so
+the pump's reference unit is 0.7 of its former current (3.1 µA, failure note 3.17).
+
+`doc/plots/lock_transient.png` shows the whole loop at tt with the model over it (extracted core and
+model), from the make loop-full run of 1.7.
 
 With the timing run's release moved by half a QVCO period at tt (loop bench option `--release-shift=0.5`,
 commit 42ac7e0 on an earlier core, schematic) the later runs released the divider within 0.6 ps of the
 normal run's instant and the start stayed 0.70 mV from the lock vtune, as in the normal run.
 
-### 1.7 Earlier whole-loop runs
+### 1.7 Whole-loop runs
 
-These runs used earlier cores and are kept for the record (schematic). `make loop-full` at tt, which
-runs the whole transistor deck for 1.2 µs from 20 mV below the in-loop lock vtune (a frequency step),
-locked in 98 reference cycles on the core before this one (commit 029dd6f), with a final edge offset of
-+26.3 ps and 0.63 ps a cycle of drift, in 4391 s of CPU, and the model agreed with it within 18.7 %.
-It has not been run on the final core. CI's run of commit 7b3c5d7 ran the whole loop at tt and slow (45
-and 53 cycles, both locked), and the first core's whole runs locked at every corner with vtune settling
-17 to 25 mV above the source-held lock values, which led to taking every lock point from runs driven
-through the filter (review V2).
+`make loop-full` at tt on commit 1b0f8fd's circuits and benches (extracted core and model) ran the whole
+transistor deck for 1.2 µs (98 reference cycles) from 19.6 mV below the in-loop lock vtune with the
+300 ps phase step, a frequency and a phase step together. It locked with a final edge offset of
++21.0 ps and 0.67 ps a cycle of drift, vtune settling at 0.47289 V, and the model agreed with it within
+6.45 % of vtune's excursion, its edge offsets within 10.9 ps. The held QVCO beside it drifted
+−0.44 MHz by the run's end. The bench took 3356 s of CPU. The loop bench's own runs of the same
+commit (whole form, 51 to 57 cycles) gave 6.30, 7.82 and 5.48 % at tt, slow and fast.
+
+Earlier runs are kept for the record. make loop-full at tt locked in 98 reference cycles on the core
+before this one (commit 029dd6f, schematic) with a final edge offset of +26.3 ps, and the model then
+agreed within 18.7 %. CI's run of commit 7b3c5d7 ran the whole loop at tt and slow (45 and 53 cycles,
+both locked), and the first core's whole runs locked at every corner with vtune settling 17 to 25 mV
+above the source-held lock values, which led to taking every lock point from runs driven through the
+filter (review V2).
 
 ### 1.8 The control logic through the OpenROAD flow
 
@@ -293,19 +313,18 @@ transistors with wcs passives (1.26 V, −40 °C). The crossings are corners of 
 which includes the signoff configuration, and the block benches read the same entries. Every figure
 was met (commit a9480fd, extracted core), so no circuit changed and no crossing is kept as a CI row. The
 tightest are at slow with bcs passives: a trim reach of −6.98/+6.58°, an overlap of 12.77 MHz and a
-held-band margin of 3.35 MHz. `doc/crossings.rst` gives every figure with its run.
+held-band margin of 3.35 MHz. After the pump's reference unit was lowered (1.6), the pump bench alone
+was run again at each crossing on commit b207027: the spur is −75.07 dBc at worst and the nominal
+mismatch 0.614 % at most. `doc/crossings.rst` gives every figure with its run.
 
 ### 1.10 Release
 
-`signoff run --release` was run once on each configuration, side by side, on a clean clone of commit
-646b215 after CI's run of the same commit. The drawn core's configuration gave SIGNOFF PASS: DRC, the
-layout comparison, the extraction, core_symmetry at every corner and its fault. The PLL's configuration
-gave SIGNOFF FAIL, and the only item that failed is model_agreement, unmet at tt and slow (31.91 and
-23.10 %, 11.56 % at fast). A release admits no open row, and out_of_reach, the locked rows' key that
-lets a row measured as out of reach stand at a release, is not set for it yet. Every other row passed
-(26 of 27) and its three faults were caught. The records of the row's three attempts are failure notes
-3.8, 3.10 and 3.13, and it stays in `signoff/pending` until out_of_reach is set at the locked rows' next
-review. Every other row of the specification is built and met, so the pending list holds that row alone.
+`signoff run --release` was last run on a clean clone of commit 646b215. The drawn core's configuration
+gave SIGNOFF PASS, and the PLL's gave SIGNOFF FAIL with model_agreement as the only failed item (31.91
+and 23.10 % at tt and slow), since a release admits no open row. That row is met at every corner since
+commit 1b0f8fd, and CI's run of commit 2eb4e0d gave SIGNOFF PASS for both configurations with every row
+met and the four faults caught, so the pending list is empty. The release run has not been repeated on
+that commit.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending` with their reasons, and CI prints that list.
@@ -329,33 +348,34 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
-CI's run of commit 646b215 on a clean clone with an empty HOME, with nothing beside it on 8 cores,
-took 50 minutes with both configurations side by side, within the 90 minutes that the drawn core and
-the flow allow and inside the 60 aimed at. The set-up and the 428 tests took under a minute and the
-layout, extraction and merge seconds. The PLL's configuration took 2468 s for its rows and 502 s for its
-three faults, and the drawn core's configuration ran DRC (26 s), the layout comparison and its
-extraction (4 s each), its three core runs (180 s) and its fault (15 s) beside it. signoff starts the
-benches in the order of the locked rows, so the loop bench starts about 25 minutes in, and its three
-runs end the rows. Every loop corner ran the split in this run (1.6), which is why the loop bench took
-less CPU than in the run of commit 950dc22 (60 minutes), where every corner ran whole.
+CI's run of commit 2eb4e0d on a clean clone with an empty HOME took 59 minutes with both configurations
+side by side, within the 90 minutes that the drawn core and the flow allow and just inside the 60 aimed
+at. For its first 30 minutes the end of a `make loop-full` run (one ngspice thread) ran beside it on the
+same 8 cores. The set-up and the 454 tests took under a minute and the layout, extraction and merge
+seconds. The PLL's configuration took 3059 s for its rows and 506 s for its three faults, and the drawn
+core's configuration ran DRC (20 s), the layout comparison and its extraction (4 and 3 s), its three
+core runs (153 s) and its fault (14 s) beside it. signoff starts the benches in the order of the locked
+rows, so the loop bench starts about 25 minutes in, and its three runs end the rows. Every loop corner
+ran whole in this run, each with its held drift run beside the transistor run on a second thread, so
+the loop bench took more CPU than in the run of commit 646b215, where every corner ran the split.
 
-The CPU of each bench in that run is given below, beside CI's run of commit 950dc22 on the same circuits
-and CI's run of commit 27f4cbe on the schematic core. The faults' runs are not in the CPU report, which
-reads the rows' runs only.
+The CPU of each bench in that run is given below, beside CI's runs of commits 646b215 and 950dc22 on the
+former model and pump and CI's run of commit 27f4cbe on the schematic core. The faults' runs are not in
+the CPU report, which reads the rows' runs only.
 
-| bench | runs | CPU of a run, commit 646b215 (s) | all runs, commit 646b215 (s) | all runs, commit 950dc22 (s) | all runs, schematic core, commit 27f4cbe (s) |
-|---|---|---|---|---|---|
-| iq | 12 | 262–427 | 4135 | 3726 | 4984 |
-| loop | 3 | 1250 at tt, 1234 at slow and 1218 at fast, all split | 3703 | 5272 (all whole) | 4686 (split at tt) |
-| model | 3 | 650–1148 | 2481 | 2161 | 2049 |
-| skew | 3 | 701–958 | 2379 | 2095 | 2283 |
-| tune | 3 | 770–865 | 2468 | 2045 | 2789 |
-| pump | 12 | 78–121 | 1131 | 1045 | 1042 |
-| flow | 1 | 365 | 365 | | |
-| logic | 1 | 28 | 28 | 22 | 26 |
-| power | 1 | not printed (a plain deck) | | | |
-| core (drawn core's configuration) | 3 | 78–82 | 240 | 212 | 51–55 a run on the schematic core (commit 8acbb7f) |
-| all | | | 16,931 | 16,578 | 17,860 |
+| bench | runs | CPU of a run, commit 2eb4e0d (s) | all runs, commit 2eb4e0d (s) | all runs, commit 646b215 (s) | all runs, commit 950dc22 (s) | all runs, schematic core, commit 27f4cbe (s) |
+|---|---|---|---|---|---|---|
+| iq | 12 | 262–402 | 3795 | 4135 | 3726 | 4984 |
+| loop | 3 | 2345 at tt, 2367 at slow and 2232 at fast, all whole | 6945 | 3703 (all split) | 5272 (all whole) | 4686 (split at tt) |
+| model | 3 | 699–1060 | 2495 | 2481 | 2161 | 2049 |
+| skew | 3 | 568–776 | 1998 | 2379 | 2095 | 2283 |
+| tune | 3 | 616–717 | 2006 | 2468 | 2045 | 2789 |
+| pump | 12 | 58–108 | 942 | 1131 | 1045 | 1042 |
+| flow | 1 | 253 | 253 | 365 | | |
+| logic | 1 | 20 | 20 | 28 | 22 | 26 |
+| power | 1 | not printed (a plain deck) | | | | |
+| core (drawn core's configuration) | 3 | 63–66 | 194 | 240 | 212 | 51–55 a run on the schematic core (commit 8acbb7f) |
+| all | | | 18,648 | 16,931 | 16,578 | 17,860 |
 
 Longer runs and generated files are make targets:
 
