@@ -110,9 +110,9 @@ def model(env):
     print(f"worst_bandwidth_vtune = {far['vtune']:.3f}")
     print(f"worst_margin_band = {low['band']}")
     print(f"worst_margin_vtune = {low['vtune']:.3f}")
-    icp = float(np.interp(fit.MID, parameters.volts, parameters.i_up))
-    print(f"pump_gain_ua = {parameters.pump_gain(fit.MID) * 1e6:.2f}")
-    print(f"pump_gain_ratio = {parameters.pump_gain(fit.MID) / icp:.4f}")
+    gain = parameters.pump_gain(fit.MID)
+    print(f"pump_gain_ua = {gain * 1e6:.2f}")
+    print(f"pump_gain_ratio = {gain / np.interp(fit.MID, parameters.volts, parameters.i_up):.4f}")
     print(f"model_static_offset_ps = {parameters.static_offset(fit.MID) * 1e12:.3f}")
     print(f"bandwidth_room_mhz = {min(bandwidth - low_limit, high_limit - bandwidth) / 1e6:.4f}")
     print(f"phase_margin_room_deg = {margin - LIMITS['margin']:.3f}")
@@ -144,7 +144,8 @@ def lock_loop(parameters):
     if vtune is None:
         raise ValueError(f"band {band} cannot reach {bench.NDIV * FREF / 1e9:.4f} GHz")
     volts = parameters.volts
-    return noise.Loop(icp=parameters.pump_gain(vtune), kvco=fit.slope(volts, parameters.tune[band], vtune),
+    return noise.Loop(icp=parameters.pump_gain(vtune),
+                      kvco=fit.slope(volts, parameters.tune[band], vtune),
                       r=parameters.r, c1=parameters.c1,
                       c2=parameters.c2 + float(np.interp(vtune, volts, parameters.cvar)),
                       fref=FREF, t_div=parameters.t_div, band=band, vtune=vtune,
@@ -167,6 +168,14 @@ def compare(parameters, band, vtune, zero, offsets, started):
             (model_offsets[:offsets.size], model_vtune))
 
 
+def held_drift(pool, env, band, vlock, state, cycles):
+    """The held run for the QVCO's start-up drift, started as the transistor decks start
+    and as long as their closed run of cycles, submitted to run beside it."""
+    _, stop = transistor.closed_span(state, PHASE_ERROR, cycles)
+    return pool.submit(characterise.startup_drift, env, band, round(vlock, 4),
+                       stop + DRIFT_MARGIN)
+
+
 def with_drift(parameters, drift):
     """The model with the QVCO's start-up drift of a held run, and the run's record."""
     times, offsets, cpu = drift
@@ -180,11 +189,8 @@ def with_drift(parameters, drift):
 
 
 def whole(env, parameters, band, state, cycles, vlock):
-    # the held drift run lasts as long as the closed run and runs beside it
-    first_ref = state.div_edge - PHASE_ERROR
-    stop = first_ref + cycles / FREF + DRIFT_MARGIN
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        drift = pool.submit(characterise.startup_drift, env, band, round(vlock, 4), stop)
+        drift = held_drift(pool, env, band, vlock, state, cycles)
         run = transistor.closed(env, band, state, PHASE_ERROR, cycles, "closed")
         parameters = with_drift(parameters, drift.result())
     ref, div, vtune, zero = transistor.edges(env, run)
@@ -192,7 +198,8 @@ def whole(env, parameters, band, state, cycles, vlock):
     offsets = measure.edge_offsets(ref, div)
     vtune, zero = vtune[:offsets.size], zero[:offsets.size]
     lock = measure.lock_state(offsets, float(run.wave["v(vtune)"][-1]))
-    share, offset_error, model = compare(parameters, band, vtune, zero, offsets, first_ref)
+    share, offset_error, model = compare(parameters, band, vtune, zero, offsets,
+                                         run.first_ref)
     trajectory(env, ref[:offsets.size], offsets, vtune, model)
     return lock, offsets, share, offset_error, run.cpu
 
@@ -276,18 +283,16 @@ def loop(env, full, shift=0.0):
     points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
     cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
     # the two runs start from the same preset state, so they run side by side, with the
-    # held drift run as long as the check run
-    first_ref = state.div_edge - PHASE_ERROR
-    stop = first_ref + CHECK_CYCLES / FREF + DRIFT_MARGIN
+    # held drift run beside them
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         settling = pool.submit(transistor.settle, env, points, cvar, state.vtune,
                                state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
         checking = pool.submit(transistor.check, env, band, state, PHASE_ERROR, CHECK_CYCLES)
-        drift = pool.submit(characterise.startup_drift, env, band, round(vlock, 4), stop)
+        drift = held_drift(pool, env, band, vlock, state, CHECK_CYCLES)
         (settled, settle_offsets, settle_cpu), result = settling.result(), checking.result()
         parameters = with_drift(parameters, drift.result())
     share, offset_error, model = compare(parameters, band, result["vtune"], result["zero"],
-                                         result["offsets"], first_ref)
+                                         result["offsets"], result["first_ref"])
     trajectory(env, result["times"], result["offsets"], result["vtune"], model)
     print(f"form_whole = 0")
     print(f"settle_offset_ps = {settled.offset * 1e12:.3f}")

@@ -441,3 +441,11 @@ def test_drift_slows_the_qvco_by_its_time_since_start(started, expected):
 def test_parameters_refuse_garbled_tables(changes, message):
     with pytest.raises(ValueError, match=message):
         parameters(**changes).check()
+
+
+@pytest.mark.parametrize("offset, charge", [(100e-12, 400e-6 * 300e-12 - 380e-6 * 200e-12),
+                                            (-100e-12, 400e-6 * 200e-12 - 380e-6 * 300e-12)])
+def test_pulse_charge_widens_the_later_inputs_opposite(offset, charge):
+    assert lm.pulse_charge(400e-6, 380e-6, 200e-12, offset) == pytest.approx(charge, rel=1e-12)
+    both = lm.pulse_charge(400e-6, 380e-6, 200e-12, np.array([100e-12, -100e-12]))
+    assert both[0] > both[1]

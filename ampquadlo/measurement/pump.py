@@ -22,7 +22,8 @@ CHARGE_SLOPE = 1.4
 RIPPLE_CYCLES = 6
 # divider source offsets of the edge charge's sweep, about 65 ps later at the PFD's
 # inputs at tt, from beyond the static offset to past the loop's 300 ps phase step
-SWEEP_OFFSETS = tuple(x * 1e-12 for x in (-60, -20, 20, 60, 100, 160, 240, 360, 480))
+SWEEP_OFFSETS = (-60e-12, OFFSET_GUESS, 20e-12, 60e-12, 100e-12, 160e-12, 240e-12, 360e-12,
+                 480e-12)
 SWEEP_WORKERS = 3
 RIPPLE_WINDOW = 2
 STEP_MAX = 20e-12
@@ -290,11 +291,14 @@ def ripple_figures(env, wave):
     return found
 
 
-def zero_charge(env, cvar, icp):
+def zero_charge(env, cvar, icp, first=None):
     """Figures at the offset whose net charge is zero, interpolated between a run at a
     guessed offset and one a secant step away. Both runs end at the same instant, so
-    their tones share a phase reference."""
-    first = ripple_figures(env, ripple_run(env, OFFSET_GUESS, RIPPLE_CYCLES, cvar, "ripple_0"))
+    their tones share a phase reference. first holds the guessed offset's figures where
+    another sweep has already run that deck."""
+    if first is None:
+        first = ripple_figures(env, ripple_run(env, OFFSET_GUESS, RIPPLE_CYCLES, cvar,
+                                               "ripple_0"))
 
     # the net charge was seen to grow about 1.4 times as fast as Icp with the offset
     step = -first["charge"] / (CHARGE_SLOPE * icp)
@@ -309,38 +313,34 @@ def zero_charge(env, cvar, icp):
 
 
 def offset_sweep(env, cvar, offsets=SWEEP_OFFSETS, workers=SWEEP_WORKERS):
-    """Offset at the PFD's inputs and net charge a cycle of ripple runs whose divider
-    source is moved by each of offsets, side by side."""
+    """Figures of ripple runs whose divider source is moved by each of offsets, side by
+    side, in the same order."""
     def one(offset):
         name = f"sweep_{offset * 1e12:+.0f}ps"
-        found = ripple_figures(env, ripple_run(env, offset, RIPPLE_CYCLES, cvar, name))
-        return found["offset"], found["charge"]
+        return ripple_figures(env, ripple_run(env, offset, RIPPLE_CYCLES, cvar, name))
 
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         found = list(pool.map(one, offsets))
-    measured = np.array([offset for offset, _ in found])
-    if np.any(np.diff(measured) <= 0):
+    if np.any(np.diff([figures["offset"] for figures in found]) <= 0):
         raise spice.SimulationError("the offsets at the PFD's inputs do not follow those of "
                                     "the sources")
-    return measured, np.array([charge for _, charge in found])
+    return found
 
 
 def detector_timing(env, cvar, iup, idn):
     """The loop model's PFD at this corner from ripple runs: the reset overlap (the later
     input's pulse) and the window's sample delay after the first pulse edge at the
-    zero-net-charge offset, the static offset, and the charge at each reset against the
-    offset at the PFD's inputs that gives the model the measured net charge a cycle with
-    the pump currents iup and idn at the operating point.
+    zero-net-charge offset, the static offset, and the net charge a cycle against the
+    offset at the PFD's inputs.
 
     Near the static offset the net charge grows about 1.4 times as fast as the pump's
-    current with the offset, and far from it a little slower, so the edge charge is a
-    table over the offset and not one value.
+    current with the offset, and far from it a little slower, so the model takes the
+    whole sweep and not one value at the static offset.
     """
-    zero = zero_charge(env, cvar, 0.5 * (iup + idn))
-    overlap = min(zero["up"], zero["dn"])
-    offsets, charges = offset_sweep(env, cvar)
-    pulses = (iup * (overlap + np.maximum(offsets, 0.0))
-              - idn * (overlap + np.maximum(-offsets, 0.0)))
-    return {"t_reset": overlap, "t_window": zero["sample"], "offset": zero["offset"],
-            "edge_offset": offsets.tolist(), "edge_charge": (charges - pulses).tolist(),
-            "sweep_charge": charges.tolist()}
+    sweep = offset_sweep(env, cvar)
+    zero = zero_charge(env, cvar, 0.5 * (iup + idn),
+                       first=sweep[SWEEP_OFFSETS.index(OFFSET_GUESS)])
+    return {"t_reset": min(zero["up"], zero["dn"]), "t_window": zero["sample"],
+            "offset": zero["offset"],
+            "sweep_offset": [figures["offset"] for figures in sweep],
+            "sweep_charge": [figures["charge"] for figures in sweep]}

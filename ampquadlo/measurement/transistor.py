@@ -268,6 +268,12 @@ class ClosedRun:
     cpu:        float
 
 
+def closed_span(state, phase_error, cycles):
+    """First regular reference edge and end of a closed run from the preset state."""
+    first_ref = state.div_edge - phase_error
+    return first_ref, first_ref + cycles / bench.FREF
+
+
 def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
     """The whole transistor deck from the preset state for a number of reference cycles.
 
@@ -275,8 +281,7 @@ def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
     the next comes phase_error before the divider's second edge, which is the phase step;
     the reference is regular from there on.
     """
-    first_ref = state.div_edge - phase_error
-    stop = first_ref + cycles / bench.FREF
+    first_ref, stop = closed_span(state, phase_error, cycles)
     rises = reference_rises(state.div_first, first_ref, state.ref_delay, cycles + 1)
     deck = loop_deck(env, band, state.start, "vdd", bench.reference_edges(rises), stop,
                      f"loop closed on transistors, {cycles} reference cycles", icp,
@@ -330,7 +335,7 @@ def check(env, band, state, phase_error, cycles, icp=0):
             "sign_ok": sign_ok, "vtune_rise": vtune_last - vtune[0],
             "offset_first": offsets[0], "offset_last": offsets[-1], "cpu": run.cpu,
             "offsets": offsets, "vtune": vtune[:offsets.size], "zero": zero[:offsets.size],
-            "times": ref[:offsets.size]}
+            "times": ref[:offsets.size], "first_ref": run.first_ref}
 
 
 # ------------------------------------------------------------------------------

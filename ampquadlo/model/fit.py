@@ -279,6 +279,11 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
     gains = characterise.trim_gains(env, lock_band, MID)
     tau_vtf, c_vtf = characterise.comparator_lowpass(env)
 
+    # the edge charge is what the sweep's net charge has beyond the model's own pulses
+    edge_charge = (np.asarray(timing["sweep_charge"])
+                   - lm.pulse_charge(float(i_up[middle]), float(i_dn[middle]),
+                                     timing["t_reset"], np.asarray(timing["sweep_offset"])))
+
     parameters = plant.Parameters(
         corner=env.corner, vdd=env.vdd, volts=list(VOLTS), tune=table.tolist(),
         swept=sorted(swept), cvar=[float(c) for c in cvar],
@@ -286,7 +291,7 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
         icp_code=pump.ICP_CODE[0] + 2 * pump.ICP_CODE[1],
         r=values.r, c1=values.c1, c2=values.c2,
         t_reset=timing["t_reset"], t_window=timing["t_window"], t_div=t_div,
-        i_leak=0.0, edge_offset=timing["edge_offset"], edge_charge=timing["edge_charge"],
+        i_leak=0.0, edge_offset=timing["sweep_offset"], edge_charge=edge_charge.tolist(),
         tau_vtf=tau_vtf, c_vtf=c_vtf,
         v_preset=preset.tap, r_preset=r_preset, v_low=window[0], v_high=window[1],
         trim_gain=gains["trim_gain"], trim_gain_off=gains["trim_gain_off"],

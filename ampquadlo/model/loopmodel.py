@@ -73,15 +73,18 @@ def initial_state(vtune):
 # ------------------------------------------------------------------------------
 
 @njit
+def segment(x, xs, ys, k):
+    return ys[k] + (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]) * (x - xs[k])
+
+
+@njit
 def table(x, xs, ys):
     """Linear interpolation in a sampled curve, continued with the end slopes."""
-    n = xs.size
     if x <= xs[0]:
-        return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (x - xs[0])
-    if x >= xs[n - 1]:
-        return ys[n - 1] + (ys[n - 1] - ys[n - 2]) / (xs[n - 1] - xs[n - 2]) * (x - xs[n - 1])
-    k = np.searchsorted(xs, x) - 1
-    return ys[k] + (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]) * (x - xs[k])
+        return segment(x, xs, ys, 0)
+    if x >= xs[xs.size - 1]:
+        return segment(x, xs, ys, xs.size - 2)
+    return segment(x, xs, ys, np.searchsorted(xs, x) - 1)
 
 
 @njit
@@ -91,8 +94,15 @@ def held(x, xs, ys):
         return ys[0]
     if x >= xs[xs.size - 1]:
         return ys[ys.size - 1]
-    k = np.searchsorted(xs, x) - 1
-    return ys[k] + (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k]) * (x - xs[k])
+    return segment(x, xs, ys, np.searchsorted(xs, x) - 1)
+
+
+def pulse_charge(i_up, i_dn, t_reset, offset):
+    """Charge of one cycle's UP and DN pulses as the kernel times them, without the edge
+    charge: the divider's pulse starts offset after the reference's, and both end t_reset
+    after the later. Takes arrays of offsets too."""
+    return (i_up * (t_reset + np.maximum(offset, 0.0))
+            - i_dn * (t_reset + np.maximum(-offset, 0.0)))
 
 
 @njit

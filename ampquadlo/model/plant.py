@@ -144,13 +144,13 @@ class Parameters:
 
     def cycle_charge(self, vtune, offset):
         """Net charge into vtune in one reference cycle whose divider pulse starts offset
-        after the reference pulse, as the kernel pumps it at a fixed vtune."""
+        after the reference pulse, at a fixed vtune. The pump's currents are held at the
+        table's ends outside it, as the loop gain reads cvar."""
         volts = np.asarray(self.volts, float)
         i_up = float(np.interp(vtune, volts, self.i_up))
         i_dn = float(np.interp(vtune, volts, self.i_dn))
         edge = float(np.interp(offset, self.edge_offset, self.edge_charge))
-        return (i_up * (self.t_reset + max(offset, 0.0))
-                - i_dn * (self.t_reset + max(-offset, 0.0)) + edge)
+        return float(lm.pulse_charge(i_up, i_dn, self.t_reset, offset)) + edge
 
     def static_offset(self, vtune):
         """Offset at which the net charge of a cycle is zero, by bisection over the edge
