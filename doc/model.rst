@@ -98,9 +98,10 @@ netlist at the corner:
 - Pump currents over vtune, and the PFD's reset overlap, window sample delay
   and static offset from ripple runs at the zero-net-charge offset, with the
   reference's other loads on its edge. The edge charge table comes from nine
-  more ripple runs with the divider's source moved from -60 to +480 ps
-  (about -125 to +415 ps at the PFD's inputs at tt), each giving the net
-  charge a cycle less the pump's currents over the model's pulses.
+  ripple runs with the divider's source moved from -60 to +480 ps (about
+  -125 to +415 ps at the PFD's inputs at tt), each giving the net charge a
+  cycle less the pump's currents over the model's pulses. The one at -20 ps
+  is also the zero-charge search's first run.
 - The window comparators' low-pass from vt_preset's admittance on vtune at
   1 MHz, read as a series R and C.
 - vt_preset's settling and taps, and the source resistance that gives the
