@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach crossings layout merged core varactor-cv flow div-clock clean
+.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach crossings layout currents merged core varactor-cv resistance flow div-clock clean
 
 all: signoff
 
@@ -63,6 +63,11 @@ signoff: merged
 # the drawn QVCO core, from its script and the kit's PCells; never committed
 layout: setup
 	$(PYTHON) layout/qvco_core.py
+
+# Largest DC current of every device of the schematic core at the hottest corners, for the
+# layout's current-density budget. Its table layout/currents.json is committed.
+currents: setup
+	$(PYTHON) layout/currents.py
 
 tables: setup
 	$(PYTHON) tables/sweep.py
@@ -123,18 +128,27 @@ params: setup
 	signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
 	$(PYTHON) -m ampquadlo.model.plant build/params ampquadlo/data/model_tt.json
 
-# untrimmed I/Q error of each injected mismatch with comp_en high and low, nominal devices
+# Each injected mismatch before and after the co-simulated trim with comp_en high and low,
+# nominal devices, one corner after another: make compensation [CORNERS=tt] [MERGED=...]
 CORNERS ?= tt slow fast
+MERGED  ?= build/merged/qvco_core.spice
+WORKERS ?= 3
 compensation: setup
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/ampquadlo.toml iq --corner $$corner --samples 0 \
-	    -D iq_mode=--compensation --out build/compensation/$$corner || exit 1; \
+	  signoff sim signoff/ampquadlo.toml iq --corner $$corner --samples 0 -D merged=$(MERGED) \
+	    -D iq_mode="--compensation --workers $(WORKERS)" --out build/compensation/$$corner \
+	    || exit 1; \
 	done
 
-# untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt
+# The same before and after trim under 8 mismatch samples at each corner, WORKERS samples at
+# once. signoff exits 1 here because the iq rows are not printed in this mode, so the logs
+# are judged by ampquadlo/runs/compensation.py.
 compensation-samples: setup
-	signoff sim signoff/ampquadlo.toml iq --corner tt --samples 8 \
-	  -D iq_mode=--compensation-samples --out build/compensation_samples
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/ampquadlo.toml iq --corner $$corner --samples 8 -j $(WORKERS) \
+	    -D merged=$(MERGED) -D iq_mode="--compensation-samples --workers 1" \
+	    --out build/compensation_samples/$$corner; \
+	done
 
 # trim reach from mid-code with nominal devices: make reach CORNER=slow [COMP_EN=0]
 COMP_EN    ?= 1
@@ -173,6 +187,13 @@ crossings: setup
 # I/Q error of the QVCO core alone at one corner: make core CORNER=slow
 core: setup
 	signoff sim signoff/qvco_core.toml core --corner $(CORNER) --out build/core_$(CORNER)
+
+# The core and tune runs on the drawn core's resistance-and-capacitance extraction, beside
+# the capacitance-only ones, outside CI: make resistance [RESISTANCE_CORNERS=tt]. It takes the
+# GDS that make layout left, and keeps its netlists and runs in build/resistance.
+RESISTANCE_CORNERS ?= tt slow
+resistance: setup
+	$(PYTHON) benches/resistance.py --corners $(RESISTANCE_CORNERS)
 
 # C-V of the I tank's first varactor section on the schematic, Magic's netlist and the
 # merged one at tt, from the netlists that the extraction and the merge left in build/

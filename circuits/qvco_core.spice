@@ -10,29 +10,36 @@
 * every n+ junction here sees them only through a capacitor.
 
 .subckt qvco_tank vdd vss p n gp gn sc vtune pb pt pbc vb1 vb2 vb3
-+ band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb
++ boff0 boff1 boff2 bandb0 bandb1 bandb2 comp_en comp_enb
 
-* core: 80 units, 4.0 mA, for 0.55 V peak differential on the 270 ohm loaded tank
+* core: 80 units, 4.0 mA, for 0.55 V peak differential on the 270 ohm loaded tank.
+* The pair's 24 fingers keep each drain strip under Metal1's 0.3 mA at 125 C.
+* The tank swings some 0.5 V below ground, so the pairs sit in wells on their own
+* sources: on vdd their drain and gate junctions reached 1.8 V at fast.
 XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80
-XMcore1  p    n    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
-XMcore2  n    p    sx   vdd  sg13_lv_pmos  w=64u   l=0.13u  ng=16
+XMcore1  p    n    sx   sx   sg13_lv_pmos  w=64u   l=0.13u  ng=24
+XMcore2  n    p    sx   sx   sg13_lv_pmos  w=64u   l=0.13u  ng=24
 
-* coupling: 0.13 mA here plus the trim DAC's share, 1.38 mA in the pair at
-* mid-code (m about 0.4) as before the DAC grew. The tail sits on pt at about a
-* quarter of the core's current density, so it stays saturated although sc
-* rises to 0.9 V at slow.
-XMctail  sc   pt   vdd  vdd  sg13_lv_pmos  w=58.5u  l=0.5u   ng=9
-XMcpl1   p    gp   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
-XMcpl2   n    gn   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4
+* coupling: 1.05 mA here plus the trim DAC's share, 1.38 mA in the pair at
+* mid-code (m about 0.4). The tail sits on pt at about a quarter of the core's
+* current density, so it stays saturated although sc rises to 0.9 V at slow.
+XMctail  sc   pt   vdd  vdd  sg13_lv_pmos  w=468u  l=0.5u   ng=72
+XMcpl1   p    gp   sc   sc   sg13_lv_pmos  w=16u   l=0.13u  ng=12
+XMcpl2   n    gn   sc   sc   sg13_lv_pmos  w=16u   l=0.13u  ng=12
 
-* compensation: a 3.7 mA source into an NMOS diode whose Vgs at that current
-* is sc's own, so the switch carries under 60 uA at the operating point. At
-* 0.4 mA it changed a 4-LSB coupling-tail imbalance by 1.10 times at tt.
-* The diode takes the same share of every trim step, so the DAC grew with it.
-XMcomps  x    pbc       vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80
-XMcal    x    x         vss  vss  sg13_lv_nmos  w=32u   l=0.13u  ng=10
-XMswn    sc   comp_en   x    vss  sg13_lv_nmos  w=200u  l=0.13u  ng=40
-XMswp    sc   comp_enb  x    vdd  sg13_lv_pmos  w=200u  l=0.13u  ng=40
+* compensation: a self-biased NMOS fed by its own 0.4 mA, reaching sc through
+* Ccomp, so it acts at the second harmonic and takes no share of the coupling
+* tail or of the trim DAC's steps. At 1.0 and 3.7 mA it raised the error of a
+* coupling transistor one finger wider by 10 and 18 % at tt instead of lowering
+* it, so the branch is the smallest that keeps the structure. Ccomp's bottom
+* plate is on y, behind the switch.
+XMcomps  x    pbc       vdd  vdd  sg13_lv_pmos  w=48u   l=0.5u   ng=8
+XMcal    x    x         vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=6
+XCcomp   sc   y    cap_cmim  w=20u  l=20u
+XMswn    y    comp_en   x    vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
+XMswp    y    comp_enb  x    vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=4
+* keeps y at x's level while the switch is open
+XRy      y    x    vss  rppd  w=0.5u  l=40u
 
 * ------------------------------------------------------------------------------
 * Varactor sections
@@ -68,31 +75,35 @@ XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
 * Fixed capacitance and bank
 * ------------------------------------------------------------------------------
 
-* sets band 7 at the window's top to 2.74 GHz at slow
-XCfix1   p    n    cap_cmim  w=19.10u  l=19.10u
-XCfix2   p    n    cap_cmim  w=19.10u  l=19.10u
+* sets band 7 at the window's top to 2.71 GHz at slow with the rails' wiring
+* counted; one bottom plate on each side, so p and n carry the same plate
+* capacitance to the substrate
+XCfix1   p    n    cap_cmim  w=17.90u  l=17.90u
+XCfix2   n    p    cap_cmim  w=17.90u  l=17.90u
 
 * A bank bit at 0 switches its pair in. When off, the switch's drains are
-* pulled to vdd through the bias resistors, so its junctions stay reversed.
+* pulled to vbank through the bias resistors, so its junctions stay reversed
+* and its gate sees vbank plus 0.86 of the tank's swing, under the kit's
+* 1.6 V, where vdd plus that swing reached 1.65 V at fast.
 * Binary steps of 45 to 67 MHz at slow stay under the varactor span. The
 * switches are 1.9 times the width that the caps alone ask, which lifts band 0's
 * swing at slow from 0.29 to 0.32 V.
 XCb0p    p    a0   cap_cmim  w=11.51u  l=11.51u
 XCb0n    n    c0   cap_cmim  w=11.51u  l=11.51u
-XRa0     a0   band0  vss  rppd  w=0.5u  l=40u
-XRc0     c0   band0  vss  rppd  w=0.5u  l=40u
+XRa0     a0   boff0  vss  rppd  w=0.5u  l=40u
+XRc0     c0   boff0  vss  rppd  w=0.5u  l=40u
 XMsw0    a0   bandb0  c0  vss  sg13_lv_nmos  w=45u   l=0.13u  ng=15
 
 XCb1p    p    a1   cap_cmim  w=15.73u  l=15.73u
 XCb1n    n    c1   cap_cmim  w=15.73u  l=15.73u
-XRa1     a1   band1  vss  rppd  w=0.5u  l=40u
-XRc1     c1   band1  vss  rppd  w=0.5u  l=40u
+XRa1     a1   boff1  vss  rppd  w=0.5u  l=40u
+XRc1     c1   boff1  vss  rppd  w=0.5u  l=40u
 XMsw1    a1   bandb1  c1  vss  sg13_lv_nmos  w=90u   l=0.13u  ng=30
 
 XCb2p    p    a2   cap_cmim  w=21.92u  l=21.92u
 XCb2n    n    c2   cap_cmim  w=21.92u  l=21.92u
-XRa2     a2   band2  vss  rppd  w=0.5u  l=40u
-XRc2     c2   band2  vss  rppd  w=0.5u  l=40u
+XRa2     a2   boff2  vss  rppd  w=0.5u  l=40u
+XRc2     c2   boff2  vss  rppd  w=0.5u  l=40u
 XMsw2    a2   bandb2  c2  vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60
 
 
@@ -125,6 +136,20 @@ XMb1n    bandb1  band1  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMb1p    bandb1  band1  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XMb2n    bandb2  band2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMb2p    bandb2  band2  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* off-state level of the bank's switch nodes, 0.6 vdd, 12 uA while enabled
+XMbken   bktop   enb    vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+XRbk1    bktop   vbank  vss  rppd  w=0.5u  l=75u
+XRbk2    vbank   vss    vss  rppd  w=0.5u  l=113u
+
+* A driver's pull-up sources from vbank, so an off bit holds its switch nodes
+* there. It only charges the bias resistors, so a weak device serves.
+XMd0n    boff0   bandb0  vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMd0p    boff0   bandb0  vbank  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMd1n    boff1   bandb1  vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMd1p    boff1   bandb1  vbank  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMd2n    boff2   bandb2  vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XMd2p    boff2   bandb2  vbank  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
 * Varactor bias
@@ -181,15 +206,15 @@ XRl3     in    gqp   vss  rppd  w=1u  l=3u
 XRl4     ip    gqn   vss  rppd  w=1u  l=3u
 
 Xtanki   vdd vss ip in gip gin sci vtune pb pt pbc vb1 vb2 vb3
-+        band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
++        boff0 boff1 boff2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
 Xtankq   vdd vss qp qn gqp gqn scq vtune pb pt pbc vb1 vb2 vb3
-+        band0 band1 band2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
++        boff0 boff1 boff2 bandb0 bandb1 bandb2 comp_en comp_enb  qvco_tank
 
 * ------------------------------------------------------------------------------
 * Trim DAC
 * ------------------------------------------------------------------------------
 
-* Offset binary: each cell steers 2^k * 80 uA to the I coupling tail when its
+* Offset binary: each cell steers 2^k * 21.6 uA to the I coupling tail when its
 * bit is 1 and to the Q tail when 0, so mid-code 15.5 balances the tanks.
 
 * The cells and both coupling tails take their gate from pt, a 54 uA diode at
@@ -201,25 +226,27 @@ XMtsink  pt    tn    vss  vss  sg13_lv_nmos  w=2u     l=0.5u   ng=1
 XMtdp    pt    pt    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=4
 XMptoff  pt    en    vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
-* 80 uA an LSB, three times the 27 uA that gave +-6.4 deg at slow before the
-* compensation grew, because the compensation's diode takes part of each step
-XMt0     t0    pt    vdd  vdd  sg13_lv_pmos  w=36u    l=0.5u   ng=6
-XMt1     t1    pt    vdd  vdd  sg13_lv_pmos  w=72u    l=0.5u   ng=12
-XMt2     t2    pt    vdd  vdd  sg13_lv_pmos  w=144u   l=0.5u   ng=24
-XMt3     t3    pt    vdd  vdd  sg13_lv_pmos  w=288u   l=0.5u   ng=48
-XMt4     t4    pt    vdd  vdd  sg13_lv_pmos  w=576u   l=0.5u   ng=96
+* 21.6 uA an LSB. With no diode at sc every step reaches the coupling pair:
+* 20.3 uA gave 0.42, 0.67 and 0.81 deg a code at slow, tt and fast, +6.3 deg
+* from code 16 at slow, so the step is 7 % larger for margin. Each cell is
+* three 2-finger units of the common-centroid array.
+XMt0     t0    pt    vdd  vdd  sg13_lv_pmos  w=9.6u   l=0.5u   ng=6
+XMt1     t1    pt    vdd  vdd  sg13_lv_pmos  w=19.2u  l=0.5u   ng=12
+XMt2     t2    pt    vdd  vdd  sg13_lv_pmos  w=38.4u  l=0.5u   ng=24
+XMt3     t3    pt    vdd  vdd  sg13_lv_pmos  w=76.8u  l=0.5u   ng=48
+XMt4     t4    pt    vdd  vdd  sg13_lv_pmos  w=153.6u l=0.5u   ng=96
 
-* switches sized for 58 mV at slow, which leaves the MSB cell 0.22 V
-XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=6u   l=0.13u  ng=3
-XMt0q    scq   trim0   t0  vdd  sg13_lv_pmos  w=6u   l=0.13u  ng=3
-XMt1i    sci   trimb1  t1  vdd  sg13_lv_pmos  w=12u  l=0.13u  ng=6
-XMt1q    scq   trim1   t1  vdd  sg13_lv_pmos  w=12u  l=0.13u  ng=6
-XMt2i    sci   trimb2  t2  vdd  sg13_lv_pmos  w=24u  l=0.13u  ng=12
-XMt2q    scq   trim2   t2  vdd  sg13_lv_pmos  w=24u  l=0.13u  ng=12
-XMt3i    sci   trimb3  t3  vdd  sg13_lv_pmos  w=48u  l=0.13u  ng=24
-XMt3q    scq   trim3   t3  vdd  sg13_lv_pmos  w=48u  l=0.13u  ng=24
-XMt4i    sci   trimb4  t4  vdd  sg13_lv_pmos  w=96u  l=0.13u  ng=48
-XMt4q    scq   trim4   t4  vdd  sg13_lv_pmos  w=96u  l=0.13u  ng=48
+* switches sized for 50 mV at slow, which leaves the cells 0.19 V
+XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+XMt0q    scq   trim0   t0  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
+XMt1i    sci   trimb1  t1  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XMt1q    scq   trim1   t1  vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XMt2i    sci   trimb2  t2  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=4
+XMt2q    scq   trim2   t2  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=4
+XMt3i    sci   trimb3  t3  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+XMt3q    scq   trim3   t3  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+XMt4i    sci   trimb4  t4  vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=16
+XMt4q    scq   trim4   t4  vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=16
 
 XMtb0n   trimb0  trim0  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XMtb0p   trimb0  trim0  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1

@@ -15,7 +15,9 @@ import tempfile
 
 import gdstk
 
-from ampquadlo.runs import spice
+import budget
+from ampquadlo.measurement import merge
+from ampquadlo.runs import bench, spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "circuits" / "qvco_core.spice"
@@ -40,9 +42,15 @@ VIA4      = (66, 0)
 METAL5    = (67, 0)
 TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPVIA2   = (133, 0)
+TOPMETAL2 = (134, 0)
 NWELL     = (31, 0)
 PSD       = (14, 0)
-PIN       = {METAL4: (50, 2)}
+PIN       = {METAL4: (50, 2), TOPMETAL2: (134, 2)}
+NAMES     = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
+             METAL5: "Metal5", TOPMETAL1: "TopMetal1", TOPMETAL2: "TopMetal2",
+             VIA1: "Via1", VIA2: "Via2", VIA3: "Via3", VIA4: "Via4", TOPVIA1: "TopVia1",
+             TOPVIA2: "TopVia2"}
 
 # ------------------------------------------------------------------------------
 # Rules used by the drawing (um)
@@ -60,6 +68,33 @@ GRID      = 0.005
 
 WIDE_NETS = {"vdd", "vss", "p", "n", "sx", "sc", "x"}
 
+# top metals: tank rails and supply trunks on TopMetal2
+TOPVIA1_SIZE, TOPVIA1_PITCH, TOPVIA1_INSIDE = 0.42, 0.84, 0.42
+TOPVIA2_SIZE, TOPVIA2_PITCH, TOPVIA2_INSIDE = 0.90, 1.96, 0.50
+RAIL       = 20.0     # tank rail width
+RAIL_STRAP = 2.6      # straps of the devices on the rails, for their resistance
+RAIL_GAP   = 5.0      # TopMetal2 spacing of wide lines
+TRUNK      = 10.0     # supply trunk width
+SUPPLY_COLUMN = 2.0   # holds a stack up to the trunks
+WELL_GAP   = 1.8
+M1_STRIP   = 0.21
+M1_WIDE    = 0.30     # fits between the gates of a 0.13 um device at its 0.51 um pitch
+
+# Every current limit holds with this share to spare, for the model's spread at 125 C.
+MARGIN = 0.8
+
+LEDGER = budget.Ledger(budget.kit())
+CURRENT, PIN_CURRENT = budget.read_currents()
+
+
+def device_current(name):
+    """Largest DC current of a device at 125 C; a tank device takes the larger tank's."""
+    found = [value for key, value in CURRENT.items()
+             if key == name.lower() or key.endswith("." + name.lower())]
+    if not found:
+        raise budget.BudgetError(f"error: layout/currents.json has no current for {name}")
+    return max(found)
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -71,13 +106,59 @@ def box(cell, layer, x1, y1, x2, y2):
                              layer=layer[0], datatype=layer[1]))
 
 
+THIN_CUTS = (VIA1, VIA2, VIA3, VIA4)
+ARRAY_PITCH = 0.48    # V*.b1: 0.29 um between cuts, one way, in arrays over 3 by 3
+
+
+def fit(span, size, pitch, inside):
+    return int((span - 2 * inside - size) // pitch + 1e-9) + 1
+
+
 def vias(cell, layer, x, y, columns=1, rows=1, size=VIA, pitch=VIA_PITCH):
-    """An array of cuts centred on (x, y)."""
+    """An array of cuts centred on (x, y); returns the number of cuts."""
+    pitch_x = pitch
+    if layer in THIN_CUTS and columns > 3 and rows > 3:
+        pitch_x = max(pitch, ARRAY_PITCH)
     for i in range(columns):
         for j in range(rows):
-            cx = x + (i - (columns - 1) / 2) * pitch
+            cx = x + (i - (columns - 1) / 2) * pitch_x
             cy = y + (j - (rows - 1) / 2) * pitch
             box(cell, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    return columns * rows
+
+
+def fill_cuts(cell, layer, x1, y1, x2, y2):
+    """As many cuts of a layer as fit inside a rectangle with their enclosure; their count."""
+    size, pitch, inside = {TOPVIA1: (TOPVIA1_SIZE, TOPVIA1_PITCH, TOPVIA1_INSIDE),
+                           TOPVIA2: (TOPVIA2_SIZE, TOPVIA2_PITCH, TOPVIA2_INSIDE)}.get(
+                               layer, (VIA, VIA_PITCH, 0.06))
+    x1, x2 = min(x1, x2), max(x1, x2)
+    y1, y2 = min(y1, y2), max(y1, y2)
+    columns = fit(x2 - x1, size, pitch, inside)
+    rows = fit(y2 - y1, size, pitch, inside)
+    if layer in THIN_CUTS and columns > 3 and rows > 3:
+        columns = fit(x2 - x1, size, ARRAY_PITCH, inside)
+    if columns < 1 or rows < 1:
+        raise budget.BudgetError(f"error: no {NAMES[layer]} cut fits in "
+                                 f"{x2 - x1:.2f} by {y2 - y1:.2f} um")
+    return vias(cell, layer, (x1 + x2) / 2, (y1 + y2) / 2, columns, rows, size, pitch)
+
+
+def top_stack(cell, what, x1, y1, x2, y2, bottom, top, current):
+    """A stack of pads and cut arrays over a rectangle, from one metal to another; its
+    resistance, each cut array being held to its current limit."""
+    order = [METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+    cuts = {METAL3: VIA3, METAL4: VIA4, METAL5: TOPVIA1, TOPMETAL1: TOPVIA2}
+    low, high = order.index(bottom), order.index(top)
+    resistance = 0.0
+    for level in range(low, high + 1):
+        box(cell, order[level], x1, y1, x2, y2)
+        if level < high:
+            # a cut's enclosure by the metal above decides how close it may come
+            layer = cuts[order[level]]
+            count = fill_cuts(cell, layer, x1, y1, x2, y2)
+            resistance += LEDGER.cuts(what, NAMES[layer], count, current)
+    return resistance
 
 
 STACK = [(METAL1, VIA1), (METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4), (METAL5, None)]
@@ -178,41 +259,64 @@ DEVICES = Devices()
 # ------------------------------------------------------------------------------
 
 class Columns:
-    """Vertical Metal3 lines, one a net, that a group's straps end on."""
+    """Vertical Metal3 lines, one a net, that a group's straps end on.
 
-    def __init__(self, x, nets):
-        self.x, self.width, self.reach = {}, {}, {}
+    A column is as wide as its net's DC current asks, and gaps holds room kept before
+    a net, for a rail above it or for nets still to come."""
+
+    def __init__(self, x, nets, currents=None, gaps=None):
+        self.x, self.width, self.reach, self.current = {}, {}, {}, {}
         position = x
         for net in nets:
+            current = (currents or {}).get(net, 0.0)
             width = WIDE if net in WIDE_NETS else COLUMN
+            if net in ("vdd", "vss"):
+                width = SUPPLY_COLUMN
+            width = max(width, math.ceil(current / (MARGIN * 2e-3) / 0.05) * 0.05)
+            position += (gaps or {}).get(net, 0.0)
             self.x[net] = position + width / 2
             self.width[net] = width
             self.reach[net] = []
+            self.current[net] = current
             position += width + COLUMN_GAP
         self.end = position
 
-    def touch(self, net, y):
-        self.reach[net].append(y)
+    def touch(self, net, y, half=0.0):
+        self.reach[net] += [y - half, y + half]
 
-    def draw(self, cell):
+    def draw(self, cell, name=""):
         for net, ys in self.reach.items():
             if not ys:
                 continue
             x, half = self.x[net], self.width[net] / 2
             box(cell, METAL3, x - half, min(ys) - 0.45, x + half, max(ys) + 0.45)
+            LEDGER.wire(f"{name} column {net}", "Metal3", max(ys) - min(ys), self.width[net],
+                        self.current[net])
+
+    def across(self, net):
+        """Cuts that fit across a column."""
+        return max(1, int((self.width[net] - VIA - 0.12) // VIA_PITCH) + 1)
 
 
-def strap(cell, columns, net, x_from, y, height=STRAP, layer=METAL2):
-    """Horizontal strap from x_from to the net's column, with its cuts there."""
+def strap(cell, columns, net, x_from, y, height=STRAP, layer=METAL2, current=0.0, what=""):
+    """Horizontal strap from x_from to the net's column, with its cuts there; returns the
+    strap's resistance and that of its cuts."""
     x = columns.x[net]
-    across = 2 if columns.width[net] > 1 else 1
-    reach = (across - 1) * VIA_PITCH / 2 + VIA / 2 + 0.06
+    across = columns.across(net)
+    rows = max(1, int((height - VIA - 0.01) // VIA_PITCH) + 1)
+    pitch = VIA_PITCH
+    if across > 3 and rows > 3:
+        across = fit(columns.width[net], VIA, ARRAY_PITCH, 0.06)
+        pitch = ARRAY_PITCH if across > 3 else VIA_PITCH
+    reach = (across - 1) * pitch / 2 + VIA / 2 + 0.06
     box(cell, layer, x_from, y - height / 2, x + (reach if x > x_from else -reach),
         y + height / 2)
-    rows = max(1, int((height - VIA - 0.01) // VIA_PITCH) + 1)
     cut = VIA2 if layer == METAL2 else VIA3
-    vias(cell, cut, x, y, columns=across, rows=rows)
-    columns.touch(net, y)
+    count = vias(cell, cut, x, y, columns=across, rows=rows)
+    columns.touch(net, y, height / 2)
+    what = what or f"strap to {net}"
+    resistance = LEDGER.wire(what, NAMES[layer], abs(x - x_from), height, current)
+    return resistance, LEDGER.cuts(what, NAMES[cut], count, current)
 
 
 # ------------------------------------------------------------------------------
@@ -225,6 +329,8 @@ class Rows:
     def __init__(self, cell, columns, x_end, y_top):
         self.cell, self.columns, self.x_end, self.y = cell, columns, x_end, y_top
         self.left = x_end
+        self.straps, self.places = {}, {}
+        self.well = None
 
     def gap(self, height):
         self.y -= height
@@ -232,7 +338,10 @@ class Rows:
     # MOS -----------------------------------------------------------------------
 
     def mos(self, device):
-        """One MOS row: gate strap below the active, source over it, drain above it."""
+        """One MOS row: gate strap below the active, source over it, drain above it.
+
+        The source strap over the active and the drain strap above it are as tall as the
+        device's DC current asks, and so are the Metal1 strips that feed them."""
         d, g, s, b = device["nets"]
         model = device["model"]
         w, l, ng = (micron(device["parameters"]["w"]), micron(device["parameters"]["l"]),
@@ -244,28 +353,48 @@ class Rows:
         cell_name = DEVICES.name("pmos" if pmos else "nmos",
                                  {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": str(ng)})
         bigger = finger >= 1.5
-        height = 0.62 if bigger else STRAP
         varactor = d == s
-        extension = 0.0 if varactor else 0.3 + height + 0.1
+        current = 0.0 if varactor else device_current(device["name"])
+        name = device["name"]
+
+        # strips and straps from the device's current
+        strips = min(ng // 2 + 1, (ng + 1) // 2)
+        per_strip = current / strips if strips else current
+        strip = M1_STRIP if per_strip <= MARGIN * 1e-3 * M1_STRIP else M1_WIDE
+        height = max(0.62 if bigger else STRAP,
+                     math.ceil(current / (MARGIN * 2e-3) / 0.02) * 0.02)
+        tall = max(height, RAIL_STRAP if name in RAIL_DEVICES else 0.0)
+        if not varactor and height > finger + 0.04:
+            raise budget.BudgetError(f"error: {name}'s source strap needs {height:.2f} um, "
+                                     f"more than its {finger:.2f} um finger")
+        extension = 0.0 if varactor else 0.3 + tall + 0.1
+        if pmos and self.well not in (None, b):
+            # NW.b1: wells on different nets stand 1.8 um apart
+            self.y -= WELL_GAP
         top = self.y
         y0 = top - finger - extension
         span = length
         x0 = self.x_end - span
         cell = self.cell
         cell.add(gdstk.Reference(cell_name, (snap(x0), snap(y0))))
-        rows = 2 if bigger else 1
+        rows = max(1, int((min(height, finger - 0.1) - VIA - 0.01) // VIA_PITCH) + 1)
+        half = strip / 2
 
         # source strips (and every strip of a varactor) over the active, drains above it
         for k in range(ng + 1):
             x = x0 + k * pitch + 0.15
             if k % 2 == 0 or varactor:
-                box(cell, METAL1, x - 0.105, y0 + finger / 2 - height / 2 - 0.05,
-                    x + 0.105, y0 + finger / 2 + height / 2 + 0.05)
+                low = max(y0 + finger / 2 - height / 2 - 0.05, y0)
+                box(cell, METAL1, x - half, low, x + half, min(y0 + finger / 2 + height / 2 + 0.05,
+                                                               y0 + finger))
                 vias(cell, VIA1, x, y0 + finger / 2, rows=rows)
             else:
-                box(cell, METAL1, x - 0.105, y0 + finger - 0.05, x + 0.105,
-                    y0 + finger + extension)
-                vias(cell, VIA1, x, y0 + finger + 0.3 + height / 2, rows=rows)
+                box(cell, METAL1, x - half, y0 + finger - 0.05, x + half, y0 + finger + extension)
+                vias(cell, VIA1, x, y0 + finger + 0.3 + tall / 2,
+                     rows=max(1, int((tall - VIA - 0.01) // VIA_PITCH) + 1))
+        if not varactor:
+            LEDGER.wire(f"{name} Metal1 strips", "Metal1", finger, strip, per_strip)
+            LEDGER.cuts(f"{name} Via1 a strip", "Via1", rows, per_strip)
 
         # gate bar below the active, contacted at every finger
         box(cell, GATPOLY, x0 + 0.24, y0 - 0.48, x0 + (ng - 1) * pitch + 0.34 + l + 0.1,
@@ -280,12 +409,18 @@ class Rows:
 
         # straps to the columns
         box(cell, METAL2, x0 - 0.05, y0 + finger / 2 - height / 2, self.x_end, y0 + finger / 2 + height / 2)
-        strap(cell, self.columns, s, self.x_end - 0.2, y0 + finger / 2, height)
+        LEDGER.wire(f"{name} source strap", "Metal2", span, height, current)
+        self.straps[(name, s)] = strap(cell, self.columns, s, self.x_end - 0.2, y0 + finger / 2,
+                                       height, current=current, what=f"{name} source to {s}")
         if not varactor:
-            y_drain = y0 + finger + 0.3 + height / 2
-            box(cell, METAL2, x0 - 0.05, y_drain - height / 2, self.x_end, y_drain + height / 2)
-            strap(cell, self.columns, d, self.x_end - 0.2, y_drain, height)
-        strap(cell, self.columns, g, x_gate - 0.15, y0 - 0.33)
+            y_drain = y0 + finger + 0.3 + tall / 2
+            box(cell, METAL2, x0 - 0.05, y_drain - tall / 2, self.x_end, y_drain + tall / 2)
+            LEDGER.wire(f"{name} drain strap", "Metal2", span, tall, current)
+            self.straps[(name, d)] = strap(cell, self.columns, d, self.x_end - 0.2, y_drain,
+                                           tall, current=current, what=f"{name} drain to {d}")
+        self.straps[(name, g)] = strap(cell, self.columns, g, x_gate - 0.15, y0 - 0.33)
+        drain_rows = max(1, int((tall - VIA - 0.01) // VIA_PITCH) + 1)
+        self.places[name] = (x0, y0, finger, span, tall, drain_rows, strip, strips)
 
         # tap strip below, to the bulk
         tap_length = max(span, 2.0)
@@ -303,6 +438,7 @@ class Rows:
             box(cell, NWELL, self.x_end - max(span, tap_length) - 0.31, y_tap - 0.31,
                 self.x_end + 0.31, y0 + finger + 0.31)
             bottom = y_tap - 0.31
+        self.well = b if pmos else None
         self.y = bottom - ROW_GAP
         return y0
 
@@ -419,7 +555,7 @@ def capacitor_pair(cell, columns, devices, x_near, y_top):
 
         # top plate (TopMetal1) to a Metal5 island beyond the bottom plate
         y_top_plate = y0 + w - 2.0 - 2.0 * index
-        box(cell, TOPMETAL1, x - 5.0, y_top_plate - 0.82, x + 0.5, y_top_plate + 0.82)
+        box(cell, TOPMETAL1, x - 5.0, y_top_plate - 0.82, x + 1.0, y_top_plate + 0.82)
         box(cell, METAL5, x - 4.9, y_top_plate - 0.5, x - 3.7, y_top_plate + 0.5)
         vias(cell, TOPVIA1, x - 4.3, y_top_plate, size=0.42)
         stack(cell, x - 4.3, y_top_plate, METAL4, METAL5)
@@ -440,11 +576,35 @@ def by_name(devices):
     return {device["name"]: device for device in devices}
 
 
+def net_currents(devices):
+    """DC current that each net's column carries at most: what flows into the net from
+    its devices, or out of it into them, whichever is larger."""
+    into, out = {}, {}
+    for device in devices:
+        model = device["model"]
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            d, _, s, _ = device["nets"]
+            if d == s:
+                continue
+            current = device_current(device["name"])
+            source, sink = (d, s) if model == "sg13_lv_nmos" else (s, d)
+            out[source] = out.get(source, 0.0) + current
+            into[sink] = into.get(sink, 0.0) + current
+        elif model in ("rppd", "rhigh"):
+            current = device_current(device["name"])
+            for net in device["nets"][:2]:
+                out[net] = out.get(net, 0.0) + current
+                into[net] = into.get(net, 0.0) + current
+    return {net: max(into.get(net, 0.0), out.get(net, 0.0)) for net in set(into) | set(out)}
+
+
 class Group:
     """A cell of device rows, right-aligned at x = 0, with its net columns to the right."""
 
-    def __init__(self, name, devices, ports=None, first=("vdd",), last=("vss",)):
+    def __init__(self, name, devices, ports=None, first=("vdd",), last=("vss",), gaps=None):
         """ports are the nets that reach the top cell; None lets every net of the group."""
+        self.name = name
+        self.devices = devices
         self.cell = gdstk.Cell(name)
         nets = []
         for device in devices:
@@ -453,7 +613,7 @@ class Group:
         order += [net for net in last if net in nets or net in ("vdd", "vss")]
         self.nets = set(order)
         self.ports = self.nets if ports is None else set(ports)
-        self.columns = Columns(2.0, list(dict.fromkeys(order)))
+        self.columns = Columns(2.0, list(dict.fromkeys(order)), net_currents(devices), gaps)
         self.rows = Rows(self.cell, self.columns, 0.0, 0.0)
         self.bottom = 0.0
         self.outer = self.columns.end
@@ -475,16 +635,35 @@ class Group:
 # Tank
 # ------------------------------------------------------------------------------
 
-# Device rows at the tank's inner side, its net columns, then the capacitors in pairs
-# at the outer side, where the coil port sits. The cell is drawn once in Q's
-# orientation, and I is its mirror image, so both tanks carry the same wiring.
-TANK_PMOS = ["XMcore1", "XMcore2", "XMtail", "XMcpl1", "XMcpl2", "XMctail", "XMcomps", "XMswp"]
+# Device rows at the tank's inner side and their net columns. Over the p and n columns
+# run the tank's two rails on TopMetal2, from the core and coupling pairs down past the
+# capacitors to the coil port at their lower end, so the coil's current reaches every
+# capacitor without passing the devices' budget. The cell is drawn once in Q's
+# orientation, and I is its mirror image, so both tanks carry the same budget.
+TANK_PMOS = ["XMcore1", "XMcore2", "XMcpl1", "XMcpl2", "XMtail", "XMctail", "XMcomps", "XMswp"]
 TANK_NMOS = ["XMswn", "XMcal", "XMv1p", "XMv1n", "XMv2p", "XMv2n", "XMv3p", "XMv3n",
              "XMsw0", "XMsw1", "XMsw2"]
 TANK_RES = ["XRb1p", "XRb1n", "XRb2p", "XRb2n", "XRb3p", "XRb3n",
-            "XRa0", "XRc0", "XRa1", "XRc1", "XRa2", "XRc2"]
-TANK_CAPS = [("XCfix1", "XCfix2"), ("XCc1p", "XCc1n"), ("XCc2p", "XCc2n"), ("XCc3p", "XCc3n"),
-             ("XCb2p", "XCb2n"), ("XCb1p", "XCb1n"), ("XCb0p", "XCb0n")]
+            "XRa0", "XRc0", "XRa1", "XRc1", "XRa2", "XRc2", "XRy"]
+TANK_SINGLE = ["XCcomp"]
+# from the devices down to the port; each row holds the cap on p left of the one on n
+TANK_CAPS = [("XCb0p", "XCb0n"), ("XCb1p", "XCb1n"), ("XCb2p", "XCb2n"),
+             ("XCc3p", "XCc3n"), ("XCc2p", "XCc2n"), ("XCc1p", "XCc1n"), ("XCfix1", "XCfix2")]
+RAIL_NETS = ("p", "n")
+# devices whose straps reach the rails through the p and n columns
+RAIL_DEVICES = ("XMcore1", "XMcore2", "XMcpl1", "XMcpl2")
+
+# Room for a fourth bank bit: its switch row, its two bias resistors, its four nets'
+# columns and a capacitor pair twice bit 2's, so that neither the rails nor the coil
+# ports move when it is drawn.
+SPARE_COLUMNS = 4
+SPARE_RESISTORS = 2
+
+ROW_CAP_GAP = 4.0
+RAIL_TOP = 17.0       # above the node rows that reach the coupling resistors
+BAND = 3.0            # TopMetal1 bar of a bottom plate on a rail
+TOPMETAL1_GAP = 1.64
+PLATE_INSET = 0.6     # the kit's MIM cell keeps its TopMetal1 plate 0.09 to 0.55 um inside
 
 
 def check_drawn(devices, drawn, what):
@@ -495,22 +674,195 @@ def check_drawn(devices, drawn, what):
                          f"and names {unknown}, which the schematic does not hold")
 
 
+def coil():
+    """Differential inductance (H) and series loss (ohm) of the coil model."""
+    values = {}
+    for line in spice.logical_lines((ROOT / "circuits" / "coil.spice").read_text()):
+        words = line.split()
+        if words[0][0].upper() in "LRK" and len(words) >= 4:
+            values[words[0]] = words[3] if words[0][0].upper() == "K" else words[3]
+    try:
+        half = merge.number(values["Lp"], "Lp")
+        coupling = float(values["Kpn"])
+        loss = merge.number(values["Rp"], "Rp") + merge.number(values["Rn"], "Rn")
+    except KeyError as missing:
+        raise budget.BudgetError(f"error: circuits/coil.spice has no {missing}") from None
+    return 2 * half * (1 + coupling), loss
+
+
+def cap_density():
+    """MIM capacitance a square micron at the typical corner, from the kit's corner file."""
+    path = pathlib.Path(spice.ROOT_MODELS()) / "cornerCAP.lib"
+    found = re.search(r"^\.LIB\s+cap_typ\s*\n(.*?)^\.ENDL", path.read_text(), re.M | re.S | re.I)
+    value = found and re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)", found[1], re.M)
+    if not value:
+        raise budget.BudgetError(f"error: {path} gives no cap_carea at cap_typ")
+    return float(value[1])
+
+
 def tank_group(tank):
     """One tank in Q's orientation; the I tank is its mirror image."""
     devices = by_name(tank["devices"])
-    drawn = TANK_PMOS + TANK_NMOS + TANK_RES + [name for pair in TANK_CAPS for name in pair]
+    drawn = TANK_PMOS + TANK_NMOS + TANK_RES + TANK_SINGLE + \
+        [name for pair in TANK_CAPS for name in pair]
     check_drawn(devices, drawn, "tank")
+
+    # p's and n's columns come first, nearest the devices, a rail and a gap apart; the
+    # spare nets' room follows them
+    rail_pitch = RAIL + RAIL_GAP
+    probe = Columns(2.0, list(RAIL_NETS), net_currents([devices[name] for name in drawn]))
+    gaps = {"n": rail_pitch - probe.width["p"] / 2 - COLUMN_GAP - probe.width["n"] / 2,
+            "vdd": SPARE_COLUMNS * (COLUMN + COLUMN_GAP)}
     group = Group("tank", [devices[name] for name in drawn], tank["ports"],
-                  first=("vdd", "p", "n", "sx", "sc", "x", "gp", "gn"))
+                  first=RAIL_NETS + ("vdd", "vss", "sx", "sc", "x", "y", "gp", "gn"),
+                  last=(), gaps=gaps)
+
     for name in TANK_PMOS:
         group.rows.mos(devices[name])
+        if name == RAIL_DEVICES[-1]:
+            stack_bottom = group.rows.y + ROW_GAP
     group.rows.gap(1.0)
     for name in TANK_NMOS:
         group.rows.mos(devices[name])
+    switch = group.rows.places["XMsw2"]
+    group.rows.gap(switch[2] + switch[4] + 0.3 + 0.1 + 0.9 + TAP + 0.31 + ROW_GAP)
     for name in TANK_RES:
         group.rows.resistor(devices[name])
-    group.finish(group.capacitors(TANK_CAPS, devices))
+    group.rows.gap(SPARE_RESISTORS * (1.5 + ROW_GAP))
+    low, _ = capacitor_pair(group.cell, group.columns, [devices["XCcomp"]],
+                            group.rows.left + micron(devices["XCcomp"]["parameters"]["w"]) + 2.0,
+                            group.rows.y)
+    group.rows.y = low
+    group.rails = tank_rails(group, devices, stack_bottom)
+    group.finish(min(low, group.rails["port_y"] - 2.0))
     return group
+
+
+def tank_rails(group, devices, stack_bottom):
+    """The rails, the capacitors along them and the rails' loss referred to the coil."""
+    cell, columns = group.cell, group.columns
+    x_rail = {net: columns.x[net] for net in RAIL_NETS}
+    edges = {net: (x - RAIL / 2, x + RAIL / 2) for net, x in x_rail.items()}
+    inductance, coil_loss = coil()
+    omega = 2 * math.pi * bench.FREF * bench.NDIV
+    node = 2 / (omega ** 2 * inductance)                 # single-ended, farads
+    density = cap_density()
+    quality = omega * inductance / coil_loss
+    shares = {net: [] for net in RAIL_NETS}              # (y, share, branch ohms)
+
+    # rails to the device rows, through a stack over each column
+    for net in RAIL_NETS:
+        x1, x2 = columns.x[net] - columns.width[net] / 2, columns.x[net] + columns.width[net] / 2
+        columns.touch(net, 0.0)
+        columns.touch(net, stack_bottom)
+        stack = top_stack(cell, f"tank {net} stack", x1, stack_bottom, x2, -0.5, METAL3,
+                          TOPMETAL2, 0.0)
+        straps = [group.rows.straps[key] for key in group.rows.straps
+                  if key[0] in RAIL_DEVICES and key[1] == net and key[0].startswith("XMcore")]
+        device = min(sum(parts) for parts in straps) + device_path(group, net)
+        shares[net].append(((stack_bottom - 0.5) / 2, 2 / quality, stack + device))
+
+    # capacitor rows from the devices down to the port
+    y = stack_bottom - 3.0
+    spare = math.sqrt(2) * micron(devices[TANK_CAPS[2][0]]["parameters"]["w"])
+    y -= spare + 3.0
+    x_caps = edges["n"][1] + 3.0
+    for pair in TANK_CAPS:
+        first, second = (devices[name] for name in pair)
+        if (first["nets"][0], second["nets"][0]) != RAIL_NETS:
+            raise budget.BudgetError(f"error: {pair} must hold the cap on p first and the one "
+                                     f"on n second, each by its top plate")
+        y = capacitor_row(cell, columns, edges, [first, second], x_caps, y, node, density,
+                          shares)
+    port_y = y - 1.0
+    group.outer = x_caps + max(sum(micron(devices[name]["parameters"]["w"]) for name in pair)
+                               for pair in TANK_CAPS) + ROW_CAP_GAP + 0.6
+    for net in RAIL_NETS:
+        box(cell, TOPMETAL2, *edges[net][:1], port_y - 2.0, edges[net][1], RAIL_TOP)
+
+    # loss of each rail, fed at the port
+    losses, series = {}, {}
+    for net in RAIL_NETS:
+        taps = sorted(shares[net], key=lambda tap: tap[0])
+        levels = [port_y] + [tap[0] for tap in taps]
+        segments = [LEDGER.wire(f"tank rail {net}", "TopMetal2", abs(b - a), RAIL)
+                    for a, b in zip(levels, levels[1:])]
+        # The devices take 2/Q of the coil's current (1/Q for the tank's loss and as much
+        # for their own capacitance). The capacitors share the rest in proportion to their
+        # capacitance, each branch counted at its largest (a varactor section at its coupling
+        # cap, a bank pair switched in), which moves current away from the port.
+        device = 2 / quality
+        capacitors = sum(tap[1] for tap in taps[:-1])
+        share = [tap[1] * (1 - device) / capacitors for tap in taps[:-1]] + [device]
+        losses[net] = budget.tapped_line(segments, share) + \
+            sum(tap[2] * part ** 2 for tap, part in zip(taps, share))
+        series[net] = sum(segments) + taps[-1][2]
+    return {"port_y": port_y, "edges": edges, "loss": losses, "series": series,
+            "budget": coil_loss / 10, "quality": quality}
+
+
+def device_path(group, net):
+    """Resistance inside the core pair's row from its strap's column end to the fingers."""
+    x0, y0, finger, span, height, rows, strip, strips = group.rows.places["XMcore1"]
+    along = LEDGER.wire("core strap along the row", "Metal2", span, height) / 3
+    cuts = LEDGER.cuts("core Via1", "Via1", rows * strips)
+    metal = LEDGER.wire("core Metal1", "Metal1", finger / 2 + 0.3 + height, strip) / strips
+    return along + cuts + metal
+
+
+def capacitor_row(cell, columns, edges, pair, x_near, y_top, node, density, shares):
+    """A cap on p and a cap on n side by side; top plates to the rails, bottom plates to
+    their columns on Metal4 or, when they are on a rail, on TopMetal1 bars below."""
+    size = max(micron(device["parameters"]["w"]) for device in pair)
+    y0 = y_top - size - 0.6
+    x = x_near
+    bottom_bars = 0
+    for index, device in enumerate(pair):
+        plus, minus = device["nets"][:2]
+        w = micron(device["parameters"]["w"])
+        capacitance = density * w * w
+        cell.add(gdstk.Reference(DEVICES.name("cmim", {"w": f"{w:.4g}u", "l": f"{w:.4g}u"}),
+                                 (snap(x), snap(y0))))
+        plate = (y0 + PLATE_INSET, y0 + w - PLATE_INSET)
+        if index == 0:
+            # p's plate on TopMetal1 under the n rail to the p rail
+            box(cell, TOPMETAL1, edges[plus][0], plate[0], x + 1.0, plate[1])
+            cuts = fill_cuts(cell, TOPVIA2, *edges[plus][:1], plate[0], edges[plus][1], plate[1])
+            branch = LEDGER.wire(f"{device['name']} plate", "TopMetal1",
+                                 x - columns.x[plus], plate[1] - plate[0]) + \
+                LEDGER.cuts(f"{device['name']} plate", "TopVia2", cuts)
+        else:
+            # n's plate up to TopMetal2 and over its neighbour to the n rail
+            cuts = fill_cuts(cell, TOPVIA2, x + PLATE_INSET, plate[0], x + w - PLATE_INSET,
+                             plate[1])
+            box(cell, TOPMETAL2, edges[plus][0], plate[0], x + w - PLATE_INSET, plate[1])
+            branch = LEDGER.wire(f"{device['name']} plate", "TopMetal2",
+                                 x + w / 2 - columns.x[plus], plate[1] - plate[0]) + \
+                LEDGER.cuts(f"{device['name']} plate", "TopVia2", cuts)
+        if minus in RAIL_NETS:
+            # a p-n capacitor: the bottom plate on a bar below the row, as in Cfix
+            bar_top = y0 - 1.7 - bottom_bars * (BAND + TOPMETAL1_GAP)
+            bar = (bar_top - BAND, bar_top)
+            box(cell, METAL5, x - 0.6, bar[0], x + w + 0.6, y0)
+            vias_up = fill_cuts(cell, TOPVIA1, x, bar[0], x + w, bar[1])
+            box(cell, TOPMETAL1, edges[minus][0], bar[0], x + w, bar[1])
+            up = fill_cuts(cell, TOPVIA2, *edges[minus][:1], bar[0], edges[minus][1], bar[1])
+            bottom = LEDGER.cuts(f"{device['name']} bottom", "TopVia1", vias_up) + \
+                LEDGER.wire(f"{device['name']} bottom bar", "TopMetal1",
+                            x + w / 2 - columns.x[minus], BAND) + \
+                LEDGER.cuts(f"{device['name']} bottom", "TopVia2", up)
+            shares[minus].append((sum(bar) / 2, 2 * capacitance / node, bottom))
+            shares[plus].append((sum(plate) / 2, 2 * capacitance / node, branch))
+            bottom_bars += 1
+        else:
+            # bottom plate (Metal5) on the near side, to its column on Metal4
+            y_bottom = y0 + 1.5 + 2.0 * index
+            box(cell, METAL5, x - 2.2, y_bottom - 0.4, x - 0.6, y_bottom + 0.4)
+            stack(cell, x - 1.8, y_bottom, METAL4, METAL5)
+            strap(cell, columns, minus, x - 1.8, y_bottom, height=0.62, layer=METAL4)
+            shares[plus].append((sum(plate) / 2, capacitance / node, branch))
+        x += w + ROW_CAP_GAP
+    return y0 - 1.4 - bottom_bars * (BAND + TOPMETAL1_GAP) - 3.0
 
 
 # ------------------------------------------------------------------------------
@@ -524,8 +876,10 @@ BIAS_RES = ["XRvb12", "XRva12", "XRv1", "XRv2", "XRvb3", "XRva3", "XRv3", "XRf1"
 BIAS_CAPS = [("XCv1", "XCv2"), ("XCv3",)]
 
 CONTROL_MOS = ["XMenp", "XMpbp", "XMpboff", "XMcep", "XMpcp", "XMpcoff",
-               "XMb0p", "XMb1p", "XMb2p",
-               "XMeni", "XMpbn", "XMcei", "XMpcn", "XMb0n", "XMb1n", "XMb2n"]
+               "XMb0p", "XMb1p", "XMb2p", "XMbken", "XMd0p", "XMd1p", "XMd2p",
+               "XMeni", "XMpbn", "XMcei", "XMpcn", "XMb0n", "XMb1n", "XMb2n",
+               "XMd0n", "XMd1n", "XMd2n"]
+CONTROL_RES = ["XRbk1", "XRbk2"]
 
 DAC_CELLS = ["XMt0", "XMt1", "XMt2", "XMt3", "XMt4"]
 DAC_PMOS = ["XMtref", "XMtdp", "XMptoff"] + \
@@ -577,9 +931,11 @@ def bias_group(core):
 
 def control_group(core):
     devices = by_name(core["devices"])
-    group = Group("control", [devices[name] for name in CONTROL_MOS])
+    group = Group("control", [devices[name] for name in CONTROL_MOS + CONTROL_RES])
     for name in CONTROL_MOS:
         group.rows.mos(devices[name])
+    for name in CONTROL_RES:
+        group.rows.resistor(devices[name])
     group.finish(0.0)
     return group
 
@@ -655,6 +1011,8 @@ class Placed:
 def main():
     parser = argparse.ArgumentParser(description="Draw the QVCO core.")
     parser.add_argument("--out", type=pathlib.Path, default=OUTPUT)
+    parser.add_argument("--check", action="store_true",
+                        help="the budgets alone, without the kit's cells or a GDS")
     args = parser.parse_args()
 
     circuits = read_schematic()
@@ -662,8 +1020,8 @@ def main():
     tank_instances = [device for device in core["devices"] if device["model"] == "qvco_tank"]
     shared = [device for device in core["devices"] if device["model"] != "qvco_tank"]
     check_drawn(by_name(shared), list(COUPLING) + BIAS_MOS + BIAS_RES +
-                [name for pair in BIAS_CAPS for name in pair] + CONTROL_MOS + DAC_CELLS +
-                DAC_PMOS + DAC_NMOS, "core")
+                [name for pair in BIAS_CAPS for name in pair] + CONTROL_MOS + CONTROL_RES +
+                DAC_CELLS + DAC_PMOS + DAC_NMOS, "core")
     if sorted(device["name"] for device in tank_instances) != ["Xtanki", "Xtankq"]:
         raise SystemExit("error: the core must hold the tanks Xtanki and Xtankq")
 
@@ -696,6 +1054,8 @@ def main():
     for placed in [tank_i, tank_q] + shared_groups:
         for net in placed.group.columns.x:
             top_net = placed.top_net(net)
+            if placed.group is tank and top_net in ("vdd", "vss"):
+                continue
             if top_net is not None:
                 users.setdefault(top_net, []).append((placed, net))
     ring = {"ip", "in", "qp", "qn", "gip", "gin", "gqp", "gqn"}
@@ -710,7 +1070,10 @@ def main():
         if net in extent:
             extent[net] = (min(extent[net][0], left_edge), extent[net][1])
     tracks = []
-    for net in sorted(buses, key=lambda net: (net not in BUS_WIDTH, extent[net][0])):
+    # vss above vdd, so that the vss stem down the centre line stops before vdd's track
+    supplies = [net for net in ("vss", "vdd") if net in buses]
+    for net in supplies + sorted((net for net in buses if net not in supplies),
+                                 key=lambda net: extent[net][0]):
         for track in tracks:
             if net not in BUS_WIDTH and not track[0] in BUS_WIDTH and \
                     all(extent[net][0] > extent[other][1] + 1.0 or
@@ -741,14 +1104,13 @@ def main():
 
     # Coupling rows above the tanks. I takes Q direct and Q takes I inverted, so the
     # resistors stand as mirror pairs about the centre line (XRl1 with XRl4, XRl2 with
-    # XRl3) and each input row runs from one tank to the far pair. The rows that cross
-    # the centre line (qp with ip, qn with in) are mirror images one row apart, and a
-    # gate row holds one gate of each tank (gip with gqn, gin with gqp), so every
+    # XRl3) and each input row runs from one tank's rail to the far pair. The rows that
+    # cross the centre line (qp with ip, qn with in) are mirror images one row apart, and
+    # a gate row holds one gate of each tank (gip with gqn, gin with gqp), so every
     # coupling gate sees the same length of wire.
     gate_rows = {"gip": 3.0, "gqn": 3.0, "gin": 4.2, "gqp": 4.2}
     node_rows = {"qp": 12.0, "ip": 13.2, "qn": 14.4, "in": 15.6}
     resistors = by_name(shared)
-    outer = tank.outer + inner
     for name, x in COUPLING.items():
         node, gate = resistors[name]["nets"][:2]
         w = micron(resistors[name]["parameters"]["w"])
@@ -764,21 +1126,80 @@ def main():
         (placed, local), = [(p, n) for p, n in users[net]]
         x_resistor = next(x for name, x in COUPLING.items() if net in resistors[name]["nets"][:2])
         x_column = placed.column_x(local)
-        far = x_column
+        box(top, METAL4, min(x_resistor, x_column) - 0.4, row - 0.3,
+            max(x_resistor, x_column) + 0.4, row + 0.3)
         if net in node_rows:
-            far = outer if x_column > 0 else -outer
-        box(top, METAL4, min(x_resistor, far) - 0.4, row - 0.3, max(x_resistor, far) + 0.4, row + 0.3)
-        placed.connect(top, local, row)
-        if net in node_rows:
-            label(top, net, far - 0.3 if far > 0 else far + 0.3, row)
+            # down from the rail's top to the row
+            top_stack(top, f"node row {net}", x_column - 1.5, row - 1.0, x_column + 1.5,
+                      row + 1.0, METAL4, TOPMETAL2, 0.0)
+        else:
+            placed.connect(top, local, row)
+
+    # coil ports at the rails' lower ends
+    for placed in (tank_i, tank_q):
+        for local in RAIL_NETS:
+            label(top, placed.top_net(local), placed.column_x(local),
+                  tank.rails["port_y"] - 1.0, TOPMETAL2)
+
+    # Supply trunks on TopMetal2 above the tanks, fed at the centre line and tee'd to
+    # both tanks' columns, and stems down the centre line to the shared blocks' buses.
+    # Each tank's branch carries that tank's current alone.
+    trunk_y = {"vdd": RAIL_TOP + RAIL_GAP + 1.0, "vss": RAIL_TOP + RAIL_GAP + 1.0 + TRUNK + RAIL_GAP}
+    supply = {}
+    for net in ("vdd", "vss"):
+        y1, y2 = trunk_y[net], trunk_y[net] + TRUNK
+        x_right = tank_q.column_x(net) + tank.columns.width[net] / 2
+        box(top, TOPMETAL2, -x_right, y1, x_right, y2)
+        label(top, net, 0.0, (y1 + y2) / 2, TOPMETAL2)
+        drops = {}
+        for placed, side in ((tank_i, "xtanki"), (tank_q, "xtankq")):
+            x = placed.column_x(net)
+            half = tank.columns.width[net] / 2
+            tank.columns.touch(net, (y1 + y2) / 2)
+            current = tank_current(side, net, tank)
+            trunk = LEDGER.wire(f"{net} trunk to {side}", "TopMetal2", abs(x), TRUNK, current)
+            tap = top_stack(top, f"{net} tap of {side}", x - half, y1, x + half, y2, METAL3,
+                            TOPMETAL2, current)
+            column = LEDGER.wire(f"{net} column of {side}", "Metal3",
+                                 y1 - min(tank.columns.reach[net]), 2 * half)
+            drops[side] = (current * (trunk + tap), budget.distributed(column, current), current)
+        supply[net] = drops
+
+    # stems: vdd on TopMetal1, vss on Metal5 beneath it
+    shared_current = {"vdd": PIN_CURRENT["vdd"] - sum(d[2] for d in supply["vdd"].values()),
+                      "vss": PIN_CURRENT["vss"] - sum(d[2] for d in supply["vss"].values())}
+    stem = {}
+    y_top = trunk_y["vdd"] + TRUNK
+    box(top, TOPMETAL1, -STEM / 2, bus_y["vdd"] - 1.0, STEM / 2, y_top)
+    cuts = fill_cuts(top, TOPVIA2, -STEM / 2, trunk_y["vdd"], STEM / 2, y_top)
+    stem["vdd"] = LEDGER.cuts("vdd stem", "TopVia2", cuts, shared_current["vdd"]) + \
+        LEDGER.wire("vdd stem", "TopMetal1", y_top - bus_y["vdd"], STEM, shared_current["vdd"]) + \
+        top_stack(top, "vdd stem foot", -STEM / 2, bus_y["vdd"] - 1.0, STEM / 2,
+                  bus_y["vdd"] + 1.0, METAL4, METAL5, shared_current["vdd"]) + \
+        LEDGER.cuts("vdd stem foot", "TopVia1",
+                    fill_cuts(top, TOPVIA1, -STEM / 2, bus_y["vdd"] - 1.0, STEM / 2,
+                              bus_y["vdd"] + 1.0), shared_current["vdd"])
+    y1, y2 = trunk_y["vss"], trunk_y["vss"] + TRUNK
+    stem["vss"] = top_stack(top, "vss stem head", -STEM / 2, y1, STEM / 2, y2, METAL5,
+                            TOPMETAL2, shared_current["vss"]) + \
+        LEDGER.wire("vss stem", "Metal5", y1 - bus_y["vss"], STEM, shared_current["vss"]) + \
+        top_stack(top, "vss stem foot", -STEM / 2, bus_y["vss"] - 1.0, STEM / 2,
+                  bus_y["vss"] + 1.0, METAL4, METAL5, shared_current["vss"])
+    box(top, METAL5, -STEM / 2, bus_y["vss"] - 1.0, STEM / 2, y1)
 
     # every other port on its bus, at the left end
     for net in ports:
-        if net in ring:
+        if net in ring or net in ("vdd", "vss"):
             continue
         if net not in bus_y:
             raise SystemExit(f"error: the port {net} reaches no line of the top cell")
         label(top, net, extent[net][0] + 0.5, bus_y[net])
+
+    for placed in [tank_i] + shared_groups:
+        placed.group.columns.draw(placed.group.cell, placed.group.name)
+    budgets(tank, supply, stem, shared_current)
+    if args.check:
+        return
 
     with tempfile.TemporaryDirectory() as folder:
         DEVICES.make(pathlib.Path(folder))
@@ -786,7 +1207,6 @@ def main():
     for cell in DEVICES.cells.values():
         library.add(cell)
     for placed in [tank_i] + shared_groups:
-        placed.group.columns.draw(placed.group.cell)
         library.add(placed.group.cell)
     for placed in [tank_i, tank_q] + shared_groups:
         top.add(placed.reference())
@@ -796,9 +1216,71 @@ def main():
     print(f"wrote {args.out}")
 
 
-def label(cell, net, x, y):
-    box(cell, PIN[METAL4], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=PIN[METAL4][0], texttype=PIN[METAL4][1]))
+# ------------------------------------------------------------------------------
+# Budgets
+# ------------------------------------------------------------------------------
+
+STEM = 3.0
+DROP_LIMIT = 0.020     # pin to the farthest device of a tank, V
+TAP_MATCH = 0.0005     # I tank's tap against Q tank's, V
+
+
+def tank_current(side, net, tank):
+    """DC current of one tank instance's supply column, from that instance's devices."""
+    total = 0.0
+    for device in tank.devices:
+        model, nets = device["model"], device["nets"]
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos") or nets[0] == nets[2]:
+            continue
+        terminal = nets[2]
+        if (net == "vdd") != (model == "sg13_lv_pmos") or terminal != net:
+            continue
+        key = f"{side}.{device['name']}".lower()
+        if key not in CURRENT:
+            raise budget.BudgetError(f"error: layout/currents.json has no current for {key}")
+        total += CURRENT[key]
+    return total
+
+
+def budgets(tank, supply, stem, shared_current):
+    """Print every budget and fail the build on any net over its budget."""
+    failures = []
+    rails = tank.rails
+    loss = sum(rails["loss"].values())
+    print(f"tank wiring loss in the coil's loop, differential: {loss:.3f} ohm "
+          f"(p {rails['loss']['p']:.3f}, n {rails['loss']['n']:.3f}); "
+          f"budget {rails['budget']:.3f} ohm, a tenth of the coil's")
+    print(f"tank rails in series, port to the core pair's fingers: "
+          f"p {rails['series']['p']:.3f} ohm, n {rails['series']['n']:.3f} ohm")
+    if loss > rails["budget"]:
+        failures.append(f"the tank wiring's loss {loss:.3f} ohm exceeds {rails['budget']:.3f} ohm")
+    for net, drops in supply.items():
+        for side, (tap, column, current) in drops.items():
+            total = tap + column
+            print(f"{net} of {side}: {current * 1e3:.2f} mA, tap {tap * 1e3:.2f} mV from the pin, "
+                  f"farthest device {total * 1e3:.2f} mV")
+            if total > DROP_LIMIT:
+                failures.append(f"{net} of {side} drops {total * 1e3:.2f} mV, more than "
+                                f"{DROP_LIMIT * 1e3:.0f} mV")
+        difference = abs(drops["xtanki"][0] - drops["xtankq"][0])
+        print(f"{net} taps, I against Q: {difference * 1e3:.3f} mV")
+        if difference > TAP_MATCH:
+            failures.append(f"the {net} taps differ by {difference * 1e3:.3f} mV")
+        print(f"{net} stem to the shared blocks: {shared_current[net] * 1e3:.2f} mA, "
+              f"{stem[net] * shared_current[net] * 1e3:.2f} mV")
+    over = LEDGER.overloaded()
+    for what, layer, current, limit in over:
+        failures.append(f"{what}: {current * 1e3:.3f} mA on {layer}, limit "
+                        f"{limit * 1e3:.3f} mA")
+    print(f"current density: {len(LEDGER.items)} wires and cut arrays held, {len(over)} over "
+          f"the kit's limit")
+    if failures:
+        raise budget.BudgetError("error: the drawing is over budget:\n  " + "\n  ".join(failures))
+
+
+def label(cell, net, x, y, layer=METAL4):
+    box(cell, PIN[layer], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=PIN[layer][0], texttype=PIN[layer][1]))
 
 
 if __name__ == "__main__":
