@@ -4,10 +4,11 @@
 # ==============================================================================
 
 import concurrent.futures
+import os
 
 import numpy as np
 
-from ampquadlo.measurement import characterise, measure
+from ampquadlo.measurement import characterise, measure, operating_area
 from ampquadlo.model import fit
 from ampquadlo.runs import bench, spice
 
@@ -28,13 +29,31 @@ COUNT_CYCLES = 256
 TEMPS = (-40, 125)
 PUSH = 0.06
 
+# operating-area run
+SOA_BAND = max(BANDS)
+SOA_MARKER = "xsoamark"
+# TUNE_ONLY=soa runs the lock window and the operating-area run alone, while designing
+ONLY = os.environ.get("TUNE_ONLY", "")
 
-def fixture(env, band, vtune, sign, temp=None, supply=None):
+
+def soa_check():
+    """Lines that turn on the kit's operating-area check, with a device that always warns."""
+    return f"""
+* The kit's library sets SWSOA to 0 and the last definition wins, so this must
+* follow the header. The marker passes its gate limits whenever the check is on.
+.param SWSOA=1
+Vsoamark soamark 0  2.0
+{SOA_MARKER} 0 soamark 0 0  sg13_lv_nmos  w=0.15u  l=0.13u
+"""
+
+
+def fixture(env, band, vtune, sign, temp=None, supply=None, soa=False):
     """QVCO with its coils and every block that loads the tanks."""
     source = "{vdd}" if supply is None else f"{supply:.4f}"
     bits = [bench.level((band >> k) & 1) for k in range(3)]
     trim = [bench.level((TRIM_MID >> k) & 1) for k in range(5)]
-    return bench.head(env, f"tune band {band} vtune {vtune} start {sign:+d}") + f"""
+    title = f"tune band {band} vtune {vtune} start {sign:+d}"
+    return bench.head(env, title) + (soa_check() if soa else "") + f"""
 Vdd      vdd    0  {source}
 Vtune    vtune  0  {vtune}
 
@@ -71,13 +90,16 @@ write tune.raw
 """
 
 
-def measure_run(env, band, vtune, sign, temp=None, supply=None):
+def measure_run(env, band, vtune, sign, temp=None, supply=None, soa=False):
     folder = env.folder / f"b{band}_v{vtune:.4f}_{'p' if sign > 0 else 'n'}"
     if temp is not None:
         folder = folder.with_name(folder.name + f"_t{temp}")
     if supply is not None:
         folder = folder.with_name(folder.name + f"_s{supply:.3f}")
-    _, cpu = spice.run_timed(fixture(env, band, vtune, sign, temp, supply), folder, name="tune")
+    if soa:
+        folder = folder.with_name(folder.name + "_soa")
+    deck = fixture(env, band, vtune, sign, temp, supply, soa)
+    log, cpu = spice.run_timed(deck, folder, name="tune")
     wave = spice.read_raw(folder / "tune.raw")
     t = wave["time"]
     vi = wave["v(ip)"] - wave["v(in)"]
@@ -91,7 +113,60 @@ def measure_run(env, band, vtune, sign, temp=None, supply=None):
         "swing":   float(vi[tail].max()),
         "seq":     float(wave["v(seq)"][-1]) > env.vdd / 2,
         "cpu":     cpu,
+        "limits":  operating_area.warnings(log, SOA_MARKER) if soa else None,
     }
+
+
+def soa_cases(swings, high):
+    """Runs for the kit's operating-area check, from {case: swing} of the bench's runs.
+
+    Band 7 at the window's top comes first, where every bank switch is off, then band 7's
+    run of largest swing and the bench's, where those are others. A case is (band, vtune,
+    start, temp, supply), and the start is not told apart, since the settled swing does
+    not depend on it.
+    """
+    def unsigned(case):
+        return case[:2] + case[3:]
+
+    largest = max(swings, key=swings.get)
+    band_largest = max((case for case in swings if case[0] == SOA_BAND), key=swings.get)
+    cases = [(SOA_BAND, high, +1, None, None)]
+    for case in (band_largest, largest):
+        if all(unsigned(case) != unsigned(other) for other in cases):
+            cases.append(case)
+    return cases
+
+
+def describe(case):
+    band, vtune, sign, temp, supply = case
+    words = [f"band {band}", f"vtune {vtune:.4f} V", f"start {sign:+d}"]
+    if temp is not None:
+        words.append(f"{temp} C")
+    if supply is not None:
+        words.append(f"vdd {supply:.3f} V")
+    return ", ".join(words)
+
+
+def report_soa(runs):
+    """Figures of the operating-area runs; the first is band 7 at the window's top."""
+    print(f"soa_swing_v = {runs[0][1]['swing']:.4f}")
+    print(f"soa_warnings = {sum(len(run['limits']) for _, run in runs)}")
+    for case, run in runs:
+        print(f"soa run ({describe(case)}): swing {run['swing']:.4f} V, "
+              f"{len(run['limits'])} warnings, devices {operating_area.summary(run['limits'])}")
+    every = [item for _, run in runs for item in run["limits"]]
+    print(f"soa devices: {operating_area.summary(every)}")
+
+
+def main_soa(env):
+    low, high = characterise.lock_window(env)
+    case = (SOA_BAND, high, +1, None, None)
+    run = measure_run(env, *case[:3], soa=True)
+    print(f"window_low_v = {low:.4f}")
+    print(f"window_high_v = {high:.4f}")
+    report_soa([(case, run)])
+    print(f"cpu_s = {run['cpu']:.1f}")
+    return 0
 
 
 def search_left(centres):
@@ -114,6 +189,10 @@ def search_left(centres):
 
 def main():
     env = bench.environment()
+    if ONLY == "soa":
+        return main_soa(env)
+    if ONLY:
+        raise ValueError(f"TUNE_ONLY={ONLY!r} is not a part of this bench (soa)")
     low, high = characterise.lock_window(env)
     floor, ceiling = measure.COMPLIANCE
     record = (floor, fit.MID, ceiling)
@@ -138,6 +217,15 @@ def main():
         done = pool.map(lambda option: measure_run(env, held, fit.MID, +1, **option), options)
         held_runs = list(done)
         cold, hot, at_low, at_high = (run["f"] for run in held_runs)
+
+        # operating-area check; the supply runs are left out, because vdd plus 60 mV
+        # lies beyond the specification at fast
+        swings = {(*case, None, None): run["swing"] for case, run in runs.items()}
+        for temp, run in zip(TEMPS, held_runs):
+            swings[held, fit.MID, +1, temp, None] = run["swing"]
+        checked = soa_cases(swings, high)
+        done = pool.map(lambda case: measure_run(env, *case, soa=True), checked)
+        soa_runs = list(zip(checked, done))
 
     def frequency(band, vtune):
         return runs[band, vtune, +1]["f"]
@@ -174,6 +262,9 @@ def main():
     print(f"fmax_090_ghz = {fmax_compliance / 1e9:.5f}")
     print(f"overlap_025_090_mhz = {overlap_compliance / 1e6:.3f}")
     print(f"swing_min_v = {min(run['swing'] for run in runs.values()):.4f}")
+    largest = max(swings, key=swings.get)
+    print(f"swing_max_v = {swings[largest]:.4f}")
+    print(f"swing largest: {describe(largest)}")
     print(f"mon_seq_agrees = {int(detector_ok)}")
     print(f"band_step_max_mhz = {np.diff(centres).max() / 1e6:.3f}")
     print(f"search_left_mhz = {left / 1e6:.3f}")
@@ -188,7 +279,9 @@ def main():
     print(f"fmax_ghz = {fmax / 1e9:.5f}")
     print(f"overlap_mhz = {overlap / 1e6:.3f}")
     print(f"sequence_ok = {int(sequence_ok)}")
-    print(f"cpu_s = {sum(run['cpu'] for run in [*runs.values(), *held_runs]):.1f}")
+    report_soa(soa_runs)
+    every = [*runs.values(), *held_runs, *(run for _, run in soa_runs)]
+    print(f"cpu_s = {sum(run['cpu'] for run in every):.1f}")
     return 0
 
 
