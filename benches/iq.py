@@ -46,14 +46,19 @@ TRIM_RAISES_ERROR = True
 # and -1.7 deg on I, because the core without skew sits at +0.2 deg
 SKEW_CAP = "w=1.18u  l=1.18u"
 
-# deterministic mismatches of the compensation cases: the Q tank's core tail 2 fingers
-# wider (82 against 80), and the coupling tails 4 LSB apart
+# deterministic mismatches of the compensation cases: one coupling device of the Q tank a
+# finger wider, the skew's plates across the Q tank, and the Q tank's core tail 2 fingers
+# wider (82 against 80)
 CORE_TAIL_EXTRA = 2
-COUPLING_CODE = TRIM_MID + 4
-CASES = {"none":          {},
-         "tank_cap":      {"skew": +1},
-         "core_tail":     {"core_tail": True},
-         "coupling_tail": {"code": COUPLING_CODE}}
+CASES = {"none":            {},
+         "coupling_finger": {"coupling_finger": True},
+         "tank_cap":        {"skew": +1},
+         "core_tail":       {"core_tail": True}}
+STATES = {"comp_on": True, "comp_off": False}
+
+# Each state's degrees a code come from held runs with no mismatch at codes 8 and 24,
+# half the range either side of mid-code, which holds every case's final code.
+SLOPE_CODES = (8, 24)
 
 HARNESS = spice.ROOT / "benches" / "iq_trim.sv"
 TRIM_SEARCH = spice.ROOT / "rtl" / "trim_search.sv"
@@ -100,8 +105,100 @@ def core_tail_node(netlist):
                                 f"nor a net xtankq_sx")
 
 
+def subcircuit(text, name):
+    """Header ports and logical lines of a subcircuit, lowercased, or None if it is absent."""
+    lines = [line.lower() for line in spice.logical_lines(text)]
+    for start, line in enumerate(lines):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            for end in range(start + 1, len(lines)):
+                if lines[end].split()[0] == ".ends":
+                    return ports, lines[start + 1:end]
+            return None
+    return None
+
+
+def tank_nodes(tank_ports, core_lines, instance="xtankq"):
+    """Core net on each port of the tank instance, or None if the instance is absent."""
+    for line in core_lines:
+        words = line.split()
+        if words[0] == instance:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) != len(tank_ports) + 1:
+                raise spice.SimulationError(f"{instance} has {len(nodes) - 1} nodes, the tank "
+                                            f"{len(tank_ports)} ports")
+            return dict(zip(tank_ports, nodes))
+    return None
+
+
+# the core's nets on the Q tank's ports p, gp and sc; qp is the bench's node too
+COUPLING_NODES = {"p": "qp", "gp": "gqp", "sc": "scq"}
+
+
+def coupling_device_finger():
+    """Width and length of one finger of the Q tank's first coupling device, XMcpl1, and
+    the tank port of its bulk (vdd or sc).
+
+    The device must run from the tank's p to sc with its gate on gp, and the core must
+    place the Q tank with those ports on qp, gqp and scq, where the extra finger goes.
+    """
+    source = (spice.ROOT / "circuits" / "qvco_core.spice").read_text()
+    found = re.search(r"^XMcpl1\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_pmos\s+"
+                      r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)\s*$", source, re.MULTILINE)
+    if (found is None or (found[1], found[2], found[3]) != ("p", "gp", "sc")
+            or found[4] not in ("vdd", "sc")):
+        raise spice.SimulationError("no XMcpl1 from p to sc on gate gp, bulk on vdd or sc, in "
+                                    "circuits/qvco_core.spice")
+    tank, core = subcircuit(source, "qvco_tank"), subcircuit(source, "qvco_core")
+    if tank is None or core is None:
+        raise spice.SimulationError("circuits/qvco_core.spice lacks qvco_tank or qvco_core")
+    nodes = tank_nodes(tank[0], core[1])
+    if nodes is None or any(nodes.get(port) != net for port, net in COUPLING_NODES.items()):
+        raise spice.SimulationError("Xtankq of circuits/qvco_core.spice does not place p, gp "
+                                    "and sc on qp, gqp and scq")
+    return float(found[5]) / int(found[7]), float(found[6]), found[4]
+
+
+def coupling_finger_nodes(netlist, bulk="vdd"):
+    """Drain, gate, source and bulk of the extra coupling finger, checked in the run's
+    netlist; bulk is the tank port that XMcpl1's bulk is on.
+
+    The schematic must place the Q tank on qp, gqp and scq. A flat extraction must hold
+    a PMOS on gate gqp between qp and scq with that bulk, which the extra finger joins in
+    parallel.
+    """
+    if bulk not in ("vdd", "sc"):
+        raise spice.SimulationError(f"the coupling device's bulk on {bulk}, not vdd or sc")
+    text = pathlib.Path(netlist).read_text()
+    core = subcircuit(text, "qvco_core")
+    if core is None:
+        raise spice.SimulationError(f"{netlist} holds no qvco_core subcircuit")
+    drain, gate, source = (COUPLING_NODES[port] for port in ("p", "gp", "sc"))
+    body = source if bulk == "sc" else "vdd"
+    nodes = (drain, f"xqvco.{gate}", f"xqvco.{source}", f"xqvco.{body}" if bulk == "sc" else body)
+
+    tank = subcircuit(text, "qvco_tank")
+    placed = tank_nodes(tank[0], core[1]) if tank is not None else None
+    if placed is not None:
+        wanted = {**COUPLING_NODES, "vdd": "vdd"}
+        if any(placed.get(port) != net for port, net in wanted.items()):
+            raise spice.SimulationError(f"Xtankq of {netlist} does not place vdd, p, gp and sc "
+                                        f"on vdd, {drain}, {gate} and {source}")
+        return nodes
+
+    for line in core[1]:
+        words = line.split()
+        if (len(words) > 5 and words[5] == "sg13_lv_pmos" and words[2] == gate
+                and {words[1], words[3]} == {drain, source} and words[4] == body):
+            return nodes
+    raise spice.SimulationError(f"the qvco_core of {netlist} has neither an Xtankq instance "
+                                f"nor a PMOS on {gate} between {drain} and {source} with its "
+                                f"bulk on {body}")
+
+
 def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID,
-            core_tail=False, monitor=True, divider=True):
+            core_tail=False, coupling_finger=False, monitor=True, divider=True):
     """QVCO with coils, buffers, mixer loads, divider input, dummy and the whole monitor.
 
     With logic (a compiled harness) the trim bits and mon_swap come from the co-simulated
@@ -154,6 +251,13 @@ XCskew2  {n}  {p}  cap_cmim  {SKEW_CAP}
         injected += f"""
 * Q tank's core tail {CORE_TAIL_EXTRA} fingers wider, on the core tail's own gate
 XMtailx  {source}  xqvco.pb  vdd  vdd  sg13_lv_pmos  w={CORE_TAIL_EXTRA * width:.4g}u  l={length:.4g}u  ng={CORE_TAIL_EXTRA}
+"""
+    if coupling_finger:
+        width, length, bulk = coupling_device_finger()
+        drain, gate, source, body = coupling_finger_nodes(env.netlist, bulk)
+        injected += f"""
+* Q tank's first coupling device one finger wider
+XMcplx   {drain}  {gate}  {source}  {body}  sg13_lv_pmos  w={width:.4g}u  l={length:.4g}u  ng=1
 """
     divider_stage = """
 Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
@@ -210,12 +314,11 @@ write {name}.raw
 # Band probe at mid-code
 # ------------------------------------------------------------------------------
 
-def held_run(env, band, name, stop=PROBE_STOP, skew=None, comp_en=True, code=TRIM_MID,
-             core_tail=False, monitor=True, divider=True, points=POINTS_PER_CYCLE):
+def held_run(env, band, name, stop=PROBE_STOP, code=TRIM_MID, points=POINTS_PER_CYCLE,
+             **options):
     """Time, I and Q at the LO buffers of a run with the trim held, and its CPU."""
     folder = env.folder / name
-    deck = fixture(env, band, f"iq probe band {band} code {code}", skew=skew, comp_en=comp_en,
-                   code=code, core_tail=core_tail, monitor=monitor, divider=divider)
+    deck = fixture(env, band, f"iq probe band {band} code {code}", code=code, **options)
     deck += transient(stop, "v(loip) v(loin) v(loqp) v(loqn)", "probe", points=points)
     _, cpu = spice.run_timed(deck, folder, name="probe")
     wave = spice.read_raw(folder / "probe.raw")
@@ -265,13 +368,16 @@ def compile_logic(folder, source):
     return vvp
 
 
-def trim_run(env, band, name, source, skew=None, points=POINTS_PER_CYCLE):
-    """One free-running trim from mid-code; errors before and after, codes and the flag."""
+def trim_run(env, band, name, source, points=POINTS_PER_CYCLE, **options):
+    """One free-running trim from mid-code; errors before and after, codes and the flag.
+
+    The options are the fixture's: comp_en and the injected mismatches.
+    """
     folder = env.folder / name
     vvp = compile_logic(folder, source)
     cycles = START_CYCLES + 2 + 10 * SETTLE_CYCLES + FINISH_CYCLES + 3 + SLACK_CYCLES
     limit = 1e-9 + cycles * T_REF
-    deck = fixture(env, band, f"iq trim band {band}", skew=skew, logic=vvp)
+    deck = fixture(env, band, f"iq trim band {band}", logic=vvp, **options)
     save = ("v(loip) v(loin) v(loqp) v(loqn) v(ref) v(comp_out) v(swap) v(finished) "
             + " ".join(f"v(trim{k})" for k in range(5)))
     deck += transient(limit, save, "iq", stop_when=f"v(finished) > {env.vdd / 2:.4g}",
@@ -375,36 +481,115 @@ def probes(env, band, runs, workers=characterise.WORKERS):
         return dict(zip((name for name, _ in runs), done))
 
 
-def compensation_bench(env, workers):
-    """Untrimmed error of each injected mismatch with comp_en high and low, nominal devices."""
-    band, _ = choose_band(env, "probe")
-    runs = [(f"{case}_{'on' if comp_en else 'off'}", {**kwargs, "comp_en": comp_en})
-            for case, kwargs in CASES.items() for comp_en in (True, False)]
-    results = probes(env, band, runs, workers)
+# ------------------------------------------------------------------------------
+# Compensation records
+# ------------------------------------------------------------------------------
+
+def side_by_side(calls, workers):
+    """Results of (key, function, keyword arguments) calls on worker threads, started in
+    order. The first failure cancels the calls not yet started."""
+    pool = concurrent.futures.ThreadPoolExecutor(workers)
+    try:
+        futures = {key: pool.submit(function, **arguments) for key, function, arguments in calls}
+        return {key: future.result() for key, future in futures.items()}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def record_calls(env, band, source, cases):
+    """A trim run and a held probe at mid-code for each case and state, the long runs first."""
+    calls = [((case, state, "trim"), trim_run,
+              {"env": env, "band": band, "name": f"trim_{case}_{state}", "source": source,
+               "comp_en": comp_en, **injection})
+             for case, injection in cases.items() for state, comp_en in STATES.items()]
+    calls += [((case, state, "held"), probe,
+               {"env": env, "band": band, "name": f"held_{case}_{state}", "stop": RECORD_STOP,
+                "comp_en": comp_en, **injection})
+              for case, injection in cases.items() for state, comp_en in STATES.items()]
+    return calls
+
+
+def degrees_per_code(errors):
+    """A state's I/Q error a trim code, deg, from its held errors at the two slope codes.
+
+    The sign must be the one that the trim search assumes.
+    """
+    if len(errors) != 2:
+        raise ValueError(f"the step needs errors at two codes, got {len(errors)}")
+    low, high = sorted(errors)
+    gain = (errors[high] - errors[low]) / (high - low)
+    if not gain != 0 or (gain > 0) != TRIM_RAISES_ERROR:
+        raise ValueError(f"the error moves {gain:+.4f} deg a code, against the trim search's "
+                         f"sign")
+    return gain
+
+
+def trim_figures(prefix, before, result):
+    return {f"{prefix}_before_deg": before,
+            f"{prefix}_after_deg":  result["after"],
+            f"{prefix}_c1":         result["c1"],
+            f"{prefix}_c2":         result["c2"],
+            f"{prefix}_code":       result["code"],
+            f"{prefix}_pass":       result["pass"]}
+
+
+def case_figures(results, slopes):
+    """Figures of every case and state by name.
+
+    results holds the held run and the trim run of each (case, state, kind); slopes the
+    held errors of each state at the slope codes. A case's trim codes are its final code
+    less that of the case none in the same state.
+    """
+    figures = {}
+    for state in STATES:
+        gain = degrees_per_code(slopes[state])
+        figures[f"{state}_deg_per_code"] = gain
+        final = results["none", state, "trim"]["code"]
+        for case in CASES:
+            prefix = f"{case}_{state}"
+            before = results[case, state, "held"]["error"]
+            trimmed = results[case, state, "trim"]
+            figures.update(trim_figures(prefix, before, trimmed))
+            figures[f"{prefix}_before_codes"] = before / gain
+            figures[f"{prefix}_codes"] = trimmed["code"] - final
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.4f}"
+        print(f"{name} = {text}")
+
+
+def compensation_bench(env, source, workers):
+    """Each injected mismatch before and after the trim, comp_en high and low, nominal devices."""
+    band, tried = choose_band(env, "probe")
+    calls = record_calls(env, band, source, CASES)
+    calls += [((code, state), probe, {"env": env, "band": band, "name": f"code{code}_{state}",
+                                      "stop": RECORD_STOP, "code": code, "comp_en": comp_en})
+              for state, comp_en in STATES.items() for code in SLOPE_CODES]
+    results = side_by_side(calls, workers)
+    slopes = {state: {code: results[code, state]["error"] for code in SLOPE_CODES}
+              for state in STATES}
+
     print(f"band = {band}")
-    for case in CASES:
-        on = results[f"{case}_on"]["error"]
-        off = results[f"{case}_off"]["error"]
-        print(f"{case}_comp_on_deg = {on:.4f}")
-        print(f"{case}_comp_off_deg = {off:.4f}")
-        print(f"{case}_off_over_on = {trim.error_ratio(off, on):.3f}")
-    coupling = trim.trim_gain({TRIM_MID: results["none_off"]["error"],
-                               COUPLING_CODE: results["coupling_tail_off"]["error"]})
-    coupling /= trim.trim_gain({TRIM_MID: results["none_on"]["error"],
-                                COUPLING_CODE: results["coupling_tail_on"]["error"]})
-    print(f"coupling_step_off_over_on = {coupling:.3f}")
-    print(f"cpu_s = {sum(run['cpu'] for run in results.values()):.1f}")
+    print_figures(case_figures(results, slopes))
+    cpu = sum(run["cpu"] for run in [*tried.values(), *results.values()])
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
-def compensation_samples_bench(env):
-    """Error at mid-code with the compensation on and off, under the mismatch samples."""
-    band, _ = choose_band(env, "probe")
-    results = probes(env, band, [("comp_on", {}), ("comp_off", {"comp_en": False})])
+def compensation_samples_bench(env, source, workers):
+    """Error before and after the trim with comp_en high and low, under a mismatch sample."""
+    band, tried = choose_band(env, "probe")
+    results = side_by_side(record_calls(env, band, source, {"sample": {}}), workers)
+
     print(f"band = {band}")
-    print(f"error_comp_on_deg = {results['comp_on']['error']:.4f}")
-    print(f"error_comp_off_deg = {results['comp_off']['error']:.4f}")
-    print(f"cpu_s = {sum(run['cpu'] for run in results.values()):.1f}")
+    for state in STATES:
+        print_figures(trim_figures(state, results["sample", state, "held"]["error"],
+                                   results["sample", state, "trim"]))
+    cpu = sum(run["cpu"] for run in [*tried.values(), *results.values()])
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 
@@ -432,9 +617,9 @@ def main():
     mode.add_argument("--skew", action="store_true",
                       help="trim a +2 and a -2 deg injected tank skew")
     mode.add_argument("--compensation", action="store_true",
-                      help="injected mismatches with comp_en 0 and 1, no trim")
+                      help="injected mismatches before and after trim, comp_en 0 and 1")
     mode.add_argument("--compensation-samples", action="store_true",
-                      help="error at mid-code with comp_en 0 and 1, no trim")
+                      help="error before and after trim, comp_en 0 and 1")
     mode.add_argument("--reach", action="store_true",
                       help="error at codes 0, 16 and 31, no trim")
     parser.add_argument("--comp-off", action="store_true",
@@ -449,9 +634,9 @@ def main():
 
     env = bench.environment()
     if options.compensation:
-        return compensation_bench(env, options.workers)
+        return compensation_bench(env, options.logic.resolve(), options.workers)
     if options.compensation_samples:
-        return compensation_samples_bench(env)
+        return compensation_samples_bench(env, options.logic.resolve(), options.workers)
     if options.reach:
         return reach_bench(env, not options.comp_off, options.workers)
     if options.skew:

@@ -83,9 +83,204 @@ def test_core_tail_finger_refuses_a_changed_netlist(tmp_path, monkeypatch, text)
         iq.core_tail_finger()
 
 
-def test_coupling_case_is_four_codes_above_mid():
-    assert iq.CASES["coupling_tail"] == {"code": iq.TRIM_MID + 4}
-    assert set(iq.CASES) == {"none", "tank_cap", "core_tail", "coupling_tail"}
+def test_cases_inject_mismatch_and_never_a_trim_code():
+    assert set(iq.CASES) == {"none", "coupling_finger", "tank_cap", "core_tail"}
+    assert all("code" not in injection for injection in iq.CASES.values())
+    assert iq.STATES == {"comp_on": True, "comp_off": False}
+
+
+# ------------------------------------------------------------------------------
+# Coupling finger
+# ------------------------------------------------------------------------------
+
+COUPLING = "XMcpl1   p    gp   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4\n"
+TANK_CELL = (".subckt qvco_tank vdd vss p n gp gn sc vtune pb pt\n+ pbc\n" + TAIL + COUPLING +
+             "XMcpl2   n    gn   sc   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4\n"
+             ".ends qvco_tank\n")
+TANKI = "Xtanki   vdd vss ip in gip gin sci vtune pb pt pbc  qvco_tank\n"
+CORE_CELL = ".subckt qvco_core vdd vss ip in qp qn\n" + TANKI + TANK + ".ends qvco_core\n"
+SCHEMATIC = TANK_CELL + CORE_CELL
+MERGED = (".subckt qvco_core vdd vss ip in qp qn\n"
+          "X12 ip gip sci vdd sg13_lv_pmos w=16u l=0.13u ng=4\n"
+          "X13 qp gqp scq vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p pre_layout=0\n"
+          ".ends qvco_core\n")
+NODES = ("qp", "xqvco.gqp", "xqvco.scq", "vdd")
+SOURCE_BULK = (SCHEMATIC.replace("gp   sc   vdd", "gp   sc   sc "),
+               MERGED.replace("qp gqp scq vdd", "qp gqp scq scq"))
+
+
+def test_coupling_finger_divides_by_the_fingers(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, SCHEMATIC.replace("w=16u   l=0.13u  ng=4", "w=18u l=0.15u ng=6", 1))
+    assert iq.coupling_device_finger() == (3.0, 0.15, "vdd")
+
+
+def test_coupling_finger_keeps_a_bulk_on_its_source(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, SOURCE_BULK[0])
+    assert iq.coupling_device_finger() == (4.0, 0.13, "sc")
+
+
+def test_coupling_finger_of_the_netlist():
+    width, length, bulk = iq.coupling_device_finger()
+    assert width > 0 and length > 0 and bulk in ("vdd", "sc")
+
+
+@pytest.mark.parametrize("text", [
+    "", TANK_CELL, CORE_CELL,
+    SCHEMATIC.replace(COUPLING, ""),
+    SCHEMATIC.replace(COUPLING, COUPLING.replace("p    gp   sc", "sc   gp   p ")),
+    SCHEMATIC.replace(COUPLING, COUPLING.replace(" gp ", " gn ")),
+    SCHEMATIC.replace(COUPLING, COUPLING.replace("ng=4", "ng=4  m=2")),
+    SCHEMATIC.replace(COUPLING, COUPLING.replace("sc   vdd", "sc   gp ")),
+    SCHEMATIC.replace(TANK, TANK.replace("gqp gqn", "gqn gqp")),
+    SCHEMATIC.replace(TANK, TANK.replace("scq", "sci")),
+    SCHEMATIC.replace(TANK, TANK.replace(" pbc ", " ")),
+    SCHEMATIC.replace(TANK, ""),
+])
+def test_coupling_finger_refuses_a_changed_netlist(tmp_path, monkeypatch, text):
+    core(tmp_path, monkeypatch, text)
+    with pytest.raises(spice.SimulationError):
+        iq.coupling_device_finger()
+
+
+@pytest.mark.parametrize("text", [SCHEMATIC, SCHEMATIC.upper(), MERGED,
+                                  MERGED.replace("qp gqp scq", "scq gqp qp")])
+def test_coupling_finger_nodes_of_either_netlist(tmp_path, text):
+    assert iq.coupling_finger_nodes(handed(tmp_path, text)) == NODES
+
+
+@pytest.mark.parametrize("text", SOURCE_BULK)
+def test_coupling_finger_nodes_with_the_bulk_on_the_source(tmp_path, text):
+    assert iq.coupling_finger_nodes(handed(tmp_path, text), "sc") == (*NODES[:3], "xqvco.scq")
+
+
+@pytest.mark.parametrize("text", [
+    "", TANK_CELL,
+    SCHEMATIC.replace(TANK, TANK.replace("gqp gqn", "gqn gqp")),
+    SCHEMATIC.replace(TANK, TANK.replace("qp qn", "qn qp")),
+    MERGED.replace("qp gqp scq", "qp gqn scq"),
+    MERGED.replace("qp gqp scq", "qp gqp sci"),
+    MERGED.replace("qp gqp scq vdd sg13_lv_pmos", "qp gqp scq vss sg13_lv_nmos"),
+    MERGED.replace("qvco_core", "qvco_tank"),
+    MERGED.replace("qp gqp scq vdd", "qp gqp scq scq"),
+    SCHEMATIC.replace(TANK, TANK.replace("vdd vss qp", "vss vdd qp")),
+])
+def test_coupling_finger_nodes_refuse_a_netlist_without_the_device(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        iq.coupling_finger_nodes(handed(tmp_path, text))
+
+
+def test_coupling_finger_deck_adds_one_finger_on_the_q_tank(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, SCHEMATIC)
+    deck = iq.fixture(environment(handed(tmp_path, MERGED)), 4, "title", coupling_finger=True)
+    lines = [line for line in deck.splitlines() if line.startswith("XMcplx")]
+    assert lines == ["XMcplx   qp  xqvco.gqp  xqvco.scq  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=1"]
+    assert "XMcplx" not in iq.fixture(environment(), 4, "title")
+
+
+def test_coupling_finger_deck_takes_the_bulk_of_the_schematic(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, SOURCE_BULK[0])
+    deck = iq.fixture(environment(handed(tmp_path, SOURCE_BULK[1])), 4, "title",
+                      coupling_finger=True)
+    lines = [line for line in deck.splitlines() if line.startswith("XMcplx")]
+    assert lines == ["XMcplx   qp  xqvco.gqp  xqvco.scq  xqvco.scq  sg13_lv_pmos  w=4u  l=0.13u  "
+                     "ng=1"]
+    with pytest.raises(spice.SimulationError):
+        iq.fixture(environment(handed(tmp_path, MERGED)), 4, "title", coupling_finger=True)
+
+
+def test_trim_run_takes_comp_en_and_the_injection(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, SCHEMATIC)
+    decks = []
+
+    def stop(deck, folder, name):
+        decks.append(deck)
+        raise spice.SimulationError("stopped")
+
+    monkeypatch.setattr(iq, "compile_logic", lambda folder, source: pathlib.Path("iq_trim.vvp"))
+    monkeypatch.setattr(iq.spice, "run_timed", stop)
+    env = environment(handed(tmp_path, MERGED))
+    with pytest.raises(spice.SimulationError, match="stopped"):
+        iq.trim_run(env, 4, "trim", pathlib.Path("search.sv"), comp_en=False,
+                    coupling_finger=True)
+    qvco = next(line.split() for line in decks[0].splitlines() if line.startswith("Xqvco"))
+    assert qvco[16] == "0" and qvco[-1] == "qvco_core"
+    assert any(line.startswith("XMcplx") for line in decks[0].splitlines())
+    assert "d_cosim" in decks[0]
+
+
+# ------------------------------------------------------------------------------
+# Compensation figures
+# ------------------------------------------------------------------------------
+
+def trimmed(code, after=0.01):
+    return {"after": after, "c1": code - 1, "c2": code + 1, "code": code, "pass": 1}
+
+
+def test_degrees_per_code_from_the_slope_codes_in_either_order():
+    assert iq.degrees_per_code({8: -4.0, 24: 4.8}) == pytest.approx(0.55)
+    assert iq.degrees_per_code({24: 4.8, 8: -4.0}) == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("errors", [{8: 4.8, 24: -4.0}, {8: 1.0, 24: 1.0}, {8: 1.0},
+                                    {8: float("nan"), 24: 1.0}])
+def test_degrees_per_code_refuses_a_wrong_or_missing_slope(errors):
+    with pytest.raises(ValueError):
+        iq.degrees_per_code(errors)
+
+
+def case_results(on_codes, off_codes, on_before, off_before):
+    results = {}
+    for state, codes, before in (("comp_on", on_codes, on_before),
+                                 ("comp_off", off_codes, off_before)):
+        for case in iq.CASES:
+            results[case, state, "held"] = {"error": before[case]}
+            results[case, state, "trim"] = trimmed(codes[case])
+    return results
+
+
+def test_case_figures_count_codes_from_the_none_case_of_each_state():
+    on_codes = {"none": 16, "coupling_finger": 13, "tank_cap": 12, "core_tail": 15}
+    off_codes = {"none": 15, "coupling_finger": 14, "tank_cap": 14, "core_tail": 15}
+    on_before = {"none": 0.1, "coupling_finger": 1.5, "tank_cap": 2.0, "core_tail": 0.6}
+    off_before = {"none": 0.5, "coupling_finger": 3.5, "tank_cap": 2.6, "core_tail": 1.4}
+    slopes = {"comp_on": {8: -4.0, 24: 4.0}, "comp_off": {8: -24.0, 24: 24.0}}
+    figures = iq.case_figures(case_results(on_codes, off_codes, on_before, off_before), slopes)
+    assert figures["comp_on_deg_per_code"] == pytest.approx(0.5)
+    assert figures["comp_off_deg_per_code"] == pytest.approx(3.0)
+    assert figures["coupling_finger_comp_on_codes"] == -3
+    assert figures["coupling_finger_comp_off_codes"] == -1
+    assert figures["none_comp_on_codes"] == 0 and figures["none_comp_off_codes"] == 0
+    assert figures["tank_cap_comp_on_before_codes"] == pytest.approx(4.0)
+    assert figures["tank_cap_comp_off_before_codes"] == pytest.approx(2.6 / 3)
+    assert figures["core_tail_comp_off_before_deg"] == pytest.approx(1.4)
+    assert figures["tank_cap_comp_on_code"] == 12
+    assert (figures["tank_cap_comp_on_c1"], figures["tank_cap_comp_on_c2"]) == (11, 13)
+
+
+def test_case_figures_need_the_none_case():
+    codes = dict.fromkeys(iq.CASES, 16)
+    before = dict.fromkeys(iq.CASES, 0.5)
+    results = case_results(codes, codes, before, before)
+    del results["none", "comp_off", "trim"]
+    with pytest.raises(KeyError):
+        iq.case_figures(results, {state: {8: -4.0, 24: 4.0} for state in iq.STATES})
+
+
+def test_printed_figures_keep_codes_whole(capsys):
+    iq.print_figures({"none_comp_on_code": 16, "none_comp_on_before_deg": -0.02345})
+    assert capsys.readouterr().out == "none_comp_on_code = 16\nnone_comp_on_before_deg = -0.0234\n"
+
+
+def test_side_by_side_keeps_the_keys_and_fails_with_a_call():
+    calls = [("b", lambda value: 2 * value, {"value": 3}),
+             ("a", lambda value: -value, {"value": 1})]
+    assert iq.side_by_side(calls, 2) == {"b": 6, "a": -1}
+
+    def broken():
+        raise spice.SimulationError("failed")
+
+    with pytest.raises(spice.SimulationError):
+        iq.side_by_side([("c", broken, {}), *calls], 1)
 
 
 def instances(deck):
