@@ -607,7 +607,7 @@ with the run that covers it.
        reaches at least -6.98/+6.58 deg, every range row and the held-band
        margin are met (smallest overlap 12.77 MHz and margin 3.35 MHz, both
        slow with bcs passives), the nominal pump mismatch stays under
-       0.52 % (0.62 % with the pump's lower unit of Z2), and div_cml
+       0.52 % (0.62 % with the pump's lower unit of M2), and div_cml
        divides by 2 within 0.0001 with at least 0.247 V of output swing.
      - make crossings (commit a9480fd, extracted core), the pump bench at
        each crossing again on commit b207027, and the crossings document.
@@ -625,7 +625,7 @@ with the run that covers it.
 ==================================
 
 The fourth attempt at the model's agreement with the transistor loop found
-the causes listed in Table 9.1, and one of them moved the loop gain. Each is
+the causes listed in Table 9.1 (M1 and M2), and one of them moved the loop gain. Each is
 given with the run that covers it.
 
 .. list-table:: Table 9.1  The first cycles after the phase step, and the pump's gain
@@ -637,7 +637,7 @@ given with the run that covers it.
      - severity
      - fix, or reason for none
      - covered by
-   * - Z1
+   * - M1
      - At tt the check run's vtune rose 7.4 mV in the first cycle after the
        300 ps phase step against the model's 5.2 mV, while its edge offset
        corrected 6 to 9 ps more slowly over cycles 1 to 4, and the model
@@ -654,7 +654,7 @@ given with the run that covers it.
      - The loop bench at every corner in CI (model_agreement: 6.30, 7.82
        and 5.48 % in CI's run of commit 2eb4e0d) and make loop-full at tt
        (6.45 %, commit 1b0f8fd).
-   * - Z2
+   * - M2
      - The loop gain took the pump's current as the PFD and pump's gain,
        while about the static offset the net charge grows 1.4 to 1.5 times
        as fast with the offset, so the bandwidth was understated by about a

@@ -1182,3 +1182,102 @@ fingers were placed on xqvco.xtankq.sx, the node inside the tank subcircuit,
 but the extracted core is flat and names that node xtankq_sx, so ngspice made
 a new node and the fingers floated. The bench now takes the node's name from
 the netlist that signoff hands it and fails when neither form is there.
+
+9.8 Tank wired through thin metal
+---------------------------------
+
+The first drawing took each coil port to its tank on a 0.6 um Metal4 row some
+100 um long, and the capacitors and devices to the tank nodes on Metal3 columns
+and Metal2 straps. A resistance-and-capacitance extraction of that GDS put 31
+to 44 ohm between each port and the devices, against the coil's own 3.2 ohm
+of series loss, and the core did not start on it (design review, Z1). The
+capacitance-only extraction that every bench simulates cannot show this.
+
+Each tank now has two rails on TopMetal2, 20 um wide, over its p and n columns.
+The rails run from the core and coupling pairs, which reach them through stacks
+over their columns, down past the capacitors to the coil ports at their lower
+ends, so the coil's current reaches each capacitor without passing the
+devices' wiring. A capacitor on p has its TopMetal1 plate carried under the n
+rail to the p rail, and one on n reaches its rail on TopMetal2 over its
+neighbour. The fixed capacitors are drawn one each way round, so that p and n
+carry the same bottom-plate capacitance.
+
+layout/qvco_core.py states the loss of this wiring in the coil's loop, sum R
+(I/I_coil)^2, from its drawn squares and cuts at the kit's LEF values (TopMetal2
+0.0145 ohm/sq, TopVia2 2.2 ohm, Via1 to Via4 20 ohm a cut). Each capacitor
+takes a share of the coil's current in proportion to its capacitance and the
+core and coupling pairs take 2/Q. The build fails when the loss exceeds a
+tenth of the coil's series loss, 0.318 ohm differential. The drawing holds
+0.277 ohm (0.122 on p and 0.155 on n). In plain series the port reaches the
+core pair's fingers through 1.74 ohm on p and 2.73 ohm on n, most of it in the
+pair's own straps and cuts, which carry about a tenth of the coil's current.
+The patch tests/faults/tank_rail_narrow.patch draws the rails 3 um wide, and
+the build then fails at 0.856 ohm (tests/test_layout_budget.py).
+
+9.9 Supply fed from one end
+---------------------------
+
+vdd and vss entered at the left end of 2 um Metal4 buses, so the Q tank sat
+about 87 mV below the I tank by hand estimate, and the resistance-and-
+capacitance extraction put the tails' common nodes 18 mV apart (design review,
+Z2). Both supplies now enter on TopMetal2 trunks at the centre line above the
+tanks and are tee'd to each tank's supply column, and the shared blocks take
+theirs through stems down the centre line (vdd on TopMetal1, vss on Metal5
+beneath it), so each tank's branch carries that tank's current alone. With
+the largest currents at 125 C (layout/currents.json, ff at 1.26 V) the vdd
+tap of each tank sits 5.62 mV from the pin and its farthest device 13.91 mV,
+the vss tap 0.92 mV and its farthest device 3.88 mV, and the I and Q taps
+agree within 0.001 mV, against 20 mV and 0.5 mV, which the build checks.
+
+9.10 Wires past the kit's current limits
+----------------------------------------
+
+The supply bus carried about 18 mA on 2 um of Metal4 and the tail straps 4 mA
+on 0.62 um, two to ten times the LEF's DC limits (design review, Z3).
+layout/currents.py now writes the largest DC current of every device over
+operating points at 125 C (ss at 1.14 V, tt at 1.20 V, ff at 1.26 V and the two
+hot crossings, trim codes 0, 16 and 31, comp_en high and low, bands 0 and 7),
+and the layout script sizes every strap, column and cut array from it and
+fails on any that falls short (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5,
+0.4 mA a cut). The largest is the core tail, 6.41 mA at ff. One Metal1 strip
+of a 0.13 um device holds at most 0.33 mA between its gates, so the core pair
+went from 16 to 24 fingers, the coupling pair from 4 to 12 and the
+compensation diode from 2 to 6. The drawing holds its 1213 wires and cut
+arrays inside the limits.
+
+9.11 Devices past the kit's voltage limits
+------------------------------------------
+
+With the kit's operating-area check on (SWSOA = 1 after the model library), the
+tune bench at fast on the first drawing counted 83,823 warnings in its three
+runs of largest swing. An off bank switch has its gate at 0 and its drains
+pulled to vdd, and in band 7 at the window's high edge their gate-to-drain
+voltage reached 1.586 to 1.653 V once settled (design review, Z5). The core
+and coupling pairs warned as well: the tank swings some 0.45 V below ground
+while their wells sat on vdd, so their drain and gate junctions to the well
+reached 1.70 to 1.82 V.
+
+The off switches' drains now rest at vbank, 0.6 vdd from an rppd divider, set
+by a driver per bit whose pull-up sources from vbank. The core pair sits in a
+well on sx and the coupling pair in one on sc, 1.8 um from the wells on vdd.
+The tune bench now runs the check at every corner on band 7 at the window's
+high edge, on band 7 at 0.90 V and on its run of largest swing, and the project
+row device_limits holds the count at 0. On the redrawn core every run gave 0
+warnings, at fast with swings of 0.886, 0.956 and 1.039 V peak differential
+(the last in band 2 at 125 C), signoff sim of the tune bench at each corner
+on the merged extraction.
+
+9.12 Range after the tank was drawn again
+-----------------------------------------
+
+The rails add capacitance to each tank node, and on the first drawing of them
+band 7 at the window's high edge ran at 2.59826 GHz at slow and band 0 at the
+low edge at 2.40529 GHz at fast, against 2.6967 and 2.5149 GHz for 1 % to spare
+(tune bench, merged extraction, tt/slow/fast 2.30996/2.22400/2.40529 and
+2.69063/2.59826/2.78577 GHz, overlap 21.96/12.46/30.44 MHz). The fixed
+capacitors went from 19.10 to 17.90 um a side. Band 0 at the low edge then
+runs at 2.38044/2.29327/2.47561 GHz and band 7 at the high edge at
+2.79539/2.70408/2.88750 GHz, with 1.28 % to spare at slow and 1.57 % at fast,
+and the smallest overlap is 21.53/11.31/30.21 MHz (bands 3 and 4). The
+held-band margin is 5.05/5.07/6.71 MHz. These are signoff sim runs of the tune
+bench at each corner on the final drawing.
