@@ -20,10 +20,10 @@ XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80
 XMcore1  p    n    sx   sx   sg13_lv_pmos  w=64u   l=0.13u  ng=24
 XMcore2  n    p    sx   sx   sg13_lv_pmos  w=64u   l=0.13u  ng=24
 
-* coupling: 1.05 mA here plus the trim DAC's share, 1.38 mA in the pair at
+* coupling: 0.91 mA here plus the trim DAC's share, 1.38 mA in the pair at
 * mid-code (m about 0.4). The tail sits on pt at about a quarter of the core's
 * current density, so it stays saturated although sc rises to 0.9 V at slow.
-XMctail  sc   pt   vdd  vdd  sg13_lv_pmos  w=468u  l=0.5u   ng=72
+XMctail  sc   pt   vdd  vdd  sg13_lv_pmos  w=403u  l=0.5u   ng=62
 XMcpl1   p    gp   sc   sc   sg13_lv_pmos  w=16u   l=0.13u  ng=12
 XMcpl2   n    gn   sc   sc   sg13_lv_pmos  w=16u   l=0.13u  ng=12
 
@@ -214,7 +214,7 @@ Xtankq   vdd vss qp qn gqp gqn scq vtune pb pt pbc vb1 vb2 vb3
 * Trim DAC
 * ------------------------------------------------------------------------------
 
-* Offset binary: each cell steers 2^k * 21.6 uA to the I coupling tail when its
+* Offset binary: each cell steers 2^k * 31 uA to the I coupling tail when its
 * bit is 1 and to the Q tail when 0, so mid-code 15.5 balances the tanks.
 
 * The cells and both coupling tails take their gate from pt, a 54 uA diode at
@@ -226,15 +226,15 @@ XMtsink  pt    tn    vss  vss  sg13_lv_nmos  w=2u     l=0.5u   ng=1
 XMtdp    pt    pt    vdd  vdd  sg13_lv_pmos  w=24u    l=0.5u   ng=4
 XMptoff  pt    en    vdd  vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1
 
-* 21.6 uA an LSB. With no diode at sc every step reaches the coupling pair:
-* 20.3 uA gave 0.42, 0.67 and 0.81 deg a code at slow, tt and fast, +6.3 deg
-* from code 16 at slow, so the step is 7 % larger for margin. Each cell is
-* three 2-finger units of the common-centroid array.
-XMt0     t0    pt    vdd  vdd  sg13_lv_pmos  w=9.6u   l=0.5u   ng=6
-XMt1     t1    pt    vdd  vdd  sg13_lv_pmos  w=19.2u  l=0.5u   ng=12
-XMt2     t2    pt    vdd  vdd  sg13_lv_pmos  w=38.4u  l=0.5u   ng=24
-XMt3     t3    pt    vdd  vdd  sg13_lv_pmos  w=76.8u  l=0.5u   ng=48
-XMt4     t4    pt    vdd  vdd  sg13_lv_pmos  w=153.6u l=0.5u   ng=96
+* 31 uA an LSB. On the drawn core 21.6 uA gave 0.30 deg a code at slow, where
+* the coupling pair's wells on sc and its 12 fingers lower the phase that a
+* step of current buys, and +4.6 deg from code 16 against the 6 deg asked.
+* Each cell is three 2-finger units of the common-centroid array.
+XMt0     t0    pt    vdd  vdd  sg13_lv_pmos  w=13.8u  l=0.5u   ng=6
+XMt1     t1    pt    vdd  vdd  sg13_lv_pmos  w=27.6u  l=0.5u   ng=12
+XMt2     t2    pt    vdd  vdd  sg13_lv_pmos  w=55.2u  l=0.5u   ng=24
+XMt3     t3    pt    vdd  vdd  sg13_lv_pmos  w=110.4u l=0.5u   ng=48
+XMt4     t4    pt    vdd  vdd  sg13_lv_pmos  w=220.8u l=0.5u   ng=96
 
 * switches sized for 50 mV at slow, which leaves the cells 0.19 V
 XMt0i    sci   trimb0  t0  vdd  sg13_lv_pmos  w=2u   l=0.13u  ng=1
