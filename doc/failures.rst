@@ -232,6 +232,48 @@ comp_en low is a declared test mode in which quad_pass is never set, because
 the sized DAC steps about 3 deg a code there, and the model's trim steps and comp_en-low factor are fitted at
 every corner instead of stated (0.42 deg a code and 3.0 before).
 
+1.15 Compensation measured on its own actuator
+----------------------------------------------
+
+The 3.7 mA diode of note 1.14 sat on sc at DC with about three times the
+coupling pair's conductance, so it took the same share of every change of the
+coupling tail's current, the trim DAC's steps included. The coupling-tail case
+was injected as trim code 20 against 16, so its factor of 3.9 to 4.3 was the
+ratio of the DAC's step with and without the diode, and the seed thesis's own
+case, one coupling transistor wider than its partner, had never been run
+(design review, Z4).
+
+The branch now reaches sc through Ccomp, a cap_cmim with its bottom plate on
+the switch's side, so it acts at the second harmonic and takes none of the
+tail's or the DAC's current at DC. It was sized from held runs at trim code
+16 with one coupling transistor of the Q tank a finger wider, against the
+same core without it (schematic, band 4, 40 ns; error of the mismatch alone,
+comp_en high / low):
+
+=========================================  ===============  ===============  ===============
+branch                                     tt (deg)         slow (deg)       fast (deg)
+=========================================  ===============  ===============  ===============
+3.7 mA, Ccomp 50 um                        0.794 / 0.674    0.811 / 0.705
+1.0 mA, Ccomp 50 um                        0.742 / 0.671
+0.4 mA, Ccomp 20 um                        0.726 / 0.698    0.750 / 0.730    0.777 / 0.733
+3.7 mA on sc at DC, as in note 1.14        -0.185 / 0.679
+=========================================  ===============  ===============  ===============
+
+Coupled through Ccomp the branch raises the error of the seed's case at every
+size, by 4 to 18 %, the more the stronger it is, so it is kept at 0.4 mA, the
+smallest that keeps the structure, and the power falls by some 8 mW. On sc at
+DC the branch did lower that error, but only by the mechanism of note 1.14: it
+cut the trim's step from 0.85 to 0.11 deg a code in the same run, so it takes
+the same share of the mismatch's current as of the DAC's. The DAC went back
+toward its former step. At 20.3 uA an LSB the schematic gave 0.42, 0.67 and
+0.81 deg a code at slow, tt and fast, but the drawn core, with the coupling
+pair in wells on sc and 12 fingers (notes 9.10 and 9.11), gave 0.30 deg a code
+at slow with 21.6 uA, +4.6 deg of reach. At 31 uA an LSB make reach on the
+drawn core gives -7.35/+6.95 deg at slow with comp_en high and -7.30/+6.92 deg
+with it low, -8.92/+8.39 deg at tt and -9.87/+9.32 deg at fast, so the trim
+reaches 6 deg in both states. make compensation's record runs on the final
+core are given in the datasheet, section 5.
+
 2. CML chain and bias
 =====================
 

@@ -1,0 +1,128 @@
+# ==============================================================================
+# wiring.py   core-tail fingers, swing and ratios of extracted cores
+# ==============================================================================
+
+import numpy as np
+
+from ampquadlo.measurement import measure
+from ampquadlo.measurement.merge import number
+from ampquadlo.runs import spice
+
+CELL = "qvco_core"
+TANKS = {"i": "xtanki", "q": "xtankq"}
+TAIL_GATE = "pb"
+SUPPLY = "vdd"
+TAIL_MODEL = "sg13_lv_pmos"
+
+# The kit's sg13_lv_pmos is a subcircuit around one PSP device of this name. PSP reports
+# ide in the channel's own direction, so a tail finger reads positive with its drain and
+# source written in either order.
+INNER_DEVICE = "nsg13_lv_pmos"
+CURRENT = "ide"
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def base_net(name):
+    """A net's name without the piece that a resistance extraction appends (NET__*)."""
+    return name.split("__", 1)[0].lower()
+
+
+def subcircuit(text, name):
+    """Logical lines inside one subcircuit of a netlist."""
+    lines = spice.logical_lines(text)
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
+              and line.split()[1].lower() == name]
+    if not starts:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    if len(starts) > 1:
+        raise ValueError(f"the netlist holds subcircuit {name} {len(starts)} times")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.split()[0].lower() == ".ends":
+            return body
+        body.append(line)
+    raise ValueError(f"subcircuit {name} has no .ends")
+
+
+def tail_fingers(text, tank, cell=CELL):
+    """Instance names and widths (m) of one tank's core-tail fingers in a flat extraction.
+
+    A finger is a PMOS whose gate is pb and whose channel joins vdd to the tank's sx net,
+    its drain and source in either order.
+    """
+    sx = f"{TANKS[tank]}_sx"
+    found = []
+    for line in subcircuit(text, cell):
+        words = line.split()
+        if not words[0].lower().startswith("x") or len(words) < 6:
+            continue
+        drain, gate, source, _, model = words[1:6]
+        if model.lower() != TAIL_MODEL or base_net(gate) != TAIL_GATE:
+            continue
+        if sorted((base_net(drain), base_net(source))) != sorted((SUPPLY, sx)):
+            continue
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in values:
+            raise ValueError(f"core-tail finger {words[0]} has no w")
+        found.append((words[0].lower(), number(values["w"], words[0])))
+    if not found:
+        raise ValueError(f"no {TAIL_MODEL} with its gate on {TAIL_GATE} between {SUPPLY} and "
+                         f"{sx} in {cell}; a flat extraction of the core is expected")
+    return found
+
+
+def current_vector(instance, top):
+    """ngspice's name of a finger's drain current, as a save line and the raw file give it."""
+    return f"@n.{top}.{instance}.{INNER_DEVICE}[{CURRENT}]"
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def swing(t, v, start):
+    """Peak of a differential waveform from start on, half its peak-to-peak, V."""
+    t, v = measure._waveform(t, ("v", v))
+    tail = v[t >= start]
+    if tail.size < 2:
+        raise ValueError(f"the swing needs two samples after {start:.6g} s, found {tail.size}")
+    return float(tail.max() - tail.min()) / 2
+
+
+def mean(t, v, start):
+    """Time average of v from start to the run's end."""
+    t, v = measure._waveform(t, ("v", v))
+    inside = t >= start
+    if np.count_nonzero(inside) < 2 or t[-1] <= start:
+        raise ValueError(f"the mean needs two samples after {start:.6g} s")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+# ------------------------------------------------------------------------------
+# Ratios
+# ------------------------------------------------------------------------------
+
+def ratio(value, reference):
+    """value / reference, for a positive reference."""
+    if not (np.isfinite(value) and np.isfinite(reference)):
+        raise ValueError(f"a ratio of {value} over {reference} is not finite")
+    if reference <= 0:
+        raise ValueError(f"a ratio needs a positive reference, got {reference}")
+    return value / reference
+
+
+def worst_ratio(ratios):
+    """The ratio furthest from 1."""
+    ratios = list(ratios)
+    if not ratios:
+        raise ValueError("no ratios given")
+    return max(ratios, key=lambda r: abs(r - 1))
+
+
+def within(value, tolerance):
+    """True when a ratio lies within tolerance of 1 (0.1 for 10 %)."""
+    return abs(value - 1) <= tolerance
