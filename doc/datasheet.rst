@@ -22,9 +22,10 @@ ampquadlo  2.56 to 2.656 GHz quadrature LO PLL
 The QVCO's two tanks are coupled through PMOS pairs whose gates see a small lag,
 so the mode with I leading Q is the only stable one. Each tank holds an sg13_lv
 MOS varactor and a 3-bit cap_cmim bank, and its coil (a pi model with a Q of 10)
-is outside the drawn core. A self-biased NMOS diode and a matching current source
-at each coupling pair's source node lower the second-harmonic impedance there, so
-that mismatch between the coupling transconductors turns into less phase error.
+is outside the drawn core. A self-biased NMOS diode with a matching current source
+reaches each coupling pair's source node through a MIM capacitor, so it acts on
+the second harmonic there and takes no share of the trim current. Its measured
+effect on mismatch is given in Section 5.1.
 The divider is a CML divide-by-2 on the I tank, with a matched dummy input on the
 Q tank, followed by four TSPC stages. A tri-state PFD, a current-steering pump
 with a replica branch held at vtune, and a passive second-order filter close the
@@ -166,13 +167,28 @@ The limits and the way each figure is measured are listed in Table 5.1.
    flow_route,       the routed logic's violations and its worst setup and hold slack, each
    setup_*, hold_*   corner timed alone with a 5 % derate
    core_symmetry     I/Q error of the extracted core alone, nominal devices, trim at 16
+   device_limits     warnings of the kit's operating-area check on the tune bench's runs of largest swing
    ================  ===================================================================================
 
 Every row is met. model_agreement compares the model with the whole transistor
-loop after a 300 ps phase step, with vtune read free of the varactors' ripple
+loop after a 300 ps phase step, not yet the frequency step that the specification
+names, with vtune read free of the varactors' ripple
 and the model's QVCO started as long before as the transistors'. The bandwidth
 and phase margin take the PFD and pump's gain at the static offset, about 1.5
 times the pump's current (model description, section 2).
+
+5.1 Compensation
+----------------
+
+The compensation was measured on injected mismatch with nominal devices:
+one coupling transistor of the Q tank a finger wider (the case of the
+compensation's source, Design of CMOS Quadrature VCO with Mismatch Compensation
+Technique, section 3.2), 4.6 fF across the Q tank and the Q tank's core tail two
+fingers wider, each before and after the co-simulated trim with comp_en high
+and low, and 8 mismatch samples at each corner. The figures are E, from make
+compensation and make compensation-samples on the run named in the tables.
+
+.. include:: compensation_tables.rst
 
 6. Control
 ==========
@@ -213,8 +229,8 @@ closer to 256. After lock the window check confirms that vtune settled between
 the comparators' taps, or steps the band once. The trim then runs two searches of
 five decisions each, the second with mon_swap high, and applies the rounded mean
 of their codes. quad_pass is set when neither search ends at code 0 or 31, and
-trim_fail otherwise. comp_en low is a test mode in which quad_pass is never set,
-because the DAC then steps about 3 deg a code.
+trim_fail otherwise. comp_en low is a test mode in which quad_pass is never set.
+The DAC steps alike in both states (Section 5.1).
 
 7. Power
 ========
@@ -251,8 +267,33 @@ estimates from one operating point, not bench rows.
 The QVCO core is drawn by a gdstk script from its netlist's sizes, with the kit's
 PCells for every device (Figure 8.1). The I tank is the mirror image of the Q tank
 and the trim DAC is one point-symmetric array with dummies at both ends of each
-row. The control logic is placed and routed by the kit's stock OpenROAD flow
-(Figure 8.2).
+row. Each tank's nodes run on two 20 um TopMetal2 rails from the core pair past
+the capacitors to the coil ports at their lower ends, and the supplies enter on
+TopMetal2 trunks at the centre line, tee'd to both tanks. The script sizes every
+strap, column and cut array from the largest DC current at 125 C and fails the
+build when the tank wiring's loss in the coil's loop passes a tenth of the coil's
+own (0.318 ohm), when a tank's farthest device sits more than 20 mV from the pin
+or the two tanks' taps differ by more than 0.5 mV, or when any wire passes the
+kit's DC current limits. Its figures are given in Table 8.1. The control logic is
+placed and routed by the kit's stock OpenROAD flow (Figure 8.2).
+
+.. table:: Table 8.1  Wiring budgets of the drawn core (make layout, at the kit's LEF values)
+
+   ===============================================================  ==============  ==========
+   figure                                                           drawn           budget
+   ===============================================================  ==============  ==========
+   tank wiring's loss in the coil's loop, differential (ohm)        0.277           0.318
+   tank rail in series, port to the core pair's fingers, p/n (ohm)  1.74 / 2.73
+   vdd drop, pin to a tank's tap / farthest device (mV)             5.68 / 13.95    20
+   vss drop, pin to a tank's tap / farthest device (mV)             0.92 / 3.88     20
+   I tank's tap against Q tank's, vdd and vss (mV)                  0.000           0.5
+   wires and cut arrays over the DC current limit                   0 of 1213       0
+   ===============================================================  ==============  ==========
+
+The currents are the largest at 125 C over ss at 1.14 V, tt at 1.20 V, ff at
+1.26 V and the two hot crossings (ff at 1.26 V sets every supply figure here).
+The failure notes, section 9.13, compare the resistance-and-capacitance
+extraction of the drawn core with the capacitance-only one.
 
 .. figure:: plots/core_layout.png
 

@@ -667,3 +667,86 @@ given with the run that covers it.
        pump bench's spur and pump_mismatch rows at every corner in CI
        (bandwidth 2.269, 1.663 and 2.529 MHz and mismatch at most 4.48 % in
        CI's run of commit 2eb4e0d).
+
+10. Findings on the drawn core's wiring
+=======================================
+
+A review of the drawn core read its layout script and the kit's LEF and found
+five faults that the capacitance-only extraction cannot show. They are named Z1
+to Z5 as in that review (its section 7). Table 10.1 gives each with its failing
+case, the fix and the run or test that covers it. The review's Z6 to Z11 are
+taken up by later work.
+
+.. list-table:: Table 10.1  Findings Z1 to Z5
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Z1
+     - Each coil port reached its tank over a 0.6 um Metal4 row about 100 um
+       long, 31 to 44 ohm from port to devices against the coil's own
+       3.2 ohm of loss. On a resistance-and-capacitance extraction of that
+       GDS the core did not start at tt or slow in band 0 or 7 (swing under
+       0.1 mV against 0.49 to 0.90 V without wire resistance).
+     - serious
+     - Tank rails on TopMetal2, 20 um wide, from the core and coupling pairs
+       past the capacitors to the coil ports at their lower ends. The layout
+       script states the wiring's loss in the coil's loop from its squares and
+       cuts at the kit's LEF values and fails above a tenth of the coil's
+       loss, 0.318 ohm; the drawing holds 0.277 ohm (failure notes, 9.8).
+     - make layout's budget check, tests/test_layout_budget.py with the
+       planted patch tank_rail_narrow (the build fails at 0.856 ohm), and make
+       resistance at tt and slow in bands 0 and 7 (failure notes, 9.13).
+   * - Z2
+     - One supply pin at the end of a 2 um bus: the Q tank's tap about 87 mV
+       below the I tank's by hand estimate, and the tails' common nodes 18 mV
+       apart on the resistance-and-capacitance extraction.
+     - serious
+     - vdd and vss on TopMetal2 trunks fed at the centre line and tee'd to
+       each tank's column, the shared blocks fed by stems down the centre
+       line. The script computes each tap's drop and fails above 20 mV to the
+       farthest device or 0.5 mV between the taps (13.95 mV and 0.000 mV at
+       the largest currents).
+     - make layout's budget check, and the tails' currents in make resistance
+       (failure notes, 9.9 and 9.13).
+   * - Z3
+     - Wires at 2 to 10 times the LEF's DC limits (18 mA on 2 um of Metal4,
+       4 mA on 0.62 um tail straps, 2.5 mA through one cut).
+     - serious
+     - Every strap, column and cut array sized from the largest DC current at
+       125 C (layout/currents.py over ss, tt and ff and the hot crossings),
+       and the build fails on any over the limit; the core pair, the coupling
+       pair and the compensation diode drawn with more fingers so that each
+       Metal1 strip holds its share.
+     - make layout's budget check (1213 wires and cut arrays held) and
+       tests/test_currents.py (failure notes, 9.10).
+   * - Z4
+     - The compensation's 3.9 to 4.3 factor was measured on the trim DAC's
+       own step, because its diode sat on sc at DC and divided every step;
+       on real mismatch it gave 1.06 to 1.15, and the seed thesis's own case
+       was never run.
+     - serious
+     - The branch reaches sc through a cap_cmim; runs of a coupling
+       transistor one finger wider showed no size that lowers its error, so
+       the branch is the smallest that keeps the structure (0.4 mA) and the
+       DAC steps 31 uA, with at least 6.9 deg of reach in both comp_en states
+       at slow (failure notes, 1.15).
+     - make compensation at tt, slow and fast (the seed's case, the tank skew
+       and the core tail, before and after the co-simulated trim, in degrees
+       and in codes) and make compensation-samples (8 samples at each corner),
+       in the datasheet's section 5.
+   * - Z5
+     - Off bank switches at 1.65 V gate to drain at fast in band 7, and, found
+       with the kit's check on, the core and coupling pairs' junctions to
+       their wells on vdd at up to 1.82 V, since the tank swings below ground.
+     - serious
+     - Off switch drains held at 0.6 vdd, and the core and coupling pairs in
+       wells on their own sources (failure notes, 9.11).
+     - Project row device_limits: the tune bench runs the kit's operating-area
+       check at every corner on band 7 at the window's edge, band 7 at 0.90 V
+       and its run of largest swing, and counts its warnings (0 at every
+       corner).

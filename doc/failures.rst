@@ -1267,7 +1267,7 @@ tanks and are tee'd to each tank's supply column, and the shared blocks take
 theirs through stems down the centre line (vdd on TopMetal1, vss on Metal5
 beneath it), so each tank's branch carries that tank's current alone. With
 the largest currents at 125 C (layout/currents.json, ff at 1.26 V) the vdd
-tap of each tank sits 5.62 mV from the pin and its farthest device 13.91 mV,
+tap of each tank sits 5.68 mV from the pin and its farthest device 13.95 mV,
 the vss tap 0.92 mV and its farthest device 3.88 mV, and the I and Q taps
 agree within 0.001 mV, against 20 mV and 0.5 mV, which the build checks.
 

@@ -229,7 +229,12 @@ reference edge (vtune, C1's node and the edge offset), with its QVCO started
 as long before as the transistors', and compares vtune once a reference
 cycle, at each reference edge. loop.agreement_pct is the largest difference
 as a share of the transistor trajectory's largest excursion; the edge
-offsets are compared the same way and printed. The transistors' vtune and
+offsets are compared the same way and printed. The specification asks for
+agreement on the response to a frequency step, but the loop bench in CI still
+runs a 300 ps phase step from the in-loop lock point, so the row model_agreement
+holds the phase step's figure until the bench starts its whole run off the lock
+point. Only make loop-full at tt runs a frequency step (from 20 mV below lock,
+with the phase step kept). The transistors' vtune and
 C1's node are read at each edge from their means over the four periods of
 d2 before it, moved to the edge along the slope between the two halves,
 because vtune carries some 10 mV peak to peak of ripple at harmonics of the
