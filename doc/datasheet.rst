@@ -267,7 +267,7 @@ estimates from one operating point, not bench rows.
 The QVCO core is drawn by a gdstk script from its netlist's sizes, with the kit's
 PCells for every device (Figure 8.1). The I tank is the mirror image of the Q tank
 and the trim DAC is one point-symmetric array with dummies at both ends of each
-row. Each tank's nodes run on two 20 um TopMetal2 rails from the core pair past
+row. Each tank's nodes run on two 30 um TopMetal2 rails from the core pair past
 the capacitors to the coil ports at their lower ends, and the supplies enter on
 TopMetal2 trunks at the centre line, tee'd to both tanks. The script sizes every
 strap, column and cut array from the largest DC current at 125 C and fails the
@@ -282,12 +282,12 @@ placed and routed by the kit's stock OpenROAD flow (Figure 8.2).
    ===============================================================  ==============  ==========
    figure                                                           drawn           budget
    ===============================================================  ==============  ==========
-   tank wiring's loss in the coil's loop, differential (ohm)        0.277           0.318
-   tank rail in series, port to the core pair's fingers, p/n (ohm)  1.74 / 2.73
-   vdd drop, pin to a tank's tap / farthest device (mV)             5.68 / 13.95    20
-   vss drop, pin to a tank's tap / farthest device (mV)             0.92 / 3.88     20
+   tank wiring's loss in the coil's loop, differential (ohm)        0.287           0.318
+   tank rail in series, port to the core pair's fingers, p/n (ohm)  0.85 / 1.22
+   vdd drop, pin to a tank's tap / farthest device (mV)             5.64 / 15.65    20
+   vss drop, pin to a tank's tap / farthest device (mV)             0.92 / 6.64     20
    I tank's tap against Q tank's, vdd and vss (mV)                  0.000           0.5
-   wires and cut arrays over the DC current limit                   0 of 1213       0
+   wires and cut arrays over the DC current limit                   0 of 1272       0
    ===============================================================  ==============  ==========
 
 The currents are the largest at 125 C over ss at 1.14 V, tt at 1.20 V, ff at

@@ -693,13 +693,13 @@ taken up by later work.
        GDS the core did not start at tt or slow in band 0 or 7 (swing under
        0.1 mV against 0.49 to 0.90 V without wire resistance).
      - serious
-     - Tank rails on TopMetal2, 20 um wide, from the core and coupling pairs
+     - Tank rails on TopMetal2, 30 um wide, from the core and coupling pairs
        past the capacitors to the coil ports at their lower ends. The layout
        script states the wiring's loss in the coil's loop from its squares and
        cuts at the kit's LEF values and fails above a tenth of the coil's
-       loss, 0.318 ohm; the drawing holds 0.277 ohm (failure notes, 9.8).
+       loss, 0.318 ohm; the drawing holds 0.287 ohm (failure notes, 9.8 and 9.13).
      - make layout's budget check, tests/test_layout_budget.py with the
-       planted patch tank_rail_narrow (the build fails at 0.856 ohm), and make
+       planted patch tank_rail_narrow (the build fails at 0.901 ohm), and make
        resistance at tt and slow in bands 0 and 7 (failure notes, 9.13).
    * - Z2
      - One supply pin at the end of a 2 um bus: the Q tank's tap about 87 mV
@@ -709,7 +709,7 @@ taken up by later work.
      - vdd and vss on TopMetal2 trunks fed at the centre line and tee'd to
        each tank's column, the shared blocks fed by stems down the centre
        line. The script computes each tap's drop and fails above 20 mV to the
-       farthest device or 0.5 mV between the taps (13.95 mV and 0.000 mV at
+       farthest device or 0.5 mV between the taps (15.65 mV and 0.000 mV at
        the largest currents).
      - make layout's budget check, and the tails' currents in make resistance
        (failure notes, 9.9 and 9.13).
@@ -722,7 +722,7 @@ taken up by later work.
        and the build fails on any over the limit; the core pair, the coupling
        pair and the compensation diode drawn with more fingers so that each
        Metal1 strip holds its share.
-     - make layout's budget check (1213 wires and cut arrays held) and
+     - make layout's budget check (1272 wires and cut arrays held) and
        tests/test_currents.py (failure notes, 9.10).
    * - Z4
      - The compensation's 3.9 to 4.3 factor was measured on the trim DAC's

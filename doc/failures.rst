@@ -1235,7 +1235,7 @@ to 44 ohm between each port and the devices, against the coil's own 3.2 ohm
 of series loss, and the core did not start on it (design review, Z1). The
 capacitance-only extraction that every bench simulates cannot show this.
 
-Each tank now has two rails on TopMetal2, 20 um wide, over its p and n columns.
+Each tank now has two rails on TopMetal2, 30 um wide, over its p and n columns.
 The rails run from the core and coupling pairs, which reach them through stacks
 over their columns, down past the capacitors to the coil ports at their lower
 ends, so the coil's current reaches each capacitor without passing the
@@ -1246,15 +1246,18 @@ carry the same bottom-plate capacitance.
 
 layout/qvco_core.py states the loss of this wiring in the coil's loop, sum R
 (I/I_coil)^2, from its drawn squares and cuts at the kit's LEF values (TopMetal2
-0.0145 ohm/sq, TopVia2 2.2 ohm, Via1 to Via4 20 ohm a cut). Each capacitor
-takes a share of the coil's current in proportion to its capacitance and the
-core and coupling pairs take 2/Q. The build fails when the loss exceeds a
-tenth of the coil's series loss, 0.318 ohm differential. The drawing holds
-0.277 ohm (0.122 on p and 0.155 on n). In plain series the port reaches the
-core pair's fingers through 1.74 ohm on p and 2.73 ohm on n, most of it in the
-pair's own straps and cuts, which carry about a tenth of the coil's current.
-The patch tests/faults/tank_rail_narrow.patch draws the rails 3 um wide, and
-the build then fails at 0.856 ohm (tests/test_layout_budget.py).
+0.0145 ohm/sq, TopVia2 2.2 ohm, Via1 to Via4 20 ohm a cut). Each capacitor's
+branch takes a share of the coil's current in proportion to its capacitance (a
+varactor section its coupling cap in series with 0.23 pF, the varactor's
+largest), the core and coupling pairs take 2/Q, and each branch is counted
+with its whole path: top plate, bottom plate, and on to the bank switch or
+the varactor's gate and channel (note 9.13). The build fails when the loss
+exceeds a tenth of the coil's series loss, 0.318 ohm differential. The drawing
+holds 0.287 ohm (0.135 on p and 0.152 on n). In plain series the port reaches
+the core pair's fingers through 0.85 ohm on p and 1.22 ohm on n, most of it in
+the pair's own straps and cuts, which carry about a tenth of the coil's
+current. The patch tests/faults/tank_rail_narrow.patch draws the rails 3 um
+wide, and the build then fails at 0.901 ohm (tests/test_layout_budget.py).
 
 9.9 Supply fed from one end
 ---------------------------
@@ -1267,8 +1270,8 @@ tanks and are tee'd to each tank's supply column, and the shared blocks take
 theirs through stems down the centre line (vdd on TopMetal1, vss on Metal5
 beneath it), so each tank's branch carries that tank's current alone. With
 the largest currents at 125 C (layout/currents.json, ff at 1.26 V) the vdd
-tap of each tank sits 5.68 mV from the pin and its farthest device 13.95 mV,
-the vss tap 0.92 mV and its farthest device 3.88 mV, and the I and Q taps
+tap of each tank sits 5.64 mV from the pin and its farthest device 15.65 mV,
+the vss tap 0.92 mV and its farthest device 6.64 mV, and the I and Q taps
 agree within 0.001 mV, against 20 mV and 0.5 mV, which the build checks.
 
 9.10 Wires past the kit's current limits
@@ -1284,7 +1287,7 @@ fails on any that falls short (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5,
 0.4 mA a cut). The largest is the core tail, 6.41 mA at ff. One Metal1 strip
 of a 0.13 um device holds at most 0.33 mA between its gates, so the core pair
 went from 16 to 24 fingers, the coupling pair from 4 to 12 and the
-compensation diode from 2 to 6. The drawing holds its 1213 wires and cut
+compensation diode from 2 to 6. The drawing holds its 1272 wires and cut
 arrays inside the limits.
 
 9.11 Devices past the kit's voltage limits
@@ -1323,3 +1326,26 @@ runs at 2.38044/2.29327/2.47561 GHz and band 7 at the high edge at
 and the smallest overlap is 21.53/11.31/30.21 MHz (bands 3 and 4). The
 held-band margin is 5.05/5.07/6.71 MHz. These are signoff sim runs of the tune
 bench at each corner on the final drawing.
+
+9.13 Bank and varactor branches through thin wiring
+---------------------------------------------------
+
+The first drawing with the rails (commit 35d2cce's circuits and script) kept
+the tank's own nodes low in resistance, but on a resistance-and-capacitance
+extraction at tt the core still did not start in band 0, where every bank pair
+is switched in: the held run's swing fell to 0.08 uV, while band 7 started at
+0.59 V with the I and Q core tails at 3.504 and 3.503 mA (make resistance,
+stopped after tt's resistance runs). A bank capacitor's bottom plate reached
+its switch over a 0.62 um Metal4 strap, a 0.4 um Metal3 column some 60 um
+long and a Metal2 strap back to the switch's row, about 30 ohm in series with
+a switch of 3 to 4 ohm, and a varactor section's bottom plate reached its gate
+over a 0.2 um gate strap through one cut. The budget had counted the tank's
+nodes only.
+
+Each bank switch is now drawn under its capacitor pair, its drain and source
+carried up to the two bottom plates by short stacks, and a varactor's gate bar
+is cut to a 2.2 um Metal2 strap along its length, with the varactor gates' and
+vtune's columns beside p's column and 8 um Metal4 straps from the sections'
+bottom plates. The budget now follows every branch to its device, and the
+drawing holds it at 0.287 ohm. The core pair's gates are strapped the same way
+as the varactors'.

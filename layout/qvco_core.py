@@ -71,8 +71,8 @@ WIDE_NETS = {"vdd", "vss", "p", "n", "sx", "sc", "x"}
 # top metals: tank rails and supply trunks on TopMetal2
 TOPVIA1_SIZE, TOPVIA1_PITCH, TOPVIA1_INSIDE = 0.42, 0.84, 0.42
 TOPVIA2_SIZE, TOPVIA2_PITCH, TOPVIA2_INSIDE = 0.90, 1.96, 0.50
-RAIL       = 20.0     # tank rail width
-RAIL_STRAP = 2.6      # straps of the devices on the rails, for their resistance
+RAIL       = 30.0     # tank rail width
+RAIL_STRAP = 6.0      # straps of the devices on the rails, for their resistance
 RAIL_GAP   = 5.0      # TopMetal2 spacing of wide lines
 TRUNK      = 10.0     # supply trunk width
 SUPPLY_COLUMN = 2.0   # holds a stack up to the trunks
@@ -121,8 +121,9 @@ def vias(cell, layer, x, y, columns=1, rows=1, size=VIA, pitch=VIA_PITCH):
         pitch_x = max(pitch, ARRAY_PITCH)
     for i in range(columns):
         for j in range(rows):
-            cx = x + (i - (columns - 1) / 2) * pitch_x
-            cy = y + (j - (rows - 1) / 2) * pitch
+            # the array's corner on the grid, so that every cut keeps its size and spacing
+            cx = snap(x - (columns - 1) / 2 * pitch_x) + i * pitch_x
+            cy = snap(y - (rows - 1) / 2 * pitch) + j * pitch
             box(cell, layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
     return columns * rows
 
@@ -272,6 +273,8 @@ class Columns:
             width = WIDE if net in WIDE_NETS else COLUMN
             if net in ("vdd", "vss"):
                 width = SUPPLY_COLUMN
+            if net in BRANCH_NETS:
+                width = BRANCH_COLUMN
             width = max(width, math.ceil(current / (MARGIN * 2e-3) / 0.05) * 0.05)
             position += (gaps or {}).get(net, 0.0)
             self.x[net] = position + width / 2
@@ -296,6 +299,25 @@ class Columns:
     def across(self, net):
         """Cuts that fit across a column."""
         return max(1, int((self.width[net] - VIA - 0.12) // VIA_PITCH) + 1)
+
+
+class LocalColumns:
+    """A group's columns, with some nets taken by short local columns instead."""
+
+    def __init__(self, columns, local):
+        self.columns = columns
+        self.x = dict(columns.x, **{net: x for net, (x, _) in local.items()})
+        self.width = dict(columns.width, **{net: width for net, (_, width) in local.items()})
+        self.reach = {net: [] for net in local}
+
+    def across(self, net):
+        return max(1, int((self.width[net] - VIA - 0.12) // VIA_PITCH) + 1)
+
+    def touch(self, net, y, half=0.0):
+        if net in self.reach:
+            self.reach[net] += [y - half, y + half]
+        else:
+            self.columns.touch(net, y, half)
 
 
 def strap(cell, columns, net, x_from, y, height=STRAP, layer=METAL2, current=0.0, what=""):
@@ -329,7 +351,7 @@ class Rows:
     def __init__(self, cell, columns, x_end, y_top):
         self.cell, self.columns, self.x_end, self.y = cell, columns, x_end, y_top
         self.left = x_end
-        self.straps, self.places = {}, {}
+        self.straps, self.places, self.strap_y, self.gate_path = {}, {}, {}, {}
         self.well = None
 
     def gap(self, height):
@@ -363,7 +385,9 @@ class Rows:
         strip = M1_STRIP if per_strip <= MARGIN * 1e-3 * M1_STRIP else M1_WIDE
         height = max(0.62 if bigger else STRAP,
                      math.ceil(current / (MARGIN * 2e-3) / 0.02) * 0.02)
-        tall = max(height, RAIL_STRAP if name in RAIL_DEVICES else 0.0)
+        if name in BANK_SWITCHES or varactor:
+            height = max(height, min(finger - 0.1, RAIL_STRAP))
+        tall = max(height, RAIL_STRAP if name in RAIL_DEVICES + BANK_SWITCHES else 0.0)
         if not varactor and height > finger + 0.04:
             raise budget.BudgetError(f"error: {name}'s source strap needs {height:.2f} um, "
                                      f"more than its {finger:.2f} um finger")
@@ -403,9 +427,24 @@ class Rows:
             vias(cell, CONT, x0 + j * pitch + 0.34 + l / 2, y0 - 0.33, size=0.16)
         first_contact = x0 + 0.34 + l / 2
         x_gate = self.x_end + 0.45
-        box(cell, METAL1, first_contact - 0.13, y0 - 0.41, x_gate + 0.145, y0 - 0.25)
-        box(cell, METAL1, x_gate - 0.145, y0 - 0.475, x_gate + 0.145, y0 - 0.185)
-        vias(cell, VIA1, x_gate, y0 - 0.33)
+        wide = varactor or name in RAIL_DEVICES
+        if wide:
+            # the gate of a varactor or of a pair on the rails carries its share of the
+            # tank's current, so its bar is cut to Metal2 along its whole length
+            low = y0 - 0.285 - GATE_BAR
+            box(cell, METAL1, first_contact - 0.13, low, x_gate + 0.145, y0 - 0.25)
+            rows_gate = fit(GATE_BAR, VIA, VIA_PITCH, 0.06)
+            count = fit(x_gate - first_contact + 0.1, VIA,
+                        ARRAY_PITCH if rows_gate > 3 else VIA_PITCH, 0.0)
+            count = vias(cell, VIA1, (first_contact + x_gate) / 2, low + GATE_BAR / 2,
+                         columns=count, rows=rows_gate)
+            box(cell, METAL2, first_contact - 0.13, low, x_gate + 0.1, y0 - 0.285)
+            self.gate_path[name] = LEDGER.cuts(f"{name} gate", "Via1", count) + \
+                LEDGER.wire(f"{name} gate along the row", "Metal2", span, GATE_BAR) / 3
+        else:
+            box(cell, METAL1, first_contact - 0.13, y0 - 0.41, x_gate + 0.145, y0 - 0.25)
+            box(cell, METAL1, x_gate - 0.145, y0 - 0.475, x_gate + 0.145, y0 - 0.185)
+            vias(cell, VIA1, x_gate, y0 - 0.33)
 
         # straps to the columns
         box(cell, METAL2, x0 - 0.05, y0 + finger / 2 - height / 2, self.x_end, y0 + finger / 2 + height / 2)
@@ -418,7 +457,16 @@ class Rows:
             LEDGER.wire(f"{name} drain strap", "Metal2", span, tall, current)
             self.straps[(name, d)] = strap(cell, self.columns, d, self.x_end - 0.2, y_drain,
                                            tall, current=current, what=f"{name} drain to {d}")
-        self.straps[(name, g)] = strap(cell, self.columns, g, x_gate - 0.15, y0 - 0.33)
+        # a gate whose column lies to the left, as a bank switch's does, starts its strap
+        # right of the gate's cut
+        x_from = x_gate - 0.15 if self.columns.x[g] > x_gate else x_gate + 0.15
+        if wide:
+            self.straps[(name, g)] = strap(cell, self.columns, g, x_from,
+                                           y0 - 0.285 - GATE_BAR / 2, GATE_BAR,
+                                           what=f"{name} gate to {g}")
+            self.strap_y[(name, g)] = y0 - 0.285 - GATE_BAR / 2
+        else:
+            self.straps[(name, g)] = strap(cell, self.columns, g, x_from, y0 - 0.33)
         drain_rows = max(1, int((tall - VIA - 0.01) // VIA_PITCH) + 1)
         self.places[name] = (x0, y0, finger, span, tall, drain_rows, strip, strips)
 
@@ -427,6 +475,8 @@ class Rows:
         tap_name = DEVICES.name("ntap1" if pmos else "ptap1",
                                 {"w": f"{tap_length:.4g}u", "l": f"{TAP:.4g}u"})
         y_tap = y0 - 0.9 - TAP
+        if wide:
+            y_tap = y0 - 0.285 - GATE_BAR - 0.3 - TAP
         cell.add(gdstk.Reference(tap_name, (snap(self.x_end - tap_length), snap(y_tap))))
         box(cell, METAL2, self.x_end - tap_length + 0.3, y_tap + TAP / 2 - 0.1,
             self.x_end, y_tap + TAP / 2 + 0.1)
@@ -641,27 +691,40 @@ class Group:
 # capacitor without passing the devices' budget. The cell is drawn once in Q's
 # orientation, and I is its mirror image, so both tanks carry the same budget.
 TANK_PMOS = ["XMcore1", "XMcore2", "XMcpl1", "XMcpl2", "XMtail", "XMctail", "XMcomps", "XMswp"]
-TANK_NMOS = ["XMswn", "XMcal", "XMv1p", "XMv1n", "XMv2p", "XMv2n", "XMv3p", "XMv3n",
-             "XMsw0", "XMsw1", "XMsw2"]
+TANK_NMOS = ["XMv1p", "XMv1n", "XMv2p", "XMv2n", "XMv3p", "XMv3n", "XMswn", "XMcal"]
+# each bank switch is drawn under its capacitor pair, joined to both bottom plates
+BANK_SWITCHES = ("XMsw0", "XMsw1", "XMsw2")
 TANK_RES = ["XRb1p", "XRb1n", "XRb2p", "XRb2n", "XRb3p", "XRb3n",
             "XRa0", "XRc0", "XRa1", "XRc1", "XRa2", "XRc2", "XRy"]
 TANK_SINGLE = ["XCcomp"]
 # from the devices down to the port; each row holds the cap on p left of the one on n
-TANK_CAPS = [("XCb0p", "XCb0n"), ("XCb1p", "XCb1n"), ("XCb2p", "XCb2n"),
-             ("XCc3p", "XCc3n"), ("XCc2p", "XCc2n"), ("XCc1p", "XCc1n"), ("XCfix1", "XCfix2")]
+# The varactor sections come first, level with the varactors' rows, the spare pair of
+# a fourth bank bit stands where None is, and the largest shares of the coil's current
+# are tapped nearest the port.
+TANK_CAPS = [("XCc1p", "XCc1n"), ("XCc2p", "XCc2n"), ("XCc3p", "XCc3n"), None,
+             ("XCb0p", "XCb0n"), ("XCb1p", "XCb1n"), ("XCb2p", "XCb2n"), ("XCfix1", "XCfix2")]
 RAIL_NETS = ("p", "n")
 # devices whose straps reach the rails through the p and n columns
 RAIL_DEVICES = ("XMcore1", "XMcore2", "XMcpl1", "XMcpl2")
 
-# Room for a fourth bank bit: its switch row, its two bias resistors, its four nets'
-# columns and a capacitor pair twice bit 2's, so that neither the rails nor the coil
+# Room for a fourth bank bit: its two bias resistors, its four nets' columns and a
+# capacitor pair twice bit 2's with its switch, so that neither the rails nor the coil
 # ports move when it is drawn.
 SPARE_COLUMNS = 4
 SPARE_RESISTORS = 2
 
+BRANCH_NETS = ("vtune", "g1p", "g1n", "g2p", "g2n", "g3p", "g3n")
+BRANCH_COLUMN = 2.0   # varactor gates and vtune, next to the devices
+# A varactor's largest capacitance at its gate, 0.30 V: 202 fF merged with its wiring
+# (make varactor-cv, tt, commit c9498d6), taken with 15 % to spare
+VARACTOR = 0.23e-12
+GATE_STRAP = 8.0      # a varactor section's Metal4 strap from its bottom plate
+GATE_BAR = 2.2        # a varactor's gate bar and strap, with its tap moved down for it
+LINK = 2.5            # band between a bank pair and its switch
+SPARE_SWITCH = 12.0   # a switch row twice bit 2's under the spare pair
 ROW_CAP_GAP = 4.0
 RAIL_TOP = 17.0       # above the node rows that reach the coupling resistors
-BAND = 3.0            # TopMetal1 bar of a bottom plate on a rail
+BAND = 6.0            # TopMetal1 bar of a bottom plate on a rail
 TOPMETAL1_GAP = 1.64
 PLATE_INSET = 0.6     # the kit's MIM cell keeps its TopMetal1 plate 0.09 to 0.55 um inside
 
@@ -703,19 +766,22 @@ def cap_density():
 def tank_group(tank):
     """One tank in Q's orientation; the I tank is its mirror image."""
     devices = by_name(tank["devices"])
-    drawn = TANK_PMOS + TANK_NMOS + TANK_RES + TANK_SINGLE + \
-        [name for pair in TANK_CAPS for name in pair]
+    drawn = TANK_PMOS + TANK_NMOS + list(BANK_SWITCHES) + TANK_RES + TANK_SINGLE + \
+        [name for pair in TANK_CAPS if pair for name in pair]
     check_drawn(devices, drawn, "tank")
 
-    # p's and n's columns come first, nearest the devices, a rail and a gap apart; the
-    # spare nets' room follows them
+    # p's and n's columns come first, nearest the devices, a rail and a gap apart, with
+    # the varactors' gates and vtune between them; the spare nets' room follows
     rail_pitch = RAIL + RAIL_GAP
-    probe = Columns(2.0, list(RAIL_NETS), net_currents([devices[name] for name in drawn]))
-    gaps = {"n": rail_pitch - probe.width["p"] / 2 - COLUMN_GAP - probe.width["n"] / 2,
+    first = ("p",) + BRANCH_NETS + ("n", "vdd", "vss", "sx", "sc", "x", "y", "gp", "gn")
+    currents = net_currents([devices[name] for name in drawn])
+    probe = Columns(2.0, list(first[:len(BRANCH_NETS) + 2]), currents)
+    # n's column stands under the n rail's near edge, a rail and a gap from p's centre
+    n_column = probe.x["p"] + RAIL / 2 + RAIL_GAP + 0.3 + probe.width["n"] / 2
+    gaps = {"n": max(0.0, n_column - probe.x["n"]),
             "vdd": SPARE_COLUMNS * (COLUMN + COLUMN_GAP)}
     group = Group("tank", [devices[name] for name in drawn], tank["ports"],
-                  first=RAIL_NETS + ("vdd", "vss", "sx", "sc", "x", "y", "gp", "gn"),
-                  last=(), gaps=gaps)
+                  first=first, last=(), gaps=gaps)
 
     for name in TANK_PMOS:
         group.rows.mos(devices[name])
@@ -724,8 +790,6 @@ def tank_group(tank):
     group.rows.gap(1.0)
     for name in TANK_NMOS:
         group.rows.mos(devices[name])
-    switch = group.rows.places["XMsw2"]
-    group.rows.gap(switch[2] + switch[4] + 0.3 + 0.1 + 0.9 + TAP + 0.31 + ROW_GAP)
     for name in TANK_RES:
         group.rows.resistor(devices[name])
     group.rows.gap(SPARE_RESISTORS * (1.5 + ROW_GAP))
@@ -741,8 +805,9 @@ def tank_group(tank):
 def tank_rails(group, devices, stack_bottom):
     """The rails, the capacitors along them and the rails' loss referred to the coil."""
     cell, columns = group.cell, group.columns
-    x_rail = {net: columns.x[net] for net in RAIL_NETS}
-    edges = {net: (x - RAIL / 2, x + RAIL / 2) for net, x in x_rail.items()}
+    p_rail = (columns.x["p"] - RAIL / 2, columns.x["p"] + RAIL / 2)
+    n_left = max(p_rail[1] + RAIL_GAP, columns.x["n"] - columns.width["n"] / 2 - 0.3)
+    edges = {"p": p_rail, "n": (n_left, n_left + RAIL)}
     inductance, coil_loss = coil()
     omega = 2 * math.pi * bench.FREF * bench.NDIV
     node = 2 / (omega ** 2 * inductance)                 # single-ended, farads
@@ -762,21 +827,26 @@ def tank_rails(group, devices, stack_bottom):
         device = min(sum(parts) for parts in straps) + device_path(group, net)
         shares[net].append(((stack_bottom - 0.5) / 2, 2 / quality, stack + device))
 
-    # capacitor rows from the devices down to the port
+    # capacitor rows from the devices down to the port, right of every column
     y = stack_bottom - 3.0
-    spare = math.sqrt(2) * micron(devices[TANK_CAPS[2][0]]["parameters"]["w"])
-    y -= spare + 3.0
-    x_caps = edges["n"][1] + 3.0
+    x_caps = max(edges["n"][1], columns.end) + 3.0
     for pair in TANK_CAPS:
+        if pair is None:
+            y -= math.sqrt(2) * micron(devices["XCb2p"]["parameters"]["w"]) + LINK + \
+                SPARE_SWITCH + 3.0
+            continue
         first, second = (devices[name] for name in pair)
         if (first["nets"][0], second["nets"][0]) != RAIL_NETS:
             raise budget.BudgetError(f"error: {pair} must hold the cap on p first and the one "
                                      f"on n second, each by its top plate")
-        y = capacitor_row(cell, columns, edges, [first, second], x_caps, y, node, density,
+        switch = next((devices[name] for name in BANK_SWITCHES
+                       if set(devices[name]["nets"][::2][:2]) ==
+                       {first["nets"][1], second["nets"][1]}), None)
+        y = capacitor_row(group, edges, [first, second], switch, x_caps, y, node, density,
                           shares)
     port_y = y - 1.0
     group.outer = x_caps + max(sum(micron(devices[name]["parameters"]["w"]) for name in pair)
-                               for pair in TANK_CAPS) + ROW_CAP_GAP + 0.6
+                               for pair in TANK_CAPS if pair) + ROW_CAP_GAP + 0.6
     for net in RAIL_NETS:
         box(cell, TOPMETAL2, *edges[net][:1], port_y - 2.0, edges[net][1], RAIL_TOP)
 
@@ -806,21 +876,27 @@ def device_path(group, net):
     x0, y0, finger, span, height, rows, strip, strips = group.rows.places["XMcore1"]
     along = LEDGER.wire("core strap along the row", "Metal2", span, height) / 3
     cuts = LEDGER.cuts("core Via1", "Via1", rows * strips)
-    metal = LEDGER.wire("core Metal1", "Metal1", finger / 2 + 0.3 + height, strip) / strips
+    metal = LEDGER.wire("core Metal1", "Metal1", finger / 2 + 0.3 + VIA, strip) / strips
     return along + cuts + metal
 
 
-def capacitor_row(cell, columns, edges, pair, x_near, y_top, node, density, shares):
-    """A cap on p and a cap on n side by side; top plates to the rails, bottom plates to
-    their columns on Metal4 or, when they are on a rail, on TopMetal1 bars below."""
+def capacitor_row(group, edges, pair, switch, x_near, y_top, node, density, shares):
+    """A cap on p and a cap on n side by side; top plates to the rails. A bank pair's
+    switch is drawn under it and joined to both bottom plates; a varactor section's
+    bottom plate reaches its gate's column on a wide Metal4 strap; a p-n capacitor's
+    bottom plate reaches the other rail on a TopMetal1 bar below the row."""
+    cell, columns = group.cell, group.columns
     size = max(micron(device["parameters"]["w"]) for device in pair)
     y0 = y_top - size - 0.6
     x = x_near
     bottom_bars = 0
+    places = []
+    branches = []
     for index, device in enumerate(pair):
         plus, minus = device["nets"][:2]
         w = micron(device["parameters"]["w"])
         capacitance = density * w * w
+        places.append((x, w, minus))
         cell.add(gdstk.Reference(DEVICES.name("cmim", {"w": f"{w:.4g}u", "l": f"{w:.4g}u"}),
                                  (snap(x), snap(y0))))
         plate = (y0 + PLATE_INSET, y0 + w - PLATE_INSET)
@@ -854,15 +930,81 @@ def capacitor_row(cell, columns, edges, pair, x_near, y_top, node, density, shar
             shares[minus].append((sum(bar) / 2, 2 * capacitance / node, bottom))
             shares[plus].append((sum(plate) / 2, 2 * capacitance / node, branch))
             bottom_bars += 1
+        elif switch is None:
+            # a varactor section: the bottom plate on a wide Metal4 strap to its gate's
+            # column, and on to the varactor's gate
+            y_bottom = y0 + 1.0 + GATE_STRAP / 2 + (GATE_STRAP + 1.5) * index
+            half = GATE_STRAP / 2
+            box(cell, METAL5, x - 3.0, y_bottom - half, x - 0.6, y_bottom + half)
+            link = top_stack(cell, f"{device['name']} bottom", x - 3.0, y_bottom - half, x - 0.6,
+                             y_bottom + half, METAL4, METAL5, 0.0)
+            strap_ohms = sum(strap(cell, columns, minus, x - 1.8, y_bottom, height=GATE_STRAP,
+                                   layer=METAL4, what=f"{device['name']} to {minus}"))
+            varactor = next(name for (name, net) in group.rows.strap_y if net == minus)
+            column = LEDGER.wire(f"column {minus}", "Metal3",
+                                 abs(y_bottom - group.rows.strap_y[(varactor, minus)]),
+                                 columns.width[minus])
+            gate = sum(group.rows.straps[(varactor, minus)]) + group.rows.gate_path[varactor]
+            channel = sum(group.rows.straps[(varactor, "vtune")])
+            section = capacitance * VARACTOR / (capacitance + VARACTOR)
+            branches.append((plus, sum(plate) / 2, section / node,
+                             branch + link + strap_ohms + column + gate + channel))
         else:
-            # bottom plate (Metal5) on the near side, to its column on Metal4
+            # a bank capacitor: a thin link to its column for the bias resistor
             y_bottom = y0 + 1.5 + 2.0 * index
             box(cell, METAL5, x - 2.2, y_bottom - 0.4, x - 0.6, y_bottom + 0.4)
             stack(cell, x - 1.8, y_bottom, METAL4, METAL5)
             strap(cell, columns, minus, x - 1.8, y_bottom, height=0.62, layer=METAL4)
-            shares[plus].append((sum(plate) / 2, capacitance / node, branch))
+            branches.append((plus, sum(plate) / 2, capacitance / node, branch))
         x += w + ROW_CAP_GAP
-    return y0 - 1.4 - bottom_bars * (BAND + TOPMETAL1_GAP) - 3.0
+    low = y0 - 1.4 - bottom_bars * (BAND + TOPMETAL1_GAP)
+
+    if switch is not None:
+        low = bank_switch(group, switch, places, y0, branches)
+    for plus, y, share, ohms in branches:
+        shares[plus].append((y, share, ohms))
+    return low - 3.0
+
+
+def bank_switch(group, switch, places, y0, branches):
+    """A bank pair's switch under it, its drain and source carried up to the two bottom
+    plates by short stacks; the switch's resistance joins each capacitor's branch."""
+    cell = group.cell
+    (x_a, w_a, net_a), (x_b, w_b, net_b) = places
+    d, _, s, _ = switch["nets"]
+    if (d, s) != (net_a, net_b):
+        raise budget.BudgetError(f"error: {switch['name']} must run from {net_a} to {net_b}")
+    w, l, ng = (micron(switch["parameters"]["w"]), micron(switch["parameters"]["l"]),
+                int(switch["parameters"]["ng"]))
+    span = ng * (l + 0.38) + 0.3
+    x_end = (x_a + w_a + x_b) / 2 + span / 2
+    spans = {net_a: (max(x_a, x_end - span) + 0.3, x_a + w_a - 0.3),
+             net_b: (x_b + 0.3, min(x_b + w_b, x_end) - 0.3)}
+    local = {net: ((x1 + x2) / 2, x2 - x1) for net, (x1, x2) in spans.items()}
+    columns = LocalColumns(group.columns, local)
+    link = (y0 - 0.6 - LINK, y0 - 0.6)
+    rows = Rows(cell, columns, x_end, link[0] - 0.6)
+    rows.mos(switch)
+    ohms = {}
+    for net, (x1, x2) in spans.items():
+        columns.touch(net, sum(link) / 2)
+        box(cell, METAL5, x1, link[0], x2, y0)
+        stack_ohms = top_stack(cell, f"{switch['name']} to {net}", x1, link[0], x2, link[1],
+                               METAL3, METAL5, 0.0)
+        low, high = min(columns.reach[net]), max(columns.reach[net])
+        box(cell, METAL3, x1, low - 0.45, x2, link[1])
+        rise = LEDGER.wire(f"{switch['name']} rise to {net}", "Metal3", high - low, x2 - x1)
+        # the strap runs over the device itself, which the row's own strap counts below
+        ohms[net] = stack_ohms + rise + rows.straps[(switch["name"], net)][1]
+    x0, _, finger, span, tall, drain_rows, strip, strips = rows.places[switch["name"]]
+    inside = LEDGER.wire(f"{switch['name']} strap along the row", "Metal2", span, tall) / 3 + \
+        LEDGER.cuts(f"{switch['name']} Via1", "Via1", drain_rows * strips) + \
+        LEDGER.wire(f"{switch['name']} Metal1", "Metal1", finger / 2 + 0.3 + VIA, strip) / strips
+    for index, net in enumerate((net_a, net_b)):
+        plus, y, share, branch = branches[index]
+        branches[index] = (plus, y, share, branch + ohms[net] + inside)
+    group.rows.left = min(group.rows.left, rows.left)
+    return rows.y
 
 
 # ------------------------------------------------------------------------------

@@ -92,10 +92,32 @@ so it makes no reliable catch (design review table, W3).
 The QVCO core is drawn by `layout/qvco_core.py`, a gdstk script that takes every device's size from
 `circuits/qvco_core.spice` and its device cells from the kit's PCells through KLayout (`layout/pcells.py`).
 `make layout` builds `build/gds/qvco_core.gds`, and no GDS is committed. The I tank is the mirror image of
-the Q tank, the four coupling resistors stand as mirror pairs at the centre line, the trim DAC's five
-cells form one point-symmetric array of 93 two-finger units with dummies at both ends of each row, and
-the coil ports sit at the outer edge of each tank so that both coils connect alike.
+the Q tank, the four coupling resistors stand as mirror pairs at the centre line, and the trim DAC's five
+cells form one point-symmetric array of 93 two-finger units with dummies at both ends of each row.
+Each tank's nodes run on two 30 µm TopMetal2 rails from the core and coupling pairs down past the
+capacitors to the coil ports at the rails' lower ends, and vdd and vss enter on TopMetal2 trunks at the
+centre line, tee'd to both tanks, with stems down the centre line to the shared blocks. The tanks keep
+room for a fourth bank bit (its switch row, two resistors, four columns and a capacitor pair) inside
+the rails, so that neither the coil ports nor the trunks move when it is drawn.
 `doc/plots/core_layout.png` is rendered from the built GDS by `doc/plots/core_layout.py` (`make plots`).
+
+The extraction is capacitance only, so the script budgets the wiring itself, from its drawn squares and
+cuts at the kit's LEF values and the largest DC current of every device at 125 C (`layout/currents.json`,
+written by `make currents` from operating points of the schematic core), and the build fails on a net
+over budget. Its figures are given below (make layout on the final commit).
+
+| budget | drawn | limit |
+|---|---|---|
+| tank wiring's loss in the coil's loop, differential (Ω) | 0.287 | 0.318, a tenth of the coil's |
+| vdd drop, pin to a tank's tap and to its farthest device (mV) | 5.64, 15.65 | 20 |
+| vss drop, pin to a tank's tap and to its farthest device (mV) | 0.92, 6.64 | 20 |
+| I tank's taps against Q tank's (mV) | 0.000 | 0.5 |
+| wires and cut arrays over the kit's DC current limits | 0 of 1272 | 0 |
+
+`tests/test_layout_budget.py` applies `tests/faults/tank_rail_narrow.patch`, a deliberate test bug that
+draws the rails 3 µm wide, to a copy and checks that the build then fails (0.901 Ω). `make resistance`
+runs the core bench and the tune bench on a resistance-and-capacitance extraction beside the
+capacitance-only one, outside CI (1.5).
 
 `signoff run signoff/qvco_core.toml` passes DRC (the kit's KLayout deck), the layout comparison and the
 extraction, and measures core_symmetry on the extracted core at every corner (SIGNOFF PASS). The core is
@@ -108,9 +130,9 @@ instead (`make merged`, which runs `signoff extract` and `ampquadlo/measurement/
 
 | netlist of the core | MOS | all devices | wiring capacitors (pF in all) |
 |---|---|---|---|
-| schematic, flattened | 88 | 157 | 0 (the schematic's wire loads were removed once drawn) |
-| Magic's extraction as signoff writes it | 1515 | 1584 | 1447 (4.887) |
-| merged, simulated by every bench | 89 (the 88 and the DAC's dummies, all on vdd) | 158 | 1447 (4.887) |
+| schematic, flattened | 95 | 172 | 0 (the schematic's wire loads were removed once drawn) |
+| Magic's extraction as signoff writes it | 1272 | 1347 | 1723 (6.372) |
+| merged, simulated by every bench | 96 (the 95 and the DAC's dummies, all on vdd) | 171 | 1723 (6.372) |
 
 The merge keeps rfmode=1 and pre_layout=0 as signoff writes them. One varactor section's
 capacitance at its gate is given below (`make varactor-cv`, tt, gate at vb1 = 0.657 V, commit c9498d6,
@@ -125,10 +147,11 @@ device (failure note 9.5).
 | 0.60 | 55.07 | 107.24 | 94.28 |
 | swing over 0.30–0.60 V | 112.8 | 115.2 | 108.0 |
 
-The first extraction moved band 0 at the window's low edge down by 2.5 % and band 7 at its high edge by
-5.7 % at tt, so the fixed capacitors went from 20.25 to 19.10 µm a side and the bank capacitors were
-made binary again with the switch nodes' wiring counted (failure note 9.6). The lower Kvco then called
-for pump units of 4.43 µA instead of 3.85 µA (failure note 6.12).
+The varactor figures above are of the drawing before the rails (commit c9498d6). The first extraction
+moved band 0 at the window's low edge down by 2.5 % and band 7 at its high edge by 5.7 % at tt, so the
+fixed capacitors went from 20.25 to 19.10 µm a side and the bank capacitors were made binary again with
+the switch nodes' wiring counted (failure note 9.6). The rails moved the bands down again, and the fixed
+capacitors are now 17.90 µm a side (failure note 9.12).
 
 ### 1.3 Before and after extraction
 
