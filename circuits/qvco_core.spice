@@ -78,30 +78,31 @@ XMv3n    vtune  g3n  vtune  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=20  rfmode=1
 * sets band 7 at the window's top to 2.71 GHz at slow with the rails' wiring
 * counted; one bottom plate on each side, so p and n carry the same plate
 * capacitance to the substrate
-XCfix1   p    n    cap_cmim  w=17.90u  l=17.90u
-XCfix2   n    p    cap_cmim  w=17.90u  l=17.90u
+XCfix1   p    n    cap_cmim  w=16.20u  l=16.20u
+XCfix2   n    p    cap_cmim  w=16.20u  l=16.20u
 
 * A bank bit at 0 switches its pair in. When off, the switch's drains are
 * pulled to vbank through the bias resistors, so its junctions stay reversed
 * and its gate sees vbank plus 0.86 of the tank's swing, under the kit's
 * 1.6 V, where vdd plus that swing reached 1.65 V at fast.
-* Binary steps of 45 to 67 MHz at slow stay under the varactor span. The
+* Binary steps of 39 to 60 MHz at slow stay under the varactor span, sized with
+* each switch drawn under its pair, whose wiring made bit 0 8 % too large. The
 * switches are 1.9 times the width that the caps alone ask, which lifts band 0's
 * swing at slow from 0.29 to 0.32 V.
-XCb0p    p    a0   cap_cmim  w=11.51u  l=11.51u
-XCb0n    n    c0   cap_cmim  w=11.51u  l=11.51u
+XCb0p    p    a0   cap_cmim  w=11.04u  l=11.04u
+XCb0n    n    c0   cap_cmim  w=11.04u  l=11.04u
 XRa0     a0   boff0  vss  rppd  w=0.5u  l=40u
 XRc0     c0   boff0  vss  rppd  w=0.5u  l=40u
 XMsw0    a0   bandb0  c0  vss  sg13_lv_nmos  w=45u   l=0.13u  ng=15
 
-XCb1p    p    a1   cap_cmim  w=15.73u  l=15.73u
-XCb1n    n    c1   cap_cmim  w=15.73u  l=15.73u
+XCb1p    p    a1   cap_cmim  w=15.49u  l=15.49u
+XCb1n    n    c1   cap_cmim  w=15.49u  l=15.49u
 XRa1     a1   boff1  vss  rppd  w=0.5u  l=40u
 XRc1     c1   boff1  vss  rppd  w=0.5u  l=40u
 XMsw1    a1   bandb1  c1  vss  sg13_lv_nmos  w=90u   l=0.13u  ng=30
 
-XCb2p    p    a2   cap_cmim  w=21.92u  l=21.92u
-XCb2n    n    c2   cap_cmim  w=21.92u  l=21.92u
+XCb2p    p    a2   cap_cmim  w=21.64u  l=21.64u
+XCb2n    n    c2   cap_cmim  w=21.64u  l=21.64u
 XRa2     a2   boff2  vss  rppd  w=0.5u  l=40u
 XRc2     c2   boff2  vss  rppd  w=0.5u  l=40u
 XMsw2    a2   bandb2  c2  vss  sg13_lv_nmos  w=180u  l=0.13u  ng=60

@@ -1320,11 +1320,15 @@ band 7 at the window's high edge ran at 2.59826 GHz at slow and band 0 at the
 low edge at 2.40529 GHz at fast, against 2.6967 and 2.5149 GHz for 1 % to spare
 (tune bench, merged extraction, tt/slow/fast 2.30996/2.22400/2.40529 and
 2.69063/2.59826/2.78577 GHz, overlap 21.96/12.46/30.44 MHz). The fixed
-capacitors went from 19.10 to 17.90 um a side. Band 0 at the low edge then
-runs at 2.38044/2.29327/2.47561 GHz and band 7 at the high edge at
-2.79539/2.70408/2.88750 GHz, with 1.28 % to spare at slow and 1.57 % at fast,
-and the smallest overlap is 21.53/11.31/30.21 MHz (bands 3 and 4). The
-held-band margin is 5.05/5.07/6.71 MHz. These are signoff sim runs of the tune
+capacitors went from 19.10 to 17.90 um a side, and after the bank switches
+moved under their pairs (note 9.13) to 16.20 um. With the switches' wiring
+bit 0 switched some 8 % more than half of bit 1, and the overlap of bands 6
+and 7 at slow fell to 7.55 MHz, so the bank capacitors went from 11.51, 15.73
+and 21.92 um to 11.04, 15.49 and 21.64 um. Band 0 at the low edge then runs at
+2.40362/2.32338/2.49058 GHz and band 7 at the high edge at
+2.80174/2.72249/2.88003 GHz at tt/slow/fast, with 1.97 % to spare at slow and
+1.95 % at fast, and the smallest overlap is 22.78/13.06/30.68 MHz. The
+held-band margin is 3.34/4.70/4.61 MHz. These are signoff sim runs of the tune
 bench at each corner on the final drawing.
 
 9.13 Bank and varactor branches through thin wiring

@@ -1129,7 +1129,7 @@ class Placed:
     """A group's cell placed in the top, mirrored or not, with its port nets named."""
 
     def __init__(self, group, x, y, mirrored, nets):
-        self.group, self.x, self.y, self.mirrored, self.nets = group, x, y, mirrored, nets
+        self.group, self.x, self.y, self.mirrored, self.nets = group, snap(x), snap(y), mirrored, nets
 
     def reference(self):
         if self.mirrored:
@@ -1226,7 +1226,7 @@ def main():
             tracks.append([net])
 
     top = gdstk.Cell("qvco_core")
-    y = bus_top
+    y = snap(bus_top)
     bus_y = {}
     for track in tracks:
         width = max(BUS_WIDTH.get(net, 0.6) for net in track)
@@ -1236,7 +1236,7 @@ def main():
             box(top, METAL4, x1, y - width / 2, x2, y + width / 2)
             bus_y[net] = y
         y -= width / 2 + BUS_GAP
-    groups_top = y - 4.0
+    groups_top = snap(y - 4.0)
     for placed in shared_groups:
         placed.y = groups_top
 
