@@ -282,10 +282,10 @@ placed and routed by the kit's stock OpenROAD flow (Figure 8.2).
    ===============================================================  ==============  ==========
    figure                                                           drawn           budget
    ===============================================================  ==============  ==========
-   tank wiring's loss in the coil's loop, differential (ohm)        0.287           0.318
+   tank wiring's loss in the coil's loop, differential (ohm)        0.309           0.318
    tank rail in series, port to the core pair's fingers, p/n (ohm)  0.85 / 1.22
    vdd drop, pin to a tank's tap / farthest device (mV)             5.64 / 15.65    20
-   vss drop, pin to a tank's tap / farthest device (mV)             0.92 / 6.64     20
+   vss drop, pin to a tank's tap / farthest device (mV)             0.92 / 6.62     20
    I tank's tap against Q tank's, vdd and vss (mV)                  0.000           0.5
    wires and cut arrays over the DC current limit                   0 of 1272       0
    ===============================================================  ==============  ==========

@@ -697,9 +697,9 @@ taken up by later work.
        past the capacitors to the coil ports at their lower ends. The layout
        script states the wiring's loss in the coil's loop from its squares and
        cuts at the kit's LEF values and fails above a tenth of the coil's
-       loss, 0.318 ohm; the drawing holds 0.287 ohm (failure notes, 9.8 and 9.13).
+       loss, 0.318 ohm; the drawing holds 0.309 ohm (failure notes, 9.8 and 9.13).
      - make layout's budget check, tests/test_layout_budget.py with the
-       planted patch tank_rail_narrow (the build fails at 0.901 ohm), and make
+       planted patch tank_rail_narrow (the build fails at 0.941 ohm), and make
        resistance at tt and slow in bands 0 and 7 (failure notes, 9.13).
    * - Z2
      - One supply pin at the end of a 2 um bus: the Q tank's tap about 87 mV

@@ -1253,11 +1253,11 @@ largest), the core and coupling pairs take 2/Q, and each branch is counted
 with its whole path: top plate, bottom plate, and on to the bank switch or
 the varactor's gate and channel (note 9.13). The build fails when the loss
 exceeds a tenth of the coil's series loss, 0.318 ohm differential. The drawing
-holds 0.287 ohm (0.135 on p and 0.152 on n). In plain series the port reaches
+holds 0.309 ohm (0.144 on p and 0.165 on n). In plain series the port reaches
 the core pair's fingers through 0.85 ohm on p and 1.22 ohm on n, most of it in
 the pair's own straps and cuts, which carry about a tenth of the coil's
 current. The patch tests/faults/tank_rail_narrow.patch draws the rails 3 um
-wide, and the build then fails at 0.901 ohm (tests/test_layout_budget.py).
+wide, and the build then fails at 0.941 ohm (tests/test_layout_budget.py).
 
 9.9 Supply fed from one end
 ---------------------------
@@ -1271,7 +1271,7 @@ theirs through stems down the centre line (vdd on TopMetal1, vss on Metal5
 beneath it), so each tank's branch carries that tank's current alone. With
 the largest currents at 125 C (layout/currents.json, ff at 1.26 V) the vdd
 tap of each tank sits 5.64 mV from the pin and its farthest device 15.65 mV,
-the vss tap 0.92 mV and its farthest device 6.64 mV, and the I and Q taps
+the vss tap 0.92 mV and its farthest device 6.62 mV, and the I and Q taps
 agree within 0.001 mV, against 20 mV and 0.5 mV, which the build checks.
 
 9.10 Wires past the kit's current limits
@@ -1351,5 +1351,5 @@ carried up to the two bottom plates by short stacks, and a varactor's gate bar
 is cut to a 2.2 um Metal2 strap along its length, with the varactor gates' and
 vtune's columns beside p's column and 8 um Metal4 straps from the sections'
 bottom plates. The budget now follows every branch to its device, and the
-drawing holds it at 0.287 ohm. The core pair's gates are strapped the same way
+drawing holds it at 0.309 ohm. The core pair's gates are strapped the same way
 as the varactors'.

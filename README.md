@@ -108,14 +108,14 @@ over budget. Its figures are given below (make layout on the final commit).
 
 | budget | drawn | limit |
 |---|---|---|
-| tank wiring's loss in the coil's loop, differential (Ω) | 0.287 | 0.318, a tenth of the coil's |
+| tank wiring's loss in the coil's loop, differential (Ω) | 0.309 | 0.318, a tenth of the coil's |
 | vdd drop, pin to a tank's tap and to its farthest device (mV) | 5.64, 15.65 | 20 |
-| vss drop, pin to a tank's tap and to its farthest device (mV) | 0.92, 6.64 | 20 |
+| vss drop, pin to a tank's tap and to its farthest device (mV) | 0.92, 6.62 | 20 |
 | I tank's taps against Q tank's (mV) | 0.000 | 0.5 |
 | wires and cut arrays over the kit's DC current limits | 0 of 1272 | 0 |
 
 `tests/test_layout_budget.py` applies `tests/faults/tank_rail_narrow.patch`, a deliberate test bug that
-draws the rails 3 µm wide, to a copy and checks that the build then fails (0.901 Ω). `make resistance`
+draws the rails 3 µm wide, to a copy and checks that the build then fails (0.941 Ω). `make resistance`
 runs the core bench and the tune bench on a resistance-and-capacitance extraction beside the
 capacitance-only one, outside CI (1.5).
 
