@@ -129,9 +129,9 @@ an unpowered monitor (design review case S2).
   frozen trim survives a relock (S1).
 - comp_en low is a test mode outside the specification's rows. The trim still runs
   and saturation still sets trim_fail, but quad_pass is never set, because the
-  error and the trim's step then differ from those that the flag's budget assumes.
-  Without the compensation each code steps about five times as far (2.9 deg
-  against 0.62 deg at tt, fitted by the model bench).
+  error then differs from the one that the flag's budget assumes. Since the
+  compensation reaches the coupling source through a capacitor the trim steps
+  alike in both states (make reach, 0.46 deg a code at slow in each).
 
 5. Timing parameters
 ====================

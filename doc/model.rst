@@ -108,11 +108,10 @@ netlist at the corner:
   same settling into the filter.
 - The trim's step in degrees a code with comp_en high and with it low, from
   short runs at codes 8 and 24 in the lock band with nominal devices. Their
-  ratio is the compensation's factor on a coupling-tail mismatch
-  (comp_off_gain). The model scales the whole untrimmed error by it when
-  comp_en is low, although make compensation finds the tank and core-tail
-  cases changed far less (1.27 and 1.11 times at tt, each taken about its
-  state's own error with no mismatch).
+  ratio is comp_off_gain, by which the model scales the untrimmed error when
+  comp_en is low. Since the compensation reaches the coupling source through
+  a capacitor the two steps agree within 2 % (make reach, failure notes
+  1.15), so the ratio is close to 1.
 
 A few values are stated rather than measured, and fit.py lists them with
 their sources: the QVCO's start-up time, the wrong mode's frequency offset
