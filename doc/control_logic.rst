@@ -131,7 +131,7 @@ an unpowered monitor (design review case S2).
   and saturation still sets trim_fail, but quad_pass is never set, because the
   error then differs from the one that the flag's budget assumes. Since the
   compensation reaches the coupling source through a capacitor the trim steps
-  alike in both states (make reach, 0.46 deg a code at slow in each).
+  alike in both states (make reach, 0.40 deg a code at slow in each).
 
 5. Timing parameters
 ====================

@@ -733,7 +733,7 @@ taken up by later work.
      - The branch reaches sc through a cap_cmim; runs of a coupling
        transistor one finger wider showed no size that lowers its error, so
        the branch is the smallest that keeps the structure (0.4 mA) and the
-       DAC steps 31 uA, with at least 6.9 deg of reach in both comp_en states
+       DAC steps 31 uA, with at least 6.04 deg of reach in both comp_en states
        at slow (failure notes, 1.15).
      - make compensation at tt, slow and fast (the seed's case, the tank skew
        and the core tail, before and after the co-simulated trim, in degrees

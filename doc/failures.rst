@@ -269,9 +269,11 @@ toward its former step. At 20.3 uA an LSB the schematic gave 0.42, 0.67 and
 0.81 deg a code at slow, tt and fast, but the drawn core, with the coupling
 pair in wells on sc and 12 fingers (notes 9.10 and 9.11), gave 0.30 deg a code
 at slow with 21.6 uA, +4.6 deg of reach. At 31 uA an LSB make reach on the
-drawn core gives -7.35/+6.95 deg at slow with comp_en high and -7.30/+6.92 deg
-with it low, -8.92/+8.39 deg at tt and -9.87/+9.32 deg at fast, so the trim
-reaches 6 deg in both states. make compensation's record runs on the final
+final drawing gives -6.44/+6.06 deg at slow with comp_en high and -6.40/+6.04
+deg with it low, -7.68/+7.25 and -7.63/+7.20 deg at tt and -8.41/+7.89 and
+-8.30/+7.79 deg at fast, so the trim reaches 6 deg in both states, with
+little to spare at slow, where the drawing's branch wiring took the step from
+0.46 deg a code on the first drawing with the rails to 0.40. make compensation's record runs on the final
 core are given in the datasheet, section 5.
 
 2. CML chain and bias
