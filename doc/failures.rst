@@ -273,7 +273,11 @@ final drawing gives -6.44/+6.06 deg at slow with comp_en high and -6.40/+6.04
 deg with it low, -7.68/+7.25 and -7.63/+7.20 deg at tt and -8.41/+7.89 and
 -8.30/+7.79 deg at fast, so the trim reaches 6 deg in both states, with
 little to spare at slow, where the drawing's branch wiring took the step from
-0.46 deg a code on the first drawing with the rails to 0.40. make compensation's record runs on the final
+0.46 deg a code on the first drawing with the rails to 0.40. On the final
+drawing make compensation finds the branch changes none of the injected cases
+by more than 0.01 deg or by a code of the trim (the seed's case 0.280 deg with
+comp_en high and 0.284 deg with it low at tt, each less the state's error with
+no mismatch), so its measured effect on mismatch is nil. make compensation's record runs on the final
 core are given in the datasheet, section 5.
 
 2. CML chain and bias

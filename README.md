@@ -188,39 +188,38 @@ at slow, and the smallest overlap, 13.21 MHz at slow, lies between bands 6 and 7
 within 3.9 MHz of it, because the bank's three steps are binary again with their wiring counted
 (failure note 9.6).
 
-### 1.5 Compensation and trim
+### 1.5 Compensation, trim and the resistance runs
 
-The compensation branch and the trim DAC were sized together from deterministic injected mismatches:
-a 3.7 mA source into an NMOS diode whose Vgs at that current is the coupling source's own, an 80 µA
-LSB, and the coupling tail lowered to 0.13 mA so that the coupling pair keeps 1.38 mA at mid-code
-(failure note 1.14). The untrimmed error with comp_en high and low is given below for each injected
-case on the extracted core, nominal devices, trim held, band by probe (`make compensation` and `make
-reach`, extracted core, commit f292db7's benches and the circuits of 8f47238 but the pump, which these
-runs do not hold).
+The compensation branch, a self-biased NMOS fed by its own 0.4 mA source, reaches each coupling pair's
+source node through a 20 µm cap_cmim, so it acts at the second harmonic and takes no share of the
+coupling tail or of the trim DAC's 31 µA steps. No size of the branch lowered the error of the seed
+thesis's own case, a coupling transistor one finger wider, in held runs on the schematic (at 1.0 and
+3.7 mA it raised it by 10 and 18 % at tt), so it is kept at the smallest size that keeps the structure
+(failure note 1.15). Each injected case was run before and after the co-simulated trim with comp_en
+high and low (`make compensation`, final drawing, nominal devices, band by probe). The figures below
+are the errors before trim less the same state's error with no mismatch, and the codes that the trim
+moved from it.
 
-| untrimmed error, comp_en high / low (°) | tt | slow | fast |
+| case, comp_en high / low | tt | slow | fast |
 |---|---|---|---|
-| none | −0.023 / 0.561 | −0.170 / 0.276 | 0.076 / 0.776 |
-| 4.6 fF across the Q tank | 1.853 / 2.724 | 2.161 / 2.867 | 1.488 / 2.496 |
-| Q tank's core tail 2 fingers wider (82 against 80) | 0.801 / 1.432 | 0.702 / 1.158 | 0.899 / 1.611 |
-| coupling tails 4 LSB apart (code 20) | 2.001 / 7.756 | 1.365 / 5.854 | 2.251 / 9.056 |
-| compensation's factor on the coupling case | 3.88 | 4.29 | 4.02 |
-| reach from mid-code, comp_en high | −8.60 / +8.09 | −6.53 / +6.18 | −8.91 / +8.36 |
-| reach from mid-code, comp_en low | −50.2 / +49.1 | −44.6 / +43.8 | −53.1 / +51.7 |
+| trim step (° a code, codes 8 and 24) | 0.452 / 0.448 | 0.378 / 0.377 | 0.486 / 0.479 |
+| coupling transistor of the Q tank a finger wider (°) | 0.280 / 0.284 | 0.302 / 0.303 | 0.268 / 0.259 |
+| the same, codes moved by the trim | 0 / 0 | 0 / 0 | −1 / −1 |
+| 4.6 fF across the Q tank (°) | 2.175 / 2.169 | 2.682 / 2.677 | 1.607 / 1.606 |
+| the same, codes moved by the trim | −5 / −5 | −7 / −7 | −4 / −4 |
+| Q tank's core tail 2 fingers wider (°) | 0.658 / 0.662 | 0.685 / 0.681 | 0.660 / 0.665 |
+| the same, codes moved by the trim | −2 / −2 | −2 / −2 | −2 / −2 |
+| worst error after trim over the four cases (°) | 0.340 / 0.343 | 0.288 / 0.278 | 0.314 / 0.298 |
 
-On the schematic core the same cases gave a factor of 4.10/4.12/4.48 on the coupling case and a reach of
-at least −7.38/+6.91° at slow with comp_en high (commit f09a9a3's circuits). With comp_en low the DAC
-steps about 3° a code, so comp_en low is a test mode outside the rows: the logic never sets quad_pass in
-it (logic case comp_en_low_trims_without_pass, doc/control_logic.rst). Over 8 mismatch samples at tt on
-the extracted core (`make compensation-samples`, commit 61773a5) the untrimmed error was 1.13° rms with
-comp_en high and 1.04° rms with it low, or 1.13° and 0.95° rms about each state's error with no
-mismatch (1.15 and 1.67, or 1.01 and 0.83° rms on the schematic core). Random mismatch is therefore not
-lowered, which an rms over 8 samples could not resolve below about 25 % in any case, so the
-compensation is judged on the injected cases above, and the random error is what the trim removes
-(failure note 1.12).
+The compensation changes no case by more than 0.01° or by a code. The DAC steps alike in both states,
+and `make reach` on the final drawing gives −6.44/+6.06° from mid-code at slow with comp_en high and
+−6.40/+6.04° with it low, −7.68/+7.25° at tt and −8.41/+7.89° at fast. comp_en low stays a test mode
+in which the logic never sets quad_pass (logic case comp_en_low_trims_without_pass). The 8 mismatch
+samples at each corner, before and after trim in both states, are given in the datasheet's section
+5.1 (`make compensation-samples`).
 
-The supply current at tt is 26.2 mA (power bench, 31.48 mW). Its split by part, an estimate from one
-operating point, and the logic's power from the flow are in the datasheet's power section.
+`make resistance` runs the core bench and the tune bench on a resistance-and-capacitance extraction of
+the drawn core beside the capacitance-only one, outside CI (failure note 9.14). RESISTANCE_RESULTS
 
 ### 1.6 The closed loop on transistors
 
