@@ -700,7 +700,9 @@ taken up by later work.
        loss, 0.318 ohm; the drawing holds 0.309 ohm (failure notes, 9.8 and 9.13).
      - make layout's budget check, tests/test_layout_budget.py with the
        planted patch tank_rail_narrow (the build fails at 0.941 ohm), and make
-       resistance at tt and slow in bands 0 and 7 (failure notes, 9.13).
+       resistance at tt and slow in bands 0 and 7: the core starts in every
+       run, but its swing falls 13 to 35 % against 10 % asked, which stays in
+       the pending list (failure notes, 9.13 and 9.14).
    * - Z2
      - One supply pin at the end of a 2 um bus: the Q tank's tap about 87 mV
        below the I tank's by hand estimate, and the tails' common nodes 18 mV
@@ -711,8 +713,10 @@ taken up by later work.
        line. The script computes each tap's drop and fails above 20 mV to the
        farthest device or 0.5 mV between the taps (15.65 mV and 0.000 mV at
        the largest currents).
-     - make layout's budget check, and the tails' currents in make resistance
-       (failure notes, 9.9 and 9.13).
+     - make layout's budget check, and the tails' currents in make resistance:
+       I and Q within 0.001 mA, but 9 % under the capacitance-only figure,
+       since the tails' bias is not yet taken at each tank (failure notes, 9.9
+       and 9.14).
    * - Z3
      - Wires at 2 to 10 times the LEF's DC limits (18 mA on 2 um of Metal4,
        4 mA on 0.62 um tail straps, 2.5 mA through one cut).

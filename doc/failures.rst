@@ -1359,3 +1359,43 @@ vtune's columns beside p's column and 8 um Metal4 straps from the sections'
 bottom plates. The budget now follows every branch to its device, and the
 drawing holds it at 0.309 ohm. The core pair's gates are strapped the same way
 as the varactors'.
+
+9.14 Runs on the resistance-and-capacitance extraction
+------------------------------------------------------
+
+make resistance on the final drawing (tt and slow, bands 0 and 7) gives the
+figures below against Magic's capacitance-only netlist in the same per-finger
+form, so that the wiring's resistance is the only difference. The swing is the
+peak differential one of the I tank at the end of each run, from the core
+bench's held run at trim code 16 (120 ns) and the tune bench's runs at the
+window's edges, and the tails are the core tails' mean currents over the held
+run's last 20 cycles.
+
+=======================================  ====================  ====================
+figure, resistance / capacitance only    tt                    slow
+=======================================  ====================  ====================
+band 0 held: swing (V)                   0.539 / 0.667         0.407 / 0.583
+band 7 held: swing (V)                   0.727 / 0.859         0.708 / 0.847
+band 0 held: frequency (GHz)             2.41085 / 2.41601     2.33315 / 2.33757
+band 7 held: frequency (GHz)             2.71903 / 2.71828     2.65358 / 2.65336
+band 0 held: I/Q error at code 16 (deg)  -0.219 / 0.073        -0.158 / 0.017
+band 7 held: I/Q error at code 16 (deg)  -0.486 / -0.008       -0.568 / -0.026
+band 0 held: I and Q core tails (mA)     3.506, 3.506 / 3.848  3.824, 3.824 / 4.168
+band 7 held: I and Q core tails (mA)     3.521, 3.521 / 3.858  3.861, 3.861 / 4.196
+swing, resistance over capacitance only  0.79 to 0.87          0.65 to 0.86
+=======================================  ====================  ====================
+
+The core starts in both bands at both corners, the I and Q tails agree within
+0.001 mA, and the frequency moves by under 6 MHz. The swing falls 13 to 21 %
+at tt and 14 to 35 % at slow, against the 10 % asked, worst in band 0 at slow
+where every bank switch is on. Two causes are seen in the figures. The core
+tails carry 9 % less current: the tails take their gate from pbias, which the
+bias block sets against the pin's vdd, while their sources sit 10 to 15 mV
+lower on the core's own wiring (note 9.9), so the drop comes off their
+overdrive. The rest is the branches' wiring, which the budget holds to 0.309
+ohm in the coil's loop but which at slow adds to the switches' larger on
+resistance. The I/Q error at code 16 moves by up to 0.54 deg, within the
+trim's reach. The next step is the tank's bias taken at each tank, a local
+diode on each tank's own supply fed from the bias current, and the bank and
+varactor paths widened further. The row stays open in the pending list with
+its two attempts (this note and note 9.13).

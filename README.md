@@ -219,7 +219,12 @@ samples at each corner, before and after trim in both states, are given in the d
 5.1 (`make compensation-samples`).
 
 `make resistance` runs the core bench and the tune bench on a resistance-and-capacitance extraction of
-the drawn core beside the capacitance-only one, outside CI (failure note 9.14). RESISTANCE_RESULTS
+the drawn core beside the capacitance-only one, outside CI (failure note 9.14). On the final drawing the
+core starts at tt and slow in bands 0 and 7, the frequency moves by under 6 MHz and the I and Q core
+tails agree within 0.001 mA, but the swing falls 13 to 21 % at tt and 14 to 35 % at slow against the
+capacitance-only figure, and the tails carry 9 % less current, because their bias is set against the
+pin's vdd while their sources sit 10 to 15 mV lower. That swing is the one figure of this work left
+open, in `signoff/pending`.
 
 ### 1.6 The closed loop on transistors
 
