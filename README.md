@@ -216,7 +216,8 @@ and `make reach` on the final drawing gives −6.44/+6.06° from mid-code at slo
 −6.40/+6.04° with it low, −7.68/+7.25° at tt and −8.41/+7.89° at fast. comp_en low stays a test mode
 in which the logic never sets quad_pass (logic case comp_en_low_trims_without_pass). The 8 mismatch
 samples at each corner, before and after trim in both states, are given in the datasheet's section
-5.1 (`make compensation-samples`).
+5.1 (`make compensation-samples`): the untrimmed error is 0.755/0.876/0.594° rms at tt/slow/fast in
+both states, and the trim leaves at most 0.601° in any sample.
 
 `make resistance` runs the core bench and the tune bench on a resistance-and-capacitance extraction of
 the drawn core beside the capacitance-only one, outside CI (failure note 9.14). On the final drawing the
