@@ -190,9 +190,10 @@ compensation and make compensation-samples on the run named in the tables.
 
 .. include:: compensation_tables.rst
 
-The compensation's measured effect on mismatch is nil: with comp_en high no
-injected case and no sample moves by more than 0.01 deg before trim, or by a
-code of the trim, against comp_en low.
+The compensation's measured effect on mismatch is nil: against comp_en low,
+comp_en high moves no injected case by more than 0.01 deg before trim or by a
+code of the trim, and the samples' rms and worst before trim agree within
+0.01 deg.
 
 6. Control
 ==========
