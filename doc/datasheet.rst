@@ -247,23 +247,24 @@ at 83 MHz with the flow's default switching activity, so it is an estimate.
 .. include:: datasheet_tables.rst
    :start-after: .. table:: Table P.1
 
-The analog figure is 26.2 mA from the supply. The QVCO core's part of it is
-given below, from an operating point at tt of the schematic core, whose
-currents the later changes to its capacitors left as they were, and the rest
-of the analog blocks by difference from the power bench. These are
-estimates from one operating point, not bench rows.
+The analog figure is 19.66 mA from the supply. The QVCO core's part of it is
+given below, from an operating point of the schematic core at tt (trim code 16,
+comp_en high, band 7, layout/currents.py's deck at 27 C), and the rest of the
+analog blocks by difference from the power bench. These are estimates from one
+operating point, not bench rows.
 
 .. table:: Table 7.2  Supply current at tt by part
 
    ==========================================================  ============
    part                                                        current (mA)
    ==========================================================  ============
-   QVCO core in all                                            18.07
-   compensation branches, two tanks                            7.44
-   trim DAC, 31 LSB of 79.7 uA and its 55 uA reference         2.53
-   coupling tails, two tanks                                   0.26
-   rest of the core (core tails, biases, bank, trim drivers)   7.84
-   every other analog block, by difference                     8.17
+   QVCO core in all                                            11.37
+   core tails, two tanks                                       7.61
+   coupling tails, two tanks                                   1.82
+   trim DAC, 31 LSB of 31 uA and its reference                 1.05
+   compensation branches, two tanks                            0.76
+   rest of the core (biases, bank level, trim drivers)         0.13
+   every other analog block, by difference                     8.29
    ==========================================================  ============
 
 8. Layout
@@ -313,12 +314,12 @@ extraction of the drawn core with the capacitance-only one.
 
 .. figure:: plots/tuning_curves.png
 
-   Figure 9.1  Tuning curves of the eight bands at tt, with the lock window (tune bench, E, CI's run of commit 8f47238)
+   Figure 9.1  Tuning curves of the eight bands at tt, with the lock window (tune bench, E, CI's run of commit 5fdf231)
 
 .. figure:: plots/lock_transient.png
 
-   Figure 9.2  Lock transient of the whole transistor loop at tt from 20 mV below lock with a 300 ps phase step, with the model over it (make loop-full, E and M, commit 1b0f8fd)
+   Figure 9.2  Lock transient of the whole transistor loop at tt after a 300 ps phase step from the in-loop lock point, with the model over it (loop bench, E and M, CI's run of commit 5fdf231)
 
 .. figure:: plots/phase_noise.png
 
-   Figure 9.3  Phase noise at the output by source at tt (model bench, M, an estimate, CI's run of commit 2eb4e0d)
+   Figure 9.3  Phase noise at the output by source at tt (model bench, M, an estimate, CI's run of commit 5fdf231)

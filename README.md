@@ -30,9 +30,9 @@ from signoff's values by `ampquadlo/runs/datasheet.py` (`make datasheet`).
 
 ### 1.1 Rows
 
-The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 2eb4e0d, 2026-12-22):
+The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 5fdf231, 2026-12-23):
 SIGNOFF PASS for the PLL's configuration and for the drawn core's. "E" marks a figure measured on the transistors with the
-drawn core extracted and the other blocks as schematics (signoff's table says "schematic" because only
+drawn core extracted (capacitance only) and the other blocks as schematics (signoff's table says "schematic" because only
 the core has a layout), and "M" one from the loop model fitted at that corner to such runs. A row with
 samples gives the worst of its four mismatch samples. The limits are the specification's, and the range
 rows are read at each corner's own lock window, the comparator taps of vt_preset from an operating point
@@ -41,33 +41,34 @@ at that corner.
 | row | figure | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
 | | lock window, vt_preset's simulated taps (V) | | 0.3008–0.6020 | 0.2863–0.5720 | 0.3156–0.6322 | E, tune |
-| range_low | band 0 at the window's low edge (GHz) | ≤ 2.54 | 2.37753 | 2.28380 | 2.48149 | E, tune |
-| range_high | band 7 at the window's high edge (GHz) | ≥ 2.67 | 2.81032 | 2.70656 | 2.91830 | E, tune |
-| band_overlap | smallest overlap of adjacent bands inside the window (MHz) | ≥ 10 | 26.39 | 13.21 | 36.15 | E, tune |
+| range_low | band 0 at the window's low edge (GHz) | ≤ 2.54 | 2.40362 | 2.32338 | 2.49058 | E, tune |
+| range_high | band 7 at the window's high edge (GHz) | ≥ 2.67 | 2.80174 | 2.72249 | 2.88003 | E, tune |
+| band_overlap | smallest overlap of adjacent bands inside the window (MHz) | ≥ 10 | 22.78 | 13.06 | 30.68 | E, tune |
 | sequence | I leads Q from both starts at both window edges in every band | 1 | 1 | 1 | 1 | E, tune |
-| held_band_drift (project) | room less drift in the band that holds 2.6 GHz (MHz) | ≥ 0 | 9.82 | 7.00 | 12.47 | E, tune |
-| | room from a lock at either edge to the pump's limits 0.25 and 0.90 V (MHz) | | 10.48 | 7.38 | 12.69 | E, tune |
-| | drift, −40 to 125 °C, band and vtune held (MHz) | | −0.66 | +0.38 | −0.22 | E, tune |
-| | pushing, vdd ±60 mV (MHz/V) | | −38.3 | −64.9 | −23.4 | E, tune |
-| | record at 0.25 and 0.90 V: band 0, band 7 (GHz), overlap (MHz) | | 2.36879, 2.85785, 67.2 | 2.27834, 2.75367, 52.5 | 2.46989, 2.96807, 83.4 | E, tune |
-| core_symmetry (core configuration) | I/Q error of the core alone, trim at 16, nominal devices (°) | ≤ 1.0 | 0.072 | 0.040 | 0.125 | E, core |
-| iq_error | I/Q error after trim, worst of 4 samples (°) | ≤ 1.5 | 0.142 | 0.491 | 0.366 | E, iq |
-| iq_error_stretch | the same, stretch | ≤ 0.75 | 0.142 | 0.491 | 0.366 | E, iq |
+| held_band_drift (project) | room less drift in the band that holds 2.6 GHz (MHz) | ≥ 0 | 3.34 | 4.70 | 4.61 | E, tune |
+| | room from a lock at either edge to the pump's limits 0.25 and 0.90 V (MHz) | | 9.64 | 6.49 | 11.34 | E, tune |
+| | drift, −40 to 125 °C, band and vtune held (MHz) | | −6.30 | −1.79 | −6.74 | E, tune |
+| | pushing, vdd ±60 mV (MHz/V) | | −37.5 | −68.5 | −21.4 | E, tune |
+| | record at 0.25 and 0.90 V: band 0, band 7 (GHz), overlap (MHz) | | 2.39549, 2.84367, 61.5 | 2.31817, 2.76587, 49.6 | 2.48009, 2.92239, 73.3 | E, tune |
+| device_limits (project) | warnings of the kit's operating-area check on the tune bench's runs of largest swing | ≤ 0 | 0 | 0 | 0 | E, tune |
+| core_symmetry (core configuration) | I/Q error of the core alone, trim at 16, nominal devices (°) | ≤ 1.0 | 0.100 | 0.173 | 0.031 | E, core |
+| iq_error | I/Q error after trim, worst of 4 samples (°) | ≤ 1.5 | 0.298 | 0.261 | 0.369 | E, iq |
+| iq_error_stretch | the same, stretch | ≤ 0.75 | 0.298 | 0.261 | 0.369 | E, iq |
 | iq_pass | quad_pass from the co-simulated register | 1 | 1 | 1 | 1 | E, iq |
 | skew_sign | first decision has the sign of a ±2° skew | 1 | 1 | 1 | 1 | E, skew |
-| skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.296 | 0.434 | 0.212 | E, skew |
-| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.531 | | | M, model |
-| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 2.269 | 1.663 | 2.529 | M, model |
-| | range over the sampled lock points (MHz) | | 1.785–2.269 | 1.663–2.032 | 1.989–2.529 | M, model |
-| | PFD and pump's gain at the static offset, 0.45 V (µA; times the pump's current) | | 278.0; 1.46 | 234.0; 1.45 | 345.7; 1.53 | M, model |
-| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 58.6 | 60.1 | 57.3 | M, model |
-| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 19.11 | 19.13 | 19.11 | M, model and logic |
-| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −79.8 | −75.4 | −85.7 | E, pump |
+| skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.173 | 0.140 | 0.302 | E, skew |
+| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.513 | | | M, model |
+| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 1.636 | 1.557 | 2.260 | M, model |
+| | range over the sampled lock points (MHz) | | 1.636–2.087 | 1.557–1.851 | 1.783–2.260 | M, model |
+| | PFD and pump's gain at the static offset, 0.45 V (µA; times the pump's current) | | 278.1; 1.46 | 234.0; 1.45 | 345.9; 1.53 | M, model |
+| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 59.2 | 59.9 | 57.3 | M, model |
+| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 19.29 | 19.14 | 19.00 | M, model and logic |
+| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −80.9 | −76.6 | −87.0 | E, pump |
 | pump_mismatch (project) | UP/DN mismatch at vtune 0.30, 0.45, 0.575 and 0.85 V, worst of 4 samples (%) | ≤ 5 | 4.12 | 3.71 | 4.48 | E, pump |
-| power | whole analog top level with the monitor on (mW) | ≤ 36 | 31.38 | | | E, power |
+| power | whole analog top level with the monitor on (mW) | ≤ 36 | 23.59 | | | E, power |
 | | control logic at 83 MHz, report_power of the routed logic (mW, an estimate) | | 1.63 | | | flow |
 | lock_typical, lock | closed transistor loop locked | 1 | 1 | 1 | 1 | E, loop |
-| model_agreement | largest vtune difference, model against the transistors, share of its excursion (%) | ≤ 20 | 6.30 | 7.82 | 5.48 | E and M, loop |
+| model_agreement | largest vtune difference, model against the transistors after a 300 ps phase step (still not the frequency step that the row names), share of its excursion (%) | ≤ 20 | 8.36 | 14.97 | 8.89 | E and M, loop |
 | logic_bench | unlisted failures of the cocotb cases | 0 | 0 | | | logic (RTL around the model) |
 | logic_cases | cases run | ≥ 8 | 27 | | | logic |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
@@ -153,40 +154,40 @@ fixed capacitors went from 20.25 to 19.10 µm a side and the bank capacitors wer
 the switch nodes' wiring counted (failure note 9.6). The rails moved the bands down again, and the fixed
 capacitors are now 17.90 µm a side (failure note 9.12).
 
-### 1.3 Before and after extraction
+### 1.3 Before and after the redraw
 
-The figures below are given side by side for the schematic core of the issue before this one (CI's run of
-commit 27f4cbe, schematic with wire loads on the core) and for the drawn core (merged
-extraction, CI's run of commit 950dc22), each at tt/slow/fast. The extracted core has the resized fixed and bank capacitors
-and the pump units of 4.43 µA, so a difference is the extraction and those repairs together.
+The figures below are given side by side for the first drawing of the core (CI's run of commit 2eb4e0d)
+and for the one drawn again with rails, trunks, local bank switches, the compensation through Ccomp and
+the 31 µA trim step (CI's run of commit 5fdf231), each at tt/slow/fast on the merged extraction.
 
-| figure | schematic core | extracted core |
+| figure | first drawing | drawn again |
 |---|---|---|
-| band 0 at the low edge (GHz) | 2.36724 / 2.26596 / 2.47969 | 2.37753 / 2.28380 / 2.48149 |
-| band 7 at the high edge (GHz) | 2.86287 / 2.74452 / 2.98729 | 2.81032 / 2.70656 / 2.91830 |
-| smallest overlap (MHz) | 34.70 / 20.08 / 45.08 | 26.39 / 13.21 / 36.15 |
-| held-band room less drift (MHz) | 9.38 / 3.71 / 11.07 | 9.82 / 7.00 / 12.47 |
-| I/Q error of the core alone, trim at 16 (°) | 0.300 / 0.198 / 0.317 (core bench, commit 8acbb7f) | 0.072 / 0.040 / 0.125 |
-| I/Q error after trim, worst sample (°) | 0.326 / 0.155 / 0.242 | 0.142 / 0.491 / 0.366 |
-| skew residual (°) | 0.532 / 0.284 / 0.389 | 0.296 / 0.434 / 0.212 |
-| bandwidth furthest from 2 MHz (MHz) | 2.267 / 1.637 / 2.437 | 1.727 / 1.626 / 2.356 |
-| phase margin (°) | 58.9 / 60.8 / 57.5 | 58.8 / 60.3 / 57.4 |
-| jitter at tt (ps, estimate) | 0.573 | 0.543 |
-| spur, worst sample (dBc) | −77.3 / −73.5 / −83.1 | −78.3 / −73.8 / −83.1 |
-| power at tt (mW) | 31.41 | 31.48 |
-| model agreement (%) | 36.1 / 18.8 / 16.9 | 31.91 / 23.10 / 13.44 |
+| band 0 at the low edge (GHz) | 2.37753 / 2.28380 / 2.48149 | 2.40362 / 2.32338 / 2.49058 |
+| band 7 at the high edge (GHz) | 2.81032 / 2.70656 / 2.91830 | 2.80174 / 2.72249 / 2.88003 |
+| smallest overlap (MHz) | 26.39 / 13.21 / 36.15 | 22.78 / 13.06 / 30.68 |
+| held-band room less drift (MHz) | 9.82 / 7.00 / 12.47 | 3.34 / 4.70 / 4.61 |
+| operating-area warnings | not checked (83,823 at fast in a later run) | 0 / 0 / 0 |
+| I/Q error of the core alone, trim at 16 (°) | 0.072 / 0.040 / 0.125 | 0.100 / 0.173 / 0.031 |
+| I/Q error after trim, worst sample (°) | 0.142 / 0.491 / 0.366 | 0.298 / 0.261 / 0.369 |
+| skew residual (°) | 0.296 / 0.434 / 0.212 | 0.173 / 0.140 / 0.302 |
+| bandwidth furthest from 2 MHz (MHz) | 2.269 / 1.663 / 2.529 | 1.636 / 1.557 / 2.260 |
+| phase margin (°) | 58.6 / 60.1 / 57.3 | 59.2 / 59.9 / 57.3 |
+| jitter at tt (ps, estimate) | 0.531 | 0.513 |
+| spur, worst sample (dBc) | −79.8 / −75.4 / −85.7 | −80.9 / −76.6 / −87.0 |
+| power at tt (mW) | 31.38 | 23.59 |
+| model agreement (%) | 6.30 / 7.82 / 5.48 | 8.36 / 14.97 / 8.89 |
 
-Both columns predate failure notes 3.16 to 3.18, which changed the loop model, the pump's unit and the
-loop bench's reading of vtune. The rows of 1.1 give the present figures.
+The power falls by 7.8 mW, almost all of it the compensation branches' 3.3 mA each. The held-band room
+is smaller because the drift from −40 to 125 °C grew to −6.3 and −6.7 MHz at tt and fast with the
+core pairs' wells on their sources.
 
 ### 1.4 Coverage inside the lock window
 
 The logic accepts a lock only between vt_preset's comparator taps, which sit at a quarter and a half of
 vdd, so every bench and the model's fit read those edges at each corner from one operating-point run of
-vt_preset. On the extracted core range_low holds with 2.4 % to spare at fast and range_high with 1.4 %
-at slow, and the smallest overlap, 13.21 MHz at slow, lies between bands 6 and 7, with the other pairs
-within 3.9 MHz of it, because the bank's three steps are binary again with their wiring counted
-(failure note 9.6).
+vt_preset. On the drawn core range_low holds with 1.9 % to spare at fast and range_high with 2.0 %
+at slow, and the smallest overlap, 13.06 MHz at slow, lies between bands 5 and 6, because the bank's
+three steps were made binary again with each switch drawn under its pair (failure note 9.12).
 
 ### 1.5 Compensation, trim and the resistance runs
 
@@ -238,28 +239,25 @@ judged where its predicted CPU fits in 30 minutes, the run sized from the model'
 of the lock criterion's drift to spare (failure note 3.15), and otherwise the specification's split: a
 settling run with the QVCO and dividers behavioural and fitted at that corner, beside ten reference
 cycles of the whole transistor deck that must show 32 QVCO cycles a divider cycle and a correction of
-the right sign. Same run as the table, with CI's run of commit 646b215 (old model, old reading and the
-pump's former unit, all split) beside it:
+the right sign. Same run as the table (CI's run of commit 5fdf231):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, in-loop lock vtune (V) | 4, 0.47031 | 6, 0.40830 | 2, 0.45949 |
-| start vtune from the lock vtune (mV), phase runs | +0.39, 2 | +0.21, 2 | +0.34, 2 |
-| release's distance from the first stage's clock edges (ps) | 181.8 | 180.5 | 182.3 |
-| model's lock and the run (reference cycles) | 46, 54 | 49, 57 | 43, 51 |
-| predicted CPU of the whole run (s), form that ran | 1593, whole | 1688, whole | 1505, whole |
-| whole run: first and final offset (ps), drift (ps a cycle), vtune (V), locked | 299.9 → 15.7, 0.30, 0.47186, 1 | 300.0 → 33.4, 0.65, 0.41043, 1 | 300.0 → 13.0, 0.74, 0.46090, 1 |
-| held QVCO's drift at the first edge and at the end (MHz), its CPU (s) | +0.014, −0.360, 543 | +0.024, −0.371, 548 | +0.091, −0.647, 499 |
-| model against the transistors: vtune (%), edge offsets (ps) | 6.30, 7.7 | 7.82, 9.6 | 5.48, 6.6 |
-| CPU of the whole run, of the loop bench with its fit (s) | 1126, 2345 | 1160, 2367 | 1055, 2232 |
-| run of commit 646b215, split: agreement (%), edge offsets (ps), CPU of the bench (s) | 31.91, 8.9, 1250 | 23.10, 12.5, 1234 | 11.56, 3.8, 1218 |
+| band, in-loop lock vtune (V) | 4, 0.43338 | 5, 0.53592 | 2, 0.46960 |
+| start vtune from the lock vtune (mV), phase runs | +0.29, 2 | +0.47, 2 | +0.30, 2 |
+| release's distance from the first stage's clock edges (ps) | 183.2 | 183.5 | 183.3 |
+| model's lock and the run (reference cycles) | 47, 55 | 54, 62 | 45, 53 |
+| predicted CPU of the whole run (s), form that ran | 1667, whole | 1938, split | 1633, whole |
+| whole run: first and final offset (ps), drift (ps a cycle), vtune (V), locked | 299.9 → 16.3, 0.41, 0.43812, 1 | | 299.9 → 6.1, 0.87, 0.46686, 1 |
+| split: settling run's offset (ps), drift (ps a cycle), locked; check run's count, sign, offset 300.0 → 183.6 ps | | −51.4, 0.90, 1; 1, 1 | |
+| held QVCO's drift at the first edge and at the end (MHz), its CPU (s) | +0.051, −0.558, 592 | −0.034, +0.075, 119 | +0.058, −0.562, 582 |
+| model against the transistors: vtune (%), largest edge-offset error (ps) | 8.36, 4.9 | 14.97, 7.7 | 8.89, 11.7 |
+| CPU of the transistor run, of the loop bench with its fit (s) | 1287, 2631 | 227, 1091 | 1187, 2521 |
 
 The form follows the predicted CPU, which is read from the phase runs' own CPU and so moves with the
-load on the machine. In this run every corner was predicted under 1800 s and ran whole. In the run of
-commit 646b215 the flow bench and the pump fault ran beside the phase runs, every prediction passed
-1800 s, and every corner ran the split, which locked at each. The split was not run on this commit;
-a replay of the model with the new reading on the ten-cycle check run at tt of commit e193dc3 gave
-6.71 % (failure note 3.16), before the drift was added.
+load on the machine: at slow the prediction passed 1800 s and the split ran, its ten-cycle check run
+compared with the model. In CI's run of commit 2eb4e0d on the core before this one every corner ran
+whole (6.30, 7.82 and 5.48 %).
 
 The transistors' vtune and C1's node are read at each reference edge from their means over four periods
 of d2 (8 QVCO periods), moved to the edge along the slope between the two halves, because vtune
@@ -274,8 +272,8 @@ decks start it. The model now carries the last three, and the row is met at ever
 net charge slope also enters the loop gain, which put the bandwidth above 2.6 MHz at every corner, so
 the pump's reference unit is 0.7 of its former current (3.1 µA, failure note 3.17).
 
-`doc/plots/lock_transient.png` shows the whole loop at tt with the model over it (extracted core and
-model), from the make loop-full run of 1.7.
+`doc/plots/lock_transient.png` shows the loop bench's whole run at tt after the 300 ps phase step with
+the model over it (extracted core and model, CI's run of commit 5fdf231).
 
 With the timing run's release moved by half a QVCO period at tt (loop bench option `--release-shift=0.5`,
 commit 42ac7e0 on an earlier core, schematic) the later runs released the divider within 0.6 ps of the
@@ -283,6 +281,7 @@ normal run's instant and the start stayed 0.70 mV from the lock vtune, as in the
 
 ### 1.7 Whole-loop runs
 
+make loop-full has not been run on the core drawn again with rails (1.2). On the first drawing,
 `make loop-full` at tt on commit 1b0f8fd's circuits and benches (extracted core and model) ran the whole
 transistor deck for 1.2 µs (98 reference cycles) from 19.6 mV below the in-loop lock vtune with the
 300 ps phase step, a frequency and a phase step together. It locked with a final edge offset of
@@ -310,10 +309,11 @@ not run it, and the routed logic has no layout comparison. The clocks are given 
 | clock | period (ns) | from |
 |---|---|---|
 | ref | 10.953 | 83 MHz, the top of the reference range (`ampquadlo/model/fit.py`), 10 % faster |
-| div (div_out) | 9.968 | band 7 at the window's top at fast, 2.91830 GHz, divided by 32, 10 % faster |
+| div (div_out) | 10.101 | band 7 at the window's top at fast, 2.88003 GHz, divided by 32, 10 % faster |
 
 The divider clock is read from `flow/div_clock.json`, which `make div-clock` writes from the tune bench's
-range_high at fast (here CI's run of commit 950dc22 on the extracted core). The Gray count and div_rst_n
+range_high at fast (here CI's run of commit 5fdf231 on the drawn core; the figures below were timed with
+the former record's 9.968 ns, from CI's run of commit 950dc22). The Gray count and div_rst_n
 cross between the domains with a setup bound of one divider period, clock latency ignored, and no hold
 check, and every other port has 20 % of the ref period against ref. The bench flow then times the
 routed netlist with the flow's parasitics in OpenSTA, one corner's Liberty at a time, with a 5 % derate
@@ -343,16 +343,16 @@ was met (commit a9480fd, extracted core), so no circuit changed and no crossing 
 tightest are at slow with bcs passives: a trim reach of −6.98/+6.58°, an overlap of 12.77 MHz and a
 held-band margin of 3.35 MHz. After the pump's reference unit was lowered (1.6), the pump bench alone
 was run again at each crossing on commit b207027: the spur is −75.07 dBc at worst and the nominal
-mismatch 0.614 % at most. `doc/crossings.rst` gives every figure with its run.
+mismatch 0.614 % at most. `doc/crossings.rst` gives every figure with its run. make crossings has not
+been run on the core drawn again with rails (1.2); the operating-area check that its tune bench now
+makes was run at the three corners only.
 
 ### 1.10 Release
 
-`signoff run --release` was last run on a clean clone of commit 646b215. The drawn core's configuration
-gave SIGNOFF PASS, and the PLL's gave SIGNOFF FAIL with model_agreement as the only failed item (31.91
-and 23.10 % at tt and slow), since a release admits no open row. That row is met at every corner since
-commit 1b0f8fd, and CI's run of commit 2eb4e0d gave SIGNOFF PASS for both configurations with every row
-met and the four faults caught, so the pending list is empty. The release run has not been repeated on
-that commit.
+`signoff run --release` was last run on a clean clone of commit 646b215, and has not been repeated since.
+CI's run of commit 5fdf231 gave SIGNOFF PASS for both configurations with every row met and the four
+faults caught. The pending list holds one project figure, the core's swing on the resistance-and-
+capacitance extraction (1.5), which no signoff row judges.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending` with their reasons, and CI prints that list.
@@ -376,34 +376,35 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
-CI's run of commit 2eb4e0d on a clean clone with an empty HOME took 59 minutes with both configurations
-side by side, within the 90 minutes that the drawn core and the flow allow and just inside the 60 aimed
-at. For its first 30 minutes the end of a `make loop-full` run (one ngspice thread) ran beside it on the
-same 8 cores. The set-up and the 454 tests took under a minute and the layout, extraction and merge
-seconds. The PLL's configuration took 3059 s for its rows and 506 s for its three faults, and the drawn
-core's configuration ran DRC (20 s), the layout comparison and its extraction (4 and 3 s), its three
-core runs (153 s) and its fault (14 s) beside it. signoff starts the benches in the order of the locked
-rows, so the loop bench starts about 25 minutes in, and its three runs end the rows. Every loop corner
-ran whole in this run, each with its held drift run beside the transistor run on a second thread, so
-the loop bench took more CPU than in the run of commit 646b215, where every corner ran the split.
+CI's run of commit 5fdf231 on a clean clone with an empty HOME took 71 minutes with both configurations
+side by side, within the 90 minutes that the drawn core and the flow allow but past the 60 aimed at.
+For its first 30 minutes the last of `make compensation-samples` (four ngspice threads) ran beside it on
+the same 8 cores; its bench CPU, 18,941 s, is within 2 % of the 59-minute run of commit 2eb4e0d. The
+set-up and the 632 tests took under a minute and the layout, extraction and merge seconds. The PLL's
+configuration took 3624 s for its rows and 625 s for its three faults, and the drawn core's
+configuration ran DRC (36 s), the layout comparison and its extraction (5 and 4 s), its three core runs
+(242 s) and its fault (20 s) beside it. The loop bench ran whole at tt and fast and the split at slow,
+where the prediction passed 1800 s.
 
-The CPU of each bench in that run is given below, beside CI's runs of commits 646b215 and 950dc22 on the
-former model and pump and CI's run of commit 27f4cbe on the schematic core. The faults' runs are not in
-the CPU report, which reads the rows' runs only.
+The CPU of each bench in that run is given below, beside CI's runs of commits 2eb4e0d (the first
+drawing), 646b215 and 950dc22 on the former model and pump. The faults' runs are not in the CPU report,
+which reads the rows' runs only. On a machine of 2 cores the 18,941 s of bench CPU and the faults'
+runs take more than 2.6 hours, past the 120 minutes that CI allows, which the loop bench's split form and
+fewer iq samples would have to bring back.
 
-| bench | runs | CPU of a run, commit 2eb4e0d (s) | all runs, commit 2eb4e0d (s) | all runs, commit 646b215 (s) | all runs, commit 950dc22 (s) | all runs, schematic core, commit 27f4cbe (s) |
+| bench | runs | CPU of a run, commit 5fdf231 (s) | all runs, commit 5fdf231 (s) | all runs, commit 2eb4e0d (s) | all runs, commit 646b215 (s) | all runs, commit 950dc22 (s) |
 |---|---|---|---|---|---|---|
-| iq | 12 | 262–402 | 3795 | 4135 | 3726 | 4984 |
-| loop | 3 | 2345 at tt, 2367 at slow and 2232 at fast, all whole | 6945 | 3703 (all split) | 5272 (all whole) | 4686 (split at tt) |
-| model | 3 | 699–1060 | 2495 | 2481 | 2161 | 2049 |
-| skew | 3 | 568–776 | 1998 | 2379 | 2095 | 2283 |
-| tune | 3 | 616–717 | 2006 | 2468 | 2045 | 2789 |
-| pump | 12 | 58–108 | 942 | 1131 | 1045 | 1042 |
-| flow | 1 | 253 | 253 | 365 | | |
-| logic | 1 | 20 | 20 | 28 | 22 | 26 |
+| iq | 12 | 261–422 | 4139 | 3795 | 4135 | 3726 |
+| loop | 3 | 2631 at tt and 2521 at fast (whole), 1091 at slow (split) | 6243 | 6945 (all whole) | 3703 (all split) | 5272 (all whole) |
+| model | 3 | 643–1146 | 2564 | 2495 | 2481 | 2161 |
+| skew | 3 | 606–844 | 2185 | 1998 | 2379 | 2095 |
+| tune | 3 | 772–929 | 2596 | 2006 | 2468 | 2045 |
+| pump | 12 | 68–83 | 901 | 942 | 1131 | 1045 |
+| flow | 1 | 292 | 292 | 253 | 365 | |
+| logic | 1 | 21 | 21 | 20 | 28 | 22 |
 | power | 1 | not printed (a plain deck) | | | | |
-| core (drawn core's configuration) | 3 | 63–66 | 194 | 240 | 212 | 51–55 a run on the schematic core (commit 8acbb7f) |
-| all | | | 18,648 | 16,931 | 16,578 | 17,860 |
+| core (drawn core's configuration) | 3 | 72–84 | 234 | 194 | 240 | 212 |
+| all | | | 19,175 | 18,648 | 16,931 | 16,578 |
 
 Longer runs and generated files are make targets:
 
@@ -415,8 +416,10 @@ Longer runs and generated files are make targets:
 | `make varactor-cv` | one varactor section's C-V on the schematic, Magic's netlist and the merged one |
 | `make loop-full CORNER=tt` | the whole transistor loop for 1.2 µs from 20 mV below the in-loop lock point (a frequency step), about an hour of CPU |
 | `make params` | refits the model at tt and writes the logic bench's parameter set `ampquadlo/data/model_tt.json` |
-| `make compensation` | untrimmed I/Q error of each injected mismatch with comp_en high and low, nominal devices, at tt, slow and fast (`CORNERS=...` narrows it) |
-| `make compensation-samples` | untrimmed I/Q error with comp_en high and low, 8 mismatch samples at tt |
+| `make compensation` | I/Q error of each injected mismatch before and after the co-simulated trim with comp_en high and low, nominal devices, at tt, slow and fast (`CORNERS=...` narrows it) |
+| `make compensation-samples` | the same under 8 mismatch samples at each corner |
+| `make resistance` | the core and tune runs on a resistance-and-capacitance extraction of the drawn core beside the capacitance-only ones, at tt and slow |
+| `make currents` | the largest DC current of every device of the core at 125 °C, `layout/currents.json`, for the layout's budgets |
 | `make reach CORNER=slow [COMP_EN=0]` | I/Q error at trim codes 0, 16 and 31 with nominal devices |
 | `make blocks CORNER=slow` | every block bench at one corner |
 | `make crossings` | the trim reach, tune, pump and div_cml benches at the four crossings of the specification's ranges, judged at the end |
