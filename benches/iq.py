@@ -105,20 +105,6 @@ def core_tail_node(netlist):
                                 f"nor a net xtankq_sx")
 
 
-def subcircuit(text, name):
-    """Header ports and logical lines of a subcircuit, lowercased, or None if it is absent."""
-    lines = [line.lower() for line in spice.logical_lines(text)]
-    for start, line in enumerate(lines):
-        words = line.split()
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            for end in range(start + 1, len(lines)):
-                if lines[end].split()[0] == ".ends":
-                    return ports, lines[start + 1:end]
-            return None
-    return None
-
-
 def tank_nodes(tank_ports, core_lines, instance="xtankq"):
     """Core net on each port of the tank instance, or None if the instance is absent."""
     for line in core_lines:
@@ -150,7 +136,7 @@ def coupling_device_finger():
             or found[4] not in ("vdd", "sc")):
         raise spice.SimulationError("no XMcpl1 from p to sc on gate gp, bulk on vdd or sc, in "
                                     "circuits/qvco_core.spice")
-    tank, core = subcircuit(source, "qvco_tank"), subcircuit(source, "qvco_core")
+    tank, core = spice.subcircuit(source, "qvco_tank"), spice.subcircuit(source, "qvco_core")
     if tank is None or core is None:
         raise spice.SimulationError("circuits/qvco_core.spice lacks qvco_tank or qvco_core")
     nodes = tank_nodes(tank[0], core[1])
@@ -171,14 +157,14 @@ def coupling_finger_nodes(netlist, bulk="vdd"):
     if bulk not in ("vdd", "sc"):
         raise spice.SimulationError(f"the coupling device's bulk on {bulk}, not vdd or sc")
     text = pathlib.Path(netlist).read_text()
-    core = subcircuit(text, "qvco_core")
+    core = spice.subcircuit(text, "qvco_core")
     if core is None:
         raise spice.SimulationError(f"{netlist} holds no qvco_core subcircuit")
     drain, gate, source = (COUPLING_NODES[port] for port in ("p", "gp", "sc"))
     body = source if bulk == "sc" else "vdd"
     nodes = (drain, f"xqvco.{gate}", f"xqvco.{source}", f"xqvco.{body}" if bulk == "sc" else body)
 
-    tank = subcircuit(text, "qvco_tank")
+    tank = spice.subcircuit(text, "qvco_tank")
     placed = tank_nodes(tank[0], core[1]) if tank is not None else None
     if placed is not None:
         wanted = {**COUPLING_NODES, "vdd": "vdd"}

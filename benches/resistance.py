@@ -11,7 +11,6 @@ import re
 import shutil
 import subprocess
 import sys
-import threading
 import tomllib
 
 import core
@@ -50,18 +49,6 @@ MINUTES = 240
 
 # iq.fixture's instance of the core
 CORE_INSTANCE = "xqvco"
-
-# tune.measure_run drops its run's CPU when a measure fails on a core that has not started,
-# so each worker thread keeps the CPU of its last ngspice run here.
-LAST_RUN = threading.local()
-RUN_TIMED = spice.run_timed
-
-
-def run_timed_kept(*arguments, **options):
-    text, cpu = RUN_TIMED(*arguments, **options)
-    LAST_RUN.cpu = cpu
-    return text, cpu
-
 
 # ------------------------------------------------------------------------------
 # Runs on one netlist (the signoff bench)
@@ -123,35 +110,28 @@ def held_run(env, band, stop):
 
 
 def tune_run(env, band, vtune):
-    """tune.measure_run from the + start, with both tanks' swing read from its waveforms."""
+    """The tune bench's run from the + start, with both tanks' swing read from its waveforms."""
     folder = env.folder / f"tune_b{band}_v{vtune:.4f}"
     shutil.rmtree(folder, ignore_errors=True)
-    notes = {}
-    LAST_RUN.cpu = None
-    try:
-        run = tune.measure_run(dataclasses.replace(env, folder=folder), band, vtune, +1)
-    except ValueError as error:
-        run = {}
-        notes["tune_measure"] = str(error)
-    raws = list(folder.glob("*/tune.raw"))
-    if len(raws) != 1:
-        raise spice.SimulationError(f"{folder}: {len(raws)} tune.raw files, one expected")
-    wave = spice.read_raw(raws[0])
+    folder, _, cpu = tune.run(dataclasses.replace(env, folder=folder), band, vtune, +1)
+    wave = spice.read_raw(folder / "tune.raw")
     t = wave["time"]
     start = tune.STOP - tune.TAIL
 
-    result = {"vtune_v": vtune,
+    result = {"vtune_v": vtune, "cpu_s": cpu,
               "swing_i_v": wiring.swing(t, wave["v(ip)"] - wave["v(in)"], start),
               "swing_q_v": wiring.swing(t, wave["v(qp)"] - wave["v(qn)"], start)}
-    if LAST_RUN.cpu is None:
-        raise spice.SimulationError(f"{folder}: no CPU kept for the tune run")
-    result["cpu_s"] = LAST_RUN.cpu
     result["started"] = started(result)
+    notes = {}
     if not result["started"]:
         notes["f_ghz"] = "the core did not start"
-    elif "f" in run:
-        result["f_ghz"] = run["f"] / 1e9
-        result["i_leads"] = int(run["leads"])
+    else:
+        try:
+            found = tune.measures(wave, env.vdd)
+            result["f_ghz"] = found["f"] / 1e9
+            result["i_leads"] = int(found["leads"])
+        except ValueError as error:
+            notes["tune_measure"] = str(error)
     result["notes"] = notes
     return result
 
@@ -162,7 +142,6 @@ def started(result):
 
 def bench_main(options):
     env = bench.environment()
-    spice.run_timed = run_timed_kept
     low, high = characterise.lock_window(env)
     window = dict(zip(EDGES, (low, high)))
 

@@ -90,7 +90,8 @@ write tune.raw
 """
 
 
-def measure_run(env, band, vtune, sign, temp=None, supply=None, soa=False):
+def run(env, band, vtune, sign, temp=None, supply=None, soa=False):
+    """One tuning run in its own folder: the folder, ngspice's log and its CPU."""
     folder = env.folder / f"b{band}_v{vtune:.4f}_{'p' if sign > 0 else 'n'}"
     if temp is not None:
         folder = folder.with_name(folder.name + f"_t{temp}")
@@ -100,7 +101,11 @@ def measure_run(env, band, vtune, sign, temp=None, supply=None, soa=False):
         folder = folder.with_name(folder.name + "_soa")
     deck = fixture(env, band, vtune, sign, temp, supply, soa)
     log, cpu = spice.run_timed(deck, folder, name="tune")
-    wave = spice.read_raw(folder / "tune.raw")
+    return folder, log, cpu
+
+
+def measures(wave, vdd):
+    """Frequency, sequence, swing and mon_seq's reading of one tuning run's waveforms."""
     t = wave["time"]
     vi = wave["v(ip)"] - wave["v(in)"]
     vq = wave["v(qp)"] - wave["v(qn)"]
@@ -111,10 +116,14 @@ def measure_run(env, band, vtune, sign, temp=None, supply=None, soa=False):
         "f":       measure.frequency(t, vi, 0.0, t_start=start),
         "leads":   measure.sequence_i_leads(t[late], vi[late], vq[late], cycles=8),
         "swing":   float(vi[tail].max()),
-        "seq":     float(wave["v(seq)"][-1]) > env.vdd / 2,
-        "cpu":     cpu,
-        "limits":  operating_area.warnings(log, SOA_MARKER) if soa else None,
+        "seq":     float(wave["v(seq)"][-1]) > vdd / 2,
     }
+
+
+def measure_run(env, band, vtune, sign, temp=None, supply=None, soa=False):
+    folder, log, cpu = run(env, band, vtune, sign, temp, supply, soa)
+    return dict(measures(spice.read_raw(folder / "tune.raw"), env.vdd), cpu=cpu,
+                limits=operating_area.warnings(log, SOA_MARKER) if soa else None)
 
 
 def soa_cases(swings, high):

@@ -301,7 +301,7 @@ class Columns:
         return max(1, int((self.width[net] - VIA - 0.12) // VIA_PITCH) + 1)
 
 
-class LocalColumns:
+class LocalColumns(Columns):
     """A group's columns, with some nets taken by short local columns instead."""
 
     def __init__(self, columns, local):
@@ -309,9 +309,6 @@ class LocalColumns:
         self.x = dict(columns.x, **{net: x for net, (x, _) in local.items()})
         self.width = dict(columns.width, **{net: width for net, (_, width) in local.items()})
         self.reach = {net: [] for net in local}
-
-    def across(self, net):
-        return max(1, int((self.width[net] - VIA - 0.12) // VIA_PITCH) + 1)
 
     def touch(self, net, y, half=0.0):
         if net in self.reach:
@@ -688,8 +685,8 @@ class Group:
 # Device rows at the tank's inner side and their net columns. Over the p and n columns
 # run the tank's two rails on TopMetal2, from the core and coupling pairs down past the
 # capacitors to the coil port at their lower end, so the coil's current reaches every
-# capacitor without passing the devices' budget. The cell is drawn once in Q's
-# orientation, and I is its mirror image, so both tanks carry the same budget.
+# capacitor without passing the devices' wiring. The cell is drawn once in Q's
+# orientation, and I is its mirror image, so both tanks carry the same wiring.
 TANK_PMOS = ["XMcore1", "XMcore2", "XMcpl1", "XMcpl2", "XMtail", "XMctail", "XMcomps", "XMswp"]
 TANK_NMOS = ["XMv1p", "XMv1n", "XMv2p", "XMv2n", "XMv3p", "XMv3n", "XMswn", "XMcal"]
 # each bank switch is drawn under its capacitor pair, joined to both bottom plates
@@ -824,7 +821,7 @@ def tank_rails(group, devices, stack_bottom):
                           TOPMETAL2, 0.0)
         straps = [group.rows.straps[key] for key in group.rows.straps
                   if key[0] in RAIL_DEVICES and key[1] == net and key[0].startswith("XMcore")]
-        device = min(sum(parts) for parts in straps) + device_path(group, net)
+        device = min(sum(parts) for parts in straps) + inside_row(group.rows, "XMcore1")
         shares[net].append(((stack_bottom - 0.5) / 2, 2 / quality, stack + device))
 
     # capacitor rows from the devices down to the port, right of every column
@@ -871,13 +868,13 @@ def tank_rails(group, devices, stack_bottom):
             "budget": coil_loss / 10, "quality": quality}
 
 
-def device_path(group, net):
-    """Resistance inside the core pair's row from its strap's column end to the fingers."""
-    x0, y0, finger, span, height, rows, strip, strips = group.rows.places["XMcore1"]
-    along = LEDGER.wire("core strap along the row", "Metal2", span, height) / 3
-    cuts = LEDGER.cuts("core Via1", "Via1", rows * strips)
-    metal = LEDGER.wire("core Metal1", "Metal1", finger / 2 + 0.3 + VIA, strip) / strips
-    return along + cuts + metal
+def inside_row(rows, name):
+    """Resistance of a drawn row's drain strap along the device (its current drawn evenly),
+    its Via1 cuts and its Metal1 strips up to the first cut."""
+    _, _, finger, span, tall, drain_rows, strip, strips = rows.places[name]
+    return LEDGER.wire(f"{name} strap along the row", "Metal2", span, tall) / 3 + \
+        LEDGER.cuts(f"{name} Via1", "Via1", drain_rows * strips) + \
+        LEDGER.wire(f"{name} Metal1", "Metal1", finger / 2 + 0.3 + VIA, strip) / strips
 
 
 def capacitor_row(group, edges, pair, switch, x_near, y_top, node, density, shares):
@@ -996,10 +993,7 @@ def bank_switch(group, switch, places, y0, branches):
         rise = LEDGER.wire(f"{switch['name']} rise to {net}", "Metal3", high - low, x2 - x1)
         # the strap runs over the device itself, which the row's own strap counts below
         ohms[net] = stack_ohms + rise + rows.straps[(switch["name"], net)][1]
-    x0, _, finger, span, tall, drain_rows, strip, strips = rows.places[switch["name"]]
-    inside = LEDGER.wire(f"{switch['name']} strap along the row", "Metal2", span, tall) / 3 + \
-        LEDGER.cuts(f"{switch['name']} Via1", "Via1", drain_rows * strips) + \
-        LEDGER.wire(f"{switch['name']} Metal1", "Metal1", finger / 2 + 0.3 + VIA, strip) / strips
+    inside = inside_row(rows, switch["name"])
     for index, net in enumerate((net_a, net_b)):
         plus, y, share, branch = branches[index]
         branches[index] = (plus, y, share, branch + ohms[net] + inside)

@@ -235,3 +235,36 @@ def test_project_crossings_give_headers():
     assert len(names) == 4
     for name in names:
         assert spice.corner_header(name).startswith(f"* {name}\n")
+
+
+# ------------------------------------------------------------------------------
+# Subcircuits
+# ------------------------------------------------------------------------------
+
+NETLIST = """* cells
+.subckt Tank p n vdd w=1u
+XM1 p n vdd vdd sg13_lv_pmos
++ w=2u l=0.13u
+.ends
+.subckt core a b
+Xt a b vdd tank
+.ends core
+"""
+
+
+def test_subcircuit_ports_and_lines():
+    ports, lines = spice.subcircuit(NETLIST, "tank")
+    assert ports == ["p", "n", "vdd"]
+    assert lines == ["xm1 p n vdd vdd sg13_lv_pmos w=2u l=0.13u"]
+    assert spice.subcircuit(NETLIST, "core") == (["a", "b"], ["xt a b vdd tank"])
+
+
+def test_absent_subcircuit_is_none():
+    assert spice.subcircuit(NETLIST, "other") is None
+
+
+@pytest.mark.parametrize("text, message", [(NETLIST.replace(".ends core\n", ""), "no .ends"),
+                                           (NETLIST + NETLIST, "2 times")])
+def test_broken_subcircuit_fails(text, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.subcircuit(text, "core")

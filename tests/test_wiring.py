@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from ampquadlo.measurement import wiring
+from ampquadlo.runs import spice
 
 # X1 and X3 have drain and source exchanged; X4 is the compensation source on pbc,
 # X5 a bias tap on pb, X6 a core device on sx, X7 an NMOS on pb and sx
@@ -80,18 +81,20 @@ def test_missing_subcircuit_fails():
 
 
 def test_unterminated_subcircuit_fails():
-    with pytest.raises(ValueError, match="no .ends"):
+    with pytest.raises(spice.SimulationError, match="no .ends"):
         wiring.tail_fingers(FLAT.replace(".ends qvco_core", ""), "i")
 
 
-def test_finger_without_width_fails():
-    with pytest.raises(ValueError, match="no w"):
-        wiring.tail_fingers(FLAT.replace("w=6u l=0.5u pre_layout=0\nX1", "l=0.5u\nX1"), "i")
+def test_repeated_subcircuit_fails():
+    with pytest.raises(spice.SimulationError, match="2 times"):
+        wiring.tail_fingers(FLAT + FLAT[FLAT.index(".subckt qvco_core"):], "i")
 
 
-def test_garbled_width_fails():
-    with pytest.raises(ValueError, match="not a number"):
-        wiring.tail_fingers(FLAT.replace("w=6u l=0.5u pre_layout=0\nX1", "w=6q l=0.5u\nX1"), "i")
+@pytest.mark.parametrize("parameters, message", [("l=0.5u", "no w"),
+                                                 ("w=6q l=0.5u", "not a number")])
+def test_finger_with_a_bad_width_fails(parameters, message):
+    with pytest.raises(ValueError, match=message):
+        wiring.tail_fingers(FLAT.replace("w=6u l=0.5u pre_layout=0\nX1", f"{parameters}\nX1"), "i")
 
 
 def test_current_vector():

@@ -30,24 +30,6 @@ def base_net(name):
     return name.split("__", 1)[0].lower()
 
 
-def subcircuit(text, name):
-    """Logical lines inside one subcircuit of a netlist."""
-    lines = spice.logical_lines(text)
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
-              and line.split()[1].lower() == name]
-    if not starts:
-        raise ValueError(f"the netlist holds no subcircuit {name}")
-    if len(starts) > 1:
-        raise ValueError(f"the netlist holds subcircuit {name} {len(starts)} times")
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if line.split()[0].lower() == ".ends":
-            return body
-        body.append(line)
-    raise ValueError(f"subcircuit {name} has no .ends")
-
-
 def tail_fingers(text, tank, cell=CELL):
     """Instance names and widths (m) of one tank's core-tail fingers in a flat extraction.
 
@@ -55,8 +37,11 @@ def tail_fingers(text, tank, cell=CELL):
     its drain and source in either order.
     """
     sx = f"{TANKS[tank]}_sx"
+    body = spice.subcircuit(text, cell)
+    if body is None:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
     found = []
-    for line in subcircuit(text, cell):
+    for line in body[1]:
         words = line.split()
         if not words[0].lower().startswith("x") or len(words) < 6:
             continue

@@ -115,6 +115,25 @@ def logical_lines(text):
     return lines
 
 
+def subcircuit(text, name):
+    """Ports and logical lines, in lower case, of one subcircuit of a netlist, or None when
+    the netlist has none of that name."""
+    lines = [line.lower() for line in logical_lines(text)]
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[0] == ".subckt" and len(line.split()) > 1
+              and line.split()[1] == name.lower()]
+    if not starts:
+        return None
+    if len(starts) > 1:
+        raise SimulationError(f"the netlist holds subcircuit {name} {len(starts)} times")
+    start = starts[0]
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    for end in range(start + 1, len(lines)):
+        if lines[end].split()[0] == ".ends":
+            return ports, lines[start + 1:end]
+    raise SimulationError(f"subcircuit {name} has no .ends")
+
+
 def run(deck_text, folder, name="deck", timeout=None):
     """Run one deck in its own folder with one thread; return the log text.
 
