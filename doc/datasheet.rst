@@ -293,12 +293,13 @@ placed and routed by the kit's stock OpenROAD flow (Figure 8.2).
    vdd drop, pin to a tank's tap / farthest device (mV)             5.64 / 15.65    20
    vss drop, pin to a tank's tap / farthest device (mV)             0.92 / 6.62     20
    I tank's tap against Q tank's, vdd and vss (mV)                  0.000           0.5
+   vdd / vss drop, pin to the shared blocks (mV)                    3.63 / 1.72
    wires and cut arrays over the DC current limit                   0 of 1272       0
    ===============================================================  ==============  ==========
 
 The currents are the largest at 125 C over ss at 1.14 V, tt at 1.20 V, ff at
 1.26 V and the two hot crossings (ff at 1.26 V sets every supply figure here).
-The failure notes, section 9.13, compare the resistance-and-capacitance
+The failure notes, sections 9.13 to 9.15, compare the resistance-and-capacitance
 extraction of the drawn core with the capacitance-only one.
 
 .. figure:: plots/core_layout.png

@@ -702,7 +702,7 @@ taken up by later work.
        planted patch tank_rail_narrow (the build fails at 0.941 ohm), and make
        resistance at tt and slow in bands 0 and 7: the core starts in every
        run, but its swing falls 13 to 35 % against 10 % asked, which stays in
-       the pending list (failure notes, 9.13 and 9.14).
+       the pending list after three attempts (failure notes, 9.13 to 9.15).
    * - Z2
      - One supply pin at the end of a 2 um bus: the Q tank's tap about 87 mV
        below the I tank's by hand estimate, and the tails' common nodes 18 mV
@@ -714,9 +714,12 @@ taken up by later work.
        farthest device or 0.5 mV between the taps (15.65 mV and 0.000 mV at
        the largest currents).
      - make layout's budget check, and the tails' currents in make resistance:
-       I and Q within 0.001 mA, but 9 % under the capacitance-only figure,
-       since the tails' bias is not yet taken at each tank (failure notes, 9.9
-       and 9.14).
+       I and Q within 0.001 mA, but 9 % under the capacitance-only figure.
+       The tail bias taken at each tank from a local diode was built and run,
+       and taken out again, because it left the tails 3 % lower at slow and
+       0.5 to 0.8 % apart, with the I/Q error at code 16 doubled; the deficit
+       lies in the tail row's own source wiring (failure notes, 9.9, 9.14 and
+       9.15).
    * - Z3
      - Wires at 2 to 10 times the LEF's DC limits (18 mA on 2 um of Metal4,
        4 mA on 0.62 um tail straps, 2.5 mA through one cut).

@@ -1399,3 +1399,41 @@ trim's reach. The next step is the tank's bias taken at each tank, a local
 diode on each tank's own supply fed from the bias current, and the bank and
 varactor paths widened further. The row stays open in the pending list with
 its two attempts (this note and note 9.13).
+
+9.15 Tail bias taken at each tank
+---------------------------------
+
+The third attempt on the swing took each tank's core-tail gate from a diode on
+that tank's own supply (48 um, a tenth of the tail), fed from long NMOS sinks
+in the shared bias group that mirrored a reference on pb, so that the drop on
+the core's vdd wiring would stay out of the tails' overdrive. The stems to the
+shared blocks were widened from 3 to 8 um for the sinks' current. make
+resistance on that drawing, which was not kept, gave the figures below, to be
+read against note 9.14's.
+
+=======================================  ====================  ====================
+figure, resistance / capacitance only    tt                    slow
+=======================================  ====================  ====================
+band 0 held: swing (V)                   0.548 / 0.669         0.364 / 0.547
+band 7 held: swing (V)                   0.735 / 0.860         0.675 / 0.811
+band 0 held: I/Q error at code 16 (deg)  -0.600 / 0.063        -0.610 / 0.003
+band 7 held: I/Q error at code 16 (deg)  -1.023 / -0.013       -1.188 / -0.026
+band 0 held: I and Q core tails (mA)     3.598, 3.580 / 3.890  3.709, 3.680 / 4.013
+=======================================  ====================  ====================
+
+At tt the tails rose by 2.6 % and the swing by 1 to 2 %, but at slow the tails
+fell by 3 % and band 0's swing from 0.407 to 0.364 V (on the capacitance-only
+netlist the mirror itself gave 4.013 mA against 4.168 mA at slow), the I and Q
+tails came 0.5 to 0.8 % apart on the extraction, and the I/Q error at code 16
+doubled. The diode sits at one end of its tank's supply column while the tail's
+80 fingers spread along a row whose own source strap carries 3.8 mA, so the
+diode does not see the drop that the tail's fingers see, and the sinks' mirror
+adds the gradient of the shared blocks' vss between the two sinks. The tails'
+deficit is therefore in the tail row's own source wiring more than in the
+reference. The change was taken out, and the wider stems were kept (vdd 3.63 mV
+and vss 1.72 mV from the pin to the shared blocks at the largest currents,
+against 10.35 and 4.65 mV at 3 um). The swing row stays open after three
+attempts (notes 9.13, 9.14 and this one). A fourth would feed the tail row's
+source strap from both ends on a wider strap, with the diode's fingers placed
+among the tail's.
+

@@ -1356,7 +1356,7 @@ def main():
 # Budgets
 # ------------------------------------------------------------------------------
 
-STEM = 3.0
+STEM = 8.0
 DROP_LIMIT = 0.020     # pin to the farthest device of a tank, V
 TAP_MATCH = 0.0005     # I tank's tap against Q tank's, V
 

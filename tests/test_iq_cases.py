@@ -14,6 +14,7 @@ iq = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(iq)
 
 TAIL = "XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80\n"
+TANK_PORTS = ".subckt qvco_tank vdd vss p n gp gn sc vtune pb pt pbc\n.ends qvco_tank\n"
 TANK = "Xtankq   vdd vss qp qn gqp gqn scq vtune pb pt pbc  qvco_tank\n"
 
 
@@ -44,29 +45,33 @@ def handed(tmp_path, text):
 @pytest.mark.parametrize("text, node", [(HIERARCHICAL, "xqvco.xtankq.sx"),
                                         (FLAT, "xqvco.xtankq_sx")])
 def test_core_tail_node_follows_the_netlist(tmp_path, text, node):
-    assert iq.core_tail_node(handed(tmp_path, text)) == node
+    gate = "xqvco.xtankq.pb" if "xtankq." in node else "xqvco.pb"
+    assert iq.core_tail_nodes(handed(tmp_path, text), "pb") == (node, gate)
 
 
 @pytest.mark.parametrize("text", ["", FLAT.replace("xtankq_sx", "xtanki_sx"),
                                   FLAT.replace("xtankq_sx", "xtankq_sxa"),
-                                  FLAT.replace("qvco_core", "qvco_tank")])
+                                  FLAT.replace("qvco_core", "qvco_tank"),
+                                  FLAT.replace(" pb ", " pbc "),
+                                  FLAT.replace("X3 vdd", "X3 vss")])
 def test_core_tail_node_refuses_a_netlist_without_the_tail(tmp_path, text):
     with pytest.raises(spice.SimulationError):
-        iq.core_tail_node(handed(tmp_path, text))
+        iq.core_tail_nodes(handed(tmp_path, text), "pb")
 
 
 def test_core_tail_finger_of_the_netlist():
-    width, length = iq.core_tail_finger()
-    assert width > 0 and length > 0
+    width, length, gate = iq.core_tail_finger()
+    assert width > 0 and length > 0 and gate == "pb"
 
 
 def test_core_tail_finger_divides_by_the_fingers(tmp_path, monkeypatch):
-    core(tmp_path, monkeypatch, TAIL + TANK)
-    assert iq.core_tail_finger() == pytest.approx((6.0, 0.5))
+    core(tmp_path, monkeypatch, TANK_PORTS + TAIL + ".subckt qvco_core vdd vss\n" + TANK + ".ends\n")
+    assert iq.core_tail_finger() == (6.0, 0.5, "pb")
 
 
 def test_core_tail_deck_adds_two_fingers_on_the_q_tank(tmp_path, monkeypatch):
-    core(tmp_path, monkeypatch, TAIL.replace("w=480u", "w=240u") + TANK)
+    core(tmp_path, monkeypatch, TANK_PORTS + TAIL.replace("w=480u", "w=240u") +
+         ".subckt qvco_core vdd vss\n" + TANK + ".ends\n")
     deck = iq.fixture(environment(handed(tmp_path, FLAT)), 4, "title", core_tail=True)
     lines = [line for line in deck.splitlines() if line.startswith("XMtailx")]
     assert lines == ["XMtailx  xqvco.xtankq_sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  "
@@ -74,9 +79,13 @@ def test_core_tail_deck_adds_two_fingers_on_the_q_tank(tmp_path, monkeypatch):
     assert "XMtailx" not in iq.fixture(environment(), 4, "title")
 
 
-@pytest.mark.parametrize("text", ["", TANK, TAIL, TAIL.replace(" pb ", " pt ") + TANK,
-                                  TAIL.replace(" sx ", " sy ") + TANK,
-                                  TAIL.replace("ng=80", "ng=eighty") + TANK])
+CORE_TANK = TANK_PORTS + ".subckt qvco_core vdd vss\n" + TANK + ".ends\n"
+
+
+@pytest.mark.parametrize("text", ["", TANK, TAIL, TAIL.replace(" pb ", " pt ") + CORE_TANK,
+                                  TAIL.replace(" sx ", " sy ") + CORE_TANK,
+                                  TAIL.replace("ng=80", "ng=eighty") + CORE_TANK,
+                                  TAIL + TANK_PORTS])
 def test_core_tail_finger_refuses_a_changed_netlist(tmp_path, monkeypatch, text):
     core(tmp_path, monkeypatch, text)
     with pytest.raises(spice.SimulationError):

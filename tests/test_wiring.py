@@ -9,7 +9,8 @@ from ampquadlo.measurement import wiring
 from ampquadlo.runs import spice
 
 # X1 and X3 have drain and source exchanged; X4 is the compensation source on pbc,
-# X5 a bias tap on pb, X6 a core device on sx, X7 an NMOS on pb and sx
+# X5 a bias tap on pb, X6 a core device on sx, X7 an NMOS on pb and sx, X8 another
+# gate on the I tank's sx
 FLAT = """* qvco_core, extracted by Magic
 .subckt other vdd pb xtanki_sx
 X9 vdd pb xtanki_sx vdd sg13_lv_pmos w=100u l=0.5u
@@ -22,6 +23,7 @@ X3 xtankq_sx pb vdd vdd sg13_lv_pmos
 + w=12u l=0.5u pre_layout=0
 X4 xtanki_x pbc vdd vdd sg13_lv_pmos w=6u l=0.5u pre_layout=0
 X5 vb3r pb vdd vdd sg13_lv_pmos w=5u l=0.5u pre_layout=0
+X8 vdd pbc xtanki_sx vdd sg13_lv_pmos w=6u l=0.5u pre_layout=0
 X6 in ip xtanki_sx vdd sg13_lv_pmos w=4u l=0.13u pre_layout=0
 X7 vdd pb xtanki_sx vss sg13_lv_nmos w=6u l=0.5u pre_layout=0
 Cw0 pb xtanki_sx 1e-15
@@ -73,6 +75,20 @@ def test_missing_gate_net_fails():
     text = FLAT.replace(" pb ", " pbx ")
     with pytest.raises(ValueError, match="no sg13_lv_pmos"):
         wiring.tail_fingers(text, "i")
+
+
+def test_tail_gates_of_the_schematic():
+    assert (wiring.tail_gate("i"), wiring.tail_gate("q")) == ("pb", "pb")
+
+
+@pytest.mark.parametrize("change", [("XMtail   sx   pb ", "XMtail   sx   pz "),
+                                    ("Xtankq ", "Xtankz "),
+                                    (".subckt qvco_tank", ".subckt qvco_tanks")])
+def test_tail_gate_refuses_a_changed_schematic(tmp_path, change):
+    path = tmp_path / "qvco_core.spice"
+    path.write_text(wiring.SCHEMATIC.read_text().replace(*change))
+    with pytest.raises(ValueError):
+        wiring.tail_gate("q", path)
 
 
 def test_missing_subcircuit_fails():

@@ -2,6 +2,8 @@
 # wiring.py   core-tail fingers, swing and ratios of extracted cores
 # ==============================================================================
 
+import pathlib
+
 import numpy as np
 
 from ampquadlo.measurement import measure
@@ -10,7 +12,7 @@ from ampquadlo.runs import spice
 
 CELL = "qvco_core"
 TANKS = {"i": "xtanki", "q": "xtankq"}
-TAIL_GATE = "pb"
+SCHEMATIC = spice.ROOT / "circuits" / "qvco_core.spice"
 SUPPLY = "vdd"
 TAIL_MODEL = "sg13_lv_pmos"
 
@@ -30,12 +32,35 @@ def base_net(name):
     return name.split("__", 1)[0].lower()
 
 
-def tail_fingers(text, tank, cell=CELL):
+def tail_gate(tank, schematic=None):
+    """The core's net on one tank's core-tail gate: the tank port that XMtail's gate is
+    on in the schematic, as the tank's instance places it."""
+    text = pathlib.Path(schematic or SCHEMATIC).read_text()
+    tank_cell, core = spice.subcircuit(text, "qvco_tank"), spice.subcircuit(text, CELL)
+    if tank_cell is None or core is None:
+        raise ValueError(f"the schematic holds no qvco_tank or no {CELL}")
+    ports, lines = tank_cell
+    tails = [line.split() for line in lines if line.split()[0] == "xmtail"]
+    if len(tails) != 1 or len(tails[0]) < 6 or tails[0][2] not in ports:
+        raise ValueError("the schematic's qvco_tank has no XMtail with its gate on a port")
+    for line in core[1]:
+        words = line.split()
+        if words[0] == TANKS[tank]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) != len(ports) + 1:
+                raise ValueError(f"{words[0]} has {len(nodes) - 1} nodes, the tank "
+                                 f"{len(ports)} ports")
+            return nodes[ports.index(tails[0][2])]
+    raise ValueError(f"the schematic's {CELL} has no instance {TANKS[tank]}")
+
+
+def tail_fingers(text, tank, cell=CELL, gate=None):
     """Instance names and widths (m) of one tank's core-tail fingers in a flat extraction.
 
-    A finger is a PMOS whose gate is pb and whose channel joins vdd to the tank's sx net,
-    its drain and source in either order.
+    A finger is a PMOS whose gate is the tank's tail gate (tail_gate when not given) and
+    whose channel joins vdd to the tank's sx net, its drain and source in either order.
     """
+    gate_net = (gate or tail_gate(tank)).lower()
     sx = f"{TANKS[tank]}_sx"
     body = spice.subcircuit(text, cell)
     if body is None:
@@ -46,7 +71,7 @@ def tail_fingers(text, tank, cell=CELL):
         if not words[0].lower().startswith("x") or len(words) < 6:
             continue
         drain, gate, source, _, model = words[1:6]
-        if model.lower() != TAIL_MODEL or base_net(gate) != TAIL_GATE:
+        if model.lower() != TAIL_MODEL or base_net(gate) != gate_net:
             continue
         if sorted((base_net(drain), base_net(source))) != sorted((SUPPLY, sx)):
             continue
@@ -55,7 +80,7 @@ def tail_fingers(text, tank, cell=CELL):
             raise ValueError(f"core-tail finger {words[0]} has no w")
         found.append((words[0].lower(), number(values["w"], words[0])))
     if not found:
-        raise ValueError(f"no {TAIL_MODEL} with its gate on {TAIL_GATE} between {SUPPLY} and "
+        raise ValueError(f"no {TAIL_MODEL} with its gate on {gate_net} between {SUPPLY} and "
                          f"{sx} in {cell}; a flat extraction of the core is expected")
     return found
 

@@ -224,9 +224,11 @@ both states, and the trim leaves at most 0.601° in any sample.
 the drawn core beside the capacitance-only one, outside CI (failure note 9.14). On the final drawing the
 core starts at tt and slow in bands 0 and 7, the frequency moves by under 6 MHz and the I and Q core
 tails agree within 0.001 mA, but the swing falls 13 to 21 % at tt and 14 to 35 % at slow against the
-capacitance-only figure, and the tails carry 9 % less current, because their bias is set against the
-pin's vdd while their sources sit 10 to 15 mV lower. That swing is the one figure of this work left
-open, in `signoff/pending`.
+capacitance-only figure, and the tails carry 9 % less current. A third attempt took each tail's bias
+from a diode on its own tank's supply (failure note 9.15): the tails rose 2.6 % at tt but fell 3 % at
+slow, came 0.5 to 0.8 % apart and doubled the I/Q error at code 16, so it was taken out, and only the
+wider stems to the shared blocks were kept. The deficit lies in the tail row's own source wiring. That
+swing, after three attempts, is the one figure of the core's drawing left open, in `signoff/pending`.
 
 ### 1.6 The closed loop on transistors
 
