@@ -9,7 +9,7 @@ import pathlib
 import re
 import subprocess
 
-from ampquadlo.measurement import characterise, measure, trim
+from ampquadlo.measurement import characterise, measure, trim, wiring
 from ampquadlo.model import fit
 from ampquadlo.runs import bench, logicbench, spice
 
@@ -50,8 +50,6 @@ SKEW_CAP = "w=1.18u  l=1.18u"
 # finger wider, the skew's plates across the Q tank, and the Q tank's core tail 2 fingers
 # wider (82 against 80)
 CORE_TAIL_EXTRA = 2
-# the tank port of the core tail's gate
-TAIL_GATE = "pb"
 CASES = {"none":            {},
          "coupling_finger": {"coupling_finger": True},
          "tank_cap":        {"skew": +1},
@@ -71,50 +69,46 @@ TRIM_SEARCH = spice.ROOT / "rtl" / "trim_search.sv"
 # ------------------------------------------------------------------------------
 
 def core_tail_finger():
-    """Width and length of one finger of the core tail, and the core's net on the Q
-    tank's tail gate, from the core's own netlist.
+    """Width and length of one finger of the core tail, the tank port of its gate and the
+    core's net on the Q tank's tail gate, from the core's own netlist.
 
     ngspice joins a dotted node name to the node inside the subcircuit, and a name
     that no longer exists there would only leave the extra device floating, so the
     tail's nodes and the Q tank's instance are checked here.
     """
-    source = (spice.ROOT / "circuits" / "qvco_core.spice").read_text()
+    schematic = spice.ROOT / "circuits" / "qvco_core.spice"
     found = re.search(r"^XMtail\s+(\S+)\s+(\S+)\s+vdd\s+vdd\s+sg13_lv_pmos\s+"
-                      r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", source, re.MULTILINE)
-    if found is None or (found[1], found[2]) != ("sx", TAIL_GATE):
-        raise spice.SimulationError(f"no XMtail from sx on gate {TAIL_GATE} in "
-                                    f"circuits/qvco_core.spice")
-    tank, core = spice.subcircuit(source, "qvco_tank"), spice.subcircuit(source, "qvco_core")
-    nodes = tank_nodes(tank[0], core[1]) if tank is not None and core is not None else None
-    if nodes is None or TAIL_GATE not in nodes:
-        raise spice.SimulationError("no Xtankq instance with a tail gate in "
-                                    "circuits/qvco_core.spice")
-    return float(found[3]) / int(found[5]), float(found[4]), nodes[TAIL_GATE]
+                      r"w=([\d.]+)u\s+l=([\d.]+)u\s+ng=(\d+)", schematic.read_text(),
+                      re.MULTILINE)
+    if found is None or found[1] != "sx":
+        raise spice.SimulationError(f"no XMtail from sx in {schematic}")
+    try:
+        net = wiring.tail_gate("q", schematic)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+    return float(found[3]) / int(found[5]), float(found[4]), found[2].lower(), net
 
 
-def core_tail_nodes(netlist, gate):
+def core_tail_nodes(netlist, port, net):
     """The Q tank's core-tail source and gate nodes, as the netlist of this run names
-    them; gate is the core's net on the Q tank's tail gate.
+    them; port is the tank port of the tail's gate and net the core's net on it.
 
     The schematic keeps the tank as a subcircuit (xqvco.xtankq.sx), while an extracted
     core is flat with the instance path joined by underscores (xqvco.xtankq_sx), and
-    there the tail must be a PMOS on that gate from vdd.
+    there the tail's fingers must stand on that net.
     """
     text = pathlib.Path(netlist).read_text()
-    found = re.search(r"^\.subckt\s+qvco_core\b.*?^\.ends", text, re.MULTILINE | re.DOTALL |
-                      re.IGNORECASE)
-    if found is None:
+    core = spice.subcircuit(text, "qvco_core")
+    if core is None:
         raise spice.SimulationError(f"{netlist} holds no qvco_core subcircuit")
-    block = found[0]
-    if re.search(r"^Xtankq\s", block, re.MULTILINE | re.IGNORECASE):
-        return "xqvco.xtankq.sx", f"xqvco.xtankq.{TAIL_GATE}"
-    for line in block.splitlines():
-        words = line.lower().split()
-        if (len(words) > 5 and words[5] == "sg13_lv_pmos" and words[2] == gate.lower()
-                and {words[1], words[3]} == {"xtankq_sx", "vdd"}):
-            return "xqvco.xtankq_sx", f"xqvco.{gate}"
-    raise spice.SimulationError(f"the qvco_core of {netlist} has neither an Xtankq instance "
-                                f"nor a tail from vdd to xtankq_sx on gate {gate}")
+    if any(line.split()[0] == "xtankq" for line in core[1]):
+        return "xqvco.xtankq.sx", f"xqvco.xtankq.{port}"
+    try:
+        wiring.tail_fingers(text, "q", gate=net)
+    except ValueError as error:
+        raise spice.SimulationError(f"the qvco_core of {netlist} has neither an Xtankq "
+                                    f"instance nor a core tail: {error}") from None
+    return "xqvco.xtankq_sx", f"xqvco.{net}"
 
 
 def tank_nodes(tank_ports, core_lines, instance="xtankq"):
@@ -244,8 +238,8 @@ XCskew1  {p}  {n}  cap_cmim  {SKEW_CAP}
 XCskew2  {n}  {p}  cap_cmim  {SKEW_CAP}
 """
     if core_tail:
-        width, length, gate = core_tail_finger()
-        source, gate = core_tail_nodes(env.netlist, gate)
+        width, length, port, net = core_tail_finger()
+        source, gate = core_tail_nodes(env.netlist, port, net)
         injected += f"""
 * Q tank's core tail {CORE_TAIL_EXTRA} fingers wider, on the core tail's own gate
 XMtailx  {source}  {gate}  vdd  vdd  sg13_lv_pmos  w={CORE_TAIL_EXTRA * width:.4g}u  l={length:.4g}u  ng={CORE_TAIL_EXTRA}

@@ -14,8 +14,12 @@ iq = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(iq)
 
 TAIL = "XMtail   sx   pb   vdd  vdd  sg13_lv_pmos  w=480u  l=0.5u   ng=80\n"
-TANK_PORTS = ".subckt qvco_tank vdd vss p n gp gn sc vtune pb pt pbc\n.ends qvco_tank\n"
 TANK = "Xtankq   vdd vss qp qn gqp gqn scq vtune pb pt pbc  qvco_tank\n"
+
+
+def schematic(tail=TAIL, tank=TANK):
+    return (".subckt qvco_tank vdd vss p n gp gn sc vtune pb pt pbc\n" + tail +
+            ".ends qvco_tank\n.subckt qvco_core vdd vss\n" + tank + ".ends qvco_core\n")
 
 
 def core(tmp_path, monkeypatch, text):
@@ -46,7 +50,7 @@ def handed(tmp_path, text):
                                         (FLAT, "xqvco.xtankq_sx")])
 def test_core_tail_node_follows_the_netlist(tmp_path, text, node):
     gate = "xqvco.xtankq.pb" if "xtankq." in node else "xqvco.pb"
-    assert iq.core_tail_nodes(handed(tmp_path, text), "pb") == (node, gate)
+    assert iq.core_tail_nodes(handed(tmp_path, text), "pb", "pb") == (node, gate)
 
 
 @pytest.mark.parametrize("text", ["", FLAT.replace("xtankq_sx", "xtanki_sx"),
@@ -56,22 +60,26 @@ def test_core_tail_node_follows_the_netlist(tmp_path, text, node):
                                   FLAT.replace("X3 vdd", "X3 vss")])
 def test_core_tail_node_refuses_a_netlist_without_the_tail(tmp_path, text):
     with pytest.raises(spice.SimulationError):
-        iq.core_tail_nodes(handed(tmp_path, text), "pb")
+        iq.core_tail_nodes(handed(tmp_path, text), "pb", "pb")
 
 
 def test_core_tail_finger_of_the_netlist():
-    width, length, gate = iq.core_tail_finger()
-    assert width > 0 and length > 0 and gate == "pb"
+    width, length, port, net = iq.core_tail_finger()
+    assert width > 0 and length > 0 and (port, net) == ("pb", "pb")
 
 
 def test_core_tail_finger_divides_by_the_fingers(tmp_path, monkeypatch):
-    core(tmp_path, monkeypatch, TANK_PORTS + TAIL + ".subckt qvco_core vdd vss\n" + TANK + ".ends\n")
-    assert iq.core_tail_finger() == (6.0, 0.5, "pb")
+    core(tmp_path, monkeypatch, schematic())
+    assert iq.core_tail_finger() == (6.0, 0.5, "pb", "pb")
+
+
+def test_core_tail_finger_follows_the_gate_net(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, schematic(tank=TANK.replace("vtune pb pt", "vtune pbq pt")))
+    assert iq.core_tail_finger() == (6.0, 0.5, "pb", "pbq")
 
 
 def test_core_tail_deck_adds_two_fingers_on_the_q_tank(tmp_path, monkeypatch):
-    core(tmp_path, monkeypatch, TANK_PORTS + TAIL.replace("w=480u", "w=240u") +
-         ".subckt qvco_core vdd vss\n" + TANK + ".ends\n")
+    core(tmp_path, monkeypatch, schematic(tail=TAIL.replace("w=480u", "w=240u")))
     deck = iq.fixture(environment(handed(tmp_path, FLAT)), 4, "title", core_tail=True)
     lines = [line for line in deck.splitlines() if line.startswith("XMtailx")]
     assert lines == ["XMtailx  xqvco.xtankq_sx  xqvco.pb  vdd  vdd  sg13_lv_pmos  "
@@ -79,13 +87,10 @@ def test_core_tail_deck_adds_two_fingers_on_the_q_tank(tmp_path, monkeypatch):
     assert "XMtailx" not in iq.fixture(environment(), 4, "title")
 
 
-CORE_TANK = TANK_PORTS + ".subckt qvco_core vdd vss\n" + TANK + ".ends\n"
-
-
-@pytest.mark.parametrize("text", ["", TANK, TAIL, TAIL.replace(" pb ", " pt ") + CORE_TANK,
-                                  TAIL.replace(" sx ", " sy ") + CORE_TANK,
-                                  TAIL.replace("ng=80", "ng=eighty") + CORE_TANK,
-                                  TAIL + TANK_PORTS])
+@pytest.mark.parametrize("text", ["", TANK, TAIL, schematic(tank=""),
+                                  schematic(tail=TAIL.replace(" pb ", " pz ")),
+                                  schematic(tail=TAIL.replace(" sx ", " sy ")),
+                                  schematic(tail=TAIL.replace("ng=80", "ng=eighty"))])
 def test_core_tail_finger_refuses_a_changed_netlist(tmp_path, monkeypatch, text):
     core(tmp_path, monkeypatch, text)
     with pytest.raises(spice.SimulationError):
