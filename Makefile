@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach crossings layout currents merged core varactor-cv resistance flow div-clock clean
+.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach crossings layout currents merged core varactor-cv resistance flow div-clock window-samples clean
 
 all: signoff
 
@@ -123,6 +123,13 @@ loop-full: setup
 	signoff sim signoff/ampquadlo.toml loop --corner $(CORNER) -D loop_mode=--full \
 	  --out build/loop_full/$(CORNER)
 
+# PFD, pump and filter at zero net charge alone, read for tones below fref:
+# make servo-case CORNER=slow_cold VTUNE=0.50
+VTUNE ?= 0.50
+servo-case: setup
+	signoff sim benches/crossings.toml pump --corner $(CORNER) --samples 0 \
+	  -D pump_mode="--case $(VTUNE)" --out build/servo_case/$(CORNER)
+
 # the typical parameter set of the logic bench, fitted by the model bench at tt
 params: setup
 	signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
@@ -149,6 +156,21 @@ compensation-samples: setup
 	    -D merged=$(MERGED) -D iq_mode="--compensation-samples --workers 1" \
 	    --out build/compensation_samples/$$corner; \
 	done
+
+# Mismatch samples of the window comparators at each corner, WORKERS samples at once, and
+# the trip record that the tune bench and the model's fit read:
+# make window-samples [WINDOW_CORNERS=slow] [SAMPLES=16]
+WINDOW_CORNERS ?= tt slow fast slow_cold fast_hot slow_bcs fast_wcs
+SAMPLES        ?= 16
+WINDOW_OUT     ?= build/window_samples
+WINDOW_RECORD  ?= ampquadlo/data/window_trip.json
+window-samples: setup
+	@for corner in $(WINDOW_CORNERS); do \
+	  signoff sim benches/window.toml window --corner $$corner --samples $(SAMPLES) -j $(WORKERS) \
+	    --out $(WINDOW_OUT)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m ampquadlo.measurement.window $(addprefix $(WINDOW_OUT)/,$(WINDOW_CORNERS)) \
+	  --out $(WINDOW_RECORD) --command "make window-samples"
 
 # trim reach from mid-code with nominal devices: make reach CORNER=slow [COMP_EN=0]
 COMP_EN    ?= 1

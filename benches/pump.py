@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# pump.py   pump matching, vtune ripple and reference spur
+# pump.py   pump matching, servo margin, vtune tones and spur
 # ==============================================================================
 
+import argparse
+import os
 import resource
 
 import numpy as np
@@ -14,7 +16,12 @@ TARGET = bench.FREF * bench.NDIV
 TREF = 1 / bench.FREF
 VTUNE = pump.VTUNE
 MISMATCH_POINTS = (0.30, 0.45, 0.575, 0.85)
+SERVO_POINTS = (0.25, 0.45, 0.70, 0.90)
 KVCO_SPAN = 0.05
+# The long run for tones below fref costs some 120 s of CPU, so it is made with nominal
+# devices and in the first mismatch sample only. The servo's loop gain, which the row
+# judges, is read in every sample.
+TONE_SEEDS = (None, "1")
 
 # ------------------------------------------------------------------------------
 # QVCO gain, driven through the filter's R and C2
@@ -33,14 +40,14 @@ def qvco_run(env, band, vtune):
     return f, float(mean_vtune)
 
 
-def varactor_load(env, band):
-    """Capacitance and DC current that the biased QVCO puts on vtune at the operating
-    point, from its operating point and an ac run at 1 MHz."""
-    folder = env.folder / "varactor_load"
+def varactor_load(env, band, vtune=VTUNE):
+    """Capacitance and DC current that the biased QVCO puts on vtune, from its operating
+    point and an ac run at 1 MHz."""
+    folder = env.folder / f"varactor_load_v{vtune:.3f}"
     deck = bench.head(env, "QVCO load on vtune") + f"""
 Vdd      vdd    0  {{vdd}}
 Vrst     div_rst_n  0  0
-Vtune    vtune  0  dc {VTUNE} ac 1
+Vtune    vtune  0  dc {vtune} ac 1
 {characterise.qvco_fixture(band)}
 .control
 op
@@ -79,16 +86,55 @@ def qvco_gain(env):
     return band, *tried[band]
 
 
+def label(vtune):
+    text = f"{vtune:.3f}".replace(".", "")
+    return text[:-1] if text.endswith("0") else text
+
+
+# ------------------------------------------------------------------------------
+# Zero net charge at a chosen vtune
+# ------------------------------------------------------------------------------
+
+def case(env, vtune):
+    """PFD, pump and filter at zero net charge with vtune at the given value, read for
+    the tone at fref and the largest tone below it. Before the servo was compensated
+    this case settled into a 30 MHz limit cycle at slow_cold with vtune at 0.50 V."""
+    band = bench.band_guess()
+    cvar, _ = varactor_load(env, band, vtune)
+    iup, idn, _ = pump.held_currents(env, [vtune], folder=env.folder / "case_currents")
+    zero = pump.zero_charge(env, cvar, 0.5 * (iup[0] + idn[0]), vtune=vtune, prefix="case")
+    tones = pump.tones_at_zero_charge(env, cvar, zero["source"], vtune, name="case_long")
+
+    print(f"case_vtune_v = {vtune:.3f}")
+    print(f"case_band = {band}")
+    print(f"case_varactor_load_pf = {cvar * 1e12:.4f}")
+    print(f"case_source_offset_ps = {zero['source'] * 1e12:.2f}")
+    print(f"case_ripple_fref_mv = {abs(zero['tone']) * 1e3:.5f}")
+    print(f"case_tone_fref_mv = {tones['fref'] * 1e3:.5f}")
+    print(f"case_tone_below_mv = {tones['below'] * 1e3:.5f}")
+    print(f"case_tone_below_mhz = {tones['below_hz'] / 1e6:.2f}")
+    print(f"case_tone_below_db = {pump.tone_db(tones['below'], abs(zero['tone'])):.2f}")
+    return 0
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser(description="Pump matching, servo, ripple and spur.")
+    parser.add_argument("--case", type=float, metavar="VTUNE",
+                        help="only the zero-net-charge case at this vtune")
+    options = parser.parse_args()
     env = bench.environment()
+    if options.case is not None:
+        return case(env, options.case)
 
-    # pump currents with the switches held on
-    iup, idn = pump.pump_currents(env, MISMATCH_POINTS)
+    # pump currents with the switches held on, and the servo's loop gain
+    iup, idn, swing = pump.held_currents(env, MISMATCH_POINTS)
+    margins = pump.servo_margins(env, SERVO_POINTS)
     mismatch, worst = pump.mismatch_pct(iup, idn)
+    weakest = pump.worst_margin([margin for _, margin in margins])
     operating = MISMATCH_POINTS.index(VTUNE)
     icp = (iup[operating] + idn[operating]) / 2
 
@@ -96,10 +142,12 @@ def main():
     band, f_mid, kvco = qvco_gain(env)
     cvar, leak = varactor_load(env, band)
 
-    # ripple and timing at zero net charge
+    # ripple and timing at zero net charge, and the tones of a long run there
     zero = pump.zero_charge(env, cvar, icp)
     amplitude = abs(zero["tone"])
     spur = pump.spur_dbc(kvco, amplitude, bench.FREF)
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    tones = pump.tones_at_zero_charge(env, cvar, zero["source"]) if seed in TONE_SEEDS else None
 
     # Static offset and its parts. The detector's part is its own width error between
     # the inner input nodes and the switch gates, the edge part the difference of its
@@ -112,11 +160,15 @@ def main():
     part_leak = leak * TREF / up_share
 
     for vtune, up, down in zip(MISMATCH_POINTS, iup, idn):
-        label = f"{vtune:.3f}".replace(".", "")
-        label = label[:-1] if label.endswith("0") else label
-        print(f"iup_ua_{label} = {up * 1e6:.3f}")
-        print(f"idn_ua_{label} = {down * 1e6:.3f}")
+        print(f"iup_ua_{label(vtune)} = {up * 1e6:.3f}")
+        print(f"idn_ua_{label(vtune)} = {down * 1e6:.3f}")
     print(f"mismatch_worst_vtune_v = {MISMATCH_POINTS[worst]:.3f}")
+    print(f"held_swing_pct = {swing * 100:.4f}")
+    for vtune, (crossover, margin) in zip(SERVO_POINTS, margins):
+        print(f"servo_crossover_mhz_{label(vtune)} = {crossover / 1e6:.3f}")
+        print(f"servo_margin_deg_{label(vtune)} = {margin:.2f}")
+    print(f"servo_worst_vtune_v = {SERVO_POINTS[weakest]:.3f}")
+    print(f"servo_crossover_mhz = {margins[weakest][0] / 1e6:.3f}")
     print(f"band = {band}")
     print(f"f_operating_ghz = {f_mid / 1e9:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
@@ -136,8 +188,17 @@ def main():
     print(f"offset_edge_ps = {part_edge * 1e12:.2f}")
     print(f"offset_switching_ps = {part_switching * 1e12:.2f}")
     print(f"offset_leak_ps = {part_leak * 1e12:.3f}")
+    if tones is None:
+        print(f"long run for tones below fref not made in sample {seed}, only in sample "
+              f"{TONE_SEEDS[1]} and with nominal devices")
+    else:
+        print(f"tone_fref_mv = {tones['fref'] * 1e3:.5f}")
+        print(f"tone_below_mv = {tones['below'] * 1e3:.5f}")
+        print(f"tone_below_mhz = {tones['below_hz'] / 1e6:.2f}")
+        print(f"tone_below_db = {pump.tone_db(tones['below'], amplitude):.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"mismatch_pct = {mismatch:.3f}")
+    print(f"servo_margin_deg = {margins[weakest][1]:.2f}")
     # this process and every ngspice run it waited for
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")

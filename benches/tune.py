@@ -167,12 +167,25 @@ def report_soa(runs):
     print(f"soa devices: {operating_area.summary(every)}")
 
 
+def report_window(window):
+    """The lock window's edges, with and without the trip allowance."""
+    inner, outer = window.inward(), window.outward()
+    print(f"window_low_v = {window.low:.4f}")
+    print(f"window_high_v = {window.high:.4f}")
+    print(f"window_sigma_low_mv = {window.sigma_low * 1e3:.3f}")
+    print(f"window_sigma_high_mv = {window.sigma_high * 1e3:.3f}")
+    print(f"window_allowance_sigmas = {characterise.ALLOWANCE}")
+    print(f"window_inner_low_v = {inner[0]:.4f}")
+    print(f"window_inner_high_v = {inner[1]:.4f}")
+    print(f"window_outer_low_v = {outer[0]:.4f}")
+    print(f"window_outer_high_v = {outer[1]:.4f}")
+
+
 def main_soa(env):
-    low, high = characterise.lock_window(env)
-    case = (SOA_BAND, high, +1, None, None)
+    window = characterise.lock_window(env)
+    case = (SOA_BAND, window.outward()[1], +1, None, None)
     run = measure_run(env, *case[:3], soa=True)
-    print(f"window_low_v = {low:.4f}")
-    print(f"window_high_v = {high:.4f}")
+    report_window(window)
     report_soa([(case, run)])
     print(f"cpu_s = {run['cpu']:.1f}")
     return 0
@@ -202,49 +215,60 @@ def main():
         return main_soa(env)
     if ONLY:
         raise ValueError(f"TUNE_ONLY={ONLY!r} is not a part of this bench (soa)")
-    low, high = characterise.lock_window(env)
+    window = characterise.lock_window(env)
+    low, high = window
+    inner, outer = window.inward(), window.outward()
     floor, ceiling = measure.COMPLIANCE
     record = (floor, fit.MID, ceiling)
-    if len({round(v, 4) for v in (low, high, *record)}) != 5:
-        raise ValueError(f"a window edge ({low:.4f}, {high:.4f} V) falls on a record point")
+    points = (outer[0], low, inner[0], inner[1], high, outer[1], *record)
+    if len({round(v, 4) for v in points}) != len(points):
+        raise ValueError(f"a window edge ({', '.join(f'{v:.4f}' for v in points[:6])} V) "
+                         "falls on another or on a record point")
 
-    # both starts at the window's edges, the + start alone at the compliance limits and
-    # the preset vtune
+    # both starts at the window's edges, the + start alone at the edges with the trip
+    # allowance, the compliance limits and the preset vtune
     cases = [(band, vtune, sign) for band in BANDS for vtune in (low, high) for sign in SIGNS]
-    cases += [(band, vtune, +1) for band in BANDS for vtune in record]
+    cases += [(band, vtune, +1) for band in BANDS for vtune in (*inner, *record)]
 
     # a few single-thread ngspice runs side by side, each in its own folder
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         done = pool.map(lambda case: measure_run(env, *case), cases)
         runs = dict(zip(cases, done))
 
-        # drift over temperature and pushing by the supply, in the band that holds
-        # 2.6 GHz at the preset vtune
+        # drift over temperature and pushing by the supply in the band that holds 2.6 GHz
+        # at the preset vtune, and that band at the edges moved outward by the allowance
         held = min(BANDS, key=lambda band: abs(runs[band, fit.MID, +1]["f"] - TARGET))
         supplies = (env.vdd - PUSH, env.vdd + PUSH)
         options = [{"temp": temp} for temp in TEMPS] + [{"supply": vdd} for vdd in supplies]
         done = pool.map(lambda option: measure_run(env, held, fit.MID, +1, **option), options)
         held_runs = list(done)
         cold, hot, at_low, at_high = (run["f"] for run in held_runs)
+        done = pool.map(lambda vtune: measure_run(env, held, vtune, +1), outer)
+        runs |= {(held, vtune, +1): run for vtune, run in zip(outer, done)}
 
         # operating-area check; the supply runs are left out, because vdd plus 60 mV
         # lies beyond the specification at fast
         swings = {(*case, None, None): run["swing"] for case, run in runs.items()}
         for temp, run in zip(TEMPS, held_runs):
             swings[held, fit.MID, +1, temp, None] = run["swing"]
-        checked = soa_cases(swings, high)
+        checked = soa_cases(swings, outer[1])
         done = pool.map(lambda case: measure_run(env, *case, soa=True), checked)
         soa_runs = list(zip(checked, done))
 
     def frequency(band, vtune):
         return runs[band, vtune, +1]["f"]
 
-    # window figures from the + start; the - start must agree on the mode
-    inside = [(frequency(band, low), frequency(band, high)) for band in BANDS]
-    overlap, pair = measure.band_overlap(inside)
-    fmin, fmax = measure.range_covered(inside)
-    sequence_ok = all(runs[band, vtune, sign]["leads"]
-                      for band in BANDS for vtune in (low, high) for sign in SIGNS)
+    # Range and overlap are read at the edges moved inward by the allowance and the held
+    # band's room at the edges moved outward, each the worse side of a comparator's trip.
+    # The - start must agree on the mode.
+    bands_inner = [(frequency(band, inner[0]), frequency(band, inner[1])) for band in BANDS]
+    overlap, pair = measure.band_overlap(bands_inner)
+    fmin, fmax = measure.range_covered(bands_inner)
+    bands_nominal = [(frequency(band, low), frequency(band, high)) for band in BANDS]
+    overlap_nominal, _ = measure.band_overlap(bands_nominal)
+    fmin_nominal, fmax_nominal = measure.range_covered(bands_nominal)
+    edges = (low, high, *inner, *outer)
+    sequence_ok = all(run["leads"] for (_, vtune, _), run in runs.items() if vtune in edges)
     detector_ok = all(run["seq"] == run["leads"] for run in runs.values())
 
     compliance = [(frequency(band, floor), frequency(band, ceiling)) for band in BANDS]
@@ -254,14 +278,16 @@ def main():
     centres = [frequency(band, fit.MID) for band in BANDS]
     left = search_left(centres)
     drift = hot - cold
-    room = measure.held_room(*(frequency(held, v) for v in (floor, low, high, ceiling)))
+    room = measure.held_room(*(frequency(held, v) for v in (floor, *outer, ceiling)))
+    room_nominal = measure.held_room(*(frequency(held, v) for v in (floor, low, high, ceiling)))
 
-    print(f"window_low_v = {low:.4f}")
-    print(f"window_high_v = {high:.4f}")
+    report_window(window)
     for band in BANDS:
         print(f"band{band}_f025_ghz = {frequency(band, floor) / 1e9:.5f}")
         print(f"band{band}_flow_ghz = {frequency(band, low) / 1e9:.5f}")
+        print(f"band{band}_flow_inner_ghz = {frequency(band, inner[0]) / 1e9:.5f}")
         print(f"band{band}_f045_ghz = {frequency(band, fit.MID) / 1e9:.5f}")
+        print(f"band{band}_fhigh_inner_ghz = {frequency(band, inner[1]) / 1e9:.5f}")
         print(f"band{band}_fhigh_ghz = {frequency(band, high) / 1e9:.5f}")
         print(f"band{band}_f090_ghz = {frequency(band, ceiling) / 1e9:.5f}")
         kvco = (frequency(band, high) - frequency(band, low)) / (high - low)
@@ -278,12 +304,18 @@ def main():
     print(f"band_step_max_mhz = {np.diff(centres).max() / 1e6:.3f}")
     print(f"search_left_mhz = {left / 1e6:.3f}")
     print(f"drift_band = {held}")
+    print(f"drift_band_flow_outer_ghz = {frequency(held, outer[0]) / 1e9:.5f}")
+    print(f"drift_band_fhigh_outer_ghz = {frequency(held, outer[1]) / 1e9:.5f}")
     print(f"drift_mhz = {drift / 1e6:.3f}")
+    print(f"drift_room_nominal_mhz = {room_nominal / 1e6:.3f}")
     print(f"drift_room_mhz = {room / 1e6:.3f}")
     print(f"drift_margin_mhz = {(room - abs(drift)) / 1e6:.3f}")
     print(f"pushing_f_low_ghz = {at_low / 1e9:.5f}")
     print(f"pushing_f_high_ghz = {at_high / 1e9:.5f}")
     print(f"pushing_mhz_per_v = {measure.pushing(supplies, (at_low, at_high)) / 1e6:.2f}")
+    print(f"fmin_nominal_ghz = {fmin_nominal / 1e9:.5f}")
+    print(f"fmax_nominal_ghz = {fmax_nominal / 1e9:.5f}")
+    print(f"overlap_nominal_mhz = {overlap_nominal / 1e6:.3f}")
     print(f"fmin_ghz = {fmin / 1e9:.5f}")
     print(f"fmax_ghz = {fmax / 1e9:.5f}")
     print(f"overlap_mhz = {overlap / 1e6:.3f}")

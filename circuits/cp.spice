@@ -89,12 +89,15 @@ XSur  xr    vss    xp   vdd  sg13_lv_pmos  w=0.7u  l=0.13u  ng=1
 XSdr  xr    vdd    xn   vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
 XNr   xn    nbias  vss  vss  sg13_lv_nmos  w=10u  l=3u  ng=1
 
+* The pump bench breaks the servo's loop at this source to read its loop gain.
+Vservo xr    xrg   0
+
 * rail-to-rail transconductor with both pairs summed into one output
 XA2tn  a2tn  nb    vss  vss  sg13_lv_nmos  w=4u  l=1u  ng=2
 XA2tp  a2tp  pb    vdd  vdd  sg13_lv_pmos  w=8u  l=1u  ng=2
-XA2n1  a21   xr    a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+XA2n1  a21   xrg   a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 XA2n2  a22   out   a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
-XA2p1  b21   xr    a2tp vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=1
+XA2p1  b21   xrg   a2tp vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=1
 XA2p2  b22   out   a2tp vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=1
 XA2d1  a21   a21   vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1
 XA2d2  a22   a22   vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1
@@ -107,6 +110,15 @@ XA2o2  nbias b21   vss  vss  sg13_lv_nmos  w=2u  l=0.5u  ng=1
 
 * sets the servo's dominant pole
 XCn   nbias  vss  cap_cmim  w=58u  l=58u
+
+* Without these the replica's gain of about 60 left its own pole near 15 MHz
+* inside the crossover, and the servo crossed over at 20 to 50 MHz with 10 deg of
+* margin or less. Above the zero of Rz and Cc, near 0.8 MHz, Rz ties nbias to the
+* replica node and lowers that gain, so nbias stays the one pole through the
+* crossover of 3 to 23 MHz. Cc's bottom plate sits on nz, away from the replica
+* node.
+XRz   nbias  nz    vss  rppd  w=0.5u  l=100u
+XCc   xr     nz    cap_cmim  w=50u  l=50u
 
 * ------------------------------------------------------------------------------
 * Dummy branch follower

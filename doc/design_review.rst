@@ -674,8 +674,8 @@ given with the run that covers it.
 A review of the drawn core read its layout script and the kit's LEF and found
 five faults that the capacitance-only extraction cannot show. They are named Z1
 to Z5 as in that review (its section 7). Table 10.1 gives each with its failing
-case, the fix and the run or test that covers it. The review's Z6 to Z11 are
-taken up by later work.
+case, the fix and the run or test that covers it. Z10 and Z11 are in section
+11, and Z6 to Z9 are taken up by later work.
 
 .. list-table:: Table 10.1  Findings Z1 to Z5
    :header-rows: 1
@@ -757,3 +757,50 @@ taken up by later work.
        check at every corner on band 7 at the window's edge, band 7 at 0.90 V
        and its run of largest swing, and counts its warnings (0 at every
        corner).
+
+11. Findings on the pump's servo and the lock window
+=====================================================
+
+A read of the analog blocks outside the core, with short simulations of its
+own, found two faults that the rows could not see. They are named Z10 and Z11
+as in that review (its section 7). Table 11.1 gives each with its failing case,
+the fix and the run that covers it.
+
+.. list-table:: Table 11.1  Findings Z10 and Z11
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Z10
+     - The DN servo had two high-impedance nodes, nbias and the replica node
+       xr, and crossed over past xr's pole with 10 deg of margin or less
+       (-4.25 deg at slow_cold). PFD, pump and filter at zero net charge with
+       vtune at 0.50 V at slow_cold held a limit cycle of 2.26 mV at 29.7 MHz
+       on vtune, 27.8 dB above the tone at fref.
+     - serious
+     - 52 kohm in series with 3.75 pF from nbias to xr, so that nbias stays
+       the one pole through crossover: 66 to 75 deg of margin at every corner
+       and crossing over vtune 0.25 to 0.90 V. pump_mismatch from currents
+       held for 1 us, and the pump bench reads the largest tone below fref
+       (failure notes, 6.13).
+     - Project row pump_servo (Middlebrook loop gain at four vtunes, at least
+       45 deg), the pump bench at the crossings, and make servo-case
+       CORNER=slow_cold VTUNE=0.50 (-44.2 dB after).
+   * - Z11
+     - The window comparators were near-minimum StrongARMs. Under 16
+       mismatch samples at slow their trips spread 8.8 mV sigma on the high
+       side and 6.2 mV on the low side (8 samples gave the review 13.3 mV),
+       which at 3 sigma would take the smallest overlap at slow under 10 MHz.
+     - serious
+     - A static preamplifier in front of each StrongARM and wider ladder
+       resistors: trip sigma 1.17 and 1.81 mV at slow. The window's edges come
+       from the comparators' trip run at each corner, and the range rows take
+       a 3 sigma allowance from the sampled record, inward for range and
+       overlap and outward for the held band's room (failure notes, 6.14).
+     - make window-samples (16 samples at every corner and crossing) and the
+       tune bench's range rows with the allowance (band_overlap 11.41 MHz at
+       slow against 10 MHz).

@@ -964,6 +964,225 @@ times, which centres the range on 2 MHz. The model bench then gave 1.727 to
 and the pump bench at fast 4.10 % UP/DN mismatch and a -83.1 dBc spur at worst
 over its 4 samples (signoff sim of the model and pump benches, extracted core).
 
+
+6.13 DN servo oscillated at slow and cold
+-----------------------------------------
+
+The pump's DN servo (replica XPr/XSur/XSdr/XNr, transconductor A2, XCn on nbias)
+crossed over at 20 to 50 MHz with 10 deg of phase margin or less at vtune 0.45 V,
+and with -4.25 deg at slow_cold. The PFD, pump and filter at zero net charge with
+vtune at 0.50 V at slow_cold settled into a limit cycle of 2.26 mV at 29.7 MHz on
+vtune against 0.092 mV at fref, and with UP or DN held on the DN current swung by
+26 to 40 % peak to peak at every corner and crossing but fast_hot. The rows could
+not see it, because the pump's currents came from operating points, which find
+the unstable equilibrium, and its ripple from six reference cycles read at fref.
+
+The servo's loop has two high-impedance nodes. nbias carries XCn's 5 pF and the
+DN source's gate, which puts A2's pole near 130 kHz with a gain of about 22, and
+the replica node xr has a gain of about 60 with its own pole near 15 MHz. With
+55 to 72 dB of loop gain the crossover lay well past that second pole.
+
+A 52 kohm rppd (XRz, 0.5 by 100 um) in series with a 3.75 pF cap_cmim (XCc,
+50 um) now runs from nbias to xr. Above their zero, near 0.8 MHz, the branch ties
+nbias to the replica node and lowers the replica's gain, so nbias stays the one
+pole through crossover. Branches of 40 to 80 um capacitors with 0 to 200 um of
+resistor were swept first at tt and slow_cold in ac runs of the pump alone: a
+capacitor alone left the margin negative, and 20 um of resistor gave 18 to 53 deg.
+Isolating the DN source's gate and XCn behind a resistor pushed the crossover to
+130 to 230 MHz and was dropped.
+
+The pump bench now reads the servo's loop gain from Middlebrook's two injections
+at a zero-volt source (Vservo) between xr and A2's inputs, with both switch pairs
+on the dummy, at vtune 0.25, 0.45, 0.70 and 0.90 V, and prints the smallest phase
+margin (project row pump_servo, at least 45 deg, 4 samples). Its currents are the
+means over 1 us of transient runs with the switch held on, started by a 20 mV
+step of vtune 10 ns in, so that the servo settles from a disturbance. A long
+ripple run at the offset of zero net charge is read over 82 whole reference
+periods for the largest tone below fref (Hann window, two bins clear of zero and
+of fref). The block bench steps out by 20 mV with DN held on and reads xr's
+overshoot and the ringing left 280 ns later.
+
+The figures below are from signoff sim of the pump bench with nominal devices
+(--samples 0) at each corner, on the merged extraction of the core of commit
+f8e09f9 with every block but the pump at that commit. Before is the former pump
+with only Vservo added, which changes no node's voltage.
+
+=========  =============  ============  ===============
+corner     margin before  margin after  crossover after
+=========  =============  ============  ===============
+tt         4.12 deg       70.48 deg     6.14 MHz
+slow       4.29           73.94         4.87
+fast       3.65           66.02         12.01
+slow_cold  -4.25          74.52         6.33
+fast_hot   9.82           66.50         6.68
+slow_bcs   2.39           71.59         5.48
+fast_wcs   4.88           68.02         10.79
+=========  =============  ============  ===============
+
+Each margin is the smallest over the four vtunes, at 0.45 V before at every corner
+and at 0.70 or 0.90 V after. The largest crossover after is 22.8 MHz (fast,
+0.45 V, an ac sweep of the pump alone at eight vtunes). The largest tone below
+fref on vtune in the long run is given below.
+
+=========  ============================  ============================
+corner     largest tone below fref,      the same, after
+           before (mV, MHz, dB)          (mV, MHz, dB)
+=========  ============================  ============================
+tt         0.0135, 27.1, -10.0           0.0183, 40.6, -9.9
+slow       0.0086, 40.6, -19.4           0.0243, 40.6, -12.1
+fast       0.0017, 3.2, -22.5            0.0021, 2.0, -23.5
+slow_cold  1.161, 32.8, +23.8            0.0276, 40.6, -10.4
+fast_hot   0.0170, 40.6, -8.0            0.0142, 40.6, -12.5
+slow_bcs   0.0089, 3.5, -19.0            0.0331, 4.0, -9.3
+fast_wcs   0.0095, 40.6, -8.8            0.0184, 40.6, -5.7
+=========  ============================  ============================
+
+The dB figures are against the tone at fref of the short runs at zero net charge
+(ripple_fref_mv, which sets the spur). The review's case (make servo-case
+CORNER=slow_cold VTUNE=0.50) gave 2.26 mV at 29.73 MHz, +27.8 dB, before and
+0.00067 mV at 40.6 MHz, -44.2 dB, after. The held currents swung by 26.5 to 39.6 %
+of their mean before (1.9 % at fast_hot) and by 0.16 to 0.60 % after. With UP/DN
+mismatch from the held runs, pump_mismatch reads 4.055, 3.581 and 4.456 % over 4
+samples at tt, slow and fast (signoff sim with samples, -j 1), against 4.12, 3.71
+and 4.48 % from operating points in CI's run of commit 5fdf231, and the servo row
+70.33, 73.24 and 66.03 deg. With nominal devices the mismatch is 0.27 to 0.53 %
+at the corners and crossings after. Before, the held runs gave 0.39 to 1.11 %,
+where the operating points had given 0.46 and 0.41 % at tt and slow_cold, because
+the limit cycle moved the mean DN current.
+
+The spur at nominal moved from -83.35/-78.40/-89.14 to -80.83/-76.73/-86.40 dBc at
+tt/slow/fast, and the samples' worst is -77.36/-73.72/-82.28 dBc. The pump's
+pulses and peak-to-peak ripple are unchanged (2.90 and 2.89 mV at tt), and the
+tone at fref is the small remainder of the UP and DN pulses' cancellation, so it
+moves with the static offset (23.24 to 20.91 ps at tt). The block bench's step
+(ampquadlo.runs.block, benches/blocks/cp.sp) overshot by 86.7 and 95.8 % with 38.1
+and 34.2 mV of ringing left at tt and slow before, and by -0.42 and -0.57 % with
+0.15 and 0.21 mV after. The block bench at slow_cold fails to converge at its
+operating points, with the former deck and pump as well.
+
+The fault pump_replica_short still gives 57.4 % mismatch at tt (nominal devices),
+with the patch made again on the new netlist.
+
+Two effects of the simulator showed in the long run first. The reference's
+source line rounds its period to six digits, 7.7 fs a cycle off half the divider
+clock's period, and over a microsecond the sliding time steps moved the divider's
+edge by 2 to 6 ps against the reference, which put a tone near 2 MHz on vtune as
+large as the one at fref. The divider's clock now takes exactly half the period
+that the reference's line states. The long run uses 200 ps steps with
+reltol=1e-4, since the default reltol at those steps gave a tone at fref five
+times that of the short runs at slow_cold. What remains is a floor of 0.002 to
+0.033 mV, mostly at fref/2 (40.6 MHz), within 2 dB of the fref tone at fast in
+one sample (0.020 mV at 5.6 MHz against 0.025 mV), where that tone is smallest.
+
+The pump bench's CPU is 173 to 222 s a nominal run and 183 to 215 s a sample
+(three runs side by side), against 68 to 83 s in CI's run of commit 5fdf231. The
+long run takes 119 to 129 s of it, the held runs 7 to 8 s and the loop gain 1 s. The
+long run is therefore made with nominal devices and in the first of the four
+mismatch samples only, while the loop gain that pump_servo judges is read in every
+sample. The other samples print a line that says so.
+
+6.14 Window comparators' offset beyond the range rows' margin
+-------------------------------------------------------------
+
+Every range row took the lock window from the ladder taps at an operating point,
+while the window that the logic applies is set by vt_preset's two StrongARM
+comparators, a 1u/0.26u NMOS input pair on the high side and a 2u/0.26u PMOS pair
+on the low side. The window bench (benches/window.py, a slow vtune ramp past each
+tap at 0.5 mV a reference cycle) under 16 mismatch samples, seeds 1 to 16, gave
+the spreads below for those comparators (make window-samples
+WINDOW_CORNERS="slow tt fast", schematic of vt_preset, 40 mV ramp with a 30 ns
+hold, fast run with Gear's rule after the trapezoidal rule stopped on one
+sample). The first eight seeds alone gave 10.3 mV sigma on the high side and
+3.2 mV on the low side at slow, so eight samples say little about the spread.
+
+====================================  ===============  ===============  ===============
+former comparators                    tt               slow             fast
+====================================  ===============  ===============  ===============
+low: offset from tap, mean / sigma    +4.15 / 6.51 mV  +3.21 / 6.21 mV  +4.22 / 6.52 mV
+high: offset from tap, mean / sigma   +4.23 / 8.27 mV  +4.37 / 8.82 mV  +4.09 / 8.86 mV
+high: offset range over 16 samples    -13.6 to +14.8   -15.8 to +15.4   -16.6 to +14.9
+taps' own sigma (ladder resistors)    1.1 mV           1.0 mV           1.1 mV
+====================================  ===============  ===============  ===============
+
+A 3 sigma trip at each edge at slow moves the window in by 17 and 26 mV, some
+10 MHz of the smallest overlap at about 230 MHz/V (an estimate from the tune
+bench's slopes), against 13.25 MHz with 10 MHz asked.
+
+PMOS StrongARMs with 8 um2 input pairs and longer latches, tried first, kicked
+the low and high taps by 33 and 17 mV peak to peak each cycle and vtune by
+336 uV, and still spread by 6.9 and 3.7 mV sigma at slow (16 samples). Each
+comparator now has a static preamplifier in front of
+a small StrongARM, as the monitor's comparator has: an NMOS pair of 48u/1u on the
+high side and a PMOS pair of 24u/1u on the low side, each in weak or moderate
+inversion on a resistor tail, with resistor loads for a gain of about 5 and 7
+(read at slow from a 10 mV shift of a StrongARM input device), gated by en with
+the ladder. The ladder's resistors are 1 um wide, which halved the taps'
+spread. The final comparators give the spreads below (make window-samples, 16
+samples at each corner, schematic, ampquadlo/data/window_trip.json). The trip
+sigma is that of the trip voltage itself, tap included, and is the one the
+range rows take.
+
+================  ===================  ===================  =====================
+corner            low: offset mean /   high: offset mean /  trip sigma low / high
+                  sigma (mV)           sigma (mV)           (mV)
+================  ===================  ===================  =====================
+tt                -0.59 / 0.85         +0.56 / 1.25         1.06 / 1.63
+slow              -0.66 / 1.04         +0.67 / 1.43         1.17 / 1.81
+fast              -0.58 / 0.81         +0.47 / 1.17         0.96 / 1.57
+slow_cold         -0.49 / 0.73         +0.56 / 1.24         0.94 / 1.62
+fast_hot          -0.64 / 1.39         +0.80 / 1.79         1.53 / 2.14
+slow_bcs          -0.46 / 1.07         +0.50 / 1.46         1.22 / 1.83
+fast_wcs          -0.69 / 0.75         +0.53 / 1.09         0.97 / 1.47
+================  ===================  ===================  =====================
+
+The block bench (benches/blocks/vt_preset.sp, nominal devices) gives the
+figures below for the former and the final comparators. The clock-to-output is
+from vt_preset's clk falling, where evaluation starts, to the output with 5 fF,
+10 mV past the tap. On the deciding cycle of the window bench's ramp, under
+0.5 mV past the trip, it is 0.69 to 0.86 ns at slow, 0.33 to 0.51 ns at fast
+and 1.29 ns at most at slow_cold over the samples.
+
+=================================================  ==================  ==================
+figure, former / final                             slow                fast
+=================================================  ==================  ==================
+clock-to-output at 10 mV, worst edge (ns)          0.79 / 0.71         0.38 / 0.35
+kick on the low tap, peak to peak (mV)             3.2 / 3.0           5.5 / 5.2
+kick on the high tap, peak to peak (mV)            1.4 / 4.1           2.5 / 8.0
+kick on vtf, peak to peak (mV)                     0.76 / 1.44         1.06 / 2.12
+ripple on vtune after the preset (uV)              22.8 / 27.5         27.5 / 35.9
+preset's error from the middle tap (mV)            1.61 / 1.94         4.39 / 4.97
+static current, ladder and preamplifiers (uA)      8.5 / 41.2          11.9 / 56.8
+current added by clocking (uA)                     3.6 / 6.9           4.1 / 8.2
+=================================================  ==================  ==================
+
+The block thus draws about 33 uA more at slow and 45 uA more at fast, under
+0.06 mW. Reversing the ramp at slow moved the trips by 0.35 and 0.15 mV, within
+the ramp's step. The trip point of each comparator is now read at every corner
+from a run of the comparators on the slow ramp, in place of the taps' operating
+point, and the tune bench, the fit and the lock points take the window from it.
+The tune bench reads range_low and range_high with each edge moved inward by 3
+sigma of its trip, band_overlap with both moved inward, and held_band_drift's
+room with both moved outward, the sigma read from the trip record for that
+corner. The record holds a digest of vt_preset's devices, and the tune bench
+refuses it once they change, until make window-samples runs again.
+
+At slow on the current drawing of the core (signoff sim signoff/ampquadlo.toml
+tune --corner slow, on make merged's extraction that signoff matched against
+commit 88367a1's schematic) the window is 0.2853 to 0.5719 V, 0.2888 to
+0.5664 V moved inward and 0.2818 to 0.5773 V moved outward. The allowance costs
+the smallest overlap, bands 5 and 6, 1.84 MHz (13.25 to 11.41 MHz), range_high
+1.19 MHz and the held band's room 0.67 MHz.
+
+================  =====================  ======================  ===============
+row               without the allowance  with the allowance      limit
+================  =====================  ======================  ===============
+range_low         2.32305 GHz            2.32359 GHz             at most 2.54
+range_high        2.72222 GHz            2.72103 GHz             at least 2.67
+band_overlap      13.253 MHz             11.413 MHz              at least 10
+held_band_drift   4.513 MHz              3.843 MHz               at least 0
+================  =====================  ======================  ===============
+
+
 7. Benches
 ==========
 

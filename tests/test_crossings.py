@@ -139,3 +139,47 @@ def test_cpu_prefers_the_whole_bench():
     assert crossings.cpu_seconds({"cpu_s": 106.4, "bench_cpu_s": 135.7}) == 135.7
     assert crossings.cpu_seconds({"cpu_s": 18.6}) == 18.6
     assert crossings.cpu_seconds({}) is None
+
+
+# ------------------------------------------------------------------------------
+# Pending rows
+# ------------------------------------------------------------------------------
+
+def pending_file(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_pending_rows_of_one_configuration(tmp_path):
+    path = pending_file(tmp_path, "swing  not met after three attempts\n"
+                        "ampquadlo:spec:wide_low  the bank is not built\n"
+                        "qvco_core:spec:wide_reach  the bank is not built\n"
+                        "ampquadlo:drc  a check that is not a row\n")
+    assert spice.pending_rows("ampquadlo", path) == {"wide_low": "the bank is not built"}
+    assert spice.pending_rows("qvco_core", path) == {"wide_reach": "the bank is not built"}
+
+
+@pytest.mark.parametrize("text", ["ampquadlo:spec:wide_low\n", "ampquadlo:spec:wide_low  not built\n"])
+def test_pending_row_without_reason_fails(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        spice.pending_rows("ampquadlo", pending_file(tmp_path, text))
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(OSError):
+        spice.pending_rows("ampquadlo", tmp_path / "absent")
+
+
+def test_pending_row_is_printed_and_not_judged(tmp_path, config, capsys):
+    config.write_text(config.read_text() + '\n[[spec]]\nname   = "wide_low"\n'
+                      'figure = "tune.wide_fmin_ghz"\nmax    = 2.305\n')
+    write_runs(tmp_path / "runs", GOOD)
+    arguments = ["--runs", str(tmp_path / "runs"), "--config", str(config), "--pending"]
+    empty = pending_file(tmp_path, "")
+    assert crossings.main(arguments + [str(empty)]) == 1
+    assert "wide_fmin_ghz" in capsys.readouterr().out
+    listed = pending_file(tmp_path, "ampquadlo:spec:wide_low  the bank is not built\n")
+    assert crossings.main(arguments + [str(listed)]) == 0
+    out = capsys.readouterr().out
+    assert "pending  the bank is not built" in out and "every figure met" in out

@@ -107,3 +107,17 @@ def test_rows_follow_their_includes():
     rows = list(datasheet.load_rows(datasheet.spice.ROOT / "signoff/ampquadlo.toml"))
     assert rows.index("range_low") < rows.index("held_band_drift")
     assert "pump_mismatch" in rows
+
+
+# ------------------------------------------------------------------------------
+# Rows with no value
+# ------------------------------------------------------------------------------
+
+def test_row_without_value_says_whether_it_is_pending():
+    rows = {"spur": UPPER, "range_high": LOWER}
+    values = {("range_high", "tt"): [2.80]}
+    lines = datasheet.electrical(rows, values, {"spur": "the mode is not built yet"})
+    assert lines[0][2:5] == ["pending", "", ""]
+    assert lines[1][2] == "2.8"
+    lines = datasheet.electrical(rows, values, {})
+    assert lines[0][2] == "not run"

@@ -7,7 +7,7 @@ import dataclasses
 
 import numpy as np
 
-from ampquadlo.measurement import measure, trim
+from ampquadlo.measurement import measure, trim, window
 from ampquadlo.runs import bench, spice
 
 TRIM_MID = 16
@@ -479,35 +479,141 @@ PRESET_STOP = 5e-6
 
 
 def window_edges(found, vdd):
-    """Lock window (low, high) from the taps that the window run printed, V."""
+    """Lock window (low, high) from a run's two edges, V."""
     missing = [key for key in ("low", "high") if key not in found]
     if missing:
         raise spice.SimulationError(f"the window run printed no {' or '.join(missing)}")
     low, high = float(found["low"]), float(found["high"])
     if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high < vdd):
-        raise spice.SimulationError(f"window taps {low:.4f} and {high:.4f} V do not lie "
+        raise spice.SimulationError(f"window edges {low:.4f} and {high:.4f} V do not lie "
                                     f"in order between 0 and {vdd:.3f} V")
     return low, high
 
 
-def lock_window(env):
-    """vtune span in which the logic accepts a lock: vt_preset's comparator taps at
-    this corner, from an operating point with the ladder enabled and preset low."""
-    folder = env.folder / "window"
-    deck = bench.head(env, "lock window taps") + """
-Vdd      vdd    0  {vdd}
-Vtune    vtune  0  0.45
-Xpreset  vdd 0 vtune 0 0 vt_low vt_high vdd  vt_preset
+# Each comparator sees vtune pass its own tap at 0.5 mV a reference cycle, from 30 mV on
+# one side to 30 mV on the other, so a trip is read to within 0.25 mV wherever the tap sits.
+# At slow a 50 ps step read both trips within 0.02 mV of a 20 ps step.
+TRIP_SPAN = 30e-3
+TRIP_STEP = 0.5e-3
+TRIP_MAX_STEP = 50e-12
+# Once clocked, the input pairs hold less channel charge on average than at the operating
+# point, so the taps and vtf start some 10 mV low. vtf recovers through its own 200 ns
+# low-pass, so the ramp starts three of those later, and the trips are read from one more
+# on, once vtf follows the ramp.
+TRIP_CLOCK = 2e-9
+TRIP_HOLD = 600e-9
+TRIP_LAG = 200e-9
+TRIP_RAMP = 2 * TRIP_SPAN / TRIP_STEP / bench.FREF
+# The range rows are judged with each edge moved by this many sigmas of its sampled trip.
+ALLOWANCE = 3
+
+
+@dataclasses.dataclass(frozen=True)
+class Trip:
+    tap:    float    # ladder tap, V
+    trip:   float    # still vtune at which the decision changes, V
+    delay:  float    # reference's falling edge to the output on the deciding cycle, s
+
+
+@dataclasses.dataclass(frozen=True)
+class Window:
+    """Lock window (low, high) that the comparators apply, with the sampled sigma of
+    each edge. It unpacks and indexes as the pair of edges."""
+    low:         float    # V
+    high:        float
+    sigma_low:   float
+    sigma_high:  float
+
+    def __iter__(self):
+        return iter((self.low, self.high))
+
+    def __getitem__(self, index):
+        return (self.low, self.high)[index]
+
+    def __len__(self):
+        return 2
+
+    def inward(self, sigmas=ALLOWANCE):
+        """Edges moved toward the middle, where range and overlap are read."""
+        low, high = self.low + sigmas * self.sigma_low, self.high - sigmas * self.sigma_high
+        if not low < high:
+            raise ValueError(f"an allowance of {sigmas} sigma closes the window "
+                             f"({self.low:.4f} to {self.high:.4f} V)")
+        return low, high
+
+    def outward(self, sigmas=ALLOWANCE):
+        """Edges moved apart, where a lock eats most of the held band's room."""
+        return self.low - sigmas * self.sigma_low, self.high + sigmas * self.sigma_high
+
+
+def comparator_deck(env):
+    stop = TRIP_HOLD + TRIP_RAMP + 2 / bench.FREF
+    return bench.head(env, "window comparator trip points") + f"""
+Vdd      vdd    0  {{vdd}}
+{bench.reference(TRIP_CLOCK)}
+* vtune follows each comparator's own tap, rising through the high one and falling
+* through the low one, so that both outputs go high at the trip
+Vramp    ramp    0  pwl(0 {-TRIP_SPAN} {TRIP_HOLD:.6g} {-TRIP_SPAN} {TRIP_HOLD + TRIP_RAMP:.6g} {TRIP_SPAN})
+Bhigh    vthigh  0  v = v(xhigh.thigh) + v(ramp)
+Blow     vtlow   0  v = v(xlow.tlow) - v(ramp)
+Xhigh    vdd 0 vthigh 0 ref nc_low vt_high vdd  vt_preset
+Xlow     vdd 0 vtlow  0 ref vt_low nc_high vdd  vt_preset
+Chigh    vt_high  0  5f
+Clow     vt_low   0  5f
+.ic v(vt_high)=0 v(vt_low)=0 v(nc_low)=0 v(nc_high)=0
+
+* With the trapezoidal rule one of 16 samples of the former comparators at fast
+* stopped on a time step too small at a reference edge, and ran with Gear's.
+.option method=gear
+
 .control
-op
-let low = v(xpreset.tlow)
-echo "low = $&low"
-let high = v(xpreset.thigh)
-echo "high = $&high"
+tran 10p {stop:.6g} 0 {TRIP_MAX_STEP:.6g}
+write comparators.raw v(ref) v(xhigh.vtf) v(xhigh.thigh) v(vt_high) v(xlow.vtf) v(xlow.tlow) v(vt_low)
 .endc
 .end
 """
-    return window_edges(spice.figures(spice.run(deck, folder, name="window")), env.vdd)
+
+
+def comparator_trips(env):
+    """Trip point, tap and clock-to-output of each window comparator at this corner (and
+    sample), {side: Trip}, from one run on a slow vtune ramp."""
+    folder = env.folder / "comparators"
+    spice.run(comparator_deck(env), folder, name="comparators")
+    wave = spice.read_raw(folder / "comparators.raw")
+    ramp = (TRIP_HOLD + TRIP_LAG, TRIP_HOLD + TRIP_RAMP)
+    trips = {}
+    for side, instance, tap in (("low", "xlow", "tlow"), ("high", "xhigh", "thigh")):
+        names = ["time", "v(ref)", f"v({instance}.vtf)", f"v({instance}.{tap})", f"v(vt_{side})"]
+        missing = [name for name in names if name not in wave]
+        if missing:
+            raise spice.SimulationError(f"the comparator run wrote no {', '.join(missing)}")
+        t = wave["time"]
+        found = window.decisions(t, wave["v(ref)"], wave[f"v(vt_{side})"], env.vdd)
+        found = found.between(*ramp)
+        levels = window.period_means(t, wave[f"v({instance}.vtf)"], found.opens, found.closes)
+        taps = window.period_means(t, wave[f"v({instance}.{tap})"], found.opens, found.closes)
+        try:
+            trip, index = window.trip_point(levels, found.states, before=False)
+        except ValueError as error:
+            raise spice.SimulationError(f"{side} comparator: {error}") from None
+        delay = float(found.delays[index])
+        if not np.isfinite(delay):
+            raise spice.SimulationError(f"the {side} comparator's output did not move in the "
+                                        "low phase that it changed its decision in")
+        trips[side] = Trip(tap=float(0.5 * (taps[index - 1] + taps[index])), trip=trip,
+                           delay=delay)
+    window_edges({side: trips[side].tap for side in trips}, env.vdd)
+    window_edges({side: trips[side].trip for side in trips}, env.vdd)
+    return trips
+
+
+def lock_window(env, record=window.RECORD):
+    """vtune span in which the logic accepts a lock: the window comparators' trip points at
+    this corner with nominal devices, and each edge's sampled sigma from the trip record."""
+    trips = comparator_trips(env)
+    sigma = window.trip_sigma(env.corner, record)
+    return Window(low=trips["low"].trip, high=trips["high"].trip,
+                  sigma_low=sigma["low"], sigma_high=sigma["high"])
 
 
 # The comparators' low-pass loads vtune as a series R-C, so its admittance at any one

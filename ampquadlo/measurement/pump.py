@@ -1,8 +1,9 @@
 # ==============================================================================
-# pump.py   charge-pump currents, ripple tone and reference spur
+# pump.py   charge-pump currents, servo loop, tones and spur
 # ==============================================================================
 
 import concurrent.futures
+import re
 
 import numpy as np
 
@@ -31,6 +32,29 @@ STEP_MAX = 20e-12
 # past the last reference edge, long enough for the window's sample at the slow corner
 END_MARGIN = 2.5e-9
 
+# DN servo's loop gain
+SERVO_START = 1e3
+SERVO_STOP = 3e9
+SERVO_PER_DECADE = 40
+
+# Held currents. vtune steps by 20 mV as the run starts, so that the servo settles from
+# a disturbance and not from the operating point, which an unstable servo also has.
+HELD_STEP = 20e-3
+HELD_STEP_AT = 10e-9
+HELD_SETTLE = 0.5e-6
+HELD_AVERAGE = 1.0e-6
+HELD_STEP_MAX = 1e-9
+
+# Tone below fref. The long run settles for 16 reference periods and is read over the
+# next 82, just over 1 us, with 200 ps steps. With the default reltol those steps gave
+# a tone at fref five times that of the short runs at slow_cold, so it runs at 1e-4.
+TONE_SETTLE_CYCLES = 16
+TONE_PERIODS = 82
+TONE_STEP_MAX = 200e-12
+TONE_RELTOL = 1e-4
+TONE_GUARD_BINS = 2
+TONE_OVERSAMPLE = 8
+
 
 # ------------------------------------------------------------------------------
 # Pump currents
@@ -48,10 +72,17 @@ def currents_deck(env, vtune_values, code=ICP_CODE):
                       f"let current = {'' if up_on else '-'}i(Vtune)",
                       f'echo "{name}_{index} = $&current"',
                       "destroy all"]
+    return switched_deck(env, "charge pump UP and DN currents",
+                         "Vtune    vtune  0  0.575", steps, code)
+
+
+def switched_deck(env, title, source, steps, code):
+    """Deck of the pump with each switch pair's gate held by kit inverters from a DC level
+    (Vupon, Vdnon), vtune from the given source lines, and the given control steps."""
     icp0, icp1 = (bench.level(bit) for bit in code)
-    return bench.head(env, "charge pump UP and DN currents") + f"""
+    return bench.head(env, title) + f"""
 Vdd      vdd    0  {{vdd}}
-Vtune    vtune  0  0.575
+{source}
 
 * The pump is the first instance in every deck of the pump bench, so that a
 * sampled run draws the same pump mismatch in each of them.
@@ -108,6 +139,186 @@ def mismatch_pct(iup, idn):
     return float(mismatch[worst]), worst
 
 
+def held_deck(env, vtune_values, code=ICP_CODE):
+    """Transient deck that holds UP, then DN, on at each vtune, and writes the current
+    into vtune of each run."""
+    steps = []
+    stop = HELD_SETTLE + HELD_AVERAGE
+    for index, vtune in enumerate(vtune_values):
+        for name, up_on, dn_on in (("iup", 1, 0), ("idn", 0, 1)):
+            steps += [f"alter Vtune dc = {vtune:.5f}",
+                      f"alter Vupon dc = {env.vdd * up_on:.4f}",
+                      f"alter Vdnon dc = {env.vdd * dn_on:.4f}",
+                      f"tran 0.1n {stop:.4g} 0 {HELD_STEP_MAX:.3g}",
+                      f"let current = {'' if up_on else '-'}i(Vtune)",
+                      f"write {name}_{index}.raw current",
+                      "destroy all"]
+    source = (f"Vtune    vset   0  0.575\n"
+              f"Vstep    vtune  vset  pulse({-HELD_STEP:.4g} 0 {HELD_STEP_AT:.4g} 1n 1n 1 2)")
+    return switched_deck(env, "charge pump UP and DN currents held on", source, steps, code)
+
+
+def held_mean(t, i, start, stop):
+    """Mean and peak-to-peak of a current over [start, stop], A."""
+    t, i = measure._waveform(t, ("i", i))
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the record "
+                         f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate([[start], t[inside], [stop]])
+    iw = np.concatenate([[np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]])
+    return float(np.trapezoid(iw, tw) / (stop - start)), float(np.ptp(iw))
+
+
+def held_currents(env, vtune_values, code=ICP_CODE, folder=None):
+    """UP and DN currents at each vtune from transient runs with the switch held on,
+    averaged over HELD_AVERAGE after HELD_SETTLE, A, as (iup, idn, swing). swing is the
+    largest peak-to-peak of a current over its average's window, as a share of that
+    average; a servo in a limit cycle shows there."""
+    values = [float(v) for v in vtune_values]
+    if not values:
+        raise ValueError("no vtune values given")
+    folder = folder or env.folder / "held_currents"
+    spice.run(held_deck(env, values, code), folder, name="held")
+    found = {"iup": [], "idn": []}
+    swing = 0.0
+    for index, vtune in enumerate(values):
+        for name in ("iup", "idn"):
+            wave = spice.read_raw(folder / f"{name}_{index}.raw")
+            if "time" not in wave or "i(current)" not in wave:
+                raise spice.SimulationError(f"{name}_{index}.raw holds no current "
+                                            f"(vtune {vtune:.3f} V)")
+            mean, spread = held_mean(wave["time"], wave["i(current)"], HELD_SETTLE,
+                                     HELD_SETTLE + HELD_AVERAGE)
+            found[name].append(mean)
+            swing = max(swing, spread / abs(mean) if mean else np.inf)
+    return np.array(found["iup"]), np.array(found["idn"]), swing
+
+
+# ------------------------------------------------------------------------------
+# DN servo
+# ------------------------------------------------------------------------------
+
+def servo_deck(env, vtune_values, code=ICP_CODE):
+    """ac deck of the servo's loop, broken at the zero-volt source Vservo inside the pump
+    between the replica node xr and the amplifier's inputs, with both switch pairs on
+    the dummy. Each vtune gets a voltage injection in Vservo and a current injection
+    into the amplifier's side."""
+    steps = []
+    sweep = f"ac dec {SERVO_PER_DECADE} {SERVO_START:.4g} {SERVO_STOP:.4g}"
+    for index, vtune in enumerate(vtune_values):
+        steps += [f"alter Vtune dc = {vtune:.5f}",
+                  "alter @v.xcp.vservo[acmag] = 1",
+                  "alter @Iservo[acmag] = 0",
+                  sweep,
+                  "let driver = v(xcp.xr)",
+                  "let load = v(xcp.xrg)",
+                  f"write servo_v_{index}.raw driver load",
+                  "alter @v.xcp.vservo[acmag] = 0",
+                  "alter @Iservo[acmag] = 1",
+                  sweep,
+                  "let through = i(v.xcp.vservo)",
+                  f"write servo_i_{index}.raw through",
+                  "destroy all"]
+    icp0, icp1 = (bench.level(bit) for bit in code)
+    return bench.head(env, "charge pump DN servo loop gain") + f"""
+Vdd      vdd    0  {{vdd}}
+Vtune    vtune  0  0.575
+
+* pump first, as in every deck of the pump bench
+Xcp      vdd 0 0 vdd 0 vdd vtune vdd {icp0} {icp1}  cp
+Iservo   0  xcp.xrg  dc 0  ac 0
+
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def loop_gain(v_driver, v_load, i_through, i_injected=1.0):
+    """Loop gain T at a break, closed loop 1/(1 + T), from Middlebrook's two injections:
+    a voltage source in series, with v_driver and v_load on its two sides, and a current
+    i_injected into the load side with the source at zero, of which i_through comes from
+    the driver's side."""
+    v_driver, v_load, i_through = (np.asarray(x, dtype=complex)
+                                   for x in (v_driver, v_load, i_through))
+    if not v_driver.size or v_driver.shape != v_load.shape or v_load.shape != i_through.shape:
+        raise ValueError(f"injection results differ in length or are empty "
+                         f"({v_driver.size}, {v_load.size}, {i_through.size})")
+    if not (np.all(np.isfinite(v_driver)) and np.all(np.isfinite(v_load))
+            and np.all(np.isfinite(i_through))):
+        raise ValueError("injection results hold NaN or infinity")
+    if np.any(v_load == 0) or np.any(i_through + i_injected == 0):
+        raise ValueError("injection results hold a zero where a ratio is taken")
+    voltage = -v_driver / v_load
+    current = -i_through / (i_through + i_injected)
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def phase_margin(frequency, gain):
+    """Crossover frequency and phase margin (degrees) of a loop gain T whose closed loop
+    is 1/(1 + T). Where |T| crosses 1 more than once, the crossing of least margin."""
+    frequency = measure._vector(frequency, "frequency")
+    measure._increasing(frequency, "frequency", strict=True)
+    gain = np.asarray(gain, dtype=complex)
+    if gain.shape != frequency.shape:
+        raise ValueError(f"gain has {gain.size} points but frequency has {frequency.size}")
+    if frequency[0] <= 0 or not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise ValueError("frequency must be positive and gain finite and non-zero")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise ValueError(f"loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, "
+                         "not above 1")
+    if abs(phase[0]) >= 90:
+        raise ValueError(f"loop gain has a phase of {phase[0]:.1f} deg at {frequency[0]:.3g} "
+                         "Hz, so the loop is not negative feedback")
+    if magnitude[-1] >= 1:
+        raise ValueError(f"loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz")
+    above = magnitude >= 1
+    found = []
+    for k in np.flatnonzero(above[:-1] != above[1:]):
+        low, high = np.log(magnitude[k]), np.log(magnitude[k + 1])
+        share = low / (low - high)
+        log_f = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+        found.append((float(np.exp(log_f)),
+                      float(180 + phase[k] + share * (phase[k + 1] - phase[k]))))
+    return min(found, key=lambda crossing: crossing[1])
+
+
+def worst_margin(margins):
+    """Index of the smallest of the phase margins given."""
+    margins = measure._vector(margins, "margins")
+    return int(np.argmin(margins))
+
+
+def servo_margins(env, vtune_values, code=ICP_CODE, folder=None):
+    """(crossover Hz, phase margin deg) of the DN servo's loop at each vtune."""
+    values = [float(v) for v in vtune_values]
+    if not values:
+        raise ValueError("no vtune values given")
+    folder = folder or env.folder / "servo"
+    spice.run(servo_deck(env, values, code), folder, name="servo")
+    found = []
+    for index, vtune in enumerate(values):
+        voltage = spice.read_raw(folder / f"servo_v_{index}.raw")
+        current = spice.read_raw(folder / f"servo_i_{index}.raw")
+        for key, wave in (("v(driver)", voltage), ("v(load)", voltage),
+                          ("i(through)", current), ("frequency", voltage),
+                          ("frequency", current)):
+            if key not in wave:
+                raise spice.SimulationError(f"the servo run at {vtune:.3f} V wrote no {key}")
+        if not np.array_equal(voltage["frequency"], current["frequency"]):
+            raise spice.SimulationError(f"the servo runs at {vtune:.3f} V differ in frequency")
+        gain = loop_gain(voltage["v(driver)"], voltage["v(load)"], current["i(through)"])
+        try:
+            found.append(phase_margin(np.real(voltage["frequency"]), gain))
+        except ValueError as error:
+            raise ValueError(f"servo at {vtune:.3f} V: {error}") from None
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Ripple and spur
 # ------------------------------------------------------------------------------
@@ -160,6 +371,40 @@ def tone_amplitude(t, v, frequency, t_stop=None, periods=None):
     return abs(tone(t, v, frequency, t_stop, periods))
 
 
+def tone_below(t, v, frequency, periods=None, t_stop=None, guard=TONE_GUARD_BINS,
+               oversample=TONE_OVERSAMPLE):
+    """Largest component of v below frequency, as (its frequency in Hz, its peak amplitude),
+    over whole periods that end at t_stop.
+
+    The line through the window's ends, the mean and the component at frequency are taken
+    out, and a Hann-windowed transform is searched in steps of 1/oversample of a bin from
+    guard bins above zero to guard bins below frequency. Between those steps the Hann
+    window reads a tone at no less than 0.99 of its amplitude at the default oversampling.
+    """
+    tw, vw, periods = _window(t, v, frequency, t_stop, periods)
+    if periods <= 2 * guard:
+        raise ValueError(f"{periods} periods leave no bin between the guards of {guard} bins")
+    span = tw[-1] - tw[0]
+    elapsed = tw - tw[0]
+    vw = vw - (vw[0] + (vw[-1] - vw[0]) * elapsed / span)
+    vw = vw - np.trapezoid(vw, tw) / span
+    carrier = np.exp(2j * np.pi * frequency * elapsed)
+    own = 2.0 / span * np.trapezoid(vw * np.conj(carrier), tw)
+    vw = vw - np.real(own * carrier)
+    weighted = vw * (0.5 - 0.5 * np.cos(2 * np.pi * elapsed / span))
+    scale = 2.0 / (0.5 * span)
+    steps = np.arange(guard * oversample, (periods - guard) * oversample + 1) / oversample
+    frequencies = steps / span
+    amplitude = np.empty(frequencies.size)
+    for first in range(0, frequencies.size, 64):
+        block = frequencies[first:first + 64, None]
+        rotation = np.exp(-2j * np.pi * block * elapsed[None, :])
+        amplitude[first:first + 64] = scale * np.abs(np.trapezoid(weighted * rotation, tw,
+                                                                  axis=1))
+    peak = int(np.argmax(amplitude))
+    return float(frequencies[peak]), float(amplitude[peak])
+
+
 def charge_per_period(t, i, frequency, t_stop=None, periods=None):
     """Mean charge that a current delivers in one period, over whole periods that end at
     t_stop, C."""
@@ -195,11 +440,28 @@ Xmoncmp  vdd 0 moncm moncm ref comp_out  mon_comp
 """
 
 
-def ripple_deck(env, offset, cycles, cvar, code=ICP_CODE):
+def source_period(text):
+    """Period of the first pulse source in a deck's text, s."""
+    match = re.search(r"pulse\(([^)]*)\)", text)
+    if not match:
+        raise ValueError("the text holds no pulse source")
+    return float(match.group(1).split()[-1])
+
+
+def ripple_deck(env, offset, cycles, cvar, code=ICP_CODE, vtune=VTUNE, step=STEP_MAX,
+                reltol=None):
     """The divider edge leads or lags the reference by offset (s) at the sources."""
     icp0, icp1 = (bench.level(bit) for bit in code)
     clock_delay = REF_DELAY + offset - CLOCK_TO_DIV
     stop = REF_DELAY + cycles * TREF + END_MARGIN
+
+    # The divider's clock runs at exactly half the period of the reference's source
+    # line, which bench.reference() rounds to six digits. At half of TREF the edges
+    # slid 7.7 fs a cycle apart, and over a microsecond the time steps that they shifted
+    # moved the divider's edge by 2 to 6 ps against the reference, a tone near 2 MHz on
+    # vtune as large as the one at fref.
+    reference = bench.reference(REF_DELAY)
+    half = source_period(reference) / 2
     return bench.head(env, "pump ripple at the zero-net-charge offset") + f"""
 Vdd      vdd    0  {{vdd}}
 
@@ -211,28 +473,30 @@ Xfilter  vtune 0  loop_filter
 * the QVCO's varactors, as their small-signal load at the operating point
 Cvar     vtune  0  {cvar:.5e}
 
-{bench.reference(REF_DELAY)}
+{reference}
 * divider edge from a div_tspc stage, clocked at twice the reference
-Vclk     clksrc 0  pulse(0 {{vdd}} {clock_delay:.6e} 60p 60p {TREF / 4 - 60e-12:.6e} {TREF / 2:.6e})
+Vclk     clksrc 0  pulse(0 {{vdd}} {clock_delay:.6e} 60p 60p {half / 2 - 60e-12:.9e} {half:.9e})
 Rclk     clksrc clk  100
 Xdiv     vdd 0 clk div divb vdd  div_tspc
 
 Xpfd     vdd 0 ref div up upb dn dnb in_window  pfd
 {reference_loads(env)}
-.ic v(vtune)={VTUNE} v(xfilter.zero)={VTUNE} v(xpfd.upn)={{vdd}} v(xpfd.dnn)={{vdd}} v(xdiv.qb)={{vdd}}
+.ic v(vtune)={vtune} v(xfilter.zero)={vtune} v(xpfd.upn)={{vdd}} v(xpfd.dnn)={{vdd}} v(xdiv.qb)={{vdd}}
 
 .control
 save v(ref) v(div) v(vtune) v(upb) v(dn) i(vpump) v(xpfd.refn) v(xpfd.divn) v(xpfd.wclk)
-tran 1p {stop:.6e} 0 {STEP_MAX:.3g}
+{f"option reltol={reltol:g}" if reltol else ""}
+tran 1p {stop:.6e} 0 {step:.3g}
 write ripple.raw
 .endc
 .end
 """
 
 
-def ripple_run(env, offset, cycles, cvar, name):
+def ripple_run(env, offset, cycles, cvar, name, vtune=VTUNE, step=STEP_MAX, reltol=None):
     folder = env.folder / name
-    spice.run(ripple_deck(env, offset, cycles, cvar), folder, name="ripple")
+    spice.run(ripple_deck(env, offset, cycles, cvar, vtune=vtune, step=step, reltol=reltol),
+              folder, name="ripple")
     return spice.read_raw(folder / "ripple.raw")
 
 
@@ -291,25 +555,51 @@ def ripple_figures(env, wave):
     return found
 
 
-def zero_charge(env, cvar, icp, first=None):
+def zero_charge(env, cvar, icp, first=None, vtune=VTUNE, prefix="ripple"):
     """Figures at the offset whose net charge is zero, interpolated between a run at a
-    guessed offset and one a secant step away. Both runs end at the same instant, so
-    their tones share a phase reference. first holds the guessed offset's figures where
-    another sweep has already run that deck."""
+    guessed offset and one a secant step away, with that offset at the sources as
+    "source". Both runs end at the same instant, so their tones share a phase reference.
+    first holds the guessed offset's figures where another sweep has already run that
+    deck."""
     if first is None:
         first = ripple_figures(env, ripple_run(env, OFFSET_GUESS, RIPPLE_CYCLES, cvar,
-                                               "ripple_0"))
+                                               f"{prefix}_0", vtune))
 
     # the net charge was seen to grow about 1.4 times as fast as Icp with the offset
     step = -first["charge"] / (CHARGE_SLOPE * icp)
     second = ripple_figures(env, ripple_run(env, OFFSET_GUESS + step, RIPPLE_CYCLES, cvar,
-                                            "ripple_1"))
+                                            f"{prefix}_1", vtune))
     if (second["charge"] - first["charge"]) / step <= 0:
         raise spice.SimulationError("net charge does not grow with the divider's delay")
     share = -first["charge"] / (second["charge"] - first["charge"])
     figures = {key: first[key] + share * (second[key] - first[key]) for key in first}
     figures["charge_last"] = second["charge"]
+    figures["source"] = OFFSET_GUESS + share * step
     return figures
+
+
+def tones_at_zero_charge(env, cvar, source, vtune=VTUNE, name="ripple_long"):
+    """Tone at fref and the largest tone below it over TONE_PERIODS whole reference
+    periods of a long ripple run at the source offset of zero net charge, as a dict of
+    fref (V), below (V) and below_hz.
+
+    The long run's looser steps leave it up to about 1 fC a cycle from zero net charge
+    (fast), which raises its own tone at fref up to four times over that of the short
+    runs, so a tone below fref is judged against theirs (tone_db)."""
+    wave = ripple_run(env, source, TONE_SETTLE_CYCLES + TONE_PERIODS, cvar, name, vtune,
+                      TONE_STEP_MAX, TONE_RELTOL)
+    t, v = wave["time"], wave["v(vtune)"]
+    at_fref = tone_amplitude(t, v, bench.FREF, periods=TONE_PERIODS)
+    below_hz, below = tone_below(t, v, bench.FREF, periods=TONE_PERIODS)
+    return {"fref": at_fref, "below": below, "below_hz": below_hz}
+
+
+def tone_db(tone, reference):
+    """A tone's amplitude against a reference amplitude, dB."""
+    for name, value in (("tone", tone), ("reference", reference)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be positive, got {value!r}")
+    return float(20 * np.log10(tone / reference))
 
 
 def offset_sweep(env, cvar, offsets=SWEEP_OFFSETS, workers=SWEEP_WORKERS):

@@ -11,6 +11,8 @@ import tomllib
 from ampquadlo.runs import spice
 
 RUNS = spice.ROOT / "build" / "crossings"
+# the configuration whose rows the crossings take, by its name on the pending list
+PENDING_NAME = "ampquadlo"
 
 # the specification's trim range about mid-code, and the divider's allowed ratio error
 TRIM_RANGE_DEG = 6.0
@@ -82,7 +84,11 @@ def cpu_seconds(figures):
 # Report
 # ------------------------------------------------------------------------------
 
-def report(runs, crossings, rows):
+def report(runs, crossings, rows, pending=None):
+    """Every crossing's figures against their rows. A row on the pending list is printed
+    with its reason and not judged."""
+    pending = pending or {}
+    judged = [row for row in rows if row["name"] not in pending]
     failed = 0
     for crossing in crossings:
         print(f"{crossing}:")
@@ -93,7 +99,7 @@ def report(runs, crossings, rows):
                 failed += 1
                 continue
             figures = spice.figures(path.read_text(errors="replace"))
-            found = checks(bench, figures, rows)
+            found = checks(bench, figures, judged)
             if not found:
                 print(f"  {bench:8s} error: no limit judges this bench")
                 failed += 1
@@ -106,6 +112,10 @@ def report(runs, crossings, rows):
                 status = "met" if check.passed else "MISSED" if check.value is not None else "error"
                 print(f"    {check.figure:20s} {value:>12s}  {check.limit:18s} {status}")
                 failed += not check.passed
+            for row in rows:
+                if row["name"] in pending and row["figure"].partition(".")[0] == BENCHES[bench]:
+                    figure = row["figure"].partition(".")[2]
+                    print(f"    {figure:20s} {'pending':>12s}  {pending[row['name']]}")
     return failed
 
 
@@ -113,6 +123,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Judge the figures of make crossings.")
     parser.add_argument("--runs", type=pathlib.Path, default=RUNS)
     parser.add_argument("--config", type=pathlib.Path, default=spice.CROSSINGS)
+    parser.add_argument("--pending", type=pathlib.Path, default=spice.PENDING)
     options = parser.parse_args(argv)
 
     with open(options.config, "rb") as stream:
@@ -120,7 +131,8 @@ def main(argv=None):
     if not crossings:
         print(f"error: no crossing in {options.config}", file=sys.stderr)
         return 1
-    failed = report(options.runs, crossings, list(spice.spec_rows(options.config).values()))
+    rows = list(spice.spec_rows(options.config).values())
+    failed = report(options.runs, crossings, rows, spice.pending_rows(PENDING_NAME, options.pending))
     print(f"{failed} figure(s) missed or missing" if failed else "every figure met its limit")
     return 1 if failed else 0
 

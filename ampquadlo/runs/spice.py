@@ -14,6 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ampquadlo.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
+PENDING = ROOT / "signoff" / "pending"
 
 
 class SimulationError(RuntimeError):
@@ -47,6 +48,23 @@ def spec_rows(config):
         rows.update(spec_rows(ROOT / name))
     for row in table.get("spec", []):
         rows[row["name"]] = row
+    return rows
+
+
+def pending_rows(name, path=PENDING):
+    """{row: reason} of the pending list's NAME:spec:ROW entries for one configuration.
+    Every line must be a key and a reason of three words or more."""
+    rows = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if len(reason.split()) < 3:
+            raise SimulationError(f"{path}:{number}: {key!r} has no reason of three words")
+        owner, _, rest = key.partition(":")
+        check, _, row = rest.partition(":")
+        if owner == name and check == "spec" and row:
+            rows[row] = reason.strip()
     return rows
 
 

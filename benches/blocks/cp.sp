@@ -1,6 +1,6 @@
 charge pump currents, matching and ripple
 * ==============================================================================
-* cp.sp   charge pump DC currents and ripple into the loop filter
+* cp.sp   charge pump currents, servo step and ripple
 * ==============================================================================
 
 .include corner.spice
@@ -33,6 +33,13 @@ Vidl     vout   outi  0
 Xup    vdd  0  high 0    0    high  outu  high  code0 code1  cp
 Xdn    vdd  0  0    high high 0     outd  high  code0 code1  cp
 Xidle  vddi 0  0    high 0    high  outi  en    code0 code1  cp
+
+* ------------------------------------------------------------------------------
+* Servo step: DN held on while out steps up by 20 mV
+* ------------------------------------------------------------------------------
+
+Vstep  vstep  0  pulse(0.45 0.47 20n 1n 1n 1 2)
+Xstep  vdd 0  0    high high 0     vstep high  code0 code1  cp
 
 * ------------------------------------------------------------------------------
 * Transient: detector at zero offset into the loop filter, code 01
@@ -126,6 +133,18 @@ op
 let off_na = i(Vidl) * 1e9
 echo "off_na = $&off_na"
 alter Ven dc = $&v(high)
+
+* The replica node follows out through the servo, so its overshoot and the ringing
+* left 280 ns after the step show the servo's damping.
+tran 0.1n 400n 0 0.5n
+meas tran xr_before  find  v(xstep.xr)  at=19n
+meas tran xr_final   avg   v(xstep.xr)  from=300n to=400n
+meas tran xr_peak    max   v(xstep.xr)  from=20n to=300n
+meas tran xr_ring    pp    v(xstep.xr)  from=300n to=400n
+let step_overshoot_pct = 100 * (xr_peak - xr_final) / (xr_final - xr_before)
+let step_ring_mv = xr_ring * 1e3
+echo "step_overshoot_pct = $&step_overshoot_pct"
+echo "step_ring_mv = $&step_ring_mv"
 
 * ripple and net charge per reference cycle after 60 ns of settling, and the
 * widths of the signals on the output switches (upb low, dn high)
