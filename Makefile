@@ -130,9 +130,12 @@ servo-case: setup
 	signoff sim benches/crossings.toml pump --corner $(CORNER) --samples 0 \
 	  -D pump_mode="--case $(VTUNE)" --out build/servo_case/$(CORNER)
 
-# the typical parameter set of the logic bench, fitted by the model bench at tt
+# The typical parameter set of the logic bench, fitted by the model bench at tt. signoff
+# sim exits 1 while the later work's model rows print no figure, so its status is left to
+# the copy, which fails unless the fit wrote exactly one parameter set at tt.
 params: setup
-	signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
+	rm -rf build/params
+	-signoff sim signoff/ampquadlo.toml model --corner tt --out build/params
 	$(PYTHON) -m ampquadlo.model.plant build/params ampquadlo/data/model_tt.json
 
 # Each injected mismatch before and after the co-simulated trim with comp_en high and low,

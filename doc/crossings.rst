@@ -97,8 +97,14 @@ Y5), but the cells' voltages were not read in these runs. slow's own reach,
 4. Output range and held band
 =============================
 
-The range rows are read at each crossing's own lock window, the comparator
-taps of vt_preset in an operating point at that crossing. The figures are
+The range rows were read at each crossing's own lock window, the comparator
+taps of vt_preset in an operating point at that crossing, before the window
+comparators were given preamplifiers (failure notes, 6.14). The tune bench
+has not been run at the crossings since, so the figures below carry no trip
+allowance. The comparators' sampled trip sigma at each crossing, 0.94 to
+1.53 mV on the low side and 1.47 to 2.14 mV on the high side, is in the trip
+record that make window-samples writes, and the tune bench takes it when it
+runs at a crossing. The figures are
 given below. At tt, slow and fast the extracted core gave range_low 2.37753,
 2.28380 and 2.48149 GHz, range_high 2.81032, 2.70656 and 2.91830 GHz,
 band_overlap 26.39, 13.21 and 36.15 MHz and a held-band margin of 9.82, 7.00
@@ -163,6 +169,29 @@ The spur stays 33 dB or more inside its limit and the nominal mismatch
 under 0.62 % at every crossing. The largest static offset is 29.41 ps, at
 fast_wcs. With the former unit the same runs (commit a9480fd) gave -74.33 to
 -84.72 dBc and at most 0.515 %.
+
+The DN servo oscillated at slow_cold before it was compensated (failure
+notes, 6.13), and the pump bench now reads its loop gain at vtune 0.25, 0.45,
+0.70 and 0.90 V. It was run again at each crossing and corner with nominal
+devices (``signoff sim benches/crossings.toml pump --corner CROSSING
+--samples 0``, the pump circuit of commit c697d87 with every other block and
+the extracted core of commit f8e09f9). The smallest margins are given below, with the tone at fref from
+the short runs at zero net charge and the largest tone below fref from the
+long run.
+
+=============================  ======  =========  ========  ========  ========
+Figure                         Limit   slow_cold  fast_hot  slow_bcs  fast_wcs
+=============================  ======  =========  ========  ========  ========
+Servo margin before (deg)              -4.25      9.82      2.39      4.88
+pump_servo, after (deg)        >= 45   74.52      66.50     71.59     68.02
+Crossover after (MHz)                  6.33       6.68      5.48      10.79
+Largest tone below fref (dB)           -10.4      -12.5     -9.3      -5.7
+=============================  ======  =========  ========  ========  ========
+
+The review's case, PFD, pump and filter at zero net charge with vtune at
+0.50 V at slow_cold (``make servo-case CORNER=slow_cold VTUNE=0.50``), held
+a tone of 2.26 mV at 29.73 MHz on vtune before, 27.8 dB above the tone at
+fref, and 0.00067 mV at 40.6 MHz, 44.2 dB below it, after.
 
 6. CML divider
 ==============

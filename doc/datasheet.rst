@@ -145,11 +145,12 @@ The limits and the way each figure is measured are listed in Table 5.1.
    ================  ===================================================================================
    row               figure
    ================  ===================================================================================
-   range_low         band 0 at the lock window's low edge (vt_preset's lower tap at that corner)
-   range_high        band 7 at the lock window's high edge
-   band_overlap      smallest overlap of adjacent bands inside the window
+   range_low         band 0 at the lock window's low edge, the low comparator's trip moved up by 3 sigma
+   range_high        band 7 at the lock window's high edge, the high comparator's trip moved down by 3 sigma
+   band_overlap      smallest overlap of adjacent bands inside the window, both edges moved in by 3 sigma
    sequence          I leads Q from both signs of start-up, in every band at both edges
-   held_band_drift   room that the band search leaves, less the drift from -40 to 125 C with band held
+   held_band_drift   room that the band search leaves with the edges moved out by 3 sigma, less the
+                     drift from -40 to 125 C with band held
    iq_error          I/Q error at the buffer outputs after trim, 4 mismatch samples
    iq_pass           quad_pass read from the co-simulated register
    skew_sign         the first decision has the sign of a +-2 deg tank skew
@@ -159,7 +160,9 @@ The limits and the way each figure is measured are listed in Table 5.1.
    phase_margin      smallest over the sampled lock points
    lock_time         enable to locked and trimmed, slowest of three cold starts (80, 81.25, 83 MHz)
    spur              reference spur from the pump's ripple and the oscillator's gain
-   pump_mismatch     UP against DN current at vtune 0.30, 0.45, 0.575 and 0.85 V
+   pump_mismatch     UP against DN current at vtune 0.30, 0.45, 0.575 and 0.85 V, each averaged over
+                     1 us of a transient run with its switch held on
+   pump_servo        smallest phase margin of the pump's DN servo loop at vtune 0.25, 0.45, 0.70, 0.90 V
    power             whole analog top level with the monitor on
    lock, lock_typ.   the closed transistor loop reaches and holds lock at 2.6 GHz
    model_agreement   largest vtune difference of model and transistors, share of the excursion
@@ -231,8 +234,8 @@ logic's own document, Section 4.
 The band search counts divider edges over 256 reference cycles in a 3-step binary
 search over the bank, and keeps whichever band of the bracketing pair counts
 closer to 256. After lock the window check confirms that vtune settled between
-the comparators' taps, or steps the band once. The trim then runs two searches of
-five decisions each, the second with mon_swap high, and applies the rounded mean
+the window comparators' trip points, or steps the band once. The trim then runs
+two searches of five decisions each, the second with mon_swap high, and applies the rounded mean
 of their codes. quad_pass is set when neither search ends at code 0 or 31, and
 trim_fail otherwise. comp_en low is a test mode in which quad_pass is never set.
 The DAC steps alike in both states (Section 5.1).

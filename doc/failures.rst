@@ -1183,6 +1183,27 @@ held_band_drift   4.513 MHz              3.843 MHz               at least 0
 ================  =====================  ======================  ===============
 
 
+6.15 Bandwidth moved up with the compensated servo
+--------------------------------------------------
+
+With the servo compensated (6.13) the PFD and pump's gain at the static offset
+rose from 1.46 to 1.63 times the pump's current at tt and from 1.45 to 1.59 at
+slow, with the pump's current unchanged, and the edge charge table moved (from
+-9.30 to -13.81 fC at the most negative offset and from -5.19 to +2.87 fC at the
+most positive). The bandwidth over the lock points moved up with it, from 1.636
+to 2.087 MHz to 1.818 to 2.311 MHz at tt and from 1.557 to 1.851 MHz to 1.698 to
+2.016 MHz at slow (model bench at tt and slow on commit c697d87, against CI's run
+of commit 5fdf231).
+
+The pump's reference resistors are now 199 um long in place of 185 um, so the
+unit is 0.93 of its former 3.1 uA. The model bench then gave 1.725 to 2.194 MHz
+at tt (make params) and 1.703 to 2.153 MHz at fast, where the former unit had
+given 1.783 to 2.260 MHz in CI's run of commit 5fdf231, with the gain at 1.66 and
+1.55 times the pump's current. The gain's share above the pump's current does
+not scale with the current, so the step moved the bandwidth by less than the
+unit. The figures at every corner after the change are in the project
+description's rows (section 1.1).
+
 7. Benches
 ==========
 

@@ -71,10 +71,17 @@ the search or the window check can leave the loop in, Kvco is the local slope
 there, and model.bandwidth_mhz is the unity-gain frequency furthest from 2 MHz
 and model.phase_margin_deg the smallest margin over the lock points, each
 printed with its band and vtune. The lock points are both edges of the lock
-window and every sample point between them. The edges are vt_preset's
-comparator taps in an operating point at that corner (a quarter and a half of
-vdd, so 0.2863 to 0.5720 V at slow), and an edge below 0.30 V takes the slope
-of the curve's first segment.
+window and every sample point between them. The edges are the window
+comparators' trip points with nominal devices at that corner, read from a run
+in which vtune passes each comparator's own tap at 0.5 mV a reference cycle
+(near a quarter and a half of vdd, so 0.2853 to 0.5719 V at slow), and an edge
+below 0.30 V takes the slope of the curve's first segment. The comparators'
+sampled spread, 1.8 mV sigma at most at the three corners (failure notes,
+6.14), is not added to the lock points. The model's tuning curve is linear
+between its sample points, and at slow the edges moved outward by 3 sigma
+(0.2818 and 0.5773 V) stay in the same segments as the nominal edges, so
+their local Kvco is the same. The tune bench's range rows take the spread as
+a 3 sigma allowance.
 
 3. Fits
 =======
@@ -122,7 +129,9 @@ and the monitor's time constant.
 
 Table 3.1 lists the parameter set with the block run that sets each value at
 every corner. The typical values are those of the committed typical set,
-fitted by the model bench at tt on commit b207027's circuits (make params).
+fitted by the model bench at tt on the circuits of the pump's present reference
+unit, with the servo compensated and the window comparators' preamplifiers
+(make params, on the merged extraction of the drawn core).
 
 .. list-table:: Table 3.1  Parameters of the loop model
    :header-rows: 1
@@ -139,11 +148,11 @@ fitted by the model bench at tt on commit b207027's circuits (make params).
    * - cvar
      - QVCO load on vtune against vtune
      - ac runs at 1 MHz, moved by the settled run's charge step
-     - 2.050 pF at 0.45 V
+     - 2.003 pF at 0.45 V
    * - i_up, i_dn
      - pump currents against vtune, icp code 00
      - pump current runs
-     - 190.2, 190.6 uA at 0.45 V
+     - 177.2, 177.7 uA at 0.45 V
    * - r, c1, c2
      - filter's zero resistor, series and shunt capacitors
      - filter block's impedance
@@ -151,33 +160,33 @@ fitted by the model bench at tt on commit b207027's circuits (make params).
    * - t_reset, t_window
      - PFD's reset overlap and window sample delay
      - ripple runs at the zero-net-charge offset
-     - 245.2 ps, 1.005 ns
+     - 250.3 ps, 1.003 ns
    * - edge_offset, edge_charge
      - charge into vtune at each reset against the cycle's offset
      - nine ripple runs with the divider's source at -60 to +480 ps
        (failure notes, 3.16)
-     - -9.30 fC at -125 ps to +0.83 fC at 95 ps and -5.19 fC at 415 ps
+     - -13.81 fC at -133 ps to +1.83 fC at 87 ps and +2.87 fC at 407 ps
    * - t_div
      - QVCO edge to div_out edge at the PFD
      - divider release run
-     - 573.5 ps
+     - 573.8 ps
    * - v_preset, r_preset
      - preset tap and source resistance
      - vt_preset settling run
-     - 0.4544 V, 4.99 kohm
+     - 0.4544 V, 5.02 kohm
    * - v_low, v_high
      - window comparators' levels
-     - vt_preset operating point
-     - 0.3008, 0.6020 V
+     - window comparators' trip run
+     - 0.3000, 0.6015 V
    * - tau_vtf, c_vtf
      - window comparators' low-pass and its capacitor, loading vtune
      - vt_preset's admittance at 1 MHz as a series R-C
        (failure notes, 3.16)
-     - 195.7 ns, 2.004 pF
+     - 215.5 ns, 2.203 pF
    * - trim_gain, trim_gain_off, comp_off_gain
      - trim step with comp_en high and low, and their ratio
      - trim runs at codes 8 and 24
-     - 0.495, 2.021 deg, 4.08
+     - 0.439, 0.436 deg, 0.992
    * - i_leak
      - current into vtune with the pump idle
      - stated as zero; the ripple runs' net charge includes any leak
@@ -193,9 +202,9 @@ fitted by the model bench at tt on commit b207027's circuits (make params).
      - 20 ns, 0.02, 8 ns
 
 The pump's small-signal gain at the static offset, which the loop gain uses,
-follows from i_up, i_dn, t_reset and the edge charge table. It is 278.0 uA
-at 0.45 V at tt, 1.46 times the pump's current, with the static offset at
-21.0 ps.
+follows from i_up, i_dn, t_reset and the edge charge table. It is 293.6 uA
+at 0.45 V at tt, 1.66 times the pump's current, with the static offset at
+22.8 ps.
 
 4. Lock time
 ============
