@@ -35,8 +35,8 @@ SIGNOFF PASS for the PLL's configuration and for the drawn core's. "E" marks a f
 drawn core extracted (capacitance only) and the other blocks as schematics (signoff's table says "schematic" because only
 the core has a layout), and "M" one from the loop model fitted at that corner to such runs. A row with
 samples gives the worst of its four mismatch samples. The limits are the specification's, and the range
-rows are read at each corner's own lock window, the comparator taps of vt_preset from an operating point
-at that corner.
+rows are read at each corner's own lock window, the window comparators' trip points from a run at that
+corner, each moved by three sigmas of its sampled spread (1.4).
 
 | row | figure | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
@@ -183,11 +183,25 @@ core pairs' wells on their sources.
 
 ### 1.4 Coverage inside the lock window
 
-The logic accepts a lock only between vt_preset's comparator taps, which sit at a quarter and a half of
-vdd, so every bench and the model's fit read those edges at each corner from one operating-point run of
-vt_preset. On the drawn core range_low holds with 1.9 % to spare at fast and range_high with 2.0 %
-at slow, and the smallest overlap, 13.06 MHz at slow, lies between bands 5 and 6, because the bank's
-three steps were made binary again with each switch drawn under its pair (failure note 9.12).
+The logic accepts a lock only between the trip points of vt_preset's two window comparators, which sit
+near ladder taps at a quarter and a half of vdd. Each comparator is a static preamplifier (an NMOS pair of
+48u/1u on the high side, a PMOS pair of 24u/1u on the low side, on resistor tails and loads) in front of a
+small StrongARM, because the former near-minimum StrongARMs spread by 8.8 mV sigma at slow and a 3 sigma
+trip would have taken the smallest overlap under 10 MHz (design review table, Z11; failure note 6.14).
+The tune bench and the model's fit read the trips at each corner from one run of the comparators, with
+nominal devices, in which vtune passes each tap at 0.5 mV a reference cycle. The spread comes from the
+trip record `ampquadlo/data/window_trip.json`, which `make window-samples` writes from 16 mismatch
+samples of that run at every corner and crossing, and which the tune bench refuses once vt_preset's
+devices change. Its sigmas are given below (schematic of vt_preset, trip voltage with its tap's own
+spread).
+
+| corner | tt | slow | fast | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| low comparator's trip sigma (mV) | 1.06 | 1.17 | 0.96 | 0.94 | 1.53 | 1.22 | 0.97 |
+| high comparator's trip sigma (mV) | 1.63 | 1.81 | 1.57 | 1.62 | 2.14 | 1.83 | 1.47 |
+
+range_low, range_high and band_overlap are read with each edge moved inward by 3 sigma, and the held
+band's room with both edges moved outward by 3 sigma, the worse side of a comparator's trip for each.
 
 ### 1.5 Compensation, trim and the resistance runs
 
@@ -272,7 +286,9 @@ charge is not linear in the offset (1.4 to 1.5 times the pump's current near the
 vt_preset's 196 ns low-pass loads vtune, and that the QVCO's frequency still drifts down after the
 decks start it. The model now carries the last three, and the row is met at every corner. The pump's
 net charge slope also enters the loop gain, which put the bandwidth above 2.6 MHz at every corner, so
-the pump's reference unit is 0.7 of its former current (3.1 µA, failure note 3.17).
+the pump's reference unit was set to 0.7 of its former current (3.1 µA, failure note 3.17). The
+compensated servo raised that slope to about 1.6 times the pump's current, so the unit is now 0.93 of
+that, 2.9 µA (failure note 6.15).
 
 `doc/plots/lock_transient.png` shows the loop bench's whole run at tt after the 300 ps phase step with
 the model over it (extracted core and model, CI's run of commit 5fdf231).
