@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach crossings layout currents merged core varactor-cv resistance flow div-clock window-samples clean
+.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach crossings layout currents merged core varactor-cv resistance flow div-clock window-samples loop-start clean
 
 all: signoff
 
@@ -111,6 +111,12 @@ div-clock: setup
 	@test -n "$(RUN)" || { echo "error: name the run that wrote $(VALUES) with RUN=..."; exit 1; }
 	$(PYTHON) -m ampquadlo.runs.flow div-clock $(VALUES) --run "$(RUN)"
 
+# Clock-to-output of mon_comp's and vt_preset's comparators at slow and fast, in the record
+# that the flow's input delays and the logic bench read (two ngspice runs at once)
+.PHONY: comparator-delay
+comparator-delay: setup
+	$(PYTHON) -m ampquadlo.runs.comparator_delay
+
 # Magic's extraction of the drawn core, then the project's own with its parallel fingers
 # merged, which the core's extracted key names through [vars] merged. The extraction runs
 # with merged empty because signoff extract copies the netlist that the key names.
@@ -122,6 +128,19 @@ merged: layout
 loop-full: setup
 	signoff sim signoff/ampquadlo.toml loop --corner $(CORNER) -D loop_mode=--full \
 	  --out build/loop_full/$(CORNER)
+
+# The QVCO's settled slow nodes, from one long held run at each corner's in-loop lock
+# point, in the start record that the loop bench's closed deck starts from. signoff sim
+# exits 1 because no row is printed in this mode, so the record's writer judges the runs:
+# make loop-start [START_CORNERS=slow]
+START_CORNERS ?= tt slow fast
+START_OUT     ?= build/loop_start
+loop-start: setup
+	@mkdir -p build; for corner in $(START_CORNERS); do \
+	  signoff sim signoff/ampquadlo.toml loop --corner $$corner -D loop_mode=--start \
+	    --out $(START_OUT)/$$corner > $(START_OUT)_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m ampquadlo.measurement.startstate $(addprefix $(START_OUT)/,$(START_CORNERS))
 
 # PFD, pump and filter at zero net charge alone, read for tones below fref:
 # make servo-case CORNER=slow_cold VTUNE=0.50

@@ -22,7 +22,8 @@ def sta(folder, libs, results, check, clocks):
     environment = dict(os.environ, STA_LIB=libs, STA_NETLIST=str(results / "6_final.v"),
                        STA_SPEF=str(results / "6_final.spef"),
                        STA_SDC=str(ROOT / "flow" / "constraint.sdc"),
-                       STA_OUT=str(folder), STA_CHECK=check, **clocks)
+                       STA_OUT=str(folder), STA_CHECK=check,
+                       **run_flow.delay_environment(), **clocks)
     with (folder / "sta.log").open("w") as log:
         done = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sta.tcl")],
                               env=environment, stdout=log, stderr=subprocess.STDOUT)
@@ -76,7 +77,8 @@ def main():
 
     seconds = bench.cpu_seconds()
     print(f"flow bench CPU {seconds:.1f} s, wall {time.monotonic() - start:.1f} s", file=sys.stderr)
-    (folder / "clocks.json").write_text(json.dumps(clocks, indent=2) + "\n")
+    settings = dict(clocks, **run_flow.delay_environment())
+    (folder / "clocks.json").write_text(json.dumps(settings, indent=2) + "\n")
 
     shown = {"bench_cpu_s": f"{seconds:.1f}", "flow_wall_s": f"{wall:.1f}",
              "cells": size["cells"], "area_um2": f"{size['area_um2']:.1f}"}

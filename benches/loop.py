@@ -6,27 +6,36 @@
 import argparse
 import concurrent.futures
 import functools
+import json
 import sys
 
 import numpy as np
 
-from ampquadlo.measurement import characterise, measure, pump, transistor
+from ampquadlo.measurement import characterise, measure, pump, startstate, transistor
 from ampquadlo.model import fit, loopgain, noise, plant
-from ampquadlo.runs import bench, logicbench
+from ampquadlo.runs import bench, logicbench, spice
 
 FREF = bench.FREF
 TARGET_BANDWIDTH = 2e6
-LIMITS = {"bandwidth": (1.4e6, 2.6e6), "margin": 50.0}
+ROWS = spice.spec_rows(spice.ROOT / "signoff" / "ampquadlo.toml")
+LIMITS = {"bandwidth": (ROWS["bandwidth"]["min"] * 1e6, ROWS["bandwidth"]["max"] * 1e6),
+          "margin": ROWS["phase_margin"]["min"]}
 PHASE_ERROR = 300e-12
+# CI's run starts above the lock point and make loop-full's below it, so that between them
+# the detector is compared on both sides of its static offset
+START_ABOVE = 15e-3
 FREQUENCY_STEP = -20e-3
 FULL_RUN = 1.2e-6
 JUDGE_MARGIN = 8
+FAR_SIDE_MARGIN = 4
+SIGN_CYCLES = 4
+# the whole run's own detector gain, from the cycles near the static offset
+GAIN_SPAN = 60e-12
+GAIN_POINTS = 3
 # The run is sized from the model's lock with a quarter of the lock criterion's drift
 # to spare. On the extracted core at fast the transistors still moved 2.02 ps a cycle
 # where the model's lock at 2 ps had been judged (failure note 3.15).
 JUDGE_DRIFT = 1.5e-12
-CHECK_CYCLES = 10
-DRIFT_MARGIN = 15e-9
 CPU_LIMIT = 30 * 60
 # The phase runs' CPU a nanosecond, which is mostly the QVCO's start-up, understated
 # the whole runs' by 19 and 38 % at tt and slow in CI's run of commit 7b3c5d7; with
@@ -44,6 +53,7 @@ def fitted(env, targets=None):
     parameters, bands, record = fit.corner(env, tuning,
                                            functools.partial(pump.pump_currents, env),
                                            functools.partial(pump.detector_timing, env),
+                                           functools.partial(pump.local_gains, env),
                                            targets)
 
     # The ac load is that of a QVCO that does not oscillate, so one settled run at the
@@ -79,7 +89,7 @@ def loop_gain(parameters, bands):
     crossings = [loopgain.crossover(point["icp"], point["kvco"], parameters.r, parameters.c1,
                                     point["c2"], parameters.frequency(point["band"],
                                                                       point["vtune"]) / fit.NDIV,
-                                    parameters.t_div)
+                                    parameters.t_div, parameters.lowpass)
                  for point in points]
     bandwidth, far, margin, low = loopgain.worst(crossings, TARGET_BANDWIDTH)
     return bandwidth, points[far], margin, points[low], crossings
@@ -113,8 +123,14 @@ def model(env):
     gain = parameters.pump_gain(fit.MID)
     print(f"pump_gain_ua = {gain * 1e6:.2f}")
     print(f"pump_gain_ratio = {gain / np.interp(fit.MID, parameters.volts, parameters.i_up):.4f}")
+    print(f"table_gain_ua = {parameters.table_gain(fit.MID) * 1e6:.2f}")
     print(f"model_static_offset_ps = {parameters.static_offset(fit.MID) * 1e12:.3f}")
+    low_room = (min(c.bandwidth for c in crossings) - low_limit) / low_limit
+    high_room = (high_limit - max(c.bandwidth for c in crossings)) / high_limit
     print(f"bandwidth_room_mhz = {min(bandwidth - low_limit, high_limit - bandwidth) / 1e6:.4f}")
+    print(f"bandwidth_room_low_pct = {100 * low_room:.2f}")
+    print(f"bandwidth_room_high_pct = {100 * high_room:.2f}")
+    print(f"bandwidth_room_pct = {100 * min(low_room, high_room):.2f}")
     print(f"phase_margin_room_deg = {margin - LIMITS['margin']:.3f}")
     for name, start in starts.items():
         print(f"{name}_us = {start['lock_time_us']:.3f}")
@@ -149,7 +165,8 @@ def lock_loop(parameters):
                       r=parameters.r, c1=parameters.c1,
                       c2=parameters.c2 + float(np.interp(vtune, volts, parameters.cvar)),
                       fref=FREF, t_div=parameters.t_div, band=band, vtune=vtune,
-                      t_reset=parameters.t_reset, icp_code=parameters.icp_code)
+                      t_reset=parameters.t_reset, icp_code=parameters.icp_code,
+                      lowpass=parameters.lowpass)
 
 
 # ------------------------------------------------------------------------------
@@ -158,50 +175,36 @@ def lock_loop(parameters):
 
 def compare(parameters, band, vtune, zero, offsets, started):
     """The model from the transistor run's first state, its QVCO started as long before as
-    the transistors': the largest vtune difference as a share of the transistors'
-    excursion, and the largest edge offset difference."""
+    the transistors': vtune's largest difference as a share of the transistors'
+    excursion, the largest edge offset difference as a share of the largest offset, and
+    the model's trajectory."""
     state = plant.start_state(parameters, FREF, band, vtune[0], zero[0], offsets[0], started)
     model_vtune, model_offsets = plant.closed_loop(parameters, FREF, band, state, vtune.size)
     count = min(offsets.size, model_offsets.size)
     return (measure.agreement(vtune, model_vtune),
+            measure.offset_share(offsets[:count], model_offsets[:count]),
             float(np.max(np.abs(model_offsets[:count] - offsets[:count]))),
             (model_offsets[:offsets.size], model_vtune))
 
 
-def held_drift(pool, env, band, vlock, state, cycles):
-    """The held run for the QVCO's start-up drift, started as the transistor decks start
-    and as long as their closed run of cycles, submitted to run beside it."""
-    _, stop = transistor.closed_span(state, PHASE_ERROR, cycles)
-    return pool.submit(characterise.startup_drift, env, band, round(vlock, 4),
-                       stop + DRIFT_MARGIN)
+def detector_gain(parameters, vtune, zero, offsets, centre):
+    """The whole run's own PFD and pump gain, A, from the charge into the filter from one
+    reference edge to the next, and the count of cycles it was fitted over."""
+    volts = np.asarray(parameters.volts, float)
+    shunt = parameters.c2 + np.interp(vtune[:-1], volts, parameters.cvar)
+    charge = shunt * np.diff(vtune) + parameters.c1 * np.diff(zero)
+    return measure.charge_slope(offsets[:charge.size], charge, centre, GAIN_SPAN, GAIN_POINTS)
 
 
-def with_drift(parameters, drift):
-    """The model with the QVCO's start-up drift of a held run, and the run's record."""
-    times, offsets, cpu = drift
-    parameters.drift_time = times.tolist()
-    parameters.drift_frequency = offsets.tolist()
-    parameters.check()
-    print(f"drift_at_first_edge_mhz = {offsets[0] / 1e6:.4f}")
-    print(f"drift_at_end_mhz = {offsets[-1] / 1e6:.4f}")
-    print(f"drift_cpu_s = {cpu:.1f}")
-    return parameters
-
-
-def whole(env, parameters, band, state, cycles, vlock):
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        drift = held_drift(pool, env, band, vlock, state, cycles)
-        run = transistor.closed(env, band, state, PHASE_ERROR, cycles, "closed")
-        parameters = with_drift(parameters, drift.result())
+def whole(env, parameters, band, state, cycles, nodes):
+    run = transistor.closed(env, band, state, PHASE_ERROR, cycles, "closed",
+                            "v(xtop.ip) v(xtop.in)", nodes=nodes)
     ref, div, vtune, zero = transistor.edges(env, run)
     ref = ref[ref <= run.t[-1] - 0.5 / FREF]
     offsets = measure.edge_offsets(ref, div)
     vtune, zero = vtune[:offsets.size], zero[:offsets.size]
-    lock = measure.lock_state(offsets, float(run.wave["v(vtune)"][-1]))
-    share, offset_error, model = compare(parameters, band, vtune, zero, offsets,
-                                         run.first_ref)
-    trajectory(env, ref[:offsets.size], offsets, vtune, model)
-    return lock, offsets, share, offset_error, run.cpu
+    counts = transistor.qvco_counts(run, div)
+    return run, ref, offsets, vtune, zero, counts
 
 
 def trajectory(env, times, offsets, vtune, model):
@@ -212,35 +215,77 @@ def trajectory(env, times, offsets, vtune, model):
                comments="")
 
 
-def loop(env, full, shift=0.0):
-    # Every band that the search can keep over the reference range is swept, as in the
-    # model bench. Sweeping only the band nearest 81.25 MHz left its neighbour on a
-    # predicted curve at slow, where the search chose that neighbour and its settled
-    # run read 5.1 MHz off the table.
+def lock_point(env):
+    """The fitted model, the band that the loop is left in and the in-loop lock vtune.
+
+    Every band that the search can keep over the reference range is swept, as in the
+    model bench. Sweeping only the band nearest 81.25 MHz left its neighbour on a
+    predicted curve at slow, where the search chose that neighbour and its settled run
+    read 5.1 MHz off the table. The settled run's shift can still move the model's choice
+    where two bands reach the target almost alike, so the loop stays in the band that
+    was settled.
+    """
     target = bench.NDIV * FREF
     parameters, bands, record = fitted(env)
-
-    # The settled run's shift can still move the model's choice where two bands reach
-    # the target almost alike, far inside the search's count of 10 MHz. The loop stays
-    # in the band that was settled.
     band = record["settled_band"]
-    print(f"search_band_after_shift = {plant.search(parameters, FREF)}")
-
-    # in-loop lock vtune: one secant step from the settled run
     f_run, v_run = record["settled_frequency_hz"], record["settled_vtune_v"]
     vlock = v_run + (target - f_run) / fit.slope(parameters.volts, parameters.tune[band], v_run)
-    model_lock = parameters.lock_vtune(band, target)
+    print(f"search_band_after_shift = {plant.search(parameters, FREF)}")
     print(f"band = {band}")
     print(f"lock_vtune_v = {vlock:.5f}")
-    print(f"model_lock_vtune_v = {model_lock:.5f}")
+    print(f"model_lock_vtune_v = {parameters.lock_vtune(band, target):.5f}")
     print(f"lock_run_offset_mhz = {(f_run - target) / 1e6:.3f}")
     for key in ("settled_shift_mhz", "vtune_load_ac_pf", "vtune_load_oscillating_pf",
                 "vtune_load_decay_pf", "settled_cpu_s"):
         print(f"{key} = {record[key]:.4f}")
+    return parameters, band, vlock
 
-    start = vlock + (FREQUENCY_STEP if full else 0.0)
-    state = transistor.preset(env, band, start, PHASE_ERROR,
-                              shift=shift / (bench.NDIV * FREF))
+
+def start(env):
+    """The slow nodes' settled values for the start record, from a long held run at the
+    in-loop lock point. Where the record already holds the corner for these cells, the
+    run goes on from its end, so that each call settles the nodes further."""
+    text = env.netlist.read_text()
+    nodes = startstate.slow_nodes(text)
+    try:
+        band, vtune, held, before = startstate.load(env.corner, text)
+        begin = startstate.ic_text(held, startstate.coupled(text))
+    except ValueError as reason:
+        print(f"start from the operating point: {reason}", file=sys.stderr)
+        _, band, vlock = lock_point(env)
+        vtune, begin, before = round(vlock, 4), "", 0.0
+    means, frequency, tail, cpu = characterise.held_start(env, band, vtune, nodes, begin)
+    entry = {"corner": env.corner, "band": band, "vtune_v": vtune,
+             "held_s": before + characterise.START_HELD, "frequency_hz": round(frequency),
+             "tail_drift_mhz": round(tail / 1e6, 5), "cpu_s": round(cpu, 1),
+             "cells_sha256": startstate.digest(text),
+             "nodes": {node: round(value, 6) for node, value in means.items()}}
+    (env.folder / startstate.FILE).write_text(json.dumps(entry, indent=1) + "\n")
+    print(f"start_held_before_us = {before * 1e6:.2f}")
+    print(f"start_nodes = {len(nodes)}")
+    print(f"start_tail_drift_mhz = {tail / 1e6:.4f}")
+    print(f"start_cpu_s = {cpu:.1f}")
+    return 0
+
+
+def loop(env, full, shift=0.0):
+    parameters, band, vlock = lock_point(env)
+
+    # the slow nodes start where a long held run left them, so the comparison carries no
+    # start-up drift of its own
+    text = env.netlist.read_text()
+    start_band, start_vtune, recorded, held = startstate.load(env.corner, text)
+    if start_band != band:
+        raise ValueError(f"the start record holds band {start_band} at {env.corner}, the loop "
+                         f"is in band {band}; run make loop-start")
+    joined = startstate.coupled(text)
+    nodes = startstate.ic_text(recorded, joined, name=startstate.top_name)
+    print(f"start_record_vtune_offset_mv = {(start_vtune - vlock) * 1e3:.2f}")
+    print(f"start_record_held_us = {held * 1e6:.2f}")
+
+    begin = vlock + (FREQUENCY_STEP if full else START_ABOVE)
+    state = transistor.preset(env, band, begin, PHASE_ERROR,
+                              shift=shift / (bench.NDIV * FREF), nodes=nodes)
     cpu_rate = state.cpu / state.simulated
     print(f"release_shift_qvco_periods = {shift:.3f}")
     print(f"release_ns = {state.release * 1e9:.4f}")
@@ -249,72 +294,110 @@ def loop(env, full, shift=0.0):
     print(f"phase_runs = {state.runs}")
     print(f"phase_runs_cpu_s = {state.cpu:.1f}")
 
-    # the model says how long the transistors must run before lock can be judged
+    # The model says how long the transistors must run before lock can be judged. Where
+    # that passes the bench's CPU, the whole run stops at the budget, which must still
+    # reach past the far side's largest offset, and lock is judged on the settling run.
     probe = plant.start_state(parameters, FREF, band, state.vtune, state.zero, PHASE_ERROR)
     _, model_offsets = plant.closed_loop(parameters, FREF, band, probe, 200)
     needed = measure.first_lock(model_offsets, drift=JUDGE_DRIFT)
+    far_side = int(np.argmin(model_offsets)) + FAR_SIDE_MARGIN
+    budget = int((CPU_LIMIT / (RATE_MARGIN * cpu_rate) - state.div_edge) * FREF)
     if full:
         cycles = int(round(FULL_RUN * FREF))
+        judged_whole = True
     elif needed is None:
         raise ValueError("the model does not lock from the preset state in 200 cycles")
     else:
-        cycles = needed + JUDGE_MARGIN
-    predicted = RATE_MARGIN * cpu_rate * (state.div_edge + cycles / FREF)
+        cycles = min(needed + JUDGE_MARGIN, budget)
+        if cycles < far_side:
+            raise ValueError(f"the bench's CPU holds {budget} cycles, short of the "
+                             f"{far_side} that reach past the far side's largest offset")
+        judged_whole = cycles >= needed + JUDGE_MARGIN
     print(f"model_lock_cycles = {needed if needed is not None else -1}")
+    print(f"model_far_side_cycle = {far_side - FAR_SIDE_MARGIN}")
+    print(f"budget_cycles = {budget}")
     print(f"run_cycles = {cycles}")
-    print(f"predicted_cpu_s = {predicted:.0f}")
+    print(f"predicted_cpu_s = {RATE_MARGIN * cpu_rate * (state.div_edge + cycles / FREF):.0f}")
 
-    if full or predicted <= CPU_LIMIT:
-        lock, offsets, share, offset_error, cpu = whole(env, parameters, band, state, cycles,
-                                                        vlock)
-        print(f"form_whole = 1")
-        print(f"offset_first_ps = {offsets[0] * 1e12:.2f}")
+    # the held drift run and, where the whole run stops short of lock, the settling run
+    # beside the whole run
+    span = transistor.closed_span(state, PHASE_ERROR, cycles)
+    points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
+    cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        drift = pool.submit(characterise.start_drift, env, band, round(vlock, 4),
+                            startstate.ic_text(recorded, joined), span)
+        settling = None if judged_whole else pool.submit(
+            transistor.settle, env, points, cvar, state.vtune, state.ref_delay, PHASE_ERROR,
+            needed / FREF + 0.3e-6)
+        run, ref, offsets, vtune, zero, counts = whole(env, parameters, band, state, cycles, nodes)
+        drift_times, drift_found, drift_cpu = drift.result()
+        settled = settling.result() if settling else None
+
+    # The start from the settled nodes leaves the drift as it was (failure notes, 3.21),
+    # so the model carries the held run's frequency against its table, and the figure
+    # without it is printed beside.
+    drift_offsets = drift_found - drift_found[0]
+    bare = compare(parameters, band, vtune, zero, offsets, run.first_ref)
+    parameters.drift_time = drift_times.tolist()
+    parameters.drift_frequency = (drift_found - parameters.frequency(band, round(vlock, 4))).tolist()
+    parameters.check()
+    share_vtune, share_offset, offset_error, model = compare(parameters, band, vtune, zero,
+                                                             offsets, run.first_ref)
+    trajectory(env, ref[:offsets.size], offsets, vtune, model)
+    count_ok = all(count == bench.NDIV for count in counts)
+    sign_ok = bool(vtune[SIGN_CYCLES] > vtune[0]
+                   and abs(offsets[SIGN_CYCLES]) < abs(offsets[0]))
+    centre = parameters.static_offset(vlock)
+    gain, gain_cycles = detector_gain(parameters, vtune, zero, offsets, centre)
+    print(f"form_whole = 1")
+    print(f"start_drift_mhz = {np.max(np.abs(drift_offsets)) / 1e6:.4f}")
+    print(f"start_drift_end_mhz = {drift_offsets[-1] / 1e6:.4f}")
+    print(f"drift_against_table_first_mhz = {parameters.drift_frequency[0] / 1e6:.4f}")
+    print(f"drift_cpu_s = {drift_cpu:.1f}")
+    print(f"offset_first_ps = {offsets[0] * 1e12:.2f}")
+    print(f"offset_min_ps = {np.min(offsets) * 1e12:.2f}")
+    print(f"model_offset_min_ps = {np.min(model[0]) * 1e12:.2f}")
+    print(f"vtune_excursion_mv = {np.ptp(vtune) * 1e3:.3f}")
+    print(f"model_offset_error_ps = {offset_error * 1e12:.2f}")
+    print(f"detector_gain_ua = {gain * 1e6:.2f}")
+    print(f"detector_gain_cycles = {gain_cycles}")
+    print(f"model_detector_gain_ua = {parameters.pump_gain(vlock) * 1e6:.2f}")
+    print(f"model_table_gain_ua = {parameters.table_gain(vlock) * 1e6:.2f}")
+    print(f"count_ok = {int(count_ok)}")
+    print(f"sign_ok = {int(sign_ok)}")
+    print(f"cpu_s = {run.cpu:.1f}")
+    print(f"agreement_vtune_pct = {share_vtune:.2f}")
+    print(f"agreement_offset_pct = {share_offset:.2f}")
+    print(f"agreement_no_drift_vtune_pct = {bare[0]:.2f}")
+    print(f"agreement_no_drift_offset_pct = {bare[1]:.2f}")
+    print(f"agreement_no_drift_pct = {max(bare[0], bare[1]):.2f}")
+    print(f"agreement_pct = {max(share_vtune, share_offset):.2f}")
+    if judged_whole:
+        lock = measure.lock_state(offsets, float(run.wave["v(vtune)"][-1]))
+        print(f"lock_judged_whole = 1")
         print(f"offset_ps = {lock.offset * 1e12:.3f}")
         print(f"offset_peak_ps = {lock.offset_peak * 1e12:.3f}")
         print(f"drift_ps = {lock.drift * 1e12:.4f}")
         print(f"vtune_v = {lock.vtune:.5f}")
-        print(f"model_offset_error_ps = {offset_error * 1e12:.2f}")
-        print(f"cpu_s = {cpu:.1f}")
-        print(f"agreement_pct = {share:.2f}")
-        print(f"locked = {int(lock.locked)}")
-        return 0
-
-    # the split: settling run on behavioural QVCO and dividers, check run on transistors
-    points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
-    cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
-    # the two runs start from the same preset state, so they run side by side, with the
-    # held drift run beside them
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        settling = pool.submit(transistor.settle, env, points, cvar, state.vtune,
-                               state.ref_delay, PHASE_ERROR, needed / FREF + 0.3e-6)
-        checking = pool.submit(transistor.check, env, band, state, PHASE_ERROR, CHECK_CYCLES)
-        drift = held_drift(pool, env, band, vlock, state, CHECK_CYCLES)
-        (settled, settle_offsets, settle_cpu), result = settling.result(), checking.result()
-        parameters = with_drift(parameters, drift.result())
-    share, offset_error, model = compare(parameters, band, result["vtune"], result["zero"],
-                                         result["offsets"], result["first_ref"])
-    trajectory(env, result["times"], result["offsets"], result["vtune"], model)
-    print(f"form_whole = 0")
-    print(f"settle_offset_ps = {settled.offset * 1e12:.3f}")
-    print(f"settle_drift_ps = {settled.drift * 1e12:.4f}")
-    print(f"settle_vtune_v = {settled.vtune:.5f}")
-    print(f"settle_locked = {int(settled.locked)}")
-    print(f"settle_cpu_s = {settle_cpu:.1f}")
-    print(f"check_count_ok = {int(result['count_ok'])}")
-    print(f"check_sign_ok = {int(result['sign_ok'])}")
-    print(f"check_offset_first_ps = {result['offset_first'] * 1e12:.2f}")
-    print(f"check_offset_last_ps = {result['offset_last'] * 1e12:.2f}")
-    print(f"cpu_s = {result['cpu']:.1f}")
-    # the comparison is made against the check run, the corner's transistor run
-    print(f"model_offset_error_ps = {offset_error * 1e12:.2f}")
-    print(f"agreement_pct = {share:.2f}")
-    print(f"locked = {int(settled.locked and result['count_ok'] and result['sign_ok'])}")
+        locked = lock.locked
+    else:
+        settle, _, settle_cpu = settled
+        print(f"lock_judged_whole = 0")
+        print(f"settle_offset_ps = {settle.offset * 1e12:.3f}")
+        print(f"settle_drift_ps = {settle.drift * 1e12:.4f}")
+        print(f"settle_vtune_v = {settle.vtune:.5f}")
+        print(f"settle_cpu_s = {settle_cpu:.1f}")
+        locked = settle.locked
+    print(f"locked = {int(locked and count_ok and sign_ok)}")
     return 0
 
 
 def main():
     parser = argparse.ArgumentParser(description="Loop model fit, and the closed loop.")
     parser.add_argument("mode", choices=("model", "loop"))
+    parser.add_argument("--start", action="store_true",
+                        help="record the QVCO's settled slow nodes from a long held run")
     parser.add_argument("--full", action="store_true",
                         help="the whole transistor loop for 1.2 us from 20 mV below lock")
     parser.add_argument("--release-shift", type=float, default=0.0, metavar="PERIODS",
@@ -324,6 +407,8 @@ def main():
     env = bench.environment()
     if options.mode == "model":
         return model(env)
+    if options.start:
+        return start(env)
     return loop(env, options.full, options.release_shift)
 
 

@@ -47,17 +47,18 @@ XMvr  pbias vrg   s    vss  sg13_lv_nmos  w=20u  l=0.5u  ng=2
 XP0   pbias pbias vdd  vdd  sg13_lv_pmos  w=16u  l=0.5u  ng=2
 XSpu  pbias en    vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 
-* icp code sets the reference resistor: 3, 1 and 2 units of 2.9 uA, 11.5 uA at
+* icp code sets the reference resistor: 3, 1 and 2 units of 3.2 uA, 12.9 uA at
 * code 01. Equal lengths and switch widths in proportion keep the code steps a
 * ratio. The unit is set with the extracted QVCO's Kvco for 1.4 to 2.6 MHz of
-* bandwidth. About the static offset the PFD and pump deliver 1.6 times this
-* current in charge a second of offset with the servo compensated, so the unit
-* is 0.65 of the 4.43 uA that the pump's current alone had asked.
-XRr0  s     r0    vss  rppd  w=1.5u  l=199u
+* bandwidth with 8 % of room at each limit. The detector's local gain, about 1.5
+* to 1.7 times this current in charge a second of offset, is lowest at the
+* window's low edge, so the unit is 0.72 of the 4.43 uA that the pump's current
+* alone had asked.
+XRr0  s     r0    vss  rppd  w=1.5u  l=179u
 XSr0  r0    en    vss  vss  sg13_lv_nmos  w=6u  l=0.13u  ng=2
-XRr1  s     r1    vss  rppd  w=0.5u  l=199u
+XRr1  s     r1    vss  rppd  w=0.5u  l=179u
 XSr1  r1    icp0  vss  vss  sg13_lv_nmos  w=2u  l=0.13u  ng=1
-XRr2  s     r2    vss  rppd  w=1u    l=199u
+XRr2  s     r2    vss  rppd  w=1u    l=179u
 XSr2  r2    icp1  vss  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=2
 
 * ------------------------------------------------------------------------------

@@ -32,6 +32,23 @@ listed in Table 1.1.
    trim_search     chopped successive-approximation trim
    ==============  ========================================================
 
+comp_out, vt_low and vt_high come from comparators clocked by ref. Each is taken by
+one flip-flop before any other register sees it, on the edge opposite the one that
+fires its comparator, so a decision has half a period less its clock-to-output to
+arrive, and the code, c1, c2 and the pass and fail flags (or the state, band and
+flags of the sequencer) all act on one captured value. The capture flip-flops are
+listed in Table 1.2.
+
+.. table:: Table 1.2  Comparator inputs
+
+   ========  =====================  ========  ===========  ==========================
+   input     comparator             fired on  captured on  flip-flop
+   ========  =====================  ========  ===========  ==========================
+   comp_out  mon_comp               rise      fall         trim_search, comp_sync
+   vt_low    vt_preset, vtp_comp_p  fall      rise         sequencer, vt_low_sync
+   vt_high   vt_preset, vtp_comp_n  fall      rise         sequencer, vt_high_sync
+   ========  =====================  ========  ===========  ==========================
+
 2. Registers
 ============
 
@@ -95,8 +112,11 @@ after vco_en rises. The search keeps whichever band of the bracketing pair count
 closer to 256, the lower one on a tie. Band 7 counting low is kept after three
 counts. Lock is declared after 64 consecutive cycles with in_window high. After
 lock, vtune must be inside the window (vt_low and vt_high both low) before the trim
-runs. The trim applies (c1 + c2 + 1) >> 1 and sets quad_pass when neither search
-ends at code 0 or 31, otherwise trim_fail. The loop then stays locked with busy
+runs. A trim reading is taken at the third rising edge after a code change. It uses
+mon_comp's decision from the edge before, captured on the falling edge between, so
+the monitor's filter settles for two reference cycles before that decision. The trim
+applies (c1 + c2 + 1) >> 1 and sets quad_pass when neither search ends at code 0 or
+31, otherwise trim_fail. The loop then stays locked with busy
 low, and CTRL.mon_en decides whether the monitor stays on. mon_en is held high from
 QVCO start until the trim ends, whatever CTRL.mon_en says, so a relock never reads
 an unpowered monitor (design review case S2).
@@ -163,14 +183,32 @@ The parameters are listed in Table 5.1. The first four can be set at the top lev
 6. Verification
 ===============
 
-The logic bench (benches/logic.py, bench logic) runs an Icarus reset test, which
-counts the outputs still unknown after reset with every other input at X or Z, and
-the cocotb cases of tests/logic/ctrl_cases.py. The cases close the logic's loops
+The logic bench (benches/logic.py, bench logic) runs an Icarus reset test and the
+cocotb cases of tests/logic/ctrl_cases.py. The reset test holds every input other
+than rst_n at X or Z through the reset, drives each to a known level at the release,
+and counts the outputs still unknown six cycles later. Inputs are never left unknown
+after the release, because Icarus takes an unknown condition as false and would hide
+a register that such an input should have written. The cases close the logic's loops
 around the loop model with the committed typical parameter set, one model call a
-reference cycle, and each case checks its own outcome. A case that fails stays in
+reference cycle, and each case checks its own outcome. The testbench changes each
+comparator output after the edge that fires it by the longest delay of Table 7.2,
+and mon_comp's decision at an edge is the one on the monitor of the cycle before it. A case that fails stays in
 and is listed with its reason in tests/cases/logic_known_misses.txt. The model
 bench runs the three cold starts again around the parameter set fitted at its
 corner to give the lock time.
+
+The case z9_comparator_edges (design review, Z9) moves every comparator output change
+to a random time within 100 ps after the edge that fires it, and drives the input at
+X from 100 ps before that edge until the change, as a flip-flop sampling on that
+edge could take either value. mon_comp's decisions also carry 0.3 deg of Gaussian
+noise, so that comp_out changes at trim readings. Three sequences each lock above
+the window, step the band up and trim. The case passes when quad_pass and trim_fail
+are never set together, TRIM is (c1 + c2 + 1) >> 1 of the c1 and c2 that it reports,
+each search ends within one code of the settled monitor's result, and comp_out has
+changed at three readings or more. Logic that reads comp_out on the edge that fires
+mon_comp fails the case with an unknown trim code. The case cannot tell whether vt_low
+and vt_high are captured, since their changes land half a period from the edge that
+reads them, and their timing is left to the flow's input delays.
 
 7. Implementation
 =================
@@ -186,7 +224,8 @@ Both clocks are constrained 10 % faster than their fastest use, as given in Tabl
 The divider clock is the highest output frequency of band 7 at the lock window's top
 at the fast corner (range_high), divided by N = 32. It is read from flow/div_clock.json,
 which ``make div-clock`` writes from the spec/values.csv of a run that holds the tune
-bench. The 10 % also covers vtune above the window's top, up to the pump's limit.
+bench (now CI's run of commit 5fdf231, extracted core). The 10 % also covers vtune
+above the window's top, up to the pump's limit.
 
 .. table:: Table 7.1  Clocks
 
@@ -194,18 +233,47 @@ bench. The 10 % also covers vtune above the window's top, up to the pump's limit
    clock  port     period (ns)          from
    =====  =======  ===================  ===========================================
    ref    ref      10.953               top of the 80–83 MHz reference range, +10 %
-   div    div_out  9.968                2.91830 GHz / 32 (range_high, fast), +10 %
+   div    div_out  10.101               2.88003 GHz / 32 (range_high, fast), +10 %
    =====  =======  ===================  ===========================================
 
-Every other input and every output has a delay of 20 % of the ref period, against
-ref, with a sg13g2_buf_4 driver and a 10 fF load. The Gray count and div_rst_n cross
+Every input has a sg13g2_buf_4 driver and every output a 10 fF load. The comparator
+inputs arrive after the ref edge that fires them, by their longest clock-to-output at
+slow for setup and their shortest at fast for hold, as given in Table 7.2. Every other
+input and every output has a delay of 20 % of the ref period, against the rising edge
+of ref.
+
+The comparator delays are read from ampquadlo/data/comparator_delay.json, which
+``make comparator-delay`` writes from ngspice runs of circuits/mon_comp.spice and
+circuits/vt_preset.spice at slow and fast (run folders build/comparator_delay/), and
+which holds the digest of each schematic that it was measured on. The flow refuses a
+record whose schematic has changed since. Each run feeds ref as the benches do (50 Ω
+and two kit inverters) and measures from the clock pin's crossing of vdd/2 to the
+output's, with the output loaded by 10 fF and one sg13g2_inv_1. The inputs change sign
+in every reset phase, so every decision moves the output. The longest delay is taken
+at 0.1 mV past the trip and the shortest at 100 mV, over rising and falling outputs.
+
+.. table:: Table 7.2  Comparator clock-to-output (ns)
+
+   ========  =====================  =====  ==============  ==============
+   input     comparator             edge   slow            fast
+   ========  =====================  =====  ==============  ==============
+   comp_out  mon_comp               rise   0.993 to 2.353  0.425 to 0.984
+   vt_low    vt_preset, vtp_comp_p  fall   0.506 to 1.005  0.244 to 0.503
+   vt_high   vt_preset, vtp_comp_n  fall   0.545 to 0.933  0.262 to 0.425
+   ========  =====================  =====  ==============  ==============
+ The Gray count and div_rst_n cross
 between the domains with no hold check and a setup bound of one div period, with clock
 latency ignored, which keeps the Gray bits within one count of each other at the
 falling-edge flip-flops.
 
 The bench flow (benches/flow.py) runs the flow and then OpenSTA on the final netlist
 and the flow's extracted parasitics, with one corner's Liberty loaded at a time and a
-5 % derate (0.95 early, 1.05 late). It prints the detailed router's last violation
+5 % derate (0.95 early, 1.05 late). Both corners read the one SPEF that OpenRCX
+extracts at the end of the flow with the platform's rcx_patterns.rules, a copy of the
+kit's nominal IHP_rcx_patterns.rules. The kit also ships min and max rule sets, but
+its own LibreLane configuration extracts every timing corner with the nominal file and
+leaves those sets, which were generated with open-source tools only, commented out, so
+the nominal file serves slow and fast alike. It prints the detailed router's last violation
 count, the worst setup and hold slack at slow and fast, and the power from
 report_power at typical, with both clocks at 83 MHz as at lock and OpenSTA's default
 input activity. It fails when check_setup lists an unclocked or unconstrained

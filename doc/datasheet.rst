@@ -163,9 +163,15 @@ The limits and the way each figure is measured are listed in Table 5.1.
    pump_mismatch     UP against DN current at vtune 0.30, 0.45, 0.575 and 0.85 V, each averaged over
                      1 us of a transient run with its switch held on
    pump_servo        smallest phase margin of the pump's DN servo loop at vtune 0.25, 0.45, 0.70, 0.90 V
+   bandwidth_room    smallest room of the bandwidth to either limit over the lock points, share of
+                     the limit
+   start_drift       QVCO's frequency move over the comparison's span, held run from the recorded
+                     slow nodes
    power             whole analog top level with the monitor on
    lock, lock_typ.   the closed transistor loop reaches and holds lock at 2.6 GHz
-   model_agreement   largest vtune difference of model and transistors, share of the excursion
+   model_agreement   after a frequency step from 15 mV above lock, the worse of vtune's largest
+                     difference over its excursion and the largest edge offset difference over
+                     the largest offset
    logic_*           self-checking bench of the logic, and its reset test in Icarus
    flow_route,       the routed logic's violations and its worst setup and hold slack, each
    setup_*, hold_*   corner timed alone with a 5 % derate
@@ -173,12 +179,14 @@ The limits and the way each figure is measured are listed in Table 5.1.
    device_limits     warnings of the kit's operating-area check on the tune bench's runs of largest swing
    ================  ===================================================================================
 
-Every row is met. model_agreement compares the model with the whole transistor
-loop after a 300 ps phase step, not yet the frequency step that the specification
-names, with vtune read free of the varactors' ripple
-and the model's QVCO started as long before as the transistors'. The bandwidth
-and phase margin take the PFD and pump's gain at the static offset, about 1.5
-times the pump's current (model description, section 2).
+model_agreement compares the model with the whole transistor loop from a
+frequency step, which drives the edge offset through the static offset into
+the detector's other side, with vtune read free of the varactors' ripple and
+the model's QVCO started as long before as the transistors' with their drift.
+start_drift is not met and stays on the pending list (failure notes, 3.21).
+The bandwidth and phase margin take the PFD and pump's local gain at the
+window's edges and middle, 1.4 to 1.7 times the pump's current, and the
+window comparators' low-pass (model description, section 2).
 
 5.1 Compensation
 ----------------
@@ -322,7 +330,7 @@ extraction of the drawn core with the capacitance-only one.
 
 .. figure:: plots/lock_transient.png
 
-   Figure 9.2  Lock transient of the whole transistor loop at tt after a 300 ps phase step from the in-loop lock point, with the model over it (loop bench, E and M, CI's run of commit 5fdf231)
+   Figure 9.2  Lock transient of the whole transistor loop at tt after a frequency step from 15 mV above the in-loop lock point with a 300 ps phase step, with the model over it (loop bench, E and M, CI's run of commit 5fdf231)
 
 .. figure:: plots/phase_noise.png
 

@@ -675,7 +675,7 @@ A review of the drawn core read its layout script and the kit's LEF and found
 five faults that the capacitance-only extraction cannot show. They are named Z1
 to Z5 as in that review (its section 7). Table 10.1 gives each with its failing
 case, the fix and the run or test that covers it. Z10 and Z11 are in section
-11, and Z6 to Z9 are taken up by later work.
+11, and Z6 to Z9 in section 12.
 
 .. list-table:: Table 10.1  Findings Z1 to Z5
    :header-rows: 1
@@ -804,3 +804,70 @@ the fix and the run that covers it.
      - make window-samples (16 samples at every corner and crossing) and the
        tune bench's range rows with the allowance (band_overlap 11.41 MHz at
        slow against 10 MHz).
+
+
+12. Findings on the model agreement, the loop gain and the logic's inputs
+=========================================================================
+
+The same review found four faults in the model agreement, the loop gain and
+the logic's inputs. They are named Z6 to Z9 as in that review (its section 7).
+Table 12.1 gives each with its failing case, the fix and the run or test that
+covers it.
+
+.. list-table:: Table 12.1  Findings Z6 to Z9
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Z6
+     - CI's loop bench compared the model with the transistors on a 300 ps
+       phase step from the lock point, where the edge offset never crossed
+       the static offset, and judged vtune alone over its 7 to 9 mV
+       excursion.
+     - serious
+     - The whole run starts 15 mV above the in-loop lock vtune with the phase
+       step kept, runs as many cycles as 30 minutes of CPU hold past the far
+       side's largest offset, and the row takes the worse of the vtune share
+       and the edge offset share. The edge table's sweep reaches -480 ps at
+       the sources. Lock is judged on the settling run where the whole run
+       stops short of it. make loop-full keeps its step from below.
+     - loop.agreement_pct at every corner, with agreement_vtune_pct and
+       agreement_offset_pct printed (RESULT_Z6).
+   * - Z7
+     - The model reproduced a start-up drift of 0.36 to 0.65 MHz that the
+       decks' own start made.
+     - moderate
+     - The closed deck's slow nodes start from the end of a long held run
+       (make loop-start). The drift stayed, because the tank's start from a
+       50 mV kick moves the varactor gates' mean and with it the taps
+       (failure notes, 3.21). The model keeps the drift of a held run started
+       as the closed deck is, and the figure without it is printed.
+     - Project row start_drift (at most 0.05 MHz), on the pending list
+       (RESULT_Z7).
+   * - Z8
+     - The bandwidth at fast had 2.7 % of room to its limit, with the
+       detector's gain an average slope, the comparators' low-pass left out
+       of the loop gain and the stepped bands left out of the lock points.
+     - serious
+     - The local gain from ripple runs 10 ps either side of the zero-charge
+       offset at the window's edges and middle, the low-pass as a series R-C
+       on vtune in the loop gain and the noise loop, the stepped bands among
+       the lock points, and the pump's unit raised to 3.2 uA (failure notes,
+       3.20). The whole run's own detector gain is printed beside the model's.
+     - Project row bandwidth_room (at least 8 %), the bandwidth and
+       phase_margin rows (RESULT_Z8).
+   * - Z9
+     - With comparator outputs changing within 100 ps of the edge that fires
+       them, logic that read comp_out on mon_comp's own rising edge took an
+       unknown trim code (01X10) in the case z9_comparator_edges.
+     - serious
+     - comp_out captured by one falling-edge flip-flop in trim_search, vt_low
+       and vt_high by one rising-edge flip-flop each in the sequencer, and
+       their input delays set per port and edge from make comparator-delay's
+       runs at slow and fast (failure notes, 8.5 to 8.7).
+     - The logic case z9_comparator_edges and the flow's setup and hold rows
+       (comp_out's capture 3.36 ns of setup slack at slow).

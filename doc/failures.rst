@@ -769,6 +769,70 @@ from 19.6 mV below lock with the phase step) gave 6.45 %, the edge offsets
 within 10.9 ps, and locked with a final offset of 21.0 ps. The row is met at
 every corner (fourth attempt).
 
+3.19 PFD started with UP asserted
+--------------------------------
+
+In CI's run of commit dd58664 the loop bench failed at tt: the first phase run's
+divider edge came 158 ps before the timing run's prediction. The PFD's
+operating point had come up with UP asserted, so with the pump enabled vtune
+rose from 0.434 V to 0.93 V before the first reference edge, while the timing
+run, with the pump off, kept it. The operating point is not defined by the
+circuit, and a change elsewhere in the deck (here the new window comparators)
+chose the other state. The loop decks and the settling deck now start the PFD's
+two state nodes high (idle), as the ripple deck always did.
+
+3.20 Loop bandwidth with the detector's local gain
+--------------------------------------------------
+
+The loop gain took the PFD and pump's gain as the edge table's slope at the
+static offset, an average over the table's 40 to 60 ps spacing. It now takes a
+local slope from ripple runs 10 ps either side of the zero-charge offset at the
+window's two edges and its middle, the comparators' low-pass as a series R-C on
+vtune, and every band that the window check can step into among the lock
+points. At tt (make params, commit dd58664's circuits) the local gain was 253.7,
+294.5 and 303.0 uA at 0.300, 0.451 and 0.601 V, against the table's 293.0 to
+293.6 uA, and the bandwidth fell to 1.525 to 2.092 MHz, 8.9 % of room to the
+low limit, with slow expected below 8 %. The pump's reference resistors are now
+179 um long in place of 199 um (unit 3.2 uA). make params then gave 277.8, 320.1
+and 337.3 uA and 1.655 to 2.259 MHz at tt (13.1 % of room), phase margin
+59.52 deg and lock time 19.21 us.
+
+3.21 Start-up drift left by the recorded start
+----------------------------------------------
+
+The closed deck's 56 slow nodes (every inner node of the QVCO core and the bias
+on a resistor or MIM capacitor, with the bias's outputs) now start from the
+end of a long held run, kept in the generated start record that ``make
+loop-start`` writes. The first held run of 1.5 us from the operating point
+still fell 0.053, 0.045 and 0.065 MHz over its last 300 ns at tt, slow and
+fast, and a second run of 1.5 us started from its end fell as much again
+(0.066, 0.056 and 0.065 MHz), and over its first 650 ns by 0.40 MHz at tt,
+against 0.39 MHz from the operating point. The start itself is the cause. The
+tank starts from a 50 mV kick, and while its swing grows to 1.4 V the
+varactors' gate nodes, isolated between their coupling capacitors and 52 kohm
+resistors, take another mean. They draw the taps down through the gate
+resistors (vb2 3.4 mV down by 100 ns), and the taps come back through their
+regulators with about 1 us. The drift cannot be removed by starting the slow
+nodes alone. The tanks would have to start at full swing with their coils'
+currents, which the coil's subcircuit does not allow from outside. The loop bench
+therefore prints the held run's drift over the comparison's span (start_drift,
+against 0.05 MHz, on the pending list) and gives the model that drift against
+its table, as before, with the figure without it printed beside.
+
+3.22 Model agreement on a frequency step
+----------------------------------------
+
+The loop bench's whole run now starts 15 mV above the in-loop lock vtune with
+the 300 ps phase step kept. At slow (signoff sim of the loop bench, this
+commit's circuits, with the start record of two 1.5 us held runs) the preset
+put vtune 15.50 mV above lock, the run held 54 reference cycles in 1254 s of
+CPU, the offset fell from 300.0 ps through the static offset to -68.7 ps
+(the model's -52.8 ps), and the row read 10.46 % (vtune share 10.46 %, edge
+offset share 7.77 %, 23.3 ps at most), or 11.29 % without the drift term. The
+settling run locked, and the whole run's own detector gain was 279.8 uA
+against the model's local 268.4 uA. This is the first attempt on the frequency
+step, and the row is met.
+
 4. Measurement code
 ===================
 
@@ -1288,6 +1352,38 @@ The cases now take the window from the parameter set's comparator levels, and
 the case finder continues each tuning curve beyond its end points with the end
 slopes, as the model does. All 26 cases passed on the fitted set (logic bench,
 signoff sim at tt).
+
+8.5 comp_out read on mon_comp's own edge
+----------------------------------------
+
+mon_comp fires on the reference's rising edge, and the trim search read
+comp_out on that same edge, so a short clock-to-output reached the code, c2,
+pass and fail within one cycle. The logic case z9_comparator_edges, which moves
+every comparator output to within 100 ps after the edge that fires it and
+holds it unknown from 100 ps before that edge, gave the former logic an unknown
+trim code (01X10). comp_out is now captured by one flip-flop on the falling
+edge in trim_search, and vt_low and vt_high by one each on the rising edge in
+the sequencer, before any use (review table, Z9).
+
+8.6 Testbench gave the logic mon_comp's decision early
+------------------------------------------------------
+
+The cocotb harness drove comp_out at mid-cycle, which is the falling edge that
+the new capture samples and comes before the rising edge on which mon_comp
+makes that decision. It hid a cycle of the circuit's latency and would have
+raced the capture. The harness now drives each comparator output after the
+edge that fires it, by the longest delay of the comparator delay record.
+TrimSettle stays at 3: the falling-edge capture takes the decision made on
+edge k+2 at k+2.5, where the former logic read it at k+3, and all 27 earlier
+cases give the same results with the former and the new logic.
+
+8.7 Reset test passed on an unknown reg_we
+------------------------------------------
+
+The reset testbench left reg_we and other inputs unknown after release, and
+Icarus takes an unknown condition as false, so the test passed without
+showing that the logic is defined. Every input is now driven to a known value
+at release, and a stub test fails on a testbench that leaves one unknown.
 
 7.6 Whole loop run took more CPU than predicted
 -----------------------------------------------

@@ -20,7 +20,8 @@ parts, each measured at the corner:
   on vtune, cvar(vtune), which adds to C2.
 - QVCO start-up drift: a frequency offset against the time since the QVCO
   started, held at its end values. The loop bench fills it from a held run
-  beside its transistor run; elsewhere it is zero (failure notes, 3.18).
+  beside its transistor run, started as its closed deck is; elsewhere it is
+  zero (failure notes, 3.18 and 3.21).
 - Divider: div_out follows the QVCO's phase with the measured delay t_div
   from a QVCO rising edge to the div_out edge at the PFD.
 - PFD: UP and DN rise on the reference and divider edges and reset together
@@ -59,15 +60,20 @@ loopgain.py gives the open-loop gain
     L(s) = Kpd/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s (T/2 + t_div))
 
 with Z the filter's impedance with C2 + cvar, the PFD's sampling counted as
-half a reference period of delay, and t_div the divider's. Kpd is the slope
-of the net charge a cycle against the offset at the static offset, from the
-pump's currents and the edge charge table, in place of the pump's current.
-It is about 1.46 times the pump's current at tt (failure notes, 3.17).
+half a reference period of delay, and t_div the divider's. Z also holds the
+window comparators' low-pass, a series R and C_vtf from vtune. Kpd takes the
+place of the pump's current. It is the local slope of the net charge a cycle
+against the offset, from ripple runs 10 ps either side of the zero-charge
+offset at the window's two edges and its middle, linear between them. At tt
+it is 277.8, 320.1 and 337.3 uA at 0.300, 0.451 and 0.601 V, 1.4 to 1.7 times
+the pump's current (failure notes, 3.17 and 3.20). The noise loop of section 5
+takes the same gain and impedance.
 
 Bandwidth and phase margin are reported at the worst lock point, not at an averaged Kvco (review
 case S4): the tuning curve is sampled at most 0.1 V apart over 0.30 to 0.85 V
 (0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775 and 0.85 V) in every band that
-the search or the window check can leave the loop in, Kvco is the local slope
+the search or the window check can leave the loop in (the bands that the
+check's one step reaches are among the lock points), Kvco is the local slope
 there, and model.bandwidth_mhz is the unity-gain frequency furthest from 2 MHz
 and model.phase_margin_deg the smallest margin over the lock points, each
 printed with its band and vtune. The lock points are both edges of the lock
@@ -104,11 +110,14 @@ netlist at the corner:
 - The divider's delay, stage by stage, from a run that releases its reset.
 - Pump currents over vtune, and the PFD's reset overlap, window sample delay
   and static offset from ripple runs at the zero-net-charge offset, with the
-  reference's other loads on its edge. The edge charge table comes from nine
-  ripple runs with the divider's source moved from -60 to +480 ps (about
-  -125 to +415 ps at the PFD's inputs at tt), each giving the net charge a
-  cycle less the pump's currents over the model's pulses. The one at -20 ps
-  is also the zero-charge search's first run.
+  reference's other loads on its edge. The edge charge table comes from 14
+  ripple runs with the divider's source moved from -480 to +480 ps (about
+  -553 to +407 ps at the PFD's inputs at tt), so that it holds both sides of
+  the static offset that the loop bench's frequency step passes, each giving
+  the net charge a cycle less the pump's currents over the model's pulses. The
+  one at -20 ps is also the zero-charge search's first run.
+- The detector's local gain at the window's edges and middle, from the
+  zero-charge search at each vtune and ripple runs 10 ps either side.
 - The window comparators' low-pass from vt_preset's admittance on vtune at
   1 MHz, read as a series R and C.
 - vt_preset's settling and taps, and the source resistance that gives the
@@ -152,7 +161,7 @@ unit, with the servo compensated and the window comparators' preamplifiers
    * - i_up, i_dn
      - pump currents against vtune, icp code 00
      - pump current runs
-     - 177.2, 177.7 uA at 0.45 V
+     - 196.3, 196.8 uA at 0.45 V
    * - r, c1, c2
      - filter's zero resistor, series and shunt capacitors
      - filter block's impedance
@@ -160,12 +169,18 @@ unit, with the servo compensated and the window comparators' preamplifiers
    * - t_reset, t_window
      - PFD's reset overlap and window sample delay
      - ripple runs at the zero-net-charge offset
-     - 250.3 ps, 1.003 ns
+     - 249.2 ps, 1.004 ns
    * - edge_offset, edge_charge
      - charge into vtune at each reset against the cycle's offset
-     - nine ripple runs with the divider's source at -60 to +480 ps
+     - 14 ripple runs with the divider's source at -480 to +480 ps
        (failure notes, 3.16)
-     - -13.81 fC at -133 ps to +1.83 fC at 87 ps and +2.87 fC at 407 ps
+     - -31.70 fC at -553 ps, -14.72 fC at -132 ps, +1.70 fC at 87 ps and
+       +2.85 fC at 407 ps
+   * - gain_volts, gain
+     - PFD and pump's local gain at the window's edges and middle
+     - ripple runs 10 ps either side of the zero-charge offset
+       (failure notes, 3.20)
+     - 277.8, 320.1, 337.3 uA at 0.300, 0.451, 0.601 V
    * - t_div
      - QVCO edge to div_out edge at the PFD
      - divider release run
@@ -193,18 +208,18 @@ unit, with the servo compensated and the window comparators' preamplifiers
      - 0
    * - drift_time, drift_frequency
      - QVCO frequency against the table by time since its start
-     - the loop bench's held run at the lock point, 10 ns windows against
-       the 22 to 32 ns window (failure notes, 3.18); zero in the model bench
+     - the loop bench's held run at the lock point, started from the
+       recorded slow nodes as the closed deck is, 10 ns windows against the
+       table (failure notes, 3.21); zero in the model bench
      - zero in the typical set
    * - t_start, wrong, monitor_tau
      - QVCO start-up, wrong mode's frequency step, monitor settling
      - stated in fit.py with their sources
      - 20 ns, 0.02, 8 ns
 
-The pump's small-signal gain at the static offset, which the loop gain uses,
-follows from i_up, i_dn, t_reset and the edge charge table. It is 293.6 uA
-at 0.45 V at tt, 1.66 times the pump's current, with the static offset at
-22.8 ps.
+The local gain at 0.45 V at tt is 319.9 uA, 1.63 times the pump's current,
+against 318.6 uA from the edge charge table's slope, with the static offset
+at 22.8 ps.
 
 4. Lock time
 ============
@@ -229,26 +244,46 @@ from a stated floor. Each source is shaped by the closed loop of section 2.
 ngspice has no periodic noise analysis, so the figure is an estimate, and the
 plot of phase noise by source in the plots folder says so.
 
+Before the pump's DN servo was compensated, the pump's share carried a narrow
+peak near 35 MHz. It was the servo's own resonance, with a Q near 150, in the
+pump's .noise output (review table, Z10). With the servo compensated the
+pump's share falls without a peak from 10 to 40 MHz (model bench at tt, CI's
+run of commit dd58664), and the plot in the plots folder is made again from
+the present run.
+
 6. Agreement with the transistors
 =================================
 
-The loop bench starts the model from the transistor run's state at its first
-reference edge (vtune, C1's node and the edge offset), with its QVCO started
-as long before as the transistors', and compares vtune once a reference
-cycle, at each reference edge. loop.agreement_pct is the largest difference
-as a share of the transistor trajectory's largest excursion; the edge
-offsets are compared the same way and printed. The specification asks for
-agreement on the response to a frequency step, but the loop bench in CI still
-runs a 300 ps phase step from the in-loop lock point, so the row model_agreement
-holds the phase step's figure until the bench starts its whole run off the lock
-point. Only make loop-full at tt runs a frequency step (from 20 mV below lock,
-with the phase step kept). The transistors' vtune and
+The loop bench runs the whole transistor loop from a frequency step: the
+preset puts vtune 15 mV above the in-loop lock vtune at the first reference
+edge, which comes 300 ps before the divider's, so the loop first pumps up, the
+offset runs through the static offset into the detector's other side and
+comes back. The run lasts as many reference cycles as 30 minutes of CPU hold,
+predicted from the phase runs, and must reach past the model's largest offset
+on the far side. Where it stops before the model's lock, lock is judged on the
+settling run (transistor PFD, pump and filter around a behavioural QVCO and
+divider) from the same preset state, and the whole run supplies the QVCO count
+and the pump's sign. make loop-full keeps its 1.2 us step from 20 mV below
+lock.
+
+The closed deck's slow nodes start from the generated start record (make
+loop-start), and a held run from the same start, beside the whole run, gives
+the QVCO's drift over the comparison's span (loop.start_drift_mhz). The model
+starts from the transistor run's state at its first reference edge (vtune,
+C1's node and the edge offset), with its QVCO started as long before as the
+transistors' and that drift against its table. loop.agreement_pct is the
+worse of two shares: vtune's largest difference over the transistors'
+excursion, and the largest edge offset difference over the transistors'
+largest offset. Both are printed, with the same figures without the drift.
+The whole run's own detector gain, the charge into the filter from one edge to
+the next fitted against the offset within 60 ps of the static offset, is
+printed beside the model's local gain. The transistors' vtune and
 C1's node are read at each edge from their means over the four periods of
 d2 before it, moved to the edge along the slope between the two halves,
 because vtune carries some 10 mV peak to peak of ripple at harmonics of the
 QVCO frequency and still falls about 1.5 mV a nanosecond at the end of a
-cycle. The preset's phase runs are the check run's own deck up to its start,
-so the check run starts where they measured.
+cycle. The preset's phase runs are the whole run's own deck up to its start,
+so the whole run starts where they measured.
 
 The four attempts at the row mended a time step that differed between the
 tuning runs and the loop decks, a tuning window inside the start-up's

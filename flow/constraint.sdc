@@ -2,10 +2,12 @@
 # constraint.sdc   clocks and ports of the control logic
 # ==============================================================================
 
-# flow/run_flow.py and benches/flow.py set the periods (ns) with their margin
-set ref_period $::env(REF_PERIOD_NS)
-set div_period $::env(DIV_PERIOD_NS)
-set port_share 0.2
+# flow/run_flow.py and benches/flow.py set the periods (ns) with their margin, and the
+# comparators' delays from their record (port, firing edge, longest and shortest ns)
+set ref_period  $::env(REF_PERIOD_NS)
+set div_period  $::env(DIV_PERIOD_NS)
+set comparators $::env(COMPARATOR_DELAYS)
+set port_share  0.2
 
 # ------------------------------------------------------------------------------
 # Clocks
@@ -21,7 +23,23 @@ create_clock -name div -period $div_period [get_ports div_out]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-set_input_delay  [expr {$port_share * $ref_period}] -clock ref [all_inputs -no_clocks]
+# The comparators' outputs follow the ref edge that fires them by their measured
+# clock-to-output, the longest at slow and the shortest at fast.
+set compared {}
+foreach {port edge longest shortest} $comparators {
+  set fired [expr {$edge eq "fall" ? "-clock_fall" : ""}]
+  set_input_delay -max $longest  -clock ref {*}$fired [get_ports $port]
+  set_input_delay -min $shortest -clock ref {*}$fired [get_ports $port]
+  lappend compared $port
+}
+
+set others {}
+foreach port [all_inputs -no_clocks] {
+  if {[get_name $port] ni $compared} {
+    lappend others $port
+  }
+}
+set_input_delay  [expr {$port_share * $ref_period}] -clock ref $others
 set_output_delay [expr {$port_share * $ref_period}] -clock ref [all_outputs]
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@
 import argparse
 import os
 import pathlib
+import shlex
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ampquadlo.runs import flow  # noqa: E402
+from ampquadlo.runs import comparator_delay, flow  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
 DESIGN = "ampquadlo_ctrl"
@@ -33,6 +34,19 @@ def clock_environment():
     }
 
 
+def delay_environment(path=comparator_delay.RECORD):
+    """The comparators' input delays as the constraint file reads them."""
+    try:
+        record = comparator_delay.read(path)
+        changed = comparator_delay.stale(record)
+    except (comparator_delay.DelayError, OSError) as error:
+        raise flow.FlowError(str(error)) from error
+    if changed:
+        raise flow.FlowError(f"{', '.join(changed)} changed since {path} was written; "
+                             "run make comparator-delay")
+    return {"COMPARATOR_DELAYS": comparator_delay.sdc_list(record)}
+
+
 def make(*targets):
     """The ORFS command and its environment."""
     flow_home = os.environ.get("FLOW_HOME")
@@ -40,7 +54,8 @@ def make(*targets):
         raise flow.FlowError("FLOW_HOME is not set")
     command = ["make", "-f", f"{flow_home}/Makefile",
                f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={WORK}", *targets]
-    return command, dict(os.environ, PROJECT_ROOT=str(ROOT), **clock_environment())
+    return command, dict(os.environ, PROJECT_ROOT=str(ROOT), **clock_environment(),
+                         **delay_environment())
 
 
 def variable(name):
@@ -67,8 +82,10 @@ def main():
     if not args.keep and WORK.exists():
         shutil.rmtree(WORK)
 
-    clocks = {name: environment[name] for name in ("REF_PERIOD_NS", "DIV_PERIOD_NS")}
-    print(" ".join(f"{key}={value}" for key, value in clocks.items()), " ".join(command), flush=True)
+    settings = {name: environment[name] for name in ("REF_PERIOD_NS", "DIV_PERIOD_NS",
+                                                     "COMPARATOR_DELAYS")}
+    print(" ".join(f"{key}={shlex.quote(value)}" for key, value in settings.items()),
+          " ".join(command), flush=True)
     WORK.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(command, cwd=WORK, env=environment)
     if done.returncode != 0:

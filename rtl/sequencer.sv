@@ -112,6 +112,8 @@ module sequencer #(
   logic [DelayBits-1:0] divider_timer;
   logic [1:0]           seq_sync;
   logic                 seq_low;
+  logic                 vt_low_sync;
+  logic                 vt_high_sync;
   logic [1:0]           wrong_starts;
   logic [1:0]           relocks;
   logic                 stepped;
@@ -133,9 +135,9 @@ module sequencer #(
 
   assign timer_done     = (timer == '0);
   assign wrong_sequence = seq_low || !seq_sync[1];
-  assign window_ok      = !vt_low && !vt_high;
-  assign step_up        = vt_high && !vt_low && band_code != 3'd7;
-  assign step_down      = vt_low && !vt_high && band_code != 3'd0;
+  assign window_ok      = !vt_low_sync && !vt_high_sync;
+  assign step_up        = vt_high_sync && !vt_low_sync && band_code != 3'd7;
+  assign step_down      = vt_low_sync && !vt_high_sync && band_code != 3'd0;
   assign can_step       = auto_band && !stepped && (step_up || step_down || (window_ok && !locked));
   assign loss           = (state == Trim || state == Locked) && lock_lost;
   assign trim_end       = state == Trim && use_search_trim && trim_done;
@@ -209,6 +211,8 @@ module sequencer #(
       state        <= Off;
       timer        <= '0;
       seq_sync     <= '0;
+      vt_low_sync  <= 1'b0;
+      vt_high_sync <= 1'b0;
       seq_low      <= 1'b0;
       wrong_starts <= '0;
       relocks      <= '0;
@@ -216,6 +220,11 @@ module sequencer #(
     end else begin
       state    <= next_state;
       seq_sync <= {seq_sync[0], seq};
+
+      // vt_preset's comparators fire on the falling edge, so one flop each takes them here
+      // half a period later, before the state, band and flags see them.
+      vt_low_sync  <= vt_low;
+      vt_high_sync <= vt_high;
 
       // timer load on entry
       if (next_state != state) begin

@@ -27,18 +27,31 @@ module trim_search #(
 
   logic [TimerBits-1:0] timer;
   logic [2:0]           bit_index;
+  logic                 comp_sync;
   logic                 decision;
   logic [4:0]           kept;
   logic [4:0]           trial_bit;
   logic [4:0]           mean;
 
   // decision and the code it leaves
-  assign decision  = mon_swap ? !comp_out : comp_out;
+  assign decision  = mon_swap ? !comp_sync : comp_sync;
   assign trial_bit = 5'd1 << bit_index;
   assign kept      = decision ? trim : (trim & ~trial_bit);
 
   // (c1 + c2 + 1) >> 1 without a carry bit
   assign mean      = (c1 >> 1) + (kept >> 1) + {4'd0, c1[0] | kept[0]};
+
+  // ------------------------------------------------------------------------------
+  // Comparator capture
+  // ------------------------------------------------------------------------------
+
+  // mon_comp fires on the rising edge, so its decision is taken here on the falling edge,
+  // half a period later, and reaches the code, c2, pass and fail from this flop alone. A
+  // reading still uses the decision of the edge before it, so SettleCycles is unchanged.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) comp_sync <= 1'b0;
+    else        comp_sync <= comp_out;
+  end
 
   // ------------------------------------------------------------------------------
   // Search

@@ -45,24 +45,35 @@ module ampquadlo_ctrl (
   output logic preset, output logic mon_en, output logic mon_swap, output logic div_rst_n,
   output logic [2:0] band, output logic [4:0] trim, output logic [1:0] icp, output logic comp_en
 );
-  assign reg_rdata = 8'd0;
+  logic [4:0] held;
+  always @(posedge \\ref ) if (reg_we) held <= reg_wdata[4:0];
+  assign reg_rdata = {reg_wdata[7:1], reg_addr[0]};
   assign {en, vco_en, cp_en, preset, mon_en, mon_swap, div_rst_n, comp_en} = '0;
-  assign band = 3'd4;
-  assign trim = {4'd8, reg_we};
+  assign band = {in_window, div_out, seq};
+  assign trim = TRIM;
   assign icp  = 2'bz1;
 endmodule
 """
 
 
-def test_reset_testbench_counts_unknown_outputs(tmp_path):
-    # trim follows an unknown input and icp floats one bit: two unknown outputs
+def reset_count(tmp_path, trim):
     stub = tmp_path / "stub.sv"
-    stub.write_text(STUB)
+    stub.write_text(STUB.replace("TRIM", trim))
     image = tmp_path / "reset.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(stub), str(logic.RESET_TB)],
                    check=True)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    assert logic.parse_reset_output(run.stdout) == 2
+    return logic.parse_reset_output(run.stdout)
+
+
+def test_reset_testbench_counts_unknown_outputs(tmp_path):
+    # trim from a register that nothing resets, and icp floats one bit
+    assert reset_count(tmp_path, "held") == 2
+
+
+def test_reset_testbench_drives_known_inputs(tmp_path):
+    # outputs that follow the inputs are known once the reset is released
+    assert reset_count(tmp_path, "{reg_we, comp_out, vt_low, vt_high, rst_n}") == 1
 
 
 # ------------------------------------------------------------------------------

@@ -538,6 +538,47 @@ def test_agreement_rejects_bad_input():
         measure.agreement([0.6, np.nan], [0.6, 0.7])
 
 
+def test_offset_share_takes_the_largest_offset_of_either_sign():
+    reference = np.array([300e-12, 120e-12, -150e-12, -40e-12, 10e-12])
+    model = reference + np.array([0.0, 15e-12, -30e-12, 0.0, 0.0])
+    assert measure.offset_share(reference, model) == pytest.approx(10.0)
+    # a swing below zero counts as largest where it is
+    swung = np.array([100e-12, -200e-12, 0.0])
+    assert measure.offset_share(swung, swung + [0.0, 20e-12, 0.0]) == pytest.approx(10.0)
+    # the reference sets the largest offset, so the arguments are not interchangeable
+    reference, model = np.array([100e-12, -300e-12, 50e-12]), np.array([100e-12, -360e-12, 50e-12])
+    assert measure.offset_share(reference, model) == pytest.approx(20.0)
+    assert measure.offset_share(model, reference) == pytest.approx(100 * 60 / 360)
+
+
+def test_offset_share_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.offset_share([0.0, 0.0], [1e-12, 0.0])
+    with pytest.raises(ValueError):
+        measure.offset_share([1e-12, 2e-12], [1e-12])
+    with pytest.raises(ValueError):
+        measure.offset_share([1e-12, np.nan], [1e-12, 2e-12])
+
+
+def test_charge_slope_fits_the_cycles_near_the_centre():
+    # 560 uA about a static offset of 20 ps, and a slower slope far from it
+    offsets = np.array([300, 200, 80, 45, 10, -25, -70, -5, 30, 15]) * 1e-12
+    charge = np.where(np.abs(offsets - 20e-12) <= 60e-12, 560e-6 * (offsets - 20e-12),
+                      400e-6 * (offsets - 20e-12))
+    slope, count = measure.charge_slope(offsets, charge, 20e-12, 60e-12)
+    assert slope == pytest.approx(560e-6, rel=1e-9)
+    assert count == 7
+    # a falling charge reads negative
+    assert measure.charge_slope(offsets, -charge, 20e-12, 60e-12)[0] < 0
+
+
+def test_charge_slope_needs_cycles_near_the_centre():
+    with pytest.raises(ValueError, match="fewer than"):
+        measure.charge_slope([300e-12, 200e-12, 10e-12], [1e-15, 2e-15, 3e-15], 20e-12, 60e-12)
+    with pytest.raises(ValueError):
+        measure.charge_slope([1e-12, 2e-12], [1e-15], 0.0, 60e-12)
+
+
 def test_first_lock_finds_the_window_end():
     offsets = np.concatenate([np.linspace(300e-12, 60e-12, 10), np.full(30, 50e-12)])
     assert measure.first_lock(offsets) == 30

@@ -26,7 +26,8 @@ def parameters(**changes):
         edge_offset=[-100e-12, 0.0, 300e-12], edge_charge=[0.0, 0.0, 0.0],
         v_preset=0.575, r_preset=6e3, v_low=0.30, v_high=0.85, tau_vtf=200e-9, c_vtf=0.0,
         t_start=20e-9, wrong=0.02, trim_gain=0.42, trim_gain_off=0.84, comp_off_gain=2.0,
-        monitor_tau=8e-9, drift_time=[0.0, 1e-6], drift_frequency=[0.0, 0.0])
+        monitor_tau=8e-9, drift_time=[0.0, 1e-6], drift_frequency=[0.0, 0.0],
+        gain_volts=[0.30, 0.575, 0.85], gain=[560e-6, 560e-6, 560e-6])
     values.update(changes)
     return plant.Parameters(**values)
 
@@ -109,11 +110,37 @@ def test_crossover_matches_the_plan():
     assert doubled.bandwidth > 1.5 * point.bandwidth
 
 
+def test_lowpass_lowers_margin_and_without_it_the_phase_is_the_closed_form():
+    plain = loopgain.crossover(400e-6, 150e6, 7.0e3, 52e-12, 2.6e-12, FREF, 0.5e-9)
+    # the closed form of the zero, the C2 pole and the delays
+    w = 2 * np.pi * plain.bandwidth
+    tau2 = 7.0e3 * 52e-12 * 2.6e-12 / (52e-12 + 2.6e-12)
+    closed = np.degrees(np.arctan(w * 7.0e3 * 52e-12) - np.arctan(w * tau2)
+                        - w * (0.5 / FREF + 0.5e-9))
+    assert plain.margin == pytest.approx(closed, abs=1e-6)
+    # 196 ns through 1 pF loads vtune, so the bandwidth falls
+    loaded = loopgain.crossover(400e-6, 150e6, 7.0e3, 52e-12, 2.6e-12, FREF, 0.5e-9,
+                                (196e3, 1e-12))
+    assert loaded.bandwidth < 0.99 * plain.bandwidth
+    # with almost no resistance the branch is one more shunt capacitor
+    shunt = loopgain.crossover(400e-6, 150e6, 7.0e3, 52e-12, 2.6e-12, FREF, 0.5e-9,
+                               (1e-3, 1e-12))
+    merged = loopgain.crossover(400e-6, 150e6, 7.0e3, 52e-12, 3.6e-12, FREF, 0.5e-9)
+    assert shunt.bandwidth == pytest.approx(merged.bandwidth, rel=1e-6)
+    assert shunt.margin == pytest.approx(merged.margin, abs=1e-4)
+    # a branch of vanishing capacitance leaves the loop as it was
+    tiny = loopgain.crossover(400e-6, 150e6, 7.0e3, 52e-12, 2.6e-12, FREF, 0.5e-9,
+                              (196e3, 1e-18))
+    assert tiny.margin == pytest.approx(plain.margin, abs=1e-3)
+
+
 def test_crossover_rejects_bad_values():
     with pytest.raises(ValueError):
         loopgain.crossover(0.0, 150e6, 7e3, 52e-12, 2.6e-12, FREF)
     with pytest.raises(ValueError):
         loopgain.crossover(400e-6, float("nan"), 7e3, 52e-12, 2.6e-12, FREF)
+    with pytest.raises(ValueError):
+        loopgain.crossover(400e-6, 150e6, 7e3, 52e-12, 2.6e-12, FREF, 0.0, (-1.0, 1e-12))
 
 
 def test_worst_picks_in_both_orders():
@@ -210,6 +237,21 @@ def test_window_volts_refuse_unordered_samples():
         fit.window_volts(fit.VOLTS[::-1], 0.30, 0.60)
 
 
+def test_pump_gain_runs_between_the_local_gains():
+    p = parameters(gain_volts=[0.30, 0.50, 0.80], gain=[500e-6, 600e-6, 450e-6])
+    assert p.pump_gain(0.40) == pytest.approx(550e-6)
+    assert p.pump_gain(0.65) == pytest.approx(525e-6)
+    assert p.pump_gain(0.20) == pytest.approx(500e-6)
+    with pytest.raises(ValueError):
+        parameters(gain_volts=[0.30, 0.50, 0.80], gain=[500e-6, -1.0, 450e-6]).check()
+    with pytest.raises(ValueError):
+        parameters(gain_volts=[0.50, 0.30, 0.80], gain=[500e-6, 600e-6, 450e-6]).check()
+
+
+def test_gain_volts_are_the_window_edges_and_middle():
+    assert fit.gain_volts((0.28, 0.58)) == pytest.approx([0.28, 0.43, 0.58])
+
+
 def test_lock_points_take_the_edges_from_the_curves():
     volts = np.array(fit.VOLTS)
     p = parameters(v_low=0.2863, v_high=0.5720,
@@ -217,21 +259,21 @@ def test_lock_points_take_the_edges_from_the_curves():
                          for band in range(8)],
                    i_up=(400e-6 + 100e-6 * (volts - 0.30)).tolist(),
                    i_dn=(380e-6 + 100e-6 * (volts - 0.30)).tolist(),
-                   cvar=(1e-12 + 2e-12 * (volts - 0.30)).tolist())
+                   cvar=(1e-12 + 2e-12 * (volts - 0.30)).tolist(),
+                   gain_volts=[0.2863, 0.42915, 0.5720], gain=[500e-6, 560e-6, 620e-6])
     points = fit.lock_points(p, [3, 4])
     assert [point["band"] for point in points] == [3] * 6 + [4] * 6
     high = points[5]
     assert high["vtune"] == pytest.approx(0.5720)
     assert high["kvco"] == pytest.approx(180e6, rel=1e-9)
-    # i_up runs 20 uA above i_dn, so the static offset has the divider early and the
-    # small-signal gain is the DN current there
-    assert high["icp"] == pytest.approx(380e-6 + 100e-6 * 0.2720, rel=1e-9)
+    # the local gains measured at the window's edges
+    assert high["icp"] == pytest.approx(620e-6, rel=1e-9)
     assert high["c2"] == pytest.approx(1.6e-12 + 1e-12 + 2e-12 * 0.2720, rel=1e-9)
 
     # below the first sample point the end point's current and load hold
     low = points[0]
     assert low["vtune"] == pytest.approx(0.2863)
-    assert low["icp"] == pytest.approx(380e-6, rel=1e-9)
+    assert low["icp"] == pytest.approx(500e-6, rel=1e-9)
     assert low["c2"] == pytest.approx(2.6e-12, rel=1e-9)
 
 
@@ -340,7 +382,7 @@ def test_pump_gain_follows_the_edge_table():
     assert p.cycle_charge(0.5, 0.0) == pytest.approx(-20e-15, rel=1e-9)
     offset = p.static_offset(0.5)
     assert offset == pytest.approx(20e-15 / (1.4 * icp), rel=1e-6)
-    assert p.pump_gain(0.5) == pytest.approx(1.4 * icp, rel=1e-6)
+    assert p.table_gain(0.5) == pytest.approx(1.4 * icp, rel=1e-6)
     # outside the table the correction holds, so the gain is Icp again
     assert p.cycle_charge(0.5, 500e-12) - p.cycle_charge(0.5, 400e-12) == pytest.approx(
         icp * 100e-12, rel=1e-9)
@@ -399,20 +441,24 @@ def test_series_rc_refuses_other_branches(admittance):
 # Start-up drift
 # ------------------------------------------------------------------------------
 
-def test_drift_windows_read_a_linear_drift():
+def test_span_drift_reads_a_linear_drift():
     # 2.6 GHz falling 20 MHz a microsecond from the start
     t = np.arange(0, 100e-9, 1 / (2.6e9 * 40))
     phase = 2 * np.pi * (2.6e9 * t - 0.5 * 2e13 * t ** 2)
-    centres, offsets = characterise.drift_windows(t, np.sin(phase), 100e-9)
-    assert centres[0] == pytest.approx(17e-9)
+    centres, found = characterise.span_drift(t, np.sin(phase), (30e-9, 100e-9))
+    assert centres[0] == pytest.approx(35e-9)
     assert np.diff(centres) == pytest.approx(10e-9)
-    assert offsets == pytest.approx(-2e13 * (centres - 27e-9), abs=5e3)
+    assert found == pytest.approx(2.6e9 - 2e13 * centres, abs=1e4)
+    # a rising frequency reads rising
+    phase = 2 * np.pi * (2.6e9 * t + 0.5 * 2e13 * t ** 2)
+    _, found = characterise.span_drift(t, np.sin(phase), (30e-9, 100e-9))
+    assert found[-1] - found[0] == pytest.approx(2e13 * 60e-9, rel=0.01)
 
 
-def test_drift_windows_need_two_windows():
+def test_span_drift_needs_two_windows():
     t = np.arange(0, 33e-9, 1 / (2.6e9 * 40))
     with pytest.raises(ValueError, match="too short"):
-        characterise.drift_windows(t, np.sin(2 * np.pi * 2.6e9 * t), 30e-9)
+        characterise.span_drift(t, np.sin(2 * np.pi * 2.6e9 * t), (15e-9, 30e-9))
 
 
 @pytest.mark.parametrize("started, expected", [(0.0, -1e6), (1e-6, -3e6)])

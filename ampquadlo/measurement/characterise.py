@@ -7,7 +7,7 @@ import dataclasses
 
 import numpy as np
 
-from ampquadlo.measurement import measure, trim, window
+from ampquadlo.measurement import measure, startstate, trim, window
 from ampquadlo.runs import bench, spice
 
 TRIM_MID = 16
@@ -80,14 +80,20 @@ def drive(vtune, held):
 
 
 def tuning_deck(env, band, vtune, held=False, save_divider=False, release=1e-9,
-                stop=TUNE_STOP, extra=""):
+                stop=TUNE_STOP, extra="", start="", kick_q=True, save_extra=""):
+    """start holds further .ic terms; kick_q False starts the Q tank at rest, as the
+    closed deck does."""
     save = "v(ip) v(in) v(qp) v(qn) v(vtune)" + (" v(d2) v(d4) v(d8) v(d16) v(div_out) v(div_rst_n)"
-                                                  if save_divider else "")
+                                                  if save_divider else "") + save_extra
+    kick = " ".join(f"v({node})={value:g}" for node, value in startstate.KICK.items())
+    if kick_q:
+        kick += " " + " ".join(f"v(q{node[1:]})={value:g}"
+                               for node, value in startstate.KICK.items())
     return bench.head(env, f"QVCO tuning band {band} vtune {vtune:.4f}") + f"""
 Vdd      vdd    0  {{vdd}}
 Vrst     div_rst_n  0  pwl(0 0 {release:.4g} 0 {release + 100e-12:.4g} {{vdd}})
 {drive(vtune, held)}{extra}{qvco_fixture(band, divider=save_divider)}
-.ic v(ip)=0.05 v(in)=-0.05 v(qp)=0.05 v(qn)=-0.05 v(vtune)={vtune:.5f}
+.ic {kick} v(vtune)={vtune:.5f} {start}
 
 * a first step of 0.1 ps, because a start from .ic can stall at the fast corner
 .control
@@ -295,10 +301,13 @@ def settled_run(env, band, vtune):
 
 # A QVCO started from its operating point keeps drifting for microseconds while the
 # varactors' gate and tap nodes settle behind their resistors, 0.34 MHz down between 27
-# and 240 ns at tt (failure notes, 3.18). The drift is read over 10 ns windows and given
-# against the settled run's window, which the tuning table stands for.
+# and 240 ns at tt (failure notes, 3.18). The taps' 660 kHz low-pass is the slowest of
+# them, so the held run that records their settled values lasts six of its time
+# constants. The drift is read over 10 ns windows.
 DRIFT_WINDOW = 10e-9
 DRIFT_START = 12e-9
+START_HELD = 1.5e-6
+START_TAIL = 300e-9
 
 
 def drift_windows(t, v, stop, reference=SETTLED_WINDOW, window=DRIFT_WINDOW,
@@ -313,14 +322,43 @@ def drift_windows(t, v, stop, reference=SETTLED_WINDOW, window=DRIFT_WINDOW,
     return edges + window / 2, np.array(offsets)
 
 
-def startup_drift(env, band, vtune, stop):
-    """The QVCO's frequency against its settled window's from its start to stop, vtune
-    held by a source at the lock point."""
-    folder = env.folder / f"drift_b{band}_v{vtune:.4f}"
-    deck = tuning_deck(env, band, vtune, held=True, stop=stop)
+def held_start(env, band, vtune, nodes, start="", stop=START_HELD):
+    """Means of the slow nodes over the last QVCO periods of a long held run at vtune,
+    started as the closed deck starts (from the .ic terms start where given), and the
+    frequency's move over its last START_TAIL."""
+    folder = env.folder / f"start_b{band}_v{vtune:.4f}"
+    save = "".join(f" v({node})" for node in nodes)
+    deck = tuning_deck(env, band, vtune, held=True, stop=stop, start=start, kick_q=False,
+                       save_extra=save)
     _, cpu = spice.run_timed(deck, folder, name="tuning")
     wave = spice.read_raw(folder / "tuning.raw")
-    times, offsets = drift_windows(wave["time"], wave["v(ip)"] - wave["v(in)"], stop)
+    t, clock = wave["time"], wave["v(ip)"] - wave["v(in)"]
+    means = startstate.node_means(t, clock, {node: wave[f"v({node})"] for node in nodes})
+    late = measure.frequency(t, clock, 0.0, t_start=stop - DRIFT_WINDOW, t_stop=stop)
+    early = measure.frequency(t, clock, 0.0, t_start=stop - START_TAIL - DRIFT_WINDOW,
+                              t_stop=stop - START_TAIL)
+    return means, late, late - early, cpu
+
+
+def span_drift(t, v, span, window=DRIFT_WINDOW):
+    """Window centres over span and the frequency in each window."""
+    start, stop = span
+    edges = np.arange(start, stop - window + 1e-15, window)
+    if edges.size < 2:
+        raise ValueError("the span is too short for two drift windows")
+    found = np.array([measure.frequency(t, v, 0.0, t_start=a, t_stop=a + window)
+                      for a in edges])
+    return edges + window / 2, found
+
+
+def start_drift(env, band, vtune, start, span):
+    """The QVCO's frequency over span in 10 ns windows of a held run at vtune started from
+    the recorded slow nodes (start, their .ic terms), as the closed deck starts them."""
+    folder = env.folder / f"drift_b{band}_v{vtune:.4f}"
+    deck = tuning_deck(env, band, vtune, held=True, stop=span[1], start=start, kick_q=False)
+    _, cpu = spice.run_timed(deck, folder, name="tuning")
+    wave = spice.read_raw(folder / "tuning.raw")
+    times, offsets = span_drift(wave["time"], wave["v(ip)"] - wave["v(in)"], span)
     return times, offsets, cpu
 
 

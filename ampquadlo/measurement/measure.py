@@ -328,6 +328,34 @@ def agreement(reference, model):
     return 100.0 * float(np.max(np.abs(model - reference))) / excursion
 
 
+def offset_share(reference, model):
+    """Largest difference between two edge offset sequences as a percentage of the
+    reference's largest absolute offset."""
+    reference = _vector(reference, "reference")
+    model = _vector(model, "model")
+    if model.size != reference.size:
+        raise ValueError(f"model has {model.size} offsets but reference has {reference.size}")
+    largest = float(np.max(np.abs(reference)))
+    if largest <= 0:
+        raise ValueError("the reference offsets are all zero, so no share can be taken")
+    return 100.0 * float(np.max(np.abs(model - reference))) / largest
+
+
+def charge_slope(offsets, charge, centre, span, points=3):
+    """Slope of the charge a cycle against the edge offset, A, fitted over the cycles whose
+    offset lies within span of centre, and the count of those cycles."""
+    offsets = _vector(offsets, "offsets")
+    charge = _vector(charge, "charge")
+    if offsets.size != charge.size:
+        raise ValueError(f"{offsets.size} offsets but {charge.size} charges")
+    near = np.abs(offsets - centre) <= span
+    count = int(np.count_nonzero(near))
+    if count < points or np.ptp(offsets[near]) <= 0:
+        raise ValueError(f"{count} cycles lie within {span * 1e12:.0f} ps of "
+                         f"{centre * 1e12:.1f} ps, fewer than {points} distinct ones")
+    return float(np.polyfit(offsets[near], charge[near], 1)[0]), count
+
+
 def first_lock(offsets, window=20, limit=100e-12, drift=2e-12):
     """Number of reference cycles after which the lock criterion first holds on the
     `window` cycles before, or None when it never does."""

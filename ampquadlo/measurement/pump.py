@@ -22,10 +22,13 @@ OFFSET_GUESS = -20e-12
 CHARGE_SLOPE = 1.4
 RIPPLE_CYCLES = 6
 # divider source offsets of the edge charge's sweep, about 65 ps later at the PFD's
-# inputs at tt, from beyond the static offset to past the loop's 300 ps phase step
-SWEEP_OFFSETS = (-60e-12, OFFSET_GUESS, 20e-12, 60e-12, 100e-12, 160e-12, 240e-12, 360e-12,
-                 480e-12)
+# inputs at tt, past the loop's 300 ps phase step on one side and past the frequency
+# step's swing through the static offset on the other
+SWEEP_OFFSETS = (-480e-12, -360e-12, -240e-12, -160e-12, -100e-12, -60e-12, OFFSET_GUESS,
+                 20e-12, 60e-12, 100e-12, 160e-12, 240e-12, 360e-12, 480e-12)
 SWEEP_WORKERS = 3
+# the detector's local gain, from runs this far either side of the zero-charge offset
+GAIN_STEP = 10e-12
 RIPPLE_WINDOW = 2
 STEP_MAX = 20e-12
 
@@ -634,3 +637,26 @@ def detector_timing(env, cvar, iup, idn):
             "offset": zero["offset"],
             "sweep_offset": [figures["offset"] for figures in sweep],
             "sweep_charge": [figures["charge"] for figures in sweep]}
+
+
+def local_gain(env, vtune, cvar, icp):
+    """The PFD and pump's small-signal gain at vtune, A: the net charge a cycle against the
+    offset at the PFD's inputs, between ripple runs GAIN_STEP either side of the
+    zero-charge offset."""
+    prefix = f"gain_v{vtune:.4f}"
+    zero = zero_charge(env, cvar, icp, vtune=vtune, prefix=prefix)
+    sides = [ripple_figures(env, ripple_run(env, zero["source"] + step, RIPPLE_CYCLES, cvar,
+                                            f"{prefix}_{name}", vtune))
+             for name, step in (("early", -GAIN_STEP), ("late", GAIN_STEP))]
+    span = sides[1]["offset"] - sides[0]["offset"]
+    if span <= 0:
+        raise spice.SimulationError(f"the offsets at the PFD at {vtune:.3f} V do not follow "
+                                    "those of the sources")
+    return (sides[1]["charge"] - sides[0]["charge"]) / span
+
+
+def local_gains(env, volts, cvar, icp, workers=SWEEP_WORKERS):
+    """local_gain at each of volts side by side, with the QVCO's load cvar(v) and the
+    pump's current icp(v) there."""
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda v: local_gain(env, v, cvar(v), icp(v)), volts))

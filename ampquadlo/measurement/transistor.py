@@ -6,7 +6,7 @@ import dataclasses
 
 import numpy as np
 
-from ampquadlo.measurement import measure
+from ampquadlo.measurement import measure, startstate
 from ampquadlo.runs import bench, spice
 
 TRIM_MID = 16
@@ -60,9 +60,13 @@ write loop.raw
 
 
 def loop_deck(env, band, start, cp_en, reference, stop, title, icp=0,
-              release=RESET_RELEASE):
-    ics = (f"v(xtop.ip)=0.05 v(xtop.in)=-0.05 v(vtune)={start:.5f} "
-           f"v(xtop.xfilter.zero)={start:.5f}")
+              release=RESET_RELEASE, nodes=""):
+    """nodes holds further .ic terms, the QVCO's settled slow nodes."""
+    # The PFD starts idle. Left to the operating point it came up with UP asserted at tt
+    # (CI's run of commit dd58664), which pumped vtune 0.5 V up before the first edge.
+    kick = " ".join(f"v(xtop.{node})={value:g}" for node, value in startstate.KICK.items())
+    ics = (f"{kick} v(vtune)={start:.5f} v(xtop.xfilter.zero)={start:.5f} "
+           f"v(xtop.xpfd.upn)={{vdd}} v(xtop.xpfd.dnn)={{vdd}} {nodes}").rstrip()
     step = bench.QVCO_STEP
     return top(env, band, cp_en, ics, reference,
                "v(refsrc) v(ref) v(div_out) v(vtune) v(xtop.xfilter.zero) v(xtop.up) v(xtop.dn) "
@@ -169,7 +173,7 @@ class Preset:
     simulated: float    # time they simulated, s
 
 
-def timing_run(env, band, start, icp=0, shift=0.0):
+def timing_run(env, band, start, icp=0, shift=0.0, nodes=""):
     """The release that every later run uses, the divider edge it gives and the reference
     path's delay, with the pump off and the reference held until the divider has started.
 
@@ -181,7 +185,7 @@ def timing_run(env, band, start, icp=0, shift=0.0):
     release = RESET_RELEASE + shift
     stop = release + TIMING_LENGTH
     deck = loop_deck(env, band, start, "0", bench.reference(release + 2e-9), stop,
-                     "loop timing run", icp, release)
+                     "loop timing run", icp, release, nodes)
     _, cpu = spice.run_timed(deck, folder, name="loop")
     wave = spice.read_raw(folder / "loop.raw")
     t, half = wave["time"], env.vdd / 2
@@ -195,7 +199,7 @@ def timing_run(env, band, start, icp=0, shift=0.0):
     return plan, ref[0] - source[0], cpu, stop
 
 
-def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0):
+def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0, nodes=""):
     """The check run's deck up to its second divider edge: the pump on and one reference
     edge meeting the divider's first, so vtune and C1's node phase_error before the second
     divider edge are where the check run starts."""
@@ -203,7 +207,7 @@ def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0):
     stop = plan.div_first + 1 / bench.FREF + 1e-9
     deck = loop_deck(env, band, start, "vdd",
                      bench.reference_edges(reference_rises(plan.div_first, None, ref_delay, 0)),
-                     stop, f"loop phase run {name}", icp, plan.time)
+                     stop, f"loop phase run {name}", icp, plan.time, nodes)
     _, cpu = spice.run_timed(deck, folder, name="loop")
     wave = spice.read_raw(folder / "loop.raw")
     t = wave["time"]
@@ -222,7 +226,7 @@ def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0):
     return div[1], vtune, zero, margin, cpu, stop
 
 
-def preset(env, band, target, phase_error, icp=0, shift=0.0):
+def preset(env, band, target, phase_error, icp=0, shift=0.0, nodes=""):
     """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
     when the first reference edge arrives.
 
@@ -231,13 +235,13 @@ def preset(env, band, target, phase_error, icp=0, shift=0.0):
     the start; where the second run still misses by more than MISS a third starts on the
     secant.
     """
-    plan, ref_delay, cpu, simulated = timing_run(env, band, target, icp, shift)
+    plan, ref_delay, cpu, simulated = timing_run(env, band, target, icp, shift, nodes)
     starts, reached, margins = [], [], []
     start = target
     runs = 0
     while True:
         div_edge, vtune, zero, margin, used, stop = phase_run(
-            env, band, start, f"phase{runs + 1}", phase_error, plan, ref_delay, icp)
+            env, band, start, f"phase{runs + 1}", phase_error, plan, ref_delay, icp, nodes)
         cpu, simulated, runs = cpu + used, simulated + stop, runs + 1
         starts.append(start)
         reached.append(vtune)
@@ -274,7 +278,7 @@ def closed_span(state, phase_error, cycles):
     return first_ref, first_ref + cycles / bench.FREF
 
 
-def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
+def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0, nodes=""):
     """The whole transistor deck from the preset state for a number of reference cycles.
 
     A reference edge meets the divider's first edge, so the pump does not act on it, and
@@ -285,7 +289,7 @@ def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0):
     rises = reference_rises(state.div_first, first_ref, state.ref_delay, cycles + 1)
     deck = loop_deck(env, band, state.start, "vdd", bench.reference_edges(rises), stop,
                      f"loop closed on transistors, {cycles} reference cycles", icp,
-                     state.release)
+                     state.release, nodes)
     if extra_save:
         deck = deck.replace("save v(refsrc)", f"save {extra_save} v(refsrc)")
     _, cpu = spice.run_timed(deck, env.folder / name, name="loop")
@@ -315,6 +319,12 @@ def edges(env, run):
                     for instant in before]
                    for name in ("v(vtune)", "v(xtop.xfilter.zero)"))
     return ref, div, np.array(vtune), np.array(zero)
+
+
+def qvco_counts(run, div):
+    """QVCO cycles in each divider cycle of a closed run that saved the I tank."""
+    vco = measure.crossings(run.t, run.wave["v(xtop.ip)"] - run.wave["v(xtop.in)"], 0.0, +1)
+    return [int(np.sum((vco > a) & (vco <= b))) for a, b in zip(div[:-1], div[1:])]
 
 
 def check(env, band, state, phase_error, cycles, icp=0):
@@ -365,7 +375,7 @@ Xpfd     vdd 0 ref div_out up upb dn dnb in_window  pfd
 Xcp      vdd 0 up upb dn dnb vtune vdd vdd 0  cp
 Xfilter  vtune 0  loop_filter
 
-.ic v(vtune)={start:.5f} v(xfilter.zero)={start:.5f} v(phi)=0
+.ic v(vtune)={start:.5f} v(xfilter.zero)={start:.5f} v(phi)=0 v(xpfd.upn)={{vdd}} v(xpfd.dnn)={{vdd}}
 
 .control
 save v(ref) v(div_out) v(vtune) v(up) v(dn)

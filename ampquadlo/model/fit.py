@@ -251,12 +251,19 @@ STATED = {
 }
 
 
-def corner(env, tuning, pump_currents, pfd_timing, targets=None):
+def gain_volts(window):
+    """Where the detector's local gain is measured: the window's edges and its middle."""
+    low, high = window
+    return [float(low), float(0.5 * (low + high)), float(high)]
+
+
+def corner(env, tuning, pump_currents, pfd_timing, local_gains, targets=None):
     """Measure every block at this corner and fit the model.
 
-    tuning(runs), pump_currents(volts) and pfd_timing(cvar, iup, idn) are the
-    measurements; the bench passes functions bound to its environment. Returns the
-    parameter set, the bands the loop can be left in, and the measured figures for the
+    tuning(runs), pump_currents(volts), pfd_timing(cvar, iup, idn) and
+    local_gains(volts, cvar(v), icp(v)) are the measurements; the bench passes functions
+    bound to its environment. Returns the parameter set, the bands the loop can be left
+    in (those that the window check steps into included), and the measured figures for the
     record. targets (output frequencies) narrow the bands swept to those that the search
     keeps for them; the default is the whole reference range.
     """
@@ -277,6 +284,10 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
     r_preset = preset_resistance(preset.settle, preset.tap, values.r, values.c1,
                                  values.c2 + float(np.interp(MID, VOLTS, cvar)))
     gains = characterise.trim_gains(env, lock_band, MID)
+    at = gain_volts(window)
+    local = local_gains(at, lambda v: float(np.interp(v, VOLTS, cvar)),
+                        lambda v: float(np.interp(v, VOLTS, 0.5 * (np.asarray(i_up)
+                                                                   + np.asarray(i_dn)))))
     tau_vtf, c_vtf = characterise.comparator_lowpass(env)
 
     # the edge charge is what the sweep's net charge has beyond the model's own pulses
@@ -295,7 +306,8 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
         tau_vtf=tau_vtf, c_vtf=c_vtf,
         v_preset=preset.tap, r_preset=r_preset, v_low=window[0], v_high=window[1],
         trim_gain=gains["trim_gain"], trim_gain_off=gains["trim_gain_off"],
-        comp_off_gain=gains["comp_off_gain"], **STATED)
+        comp_off_gain=gains["comp_off_gain"], gain_volts=at,
+        gain=[float(g) for g in local], **STATED)
     parameters.check()
     record = {"tuning_cpu_s": cpu, "preset_settle_us": preset.settle * 1e6,
               "divider_delay_ps": t_div * 1e12, "filter_r_kohm": values.r / 1e3,
@@ -305,5 +317,9 @@ def corner(env, tuning, pump_currents, pfd_timing, targets=None):
               "static_offset_ps": timing["offset"] * 1e12,
               "comparator_lowpass_ns": tau_vtf * 1e9, "comparator_lowpass_pf": c_vtf * 1e12,
               "trim_gain_deg": gains["trim_gain"], "trim_gain_off_deg": gains["trim_gain_off"],
-              "comp_off_gain": gains["comp_off_gain"], "trim_cpu_s": gains["cpu"]}
-    return parameters, bands, record
+              "comp_off_gain": gains["comp_off_gain"], "trim_cpu_s": gains["cpu"],
+              "chosen_bands": len(bands), "stepped_bands": len(swept) - len(bands)}
+    for name, v, g in zip(("low", "middle", "high"), at, local):
+        record[f"detector_gain_{name}_ua"] = g * 1e6
+        record[f"table_gain_{name}_ua"] = parameters.table_gain(v) * 1e6
+    return parameters, sorted(swept), record

@@ -40,6 +40,7 @@ class Loop:
     vtune:    float    # lock vtune, V
     t_reset:  float    # PFD reset overlap, both pump switches on, s
     icp_code: int = 1
+    lowpass:  tuple = None   # window comparators' low-pass on vtune, (R ohm, C F)
 
     @property
     def f0(self):
@@ -54,13 +55,14 @@ class Loop:
             raise ValueError(f"loop t_div must be zero or more, got {self.t_div}")
         if not (np.isfinite(self.vtune) and 0 < self.vtune < 1.5):
             raise ValueError(f"lock vtune {self.vtune} is outside the supply")
+        loopgain.check_lowpass(self.lowpass)
         if self.band not in range(8) or self.icp_code not in range(4):
             raise ValueError(f"band {self.band} or icp code {self.icp_code} out of range")
 
 
 def open_loop(f, loop):
     return loopgain.open_loop(f, loop.icp, loop.kvco, loop.r, loop.c1, loop.c2, loop.fref,
-                              loop.t_div)
+                              loop.t_div, loop.lowpass)
 
 
 def closed_loop(f, loop):
@@ -102,7 +104,8 @@ def filter_share(f, loop, s_i):
     """Filter noise as a current s_i (A^2/Hz) into a shorted vtune: v = i Z(s) on vtune,
     then 2 pi Kvco / s and 1 / (1 + L)."""
     s = 2j * np.pi * np.asarray(f, float)
-    s_v = s_i * np.abs(loopgain.filter_impedance(s, loop.r, loop.c1, loop.c2)) ** 2
+    s_v = s_i * np.abs(loopgain.filter_impedance(s, loop.r, loop.c1, loop.c2,
+                                                  loop.lowpass)) ** 2
     return s_v * np.abs(2 * np.pi * loop.kvco / s) ** 2 * np.abs(error_transfer(f, loop)) ** 2
 
 

@@ -58,6 +58,8 @@ class Parameters:
     monitor_tau:   float     # monitor filter and XOR settling, s
     drift_time:    list      # time since the QVCO started, s
     drift_frequency: list    # its frequency against the table then, Hz
+    gain_volts:    list      # vtunes of the detector's local gain: window edges and middle, V
+    gain:          list      # PFD and pump's small-signal gain there, A
     notes:         dict = dataclasses.field(default_factory=dict)
 
     @classmethod
@@ -92,7 +94,8 @@ class Parameters:
         for name in ("cvar", "i_up", "i_dn"):
             if np.asarray(getattr(self, name), float).shape != volts.shape:
                 raise ValueError(f"{name} must have one value at each of the {volts.size} points")
-        for x, y in (("edge_offset", "edge_charge"), ("drift_time", "drift_frequency")):
+        for x, y in (("edge_offset", "edge_charge"), ("drift_time", "drift_frequency"),
+                     ("gain_volts", "gain")):
             points = np.asarray(getattr(self, x), float)
             if points.ndim != 1 or points.size < 2 or np.any(np.diff(points) <= 0):
                 raise ValueError(f"{x} must be at least two increasing points")
@@ -105,6 +108,8 @@ class Parameters:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be positive, got {value}")
+        if not np.all(np.asarray(self.gain, float) > 0):
+            raise ValueError("the detector's local gain must be positive")
         if not np.all(np.isfinite(tune)):
             raise ValueError("tune holds NaN or infinity")
 
@@ -138,6 +143,11 @@ class Parameters:
         p[lm.P_ICP_SCALE] = ICP_RATIO[code] / ICP_RATIO[self.icp_code]
         return p
 
+    @property
+    def lowpass(self):
+        """The window comparators' low-pass on vtune as its series (R, C)."""
+        return (self.tau_vtf / self.c_vtf, self.c_vtf) if self.c_vtf > 0 else None
+
     def frequency(self, band, vtune):
         volts, tune = np.asarray(self.volts), np.asarray(self.tune)
         return float(lm.table(float(vtune), volts, tune[band]))
@@ -167,9 +177,14 @@ class Parameters:
                 high = middle
         return 0.5 * (low + high)
 
-    def pump_gain(self, vtune, step=PUMP_GAIN_STEP):
-        """Small-signal gain of PFD and pump about the static offset: the net charge's slope
-        against the offset, A. It takes the place of Icp in the loop gain."""
+    def pump_gain(self, vtune):
+        """Small-signal gain of PFD and pump at vtune, A, between the local gains measured at
+        the window's edges and middle. It takes the place of Icp in the loop gain."""
+        return float(np.interp(vtune, self.gain_volts, self.gain))
+
+    def table_gain(self, vtune, step=PUMP_GAIN_STEP):
+        """The same read from the edge table as the net charge's slope against the offset
+        about the static offset, which is an average over the table's spacing."""
         offset = self.static_offset(vtune)
         return (self.cycle_charge(vtune, offset + step)
                 - self.cycle_charge(vtune, offset - step)) / (2 * step)

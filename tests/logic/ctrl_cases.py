@@ -8,7 +8,7 @@ import pathlib
 import random
 
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import expected
 from harness import (AUTO_BAND, BAND, COMP_EN, COUNT_HIGH, COUNT_LOW, CTRL, CTRL_DEFAULT, EN, ICP,
@@ -484,6 +484,77 @@ async def r6_counter_crossing(dut):
     expect(tally["changed"] >= 20 and tally["kept"] >= 20, f"aperture reads not exercised: {tally}")
     expect(status["locked"] and not status["lol_sticky"], f"false loss of lock: {status}")
     expect(255 <= await harness.count() <= 257, "COUNT off by more than one")
+
+
+# ------------------------------------------------------------------------------
+# Review case Z9: comparator outputs at the reference edges
+# ------------------------------------------------------------------------------
+
+# Each comparator output changes within 100 ps of the edge that fires it and reads X
+# around that edge. mon_comp also decides with noise, so near its trip its output changes
+# at the edges where the trim takes its readings. The search leaves the lock point above
+# the window, so vt_high changes too and the window check steps the band up.
+EDGE_WINDOW_PS = 100
+MONITOR_NOISE_DEG = 0.3
+EDGE_SEQUENCES = 3
+EDGE_READINGS = 3
+
+
+async def watch_readings(harness, readings):
+    """Cycles whose rising edge takes a trim reading, seen half a cycle before."""
+    trim = harness.dut.u_trim
+    while True:
+        await FallingEdge(harness.dut.ref)
+        await ReadOnly()
+        if int(trim.busy.value) and int(trim.timer.value) == 0 and not int(trim.start.value):
+            readings.append(harness.cycle + 1)
+
+
+@cocotb.test()
+async def z9_comparator_edges(dut):
+    window = LoopHarness(dut).parameters
+    moved, fref, band, _ = expected.lock_point_case(window, window.v_high + 0.01,
+                                                    window.v_high + 0.04, step=1)
+    harness = LoopHarness(dut, fref=fref, parameters=moved, edge_window_ps=EDGE_WINDOW_PS,
+                          monitor_noise_deg=MONITOR_NOISE_DEG, iq_error_deg=IQ_ERROR_DEG,
+                          monitor_offset_deg=MONITOR_OFFSET_DEG, wrong_starts=0, seed=1)
+    c1, c2, _, _ = expected.trim_codes(IQ_ERROR_DEG, MONITOR_OFFSET_DEG, moved.trim_gain)
+    readings = []
+    await harness.start()
+    cocotb.start_soon(watch_readings(harness, readings))
+
+    for sequence in range(EDGE_SEQUENCES):
+        if sequence:
+            await harness.write(CTRL, CTRL_DEFAULT)
+            await harness.cycles(4)
+        _, end, status = await run_sequence(harness)
+        found = (await harness.read(TRIM_A), await harness.read(TRIM_B), await harness.read(TRIM))
+        where = f"sequence {sequence + 1}"
+        expect(status["locked"] and not status["band_fail"], f"{where}: no lock: {status}")
+        expect(end.controls["band"] == band + 1, f"{where}: ended in band {end.controls['band']}, "
+                                                 f"not one above band {band}")
+
+        # one flag, and the code applied is the rounded mean of the two it reports
+        saturated = any(code in (0, 31) for code in found[:2])
+        expect(status["quad_pass"] != status["trim_fail"] and status["trim_fail"] == int(saturated),
+               f"{where}: quad_pass {status['quad_pass']}, trim_fail {status['trim_fail']} "
+               f"with c1, c2 = {found[:2]}")
+        expect(found[2] == (found[0] + found[1] + 1) >> 1, f"{where}: trim {found[2]} for c1, c2 = {found[:2]}")
+        expect(harness.trace[-1].controls["trim"] == found[2], f"{where}: trim output differs from TRIM")
+
+        # the noise may move each search by one code from the settled monitor's result
+        expect(abs(found[0] - c1) <= 1 and abs(found[1] - c2) <= 1,
+               f"{where}: c1, c2 = {found[:2]}, settled monitor {c1}, {c2}")
+
+    check_controls(harness)
+    expect(not any(sample.flags["quad_pass"] and sample.flags["trim_fail"] for sample in harness.trace),
+           "quad_pass and trim_fail set together")
+    at_readings = sorted(set(readings) & set(harness.changes["comp_out"]))
+    dut._log.info(f"comp_out changed at {len(at_readings)} of {len(readings)} trim readings; "
+                  f"vt_low changed {len(harness.changes['vt_low'])} times, "
+                  f"vt_high {len(harness.changes['vt_high'])}")
+    expect(len(at_readings) >= EDGE_READINGS, f"comp_out changed at only {len(at_readings)} trim readings")
+    expect(harness.changes["vt_low"] and harness.changes["vt_high"], "vt_low or vt_high never changed")
 
 
 # ------------------------------------------------------------------------------

@@ -4,12 +4,15 @@
 
 import dataclasses
 import os
+import random
 
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.types import Logic
 
 import cocotb
 from ampquadlo.model import plant
+from ampquadlo.runs import comparator_delay
 
 # register map
 CTRL, BAND, TRIM, ICP, STATUS, COUNT_LOW, COUNT_HIGH, TRIM_A, TRIM_B = range(9)
@@ -51,9 +54,17 @@ class Sample:
 
 
 class LoopHarness:
-    """The control logic closed around the loop model, one reference cycle at a time."""
+    """The control logic closed around the loop model, one reference cycle at a time.
 
-    def __init__(self, dut, fref=81.25e6, parameters=None, **plant_options):
+    The comparators' outputs change after the reference edge that fires each, by its
+    longest measured clock-to-output. With edge_window_ps they change instead at a random
+    time up to that long after the edge, and read X from that long before the edge until
+    the change, as a flop sampling on that edge would see them. monitor_noise_deg adds
+    Gaussian noise to each of mon_comp's decisions while the monitor runs.
+    """
+
+    def __init__(self, dut, fref=81.25e6, parameters=None, edge_window_ps=None,
+                 monitor_noise_deg=0.0, **plant_options):
         self.dut = dut
 
         # The clock runs on whole even picoseconds and the model gets that exact frequency.
@@ -67,6 +78,16 @@ class LoopHarness:
         self.trace = []
         self.closed = True
         self.clock = None
+
+        # comparator timing, from the measured record
+        record = comparator_delay.read()
+        self.edge_window_ps = edge_window_ps
+        self.monitor_noise_deg = monitor_noise_deg
+        self.random = random.Random(plant_options.get("seed", 1))
+        self.comparators = {port: (edge, round(longest * 1e3))
+                            for port, (edge, longest, _) in comparator_delay.input_delays(record).items()}
+        self.levels = {port: 0 for port in self.comparators}
+        self.changes = {port: [] for port in self.comparators}
 
     # --------------------------------------------------------------------------
     # Start and reset
@@ -87,13 +108,53 @@ class LoopHarness:
         dut.rst_n.value = 1
         cocotb.start_soon(self._run())
 
+    def _read(self, names):
+        values = {}
+        for name in names:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                raise CaseFailure(f"cycle {self.cycle}: {name} reads {value}")
+            values[name] = int(value)
+        return values
+
+    def _decide(self, controls, out):
+        """mon_comp's decision at the next rising edge, on the monitor of this cycle."""
+        running = controls["en"] and controls["mon_en"] and self.loop.running
+        if self.monitor_noise_deg and running:
+            noise = self.random.gauss(0.0, self.monitor_noise_deg)
+            return int(self.loop.monitor + noise > 0)
+        return out.comp_out
+
+    def _comparator(self, port, value):
+        """A change of a comparator output after its next firing edge, driven from now."""
+        if value == self.levels[port]:
+            return
+        self.levels[port] = value
+        edge, delay_ps = self.comparators[port]
+        fired_ps = self.period_ps if edge == "rise" else self.period_ps // 2
+        self.changes[port].append(self.cycle + (edge == "rise"))
+        if self.edge_window_ps:
+            change_ps = fired_ps + self.random.randint(1, self.edge_window_ps)
+            cocotb.start_soon(self._drive(port, value, change_ps, fired_ps - self.edge_window_ps))
+        else:
+            cocotb.start_soon(self._drive(port, value, fired_ps + delay_ps))
+
+    async def _drive(self, port, value, change_ps, unknown_ps=None):
+        signal = getattr(self.dut, port)
+        if unknown_ps is not None:
+            await Timer(unknown_ps, unit="ps")
+            signal.value = Logic("X")
+            change_ps -= unknown_ps
+        await Timer(change_ps, unit="ps")
+        signal.value = value
+
     async def _run(self):
         dut = self.dut
         while True:
             await RisingEdge(dut.ref)
             await ReadOnly()
-            controls = {name: int(getattr(dut, name).value) for name in CONTROLS}
-            flags = {name: int(getattr(dut, name).value) for name in FLAGS}
+            controls = self._read(CONTROLS)
+            flags = self._read(FLAGS)
             self.cycle += 1
             if not self.closed:
                 self.trace.append(Sample(self.cycle, controls, flags, float("nan"), float("nan")))
@@ -101,6 +162,11 @@ class LoopHarness:
 
             out = self.loop.cycle(plant.Controls(**controls))
             self.trace.append(Sample(self.cycle, controls, flags, out.vtune, out.iq_error))
+
+            # vt_preset fires on this cycle's falling edge, mon_comp on the next rising edge
+            self._comparator("vt_low", out.vt_low)
+            self._comparator("vt_high", out.vt_high)
+            self._comparator("comp_out", self._decide(controls, out))
 
             # divider edges where the model puts them, levels at mid-cycle
             events = [(dt, "div_out", level) for dt, level in out.div_events]
@@ -116,9 +182,6 @@ class LoopHarness:
                     dut.div_out.value = value
                 else:
                     dut.in_window.value = value.in_window
-                    dut.vt_low.value = value.vt_low
-                    dut.vt_high.value = value.vt_high
-                    dut.comp_out.value = value.comp_out
                     dut.seq.value = value.seq
 
     # --------------------------------------------------------------------------

@@ -86,14 +86,24 @@ module reset_tb;
     reg_wdata = 8'bx;
     unknown   = 0;
 
-    // reset held over a few edges, released between edges
+    // reset held over a few edges with every input unknown or floating
     repeat (4) @(posedge ref_clock);
-    @(negedge ref_clock) rst_n = 1'b1;
 
-    // unknown divider level as well as a floating one
-    repeat (2) @(posedge ref_clock);
-    div_out = 1'bx;
-    repeat (4) @(posedge ref_clock);
+    // Every input is known from the release on. Icarus takes an unknown condition as
+    // false, so an input left at X would hide a register that it should have written.
+    @(negedge ref_clock) begin
+      rst_n     = 1'b1;
+      div_out   = 1'b0;
+      in_window = 1'b0;
+      vt_low    = 1'b0;
+      vt_high   = 1'b0;
+      comp_out  = 1'b0;
+      seq       = 1'b0;
+      reg_we    = 1'b0;
+      reg_addr  = 4'h0;
+      reg_wdata = 8'h00;
+    end
+    repeat (6) @(posedge ref_clock);
     #1;
 
     check("reg_rdata", reg_rdata,       8);
