@@ -326,12 +326,12 @@ extraction of the drawn core with the capacitance-only one.
 
 .. figure:: plots/tuning_curves.png
 
-   Figure 9.1  Tuning curves of the eight bands at tt, with the lock window (tune bench, E, CI's run of commit 5fdf231)
+   Figure 9.1  Tuning curves of the eight bands at tt, with the lock window (tune bench, E, CI's run of commit 33b0d03)
 
 .. figure:: plots/lock_transient.png
 
-   Figure 9.2  Lock transient of the whole transistor loop at tt after a frequency step from 15 mV above the in-loop lock point with a 300 ps phase step, with the model over it (loop bench, E and M, CI's run of commit 5fdf231)
+   Figure 9.2  Lock transient of the whole transistor loop at tt after a frequency step from 15 mV above the in-loop lock point with a 300 ps phase step, with the model over it (loop bench, E and M, CI's run of commit 33b0d03)
 
 .. figure:: plots/phase_noise.png
 
-   Figure 9.3  Phase noise at the output by source at tt (model bench, M, an estimate, CI's run of commit 5fdf231)
+   Figure 9.3  Phase noise at the output by source at tt (model bench, M, an estimate, CI's run of commit 33b0d03)

@@ -836,7 +836,8 @@ covers it.
        the sources. Lock is judged on the settling run where the whole run
        stops short of it. make loop-full keeps its step from below.
      - loop.agreement_pct at every corner, with agreement_vtune_pct and
-       agreement_offset_pct printed (RESULT_Z6).
+       agreement_offset_pct printed 12.18, 10.47 and 17.86 % at tt, slow and fast, the offset reaching -58.9 to
+       -69.4 ps (CI's run of commit 33b0d03).
    * - Z7
      - The model reproduced a start-up drift of 0.36 to 0.65 MHz that the
        decks' own start made.
@@ -846,8 +847,9 @@ covers it.
        50 mV kick moves the varactor gates' mean and with it the taps
        (failure notes, 3.21). The model keeps the drift of a held run started
        as the closed deck is, and the figure without it is printed.
-     - Project row start_drift (at most 0.05 MHz), on the pending list
-       (RESULT_Z7).
+     - Project row start_drift (at most 0.05 MHz), on the pending list at
+       0.497, 0.237 and 0.492 MHz at tt, slow and fast (CI's run of commit
+       33b0d03).
    * - Z8
      - The bandwidth at fast had 2.7 % of room to its limit, with the
        detector's gain an average slope, the comparators' low-pass left out
@@ -859,7 +861,8 @@ covers it.
        the lock points, and the pump's unit raised to 3.2 uA (failure notes,
        3.20). The whole run's own detector gain is printed beside the model's.
      - Project row bandwidth_room (at least 8 %), the bandwidth and
-       phase_margin rows (RESULT_Z8).
+       phase_margin rows room at least 11.70 %, at fast, phase margin 56.9 deg at worst (CI's
+       run of commit 33b0d03).
    * - Z9
      - With comparator outputs changing within 100 ps of the edge that fires
        them, logic that read comp_out on mon_comp's own rising edge took an

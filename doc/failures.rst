@@ -817,7 +817,9 @@ nodes alone. The tanks would have to start at full swing with their coils'
 currents, which the coil's subcircuit does not allow from outside. The loop bench
 therefore prints the held run's drift over the comparison's span (start_drift,
 against 0.05 MHz, on the pending list) and gives the model that drift against
-its table, as before, with the figure without it printed beside.
+its table, as before, with the figure without it printed beside. In CI's run
+of commit 33b0d03 the drift over the span was 0.497, 0.237 and 0.492 MHz at
+tt, slow and fast.
 
 3.22 Model agreement on a frequency step
 ----------------------------------------
@@ -831,7 +833,9 @@ CPU, the offset fell from 300.0 ps through the static offset to -68.7 ps
 offset share 7.77 %, 23.3 ps at most), or 11.29 % without the drift term. The
 settling run locked, and the whole run's own detector gain was 279.8 uA
 against the model's local 268.4 uA. This is the first attempt on the frequency
-step, and the row is met.
+step, and the row is met. CI's run of commit 33b0d03 gave 12.18, 10.47 and
+17.86 % at tt, slow and fast (vtune shares, the edge offset shares 2.71, 7.77
+and 3.82 %), and 13.49, 11.29 and 18.55 % without the drift term.
 
 4. Measurement code
 ===================

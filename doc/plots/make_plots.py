@@ -73,7 +73,7 @@ def lock_transient(run, full, corner, out):
     title = "make loop-full, 20 mV below lock"
     if not (folder / "trajectory.csv").is_file():
         folder = run / "loop" / corner
-        title = "loop bench, 300 ps phase step"
+        title = "loop bench, step from 15 mV above lock"
     path = folder / "trajectory.csv"
     if not path.is_file():
         raise SystemExit(f"error: {path} does not exist; run signoff first")

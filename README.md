@@ -30,51 +30,56 @@ from signoff's values by `ampquadlo/runs/datasheet.py` (`make datasheet`).
 
 ### 1.1 Rows
 
-The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 5fdf231, 2026-12-23):
-SIGNOFF PASS for the PLL's configuration and for the drawn core's. "E" marks a figure measured on the transistors with the
-drawn core extracted (capacitance only) and the other blocks as schematics (signoff's table says "schematic" because only
-the core has a layout), and "M" one from the loop model fitted at that corner to such runs. A row with
-samples gives the worst of its four mismatch samples. The limits are the specification's, and the range
-rows are read at each corner's own lock window, the window comparators' trip points from a run at that
-corner, each moved by three sigmas of its sampled spread (1.4).
+The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 33b0d03, 2026-12-23):
+SIGNOFF OPEN for the PLL's configuration and for the drawn core's, because the later work's rows print no
+figure yet and start_drift is not met, all of them on the pending list (1.10). Every other row is met.
+"E" marks a figure measured on the transistors with the drawn core extracted (capacitance only) and the
+other blocks as schematics (signoff's table says "schematic" because only the core has a layout), and "M"
+one from the loop model fitted at that corner to such runs. A row with samples gives the worst of its four
+mismatch samples. The limits are the specification's, and the range rows are read at each corner's own
+lock window, the window comparators' trip points from a run at that corner, each moved by three sigmas of
+its sampled spread (1.4).
 
 | row | figure | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|---|
-| | lock window, vt_preset's simulated taps (V) | | 0.3008–0.6020 | 0.2863–0.5720 | 0.3156–0.6322 | E, tune |
-| range_low | band 0 at the window's low edge (GHz) | ≤ 2.54 | 2.40362 | 2.32338 | 2.49058 | E, tune |
-| range_high | band 7 at the window's high edge (GHz) | ≥ 2.67 | 2.80174 | 2.72249 | 2.88003 | E, tune |
-| band_overlap | smallest overlap of adjacent bands inside the window (MHz) | ≥ 10 | 22.78 | 13.06 | 30.68 | E, tune |
+| | lock window, the window comparators' trip points with nominal devices (V) | | 0.3000–0.6015 | 0.2853–0.5719 | 0.3148–0.6316 | E, tune |
+| range_low | band 0 at the window's low edge, moved in by 3 sigma (GHz) | ≤ 2.54 | 2.40383 | 2.32359 | 2.49062 | E, tune |
+| range_high | band 7 at the window's high edge, moved in by 3 sigma (GHz) | ≥ 2.67 | 2.80023 | 2.72103 | 2.87843 | E, tune |
+| band_overlap | smallest overlap of adjacent bands inside the window, edges moved in by 3 sigma (MHz) | ≥ 10 | 21.34 | 11.41 | 29.24 | E, tune |
 | sequence | I leads Q from both starts at both window edges in every band | 1 | 1 | 1 | 1 | E, tune |
-| held_band_drift (project) | room less drift in the band that holds 2.6 GHz (MHz) | ≥ 0 | 3.34 | 4.70 | 4.61 | E, tune |
-| | room from a lock at either edge to the pump's limits 0.25 and 0.90 V (MHz) | | 9.64 | 6.49 | 11.34 | E, tune |
-| | drift, −40 to 125 °C, band and vtune held (MHz) | | −6.30 | −1.79 | −6.74 | E, tune |
+| held_band_drift (project) | room less drift in the band that holds 2.6 GHz, edges moved out by 3 sigma (MHz) | ≥ 0 | 2.53 | 3.84 | 3.88 | E, tune |
+| | room from a lock at either edge to the pump's limits 0.25 and 0.90 V (MHz) | | 8.82 | 5.63 | 10.62 | E, tune |
+| | drift, −40 to 125 °C, band and vtune held (MHz) | | −6.29 | −1.78 | −6.74 | E, tune |
 | | pushing, vdd ±60 mV (MHz/V) | | −37.5 | −68.5 | −21.4 | E, tune |
-| | record at 0.25 and 0.90 V: band 0, band 7 (GHz), overlap (MHz) | | 2.39549, 2.84367, 61.5 | 2.31817, 2.76587, 49.6 | 2.48009, 2.92239, 73.3 | E, tune |
+| | record at 0.25 and 0.90 V: band 0, band 7 (GHz), overlap (MHz) | | 2.39529, 2.84340, 61.5 | 2.31799, 2.76562, 49.6 | 2.47987, 2.92209, 73.3 | E, tune |
 | device_limits (project) | warnings of the kit's operating-area check on the tune bench's runs of largest swing | ≤ 0 | 0 | 0 | 0 | E, tune |
 | core_symmetry (core configuration) | I/Q error of the core alone, trim at 16, nominal devices (°) | ≤ 1.0 | 0.100 | 0.173 | 0.031 | E, core |
-| iq_error | I/Q error after trim, worst of 4 samples (°) | ≤ 1.5 | 0.298 | 0.261 | 0.369 | E, iq |
-| iq_error_stretch | the same, stretch | ≤ 0.75 | 0.298 | 0.261 | 0.369 | E, iq |
+| iq_error | I/Q error after trim, worst of 4 samples (°) | ≤ 1.5 | 0.293 | 0.304 | 0.368 | E, iq |
+| iq_error_stretch | the same, stretch | ≤ 0.75 | 0.293 | 0.304 | 0.368 | E, iq |
 | iq_pass | quad_pass from the co-simulated register | 1 | 1 | 1 | 1 | E, iq |
 | skew_sign | first decision has the sign of a ±2° skew | 1 | 1 | 1 | 1 | E, skew |
-| skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.173 | 0.140 | 0.302 | E, skew |
-| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.513 | | | M, model |
-| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 1.636 | 1.557 | 2.260 | M, model |
-| | range over the sampled lock points (MHz) | | 1.636–2.087 | 1.557–1.851 | 1.783–2.260 | M, model |
-| | PFD and pump's gain at the static offset, 0.45 V (µA; times the pump's current) | | 278.1; 1.46 | 234.0; 1.45 | 345.9; 1.53 | M, model |
-| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 59.2 | 59.9 | 57.3 | M, model |
-| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 19.29 | 19.14 | 19.00 | M, model and logic |
-| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −80.9 | −76.6 | −87.0 | E, pump |
-| pump_mismatch (project) | UP/DN mismatch at vtune 0.30, 0.45, 0.575 and 0.85 V, worst of 4 samples (%) | ≤ 5 | 4.12 | 3.71 | 4.48 | E, pump |
-| power | whole analog top level with the monitor on (mW) | ≤ 36 | 23.59 | | | E, power |
-| | control logic at 83 MHz, report_power of the routed logic (mW, an estimate) | | 1.63 | | | flow |
-| lock_typical, lock | closed transistor loop locked | 1 | 1 | 1 | 1 | E, loop |
-| model_agreement | largest vtune difference, model against the transistors after a 300 ps phase step (still not the frequency step that the row names), share of its excursion (%) | ≤ 20 | 8.36 | 14.97 | 8.89 | E and M, loop |
+| skew_residual | worse error after trimming +2° and −2° (°) | ≤ 1.5 | 0.166 | 0.190 | 0.298 | E, skew |
+| jitter | integrated 10 kHz–40 MHz (ps), an estimate from the ISF and .noise | ≤ 1.5 | 0.508 | | | M, model |
+| bandwidth | unity-gain frequency furthest from 2 MHz over the sampled lock points (MHz) | 1.4–2.6 | 1.655 | 1.662 | 1.576 | M, model |
+| | range over the sampled lock points (MHz) | | 1.655–2.259 | 1.662–1.998 | 1.576–2.296 | M, model |
+| bandwidth_room (project) | smallest room to either bandwidth limit, share of the limit (%) | ≥ 8 | 13.11 | 18.74 | 11.70 | M, model |
+| | PFD and pump's local gain at the window's low edge, middle and high edge (µA) | | 277.8, 320.1, 337.3 | 248.0, 268.2, 268.4 | 314.0, 364.8, 383.6 | M, model |
+| phase_margin | smallest phase margin over the sampled lock points (°) | ≥ 50 | 59.5 | 60.2 | 56.9 | M, model |
+| lock_time | enable to locked and trimmed, slowest of three cold starts (µs) | ≤ 30 | 19.21 | 19.20 | 19.28 | M, model and logic |
+| spur | reference spur, worst of 4 samples (dBc) | ≤ −42 | −76.6 | −73.3 | −80.9 | E, pump |
+| pump_mismatch (project) | UP/DN mismatch at vtune 0.30, 0.45, 0.575 and 0.85 V, each held 1 µs, worst of 4 samples (%) | ≤ 5 | 4.02 | 3.55 | 4.42 | E, pump |
+| pump_servo (project) | smallest phase margin of the DN servo at vtune 0.25, 0.45, 0.70 and 0.90 V, worst of 4 samples (°) | ≥ 45 | 70.5 | 73.5 | 66.1 | E, pump |
+| power | whole analog top level with the monitor on (mW) | ≤ 36 | 23.58 | | | E, power |
+| | control logic at 83 MHz, report_power of the routed logic (mW, an estimate) | | 1.73 | | | flow |
+| lock_typical, lock | closed transistor loop locked (settling run from the whole run's preset state) | 1 | 1 | 1 | 1 | E, loop |
+| model_agreement | model against the whole transistor loop after a frequency step from 15 mV above lock with a 300 ps phase step, the worse of the vtune share and the edge offset share (%) | ≤ 20 | 12.18 | 10.47 | 17.86 | E and M, loop |
+| start_drift (project, pending) | held QVCO's frequency move over the comparison's span from the recorded slow nodes (MHz) | ≤ 0.05 | 0.497 | 0.237 | 0.492 | E, loop |
 | logic_bench | unlisted failures of the cocotb cases | 0 | 0 | | | logic (RTL around the model) |
-| logic_cases | cases run | ≥ 8 | 27 | | | logic |
+| logic_cases | cases run | ≥ 8 | 28 | | | logic |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | logic |
 | flow_route | detailed router's violations in the routed logic | ≤ 0 | 0 | | | flow |
-| setup_slow, hold_slow | worst setup and hold slack, slow Liberty alone, 5 % derate (ns) | ≥ 0 | 1.085, 0.236 | | | flow |
-| setup_fast, hold_fast | worst setup and hold slack, fast Liberty alone, 5 % derate (ns) | ≥ 0 | 2.944, 0.098 | | | flow |
+| setup_slow, hold_slow | worst setup and hold slack, slow Liberty alone, 5 % derate (ns) | ≥ 0 | 1.122, 0.229 | | | flow |
+| setup_fast, hold_fast | worst setup and hold slack, fast Liberty alone, 5 % derate (ns) | ≥ 0 | 2.960, 0.095 | | | flow |
 
 The flow rows stand at tt because the flow bench runs once and times its own slow and fast corners.
 The four [[fault]] entries were caught: filter_resistor_short (the filter's zero resistor at a tenth of
@@ -248,50 +253,46 @@ swing, after three attempts, is the one figure of the core's drawing left open, 
 
 The loop bench fits the model at its corner, takes the lock point and the QVCO's load on vtune from a
 settled 42 ns run in the band that the search keeps for 81.25 MHz (with a 30 fC charge step that gives
-the load while the QVCO oscillates), and presets the whole transistor deck there with a 300 ps phase
-step on the second divider edge. Every run after its timing run releases the divider mid-way through a
-low phase of the first stage's clock (failure note 3.12). It runs the whole loop until lock can be
-judged where its predicted CPU fits in 30 minutes, the run sized from the model's lock with a quarter
-of the lock criterion's drift to spare (failure note 3.15), and otherwise the specification's split: a
-settling run with the QVCO and dividers behavioural and fitted at that corner, beside ten reference
-cycles of the whole transistor deck that must show 32 QVCO cycles a divider cycle and a correction of
-the right sign. Same run as the table (CI's run of commit 5fdf231):
+the load while the QVCO oscillates), and presets the whole transistor deck 15 mV above the in-loop lock
+vtune with a 300 ps phase step on the second divider edge, a frequency step that drives the edge offset
+through the static offset into the detector's other side. Every run after its timing run releases the
+divider mid-way through a low phase of the first stage's clock (failure note 3.12), and every loop deck
+starts the PFD idle (failure note 3.19). The whole run lasts as many reference cycles as 30 minutes of
+CPU hold, predicted from the phase runs, and must reach past the model's largest offset on the far side.
+The model's lock from this start takes 67 to 69 cycles, more than that budget, so lock is judged on a
+settling run with the QVCO and dividers behavioural and fitted at that corner, from the same preset
+state, while the whole run must show 32 QVCO cycles a divider cycle and a correction of the right sign.
+The closed deck's slow nodes start from the start record (`make loop-start`), and a held run from the
+same start gives the QVCO's drift over the comparison's span. Same run as the table (CI's run of commit
+33b0d03):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, in-loop lock vtune (V) | 4, 0.43338 | 5, 0.53592 | 2, 0.46960 |
-| start vtune from the lock vtune (mV), phase runs | +0.29, 2 | +0.47, 2 | +0.30, 2 |
-| release's distance from the first stage's clock edges (ps) | 183.2 | 183.5 | 183.3 |
-| model's lock and the run (reference cycles) | 47, 55 | 54, 62 | 45, 53 |
-| predicted CPU of the whole run (s), form that ran | 1667, whole | 1938, split | 1633, whole |
-| whole run: first and final offset (ps), drift (ps a cycle), vtune (V), locked | 299.9 → 16.3, 0.41, 0.43812, 1 | | 299.9 → 6.1, 0.87, 0.46686, 1 |
-| split: settling run's offset (ps), drift (ps a cycle), locked; check run's count, sign, offset 300.0 → 183.6 ps | | −51.4, 0.90, 1; 1, 1 | |
-| held QVCO's drift at the first edge and at the end (MHz), its CPU (s) | +0.051, −0.558, 592 | −0.034, +0.075, 119 | +0.058, −0.562, 582 |
-| model against the transistors: vtune (%), largest edge-offset error (ps) | 8.36, 4.9 | 14.97, 7.7 | 8.89, 11.7 |
-| CPU of the transistor run, of the loop bench with its fit (s) | 1287, 2631 | 227, 1091 | 1187, 2521 |
+| band, in-loop lock vtune (V) | 4, 0.43430 | 5, 0.53692 | 2, 0.47055 |
+| start vtune from the lock vtune (mV), phase runs | +15.31, 2 | +15.50, 2 | +15.35, 2 |
+| release's distance from the first stage's clock edges (ps) | 182.5 | 184.0 | 182.5 |
+| model's lock, its far-side extreme and the whole run (reference cycles) | 67, 21, 48 | 68, 26, 50 | 69, 21, 46 |
+| whole run: first and lowest offset (ps), the model's lowest (ps) | 300.0 → −58.9, −51.6 | 300.0 → −68.7, −52.8 | 300.1 → −69.4, −57.9 |
+| settling run: final offset (ps), drift (ps a cycle), vtune (V), locked | −30.0, 0.47, 0.43401, 1 | −53.4, 0.83, 0.53620, 1 | −18.7, 0.33, 0.47067, 1 |
+| held QVCO's drift over the span (MHz), its start against the table (MHz) | −0.497, +0.205 | −0.237, +0.371 | −0.492, +0.178 |
+| vtune share, edge offset share (%), largest edge-offset error (ps) | 12.18, 2.71, 8.1 | 10.47, 7.77, 23.3 | 17.86, 3.82, 11.5 |
+| the same without the drift term (%) | 13.49, 2.60 | 6.26, 11.29 | 18.55, 3.95 |
+| the whole run's own detector gain, the model's local gain at lock (µA) | 302.7, 315.5 | 278.2, 268.4 | 339.5, 363.9 |
+| CPU of the whole run, of the loop bench with its fit (s) | 1179, 3024 | 1212, 2999 | 1129, 2970 |
 
-The form follows the predicted CPU, which is read from the phase runs' own CPU and so moves with the
-load on the machine: at slow the prediction passed 1800 s and the split ran, its ten-cycle check run
-compared with the model. In CI's run of commit 2eb4e0d on the core before this one every corner ran
-whole (6.30, 7.82 and 5.48 %).
+The row model_agreement is the worse of the two shares, and is met at every corner on the frequency
+step (first attempt, failure note 3.22). The start record's two held runs of 1.5 µs did not remove the
+QVCO's drift, because the tank's start from a 50 mV kick moves the varactor gates' mean and with it the
+taps, so the model keeps the held run's drift and start_drift stays on the pending list (failure note
+3.21). The transistors' vtune and C1's node are read at each reference edge from their means over four
+periods of d2 (8 QVCO periods), moved to the edge along the slope between the two halves, because vtune
+carries some 10 mV peak to peak of ripple at harmonics of the QVCO frequency. The loop gain takes the
+PFD and pump's local gain at the window's edges and middle, the comparators' low-pass and the bands that
+the window check can step into, and with them the pump's reference unit is 3.2 µA, which leaves 11.7 %
+of room to the nearer bandwidth limit at worst (failure note 3.20).
 
-The transistors' vtune and C1's node are read at each reference edge from their means over four periods
-of d2 (8 QVCO periods), moved to the edge along the slope between the two halves, because vtune
-carries some 10 mV peak to peak of ripple at harmonics of the QVCO frequency. Beside the transistor run
-the bench runs the QVCO held at the lock point for as long, from the same start, and the model's QVCO
-takes that run's start-up drift (failure notes 3.16 to 3.18). The row model_agreement had been unmet
-at tt and slow after three attempts (31.91 and 23.10 % in CI's run of commit 646b215). The fourth found
-that the bench read vtune on its ripple, 4.3 mV high at the first edge, that the PFD and pump's net
-charge is not linear in the offset (1.4 to 1.5 times the pump's current near the static offset), that
-vt_preset's 196 ns low-pass loads vtune, and that the QVCO's frequency still drifts down after the
-decks start it. The model now carries the last three, and the row is met at every corner. The pump's
-net charge slope also enters the loop gain, which put the bandwidth above 2.6 MHz at every corner, so
-the pump's reference unit was set to 0.7 of its former current (3.1 µA, failure note 3.17). The
-compensated servo raised that slope to about 1.6 times the pump's current, so the unit is now 0.93 of
-that, 2.9 µA (failure note 6.15).
-
-`doc/plots/lock_transient.png` shows the loop bench's whole run at tt after the 300 ps phase step with
-the model over it (extracted core and model, CI's run of commit 5fdf231).
+`doc/plots/lock_transient.png` shows the loop bench's whole run at tt after the frequency step with the
+model over it (extracted core and model, CI's run of commit 33b0d03).
 
 With the timing run's release moved by half a QVCO period at tt (loop bench option `--release-shift=0.5`,
 commit 42ac7e0 on an earlier core, schematic) the later runs released the divider within 0.6 ps of the
@@ -299,7 +300,8 @@ normal run's instant and the start stayed 0.70 mV from the lock vtune, as in the
 
 ### 1.7 Whole-loop runs
 
-make loop-full has not been run on the core drawn again with rails (1.2). On the first drawing,
+make loop-full has not been run on the core drawn again with rails (1.2), nor since its deck starts from
+the start record. On the first drawing,
 `make loop-full` at tt on commit 1b0f8fd's circuits and benches (extracted core and model) ran the whole
 transistor deck for 1.2 µs (98 reference cycles) from 19.6 mV below the in-loop lock vtune with the
 300 ps phase step, a frequency and a phase step together. It locked with a final edge offset of
@@ -330,23 +332,26 @@ not run it, and the routed logic has no layout comparison. The clocks are given 
 | div (div_out) | 10.101 | band 7 at the window's top at fast, 2.88003 GHz, divided by 32, 10 % faster |
 
 The divider clock is read from `flow/div_clock.json`, which `make div-clock` writes from the tune bench's
-range_high at fast (here CI's run of commit 5fdf231 on the drawn core; the figures below were timed with
-the former record's 9.968 ns, from CI's run of commit 950dc22). The Gray count and div_rst_n
+range_high at fast (here CI's run of commit 5fdf231 on the drawn core, whose 2.88003 GHz is within
+0.2 MHz of the present run's 2.87843 GHz). The Gray count and div_rst_n
 cross between the domains with a setup bound of one divider period, clock latency ignored, and no hold
-check, and every other port has 20 % of the ref period against ref. The bench flow then times the
+check. comp_out, vt_low and vt_high are captured by one flip-flop each before any use (comp_out on the
+falling edge, the window's two on the rising edge, review table Z9), and their input delays follow the
+ref edge that fires each comparator by its clock-to-output from `make comparator-delay` (the longest at
+slow for setup, the shortest at fast for hold). Every other port has 20 % of the ref period against ref. The bench flow then times the
 routed netlist with the flow's parasitics in OpenSTA, one corner's Liberty at a time, with a 5 % derate
 (0.95 early, 1.05 late), and reads the power at typical with both clocks at 83 MHz. The figures of CI's
-run of commit 646b215 are given below.
+run of commit 33b0d03 are given below.
 
 | figure | value |
 |---|---|
 | route violations | 0 |
-| worst setup and hold slack at slow (ns) | 1.085, 0.236 |
-| worst setup and hold slack at fast (ns) | 2.944, 0.098 |
-| standard cells (fill not counted), cell area (µm²) | 1508, 22943 |
-| core and die area (µm², utilisation 0.437) | 52472, 71158 |
-| power at 83 MHz, OpenSTA's default activity (mW, an estimate) | 1.63 |
-| flow's wall time, bench CPU (s) | 301, 365 |
+| worst setup and hold slack at slow (ns) | 1.122, 0.229 |
+| worst setup and hold slack at fast (ns) | 2.960, 0.095 |
+| standard cells (fill not counted), cell area (µm²) | 1476, 22716 |
+| core and die area (µm², utilisation 0.436) | 52146, 70344 |
+| power at 83 MHz, OpenSTA's default activity (mW, an estimate) | 1.73 |
+| flow's wall time, bench CPU (s) | 278, 313 |
 
 `doc/plots/routed_logic.png` is rendered from the routed GDS by `doc/plots/routed_logic.py`.
 
@@ -361,16 +366,20 @@ was met (commit a9480fd, extracted core), so no circuit changed and no crossing 
 tightest are at slow with bcs passives: a trim reach of −6.98/+6.58°, an overlap of 12.77 MHz and a
 held-band margin of 3.35 MHz. After the pump's reference unit was lowered (1.6), the pump bench alone
 was run again at each crossing on commit b207027: the spur is −75.07 dBc at worst and the nominal
-mismatch 0.614 % at most. `doc/crossings.rst` gives every figure with its run. make crossings has not
+mismatch 0.614 % at most. The servo's compensation was checked at every crossing (doc/crossings.rst),
+but make crossings has not been run since the pump's unit was raised to 3.2 µA (1.6) or since the
+window's edges came from the comparators' trips. `doc/crossings.rst` gives every figure with its run. make crossings has not
 been run on the core drawn again with rails (1.2); the operating-area check that its tune bench now
 makes was run at the three corners only.
 
 ### 1.10 Release
 
 `signoff run --release` was last run on a clean clone of commit 646b215, and has not been repeated since.
-CI's run of commit 5fdf231 gave SIGNOFF PASS for both configurations with every row met and the four
-faults caught. The pending list holds one project figure, the core's swing on the resistance-and-
-capacitance extraction (1.5), which no signoff row judges.
+CI's run of commit 33b0d03 gave SIGNOFF OPEN for both configurations, because every row of the later
+work (the 4-bit bank and the fractional-N mode) prints no figure yet and the project row start_drift is
+not met, each on the pending list with its reason. Every other row is met and the four faults were
+caught. The pending list also holds the core's swing on the resistance-and-capacitance extraction
+(1.5), which no signoff row judges, after three attempts.
 
 Rows that are not met, and every part of the specification that is not built yet, are listed in
 `signoff/pending` with their reasons, and CI prints that list.
@@ -394,35 +403,36 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
-CI's run of commit 5fdf231 on a clean clone with an empty HOME took 71 minutes with both configurations
-side by side, within the 90 minutes that the drawn core and the flow allow but past the 60 aimed at.
-For its first 30 minutes the last of `make compensation-samples` (four ngspice threads) ran beside it on
-the same 8 cores; its bench CPU, 18,941 s, is within 2 % of the 59-minute run of commit 2eb4e0d. The
-set-up and the 632 tests took under a minute and the layout, extraction and merge seconds. The PLL's
-configuration took 3624 s for its rows and 625 s for its three faults, and the drawn core's
-configuration ran DRC (36 s), the layout comparison and its extraction (5 and 4 s), its three core runs
-(242 s) and its fault (20 s) beside it. The loop bench ran whole at tt and fast and the split at slow,
-where the prediction passed 1800 s.
+CI's run of commit 33b0d03 on a clean clone with an empty HOME took 75 minutes with both configurations
+side by side on an otherwise idle machine, within the 120 minutes that CI allows but past the 60 aimed at.
+The set-up and the 761 tests took under a minute and the layout, extraction and merge seconds. The PLL's
+configuration took 3546 s for its rows and 968 s for its three faults, and the drawn core's configuration
+ran beside it. The loop benches start about 27 minutes in, after the benches before them in the
+configuration have taken the cores, and each runs about 40 minutes (its fit, 17 more ripple runs for the
+edge table and the local gains, the phase runs, and the whole run of 30 minutes of predicted CPU beside
+the held drift run and the settling run), so they set CI's length.
 
-The CPU of each bench in that run is given below, beside CI's runs of commits 2eb4e0d (the first
-drawing), 646b215 and 950dc22 on the former model and pump. The faults' runs are not in the CPU report,
-which reads the rows' runs only. On a machine of 2 cores the 18,941 s of bench CPU and the faults'
-runs take more than 2.6 hours, past the 120 minutes that CI allows, which the loop bench's split form and
-fewer iq samples would have to bring back.
+The CPU of each bench in that run is given below, beside CI's runs of commits 5fdf231, 2eb4e0d (the first
+drawing) and 646b215 on the former model and pump. The faults' runs are not in the CPU report, which reads
+the rows' runs only. On a machine of 2 cores the 23,080 s of bench CPU and the faults' runs take more
+than 3.3 hours, past the 14,400 core-seconds that CI's 120 minutes hold there. Shortening the loop
+bench's whole run below the cycles that reach the far side of the frequency step would weaken
+model_agreement, so the iq bench's samples and the model bench's fit at slow and fast are where a
+2-core CI would have to give, and that is not done.
 
-| bench | runs | CPU of a run, commit 5fdf231 (s) | all runs, commit 5fdf231 (s) | all runs, commit 2eb4e0d (s) | all runs, commit 646b215 (s) | all runs, commit 950dc22 (s) |
+| bench | runs | CPU of a run, commit 33b0d03 (s) | all runs, commit 33b0d03 (s) | all runs, commit 5fdf231 (s) | all runs, commit 2eb4e0d (s) | all runs, commit 646b215 (s) |
 |---|---|---|---|---|---|---|
-| iq | 12 | 261–422 | 4139 | 3795 | 4135 | 3726 |
-| loop | 3 | 2631 at tt and 2521 at fast (whole), 1091 at slow (split) | 6243 | 6945 (all whole) | 3703 (all split) | 5272 (all whole) |
-| model | 3 | 643–1146 | 2564 | 2495 | 2481 | 2161 |
-| skew | 3 | 606–844 | 2185 | 1998 | 2379 | 2095 |
-| tune | 3 | 772–929 | 2596 | 2006 | 2468 | 2045 |
-| pump | 12 | 68–83 | 901 | 942 | 1131 | 1045 |
-| flow | 1 | 292 | 292 | 253 | 365 | |
-| logic | 1 | 21 | 21 | 20 | 28 | 22 |
+| iq | 12 | 224–350 | 3483 | 4139 | 3795 | 4135 |
+| loop | 3 | 3024 at tt, 2999 at slow, 2970 at fast (whole run 1129–1212 of it) | 8994 | 6243 | 6945 (all whole) | 3703 (all split) |
+| model | 3 | 1006–1495 | 3626 | 2564 | 2495 | 2481 |
+| skew | 3 | 498–762 | 1887 | 2185 | 1998 | 2379 |
+| tune | 3 | 925–1110 | 3108 | 2596 | 2006 | 2468 |
+| pump | 12 | 70–257 | 1439 | 901 | 942 | 1131 |
+| flow | 1 | 313 | 313 | 292 | 253 | 365 |
+| logic | 1 | 24 | 24 | 21 | 20 | 28 |
 | power | 1 | not printed (a plain deck) | | | | |
-| core (drawn core's configuration) | 3 | 72–84 | 234 | 194 | 240 | 212 |
-| all | | | 19,175 | 18,648 | 16,931 | 16,578 |
+| core (drawn core's configuration) | 3 | 64–73 | 206 | 234 | 194 | 240 |
+| all | | | 23,080 | 19,175 | 18,648 | 16,931 |
 
 Longer runs and generated files are make targets:
 
@@ -434,6 +444,9 @@ Longer runs and generated files are make targets:
 | `make varactor-cv` | one varactor section's C-V on the schematic, Magic's netlist and the merged one |
 | `make loop-full CORNER=tt` | the whole transistor loop for 1.2 µs from 20 mV below the in-loop lock point (a frequency step), about an hour of CPU |
 | `make params` | refits the model at tt and writes the logic bench's parameter set `ampquadlo/data/model_tt.json` |
+| `make loop-start [START_CORNERS=slow]` | a 1.5 µs held run of the QVCO at each corner's in-loop lock point, going on from the start record where it holds the corner, into `ampquadlo/data/loop_start.json`, the closed deck's start |
+| `make comparator-delay` | mon_comp's and vt_preset's clock-to-output at slow and fast, `ampquadlo/data/comparator_delay.json`, for the flow's input delays |
+| `make window-samples` | 16 mismatch samples of the window comparators' trip run at every corner and crossing, `ampquadlo/data/window_trip.json` |
 | `make compensation` | I/Q error of each injected mismatch before and after the co-simulated trim with comp_en high and low, nominal devices, at tt, slow and fast (`CORNERS=...` narrows it) |
 | `make compensation-samples` | the same under 8 mismatch samples at each corner |
 | `make resistance` | the core and tune runs on a resistance-and-capacitance extraction of the drawn core beside the capacitance-only ones, at tt and slow |
@@ -457,7 +470,7 @@ measured, because those modes print record figures and no row figure.
 | circuits/ | one block a file as a SPICE subcircuit, and the top level `ampquadlo.spice` |
 | rtl/ | the control logic, one SystemVerilog module a file (`ampquadlo_ctrl.sv` is the top) |
 | benches/ | the crossings configuration (`crossings.toml`), signoff benches (`flow.py` for the flow, `tune.py`, `loop.py` for the model and loop benches, `iq.py` for the iq and skew benches with `iq_trim.sv`, `pump.py`, `logic.py`, `power.sp`, and `core.py` for the drawn core), the varactor C-V comparison (`varactor_cv.py`), the behavioural reference loop and the block benches in `benches/blocks/` |
-| ampquadlo/ | the loop model in `model/` (`loopmodel.py`, `plant.py`, `loopgain.py`) with its fits (`fit.py`) and the noise estimate (`noise.py`, `noise_sources.py`, `noise_spice.py`), the measurement code in `measurement/` with the block fits (`characterise.py`) and the merge of the core's extraction (`merge.py`), the run helpers in `runs/` with the flow's records and report readers (`flow.py`), the crossings' judge (`crossings.py`) and the datasheet's tables (`datasheet.py`), and the logic bench's typical parameter set in `data/` |
+| ampquadlo/ | the loop model in `model/` (`loopmodel.py`, `plant.py`, `loopgain.py`) with its fits (`fit.py`) and the noise estimate (`noise.py`, `noise_sources.py`, `noise_spice.py`), the measurement code in `measurement/` with the block fits (`characterise.py`) and the merge of the core's extraction (`merge.py`), the run helpers in `runs/` with the flow's records and report readers (`flow.py`), the crossings' judge (`crossings.py`), the comparators' delay record (`comparator_delay.py`) and the datasheet's tables (`datasheet.py`), the closed deck's start record (`measurement/startstate.py`), and in `data/` the generated records: the logic bench's typical parameter set, the window comparators' trip record, the start record and the comparators' delays |
 | tables/ | the gm/ID and delay sweep and its generated tables |
 | flow/ | the control logic's ORFS configuration, its constraints, the script that runs it, the OpenSTA script and the divider-clock record |
 | layout/ | the gdstk script of the drawn QVCO core and the KLayout script that makes its device cells from the kit's PCells |
