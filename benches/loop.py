@@ -350,7 +350,6 @@ def loop(env, full, shift=0.0):
                    and abs(offsets[SIGN_CYCLES]) < abs(offsets[0]))
     centre = parameters.static_offset(vlock)
     gain, gain_cycles = detector_gain(parameters, vtune, zero, offsets, centre)
-    print(f"form_whole = 1")
     print(f"start_drift_mhz = {np.max(np.abs(drift_offsets)) / 1e6:.4f}")
     print(f"start_drift_end_mhz = {drift_offsets[-1] / 1e6:.4f}")
     print(f"drift_against_table_first_mhz = {parameters.drift_frequency[0] / 1e6:.4f}")

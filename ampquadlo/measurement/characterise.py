@@ -85,10 +85,10 @@ def tuning_deck(env, band, vtune, held=False, save_divider=False, release=1e-9,
     closed deck does."""
     save = "v(ip) v(in) v(qp) v(qn) v(vtune)" + (" v(d2) v(d4) v(d8) v(d16) v(div_out) v(div_rst_n)"
                                                   if save_divider else "") + save_extra
-    kick = " ".join(f"v({node})={value:g}" for node, value in startstate.KICK.items())
+    kick = dict(startstate.KICK)
     if kick_q:
-        kick += " " + " ".join(f"v(q{node[1:]})={value:g}"
-                               for node, value in startstate.KICK.items())
+        kick.update({"qp": kick["ip"], "qn": kick["in"]})
+    kick = " ".join(f"v({node})={value:g}" for node, value in kick.items())
     return bench.head(env, f"QVCO tuning band {band} vtune {vtune:.4f}") + f"""
 Vdd      vdd    0  {{vdd}}
 Vrst     div_rst_n  0  pwl(0 0 {release:.4g} 0 {release + 100e-12:.4g} {{vdd}})
@@ -305,21 +305,8 @@ def settled_run(env, band, vtune):
 # them, so the held run that records their settled values lasts six of its time
 # constants. The drift is read over 10 ns windows.
 DRIFT_WINDOW = 10e-9
-DRIFT_START = 12e-9
 START_HELD = 1.5e-6
 START_TAIL = 300e-9
-
-
-def drift_windows(t, v, stop, reference=SETTLED_WINDOW, window=DRIFT_WINDOW,
-                  start=DRIFT_START):
-    """Window centres and the frequency in each against that over reference."""
-    f_reference = measure.frequency(t, v, 0.0, t_start=reference[0], t_stop=reference[1])
-    edges = np.arange(start, stop - window + 1e-15, window)
-    if edges.size < 2:
-        raise ValueError("the run is too short for two drift windows")
-    offsets = [measure.frequency(t, v, 0.0, t_start=a, t_stop=a + window) - f_reference
-               for a in edges]
-    return edges + window / 2, np.array(offsets)
 
 
 def held_start(env, band, vtune, nodes, start="", stop=START_HELD):

@@ -200,9 +200,9 @@ def timing_run(env, band, start, icp=0, shift=0.0, nodes=""):
 
 
 def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0, nodes=""):
-    """The check run's deck up to its second divider edge: the pump on and one reference
+    """The whole run's deck up to its second divider edge: the pump on and one reference
     edge meeting the divider's first, so vtune and C1's node phase_error before the second
-    divider edge are where the check run starts."""
+    divider edge are where the whole run starts."""
     folder = env.folder / name
     stop = plan.div_first + 1 / bench.FREF + 1e-9
     deck = loop_deck(env, band, start, "vdd",
@@ -230,7 +230,7 @@ def preset(env, band, target, phase_error, icp=0, shift=0.0, nodes=""):
     """Start voltage whose vtune, after the QVCO's start-up has moved it, sits at target
     when the first reference edge arrives.
 
-    A timing run places the release and the reference; the phase runs are then the check
+    A timing run places the release and the reference; the phase runs are then the whole
     run's own deck up to its start. The first correction takes the move as independent of
     the start; where the second run still misses by more than MISS a third starts on the
     secant.
@@ -325,27 +325,6 @@ def qvco_counts(run, div):
     """QVCO cycles in each divider cycle of a closed run that saved the I tank."""
     vco = measure.crossings(run.t, run.wave["v(xtop.ip)"] - run.wave["v(xtop.in)"], 0.0, +1)
     return [int(np.sum((vco > a) & (vco <= b))) for a, b in zip(div[:-1], div[1:])]
-
-
-def check(env, band, state, phase_error, cycles, icp=0):
-    """A few reference cycles on transistors: 32 QVCO cycles to each divider cycle, and a
-    correction of the right sign (a late divider pumps vtune up and the offset shrinks)."""
-    run = closed(env, band, state, phase_error, cycles, "check", "v(xtop.ip) v(xtop.in)", icp)
-    t = run.t
-    vco = measure.crossings(t, run.wave["v(xtop.ip)"] - run.wave["v(xtop.in)"], 0.0, +1)
-    ref, div, vtune, zero = edges(env, run)
-    if div.size < cycles or ref.size < cycles:
-        raise spice.SimulationError(f"check run has {div.size} divider and {ref.size} "
-                                    f"reference edges, fewer than {cycles}")
-    counts = [int(np.sum((vco > a) & (vco <= b))) for a, b in zip(div[:-1], div[1:])]
-    offsets = measure.edge_offsets(ref[:cycles - 1], div)
-    vtune_last = float(np.mean(run.wave["v(vtune)"][t > t[-1] - 1 / bench.FREF]))
-    sign_ok = vtune_last > vtune[0] and abs(offsets[-1]) < abs(offsets[0])
-    return {"counts": counts, "count_ok": all(count == bench.NDIV for count in counts),
-            "sign_ok": sign_ok, "vtune_rise": vtune_last - vtune[0],
-            "offset_first": offsets[0], "offset_last": offsets[-1], "cpu": run.cpu,
-            "offsets": offsets, "vtune": vtune[:offsets.size], "zero": zero[:offsets.size],
-            "times": ref[:offsets.size], "first_ref": run.first_ref}
 
 
 # ------------------------------------------------------------------------------
