@@ -5,7 +5,7 @@
 PYTHON  := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples reach crossings layout currents merged core varactor-cv resistance flow div-clock window-samples loop-start clean
+.PHONY: all setup test signoff tables plots datasheet blocks loop-full params compensation compensation-samples settling reach crossings layout currents merged core varactor-cv resistance resistance-tables flow div-clock window-samples loop-start clean
 
 all: signoff
 
@@ -158,16 +158,28 @@ params: setup
 	$(PYTHON) -m ampquadlo.model.plant build/params ampquadlo/data/model_tt.json
 
 # Each injected mismatch before and after the co-simulated trim with comp_en high and low,
-# nominal devices, one corner after another: make compensation [CORNERS=tt] [MERGED=...]
-CORNERS ?= tt slow fast
-MERGED  ?= build/merged/qvco_core.spice
-WORKERS ?= 3
+# nominal devices, one corner after another, on the product's branch (1) and on copies with
+# the branch BRANCHES times larger, which run the coupling case alone:
+# make compensation [CORNERS=tt] [BRANCHES="1 4 10"] [CASES="none coupling_finger"] [MERGED=...]
+CORNERS  ?= tt slow fast
+BRANCHES ?= 1 4 10
+CASES    ?= none coupling_finger tank_cap core_tail
+MERGED   ?= build/merged/qvco_core.spice
+WORKERS  ?= 3
 compensation: setup
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/ampquadlo.toml iq --corner $$corner --samples 0 -D merged=$(MERGED) \
-	    -D iq_mode="--compensation --workers $(WORKERS)" --out build/compensation/$$corner \
-	    || exit 1; \
+	  for branch in $(BRANCHES); do \
+	    cases="$(CASES)"; [ $$branch = 1 ] || cases="none coupling_finger"; \
+	    signoff sim signoff/ampquadlo.toml iq --corner $$corner --samples 0 -D merged=$(MERGED) \
+	      -D iq_mode="--compensation --branch $$branch --cases $$cases --workers $(WORKERS)" \
+	      --out build/compensation/branch$$branch/$$corner || exit 1; \
+	  done; \
 	done
+
+# The settling of a reading after a one-LSB step and after a search, coupling case at slow
+settling: setup
+	signoff sim signoff/ampquadlo.toml iq --corner slow --samples 0 -D merged=$(MERGED) \
+	  -D iq_mode="--settling --workers $(WORKERS)" --out build/settling
 
 # The same before and after trim under 8 mismatch samples at each corner, WORKERS samples at
 # once. signoff exits 1 here because the iq rows are not printed in this mode, so the logs
@@ -233,11 +245,18 @@ core: setup
 	signoff sim signoff/qvco_core.toml core --corner $(CORNER) --out build/core_$(CORNER)
 
 # The core and tune runs on the drawn core's resistance-and-capacitance extraction, beside
-# the capacitance-only ones, outside CI: make resistance [RESISTANCE_CORNERS=tt]. It takes the
+# the capacitance-only ones, with the layout's budgets beside them and core_symmetry on the
+# resistance netlist at every corner, outside CI:
+# make resistance [RESISTANCE_CORNERS=tt] [RESISTANCE_FLAGS="--netlists rc c"]. It takes the
 # GDS that make layout left, and keeps its netlists and runs in build/resistance.
 RESISTANCE_CORNERS ?= tt slow
+RESISTANCE_FLAGS   ?=
 resistance: setup
-	$(PYTHON) benches/resistance.py --corners $(RESISTANCE_CORNERS)
+	$(PYTHON) benches/resistance.py --corners $(RESISTANCE_CORNERS) $(RESISTANCE_FLAGS)
+
+# the record of the last make resistance as doc/resistance_tables.rst
+resistance-tables: setup
+	$(PYTHON) benches/resistance.py tables
 
 # C-V of the I tank's first varactor section on the schematic, Magic's netlist and the
 # merged one at tt, from the netlists that the extraction and the merge left in build/

@@ -5,6 +5,8 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
+import math
 import pathlib
 import re
 import subprocess
@@ -23,19 +25,40 @@ VTUNE = fit.MID
 TRIM_MID = 16
 CYCLES = 20
 
+# After a one-LSB step into mid-code the coupling case's reading at slow settled within
+# 0.02 deg in two successive windows ending 24.8 ns after the step (make settling). The
+# final code is held at least that long before the after-trim reading, whose last two
+# windows must also agree within 0.02 deg.
+STEP_SETTLE = 25e-9
+SETTLED = 0.02
+
+# a search and a held run at its final code must read alike within this, deg
+AGREED = 0.03
+
 # A reading uses the decision made one reference cycle before it. The monitor
 # leaves 26, 3.8 and 0.55 % of a swap step one, two and three cycles after it
 # at slow (mon_xor block bench), so the logic's reading waits three cycles.
 SETTLE_CYCLES = logicbench.parameter("TrimSettle")
 START_CYCLES = 0
-FINISH_CYCLES = 1
+
+# the harness counts its finish from the edge after the one that applies the final code
+FINISH_CYCLES = math.ceil(STEP_SETTLE / T_REF) - 1
 SLACK_CYCLES = 6
 
-# ngspice's own step control runs near 31 points a cycle. A trim run at tt gave
-# the same codes and errors within 0.01 deg at 256 points a cycle (--points 256).
+# Band probes read the frequency alone, and ngspice's own step control runs near
+# 31 points a cycle there.
 POINTS_PER_CYCLE = 24
 PROBE_STOP = 16e-9
-RECORD_STOP = 40e-9
+REACH_STOP = 40e-9
+
+# Readings that a record or a row keeps. At 24 points a cycle a 20-cycle window
+# scattered by 0.03 deg and sat 0.1 deg high after a code step at slow, where 40
+# and 64 points kept successive windows within 0.003 deg and agreed within 0.002
+# deg. A held run's start moves its reading for some 100 ns (0.215 deg at 13 ns
+# and 0.317 at 113 ns on the slow coupling case).
+READ_POINTS = 40
+RECORD_STOP = 120e-9
+
 LOGIC_DELAY = 100e-12
 EDGE = 100e-12
 
@@ -46,9 +69,11 @@ TRIM_RAISES_ERROR = True
 # and -1.7 deg on I, because the core without skew sits at +0.2 deg
 SKEW_CAP = "w=1.18u  l=1.18u"
 
-# deterministic mismatches of the compensation cases: one coupling device of the Q tank a
-# finger wider, the skew's plates across the Q tank, and the Q tank's core tail 2 fingers
-# wider (82 against 80)
+# deterministic mismatches of the compensation cases: one coupling device of the Q tank
+# 4 fingers wider (16 against 12), the skew's plates across the Q tank, and the Q tank's
+# core tail 2 fingers wider (82 against 80). One coupling finger gave 0.28 deg, too
+# close to the reading's repeatability to show the compensation.
+COUPLING_EXTRA = 4
 CORE_TAIL_EXTRA = 2
 CASES = {"none":            {},
          "coupling_finger": {"coupling_finger": True},
@@ -129,8 +154,8 @@ COUPLING_NODES = {"p": "qp", "gp": "gqp", "sc": "scq"}
 
 
 def coupling_device_finger():
-    """Width and length of one finger of the Q tank's first coupling device, XMcpl1, and
-    the tank port of its bulk (vdd or sc).
+    """Width and length of one finger of the Q tank's first coupling device, XMcpl1, the
+    tank port of its bulk (vdd or sc) and its finger count.
 
     The device must run from the tank's p to sc with its gate on gp, and the core must
     place the Q tank with those ports on qp, gqp and scq, where the extra finger goes.
@@ -149,7 +174,13 @@ def coupling_device_finger():
     if nodes is None or any(nodes.get(port) != net for port, net in COUPLING_NODES.items()):
         raise spice.SimulationError("Xtankq of circuits/qvco_core.spice does not place p, gp "
                                     "and sc on qp, gqp and scq")
-    return float(found[5]) / int(found[7]), float(found[6]), found[4]
+    return float(found[5]) / int(found[7]), float(found[6]), found[4], int(found[7])
+
+
+def coupling_share():
+    """The coupling case's added width, percent of the coupling device's own."""
+    fingers = coupling_device_finger()[3]
+    return 100.0 * COUPLING_EXTRA / fingers
 
 
 def coupling_finger_nodes(netlist, bulk="vdd"):
@@ -189,7 +220,125 @@ def coupling_finger_nodes(netlist, bulk="vdd"):
                                 f"bulk on {body}")
 
 
-def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID,
+def held_bit(bit, code, step=None):
+    """Level on trimb of one bit of a held code; step (code before, time) makes it a PWL
+    that switches with the logic's edge at that time."""
+    level = lambda value: "0" if (value >> bit) & 1 else "{vdd}"
+    if step is None or level(step[0]) == level(code):
+        return level(code)
+    before, at = step
+    return f"pwl(0 {level(before)} {at:.6g} {level(before)} {at + EDGE:.6g} {level(code)})"
+
+
+# ------------------------------------------------------------------------------
+# Compensation branch variants
+# ------------------------------------------------------------------------------
+
+# the branch's devices in the schematic's qvco_tank: source, diode, Ccomp and switch
+BRANCH_DEVICES = ("xmcomps", "xmcal", "xccomp", "xmswn", "xmswp")
+BRANCH_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim")
+SCALED = ("w", "ng", "ad", "as", "pd", "ps")
+SOURCE_DECK = spice.ROOT / "benches" / "blocks" / "qvco_source.sp"
+
+
+def branch_nodes():
+    """The branch's diode node and Ccomp's switch-side node in the schematic's qvco_tank,
+    and the tank instances of qvco_core."""
+    source = (spice.ROOT / "circuits" / "qvco_core.spice").read_text()
+    tank, core = spice.subcircuit(source, "qvco_tank"), spice.subcircuit(source, "qvco_core")
+    if tank is None or core is None:
+        raise spice.SimulationError("circuits/qvco_core.spice lacks qvco_tank or qvco_core")
+    devices = {line.split()[0]: line.split() for line in tank[1]}
+    missing = [name for name in BRANCH_DEVICES if name not in devices]
+    if missing:
+        raise spice.SimulationError(f"qvco_tank has no {', '.join(missing)}")
+    diode = devices["xmcal"]
+    capacitor = [node for node in devices["xccomp"][1:3] if node != "sc"]
+    if diode[1] != diode[2] or len(capacitor) != 1:
+        raise spice.SimulationError("XMcal is not a diode or XCcomp does not reach sc")
+    instances = [line.split()[0] for line in core[1] if line.split()[-1] == "qvco_tank"]
+    if not instances:
+        raise spice.SimulationError("qvco_core places no qvco_tank")
+    return {diode[1], capacitor[0]}, instances
+
+
+def scaled_device(words, scale):
+    """A branch device's words with its width, fingers and junctions (MOS) or its plate
+    area (cap_cmim) multiplied by scale."""
+    capacitor = "cap_cmim" in (word.lower() for word in words)
+    keys, factor = (("w", "l"), scale ** 0.5) if capacitor else (SCALED, scale)
+    out = []
+    for word in words:
+        name, equals, value = word.partition("=")
+        found = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", value)
+        if equals and name.lower() in keys:
+            if found is None:
+                raise spice.SimulationError(f"{word} is not a number")
+            number = float(found[1]) * factor
+            word = f"{name}={round(number) if name.lower() == 'ng' else f'{number:.6g}'}{found[2]}"
+        out.append(word)
+    return out
+
+
+def branch_variant(text, scale):
+    """A copy of a cells netlist with every tank's compensation branch scaled, the source's
+    current with it. The schematic holds one qvco_tank, an extraction the devices of both
+    tanks flat in qvco_core; either way each tank's five devices must be found."""
+    if scale != int(scale) or scale < 1:
+        raise ValueError(f"the branch scale {scale} is not a whole number of at least 1")
+    nodes, instances = branch_nodes()
+    flat = {f"{instance}_{node}" for instance in instances for node in nodes}
+    lines, circuit, found = [], None, 0
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            circuit = words[1].lower()
+        elif head == ".ends":
+            circuit = None
+        targets = nodes if circuit == "qvco_tank" else flat if circuit == "qvco_core" else set()
+        model = next((word for word in words if word.lower() in BRANCH_MODELS), None)
+        if head.startswith("x") and model and targets & {word.lower() for word in
+                                                          words[1:words.index(model)]}:
+            words = scaled_device(words, scale)
+            found += 1
+            line = " ".join(words)
+        lines.append(line)
+    tanks = 1 if found == len(BRANCH_DEVICES) else len(instances)
+    if found != len(BRANCH_DEVICES) * tanks:
+        raise spice.SimulationError(f"{found} compensation devices found, not "
+                                    f"{len(BRANCH_DEVICES)} a tank")
+    return "\n".join(lines) + "\n"
+
+
+def branch_environment(env, scale):
+    """The run's environment with the branch scaled in its own copy of the cells."""
+    if scale == 1:
+        return env
+    env.folder.mkdir(parents=True, exist_ok=True)
+    copy = env.folder / f"cells_branch{scale}.spice"
+    copy.write_text(branch_variant(env.netlist.read_text(), scale))
+    return dataclasses.replace(env, netlist=copy)
+
+
+def source_impedance(env):
+    """|Z| at the coupling source node at the second harmonic and the branch's current,
+    from the qvco_source block bench on the run's cells."""
+    body = [line for line in SOURCE_DECK.read_text().splitlines()[1:]
+            if not line.lower().startswith(".include")]
+    deck = bench.head(env, "qvco coupling source impedance") + "\n".join(body) + "\n"
+    log, cpu = spice.run_timed(deck, env.folder / "source", name="source")
+    found = spice.figures(log)
+    names = ("z_on_2f0_ohm", "z_off_2f0_ohm", "idd_on_ma", "idd_off_ma")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError(f"qvco_source printed no {', '.join(missing)}")
+    return {"z_on": found["z_on_2f0_ohm"], "z_off": found["z_off_2f0_ohm"],
+            "branch_ma": (found["idd_on_ma"] - found["idd_off_ma"]) / len(branch_nodes()[1]),
+            "cpu":       cpu}
+
+
+def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID, step=None,
             core_tail=False, coupling_finger=False, monitor=True, divider=True):
     """QVCO with coils, buffers, mixer loads, divider input, dummy and the whole monitor.
 
@@ -206,10 +355,10 @@ def fixture(env, band, title, skew=None, comp_en=True, logic=None, code=TRIM_MID
     stage = "\n".join(f"Xtrim{k}   trim{k}  trimb{k}  vdd  0  sg13g2_inv_1" for k in range(5))
     stage += "\nXswap    swap   swapb   vdd  0  sg13g2_inv_1\n"
     if logic is None:
-        held = "\n".join(f"Vtrimb{k}  trimb{k}  0  {0 if (code >> k) & 1 else '{vdd}'}"
-                         for k in range(5))
+        held = "\n".join(f"Vtrimb{k}  trimb{k}  0  {held_bit(k, code, step)}" for k in range(5))
+        label = f"code {code}" if step is None else f"code {step[0]}, then {code} at {step[1]:.4g} s"
         controls = f"""
-* trim held at code {code}, through the logic's output stage
+* trim held at {label}, through the logic's output stage
 {held}
 Vswapb   swapb   0  {{vdd}}
 """
@@ -245,11 +394,11 @@ XCskew2  {n}  {p}  cap_cmim  {SKEW_CAP}
 XMtailx  {source}  {gate}  vdd  vdd  sg13_lv_pmos  w={CORE_TAIL_EXTRA * width:.4g}u  l={length:.4g}u  ng={CORE_TAIL_EXTRA}
 """
     if coupling_finger:
-        width, length, bulk = coupling_device_finger()
+        width, length, bulk, _ = coupling_device_finger()
         drain, gate, source, body = coupling_finger_nodes(env.netlist, bulk)
         injected += f"""
-* Q tank's first coupling device one finger wider
-XMcplx   {drain}  {gate}  {source}  {body}  sg13_lv_pmos  w={width:.4g}u  l={length:.4g}u  ng=1
+* Q tank's first coupling device {COUPLING_EXTRA} fingers wider
+XMcplx   {drain}  {gate}  {source}  {body}  sg13_lv_pmos  w={COUPLING_EXTRA * width:.4g}u  l={length:.4g}u  ng={COUPLING_EXTRA}
 """
     divider_stage = """
 Xdivcml  vdd 0 ip in qp qn d2p d2n vdd nbias vcm  div_cml
@@ -318,12 +467,17 @@ def held_run(env, band, name, stop=PROBE_STOP, code=TRIM_MID, points=POINTS_PER_
             cpu)
 
 
-def probe(env, band, name, stop=PROBE_STOP, **options):
-    """Frequency and I/Q error over the last LO cycles of a run with the trim held."""
+def probe(env, band, name, stop=PROBE_STOP, record=False, **options):
+    """Frequency and I/Q error over the last LO cycles of a run with the trim held. A record
+    probe also reads the drift from the window before, as the after-trim reading does."""
     t, vi, vq, cpu = held_run(env, band, name, stop, **options)
-    return {"f":     measure.frequency(t, vi, 0.0, t_start=stop - CYCLES / F_LO),
-            "error": trim.quadrature_error(t, vi, vq, CYCLES),
-            "cpu":   cpu}
+    result = {"f":   measure.frequency(t, vi, 0.0, t_start=stop - CYCLES / F_LO),
+              "cpu": cpu}
+    if record:
+        result["error"], result["drift"] = trim.settled_error(t, vi, vq, CYCLES, math.inf)
+    else:
+        result["error"] = trim.quadrature_error(t, vi, vq, CYCLES)
+    return result
 
 
 def choose_band(env, name, **loads):
@@ -342,14 +496,14 @@ def choose_band(env, name, **loads):
 # Trim run
 # ------------------------------------------------------------------------------
 
-def compile_logic(folder, source):
+def compile_logic(folder, source, finish=FINISH_CYCLES):
     folder.mkdir(parents=True, exist_ok=True)
     if not source.is_file():
         raise spice.SimulationError(f"the trim search {source} does not exist")
     vvp = folder / "iq_trim.vvp"
     overrides = [f"-Piq_trim.SettleCycles={SETTLE_CYCLES}",
                  f"-Piq_trim.StartCycles={START_CYCLES}",
-                 f"-Piq_trim.FinishCycles={FINISH_CYCLES}"]
+                 f"-Piq_trim.FinishCycles={finish}"]
     try:
         done = subprocess.run(["iverilog", "-g2012", "-s", "iq_trim", *overrides, "-o", str(vvp),
                                str(HARNESS), str(source)], capture_output=True, text=True)
@@ -360,14 +514,14 @@ def compile_logic(folder, source):
     return vvp
 
 
-def trim_run(env, band, name, source, points=POINTS_PER_CYCLE, **options):
+def trim_run(env, band, name, source, points=READ_POINTS, finish=FINISH_CYCLES, **options):
     """One free-running trim from mid-code; errors before and after, codes and the flag.
 
     The options are the fixture's: comp_en and the injected mismatches.
     """
     folder = env.folder / name
-    vvp = compile_logic(folder, source)
-    cycles = START_CYCLES + 2 + 10 * SETTLE_CYCLES + FINISH_CYCLES + 3 + SLACK_CYCLES
+    vvp = compile_logic(folder, source, finish)
+    cycles = START_CYCLES + 2 + 10 * SETTLE_CYCLES + finish + 3 + SLACK_CYCLES
     limit = 1e-9 + cycles * T_REF
     deck = fixture(env, band, f"iq trim band {band}", logic=vvp, **options)
     save = ("v(loip) v(loin) v(loqp) v(loqn) v(ref) v(comp_out) v(swap) v(finished) "
@@ -391,9 +545,9 @@ def trim_run(env, band, name, source, points=POINTS_PER_CYCLE, **options):
     word = trim.codes(t, [wave[f"v(trim{k})"] for k in range(5)] + [wave["v(swap)"]], env.vdd)
     before_end = trim.first_change(t, word, TRIM_MID) - 0.2e-9
 
-    # after trim: the last CYCLES LO cycles, with the final code held well before them
+    # after trim: the last CYCLES LO cycles, the final code held for the settling time
     held = t[-1] - trim.held_since(t, word)
-    if held < CYCLES / F_LO + 5e-9:
+    if held < STEP_SETTLE:
         raise spice.SimulationError(f"{name}: the final code was held only {held * 1e9:.1f} ns")
     if word[-1] != int(found["logic_trim"]):
         raise spice.SimulationError(f"{name}: the analog code {word[-1]} differs from the "
@@ -403,8 +557,10 @@ def trim_run(env, band, name, source, points=POINTS_PER_CYCLE, **options):
     vi = wave["v(loip)"] - wave["v(loin)"]
     vq = wave["v(loqp)"] - wave["v(loqn)"]
     rising, falling = trim.edge_errors(t, vi, vq, CYCLES)
+    after, drift = trim.settled_error(t, vi, vq, CYCLES, math.inf)
     return {"before":  trim.quadrature_error(*trim.window(t, vi, vq, end=before_end), CYCLES),
-            "after":   (rising + falling) / 2,
+            "after":   after,
+            "drift":   drift,
             "rising":  rising,
             "falling": falling,
             "c1":      int(found["logic_c1"]),
@@ -413,6 +569,8 @@ def trim_run(env, band, name, source, points=POINTS_PER_CYCLE, **options):
             "pass":    int(found["logic_pass"]),
             "first":   trim.first_decision(int(found["logic_c1"])),
             "run":     t[-1],
+            "held":    held,
+            "wave":    (t, vi, vq),
             "cpu":     cpu}
 
 
@@ -420,9 +578,19 @@ def trim_run(env, band, name, source, points=POINTS_PER_CYCLE, **options):
 # Benches
 # ------------------------------------------------------------------------------
 
+def settling_check(name, result):
+    """Print the drift of a trim run's after-trim reading over its last two windows; one
+    over SETTLED fails the bench, since the reading has not settled."""
+    print(f"{name} = {result['drift']:.4f}")
+    if not abs(result["drift"]) <= SETTLED:
+        raise spice.SimulationError(f"{name}: the after-trim reading moved {result['drift']:+.4f} "
+                                    f"deg between its last two windows, more than {SETTLED}")
+
+
 def iq_bench(env, source, points):
     band, tried = choose_band(env, "probe")
     result = trim_run(env, band, "trim", source, points=points)
+    settling_check("error_after_drift_deg", result)
     print(f"band = {band}")
     print(f"f_ghz = {tried[band]['f'] / 1e9:.5f}")
     print(f"c1 = {result['c1']}")
@@ -447,6 +615,8 @@ def skew_bench(env, source):
         runs = dict(zip((+1, -1), pool.map(
             lambda sign: trim_run(env, band, f"skew_{'plus' if sign > 0 else 'minus'}",
                                   source, skew=sign), (+1, -1))))
+    for sign, label in ((+1, "plus"), (-1, "minus")):
+        settling_check(f"{label}_error_after_drift_deg", runs[sign])
 
     sign_ok = trim.skew_signs_read({sign: run["first"] for sign, run in runs.items()},
                                    TRIM_RAISES_ERROR)
@@ -469,7 +639,7 @@ def skew_bench(env, source):
 def probes(env, band, runs, workers=characterise.WORKERS):
     """Record-length probes side by side, each (name, keyword arguments of probe)."""
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        done = pool.map(lambda run: probe(env, band, run[0], stop=RECORD_STOP, **run[1]), runs)
+        done = pool.map(lambda run: probe(env, band, run[0], stop=REACH_STOP, **run[1]), runs)
         return dict(zip((name for name, _ in runs), done))
 
 
@@ -488,15 +658,17 @@ def side_by_side(calls, workers):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def record_calls(env, band, source, cases):
-    """A trim run and a held probe at mid-code for each case and state, the long runs first."""
+def record_calls(env, band, source, cases, trimmed=None):
+    """A trim run of each case in trimmed (default every case) and a held record probe at
+    mid-code of each case, in both states, the long runs first."""
+    trimmed = cases if trimmed is None else trimmed
     calls = [((case, state, "trim"), trim_run,
               {"env": env, "band": band, "name": f"trim_{case}_{state}", "source": source,
-               "comp_en": comp_en, **injection})
-             for case, injection in cases.items() for state, comp_en in STATES.items()]
+               "comp_en": comp_en, **cases[case]})
+             for case in trimmed for state, comp_en in STATES.items()]
     calls += [((case, state, "held"), probe,
                {"env": env, "band": band, "name": f"held_{case}_{state}", "stop": RECORD_STOP,
-                "comp_en": comp_en, **injection})
+                "points": READ_POINTS, "record": True, "comp_en": comp_en, **injection})
               for case, injection in cases.items() for state, comp_en in STATES.items()]
     return calls
 
@@ -517,33 +689,47 @@ def degrees_per_code(errors):
 
 
 def trim_figures(prefix, before, result):
-    return {f"{prefix}_before_deg": before,
-            f"{prefix}_after_deg":  result["after"],
-            f"{prefix}_c1":         result["c1"],
-            f"{prefix}_c2":         result["c2"],
-            f"{prefix}_code":       result["code"],
-            f"{prefix}_pass":       result["pass"]}
+    return {f"{prefix}_before_deg":      before,
+            f"{prefix}_after_deg":       result["after"],
+            f"{prefix}_after_drift_deg": result["drift"],
+            f"{prefix}_c1":              result["c1"],
+            f"{prefix}_c2":              result["c2"],
+            f"{prefix}_code":            result["code"],
+            f"{prefix}_pass":            result["pass"]}
 
 
-def case_figures(results, slopes):
+def case_figures(results, slopes, cases=CASES):
     """Figures of every case and state by name.
 
-    results holds the held run and the trim run of each (case, state, kind); slopes the
-    held errors of each state at the slope codes. A case's trim codes are its final code
-    less that of the case none in the same state.
+    results holds the held run of each (case, state, "held") and the trim runs that were
+    made; slopes the held errors of each state at the slope codes, or None for a branch
+    variant, whose cases are then given in degrees alone. With slopes a case's trim codes
+    are its final code less that of the case none in the same state. The coupling case's
+    sensitivity is its error less that of the case none over its added width.
     """
     figures = {}
     for state in STATES:
-        gain = degrees_per_code(slopes[state])
-        figures[f"{state}_deg_per_code"] = gain
-        final = results["none", state, "trim"]["code"]
-        for case in CASES:
+        gain = None if slopes is None else degrees_per_code(slopes[state])
+        if gain is not None:
+            figures[f"{state}_deg_per_code"] = gain
+            final = results["none", state, "trim"]["code"]
+        if "coupling_finger" in cases:
+            alone = (results["coupling_finger", state, "held"]["error"]
+                     - results["none", state, "held"]["error"])
+            figures[f"coupling_finger_{state}_deg_per_pct"] = alone / coupling_share()
+        for case in cases:
             prefix = f"{case}_{state}"
-            before = results[case, state, "held"]["error"]
-            trimmed = results[case, state, "trim"]
-            figures.update(trim_figures(prefix, before, trimmed))
-            figures[f"{prefix}_before_codes"] = before / gain
-            figures[f"{prefix}_codes"] = trimmed["code"] - final
+            held = results[case, state, "held"]
+            figures[f"{prefix}_before_deg"] = held["error"]
+            if "drift" in held:
+                figures[f"{prefix}_before_drift_deg"] = held["drift"]
+            if gain is not None:
+                figures[f"{prefix}_before_codes"] = held["error"] / gain
+            trimmed = results.get((case, state, "trim"))
+            if trimmed is not None:
+                figures.update(trim_figures(prefix, held["error"], trimmed))
+                if gain is not None:
+                    figures[f"{prefix}_codes"] = trimmed["code"] - final
     return figures
 
 
@@ -553,20 +739,37 @@ def print_figures(figures):
         print(f"{name} = {text}")
 
 
-def compensation_bench(env, source, workers):
-    """Each injected mismatch before and after the trim, comp_en high and low, nominal devices."""
+def compensation_bench(env, source, workers, scale=1, names=tuple(CASES)):
+    """Each injected mismatch before and after the trim, comp_en high and low, nominal
+    devices, on the product's branch or on a copy with a branch scale times larger. A
+    variant trims the coupling case alone and has no slope runs."""
+    unknown = [name for name in names if name not in CASES]
+    if unknown or not {"none", "coupling_finger"} <= set(names):
+        raise ValueError(f"cases {', '.join(names)}: none, coupling_finger and known cases "
+                         f"are needed")
+    cases = {name: CASES[name] for name in CASES if name in names}
+    trimmed = cases if scale == 1 else ["coupling_finger"]
+    env = branch_environment(env, scale)
+    source_z = source_impedance(env)
     band, tried = choose_band(env, "probe")
-    calls = record_calls(env, band, source, CASES)
-    calls += [((code, state), probe, {"env": env, "band": band, "name": f"code{code}_{state}",
-                                      "stop": RECORD_STOP, "code": code, "comp_en": comp_en})
-              for state, comp_en in STATES.items() for code in SLOPE_CODES]
+    calls = record_calls(env, band, source, cases, trimmed)
+    if scale == 1:
+        calls += [((code, state), probe,
+                   {"env": env, "band": band, "name": f"code{code}_{state}", "stop": RECORD_STOP,
+                    "points": READ_POINTS, "record": True, "code": code, "comp_en": comp_en})
+                  for state, comp_en in STATES.items() for code in SLOPE_CODES]
     results = side_by_side(calls, workers)
-    slopes = {state: {code: results[code, state]["error"] for code in SLOPE_CODES}
-              for state in STATES}
+    slopes = ({state: {code: results[code, state]["error"] for code in SLOPE_CODES}
+               for state in STATES} if scale == 1 else None)
 
     print(f"band = {band}")
-    print_figures(case_figures(results, slopes))
-    cpu = sum(run["cpu"] for run in [*tried.values(), *results.values()])
+    print(f"branch_scale = {scale}")
+    print(f"branch_ma = {source_z['branch_ma']:.4f}")
+    print(f"z_on_2f0_ohm = {source_z['z_on']:.2f}")
+    print(f"z_off_2f0_ohm = {source_z['z_off']:.2f}")
+    print(f"coupling_pct = {coupling_share():.3f}")
+    print_figures(case_figures(results, slopes, cases))
+    cpu = sum(run["cpu"] for run in [*tried.values(), *results.values(), source_z])
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
@@ -581,6 +784,72 @@ def compensation_samples_bench(env, source, workers):
         print_figures(trim_figures(state, results["sample", state, "held"]["error"],
                                    results["sample", state, "trim"]))
     cpu = sum(run["cpu"] for run in [*tried.values(), *results.values()])
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Settling of a reading
+# ------------------------------------------------------------------------------
+
+# A held step of one LSB into mid-code, after the start's own settling, and the windows
+# read after it
+STEP_AT = 120e-9
+STEP_RUN = 100e-9
+
+
+def step_windows(t, vi, vq, since):
+    """Window errors from 5 ns on, and the settling time from since, of one run."""
+    ends, errors = trim.window_errors(t, vi, vq, 5e-9, CYCLES)
+    after = ends > since
+    return ends, errors, trim.settling_time(ends[after], errors[after], since, SETTLED)
+
+
+def settling_bench(env, source, workers, points=READ_POINTS, states=tuple(STATES)):
+    """The coupling case's reading after a one-LSB step into mid-code (held), after a
+    search, and in a held run at the search's final code."""
+    band, tried = choose_band(env, "probe")
+    injection = CASES["coupling_finger"]
+    calls = []
+    for state in states:
+        comp_en = STATES[state]
+        calls.append(((state, "trim"), trim_run,
+                      {"env": env, "band": band, "name": f"trim_{state}", "source": source,
+                       "points": points, "comp_en": comp_en, **injection}))
+        calls.append(((state, "step"), held_run,
+                      {"env": env, "band": band, "name": f"step_{state}",
+                       "stop": STEP_AT + STEP_RUN, "code": TRIM_MID, "points": points,
+                       "step": (TRIM_MID - 1, STEP_AT), "comp_en": comp_en, **injection}))
+    results = side_by_side(calls, workers)
+    calls = [((state, "held"), held_run,
+              {"env": env, "band": band, "name": f"held_{state}", "stop": RECORD_STOP,
+               "code": results[state, "trim"]["code"], "points": points,
+               "comp_en": STATES[state], **injection}) for state in states]
+    results.update(side_by_side(calls, workers))
+
+    print(f"band = {band}")
+    print(f"points_per_cycle = {points}")
+    for state in states:
+        searched, stepped, held = (results[state, kind] for kind in ("trim", "step", "held"))
+        ends, errors, settle = step_windows(*stepped[:3], STEP_AT)
+        for end, error in zip(ends, errors):
+            print(f"window {state} step {(end - STEP_AT) * 1e9:8.2f} ns  {error:+.4f}")
+        t = searched["wave"][0]
+        final = t[-1] - searched["held"]
+        for end, error in zip(*trim.window_errors(*searched["wave"], final - 40e-9, CYCLES)):
+            print(f"window {state} search {(end - final) * 1e9:8.2f} ns  {error:+.4f}")
+        reread, drift = trim.settled_error(*held[:3], CYCLES, SETTLED)
+        print(f"{state}_step_settle_ns = {settle * 1e9:.2f}")
+        print(f"{state}_code = {searched['code']}")
+        print(f"{state}_after_deg = {searched['after']:.4f}")
+        print(f"{state}_after_drift_deg = {searched['drift']:.4f}")
+        print(f"{state}_held_deg = {reread:.4f}")
+        print(f"{state}_held_drift_deg = {drift:.4f}")
+        print(f"{state}_after_less_held_deg = {searched['after'] - reread:.4f}")
+        if not abs(searched["after"] - reread) <= AGREED:
+            raise spice.SimulationError(f"{state}: the search and the held run at code "
+                                        f"{searched['code']} differ by more than {AGREED} deg")
+    cpu = sum(run["cpu"] if isinstance(run, dict) else run[3] for run in results.values())
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
@@ -612,23 +881,32 @@ def main():
                       help="injected mismatches before and after trim, comp_en 0 and 1")
     mode.add_argument("--compensation-samples", action="store_true",
                       help="error before and after trim, comp_en 0 and 1")
+    mode.add_argument("--settling", action="store_true",
+                      help="reading windows after a one-LSB step and after a search")
     mode.add_argument("--reach", action="store_true",
                       help="error at codes 0, 16 and 31, no trim")
     parser.add_argument("--comp-off", action="store_true",
                         help="reach with comp_en low")
+    parser.add_argument("--branch", type=int, default=1,
+                        help="compensation branch this many times the product's, on a copy")
+    parser.add_argument("--cases", nargs="+", default=list(CASES),
+                        help="injected cases of the compensation mode (none is needed)")
     parser.add_argument("--workers", type=int, default=characterise.WORKERS,
                         help="ngspice runs side by side in the record modes")
     parser.add_argument("--logic", type=pathlib.Path, default=TRIM_SEARCH,
                         help="trim search source (default rtl/trim_search.sv)")
-    parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE,
-                        help="fewest points a LO cycle, 256 for the density check")
+    parser.add_argument("--points", type=int, default=READ_POINTS,
+                        help="fewest points a LO cycle of the trim and settling runs")
     options = parser.parse_args()
 
     env = bench.environment()
     if options.compensation:
-        return compensation_bench(env, options.logic.resolve(), options.workers)
+        return compensation_bench(env, options.logic.resolve(), options.workers,
+                                  options.branch, options.cases)
     if options.compensation_samples:
         return compensation_samples_bench(env, options.logic.resolve(), options.workers)
+    if options.settling:
+        return settling_bench(env, options.logic.resolve(), options.workers, options.points)
     if options.reach:
         return reach_bench(env, not options.comp_off, options.workers)
     if options.skew:

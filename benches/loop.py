@@ -36,12 +36,13 @@ GAIN_POINTS = 3
 # to spare. On the extracted core at fast the transistors still moved 2.02 ps a cycle
 # where the model's lock at 2 ps had been judged (failure note 3.15).
 JUDGE_DRIFT = 1.5e-12
-CPU_LIMIT = 30 * 60
-# The phase runs' CPU a nanosecond, which is mostly the QVCO's start-up, understated
-# the whole runs' by 19 and 38 % at tt and slow in CI's run of commit 7b3c5d7; with
-# the timing run counted in (commit 029dd6f) make loop-full at tt was predicted at
-# 6251 s and took 4391 s
-RATE_MARGIN = 1.4
+# The whole run's length by count. In CI's run of commit 33b0d03 (46 to 50 cycles) the
+# largest offset differences fell in cycles 15 to 20 and the largest vtune differences in
+# 19 to 27, and the shares over its first 44 cycles were those of the whole run within
+# 0.02 points at every corner.
+RUN_CYCLES = 44
+# the fit's lock vtune against the start record's
+RECORD_TOLERANCE = 1e-3
 
 
 # ------------------------------------------------------------------------------
@@ -196,7 +197,7 @@ def detector_gain(parameters, vtune, zero, offsets, centre):
     return measure.charge_slope(offsets[:charge.size], charge, centre, GAIN_SPAN, GAIN_POINTS)
 
 
-def whole(env, parameters, band, state, cycles, nodes):
+def whole(env, band, state, cycles, nodes):
     run = transistor.closed(env, band, state, PHASE_ERROR, cycles, "closed",
                             "v(xtop.ip) v(xtop.in)", nodes=nodes)
     ref, div, vtune, zero = transistor.edges(env, run)
@@ -269,68 +270,61 @@ def start(env):
 
 
 def loop(env, full, shift=0.0):
-    parameters, band, vlock = lock_point(env)
-
-    # the slow nodes start where a long held run left them, so the comparison carries no
-    # start-up drift of its own
+    # The whole run starts from the start record's band and in-loop lock vtune, so that it
+    # runs beside the fit, which must then find the same lock point.
     text = env.netlist.read_text()
-    start_band, start_vtune, recorded, held = startstate.load(env.corner, text)
-    if start_band != band:
-        raise ValueError(f"the start record holds band {start_band} at {env.corner}, the loop "
-                         f"is in band {band}; run make loop-start")
+    band, vrecord, recorded, held = startstate.load(env.corner, text)
     joined = startstate.coupled(text)
     nodes = startstate.ic_text(recorded, joined, name=startstate.top_name)
-    print(f"start_record_vtune_offset_mv = {(start_vtune - vlock) * 1e3:.2f}")
-    print(f"start_record_held_us = {held * 1e6:.2f}")
+    cycles = int(round(FULL_RUN * FREF)) if full else RUN_CYCLES
+    begin = vrecord + (FREQUENCY_STEP if full else START_ABOVE)
 
-    begin = vlock + (FREQUENCY_STEP if full else START_ABOVE)
-    state = transistor.preset(env, band, begin, PHASE_ERROR,
-                              shift=shift / (bench.NDIV * FREF), nodes=nodes)
-    cpu_rate = state.cpu / state.simulated
-    print(f"release_shift_qvco_periods = {shift:.3f}")
-    print(f"release_ns = {state.release * 1e9:.4f}")
-    print(f"release_margin_ps = {state.margin * 1e12:.1f}")
-    print(f"start_vtune_offset_mv = {(state.vtune - vlock) * 1e3:.2f}")
-    print(f"phase_runs = {state.runs}")
-    print(f"phase_runs_cpu_s = {state.cpu:.1f}")
-
-    # The model says how long the transistors must run before lock can be judged. Where
-    # that passes the bench's CPU, the whole run stops at the budget, which must still
-    # reach past the far side's largest offset, and lock is judged on the settling run.
-    probe = plant.start_state(parameters, FREF, band, state.vtune, state.zero, PHASE_ERROR)
-    _, model_offsets = plant.closed_loop(parameters, FREF, band, probe, 200)
-    needed = measure.first_lock(model_offsets, drift=JUDGE_DRIFT)
-    far_side = int(np.argmin(model_offsets)) + FAR_SIDE_MARGIN
-    budget = int((CPU_LIMIT / (RATE_MARGIN * cpu_rate) - state.div_edge) * FREF)
-    if full:
-        cycles = int(round(FULL_RUN * FREF))
-        judged_whole = True
-    elif needed is None:
-        raise ValueError("the model does not lock from the preset state in 200 cycles")
-    else:
-        cycles = min(needed + JUDGE_MARGIN, budget)
-        if cycles < far_side:
-            raise ValueError(f"the bench's CPU holds {budget} cycles, short of the "
-                             f"{far_side} that reach past the far side's largest offset")
-        judged_whole = cycles >= needed + JUDGE_MARGIN
-    print(f"model_lock_cycles = {needed if needed is not None else -1}")
-    print(f"model_far_side_cycle = {far_side - FAR_SIDE_MARGIN}")
-    print(f"budget_cycles = {budget}")
-    print(f"run_cycles = {cycles}")
-    print(f"predicted_cpu_s = {RATE_MARGIN * cpu_rate * (state.div_edge + cycles / FREF):.0f}")
-
-    # the held drift run and, where the whole run stops short of lock, the settling run
-    # beside the whole run
-    span = transistor.closed_span(state, PHASE_ERROR, cycles)
-    points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
-    cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        drift = pool.submit(characterise.start_drift, env, band, round(vlock, 4),
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        fitting = pool.submit(lock_point, env)
+        state = transistor.preset(env, band, begin, PHASE_ERROR,
+                                  shift=shift / (bench.NDIV * FREF), nodes=nodes)
+        span = transistor.closed_span(state, PHASE_ERROR, cycles)
+        closed = pool.submit(whole, env, band, state, cycles, nodes)
+        drift = pool.submit(characterise.start_drift, env, band, vrecord,
                             startstate.ic_text(recorded, joined), span)
+        parameters, fitted_band, vlock = fitting.result()
+
+        print(f"start_record_vtune_offset_mv = {(vrecord - vlock) * 1e3:.2f}")
+        print(f"start_record_held_us = {held * 1e6:.2f}")
+        print(f"release_shift_qvco_periods = {shift:.3f}")
+        print(f"release_ns = {state.release * 1e9:.4f}")
+        print(f"release_margin_ps = {state.margin * 1e12:.1f}")
+        print(f"start_vtune_offset_mv = {(state.vtune - vlock) * 1e3:.2f}")
+        print(f"phase_runs = {state.runs}")
+        print(f"phase_runs_cpu_s = {state.cpu:.1f}")
+        if fitted_band != band or abs(vrecord - vlock) > RECORD_TOLERANCE:
+            raise ValueError(f"the start record holds band {band} at {vrecord:.4f} V at "
+                             f"{env.corner}, the fit finds band {fitted_band} at {vlock:.4f} V; "
+                             "run make loop-start")
+
+        # The model says how long the transistors must run before lock can be judged.
+        # Where the whole run stops short of that, lock is judged on the settling run, and
+        # the whole run must still reach past the far side's largest offset.
+        probe = plant.start_state(parameters, FREF, band, state.vtune, state.zero, PHASE_ERROR)
+        _, model_offsets = plant.closed_loop(parameters, FREF, band, probe, 200)
+        needed = measure.first_lock(model_offsets, drift=JUDGE_DRIFT)
+        far_side = int(np.argmin(model_offsets)) + FAR_SIDE_MARGIN
+        print(f"model_lock_cycles = {needed if needed is not None else -1}")
+        print(f"model_far_side_cycle = {far_side - FAR_SIDE_MARGIN}")
+        print(f"run_cycles = {cycles}")
+        if needed is None:
+            raise ValueError("the model does not lock from the preset state in 200 cycles")
+        if cycles < far_side:
+            raise ValueError(f"the whole run's {cycles} cycles stop short of the {far_side} "
+                             "that reach past the far side's largest offset")
+        judged_whole = full or cycles >= needed + JUDGE_MARGIN
+        points = [(v, parameters.frequency(band, v)) for v in (vlock - 0.1, vlock, vlock + 0.1)]
+        cvar = float(np.interp(vlock, parameters.volts, parameters.cvar))
         settling = None if judged_whole else pool.submit(
             transistor.settle, env, points, cvar, state.vtune, state.ref_delay, PHASE_ERROR,
             needed / FREF + 0.3e-6)
-        run, ref, offsets, vtune, zero, counts = whole(env, parameters, band, state, cycles, nodes)
+
+        run, ref, offsets, vtune, zero, counts = closed.result()
         drift_times, drift_found, drift_cpu = drift.result()
         settled = settling.result() if settling else None
 
@@ -340,7 +334,7 @@ def loop(env, full, shift=0.0):
     drift_offsets = drift_found - drift_found[0]
     bare = compare(parameters, band, vtune, zero, offsets, run.first_ref)
     parameters.drift_time = drift_times.tolist()
-    parameters.drift_frequency = (drift_found - parameters.frequency(band, round(vlock, 4))).tolist()
+    parameters.drift_frequency = (drift_found - parameters.frequency(band, vrecord)).tolist()
     parameters.check()
     share_vtune, share_offset, offset_error, model = compare(parameters, band, vtune, zero,
                                                              offsets, run.first_ref)

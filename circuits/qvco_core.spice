@@ -29,10 +29,10 @@ XMcpl2   n    gn   sc   sc   sg13_lv_pmos  w=16u   l=0.13u  ng=12
 
 * compensation: a self-biased NMOS fed by its own 0.4 mA, reaching sc through
 * Ccomp, so it acts at the second harmonic and takes no share of the coupling
-* tail or of the trim DAC's steps. At 1.0 and 3.7 mA it raised the error of a
-* coupling transistor one finger wider by 10 and 18 % at tt instead of lowering
-* it, so the branch is the smallest that keeps the structure. Ccomp's bottom
-* plate is on y, behind the switch.
+* tail or of the trim DAC's steps. At 1.5 and 4 mA it raised the error of a
+* coupling transistor four fingers wider by 6 to 17 % instead of lowering it,
+* so the branch is the smallest that keeps the structure. Ccomp's bottom plate
+* is on y, behind the switch.
 XMcomps  x    pbc       vdd  vdd  sg13_lv_pmos  w=48u   l=0.5u   ng=8
 XMcal    x    x         vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=6
 XCcomp   sc   y    cap_cmim  w=20u  l=20u

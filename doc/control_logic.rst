@@ -165,7 +165,7 @@ The parameters are listed in Table 5.1. The first four can be set at the top lev
    =============  ==============  =====  ==========================================
    PresetCycles   ampquadlo_ctrl  288    preset slot after QVCO start (3.5 us)
    LockTimeout    ampquadlo_ctrl  512    lock wait before it counts as not locked
-   TrimSettle     ampquadlo_ctrl  3      cycles from a code change to a reading
+   TrimSettle     ampquadlo_ctrl  4      cycles from a code change to a reading
    IcpReset       ampquadlo_ctrl  00     reset value of ICP
    BiasCycles     sequencer       8      bias before QVCO start
    DividerDelay   sequencer       4      vco_en rise to div_rst_n release

@@ -191,20 +191,27 @@ window comparators' low-pass (model description, section 2).
 5.1 Compensation
 ----------------
 
-The compensation was measured on injected mismatch with nominal devices:
-one coupling transistor of the Q tank a finger wider (the case of the
-compensation's source, Design of CMOS Quadrature VCO with Mismatch Compensation
-Technique, section 3.2), 4.6 fF across the Q tank and the Q tank's core tail two
-fingers wider, each before and after the co-simulated trim with comp_en high
-and low, and 8 mismatch samples at each corner. The figures are E, from make
-compensation and make compensation-samples on the run named in the tables.
+The compensation was measured on injected mismatch with nominal devices. The
+case is one coupling transistor of the Q tank four fingers wider, 33 % of its
+width, the kind of mismatch that the compensation's source corrects (Design of
+CMOS Quadrature VCO with Mismatch Compensation Technique, section 3.2). It was
+run before and after the co-simulated trim with comp_en high and low at each
+corner, on the product's branch and with the branch four and ten times larger
+on copies of the core, with the coupling source node's impedance at the second
+harmonic read beside each size. The figures are E, from make compensation on
+the run named in the tables.
 
 .. include:: compensation_tables.rst
 
-The compensation's measured effect on mismatch is nil: against comp_en low,
-comp_en high moves no injected case by more than 0.01 deg before trim or by a
-code of the trim, and the samples' rms and worst before trim agree within
-0.01 deg.
+The compensation does not lower the error of the mismatch that it acts on.
+With comp_en high the case's error a percent of added width is 1.5 to 3 %
+higher than with it low on the product's 0.4 mA branch, and 6 to 17 % higher
+with branches of 1.5 to 4.1 mA, although the source node's impedance at the
+second harmonic falls by up to half. The branch is therefore kept at 0.4 mA,
+the smallest that keeps the structure, and comp_en low remains a test mode.
+The core's sensitivity to this mismatch is 0.023 to 0.029 deg a percent, some
+300 times below the 8.2 deg a percent of the compensation's source, and on the
+product's branch the trim leaves at most 0.16 deg of it in either state.
 
 6. Control
 ==========

@@ -742,10 +742,11 @@ case, the fix and the run or test that covers it. Z10 and Z11 are in section
        the branch is the smallest that keeps the structure (0.4 mA) and the
        DAC steps 31 uA, with at least 6.04 deg of reach in both comp_en states
        at slow (failure notes, 1.15).
-     - make compensation at tt, slow and fast (the seed's case, the tank skew
-       and the core tail, before and after the co-simulated trim, in degrees
-       and in codes) and make compensation-samples (8 samples at each corner),
-       in the datasheet's section 5.
+     - make compensation at tt, slow and fast (the seed's case before and
+       after the co-simulated trim, in degrees and in codes, at three branch
+       sizes since Z16), in the datasheet's section 5. The tank skew, the
+       core tail and make compensation-samples were run on commit 5fdf231
+       and not again with the settled readings of Z17.
    * - Z5
      - Off bank switches at 1.65 V gate to drain at fast in band 7, and, found
        with the kit's check on, the core and coupling pairs' junctions to
@@ -830,8 +831,8 @@ covers it.
        excursion.
      - serious
      - The whole run starts 15 mV above the in-loop lock vtune with the phase
-       step kept, runs as many cycles as 30 minutes of CPU hold past the far
-       side's largest offset, and the row takes the worse of the vtune share
+       step kept, runs 44 reference cycles past the far side's largest
+       offset (formerly as many as 30 minutes of CPU held), and the row takes the worse of the vtune share
        and the edge offset share. The edge table's sweep reaches -480 ps at
        the sources. Lock is judged on the settling run where the whole run
        stops short of it. make loop-full keeps its step from below.
@@ -874,3 +875,99 @@ covers it.
        runs at slow and fast (failure notes, 8.5 to 8.7).
      - The logic case z9_comparator_edges and the flow's setup and hold rows
        (comp_out's capture 3.36 ns of setup slack at slow).
+
+
+13. Findings on the drawn core made real
+========================================
+
+A review of the drawn core's budgets, the compensation's cases and the trim's
+readings (its section 9) found the faults below. They are named Z12 to Z18 as
+in that review. Table 13.1 gives each with its failing case, the fix and the
+run or test that covers it.
+
+.. list-table:: Table 13.1  Findings Z12 to Z18
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - Z12
+     - The sci and scq lines (0.6 um Metal4) and each group's one or two
+       Via3 cuts onto a line were outside the current ledger, with 1.71 mA
+       at the end codes against 1.2 mA for the line and 0.8 mA for two cuts.
+     - serious
+     - Every line of the top cell and every group's cut array onto it is
+       sized from its net's current with the script's 0.8 margin and held in
+       the ledger; sci and scq are 4 um wide (failure notes, 9.16).
+     - The patch sci_bus_narrow, which draws sci 0.6 um wide, fails the
+       layout build (tests/test_layout_budget.py); 1416 wires and cut arrays,
+       none over the limit. The trim's reach at codes 0 and 31 on the
+       resistance extraction was not run.
+   * - Z13
+     - The drop budget stopped at the middle of the supply column, leaving
+       out the core tail's own 70 um source strap fed from one end, against a
+       loose 20 mV limit; the tails ran 9 % short on the resistance extraction.
+     - serious
+     - The drop is solved as a network to every finger of every supply row,
+       straps and cuts included; the core and coupling tails' source straps
+       are fed from both ends over TopMetal1; the limit is 4.01 mV, 2 % of
+       the core tail's current at its most sensitive hot corner, from make
+       currents' copy of the tail (failure notes, 9.16).
+     - make resistance at tt and slow: the farthest tail finger sits 1.40 to
+       1.52 mV below the pin against the budget's 1.90 to 2.06 mV, and the
+       tails run 1.1 to 1.4 % short.
+   * - Z14
+     - The tank budget followed the core pair's drains alone and read under
+       10 % of loss while the swing at slow in band 0 fell 30 %.
+     - serious
+     - The core pair's source and gate paths are in the budget (0.308 against
+       0.318 ohm), the sources are joined by their own bar, and the I tank's
+       port impedance on the resistance extraction is printed beside the
+       budget. The swing's fourth attempt raised it by 8 to 17 % but left it
+       7 to 19 % short (failure notes, 9.17).
+     - make resistance in bands 0 and 7 at tt and slow; resistance_swing
+       stays pending after four attempts (worst 0.81 at slow, band 0).
+   * - Z15
+     - The I and Q tap check took both taps from mirrored positions with
+       identical currents, so it could not fail.
+     - moderate
+     - Each tank's tap is computed from its own drawn path with the device
+       currents at trim codes 0, 16 and 31 (0.004 mV apart at most), and
+       make resistance reads core_symmetry on the resistance extraction.
+     - make resistance at tt, slow and fast: core_symmetry reads -0.768,
+       -1.045 and -0.534 deg, past 1.0 deg at slow; it stands in the pending
+       list as core_symmetry_resistance, cause not found.
+   * - Z16
+     - One coupling finger in twelve gave 0.26 to 0.30 deg before trim and
+       the branch moved the source node's impedance by 5 to 11 %, so no
+       effect could be resolved.
+     - serious
+     - The case is one coupling transistor four fingers wider (33 %, 0.67 to
+       0.91 deg before trim), run at branches of about 0.4, 1.6 and 4 mA with
+       comp_en high and low at every corner, before and after trim, with
+       the impedance at the second harmonic beside each. No size lowered the
+       error (comp_en high 1.5 to 17 % worse), so the branch stays at 0.4 mA
+       (failure notes, 1.16). The sensitivity is 0.023 to 0.029 deg a
+       percent against 8.2 from the seed thesis.
+     - make compensation BRANCHES="1 4 10" (Table C.6 of the datasheet).
+   * - Z17
+     - Readings at 24 points a cycle, held runs stopped at 40 ns and a final
+       code held about 25 ns made a search and a held run differ by up to
+       0.15 deg.
+     - moderate
+     - Readings at 40 points a cycle, held runs of 120 ns, the final code
+       held three reference cycles against a measured 24.8 ns of settling,
+       and the last two windows required to agree within 0.02 deg (failure
+       notes, 1.17).
+     - make settling at slow (a search and a held run at code 14 agree within
+       0.011 deg); the iq and skew benches fail on a drift over 0.02 deg;
+       tests/test_iq_trim.py and tests/test_iq_cases.py.
+   * - Z18
+     - The trim is set once after lock and moves by about 0.06 deg a code
+       trimmed between 27 and 125 C.
+     - moderate
+     - Not built yet: a tracking mode is later work.
+     - Nothing yet.

@@ -280,6 +280,83 @@ comp_en high and 0.284 deg with it low at tt, each less the state's error with
 no mismatch), so its measured effect on mismatch is nil. make compensation's record runs on the final
 core are given in the datasheet, section 5.
 
+1.16 Compensation's seed case too small to resolve it
+-----------------------------------------------------
+
+The coupling case of note 1.15, one coupling device of the Q tank a finger
+wider (1 of 12, 8.3 %), left 0.26 to 0.30 deg of mismatch alone, and the branch
+lowers the coupling source node's impedance at 5.2 GHz by only 5 to 11 % (65.5
+against 73.3 ohm at tt on the schematic, and 50.1 against 52.9 ohm at tt on the
+merged extraction). By the seed thesis's factor that is some 0.02 deg, under the
+readings' repeatability of note 1.17, so no run of that case could show an
+effect. The seed thesis's Monte Carlo reached a mean of 4.10 deg untrimmed
+under 0.5 % width variation (Design of CMOS Quadrature VCO with Mismatch
+Compensation Technique, section 3.2, Table 3.1). Taken as the response to a
+0.5 % width difference that is 8.2 deg a percent. Every transistor varied in
+that run, so the thesis's sensitivity to one coupling device alone is of that
+order or less.
+
+The case is now one coupling device four fingers wider (16 against 12, 33 % of
+its width). make compensation ran it with comp_en high and low at every corner,
+before and after trim, on the product's branch and on copies of the cells with
+the branch's source, diode and switch widths and Ccomp's area 4 and 10 times
+larger (datasheet, Table C.6). The copies draw 1.5 to 1.6 and 3.8 to 4.1 mA a
+tank against 0.4 mA, by the supply current of their qvco_source runs, which
+keeps the power row (23.6 mW at tt, 36 mW allowed) under 32 mW. Before trim the
+case reads 0.67 to 0.91 deg, at least twenty times the 0.011 deg by which a
+search and a held run differ (note 1.17), and the core's sensitivity is 0.023
+to 0.029 deg a percent, some 300 times below the thesis's. On the product's
+branch the trim leaves -0.06 to -0.16 deg in both states.
+
+The branch lowers the source node's impedance as the thesis describes, from
+52.9 ohm with comp_en low to 50.1, 39.5 and 27.9 ohm at tt with the three
+branches, but the mismatch's error rises with it. Against comp_en low of the
+same cells, comp_en high raises the sensitivity by 3, 9 and 13 % at tt, by 1.5,
+6 and 10 % at slow and by 2, 10 and 17 % at fast. No branch gives a measured
+benefit, so the branch stays at 0.4 mA, the smallest that keeps the structure,
+and the circuit is unchanged. The cause of the low sensitivity is not
+established. The tanks' common mode is held by the coils' grounded centre taps
+and the varactors see the tank only through their coupling capacitors, while
+the thesis's common-mode model lets the tank's second harmonic modulate the
+varactors (its section 2.2). That would explain both the small sensitivity and
+a branch that cannot lower it, but no run here separates the two.
+
+The tank and core-tail cases of note 1.15 were not repeated with the settled
+readings. At slow the tenfold branch ended its search a code low (code 13,
+-0.357 deg after trim), where every other run ended at code 14.
+
+1.17 Readings after trim did not repeat
+---------------------------------------
+
+At slow the coupling case of note 1.15 (one finger) read +0.063 deg in held
+runs at code 16 in both comp_en states, and +0.209 and +0.014 deg after
+searches that ended at code 16 by way of 15. Three things moved a reading. The
+iq bench's runs took 24 points a LO cycle, at which successive 20-cycle windows
+of one run scattered by up to 0.03 deg, and after a code step the reading sat
+about 0.1 deg high (0.80 against 0.69 deg at 40 and at 64 points, held step
+from code 15 to 16 on the coupling case of note 1.16). A held record run
+stopped at 40 ns, while its start still moved the reading (0.28 deg at 40 ns
+and 0.317 deg at 113 ns). The final code was held about 25 ns before the
+search's run ended, so its reading window began some 17 ns after the last step.
+
+The trim runs, the held record runs and the settling run now take 40 points a
+cycle, the held record runs stop at 120 ns, and the final code is held three
+reference cycles (36.9 ns) before the reading, which each trim run checks
+against the settling time. make settling (slow, coupling case of note 1.16,
+merged extraction of the drawing of commit 57beb96) steps a held code from 15
+to 16 at 120 ns. Two successive windows agree within 0.02 deg from 24.8 ns
+after the step in both comp_en states, and the reading then moves by less than
+0.01 deg in 70 ns. In the same run the searches end at code 14 and read -0.057
+and -0.068 deg with comp_en high and low, against -0.046 and -0.059 deg in held
+runs at code 14, so a search and a held run agree within 0.011 deg. The
+after-trim reading's window and the one before it must agree within 0.02 deg.
+The iq and skew benches print that drift (error_after_drift_deg,
+plus_error_after_drift_deg and minus_error_after_drift_deg) and fail when it is
+larger or when the final code was held less than the settling time. At slow a
+trim run with no mismatch took 303 s of CPU at 40 points and three held cycles,
+against 236 s at 24 points and two, whose after-trim reading moved 0.026 deg
+between its last two windows (runs side by side on the same cells).
+
 2. CML chain and bias
 =====================
 
@@ -837,6 +914,38 @@ step, and the row is met. CI's run of commit 33b0d03 gave 12.18, 10.47 and
 17.86 % at tt, slow and fast (vtune shares, the edge offset shares 2.71, 7.77
 and 3.82 %), and 13.49, 11.29 and 18.55 % without the drift term.
 
+3.23 Start-up drift, second and third attempts
+----------------------------------------------
+
+Two further starts of the held drift run were tried at tt on commit 57beb96's
+merged extraction, each a held run over the loop bench's span of 44 reference
+cycles from the same start record (a scratch script that called the drift run
+with another kick). The figure is the largest move of the frequency in 10 ns
+windows against the first window, as the start_drift row reads it.
+
+=====================================================  ==============
+start of the tank nodes                                drift (MHz)
+=====================================================  ==============
+I tank kicked 50 mV a side, Q at rest (as built)       0.474
+I tank at 0.20 V a side, Q at rest                     0.308
+I tank at 0.35 V a side (its settled peak), Q at rest  0.081
+I tank at 0.38 V a side, Q at rest                     0.074
+I tank at 0.32 V a side, Q at rest                     transient stalled
+both tanks at 0.25 V a side, 45 degrees, Q lagging     0.230
+both tanks at 0.25 V a side, 45 degrees, Q leading     transient stalled
+=====================================================  ==============
+
+Starting the I tank at its settled peak, where its coil carries no current,
+takes most of the drift away. What remains is a dip of about 0.07 MHz over the
+first 100 ns, while the Q tank, whose coil current cannot be set from outside
+the coil's subcircuit, grows from rest. Starting both tanks part way round the
+cycle leaves both coils' currents wrong and is worse. Two of the starts stalled
+at 0.2 to 0.5 ns with too small a time step on vtune's source, so a kick taken
+from each corner's own swing could stop CI's runs at a corner where none was
+tried. The product keeps the 50 mV kick, the model keeps the held run's drift,
+and start_drift stays on the pending list after three attempts (note 3.21 and
+the two here), with 0.074 MHz at tt as its best figure.
+
 4. Measurement code
 ===================
 
@@ -1389,6 +1498,22 @@ Icarus takes an unknown condition as false, so the test passed without
 showing that the logic is defined. Every input is now driven to a known value
 at release, and a stub test fails on a testbench that leaves one unknown.
 
+8.8 Trim decided on a monitor that had not settled
+--------------------------------------------------
+
+The model bench at tt on this drawing fitted a trim step of 0.408 deg a code
+(0.439 before), and two of its three cold starts around the model then failed:
+the search kept c1 = 12 and code 11 where a settled monitor gives 11 and 10
+(make params, model bench at tt). With the 2.0 deg error and 0.5 deg offset of
+the cases, the error at code 12 sits 0.073 deg above the offset, and the
+monitor, which mon_comp reads on the second rising edge after a code change,
+had settled only two reference cycles of its 8 ns pole, about 95 % of the
+1.63 deg step. TrimSettle is now 4 cycles, so the reading comes three cycles
+after the change and the monitor is within 1 % of its step. All three cold
+starts then keep the codes of a settled monitor around the new fit and around
+the former one, and the 28 logic cases pass (signoff sim of the logic bench).
+The trim takes ten cycles longer, 0.12 us at 81.25 MHz.
+
 7.6 Whole loop run took more CPU than predicted
 -----------------------------------------------
 
@@ -1777,3 +1902,145 @@ attempts (notes 9.13, 9.14 and this one). A fourth would feed the tail row's
 source strap from both ends on a wider strap, with the diode's fingers placed
 among the tail's.
 
+9.16 Budgets that stopped short of the drawing
+----------------------------------------------
+
+A review of the drawn core found four places where the layout script's budgets
+passed while the drawing did not (design review, Z12 to Z15). The trim DAC's
+sci and scq lines were 0.6 um Metal4, about 142 um long, and each shared block
+reached a line through one or two Via3 cuts, none of it in the ledger. At trim
+code 31 (or 0) one line carries the five cells of its side, 1.71 mA, against
+1.2 mA for its width at the LEF's 2 mA/um and 0.8 mA for two cuts. The drop
+budget stopped at the middle of each tank's supply column, so the core tail's
+own 70 um source strap, fed from one end, was left out, and its 20 mV limit was
+loose for a tail that loses about 0.5 % of its current a millivolt. The tank's
+loss followed the core pair's drains alone. The I and Q taps were compared from
+mirrored positions and identical currents, so that check could not fail.
+
+Every line of the top cell is now sized from its net's current with the
+script's margin of 0.8, and each line and each group's cut array onto it is in
+the ledger. A piece of a line is taken to carry at most what the users on one
+side of it draw, and a port or a supply stem counts as a user that brings the
+whole draw. The sci and scq lines are 4 um wide so that the cells keep their
+headroom, and the DAC's rows count their supply and code straps with each
+row's own share of the cells' current. The ledger holds 1416 wires and cut
+arrays, none over its limit. The patch tests/faults/sci_bus_narrow.patch draws
+sci 0.6 um wide, and the build then fails on the line (1.71 mA against 1.2 mA)
+and on the DAC's cuts onto it (tests/test_layout_budget.py).
+
+The drop is now solved as a resistive network from the pin at the centre line
+to every finger of every row on a supply: the trunk, the tap's stack, the
+column down to each row, the strap to the column with its cuts, the row's own
+strap in ten pieces that each draw a tenth of the row's current, and the
+finger's Metal1 strip and Via1 cuts. The core tail's and the coupling tail's
+source straps are carried up to TopMetal1 over their length (stopping 5 um
+short of the p rail, so that p and n keep equal loads) and from their far ends
+up to the vdd trunk on a 12 um TopMetal1 riser, so each strap is fed from both
+ends. Every supply strap is now as tall as its finger. The limit is the drop
+that costs the core tail 2 % of its current at its most sensitive hot corner.
+make currents takes the tail's loss a millivolt from a copy of the tail that
+sits on the tail's own gate and a copy of its drain, with its source lowered by
+4 mV, at each corner of the current table (schematic, 125 C). The copy gave
+the figures below.
+
+=========  ==============  ==============  =============
+corner     core tail (mA)  loss (mA a mV)  loss (% a mV)
+=========  ==============  ==============  =============
+tt         5.180           0.0233          0.450
+slow       4.115           0.0205          0.498
+fast       6.489           0.0266          0.410
+fast_hot   5.915           0.0255          0.430
+slow_bcs   5.015           0.0231          0.460
+=========  ==============  ==============  =============
+
+The limit is therefore 4.01 mV. At the largest currents of the table the vdd
+tap of each tank sits 0.98 mV from the pin, the core tail's farthest finger
+3.23 mV, the coupling tail's 1.98 mV and the compensation source's 3.28 mV
+(layout/qvco_core.py --check). The compensation's diode on vss is printed at
+14.60 mV but is not held to the limit, since its current is set by the source
+that feeds it. Each tank's tap is computed from its own placement with the
+device currents that the table now keeps at trim codes 0, 16 and 31 alone, and
+the I and Q taps agree within 0.004 mV at every code. The DAC's path to each
+coupling tail (its column, cuts, line and the tank's sc column) is about 32 ohm,
+so the cells lose 55 mV of headroom at the end codes, which the build prints
+but does not limit.
+
+The tank's budget now adds the core pair's source and gate paths to its drain
+path. The pair's sources are joined at their near ends by a 10 um Metal3 bar,
+so their current at the tank's frequency no longer reaches the sx column, and
+the source path fell from about 3.2 to 0.76 ohm. The drain carries the devices'
+2/Q share of the coil's current, and the source (the conduction current that
+makes up the tank's loss) and the gate (at most the capacitive share) are
+counted at 1/Q. The tail's path carries the pair's common current at twice the
+frequency only and is not counted in the coil's loop. With the gate paths the
+budget first read 0.339 ohm, so the core pair's gate bar was widened to 5 um,
+the varactors' to 3 um and the drain straps of the pairs on the rails and the
+bank switches to 10 um, which brings it to 0.308 ohm against 0.318.
+
+9.17 Swing on the resistance extraction, fourth attempt
+-------------------------------------------------------
+
+The fourth attempt on the swing took the causes that note 9.15 left. The core
+tail's source strap is fed from both ends and as tall as its finger (note 9.16),
+which leaves its farthest finger within 1.5 mV of the pin, and the core pair's
+sources are joined by their own bar. The core pair's gate bar and the drain
+straps of the pairs on the rails and of the bank switches were widened for the
+tank's budget. make resistance on this drawing (benches/resistance.py --corners
+tt slow --netlists rc c, then the core bench at fast on the resistance netlist
+again with a 90 minute limit, since the first run stopped at the core bench's 20
+minutes) gave the figures below. The full record is in the resistance tables
+document, and the swing and tails are read as in note 9.14.
+
+=======================================  ====================  ====================
+figure, resistance / capacitance only    tt                    slow
+=======================================  ====================  ====================
+band 0 held: swing (V)                   0.593 / 0.657         0.477 / 0.566
+band 7 held: swing (V)                   0.778 / 0.844         0.754 / 0.828
+band 0 held: I and Q core tails (mA)     3.805, 3.805 / 3.847  4.106, 4.105 / 4.165
+band 7 held: I and Q core tails (mA)     3.819, 3.819 / 3.857  4.144, 4.144 / 4.195
+band 0 held: I/Q error at code 16 (deg)  -0.459 / 0.065        -0.427 / 0.010
+band 7 held: I/Q error at code 16 (deg)  -0.916 / -0.011       -1.045 / -0.026
+swing, resistance over capacitance only  0.89 to 0.93          0.81 to 0.93
+=======================================  ====================  ====================
+
+The tails' deficit fell from 9 % to 1.1 to 1.4 %, and the swing rose by 8 to
+17 % on the resistance extraction, most in band 0 at slow (0.407 to 0.477 V). The
+farthest tail finger sits 1.40 to 1.52 mV below the pin against the budget's
+1.90 to 2.06 mV at the run's tail current, 26 % under it, since the budget takes
+the LEF's 20 ohm a cut. The I tank's port impedance gains 0.17 to 0.23 ohm of
+real part from the wiring at tt and in band 7 at slow, under the budget's 0.308
+ohm, but in band 0 at slow it gains none (-4.213 against -4.163 ohm), while the
+swing there is 16 % short. The small-signal impedance at the operating point
+therefore does not show the loss that remains in band 0 at slow, and where that
+loss arises at full swing was not found in this attempt.
+
+The swing stays short of the 10 % asked in band 0 at both corners and at the
+window's low edge in band 7 at slow, worst 0.81 (slow, band 0, window's low
+edge). The resistance_swing row stays open in the pending list after four
+attempts (notes 9.13, 9.14, 9.15 and this one).
+
+The wiring also moves the I/Q error at code 16 by -0.43 to -1.05 deg, twice
+note 9.14's -0.22 to -0.57 deg. core_symmetry on the resistance netlist reads
+-0.768, -1.045 and -0.534 deg at tt, slow and fast (core bench in bands 5, 7 and
+3), against +0.112, +0.099 and +0.107 deg on the merged capacitance-only netlist
+that CI judges. The figure at slow is past the row's 1.0 deg on this extraction,
+though within the trim's reach.
+
+Three copies of this drawing were run once each, on their own resistance
+extractions, in the held run at tt in band 7 (120 ns, code 16), to find what moved
+the error. With the sci and scq lines at the width their current asks in place
+of 4 um the error read -0.907 deg (-0.916 deg on this drawing), without the core
+pair's source bar -0.619 deg with a swing of 0.773 V, and without the tails'
+TopMetal1 feeds -0.550 deg with a swing of 0.718 V and the core tails at 3.521 mA.
+Both the bar and the feeds are drawn alike in the two tanks. Without the feeds
+the figures come back near note 9.14's (-0.486 deg at 0.727 V), and the source
+bar moves the error by 0.3 deg for 0.6 % of swing, so the bar takes part in the
+error although it is mirrored. The cause was not found.
+
+The wider straps, the source bar and the feeds add 27 fF to p and 48 fF to n of
+each tank in Magic's capacitance-only netlist, and the held runs moved down by
+up to 1 %. The tune bench at slow on the merged extraction of this drawing
+(signoff sim of the tune bench, slow only) gives band 7 at the window's high
+edge at 2.69468 GHz against at least 2.67, a smallest overlap of 11.96 MHz
+against at least 10, a held-band drift of 3.235 MHz and no operating-area
+warning. The range rows at tt and fast were not run again here.

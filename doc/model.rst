@@ -258,9 +258,9 @@ The loop bench runs the whole transistor loop from a frequency step: the
 preset puts vtune 15 mV above the in-loop lock vtune at the first reference
 edge, which comes 300 ps before the divider's, so the loop first pumps up, the
 offset runs through the static offset into the detector's other side and
-comes back. The run lasts as many reference cycles as 30 minutes of CPU hold,
-predicted from the phase runs, and must reach past the model's largest offset
-on the far side. Where it stops before the model's lock, lock is judged on the
+comes back. The run lasts 44 reference cycles and must reach past the model's
+largest offset on the far side. It starts from the start record's band and
+lock vtune, beside the fit, which must find the same lock point within 1 mV. Where it stops before the model's lock, lock is judged on the
 settling run (transistor PFD, pump and filter around a behavioural QVCO and
 divider) from the same preset state, and the whole run supplies the QVCO count
 and the pump's sign. make loop-full keeps its 1.2 us step from 20 mV below

@@ -7,6 +7,8 @@ import os
 import pathlib
 import re
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CURRENTS = ROOT / "layout" / "currents.json"
 
@@ -75,6 +77,37 @@ def read_currents(path=CURRENTS):
     return devices, {name.lower(): float(value) for name, value in table["pins"].items()}
 
 
+def read_codes(path=CURRENTS):
+    """Largest DC current of every device at each trim code alone, by code."""
+    table = json.loads(path.read_text()) if path.is_file() else {}
+    codes = table.get("codes")
+    if not isinstance(codes, dict) or not codes or not all(codes.values()):
+        raise BudgetError(f"error: {path} has no currents by trim code; run make currents")
+    return {int(code): {name.lower(): float(value) for name, value in found.items()}
+            for code, found in codes.items()}
+
+
+def read_tail(path=CURRENTS):
+    """The core tail's current (A) and its loss a volt of source drop (A/V) at each corner."""
+    table = json.loads(path.read_text()) if path.is_file() else {}
+    corners = table.get("tail", {}).get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise BudgetError(f"error: {path} has no core tail's sensitivity; run make currents")
+    found = {}
+    for name, entry in corners.items():
+        current, loss = float(entry["current_a"]), float(entry["loss_a_per_v"])
+        if not current > 0 or not loss > 0:
+            raise BudgetError(f"error: {path} gives the core tail {current} A and a loss of "
+                              f"{loss} A/V at {name}")
+        found[name] = (current, loss)
+    return found
+
+
+def drop_limit(tail, share):
+    """The drop that costs the tail share of its current at its most sensitive corner, V."""
+    return min(share * current / loss for current, loss in tail.values())
+
+
 # ------------------------------------------------------------------------------
 # Ledger
 # ------------------------------------------------------------------------------
@@ -132,3 +165,32 @@ def tapped_line(segments, taps):
 def distributed(resistance, current):
     """Drop along a strip that delivers its current evenly over its length."""
     return resistance * current / 2
+
+
+def network(resistors, loads, reference):
+    """Drop of every node below the reference in a resistive network that feeds loads.
+
+    resistors holds (node, node, ohm) and loads the current (A) that each node draws.
+    A node that reaches the reference through no resistor fails.
+    """
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - {reference})
+    index = {node: k for k, node in enumerate(nodes)}
+    unknown = sorted(set(loads) - set(index))
+    if unknown:
+        raise ValueError(f"loads on nodes outside the network: {unknown}")
+    conductance = np.zeros((len(nodes), len(nodes)))
+    drawn = np.zeros(len(nodes))
+    for a, b, ohms in resistors:
+        if not ohms > 0:
+            raise ValueError(f"{a} to {b}: {ohms} ohm")
+        for node, other in ((a, b), (b, a)):
+            if node != reference:
+                conductance[index[node], index[node]] += 1 / ohms
+                if other != reference:
+                    conductance[index[node], index[other]] -= 1 / ohms
+    for node, current in loads.items():
+        drawn[index[node]] = current
+    if nodes and np.linalg.matrix_rank(conductance) < len(nodes):
+        raise ValueError(f"part of the network does not reach {reference}")
+    drops = np.linalg.solve(conductance, drawn) if nodes else []
+    return dict(zip(nodes, map(float, drops)))

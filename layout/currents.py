@@ -285,6 +285,91 @@ def deck(corner, ports, devices, points):
 
 
 # ------------------------------------------------------------------------------
+# Core tail's sensitivity to its source
+# ------------------------------------------------------------------------------
+
+# A copy of the core tail sits on the tail's own gate and a copy of its drain, with its
+# source lowered from vdd by a source in series, so that its loss of current with the
+# drop on the supply wiring is read without moving the core's bias.
+TAIL          = "xtanki.xmtail"
+TAIL_STEPS    = (0.0, 0.004)
+TAIL_SETTING  = {"trim": trim.MID_CODE, "comp_en": 1, "band": 0}
+
+
+def tail_copy(text, devices, ports, top=CELL):
+    """The copy's drain net and instance line: the schematic's core tail, its parameters
+    read through the hierarchy, with its gate on the tail's own gate."""
+    found = [device for device in devices if device["name"].lower() == TAIL]
+    if len(found) != 1 or found[0]["kind"] != "mos":
+        raise CurrentsError(f"the core holds no MOS {TAIL}")
+    tail = found[0]
+    subcircuits, cell = read_subcircuits(text), top
+    for step in tail["path"]:
+        lines = [words for words in subcircuits[cell]["elements"]
+                 if words[0].lower() == step.lower()]
+        if len(lines) != 1:
+            raise CurrentsError(f"{cell} holds no single {step}")
+        cell = [word for word in lines[0][1:] if "=" not in word][-1].lower()
+    parameters = " ".join(word for word in lines[0][1:] if "=" in word)
+    drain, gate = (connection(net) if net in ports else f"{INSTANCE}.{net}"
+                   for net in tail["nets"][:2])
+    return drain, (f"Xtailcopy  tailcopy_d  {gate}  tailcopy_s  tailcopy_s  {tail['model']}  "
+                   f"{parameters}")
+
+
+def tail_deck(corner, ports, text, devices):
+    drain, line = tail_copy(text, devices, ports)
+    body, _ = deck(corner, ports, devices, [TAIL_SETTING])
+    head = body.split("\n.control\n")[0]
+    lines = [head,
+             "Etailsup tailcopy_v  0  vdd  0  1",
+             "Vdrop    tailcopy_v  tailcopy_s  0",
+             f"Etaild   tailcopy_d  0  {drain}  0  1",
+             line,
+             "",
+             ".control",
+             "set num_threads=1"]
+    lines += [f"alter @v{port}[dc] = {level:g}"
+              for port, level in levels(TAIL_SETTING, ports, corner["vdd"]).items()]
+    for index, step in enumerate(TAIL_STEPS):
+        lines += [f"alter @vdrop[dc] = {step:g}", "op", f"echo drop {index}", "print i(vdrop)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+DROP = re.compile(r"^\s*drop\s+(\d+)\s*$")
+
+
+def parse_tail(text):
+    """The copy's current at each step of its source, A; every step exactly once."""
+    found, current = {}, None
+    for line in text.splitlines():
+        mark = DROP.match(line)
+        if mark:
+            current = int(mark[1])
+            continue
+        match = VALUE.match(line)
+        if match and match[1].lower() == "i(vdrop)" and current is not None:
+            if current in found:
+                raise CurrentsError(f"step {current} of the tail's copy printed twice")
+            found[current] = abs(float(match[2]))
+            current = None
+    if sorted(found) != list(range(len(TAIL_STEPS))):
+        raise CurrentsError(f"the tail's copy printed steps {sorted(found)}, not all "
+                            f"{len(TAIL_STEPS)}")
+    return [found[index] for index in range(len(TAIL_STEPS))]
+
+
+def tail_slope(values):
+    """The copy's current at no drop and its loss a volt of drop."""
+    current, lowered = values[0], values[-1]
+    if not current > lowered > 0:
+        raise CurrentsError(f"the tail's copy carries {current:.4g} A, and {lowered:.4g} A with "
+                            f"its source lowered")
+    return current, (current - lowered) / (TAIL_STEPS[-1] - TAIL_STEPS[0])
+
+
+# ------------------------------------------------------------------------------
 # Output of ngspice
 # ------------------------------------------------------------------------------
 
@@ -405,9 +490,11 @@ def rounded(value):
     return float(f"{value:.{DIGITS}g}")
 
 
-def table(worst, corners, points, generator):
-    def group(kind):
-        return {name: rounded(value) for (what, name), (value, _) in sorted(worst.items())
+def table(worst, corners, points, generator, codes=None, tail=None):
+    """The table; codes holds the largest currents at each trim code alone and tail the core
+    tail's current and its loss a volt of source drop at each corner, when given."""
+    def group(kind, found=worst):
+        return {name: rounded(value) for (what, name), (value, _) in sorted(found.items())
                 if what == kind}
 
     settings_used = {key: sorted({point[key] for point in points}) for key in points[0]}
@@ -419,8 +506,17 @@ def table(worst, corners, points, generator):
             entry["temp_from"] = corner["temp_from"]
         entry.update(settings_used, vtune=fit.MID)
         runs.append(dict(sorted(entry.items())))
-    return {"generator": generator, "runs": runs, "devices": group("mos"),
-            "resistors": group("resistor"), "pins": group("pin")}
+    content = {"generator": generator, "runs": runs, "devices": group("mos"),
+               "resistors": group("resistor"), "pins": group("pin")}
+    if codes is not None:
+        content["codes"] = {str(code): group("mos", found) for code, found in sorted(codes.items())}
+    if tail is not None:
+        content["tail"] = {"device": TAIL, "steps_v": list(TAIL_STEPS),
+                           "setting": TAIL_SETTING,
+                           "corners": {name: {"current_a": rounded(current),
+                                              "loss_a_per_v": rounded(slope)}
+                                       for name, (current, slope) in tail.items()}}
+    return content
 
 
 def dump(content):
@@ -434,7 +530,20 @@ def dump(content):
         lines += [f"  {json.dumps(name)}: {json.dumps(value)},"
                   for name, value in content[group].items()]
         lines[-1] = lines[-1].rstrip(",")
-        lines.append(" }," if group != "pins" else " }")
+        lines.append(" },")
+    if "codes" in content:
+        lines.append(' "codes": {')
+        for code, found in content["codes"].items():
+            lines.append(f'  "{code}": {{')
+            lines += [f"   {json.dumps(name)}: {json.dumps(value)},"
+                      for name, value in found.items()]
+            lines[-1] = lines[-1].rstrip(",")
+            lines.append("  },")
+        lines[-1] = lines[-1].rstrip(",")
+        lines.append(" },")
+    if "tail" in content:
+        lines.append(f' "tail": {json.dumps(content["tail"])},')
+    lines[-1] = lines[-1].rstrip(",")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -449,24 +558,29 @@ def generator_text(corners, circuits=(SCHEMATIC, BIAS, COIL)):
     files = ", ".join(f"{shown(path)} (sha256 {fingerprint(path)})" for path in circuits)
     return (f"generated by {COMMAND}, do not edit. The largest DC current in amperes of each "
             f"MOS drain, resistor and supply pin of the core over ngspice operating points of "
-            f"{files} at {names}, all at {', '.join(map(str, temps))} C")
+            f"{files} at {names}, all at {', '.join(map(str, temps))} C, over every setting "
+            f"and at each trim code alone (codes), and the core tail's current with its loss "
+            f"a volt of source drop from a copy of it at each corner (tail)")
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_corner(corner, ports, devices, points, folder):
+def run_corner(corner, ports, devices, points, folder, schematic):
     text, wanted = deck(corner, ports, devices, points)
     log, cpu = spice.run_timed(text, folder / corner["name"], name="currents")
     found = parse(log, len(points), wanted)
-    runs, worst = [], 0.0
+    runs, worst, coded = [], 0.0, {}
     for index, point in enumerate(points):
         label = (f"{corner['name']}, trim {point['trim']}, comp_en {point['comp_en']}, "
                  f"band {point['band']}")
         worst = max(worst, check_balance(devices, found[index], label))
         runs.append((label, found[index]))
-    return runs, worst, cpu
+        coded.setdefault(point["trim"], []).append((label, found[index]))
+    log, tail_cpu = spice.run_timed(tail_deck(corner, ports, schematic, devices),
+                                    folder / f"{corner['name']}_tail", name="tail")
+    return runs, worst, cpu + tail_cpu, coded, tail_slope(parse_tail(log))
 
 
 def main(argv=None):
@@ -488,11 +602,14 @@ def main(argv=None):
         generator = generator_text(corners)
 
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [pool.submit(run_corner, corner, ports, devices, points, options.build)
+            jobs = [pool.submit(run_corner, corner, ports, devices, points, options.build, text)
                     for corner in corners]
             results = [job.result() for job in jobs]
-        runs = [run for found, _, _ in results for run in found]
+        runs = [run for found, *_ in results for run in found]
         worst = largest(devices, runs)
+        codes = {code: largest(devices, [run for result in results for run in result[3][code]])
+                 for code in sorted({point["trim"] for point in points})}
+        tail = {corner["name"]: result[4] for corner, result in zip(corners, results)}
         # the table names the circuits by their hashes, so an edit during the runs fails
         if generator_text(corners) != generator:
             raise CurrentsError("a circuit file changed during the runs; run again")
@@ -500,7 +617,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    options.out.write_text(dump(table(worst, corners, points, generator)))
+    options.out.write_text(dump(table(worst, corners, points, generator, codes, tail)))
 
     mos = sum(device["kind"] == "mos" for device in devices)
     print(f"{mos} MOS and {len(devices) - mos} resistors, {len(runs)} operating points")
@@ -508,6 +625,9 @@ def main(argv=None):
     for (kind, name), (value, label) in sorted(worst.items(), key=lambda item: -item[1][0]):
         if kind == "pin" or value >= 0.1e-3:
             print(f"{kind:9s} {name:16s} {value * 1e3:8.3f} mA   {label}")
+    for name, (current, slope) in tail.items():
+        print(f"core tail at {name}: {current * 1e3:.3f} mA, {slope:.4g} mA/mV lost, "
+              f"{slope / current * 0.1:.3f} % a mV")
     print(f"cpu_s = {sum(item[2] for item in results):.1f}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     print(f"wrote {options.out}")

@@ -67,14 +67,18 @@ TAP       = 1.00      # tap strip height; NBL.a asks 1 um of an ntap
 GRID      = 0.005
 
 WIDE_NETS = {"vdd", "vss", "p", "n", "sx", "sc", "x"}
+SUPPLIES = ("vdd", "vss")
 
 # top metals: tank rails and supply trunks on TopMetal2
 TOPVIA1_SIZE, TOPVIA1_PITCH, TOPVIA1_INSIDE = 0.42, 0.84, 0.42
 TOPVIA2_SIZE, TOPVIA2_PITCH, TOPVIA2_INSIDE = 0.90, 1.96, 0.50
 RAIL       = 30.0     # tank rail width
-RAIL_STRAP = 6.0      # straps of the devices on the rails, for their resistance
+RAIL_STRAP = 10.0     # straps of the devices on the rails, for their resistance
 RAIL_GAP   = 5.0      # TopMetal2 spacing of wide lines
 TRUNK      = 10.0     # supply trunk width
+RAIL_TOP   = 17.0     # above the node rows that reach the coupling resistors
+TRUNK_Y    = {"vdd": RAIL_TOP + RAIL_GAP + 1.0, "vss": RAIL_TOP + RAIL_GAP + 1.0 + TRUNK + RAIL_GAP}
+FEED       = 12.0     # TopMetal1 riser from a fed row to the vdd trunk
 SUPPLY_COLUMN = 2.0   # holds a stack up to the trunks
 WELL_GAP   = 1.8
 M1_STRIP   = 0.21
@@ -85,6 +89,7 @@ MARGIN = 0.8
 
 LEDGER = budget.Ledger(budget.kit())
 CURRENT, PIN_CURRENT = budget.read_currents()
+CODE_CURRENT = budget.read_codes()
 
 
 def device_current(name):
@@ -349,6 +354,8 @@ class Rows:
         self.cell, self.columns, self.x_end, self.y = cell, columns, x_end, y_top
         self.left = x_end
         self.straps, self.places, self.strap_y, self.gate_path = {}, {}, {}, {}
+        self.supply, self.feeds, self.sources = {}, {}, {}
+        self.feed_stop = x_end
         self.well = None
 
     def gap(self, height):
@@ -388,6 +395,10 @@ class Rows:
         if not varactor and height > finger + 0.04:
             raise budget.BudgetError(f"error: {name}'s source strap needs {height:.2f} um, "
                                      f"more than its {finger:.2f} um finger")
+        if (s in SUPPLIES and current > 0) or name in CORE_PAIR:
+            # the strap covers the finger, for a supply's drop to its farthest finger and
+            # for the core pair's source path
+            height = max(height, finger - 0.1)
         extension = 0.0 if varactor else 0.3 + tall + 0.1
         if pmos and self.well not in (None, b):
             # NW.b1: wells on different nets stand 1.8 um apart
@@ -425,19 +436,20 @@ class Rows:
         first_contact = x0 + 0.34 + l / 2
         x_gate = self.x_end + 0.45
         wide = varactor or name in RAIL_DEVICES
+        bar = CORE_GATE_BAR if name in CORE_PAIR else GATE_BAR
         if wide:
             # the gate of a varactor or of a pair on the rails carries its share of the
             # tank's current, so its bar is cut to Metal2 along its whole length
-            low = y0 - 0.285 - GATE_BAR
+            low = y0 - 0.285 - bar
             box(cell, METAL1, first_contact - 0.13, low, x_gate + 0.145, y0 - 0.25)
-            rows_gate = fit(GATE_BAR, VIA, VIA_PITCH, 0.06)
+            rows_gate = fit(bar, VIA, VIA_PITCH, 0.06)
             count = fit(x_gate - first_contact + 0.1, VIA,
                         ARRAY_PITCH if rows_gate > 3 else VIA_PITCH, 0.0)
-            count = vias(cell, VIA1, (first_contact + x_gate) / 2, low + GATE_BAR / 2,
+            count = vias(cell, VIA1, (first_contact + x_gate) / 2, low + bar / 2,
                          columns=count, rows=rows_gate)
             box(cell, METAL2, first_contact - 0.13, low, x_gate + 0.1, y0 - 0.285)
             self.gate_path[name] = LEDGER.cuts(f"{name} gate", "Via1", count) + \
-                LEDGER.wire(f"{name} gate along the row", "Metal2", span, GATE_BAR) / 3
+                LEDGER.wire(f"{name} gate along the row", "Metal2", span, bar) / 3
         else:
             box(cell, METAL1, first_contact - 0.13, y0 - 0.41, x_gate + 0.145, y0 - 0.25)
             box(cell, METAL1, x_gate - 0.145, y0 - 0.475, x_gate + 0.145, y0 - 0.185)
@@ -445,9 +457,23 @@ class Rows:
 
         # straps to the columns
         box(cell, METAL2, x0 - 0.05, y0 + finger / 2 - height / 2, self.x_end, y0 + finger / 2 + height / 2)
-        LEDGER.wire(f"{name} source strap", "Metal2", span, height, current)
+        along = LEDGER.wire(f"{name} source strap", "Metal2", span, height, current)
+        self.sources[name] = {"y": y0 + finger / 2, "height": height, "along": along,
+                              "x": (x0, self.x_end), "cuts": rows * strips, "strip": strip,
+                              "strips": strips, "finger": finger, "current": current}
         self.straps[(name, s)] = strap(cell, self.columns, s, self.x_end - 0.2, y0 + finger / 2,
                                        height, current=current, what=f"{name} source to {s}")
+        if s in SUPPLIES and current > 0:
+            # A finger's own Via1 cuts. They run the strap's height, which covers the
+            # finger, so the Metal1 strip carries its current only from a contact to the
+            # nearest cut.
+            finger_path = per_strip * (LEDGER.layers["Via1"]["resistance"] / rows +
+                                       LEDGER.layers["Metal1"]["resistance"] * VIA_PITCH / strip / 2)
+            self.supply[name] = {"net": s, "y": y0 + finger / 2, "x": (x0, self.x_end),
+                                 "along": along, "current": current, "finger": finger_path,
+                                 "diode": g == d}
+        if name in FED_ROWS:
+            self.feed(name, x0, y0 + finger / 2, height, current)
         if not varactor:
             y_drain = y0 + finger + 0.3 + tall / 2
             box(cell, METAL2, x0 - 0.05, y_drain - tall / 2, self.x_end, y_drain + tall / 2)
@@ -459,9 +485,9 @@ class Rows:
         x_from = x_gate - 0.15 if self.columns.x[g] > x_gate else x_gate + 0.15
         if wide:
             self.straps[(name, g)] = strap(cell, self.columns, g, x_from,
-                                           y0 - 0.285 - GATE_BAR / 2, GATE_BAR,
+                                           y0 - 0.285 - bar / 2, bar,
                                            what=f"{name} gate to {g}")
-            self.strap_y[(name, g)] = y0 - 0.285 - GATE_BAR / 2
+            self.strap_y[(name, g)] = y0 - 0.285 - bar / 2
         else:
             self.straps[(name, g)] = strap(cell, self.columns, g, x_from, y0 - 0.33)
         drain_rows = max(1, int((tall - VIA - 0.01) // VIA_PITCH) + 1)
@@ -473,7 +499,7 @@ class Rows:
                                 {"w": f"{tap_length:.4g}u", "l": f"{TAP:.4g}u"})
         y_tap = y0 - 0.9 - TAP
         if wide:
-            y_tap = y0 - 0.285 - GATE_BAR - 0.3 - TAP
+            y_tap = y0 - 0.285 - bar - 0.3 - TAP
         cell.add(gdstk.Reference(tap_name, (snap(self.x_end - tap_length), snap(y_tap))))
         box(cell, METAL2, self.x_end - tap_length + 0.3, y_tap + TAP / 2 - 0.1,
             self.x_end, y_tap + TAP / 2 + 0.1)
@@ -489,8 +515,27 @@ class Rows:
         self.y = bottom - ROW_GAP
         return y0
 
-    def dac(self, device_of, layout, pt="pt", vdd="vdd"):
-        """Common-centroid rows of 2-finger units; layout holds a code or None (dummy) a slot."""
+    def feed(self, name, x0, y, height, current):
+        """A supply row's source strap carried up to TopMetal1 along its length, short of
+        the tank's rails, and from its far end up to the supply trunk."""
+        cell = self.cell
+        x1, x2 = x0 + 0.2, min(self.x_end - 0.2, self.feed_stop)
+        y1, y2 = y - height / 2, y + height / 2
+        up = LEDGER.cuts(f"{name} feed", "Via2", fill_cuts(cell, VIA2, x1, y1, x2, y2), current)
+        up += top_stack(cell, f"{name} feed", x1, y1, x2, y2, METAL3, TOPMETAL1, current)
+        along = LEDGER.wire(f"{name} feed along the row", "TopMetal1", x2 - x1, height, current)
+        trunk = TRUNK_Y["vdd"]
+        box(cell, TOPMETAL1, x1, y1, x1 + FEED, trunk + TRUNK)
+        riser = LEDGER.wire(f"{name} feed to the trunk", "TopMetal1", trunk + TRUNK / 2 - y, FEED,
+                            current)
+        riser += LEDGER.cuts(f"{name} feed to the trunk", "TopVia2",
+                             fill_cuts(cell, TOPVIA2, x1, trunk, x1 + FEED, trunk + TRUNK), current)
+        self.feeds[name] = {"x": (x1, x2), "up": up, "along": along, "riser": riser,
+                            "riser_x": x1 + FEED / 2}
+
+    def dac(self, device_of, layout, unit_current, pt="pt", vdd="vdd"):
+        """Common-centroid rows of 2-finger units; layout holds a code or None (dummy) a slot,
+        and unit_current the DC current of one unit of each code."""
         unit = device_of[0]
         w, l = micron(unit["parameters"]["w"]), micron(unit["parameters"]["l"])
         ng = int(unit["parameters"]["ng"])
@@ -500,7 +545,7 @@ class Rows:
         cell_name = DEVICES.name("pmos", {"w": f"{2 * finger:.4g}u", "l": f"{l:.4g}u", "ng": "2"})
         codes = sorted({code for row in layout for code in row if code is not None})
         cell = self.cell
-        for row in layout:
+        for index, row in enumerate(layout):
             span = len(row) * (length + 0.6) - 0.6
             x0 = self.x_end - span
             self.left = min(self.left, x0)
@@ -536,11 +581,21 @@ class Rows:
             box(cell, METAL1, x_gate - 0.145, y0 - 0.475, x_gate + 0.145, y0 - 0.185)
             vias(cell, VIA1, x_gate, y0 - 0.33)
             strap(cell, self.columns, pt, x_gate - 0.15, y0 - 0.33)
+
+            # supply and code straps, each with the row's own share of the cells' current
+            shares = {code: sum(unit_current[code] for slot in row if slot == code)
+                      for code in codes}
+            row_current = sum(shares.values())
             box(cell, METAL2, x0 - 0.05, y0 + finger / 2 - 0.31, self.x_end, y0 + finger / 2 + 0.31)
-            strap(cell, self.columns, vdd, self.x_end - 0.2, y0 + finger / 2, 0.62)
+            LEDGER.wire(f"DAC row {index} supply strap", "Metal2", span, 0.62, row_current)
+            strap(cell, self.columns, vdd, self.x_end - 0.2, y0 + finger / 2, 0.62,
+                  current=row_current, what=f"DAC row {index} supply to {vdd}")
             for code, track in tracks.items():
-                box(cell, METAL2, x0, y0 + track - 0.1, self.x_end, y0 + track + 0.1)
-                strap(cell, self.columns, code, self.x_end - 0.2, y0 + track)
+                height = max(STRAP, math.ceil(shares[code] / (MARGIN * 2e-3) / 0.02 - 1e-9) * 0.02)
+                box(cell, METAL2, x0, y0 + track - height / 2, self.x_end, y0 + track + height / 2)
+                LEDGER.wire(f"DAC row {index} {code} strap", "Metal2", span, height, shares[code])
+                strap(cell, self.columns, code, self.x_end - 0.2, y0 + track, height,
+                      current=shares[code], what=f"DAC row {index} {code} to its column")
 
             tap_name = DEVICES.name("ntap1", {"w": f"{span:.4g}u", "l": f"{TAP:.4g}u"})
             y_tap = y0 - 0.9 - TAP
@@ -570,9 +625,12 @@ class Rows:
         vias(self.cell, VIA1, *near)
         vias(self.cell, VIA1, *far)
         box(self.cell, METAL2, near[0] - 0.15, near[1] - 0.1, near[0] + 0.15, near[1] + 0.1)
-        strap(self.cell, self.columns, first, near[0] - 0.15, near[1])
+        current = device_current(device["name"])
+        strap(self.cell, self.columns, first, near[0] - 0.15, near[1], current=current,
+              what=f"{device['name']} to {first}")
         box(self.cell, METAL2, far[0] - 0.1, far[1] - 0.15, far[0] + 0.1, y0 + 1.1)
-        strap(self.cell, self.columns, second, far[0] - 0.1, y0 + 1.0)
+        strap(self.cell, self.columns, second, far[0] - 0.1, y0 + 1.0, current=current,
+              what=f"{device['name']} to {second}")
         self.y = y0 - 0.2 - ROW_GAP
 
 
@@ -703,6 +761,13 @@ TANK_CAPS = [("XCc1p", "XCc1n"), ("XCc2p", "XCc2n"), ("XCc3p", "XCc3n"), None,
 RAIL_NETS = ("p", "n")
 # devices whose straps reach the rails through the p and n columns
 RAIL_DEVICES = ("XMcore1", "XMcore2", "XMcpl1", "XMcpl2")
+CORE_PAIR = ("XMcore1", "XMcore2")
+SOURCE_BAR = 10.0     # Metal3 bar joining the core pair's sources
+# The core and coupling tails' source straps are fed from both ends, from their column and
+# from the vdd trunk over a TopMetal1 strap along the row, so that their farthest fingers
+# keep the tails' current within the drop budget.
+CORE_TAIL = "XMtail"
+FED_ROWS = (CORE_TAIL, "XMctail")
 
 # Room for a fourth bank bit: its two bias resistors, its four nets' columns and a
 # capacitor pair twice bit 2's with its switch, so that neither the rails nor the coil
@@ -716,11 +781,11 @@ BRANCH_COLUMN = 2.0   # varactor gates and vtune, next to the devices
 # (make varactor-cv, tt, commit c9498d6), taken with 15 % to spare
 VARACTOR = 0.23e-12
 GATE_STRAP = 8.0      # a varactor section's Metal4 strap from its bottom plate
-GATE_BAR = 2.2        # a varactor's gate bar and strap, with its tap moved down for it
+GATE_BAR = 3.0        # a varactor's gate bar and strap, with its tap moved down for it
+CORE_GATE_BAR = 5.0   # the core pair's, for its share of the tank's loss
 LINK = 2.5            # band between a bank pair and its switch
 SPARE_SWITCH = 12.0   # a switch row twice bit 2's under the spare pair
 ROW_CAP_GAP = 4.0
-RAIL_TOP = 17.0       # above the node rows that reach the coupling resistors
 BAND = 6.0            # TopMetal1 bar of a bottom plate on a rail
 TOPMETAL1_GAP = 1.64
 PLATE_INSET = 0.6     # the kit's MIM cell keeps its TopMetal1 plate 0.09 to 0.55 um inside
@@ -779,11 +844,14 @@ def tank_group(tank):
             "vdd": SPARE_COLUMNS * (COLUMN + COLUMN_GAP)}
     group = Group("tank", [devices[name] for name in drawn], tank["ports"],
                   first=first, last=(), gaps=gaps)
+    # the feed's TopMetal1 stops a gap short of the p rail, so p and n keep equal loads
+    group.rows.feed_stop = group.columns.x["p"] - RAIL / 2 - RAIL_GAP
 
     for name in TANK_PMOS:
         group.rows.mos(devices[name])
         if name == RAIL_DEVICES[-1]:
             stack_bottom = group.rows.y + ROW_GAP
+    group.source_paths = source_bar(group.cell, group.rows, CORE_PAIR)
     group.rows.gap(1.0)
     for name in TANK_NMOS:
         group.rows.mos(devices[name])
@@ -811,6 +879,7 @@ def tank_rails(group, devices, stack_bottom):
     density = cap_density()
     quality = omega * inductance / coil_loss
     shares = {net: [] for net in RAIL_NETS}              # (y, share, branch ohms)
+    paths = {}
 
     # rails to the device rows, through a stack over each column
     for net in RAIL_NETS:
@@ -819,10 +888,19 @@ def tank_rails(group, devices, stack_bottom):
         columns.touch(net, stack_bottom)
         stack = top_stack(cell, f"tank {net} stack", x1, stack_bottom, x2, -0.5, METAL3,
                           TOPMETAL2, 0.0)
-        straps = [group.rows.straps[key] for key in group.rows.straps
-                  if key[0] in RAIL_DEVICES and key[1] == net and key[0].startswith("XMcore")]
-        device = min(sum(parts) for parts in straps) + inside_row(group.rows, "XMcore1")
-        shares[net].append(((stack_bottom - 0.5) / 2, 2 / quality, stack + device))
+        # The pair's paths on this node. The drain carries the devices' whole share of the
+        # coil's current, 2/Q, while the source carries the conduction current that makes
+        # up the tank's loss, 1/Q, and the gate at most the capacitive 1/Q, so those two
+        # count at a quarter of the drain's weight.
+        drain, = [name for name in CORE_PAIR if devices[name]["nets"][0] == net]
+        gate, = [name for name in CORE_PAIR if devices[name]["nets"][1] == net]
+        paths[net] = {"drain": sum(group.rows.straps[(drain, net)]) +
+                      inside_row(group.rows, drain),
+                      "source": group.source_paths[drain],
+                      "gate": sum(group.rows.straps[(gate, net)]) + group.rows.gate_path[gate]}
+        shares[net].append(((stack_bottom - 0.5) / 2, 2 / quality, stack + paths[net]["drain"] +
+                            (paths[net]["source"] + paths[net]["gate"]) / 4))
+        paths[net]["stack"] = stack
 
     # capacitor rows from the devices down to the port, right of every column
     y = stack_bottom - 3.0
@@ -863,9 +941,36 @@ def tank_rails(group, devices, stack_bottom):
         share = [tap[1] * (1 - device) / capacitors for tap in taps[:-1]] + [device]
         losses[net] = budget.tapped_line(segments, share) + \
             sum(tap[2] * part ** 2 for tap, part in zip(taps, share))
-        series[net] = sum(segments) + taps[-1][2]
+        series[net] = sum(segments) + paths[net]["stack"] + paths[net]["drain"]
     return {"port_y": port_y, "edges": edges, "loss": losses, "series": series,
-            "budget": coil_loss / 10, "quality": quality}
+            "budget": coil_loss / 10, "quality": quality, "paths": paths,
+            "device_share": 2 / quality, "coil_loss": coil_loss}
+
+
+def source_bar(cell, rows, pair):
+    """A Metal3 bar joining the pair's source straps at their near ends, so that the
+    pair's current at the tank's frequency passes from one source to the other without
+    reaching the sx column; each device's source path to the bar's middle."""
+    first, second = (rows.sources[name] for name in pair)
+    x2 = rows.x_end - 0.4
+    x1 = x2 - SOURCE_BAR
+    y_top = first["y"] + first["height"] / 2
+    y_bottom = second["y"] - second["height"] / 2
+    box(cell, METAL3, x1, y_bottom, x2, y_top)
+    middle = (first["y"] + second["y"]) / 2
+    paths = {}
+    for name in pair:
+        source = rows.sources[name]
+        y1, y2 = source["y"] - source["height"] / 2, source["y"] + source["height"] / 2
+        count = fill_cuts(cell, VIA2, x1, y1, x2, y2)
+        paths[name] = LEDGER.cuts(f"{name} source bar", "Via2", count, source["current"]) + \
+            LEDGER.wire(f"{name} source bar", "Metal3", abs(source["y"] - middle), SOURCE_BAR,
+                        source["current"]) + \
+            source["along"] / 3 + \
+            LEDGER.cuts(f"{name} source Via1", "Via1", source["cuts"]) + \
+            LEDGER.wire(f"{name} source Metal1", "Metal1", source["finger"] / 2,
+                        source["strip"]) / source["strips"]
+    return paths
 
 
 def inside_row(rows, name):
@@ -1098,7 +1203,9 @@ def dac_group(core):
 
     # dummies close every row at both ends, so no edge unit sees a different neighbour
     layout = [[None] + row + [None] for row in grid]
-    group.rows.dac([unit], layout)
+    unit_current = {device["nets"][0]: device_current(device["name"]) / counts[device["nets"][0]]
+                    for device in cells}
+    group.rows.dac([unit], layout, unit_current)
     for name in DAC_PMOS:
         group.rows.mos(devices[name])
     group.rows.gap(1.0)
@@ -1114,7 +1221,8 @@ def dac_group(core):
 
 TANK_OFFSET = 6.0      # half the gap between the tanks' inner edges
 COUPLING = {"XRl1": -5.0, "XRl2": -2.5, "XRl3": 2.5, "XRl4": 5.0}
-BUS_WIDTH = {"vdd": 2.0, "vss": 2.0}
+# the DAC outputs' lines are wide for the cells' headroom at the end codes
+BUS_WIDTH = {"vdd": 2.0, "vss": 2.0, "sci": 4.0, "scq": 4.0}
 BUS_GAP = 0.6
 GROUP_GAP = 6.0
 
@@ -1138,10 +1246,40 @@ class Placed:
     def top_net(self, net):
         return self.nets.get(net, net) if net in self.group.ports else None
 
-    def connect(self, top, net, y):
-        """Reach a top-level line at y from the column of the group's net."""
-        self.group.columns.touch(net, y - self.y)
-        vias(top, VIA3, self.column_x(net), y, columns=2 if self.group.columns.width[net] > 1 else 1)
+    def connect(self, top, net, y, height, current=0.0):
+        """Reach a top-level line at y, height tall, from the column of the group's net; the
+        resistance of the cuts, which are held to the current."""
+        self.group.columns.touch(net, y - self.y, height / 2)
+        across, rows = cut_grid(self.group.columns.width[net], height)
+        count = vias(top, VIA3, self.column_x(net), y, across, rows)
+        return LEDGER.cuts(f"{self.group.name} {net} to {self.top_net(net)} at {self.column_x(net):.1f}",
+                           "Via3", count, current)
+
+
+def cut_grid(width, height):
+    """Columns and rows of Via1 to Via3 cuts in the crossing of two lines."""
+    across, rows = fit(width, VIA, VIA_PITCH, 0.06), fit(height, VIA, VIA_PITCH, 0.06)
+    if across > 3 and rows > 3:
+        across = fit(width, VIA, ARRAY_PITCH, 0.06)
+    if across < 1 or rows < 1:
+        raise budget.BudgetError(f"error: no cut fits in a crossing of {width:.2f} by "
+                                 f"{height:.2f} um")
+    return across, rows
+
+
+def line_width(current, layer="Metal4", least=0.6):
+    """Width of a line that carries current inside its limit with the margin, on 0.05 um."""
+    limit = MARGIN * LEDGER.layers[layer]["current_ma"] * 1e-3
+    return max(least, math.ceil(current / limit / 0.05 - 1e-9) * 0.05)
+
+
+def crossing_height(column, current):
+    """Height of a line whose crossing with a column holds the cuts that the current asks."""
+    need = math.ceil(current / (MARGIN * LEDGER.layers["Via3"]["current_ma"] * 1e-3) - 1e-9)
+    height = 0.6
+    while math.prod(cut_grid(column, height)) < need:
+        height += 0.05
+    return round(height, 2)
 
 
 def main():
@@ -1198,9 +1336,25 @@ def main():
     ports = core["ports"]
     buses = [net for net in users if (len(users[net]) > 1 or net in ports) and net not in ring]
 
+    # Bus currents. A piece of a line carries at most what the users on either side of
+    # it draw, so no more than the total less its largest user; a port and the supply
+    # stems count as users that bring the whole draw.
+    line_current, reach_current, width = {}, {}, {}
+    for net in buses:
+        draws = [placed.group.columns.current.get(local, 0.0) for placed, local in users[net]]
+        if net in ports:
+            draws.append(sum(draws))
+        total = sum(draws)
+        line_current[net] = min(total - max(draws), total / 2) if len(draws) > 1 else total
+        reach_current[net] = [min(draw, line_current[net]) for draw in draws]
+        width[net] = max([BUS_WIDTH.get(net, 0.6), line_width(line_current[net])] +
+                         [crossing_height(placed.group.columns.width[local], current)
+                          for (placed, local), current in zip(users[net], reach_current[net])])
+
     # bus lines: each spans its users; lines that do not overlap share a track
-    extent = {net: (min(p.column_x(n) for p, n in users[net]) - 1.0,
-                    max(p.column_x(n) for p, n in users[net]) + 1.0) for net in buses}
+    extent = {net: (min(p.column_x(n) - p.group.columns.width[n] / 2 for p, n in users[net]) - 0.5,
+                    max(p.column_x(n) + p.group.columns.width[n] / 2 for p, n in users[net]) + 0.5)
+              for net in buses}
     left_edge = min(-inner - tank.outer, placed_bias.x - bias.outer)
     for net in ports:
         if net in extent:
@@ -1223,20 +1377,23 @@ def main():
     y = snap(bus_top)
     bus_y = {}
     for track in tracks:
-        width = max(BUS_WIDTH.get(net, 0.6) for net in track)
-        y -= width / 2
+        track_width = max(width[net] for net in track)
+        y -= track_width / 2
         for net in track:
             x1, x2 = extent[net]
-            box(top, METAL4, x1, y - width / 2, x2, y + width / 2)
+            box(top, METAL4, x1, y - track_width / 2, x2, y + track_width / 2)
+            LEDGER.wire(f"{net} line", "Metal4", x2 - x1, track_width, line_current[net])
             bus_y[net] = y
-        y -= width / 2 + BUS_GAP
+            width[net] = track_width
+        y -= track_width / 2 + BUS_GAP
     groups_top = snap(y - 4.0)
     for placed in shared_groups:
         placed.y = groups_top
 
+    reach_ohms = {}
     for net in buses:
-        for placed, local in users[net]:
-            placed.connect(top, local, bus_y[net])
+        for (placed, local), current in zip(users[net], reach_current[net]):
+            reach_ohms[net, placed] = placed.connect(top, local, bus_y[net], width[net], current)
 
     # Coupling rows above the tanks. I takes Q direct and Q takes I inverted, so the
     # resistors stand as mirror pairs about the centre line (XRl1 with XRl4, XRl2 with
@@ -1264,12 +1421,13 @@ def main():
         x_column = placed.column_x(local)
         box(top, METAL4, min(x_resistor, x_column) - 0.4, row - 0.3,
             max(x_resistor, x_column) + 0.4, row + 0.3)
+        LEDGER.wire(f"coupling row {net}", "Metal4", abs(x_column - x_resistor) + 0.8, 0.6)
         if net in node_rows:
             # down from the rail's top to the row
             top_stack(top, f"node row {net}", x_column - 1.5, row - 1.0, x_column + 1.5,
                       row + 1.0, METAL4, TOPMETAL2, 0.0)
         else:
-            placed.connect(top, local, row)
+            placed.connect(top, local, row, 0.6)
 
     # coil ports at the rails' lower ends
     for placed in (tank_i, tank_q):
@@ -1280,7 +1438,7 @@ def main():
     # Supply trunks on TopMetal2 above the tanks, fed at the centre line and tee'd to
     # both tanks' columns, and stems down the centre line to the shared blocks' buses.
     # Each tank's branch carries that tank's current alone.
-    trunk_y = {"vdd": RAIL_TOP + RAIL_GAP + 1.0, "vss": RAIL_TOP + RAIL_GAP + 1.0 + TRUNK + RAIL_GAP}
+    trunk_y = TRUNK_Y
     supply = {}
     for net in ("vdd", "vss"):
         y1, y2 = trunk_y[net], trunk_y[net] + TRUNK
@@ -1293,17 +1451,15 @@ def main():
             half = tank.columns.width[net] / 2
             tank.columns.touch(net, (y1 + y2) / 2)
             current = tank_current(side, net, tank)
-            trunk = LEDGER.wire(f"{net} trunk to {side}", "TopMetal2", abs(x), TRUNK, current)
+            LEDGER.wire(f"{net} trunk to {side}", "TopMetal2", abs(x), TRUNK, current)
             tap = top_stack(top, f"{net} tap of {side}", x - half, y1, x + half, y2, METAL3,
                             TOPMETAL2, current)
-            column = LEDGER.wire(f"{net} column of {side}", "Metal3",
-                                 y1 - min(tank.columns.reach[net]), 2 * half)
-            drops[side] = (current * (trunk + tap), budget.distributed(column, current), current)
+            drops[side] = {"current": current, "tap": tap, "placed": placed}
         supply[net] = drops
 
     # stems: vdd on TopMetal1, vss on Metal5 beneath it
-    shared_current = {"vdd": PIN_CURRENT["vdd"] - sum(d[2] for d in supply["vdd"].values()),
-                      "vss": PIN_CURRENT["vss"] - sum(d[2] for d in supply["vss"].values())}
+    shared_current = {"vdd": PIN_CURRENT["vdd"] - sum(d["current"] for d in supply["vdd"].values()),
+                      "vss": PIN_CURRENT["vss"] - sum(d["current"] for d in supply["vss"].values())}
     stem = {}
     y_top = trunk_y["vdd"] + TRUNK
     box(top, TOPMETAL1, -STEM / 2, bus_y["vdd"] - 1.0, STEM / 2, y_top)
@@ -1333,7 +1489,14 @@ def main():
 
     for placed in [tank_i] + shared_groups:
         placed.group.columns.draw(placed.group.cell, placed.group.name)
-    budgets(tank, supply, stem, shared_current)
+    for net, drops in supply.items():
+        for side, entry in drops.items():
+            entry["drops"] = tank_drops(tank, entry["placed"], side, net, entry["tap"], CURRENT)
+            entry["codes"] = {code: tank_drops(tank, entry["placed"], side, net, entry["tap"],
+                                               table)
+                              for code, table in CODE_CURRENT.items()}
+    sc_paths = coupling_feeds(users, bus_y, width, reach_ohms)
+    budgets(tank, supply, stem, shared_current, sc_paths)
     if args.check:
         return
 
@@ -1350,6 +1513,8 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(args.out))
     print(f"wrote {args.out}")
+    record = budget_record(tank, supply)
+    args.out.with_name(f"{args.out.stem}_budgets.json").write_text(json.dumps(record, indent=1))
 
 
 # ------------------------------------------------------------------------------
@@ -1357,8 +1522,82 @@ def main():
 # ------------------------------------------------------------------------------
 
 STEM = 8.0
-DROP_LIMIT = 0.020     # pin to the farthest device of a tank, V
 TAP_MATCH = 0.0005     # I tank's tap against Q tank's, V
+PIECES = 10            # a row's strap in the drop network
+
+# A supply drop may cost the core tail 2 % of its current. The tail's loss a volt comes
+# from make currents, which lowers the source of a copy of the tail by a step at each hot
+# corner of the current table (schematic, operating points at 125 C).
+TAIL_SHARE = 0.02
+DROP_LIMIT = budget.drop_limit(budget.read_tail(), TAIL_SHARE)
+
+
+def sheet(layer, length, width):
+    """Resistance of a piece of a wire that the ledger holds whole."""
+    return LEDGER.layers[layer]["resistance"] * max(length, GRID) / width
+
+
+def tank_drops(tank, placed, side, net, tap, table):
+    """Drop from the pin to one tank's tap and to the farthest finger of each of its rows
+    on a supply, from that tank's own drawn path and the device currents in table.
+
+    The trunk runs from the pin at the centre line to the tank's column and to any fed
+    row's riser, the column down to each row, and each row's strap in PIECES, each drawing
+    its share of the row's current. A fed row's TopMetal1 strap runs beside its strap.
+    """
+    rows = tank.rows
+    members = {name: entry for name, entry in rows.supply.items() if entry["net"] == net}
+    feeds = {name: rows.feeds[name] for name in members if name in rows.feeds}
+
+    def along_trunk(x):
+        return abs(placed.x - x if placed.mirrored else placed.x + x)
+
+    resistors, loads = [], {}
+    column_x = abs(placed.column_x(net))
+    previous, position = "pin", 0.0
+    for x in sorted({column_x} | {along_trunk(feed["riser_x"]) for feed in feeds.values()}):
+        resistors.append((previous, f"trunk {x:.2f}", sheet("TopMetal2", x - position, TRUNK)))
+        previous, position = f"trunk {x:.2f}", x
+    resistors.append((f"trunk {column_x:.2f}", "tap", tap))
+
+    previous, height = "tap", TRUNK_Y[net] + TRUNK / 2
+    for y in sorted({entry["y"] for entry in members.values()}, reverse=True):
+        resistors.append((previous, f"column {y:.3f}",
+                          sheet("Metal3", height - y, tank.columns.width[net])))
+        previous, height = f"column {y:.3f}", y
+
+    for name, entry in members.items():
+        key = f"{side}.{name}".lower()
+        if key not in table:
+            raise budget.BudgetError(f"error: layout/currents.json has no current for {key}")
+        x0, x_end = entry["x"]
+        positions = [x_end - (j + 0.5) * (x_end - x0) / PIECES for j in range(PIECES)]
+        resistors.append((f"column {entry['y']:.3f}", f"{name} 0", sum(rows.straps[(name, net)])))
+        for j in range(PIECES):
+            piece = entry["along"] / PIECES
+            resistors.append((f"{name} {j}", f"{name} {j + 1}", piece / 2 if j == 0 else piece))
+            loads[f"{name} {j + 1}"] = table[key] / PIECES
+        if name in feeds:
+            feed = feeds[name]
+            x1, x2 = feed["x"]
+            covered = [j for j in range(PIECES) if x1 <= positions[j] <= x2]
+            if not covered:
+                raise budget.BudgetError(f"error: {name}'s feed covers none of its row")
+            for j in covered:
+                resistors.append((f"{name} {j + 1}", f"{name} feed {j + 1}",
+                                  feed["up"] * len(covered)))
+            for a, b in zip(covered, covered[1:]):
+                resistors.append((f"{name} feed {a + 1}", f"{name} feed {b + 1}",
+                                  feed["along"] * abs(positions[a] - positions[b]) / (x2 - x1)))
+            resistors.append((f"{name} feed {covered[-1] + 1}",
+                              f"trunk {along_trunk(feed['riser_x']):.2f}", feed["riser"]))
+
+    drops = budget.network(resistors, loads, "pin")
+    farthest = {name: max(drops[f"{name} {j + 1}"] for j in range(PIECES)) +
+                entry["finger"] * table[f"{side}.{name}".lower()] / entry["current"]
+                for name, entry in members.items()}
+    return {"tap": drops["tap"], "rows": farthest,
+            "current": sum(table[f"{side}.{name}".lower()] for name in members)}
 
 
 def tank_current(side, net, tank):
@@ -1378,7 +1617,30 @@ def tank_current(side, net, tank):
     return total
 
 
-def budgets(tank, supply, stem, shared_current):
+DAC_SIDES = {"sci": "i", "scq": "q"}
+
+
+def coupling_feeds(users, bus_y, width, reach_ohms):
+    """Resistance from each DAC output to its tank's coupling tail: the DAC's column from
+    its lowest switch row, the cuts, the bus, and the tank's sc column up to the coupling
+    tail's row."""
+    paths = {}
+    for net in DAC_SIDES:
+        (tank, tank_net), = [(p, n) for p, n in users[net] if p.group.name == "tank"]
+        (dac, dac_net), = [(p, n) for p, n in users[net] if p.group.name == "dac"]
+        switches = [name for name in DAC_PMOS if name.endswith(DAC_SIDES[net]) and
+                    name.startswith("XMt") and name[3:-1].isdigit()]
+        lowest = min(dac.group.rows.places[name][1] for name in switches) + dac.y
+        tail_y = tank.group.rows.places["XMctail"][1] + tank.y
+        ohms = reach_ohms[net, tank] + reach_ohms[net, dac] + \
+            sheet("Metal4", abs(tank.column_x(tank_net) - dac.column_x(dac_net)), width[net]) + \
+            sheet("Metal3", abs(bus_y[net] - tail_y), tank.group.columns.width[tank_net]) + \
+            sheet("Metal3", abs(bus_y[net] - lowest), dac.group.columns.width[dac_net])
+        paths[net] = {"ohms": ohms, "switches": switches}
+    return paths
+
+
+def budgets(tank, supply, stem, shared_current, sc_paths):
     """Print every budget and fail the build on any net over its budget."""
     failures = []
     rails = tank.rails
@@ -1388,22 +1650,46 @@ def budgets(tank, supply, stem, shared_current):
           f"budget {rails['budget']:.3f} ohm, a tenth of the coil's")
     print(f"tank rails in series, port to the core pair's fingers: "
           f"p {rails['series']['p']:.3f} ohm, n {rails['series']['n']:.3f} ohm")
+    for net, paths in rails["paths"].items():
+        print(f"core pair's paths on {net}: " +
+              ", ".join(f"{kind} {paths[kind]:.3f} ohm" for kind in ("drain", "source", "gate")) +
+              f"; the drain at {rails['device_share']:.3f} of the coil's current, the source "
+              f"and gate at half that")
     if loss > rails["budget"]:
         failures.append(f"the tank wiring's loss {loss:.3f} ohm exceeds {rails['budget']:.3f} ohm")
+    print(f"drop limit, pin to any finger: {DROP_LIMIT * 1e3:.2f} mV, {TAIL_SHARE:.0%} of the "
+          f"core tail's current")
     for net, drops in supply.items():
-        for side, (tap, column, current) in drops.items():
-            total = tap + column
-            print(f"{net} of {side}: {current * 1e3:.2f} mA, tap {tap * 1e3:.2f} mV from the pin, "
-                  f"farthest device {total * 1e3:.2f} mV")
-            if total > DROP_LIMIT:
-                failures.append(f"{net} of {side} drops {total * 1e3:.2f} mV, more than "
-                                f"{DROP_LIMIT * 1e3:.0f} mV")
-        difference = abs(drops["xtanki"][0] - drops["xtankq"][0])
-        print(f"{net} taps, I against Q: {difference * 1e3:.3f} mV")
-        if difference > TAP_MATCH:
-            failures.append(f"the {net} taps differ by {difference * 1e3:.3f} mV")
+        for side, entry in drops.items():
+            found = entry["drops"]
+            name, worst = max(found["rows"].items(), key=lambda item: item[1])
+            print(f"{net} of {side}: {found['current'] * 1e3:.2f} mA, tap "
+                  f"{found['tap'] * 1e3:.2f} mV from the pin, farthest finger {worst * 1e3:.2f} mV "
+                  f"({name})")
+            for row, drop in sorted(found["rows"].items()):
+                # a diode's current is set by what feeds it, so its drop moves only its node
+                diode = tank.rows.supply[row]["diode"]
+                print(f"  {row:<10} farthest finger {drop * 1e3:.2f} mV" +
+                      (", a diode" if diode else ""))
+                if drop > DROP_LIMIT and not diode:
+                    failures.append(f"{row} of {side} drops {drop * 1e3:.2f} mV on {net}, more "
+                                    f"than {DROP_LIMIT * 1e3:.2f} mV")
+        for code in sorted(CODE_CURRENT):
+            taps = {side: entry["codes"][code] for side, entry in drops.items()}
+            difference = abs(taps["xtanki"]["tap"] - taps["xtankq"]["tap"])
+            print(f"{net} taps at trim code {code:>2}: I {taps['xtanki']['tap'] * 1e3:.3f} mV, "
+                  f"Q {taps['xtankq']['tap'] * 1e3:.3f} mV, apart {difference * 1e3:.3f} mV")
+            if difference > TAP_MATCH:
+                failures.append(f"the {net} taps differ by {difference * 1e3:.3f} mV at code {code}")
         print(f"{net} stem to the shared blocks: {shared_current[net] * 1e3:.2f} mA, "
               f"{stem[net] * shared_current[net] * 1e3:.2f} mV")
+    for code in sorted(CODE_CURRENT):
+        line = []
+        for net, path in sc_paths.items():
+            current = sum(CODE_CURRENT[code][name.lower()] for name in path["switches"])
+            line.append(f"{net} {current * 1e3:.3f} mA through {path['ohms']:.2f} ohm, "
+                        f"{current * path['ohms'] * 1e3:.2f} mV")
+        print(f"DAC to the coupling tails at trim code {code:>2}: " + "; ".join(line))
     over = LEDGER.overloaded()
     for what, layer, current, limit in over:
         failures.append(f"{what}: {current * 1e3:.3f} mA on {layer}, limit "
@@ -1412,6 +1698,19 @@ def budgets(tank, supply, stem, shared_current):
           f"the kit's limit")
     if failures:
         raise budget.BudgetError("error: the drawing is over budget:\n  " + "\n  ".join(failures))
+
+
+def budget_record(tank, supply):
+    """The budgets that the runs on the resistance extraction are read against."""
+    rails = tank.rails
+    tail = {side: {"drop_v": entry["drops"]["rows"][CORE_TAIL],
+                   "current_a": CURRENT[f"{side}.{CORE_TAIL}".lower()]}
+            for side, entry in supply["vdd"].items()}
+    return {"generator": "layout/qvco_core.py (make layout), beside the GDS it drew",
+            "tank_loss_ohm": sum(rails["loss"].values()),
+            "tank_loss_budget_ohm": rails["budget"], "coil_loss_ohm": rails["coil_loss"],
+            "core_paths_ohm": rails["paths"], "drop_limit_v": DROP_LIMIT,
+            "tail_device": CORE_TAIL, "tail": tail}
 
 
 def label(cell, net, x, y, layer=METAL4):

@@ -8,7 +8,7 @@ module ampquadlo_ctrl #(
   parameter logic [1:0] IcpReset     = 2'b00,
   parameter int         PresetCycles = 288,
   parameter int         LockTimeout  = 512,
-  parameter int         TrimSettle   = 3
+  parameter int         TrimSettle   = 4
 ) (
   input  logic       \ref ,
   input  logic       rst_n,

@@ -13,19 +13,43 @@ CASES = ("none", "coupling_finger", "tank_cap", "core_tail")
 STATES = ("comp_on", "comp_off")
 
 
-def case_text(corner="tt", skip=None):
-    lines = ["band = 4", "comp_on_deg_per_code = 0.5000", "comp_off_deg_per_code = 3.0000"]
+def branch_lines(branch=1, z_on=65.5, z_off=73.3):
+    lines = [f"branch_scale = {branch}", f"branch_ma = {0.4 * branch:.4f}",
+             f"z_on_2f0_ohm = {z_on:.2f}", f"z_off_2f0_ohm = {z_off:.2f}", "coupling_pct = 33.333"]
+    lines += [f"coupling_finger_{state}_deg_per_pct = {0.03 * (1 + index):.4f}"
+              for index, state in enumerate(STATES)]
+    return lines
+
+
+def case_text(corner="tt", skip=None, cases=CASES, drift="0.0050"):
+    lines = ["band = 4", *branch_lines(), "comp_on_deg_per_code = 0.5000",
+             "comp_off_deg_per_code = 3.0000"]
     for state_index, state in enumerate(STATES):
-        for case_index, case in enumerate(CASES):
+        for case_index, case in enumerate(cases):
             before = 0.25 * case_index + state_index
             code = 16 - case_index - state_index
-            figures = {"before_deg": f"{before:.4f}", "after_deg": "0.0140",
+            figures = {"before_deg": f"{before:.4f}", "before_drift_deg": "-0.0030",
+                       "after_deg": "0.0140", "after_drift_deg": drift,
                        "c1": code - 1, "c2": code + 1, "code": code, "pass": 1,
                        "before_codes": f"{before / (0.5 if state == 'comp_on' else 3.0):.4f}",
                        "codes": -case_index}
             lines += [f"{case}_{state}_{name} = {value}" for name, value in figures.items()
                       if f"{case}_{state}_{name}" != skip]
     return "\n".join(lines + ["cpu_s = 2400.0", "bench_cpu_s = 2460.1"]) + "\n"
+
+
+def variant_text(branch, before_on, before_off, after=0.02):
+    """A branch variant's log: no slopes, the case none held, the coupling case trimmed."""
+    lines = ["band = 4", *branch_lines(branch, 40.0, 50.0)]
+    for state, before in (("comp_on", before_on), ("comp_off", before_off)):
+        lines += [f"none_{state}_before_deg = -0.1000", f"none_{state}_before_drift_deg = 0.0010",
+                  f"coupling_finger_{state}_before_deg = {before:.4f}",
+                  f"coupling_finger_{state}_before_drift_deg = 0.0010",
+                  f"coupling_finger_{state}_after_deg = {after:.4f}",
+                  f"coupling_finger_{state}_after_drift_deg = 0.0020",
+                  f"coupling_finger_{state}_c1 = 13", f"coupling_finger_{state}_c2 = 13",
+                  f"coupling_finger_{state}_code = 13", f"coupling_finger_{state}_pass = 1"]
+    return "\n".join(lines + ["cpu_s = 1200.0"]) + "\n"
 
 
 def sample_text(before_on, before_off, code_on=16, code_off=15, passed=1):
@@ -38,8 +62,8 @@ def sample_text(before_on, before_off, code_on=16, code_off=15, passed=1):
     return "\n".join(lines + ["cpu_s = 700.0"]) + "\n"
 
 
-def write_case(root, corner="tt", text=None):
-    folder = root / "cases" / corner / "spec" / "iq" / corner
+def write_case(root, corner="tt", text=None, branch=1):
+    folder = root / "cases" / f"branch{branch}" / corner / "spec" / "iq" / corner
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(case_text(corner) if text is None else text)
 
@@ -139,7 +163,8 @@ def test_tables_of_cases_and_samples(tmp_path):
     assert "python -m ampquadlo.runs.compensation --run 'test run' --corners tt" in text
     lines = text.splitlines()
     assert any(line.split() == ["coupling_finger", "Q", "tank's", "first", "coupling", "device",
-                                "a", "finger", "wider"] for line in lines)
+                                "4", "fingers", "wider,", "33.3", "%", "of", "its", "width"]
+               for line in lines)
     finger = [line.split() for line in lines if line.split()[:1] == ["coupling_finger"]][1:]
     assert finger == [["coupling_finger", "high", "+0.250", "+0.50", "+0.50", "-1", "+0.014",
                        "14,", "16,", "15"],
@@ -208,3 +233,57 @@ def test_tables_refuse_a_corner_that_was_not_run(tmp_path):
     write_case(tmp_path)
     status, _ = generate(tmp_path, "--sample-corners", "--corners", "tt", "slow")
     assert status == 1
+
+
+def test_tables_refuse_a_reading_that_moved(tmp_path, capsys):
+    write_case(tmp_path, text=case_text(drift="0.0250"))
+    assert generate(tmp_path, "--sample-corners")[0] == 1
+    assert "after_drift_deg" in capsys.readouterr().err
+
+
+def test_tables_with_the_product_cases_alone(tmp_path):
+    write_case(tmp_path, text=case_text(cases=CASES[:2]))
+    status, out = generate(tmp_path, "--sample-corners")
+    assert status == 0
+    names = [line.split()[0] for line in out.read_text().splitlines() if line.strip()]
+    assert "coupling_finger" in names and "tank_cap" not in names
+
+
+def test_tables_refuse_cases_without_the_coupling_case(tmp_path):
+    write_case(tmp_path, text=case_text(cases=("none", "tank_cap")))
+    assert generate(tmp_path, "--sample-corners")[0] == 1
+
+
+def test_branch_table_holds_every_branch_and_state(tmp_path):
+    write_case(tmp_path)
+    write_case(tmp_path, text=variant_text(4, 1.5, 1.2, after=-0.05), branch=4)
+    status, out = generate(tmp_path, "--sample-corners", "--branches", "1", "4")
+    assert status == 0
+    rows = [line.split() for line in out.read_text().splitlines()
+            if line.split()[:2] in (["tt", "x1"], ["tt", "x4"])]
+    assert [row[:5] for row in rows] == [["tt", "x1", "0.40", "high", "65.5"],
+                                         ["tt", "x1", "0.00", "low", "73.3"],
+                                         ["tt", "x4", "1.60", "high", "40.0"],
+                                         ["tt", "x4", "0.00", "low", "50.0"]]
+    # the mismatch alone is the case's error less that of none, in the state's own run
+    assert rows[2][5:] == ["+1.500", "+1.600", "0.0300", "-0.050", "13"]
+    assert rows[3][5:] == ["+1.200", "+1.300", "0.0600", "-0.050", "13"]
+    assert rows[0][5:7] == ["+0.250", "+0.250"] and rows[1][5:7] == ["+1.250", "+0.250"]
+
+
+@pytest.mark.parametrize("change", [("branch_scale = 4", "branch_scale = 10"),
+                                    ("z_on_2f0_ohm = 40.00\n", ""),
+                                    ("coupling_finger_comp_off_after_drift_deg = 0.0020",
+                                     "coupling_finger_comp_off_after_drift_deg = -0.0300")])
+def test_branch_table_refuses_a_wrong_or_moving_variant(tmp_path, change):
+    write_case(tmp_path)
+    text = variant_text(4, 1.5, 1.2)
+    assert change[0] in text
+    write_case(tmp_path, text=text.replace(*change), branch=4)
+    assert generate(tmp_path, "--sample-corners", "--branches", "1", "4")[0] == 1
+
+
+def test_branch_table_needs_the_product_branch(tmp_path):
+    write_case(tmp_path)
+    write_case(tmp_path, text=variant_text(4, 1.5, 1.2), branch=4)
+    assert generate(tmp_path, "--sample-corners", "--branches", "4")[0] == 1

@@ -277,3 +277,56 @@ def test_table_is_stable_with_the_generator_first():
     assert content["devices"]["Xtankq.XMtail"] == 3e-3
     assert content["pins"] == {"vdd": 0.007702, "vss": 0.0}
     assert content["runs"][0]["trim"] == [0, 16, 31] and content["runs"][0]["vtune"] == 0.45
+
+
+# ------------------------------------------------------------------------------
+# Core tail's sensitivity to its source
+# ------------------------------------------------------------------------------
+
+def tail_log(values):
+    lines = ["Circuit: core currents"]
+    for index, value in enumerate(values):
+        lines += [f"drop {index}", f"i(vdrop) = {value:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_tail_copy_takes_the_schematic_sizes_and_the_tail_gate(monkeypatch):
+    monkeypatch.setattr(currents, "TAIL", "xtankq.xmtail")
+    drain, line = currents.tail_copy(NETLIST, devices(), ["vdd", "vss"], top="core")
+    assert drain == "xqvco.xtankq.sx"
+    assert line.split()[1:6] == ["tailcopy_d", "xqvco.pb", "tailcopy_s", "tailcopy_s",
+                                 "sg13_lv_pmos"]
+    assert line.endswith("w=4u l=0.5u ng=2")
+
+
+def test_tail_steps_parsed_and_sloped():
+    values = currents.parse_tail(tail_log([-5.0e-3, -4.9e-3]))
+    assert values == pytest.approx([5.0e-3, 4.9e-3])
+    current, slope = currents.tail_slope(values)
+    assert current == pytest.approx(5.0e-3)
+    assert slope == pytest.approx(0.1e-3 / (currents.TAIL_STEPS[-1] - currents.TAIL_STEPS[0]))
+
+
+@pytest.mark.parametrize("text", [tail_log([5.0e-3]),
+                                  tail_log([5.0e-3, 4.9e-3]).replace("drop 1\n", "drop 0\n")])
+def test_tail_step_missing_or_repeated_fails(text):
+    with pytest.raises(currents.CurrentsError):
+        currents.parse_tail(text)
+
+
+def test_tail_that_gains_current_with_a_drop_fails():
+    with pytest.raises(currents.CurrentsError):
+        currents.tail_slope([4.9e-3, 5.0e-3])
+
+
+def test_table_keeps_each_code_and_the_tail():
+    runs = {0: [("a", values(scale=0.5))], 16: [("b", values())]}
+    codes = {code: currents.largest(devices(), found) for code, found in runs.items()}
+    worst = currents.largest(devices(), runs[0] + runs[16])
+    corners = [{"name": "slow", "process": "ss", "vdd": 1.14, "temp": 125, "source": "x"}]
+    points = currents.settings(["band0", "band1", "band2", *(f"trim{k}" for k in range(5))])
+    content = json.loads(currents.dump(currents.table(worst, corners, points, "a test", codes,
+                                                      {"slow": (4e-3, 0.02)})))
+    assert content["codes"]["0"]["Xtanki.XMtail"] == pytest.approx(2e-3)
+    assert content["codes"]["16"]["Xtanki.XMtail"] == pytest.approx(4e-3)
+    assert content["tail"]["corners"]["slow"] == {"current_a": 0.004, "loss_a_per_v": 0.02}

@@ -125,17 +125,17 @@ SOURCE_BULK = (SCHEMATIC.replace("gp   sc   vdd", "gp   sc   sc "),
 
 def test_coupling_finger_divides_by_the_fingers(tmp_path, monkeypatch):
     core(tmp_path, monkeypatch, SCHEMATIC.replace("w=16u   l=0.13u  ng=4", "w=18u l=0.15u ng=6", 1))
-    assert iq.coupling_device_finger() == (3.0, 0.15, "vdd")
+    assert iq.coupling_device_finger() == (3.0, 0.15, "vdd", 6)
 
 
 def test_coupling_finger_keeps_a_bulk_on_its_source(tmp_path, monkeypatch):
     core(tmp_path, monkeypatch, SOURCE_BULK[0])
-    assert iq.coupling_device_finger() == (4.0, 0.13, "sc")
+    assert iq.coupling_device_finger() == (4.0, 0.13, "sc", 4)
 
 
 def test_coupling_finger_of_the_netlist():
-    width, length, bulk = iq.coupling_device_finger()
-    assert width > 0 and length > 0 and bulk in ("vdd", "sc")
+    width, length, bulk, fingers = iq.coupling_device_finger()
+    assert width > 0 and length > 0 and bulk in ("vdd", "sc") and fingers > 1
 
 
 @pytest.mark.parametrize("text", [
@@ -187,7 +187,8 @@ def test_coupling_finger_deck_adds_one_finger_on_the_q_tank(tmp_path, monkeypatc
     core(tmp_path, monkeypatch, SCHEMATIC)
     deck = iq.fixture(environment(handed(tmp_path, MERGED)), 4, "title", coupling_finger=True)
     lines = [line for line in deck.splitlines() if line.startswith("XMcplx")]
-    assert lines == ["XMcplx   qp  xqvco.gqp  xqvco.scq  vdd  sg13_lv_pmos  w=4u  l=0.13u  ng=1"]
+    assert iq.COUPLING_EXTRA == 4
+    assert lines == ["XMcplx   qp  xqvco.gqp  xqvco.scq  vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=4"]
     assert "XMcplx" not in iq.fixture(environment(), 4, "title")
 
 
@@ -196,8 +197,8 @@ def test_coupling_finger_deck_takes_the_bulk_of_the_schematic(tmp_path, monkeypa
     deck = iq.fixture(environment(handed(tmp_path, SOURCE_BULK[1])), 4, "title",
                       coupling_finger=True)
     lines = [line for line in deck.splitlines() if line.startswith("XMcplx")]
-    assert lines == ["XMcplx   qp  xqvco.gqp  xqvco.scq  xqvco.scq  sg13_lv_pmos  w=4u  l=0.13u  "
-                     "ng=1"]
+    assert lines == ["XMcplx   qp  xqvco.gqp  xqvco.scq  xqvco.scq  sg13_lv_pmos  w=16u  l=0.13u  "
+                     "ng=4"]
     with pytest.raises(spice.SimulationError):
         iq.fixture(environment(handed(tmp_path, MERGED)), 4, "title", coupling_finger=True)
 
@@ -210,7 +211,7 @@ def test_trim_run_takes_comp_en_and_the_injection(tmp_path, monkeypatch):
         decks.append(deck)
         raise spice.SimulationError("stopped")
 
-    monkeypatch.setattr(iq, "compile_logic", lambda folder, source: pathlib.Path("iq_trim.vvp"))
+    monkeypatch.setattr(iq, "compile_logic", lambda folder, source, finish: pathlib.Path("iq_trim.vvp"))
     monkeypatch.setattr(iq.spice, "run_timed", stop)
     env = environment(handed(tmp_path, MERGED))
     with pytest.raises(spice.SimulationError, match="stopped"):
@@ -227,7 +228,8 @@ def test_trim_run_takes_comp_en_and_the_injection(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 
 def trimmed(code, after=0.01):
-    return {"after": after, "c1": code - 1, "c2": code + 1, "code": code, "pass": 1}
+    return {"after": after, "drift": 0.001, "c1": code - 1, "c2": code + 1, "code": code,
+            "pass": 1}
 
 
 def test_degrees_per_code_from_the_slope_codes_in_either_order():
@@ -269,6 +271,33 @@ def test_case_figures_count_codes_from_the_none_case_of_each_state():
     assert figures["core_tail_comp_off_before_deg"] == pytest.approx(1.4)
     assert figures["tank_cap_comp_on_code"] == 12
     assert (figures["tank_cap_comp_on_c1"], figures["tank_cap_comp_on_c2"]) == (11, 13)
+
+
+def test_case_figures_give_the_coupling_sensitivity_per_percent():
+    codes = dict.fromkeys(iq.CASES, 16)
+    on_before = {"none": 0.1, "coupling_finger": 1.1, "tank_cap": 2.0, "core_tail": 0.6}
+    off_before = {"none": 0.5, "coupling_finger": -1.5, "tank_cap": 2.6, "core_tail": 1.4}
+    results = case_results(codes, codes, on_before, off_before)
+    figures = iq.case_figures(results, {state: {8: -4.0, 24: 4.0} for state in iq.STATES})
+    share = iq.coupling_share()
+    assert share == pytest.approx(100 * iq.COUPLING_EXTRA / 12)
+    assert figures["coupling_finger_comp_on_deg_per_pct"] == pytest.approx(1.0 / share)
+    assert figures["coupling_finger_comp_off_deg_per_pct"] == pytest.approx(-2.0 / share)
+
+
+def test_case_figures_of_a_variant_in_degrees_alone():
+    cases = {name: iq.CASES[name] for name in ("none", "coupling_finger")}
+    results = {}
+    for state in iq.STATES:
+        results["none", state, "held"] = {"error": 0.2, "drift": 0.001}
+        results["coupling_finger", state, "held"] = {"error": 1.4, "drift": -0.002}
+        results["coupling_finger", state, "trim"] = trimmed(13, after=-0.04)
+    figures = iq.case_figures(results, None, cases)
+    assert figures["coupling_finger_comp_on_after_deg"] == -0.04
+    assert figures["coupling_finger_comp_off_code"] == 13
+    assert figures["none_comp_off_before_drift_deg"] == 0.001
+    assert not any(name.endswith(("_codes", "_deg_per_code")) for name in figures)
+    assert "none_comp_on_after_deg" not in figures
 
 
 def test_case_figures_need_the_none_case():
@@ -324,3 +353,106 @@ def test_head_includes_the_blocks_outside_the_configuration():
     assert lines[1:] == [".include h.spice", ".include n.spice",
                          f".include {spice.ROOT / 'circuits' / 'bias.spice'}",
                          f".include {spice.ROOT / 'circuits' / 'coil.spice'}"]
+
+
+# ------------------------------------------------------------------------------
+# Held code steps
+# ------------------------------------------------------------------------------
+
+def test_held_bits_of_a_code_and_of_a_step():
+    assert [iq.held_bit(bit, 16) for bit in range(5)] == ["{vdd}"] * 4 + ["0"]
+    # 15 to 16 moves every bit; a bit is 1 when its trimb is low
+    assert iq.held_bit(4, 16, (15, 1e-7)) == "pwl(0 {vdd} 1e-07 {vdd} 1.001e-07 0)"
+    assert iq.held_bit(0, 16, (15, 1e-7)) == "pwl(0 0 1e-07 0 1.001e-07 {vdd})"
+    assert iq.held_bit(3, 17, (16, 1e-7)) == "{vdd}"
+
+
+# ------------------------------------------------------------------------------
+# Compensation branch variants
+# ------------------------------------------------------------------------------
+
+BRANCH = ("XMcomps  x    pbc       vdd  vdd  sg13_lv_pmos  w=48u   l=0.5u   ng=8\n"
+          "XMcal    x    x         vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=6\n"
+          "XCcomp   sc   y    cap_cmim  w=20u  l=20u\n"
+          "XMswn    y    comp_en   x    vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4\n"
+          "XMswp    y    comp_enb  x    vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=4\n"
+          "XRy      y    x    vss  rppd  w=0.5u  l=40u\n")
+BRANCH_SCHEMATIC = (".subckt qvco_tank vdd vss p n gp gn sc pbc comp_en comp_enb\n" + BRANCH +
+                    ".ends qvco_tank\n.subckt qvco_core vdd vss\n"
+                    "Xtanki vdd vss ip in gip gin sci pbc comp_en comp_enb  qvco_tank\n"
+                    "Xtankq vdd vss qp qn gqp gqn scq pbc comp_en comp_enb  qvco_tank\n"
+                    ".ends qvco_core\n")
+BRANCH_FLAT = "".join(
+    f"X{n}1 xtank{tank}_x pbc vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 ad=9.12p pd=51.04u\n"
+    f"X{n}2 vss xtank{tank}_x xtank{tank}_x vss sg13_lv_nmos w=6u l=0.13u ng=6\n"
+    f"X{n}3 sc{tank} xtank{tank}_y cap_cmim l=20u w=20u\n"
+    f"X{n}4 xtank{tank}_y comp_en xtank{tank}_x vss sg13_lv_nmos w=20u l=0.13u ng=4\n"
+    f"X{n}5 xtank{tank}_x comp_enb xtank{tank}_y vdd sg13_lv_pmos w=20u l=0.13u ng=4\n"
+    f"X{n}6 xtank{tank}_y xtank{tank}_x vss rppd l=40u w=0.5u b=0\n"
+    f"Cw{n} xtank{tank}_y vdd 1e-15\n" for n, tank in ((1, "i"), (2, "q")))
+BRANCH_FLAT = ".subckt qvco_core vdd vss\n" + BRANCH_FLAT + ".ends qvco_core\n"
+
+
+def lines_of(text, name):
+    return [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+
+
+def test_branch_variant_scales_the_schematic_branch(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, BRANCH_SCHEMATIC)
+    text = iq.branch_variant(BRANCH_SCHEMATIC, 4)
+    assert lines_of(text, "XMcomps")[0][-3:] == ["w=192u", "l=0.5u", "ng=32"]
+    assert lines_of(text, "XMcal")[0][-3:] == ["w=24u", "l=0.13u", "ng=24"]
+    assert lines_of(text, "XCcomp")[0][-2:] == ["w=40u", "l=40u"]
+    assert lines_of(text, "XMswp")[0][-3:] == ["w=80u", "l=0.13u", "ng=16"]
+    assert lines_of(text, "XRy")[0][-2:] == ["w=0.5u", "l=40u"]
+
+
+def test_branch_variant_scales_both_tanks_of_a_flat_core(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, BRANCH_SCHEMATIC)
+    text = iq.branch_variant(BRANCH_FLAT, 10)
+    for n in (1, 2):
+        assert lines_of(text, f"X{n}1")[0][6:] == ["w=480u", "l=0.5u", "ng=80", "ad=91.2p",
+                                                  "pd=510.4u"]
+        assert lines_of(text, f"X{n}2")[0][6:] == ["w=60u", "l=0.13u", "ng=60"]
+        assert lines_of(text, f"X{n}3")[0][4:] == ["l=63.2456u", "w=63.2456u"]
+        assert lines_of(text, f"X{n}6")[0][5:] == ["l=40u", "w=0.5u", "b=0"]
+    assert lines_of(text, "Cw1")[0][-1] == "1e-15"
+    assert iq.branch_variant(BRANCH_FLAT, 1).split() == BRANCH_FLAT.split()
+
+
+@pytest.mark.parametrize("text, scale", [(BRANCH_FLAT.replace("X24 ", "* X24 "), 4),
+                                         (BRANCH_FLAT.replace("xtankq_x pbc", "xtankq_z pbc"), 4),
+                                         (BRANCH_FLAT, 2.5), (BRANCH_FLAT, 0)])
+def test_branch_variant_refuses_a_missing_device_or_a_broken_scale(tmp_path, monkeypatch, text,
+                                                                   scale):
+    core(tmp_path, monkeypatch, BRANCH_SCHEMATIC)
+    with pytest.raises((spice.SimulationError, ValueError)):
+        iq.branch_variant(text, scale)
+
+
+def test_branch_nodes_need_the_branch(tmp_path, monkeypatch):
+    core(tmp_path, monkeypatch, BRANCH_SCHEMATIC.replace("XMcal    x    x ", "XMcal    x    y "))
+    with pytest.raises(spice.SimulationError):
+        iq.branch_nodes()
+
+
+# ------------------------------------------------------------------------------
+# Settling of the after-trim reading
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("drift", [0.015, -0.015])
+def test_settling_check_prints_a_drift_within_the_limit(capsys, drift):
+    iq.settling_check("error_after_drift_deg", {"drift": drift})
+    assert capsys.readouterr().out == f"error_after_drift_deg = {drift:.4f}\n"
+
+
+@pytest.mark.parametrize("drift", [0.025, -0.025, float("nan")])
+def test_settling_check_fails_a_reading_that_moved(capsys, drift):
+    with pytest.raises(spice.SimulationError):
+        iq.settling_check("error_after_drift_deg", {"drift": drift})
+
+
+def test_finish_holds_the_final_code_for_the_settling_time():
+    # the harness holds the final code one reference cycle more than FinishCycles
+    assert (iq.FINISH_CYCLES + 1) * iq.T_REF >= iq.STEP_SETTLE
+    assert iq.FINISH_CYCLES * iq.T_REF < iq.STEP_SETTLE

@@ -241,3 +241,46 @@ def test_error_ratio_is_off_over_on():
 def test_error_ratio_refuses_bad_input(off, on):
     with pytest.raises(ValueError):
         trim.error_ratio(off, on)
+
+
+# ------------------------------------------------------------------------------
+# window_errors and settling_time
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, -0.4)])
+def test_window_errors_follow_a_step(first, second):
+    # step after 35 cycles, windows of 10 cycles from the crossing at cycle 5
+    t, vi, vq = stepped_quadrature(first, second, 35.25 / F_LO, cycles=100)
+    ends, errors = trim.window_errors(t, vi, vq, 5 / F_LO - 1e-12, cycles=10)
+    assert np.diff(ends) == pytest.approx(np.full(len(ends) - 1, 10 / F_LO), rel=1e-6)
+    assert ends[0] == pytest.approx(15 / F_LO, rel=1e-6)
+    assert errors[:3] == pytest.approx([first] * 3, abs=0.002)
+    assert errors[4:] == pytest.approx([second] * (len(errors) - 4), abs=0.002)
+
+
+def test_window_errors_refuse_a_short_run():
+    t, vi, vq = stepped_quadrature(0.3, 0.3, 0.0, cycles=30)
+    with pytest.raises(ValueError, match="no window"):
+        trim.window_errors(t, vi, vq, 15 / F_LO, cycles=20)
+    with pytest.raises(ValueError):
+        trim.window_errors(t, vi[:-1], vq, 0.0)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settling_time_ends_at_the_first_pair_that_stays_within(sign):
+    ends = np.arange(1, 7) * 1e-9
+    errors = sign * np.array([0.0, 0.5, 0.7, 0.71, 0.715, 0.714])
+    assert trim.settling_time(ends, errors, 0.5e-9) == pytest.approx(3.5e-9)
+    # a pair that agrees before a later move does not count
+    errors = sign * np.array([0.0, 0.01, 0.5, 0.51, 0.52, 0.52])
+    assert trim.settling_time(ends, errors, 0.0) == pytest.approx(4e-9)
+    assert trim.settling_time(ends, errors, 0.0, tolerance=1.0) == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("ends, errors", [([1e-9, 2e-9, 3e-9], [0.0, 0.5, 0.6]),
+                                          ([1e-9], [0.5]),
+                                          ([1e-9, 2e-9], [0.5, 0.5, 0.5]),
+                                          ([1e-9, 2e-9, 3e-9], [0.5, np.nan, 0.5])])
+def test_settling_time_refuses_a_moving_or_garbled_reading(ends, errors):
+    with pytest.raises(ValueError):
+        trim.settling_time(ends, errors, 0.0)

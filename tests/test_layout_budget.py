@@ -122,6 +122,52 @@ def test_distributed_drop_is_half_the_lumped():
 
 
 # ------------------------------------------------------------------------------
+# Drop network
+# ------------------------------------------------------------------------------
+
+def test_chain_drops_add_up():
+    drops = budget.network([("pin", "a", 2.0), ("a", "b", 3.0)], {"a": 1e-3, "b": 2e-3}, "pin")
+    assert drops["a"] == pytest.approx(2.0 * 3e-3)
+    assert drops["b"] == pytest.approx(2.0 * 3e-3 + 3.0 * 2e-3)
+
+
+def test_row_fed_from_both_ends_drops_least_in_the_middle_of_its_feeds():
+    resistors = [("pin", "0", 1.0), ("0", "1", 1.0), ("1", "2", 1.0), ("2", "pin", 1.0)]
+    drops = budget.network(resistors, {"1": 2e-3}, "pin")
+    assert drops["1"] == pytest.approx(2e-3 * 1.0)
+    one_end = budget.network(resistors[:3], {"1": 2e-3}, "pin")
+    assert one_end["1"] == pytest.approx(2 * drops["1"])
+
+
+@pytest.mark.parametrize("resistors, loads", [
+    ([("pin", "a", 1.0), ("b", "c", 1.0)], {"c": 1e-3}),
+    ([("pin", "a", 1.0)], {"z": 1e-3}),
+    ([("pin", "a", 0.0)], {"a": 1e-3}),
+])
+def test_network_that_cannot_be_solved_fails(resistors, loads):
+    with pytest.raises(ValueError):
+        budget.network(resistors, loads, "pin")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drop_limit_from_the_most_sensitive_corner(order):
+    tail = dict(list({"tt": (5e-3, 0.025), "slow": (4e-3, 0.025)}.items())[::order])
+    assert budget.drop_limit(tail, 0.02) == pytest.approx(0.02 * 4e-3 / 0.025)
+
+
+def test_missing_tail_sensitivity_fails(tmp_path):
+    path = tmp_path / "currents.json"
+    path.write_text('{"devices": {"a": 1}, "pins": {"vdd": 1}}')
+    with pytest.raises(SystemExit, match="sensitivity"):
+        budget.read_tail(path)
+    with pytest.raises(SystemExit, match="trim code"):
+        budget.read_codes(path)
+    path.write_text('{"tail": {"corners": {"tt": {"current_a": 5e-3, "loss_a_per_v": -0.02}}}}')
+    with pytest.raises(SystemExit, match="tt"):
+        budget.read_tail(path)
+
+
+# ------------------------------------------------------------------------------
 # The drawn core's budgets
 # ------------------------------------------------------------------------------
 
@@ -141,17 +187,28 @@ def test_drawn_core_holds_its_budgets(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert "tank wiring loss in the coil's loop" in done.stdout
     assert "0 over the kit's limit" in done.stdout
+    assert "XMtail     farthest finger" in done.stdout
+    assert "taps at trim code 31" in done.stdout
+
+
+def patched_check(tmp_path, patch):
+    folder = copy_of_layout(tmp_path)
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)],
+                             cwd=folder, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    return check(folder)
 
 
 def test_narrowed_tank_rail_fails_the_build(tmp_path):
-    folder = copy_of_layout(tmp_path)
-    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" /
-                                                         "tank_rail_narrow.patch")],
-                             cwd=folder, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-    done = check(folder)
+    done = patched_check(tmp_path, "tank_rail_narrow.patch")
     assert done.returncode != 0
     assert "tank wiring's loss" in done.stdout + done.stderr
+
+
+def test_narrowed_sci_bus_fails_the_build(tmp_path):
+    done = patched_check(tmp_path, "sci_bus_narrow.patch")
+    assert done.returncode != 0
+    assert "sci line" in done.stdout + done.stderr
 
 
 def test_missing_current_table_fails_the_build(tmp_path):

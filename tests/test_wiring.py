@@ -201,3 +201,10 @@ def test_within():
     assert not wiring.within(0.89, 0.10)
     assert not wiring.within(1.11, 0.10)
     assert not wiring.within(0.005, 0.10)
+
+
+def test_tail_sources_on_split_and_whole_nets():
+    assert wiring.tail_sources(SPLIT, "q") == ["vdd__label4xt431"]
+    assert wiring.tail_sources(SPLIT, "i") == ["vdd__label4xt60"]
+    assert wiring.tail_sources(FLAT, "i") == ["vdd"]
+    assert wiring.node_vector("vdd__label4xt60", "xqvco") == "v(xqvco.vdd__label4xt60)"

@@ -186,7 +186,7 @@ def timing_run(env, band, start, icp=0, shift=0.0, nodes=""):
     stop = release + TIMING_LENGTH
     deck = loop_deck(env, band, start, "0", bench.reference(release + 2e-9), stop,
                      "loop timing run", icp, release, nodes)
-    _, cpu = spice.run_timed(deck, folder, name="loop")
+    _, cpu = spice.run_timed(deck, folder, name="loop", urgent=True)
     wave = spice.read_raw(folder / "loop.raw")
     t, half = wave["time"], env.vdd / 2
     rises, falls, crossing, div = divider_start(env, wave)
@@ -208,7 +208,7 @@ def phase_run(env, band, start, name, phase_error, plan, ref_delay, icp=0, nodes
     deck = loop_deck(env, band, start, "vdd",
                      bench.reference_edges(reference_rises(plan.div_first, None, ref_delay, 0)),
                      stop, f"loop phase run {name}", icp, plan.time, nodes)
-    _, cpu = spice.run_timed(deck, folder, name="loop")
+    _, cpu = spice.run_timed(deck, folder, name="loop", urgent=True)
     wave = spice.read_raw(folder / "loop.raw")
     t = wave["time"]
     rises, falls, crossing, div = divider_start(env, wave)
@@ -292,7 +292,7 @@ def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0, no
                      state.release, nodes)
     if extra_save:
         deck = deck.replace("save v(refsrc)", f"save {extra_save} v(refsrc)")
-    _, cpu = spice.run_timed(deck, env.folder / name, name="loop")
+    _, cpu = spice.run_timed(deck, env.folder / name, name="loop", urgent=True)
     wave = spice.read_raw(env.folder / name / "loop.raw")
 
     t = wave["time"]

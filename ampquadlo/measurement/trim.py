@@ -120,6 +120,72 @@ def settled_error(t, vi, vq, cycles=20, tolerance=0.02):
     return last, drift
 
 
+def window_errors(t, vi, vq, start, cycles=20):
+    """I/Q error of each run of `cycles` I cycles from the first rising I crossing after
+    start, deg, read as quadrature_error reads one, with the end time of each window.
+
+    A window holds the cycles that start inside it, each with its Q crossing of the same
+    direction that follows; a last window short of cycles is dropped.
+    """
+    t, vi, vq = measure._waveform(t, ("vi", vi), ("vq", vq))
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, got {cycles}")
+    rising = measure.crossings(t, vi, 0.0, +1)
+    bounds = rising[rising >= start]
+
+    # each direction's error of every whole I cycle, by its start time
+    per_cycle = []
+    for direction in (+1, -1):
+        edges_i = measure.crossings(t, vi, 0.0, direction)
+        edges_q = measure.crossings(t, vq, 0.0, direction)
+        following = np.searchsorted(edges_q, edges_i[:-1], side="right")
+        usable = following < edges_q.size
+        begin = edges_i[:-1][usable]
+        delay = edges_q[following[usable]] - begin
+        per_cycle.append((begin, 360.0 * delay / np.diff(edges_i)[usable] - 90.0))
+
+    ends, errors = [], []
+    for first in range(0, bounds.size - cycles, cycles):
+        low, high = bounds[first], bounds[first + cycles]
+        means = []
+        for begin, error in per_cycle:
+            inside = (begin >= low) & (begin < high)
+            if np.count_nonzero(inside) != cycles:
+                break
+            means.append(np.mean(error[inside]))
+        if len(means) < 2:
+            break
+        ends.append(float(high))
+        errors.append(float((means[0] + means[1]) / 2))
+    if not errors:
+        raise ValueError(f"no window of {cycles} I cycles after {start:.6g} s")
+    return np.array(ends), np.array(errors)
+
+
+def settling_time(ends, errors, since, tolerance=0.02):
+    """Time from since to the end of the later window of the first pair of successive
+    windows that agree within tolerance deg, every later pair agreeing too.
+
+    ends and errors are those of window_errors. Errors that never settle, or fewer than
+    two windows, are an error.
+    """
+    ends = measure._vector(ends, "ends")
+    errors = measure._vector(errors, "errors")
+    if ends.size != errors.size:
+        raise ValueError(f"{ends.size} window ends but {errors.size} errors")
+    if errors.size < 2:
+        raise ValueError("settling needs two windows at least")
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance}")
+    agree = np.abs(np.diff(errors)) <= tolerance
+    if not agree[-1]:
+        raise ValueError(f"the last two windows differ by {errors[-1] - errors[-2]:+.4f} deg, "
+                         f"more than {tolerance} deg")
+    moving = np.flatnonzero(~agree)
+    first = 0 if moving.size == 0 else moving[-1] + 1
+    return float(ends[first + 1] - since)
+
+
 def window(t, *signals, end):
     """The samples up to end, of t and of each signal."""
     checked = measure._waveform(t, *((f"signal {index}", signal)

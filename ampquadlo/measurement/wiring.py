@@ -85,6 +85,27 @@ def tail_fingers(text, tank, cell=CELL, gate=None):
     return found
 
 
+def tail_sources(text, tank, cell=CELL, gate=None):
+    """The nets on the supply side of one tank's core-tail fingers in a flat extraction,
+    each once; a capacitance-only extraction gives the supply itself."""
+    names = {name for name, _ in tail_fingers(text, tank, cell, gate)}
+    found = []
+    for line in spice.subcircuit(text, cell)[1]:
+        words = line.split()
+        if words[0].lower() not in names:
+            continue
+        drain, _, source = words[1:4]
+        net = drain if base_net(drain) == SUPPLY else source
+        if net.lower() not in found:
+            found.append(net.lower())
+    return found
+
+
+def node_vector(net, top):
+    """ngspice's name of a net inside the core's instance."""
+    return f"v({top}.{net})"
+
+
 def current_vector(instance, top):
     """ngspice's name of a finger's drain current, as a save line and the raw file give it."""
     return f"@n.{top}.{instance}.{INNER_DEVICE}[{CURRENT}]"

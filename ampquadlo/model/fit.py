@@ -2,6 +2,8 @@
 # fit.py   loop model parameters from block measurements
 # ==============================================================================
 
+import concurrent.futures
+
 import numpy as np
 
 from ampquadlo.model import loopmodel as lm
@@ -12,6 +14,8 @@ MID = 0.45
 # at most 0.1 V apart over 0.30 to 0.85 V
 VOLTS = (0.30, 0.375, 0.45, 0.525, 0.60, 0.70, 0.775, 0.85)
 FREF_RANGE = (80.0e6, 83.0e6)
+# block measurements in progress at once, each with its own runs
+STAGES = 4
 
 
 # ------------------------------------------------------------------------------
@@ -270,25 +274,36 @@ def corner(env, tuning, pump_currents, pfd_timing, local_gains, targets=None):
     from ampquadlo.measurement import characterise, pump
     from ampquadlo.model import plant
 
-    window = characterise.lock_window(env)
-    mid, bands, swept, cpu = qvco_curves(tuning, window, targets)
-    table = band_table(VOLTS, swept, mid)
-    cvar = characterise.vtune_load(env, VOLTS, band=bands[len(bands) // 2])
-    values = characterise.loop_filter(env)
-    lock_band = bands[len(bands) // 2]
-    t_div = characterise.divider_delay(env, lock_band, MID)
-    preset = characterise.preset(env, float(np.interp(MID, VOLTS, cvar)))
-    i_up, i_dn = pump_currents(VOLTS)
-    middle = VOLTS.index(MID)
-    timing = pfd_timing(float(cvar[middle]), float(i_up[middle]), float(i_dn[middle]))
+    # Measurements that wait for nothing start at once, and each of the others as soon as
+    # what it needs is in, so that the fit's length is its longest chain of runs.
+    with concurrent.futures.ThreadPoolExecutor(STAGES) as pool:
+        currents = pool.submit(pump_currents, VOLTS)
+        filtering = pool.submit(characterise.loop_filter, env)
+        lowpass = pool.submit(characterise.comparator_lowpass, env)
+        window = characterise.lock_window(env)
+        mid, bands, swept, cpu = qvco_curves(tuning, window, targets)
+        lock_band = bands[len(bands) // 2]
+        delay = pool.submit(characterise.divider_delay, env, lock_band, MID)
+        trims = pool.submit(characterise.trim_gains, env, lock_band, MID)
+        table = band_table(VOLTS, swept, mid)
+        cvar = characterise.vtune_load(env, VOLTS, band=lock_band)
+        setting = pool.submit(characterise.preset, env, float(np.interp(MID, VOLTS, cvar)))
+        i_up, i_dn = currents.result()
+        middle = VOLTS.index(MID)
+        detector = pool.submit(pfd_timing, float(cvar[middle]), float(i_up[middle]),
+                               float(i_dn[middle]))
+        at = gain_volts(window)
+        local = local_gains(at, lambda v: float(np.interp(v, VOLTS, cvar)),
+                            lambda v: float(np.interp(v, VOLTS, 0.5 * (np.asarray(i_up)
+                                                                       + np.asarray(i_dn)))))
+        values = filtering.result()
+        t_div = delay.result()
+        preset = setting.result()
+        timing = detector.result()
+        gains = trims.result()
+        tau_vtf, c_vtf = lowpass.result()
     r_preset = preset_resistance(preset.settle, preset.tap, values.r, values.c1,
                                  values.c2 + float(np.interp(MID, VOLTS, cvar)))
-    gains = characterise.trim_gains(env, lock_band, MID)
-    at = gain_volts(window)
-    local = local_gains(at, lambda v: float(np.interp(v, VOLTS, cvar)),
-                        lambda v: float(np.interp(v, VOLTS, 0.5 * (np.asarray(i_up)
-                                                                   + np.asarray(i_dn)))))
-    tau_vtf, c_vtf = characterise.comparator_lowpass(env)
 
     # the edge charge is what the sweep's net charge has beyond the model's own pulses
     edge_charge = (np.asarray(timing["sweep_charge"])

@@ -160,11 +160,16 @@ def run(deck_text, folder, name="deck", timeout=None):
     return run_timed(deck_text, folder, name, timeout)[0]
 
 
-def run_timed(deck_text, folder, name="deck", timeout=None):
+# Every run but the few that hold up a bench's end starts at a lower priority, so that
+# the many short runs beside it cannot stretch CI's longest single transient.
+BACKGROUND_NICE = 5
+
+
+def run_timed(deck_text, folder, name="deck", timeout=None, urgent=False):
     """As run(), and also the CPU seconds that this ngspice process used.
 
     The CPU is read from the process's own resource usage, so runs side by side in
-    threads do not count each other's time.
+    threads do not count each other's time. An urgent run keeps the caller's priority.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -173,7 +178,10 @@ def run_timed(deck_text, folder, name="deck", timeout=None):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+        command = ["ngspice", "-b", deck.name]
+        if not urgent:
+            command = ["nice", "-n", str(BACKGROUND_NICE)] + command
+        process = subprocess.Popen(command, cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout, process.kill) if timeout else None
         if timer:

@@ -33,6 +33,9 @@ set z_on_1g = "$&z_on_1g"
 ac lin 1 5.2e9 5.2e9
 let z_on_2f0 = mag(v(xqvco.sci))
 set z_on_2f0 = "$&z_on_2f0"
+op
+let idd_on = -1000 * i(vdd)
+set idd_on = "$&idd_on"
 alterparam comp = 0
 reset
 ac lin 1 1e9 1e9
@@ -41,11 +44,16 @@ set z_off_1g = "$&z_off_1g"
 ac lin 1 5.2e9 5.2e9
 let z_off_2f0 = mag(v(xqvco.sci))
 set z_off_2f0 = "$&z_off_2f0"
+op
+let idd_off = -1000 * i(vdd)
+set idd_off = "$&idd_off"
 let lower_pct = 100 * (1 - $z_on_2f0 / $z_off_2f0)
 echo "z_on_2f0_ohm = $z_on_2f0"
 echo "z_off_2f0_ohm = $z_off_2f0"
 echo "z_on_1g_ohm = $z_on_1g"
 echo "z_off_1g_ohm = $z_off_1g"
 echo "lower_pct = $&lower_pct"
+echo "idd_on_ma = $idd_on"
+echo "idd_off_ma = $idd_off"
 .endc
 .end

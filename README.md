@@ -110,20 +110,23 @@ the rails, so that neither the coil ports nor the trunks move when it is drawn.
 The extraction is capacitance only, so the script budgets the wiring itself, from its drawn squares and
 cuts at the kit's LEF values and the largest DC current of every device at 125 C (`layout/currents.json`,
 written by `make currents` from operating points of the schematic core), and the build fails on a net
-over budget. Its figures are given below (make layout on the final commit).
+over budget. Its figures are given below (`layout/qvco_core.py --check` on this commit).
 
 | budget | drawn | limit |
 |---|---|---|
-| tank wiring's loss in the coil's loop, differential (Ω) | 0.309 | 0.318, a tenth of the coil's |
-| vdd drop, pin to a tank's tap and to its farthest device (mV) | 5.64, 15.65 | 20 |
-| vss drop, pin to a tank's tap and to its farthest device (mV) | 0.92, 6.62 | 20 |
-| I tank's taps against Q tank's (mV) | 0.000 | 0.5 |
-| wires and cut arrays over the kit's DC current limits | 0 of 1272 | 0 |
+| tank wiring's loss in the coil's loop, with the core pair's source and gate paths, differential (Ω) | 0.308 | 0.318, a tenth of the coil's |
+| vdd drop, pin to a tank's tap and to the farthest finger of any row (mV) | 0.98, 3.28 (compensation source), 3.23 (core tail) | 4.01 |
+| vss drop, pin to a tank's tap (mV) | 0.92 | 4.01 |
+| vss drop to the compensation's diode (mV), printed only, since its source sets its current | 14.60 | none |
+| I tank's tap against Q tank's at trim codes 0, 16 and 31 (mV) | 0.004 at most | 0.5 |
+| DAC's path to a coupling tail at its end code (Ω, mV), printed only | 32.8, 55.6 | none |
+| wires and cut arrays over the kit's DC current limits | 0 of 1416 | 0 |
 
 `tests/test_layout_budget.py` applies `tests/faults/tank_rail_narrow.patch`, a deliberate test bug that
-draws the rails 3 µm wide, to a copy and checks that the build then fails (0.941 Ω). `make resistance`
-runs the core bench and the tune bench on a resistance-and-capacitance extraction beside the
-capacitance-only one, outside CI (1.5).
+draws the rails 3 µm wide, to a copy and checks that the build then fails (0.970 Ω), and
+`tests/faults/sci_bus_narrow.patch` draws the sci line 0.6 µm wide, which fails the build on the line
+(1.71 mA against 1.2 mA) and on the DAC's cuts onto it. `make resistance` runs the core bench on a
+resistance-and-capacitance extraction beside the capacitance-only one, outside CI (1.5).
 
 `signoff run signoff/qvco_core.toml` passes DRC (the kit's KLayout deck), the layout comparison and the
 extraction, and measures core_symmetry on the extracted core at every corner (SIGNOFF PASS). The core is
@@ -212,58 +215,79 @@ band's room with both edges moved outward by 3 sigma, the worse side of a compar
 
 The compensation branch, a self-biased NMOS fed by its own 0.4 mA source, reaches each coupling pair's
 source node through a 20 µm cap_cmim, so it acts at the second harmonic and takes no share of the
-coupling tail or of the trim DAC's 31 µA steps. No size of the branch lowered the error of the seed
-thesis's own case, a coupling transistor one finger wider, in held runs on the schematic (at 1.0 and
-3.7 mA it raised it by 10 and 18 % at tt), so it is kept at the smallest size that keeps the structure
-(failure note 1.15). Each injected case was run before and after the co-simulated trim with comp_en
-high and low (`make compensation`, final drawing, nominal devices, band by probe). The figures below
-are the errors before trim less the same state's error with no mismatch, and the codes that the trim
-moved from it.
+coupling tail or of the trim DAC's 31 µA steps. It is measured on the seed thesis's own kind of
+mismatch, one coupling transistor of the Q tank four fingers wider (33 % of its width), which reads
+0.67 to 0.91° before trim, more than twenty times the reading's repeatability. The case was run before
+and after the co-simulated trim with comp_en high and low at every corner, on the product's branch and on
+copies of the core with the branch four and ten times larger, with the source node's impedance at the
+second harmonic read beside each size (`make compensation BRANCHES="1 4 10"`, extracted core of commit
+57beb96's drawing, nominal devices, the datasheet's Table C.6):
 
-| case, comp_en high / low | tt | slow | fast |
+| branch, comp_en high | tt | slow | fast |
 |---|---|---|---|
-| trim step (° a code, codes 8 and 24) | 0.452 / 0.448 | 0.378 / 0.377 | 0.486 / 0.479 |
-| coupling transistor of the Q tank a finger wider (°) | 0.280 / 0.284 | 0.302 / 0.303 | 0.268 / 0.259 |
-| the same, codes moved by the trim | 0 / 0 | 0 / 0 | −1 / −1 |
-| 4.6 fF across the Q tank (°) | 2.175 / 2.169 | 2.682 / 2.677 | 1.607 / 1.606 |
-| the same, codes moved by the trim | −5 / −5 | −7 / −7 | −4 / −4 |
-| Q tank's core tail 2 fingers wider (°) | 0.658 / 0.662 | 0.685 / 0.681 | 0.660 / 0.665 |
-| the same, codes moved by the trim | −2 / −2 | −2 / −2 | −2 / −2 |
-| worst error after trim over the four cases (°) | 0.340 / 0.343 | 0.288 / 0.278 | 0.314 / 0.298 |
+| branch current (mA) | 0.38, 1.51, 3.78 | 0.41, 1.63, 4.07 | 0.38, 1.52, 3.81 |
+| \|Z(sc)\| at 5.2 GHz, high / low (Ω), by branch | 50.1/52.9, 39.5/48.9, 27.9/43.0 | 48.9/51.5, 38.8/47.5, 27.5/41.7 | 48.6/52.5, 36.7/48.8, 24.8/43.2 |
+| error a percent of added width, high / low (°), by branch | 0.0257/0.0249, 0.0272/0.0249, 0.0285/0.0252 | 0.0264/0.0260, 0.0277/0.0261, 0.0288/0.0263 | 0.0238/0.0233, 0.0257/0.0233, 0.0272/0.0233 |
+| after trim, product's branch, high / low (°) | −0.113 / −0.131 | −0.057 / −0.068 | −0.146 / −0.160 |
 
-The compensation changes no case by more than 0.01° or by a code. The DAC steps alike in both states,
-and `make reach` on the final drawing gives −6.44/+6.06° from mid-code at slow with comp_en high and
-−6.40/+6.04° with it low, −7.68/+7.25° at tt and −8.41/+7.89° at fast. comp_en low stays a test mode
-in which the logic never sets quad_pass (logic case comp_en_low_trims_without_pass). The 8 mismatch
-samples at each corner, before and after trim in both states, are given in the datasheet's section
-5.1 (`make compensation-samples`): the untrimmed error is 0.755/0.876/0.594° rms at tt/slow/fast in
-both states, and the trim leaves at most 0.601° in any sample.
+The branch lowers the node's impedance as the seed thesis predicts, but no size lowers the error of the
+mismatch that it acts on: with comp_en high the error a percent is 1.5 to 3 % higher on the product's
+branch and 6 to 17 % higher on the larger ones. The branch is kept at 0.4 mA, the smallest that keeps the
+structure (failure note 1.16), and comp_en low stays a test mode in which the logic never sets quad_pass
+(logic case comp_en_low_trims_without_pass). The core's sensitivity, 0.023 to 0.029° a percent, is some
+300 times below the 8.2° a percent that the seed thesis's Monte Carlo gives (4.10° untrimmed from 0.5 %
+width variation, section 3.2), a difference whose cause is not known. The tank-capacitance and core-tail
+cases and the mismatch samples were not run again with the settled readings, so their tables are not
+given here. A reading after trim is taken at 40 points a QVCO cycle with the final code held three
+reference cycles, against 24.8 ns that a one-LSB step needs for two 20-cycle windows to agree within
+0.02°; on the slow coupling case a search and a held run at the same code then agree within 0.011°
+(`make settling`, failure note 1.17), and the iq and skew benches fail when their last two windows
+differ by more than 0.02°.
 
-`make resistance` runs the core bench and the tune bench on a resistance-and-capacitance extraction of
-the drawn core beside the capacitance-only one, outside CI (failure note 9.14). On the final drawing the
-core starts at tt and slow in bands 0 and 7, the frequency moves by under 6 MHz and the I and Q core
-tails agree within 0.001 mA, but the swing falls 13 to 21 % at tt and 14 to 35 % at slow against the
-capacitance-only figure, and the tails carry 9 % less current. A third attempt took each tail's bias
-from a diode on its own tank's supply (failure note 9.15): the tails rose 2.6 % at tt but fell 3 % at
-slow, came 0.5 to 0.8 % apart and doubled the I/Q error at code 16, so it was taken out, and only the
-wider stems to the shared blocks were kept. The deficit lies in the tail row's own source wiring. That
-swing, after three attempts, is the one figure of the core's drawing left open, in `signoff/pending`.
+`make resistance` runs the core bench on a resistance-and-capacitance extraction of the drawn core beside
+the capacitance-only one, outside CI, and prints the layout build's budgets beside what the extraction
+shows (failure notes 9.16 and 9.17, the resistance tables document). The layout build now holds every
+line of the top cell and every group's cuts onto it in its current ledger (1416 wires and cut arrays,
+none over the kit's limit, the sci and scq lines 4 µm wide), solves the supply drop to the farthest finger
+of every row with the core and coupling tails' source straps fed from both ends, limits it to 4.01 mV
+(2 % of the core tail's current at its most sensitive hot corner, from make currents' copy of the tail),
+counts the core pair's source and gate paths in the tank's loss, and takes each tank's tap from its own
+path at trim codes 0, 16 and 31. On the drawing of this commit, at tt and slow in bands 0 and 7:
+
+| figure, resistance / capacitance only | tt band 0 | tt band 7 | slow band 0 | slow band 7 |
+|---|---|---|---|---|
+| farthest tail finger below the pin (mV), budget / extraction | 1.90 / 1.40 | 1.90 / 1.41 | 2.05 / 1.50 | 2.06 / 1.52 |
+| loss added by the wiring at the coil's port (Ω), budget / extraction | 0.308 / 0.168 | 0.308 / 0.227 | 0.308 / −0.051 | 0.308 / 0.188 |
+| I tank's swing (V) | 0.593 / 0.657 | 0.778 / 0.844 | 0.477 / 0.566 | 0.754 / 0.828 |
+| I and Q core tails (mA) | 3.805, 3.805 / 3.847 | 3.819, 3.819 / 3.857 | 4.106, 4.105 / 4.165 | 4.144, 4.144 / 4.195 |
+| I/Q error at code 16 (°) | −0.459 / +0.065 | −0.916 / −0.011 | −0.427 / +0.010 | −1.045 / −0.026 |
+
+The tails' deficit fell from 9 % to 1.1 to 1.4 % and the swing rose by 8 to 17 %, but the swing is still
+7 to 19 % under the capacitance-only figure (worst 0.81 at slow in band 0 at the window's low edge), so
+resistance_swing stays in `signoff/pending` after four attempts. The wiring also moves the I/Q error at
+code 16 by up to −1.05°: core_symmetry on the resistance extraction reads −0.768, −1.045 and −0.534° at
+tt, slow and fast (past its 1.0° at slow, within the trim's reach), against at most +0.112° on the
+capacitance-only extraction that CI judges. Its cause was not found, and it stands in the pending list
+as core_symmetry_resistance. The trim's reach at codes 0 and 31 on the resistance extraction was not run.
 
 ### 1.6 The closed loop on transistors
 
-The loop bench fits the model at its corner, takes the lock point and the QVCO's load on vtune from a
-settled 42 ns run in the band that the search keeps for 81.25 MHz (with a 30 fC charge step that gives
-the load while the QVCO oscillates), and presets the whole transistor deck 15 mV above the in-loop lock
-vtune with a 300 ps phase step on the second divider edge, a frequency step that drives the edge offset
-through the static offset into the detector's other side. Every run after its timing run releases the
-divider mid-way through a low phase of the first stage's clock (failure note 3.12), and every loop deck
-starts the PFD idle (failure note 3.19). The whole run lasts as many reference cycles as 30 minutes of
-CPU hold, predicted from the phase runs, and must reach past the model's largest offset on the far side.
-The model's lock from this start takes 67 to 69 cycles, more than that budget, so lock is judged on a
-settling run with the QVCO and dividers behavioural and fitted at that corner, from the same preset
-state, while the whole run must show 32 QVCO cycles a divider cycle and a correction of the right sign.
-The closed deck's slow nodes start from the start record (`make loop-start`), and a held run from the
-same start gives the QVCO's drift over the comparison's span. Same run as the table (CI's run of commit
+The loop bench presets the whole transistor deck 15 mV above the in-loop lock vtune with a 300 ps
+phase step on the second divider edge, a frequency step that drives the edge offset through the static
+offset into the detector's other side. The band, the lock vtune and the closed deck's slow nodes come
+from the start record (`make loop-start`), so the whole run starts after its phase runs and runs beside
+the fit. The fit takes the lock point and the QVCO's load on vtune from a settled 42 ns run in the band
+that the search keeps for 81.25 MHz (with a 30 fC charge step that gives the load while the QVCO
+oscillates), and the bench fails unless it finds the record's band and lock vtune within 1 mV. Every run
+after its timing run releases the divider mid-way through a low phase of the first stage's clock
+(failure note 3.12), and every loop deck starts the PFD idle (failure note 3.19). The whole run lasts
+44 reference cycles, and must reach past the model's largest offset on the far side. In CI's run of
+commit 33b0d03 (46 to 50 cycles) the largest differences fell in cycles 15 to 27, and the shares over its
+first 44 cycles were those of the whole run within 0.02 points. The model's lock from this start takes
+67 to 69 cycles, so lock is judged on a settling run with the QVCO and dividers behavioural and fitted at
+that corner, from the same preset state, while the whole run must show 32 QVCO cycles a divider cycle and
+a correction of the right sign. A held run from the same start gives the QVCO's drift over the
+comparison's span. Same run as the table (CI's run of commit
 33b0d03):
 
 | figure | tt | slow | fast |
