@@ -946,6 +946,20 @@ tried. The product keeps the 50 mV kick, the model keeps the held run's drift,
 and start_drift stays on the pending list after three attempts (note 3.21 and
 the two here), with 0.074 MHz at tt as its best figure.
 
+3.24 Release planned from another start
+---------------------------------------
+
+CI's run of commit f00175b stopped the loop bench at tt before its whole run.
+Its first phase run, started 15 mV above the start record's lock vtune, reached
+8.9 mV past its target, so the second started 8.9 mV lower, and there the
+divider's first stage came up in the other phase: the release that the timing
+run had planned at the first start sat 184 ps inside the clock's other half,
+and the divider's first edge came 169 ps early (the bench's limit is 100 ps).
+Every phase run from a new start now has its own timing run at that start, and
+the whole run takes the release of the last one. The loop bench at tt on the
+same drawing then ran its timing2 and phase2 runs and its whole run (signoff
+sim of the loop bench at tt).
+
 4. Measurement code
 ===================
 

@@ -173,7 +173,7 @@ class Preset:
     simulated: float    # time they simulated, s
 
 
-def timing_run(env, band, start, icp=0, shift=0.0, nodes=""):
+def timing_run(env, band, start, icp=0, shift=0.0, nodes="", name="timing"):
     """The release that every later run uses, the divider edge it gives and the reference
     path's delay, with the pump off and the reference held until the divider has started.
 
@@ -181,7 +181,7 @@ def timing_run(env, band, start, icp=0, shift=0.0, nodes=""):
     cp_en low the pump's switch nodes float and share charge with vtune at every UP or DN
     edge, so this run's vtune is not used.
     """
-    folder = env.folder / "timing"
+    folder = env.folder / name
     release = RESET_RELEASE + shift
     stop = release + TIMING_LENGTH
     deck = loop_deck(env, band, start, "0", bench.reference(release + 2e-9), stop,
@@ -233,13 +233,19 @@ def preset(env, band, target, phase_error, icp=0, shift=0.0, nodes=""):
     A timing run places the release and the reference; the phase runs are then the whole
     run's own deck up to its start. The first correction takes the move as independent of
     the start; where the second run still misses by more than MISS a third starts on the
-    secant.
+    secant. Every new start gets its own timing run, because the divider's first stage can
+    come up in the other phase from another start (at tt on commit f00175b's drawing a
+    9 mV move turned the release margin from +191 to -184 ps).
     """
     plan, ref_delay, cpu, simulated = timing_run(env, band, target, icp, shift, nodes)
     starts, reached, margins = [], [], []
     start = target
     runs = 0
     while True:
+        if runs:
+            plan, ref_delay, used, stop = timing_run(env, band, start, icp, shift, nodes,
+                                                     name=f"timing{runs + 1}")
+            cpu, simulated = cpu + used, simulated + stop
         div_edge, vtune, zero, margin, used, stop = phase_run(
             env, band, start, f"phase{runs + 1}", phase_error, plan, ref_delay, icp, nodes)
         cpu, simulated, runs = cpu + used, simulated + stop, runs + 1
