@@ -960,6 +960,27 @@ the whole run takes the release of the last one. The loop bench at tt on the
 same drawing then ran its timing2 and phase2 runs and its whole run (signoff
 sim of the loop bench at tt).
 
+3.25 Model agreement missed at fast on the redrawn core
+------------------------------------------------------
+
+The drawing of commit f00175b added 594 fF of wiring capacitance to the core
+(7860 against 7266 fF in the merge), so 2.6 GHz lies higher on the tuning
+curves: band 4 at 0.5225 V at tt (0.4343 V before), band 6 at 0.4170 V
+at slow (band 5) and band 2 at 0.5544 V at fast (0.4705 V). In CI's run of
+that commit the row model_agreement read 6.07 % at slow and 22.68 % at fast,
+against at most 20 % (vtune shares; the edge offset shares 2.34 and 6.94 %),
+and 17.28 % at fast without the drift term; at tt the loop bench stopped in its
+phase runs (note 3.24), and with that fixed it read 15.66 % (signoff sim of the
+loop bench at tt, 11.69 % without the drift term). At fast the transistors
+reach -84.8 ps on the detector's other side where the model reaches -64.3 ps,
+and vtune's difference grows from cycle 10, as the offset passes the static
+offset, to 5.8 mV at cycle 21. The run's own detector gain near the static
+offset is 354 uA against the model's local 386 uA at the lock vtune, which now
+lies between the window's middle and high gain points. The row is missed at
+fast, so this commit's CI is red. The cause in the model (the local gain's
+interpolation at the new lock vtune, the edge table on the far side, or the
+drift term, which makes the figure worse here) was not found in this work.
+
 4. Measurement code
 ===================
 

@@ -30,7 +30,11 @@ from signoff's values by `ampquadlo/runs/datasheet.py` (`make datasheet`).
 
 ### 1.1 Rows
 
-The table below comes from CI's `make signoff` (`.ci/run` on a clean clone of commit 33b0d03, 2026-12-23):
+CI's run of commit f00175b, on the core drawn again for its budgets, was red: the loop bench at tt
+stopped in its phase runs (failure note 3.24, fixed in commit 54977d2 and run again at tt alone) and
+model_agreement read 22.68 % at fast (failure note 3.25). Every other row was met, and the datasheet's
+tables hold that run (the loop rows as not run). The table below is the former drawing's, from CI's
+`make signoff` (`.ci/run` on a clean clone of commit 33b0d03, 2026-12-23):
 SIGNOFF OPEN for the PLL's configuration and for the drawn core's, because the later work's rows print no
 figure yet and start_drift is not met, all of them on the pending list (1.10). Every other row is met.
 "E" marks a figure measured on the transistors with the drawn core extracted (capacitance only) and the
@@ -130,7 +134,7 @@ resistance-and-capacitance extraction beside the capacitance-only one, outside C
 
 `signoff run signoff/qvco_core.toml` passes DRC (the kit's KLayout deck), the layout comparison and the
 extraction, and measures core_symmetry on the extracted core at every corner (SIGNOFF PASS). The core is
-2.387e5 µm². The configuration's fault dac_centroid_unmirrored (the DAC's partner units mirrored through
+3.812e5 µm² (signoff's report of CI's run of commit f00175b). The configuration's fault dac_centroid_unmirrored (the DAC's partner units mirrored through
 the middle row only) is caught by the layout comparison.
 
 Magic writes a device for each finger, so every bench simulates the project's merged extraction
@@ -287,36 +291,41 @@ first 44 cycles were those of the whole run within 0.02 points. The model's lock
 67 to 69 cycles, so lock is judged on a settling run with the QVCO and dividers behavioural and fitted at
 that corner, from the same preset state, while the whole run must show 32 QVCO cycles a divider cycle and
 a correction of the right sign. A held run from the same start gives the QVCO's drift over the
-comparison's span. Same run as the table (CI's run of commit
-33b0d03):
+comparison's span. The table gives the loop bench at tt on commit 54977d2 (signoff sim, extracted
+core) and at slow and fast from CI's run of commit f00175b, whose tt run stopped in its phase runs
+(failure note 3.24).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, in-loop lock vtune (V) | 4, 0.43430 | 5, 0.53692 | 2, 0.47055 |
-| start vtune from the lock vtune (mV), phase runs | +15.31, 2 | +15.50, 2 | +15.35, 2 |
-| release's distance from the first stage's clock edges (ps) | 182.5 | 184.0 | 182.5 |
-| model's lock, its far-side extreme and the whole run (reference cycles) | 67, 21, 48 | 68, 26, 50 | 69, 21, 46 |
-| whole run: first and lowest offset (ps), the model's lowest (ps) | 300.0 → −58.9, −51.6 | 300.0 → −68.7, −52.8 | 300.1 → −69.4, −57.9 |
-| settling run: final offset (ps), drift (ps a cycle), vtune (V), locked | −30.0, 0.47, 0.43401, 1 | −53.4, 0.83, 0.53620, 1 | −18.7, 0.33, 0.47067, 1 |
-| held QVCO's drift over the span (MHz), its start against the table (MHz) | −0.497, +0.205 | −0.237, +0.371 | −0.492, +0.178 |
-| vtune share, edge offset share (%), largest edge-offset error (ps) | 12.18, 2.71, 8.1 | 10.47, 7.77, 23.3 | 17.86, 3.82, 11.5 |
-| the same without the drift term (%) | 13.49, 2.60 | 6.26, 11.29 | 18.55, 3.95 |
-| the whole run's own detector gain, the model's local gain at lock (µA) | 302.7, 315.5 | 278.2, 268.4 | 339.5, 363.9 |
-| CPU of the whole run, of the loop bench with its fit (s) | 1179, 3024 | 1212, 2999 | 1129, 2970 |
+| band, in-loop lock vtune (V) | 4, 0.52247 | 6, 0.41698 | 2, 0.55443 |
+| start vtune from the lock vtune (mV), phase runs | +15.32, 2 | +15.26, 2 | +15.37, 2 |
+| release's distance from the first stage's clock edges (ps) | 191.4 | 181.6 | 184.0 |
+| model's lock and its far-side extreme (reference cycles), the whole run | 69, 22, 44 | 63, 22, 44 | 71, 22, 44 |
+| whole run: first and lowest offset (ps), the model's lowest (ps) | 299.8 → −74.8, −58.1 | 299.9 → −45.5, −41.7 | 300.0 → −84.8, −64.3 |
+| settling run: final offset (ps), drift (ps a cycle), locked | −37.1, 0.57, 1 | −48.0, 0.82, 1 | −26.1, 0.24, 1 |
+| held QVCO's drift over the span (MHz) | 0.289 | 0.405 | 0.297 |
+| vtune share, edge offset share (%), largest edge-offset error (ps) | 15.66, 7.01, 21.0 | 6.07, 2.34, 7.0 | **22.68**, 6.94, 20.8 |
+| the same without the drift term (%) | 11.69, 9.26 | 7.49, 2.37 | 17.28, 9.23 |
+| the whole run's own detector gain, the model's local gain at lock (µA) | 313.0, 328.3 | 279.1, 266.5 | 354.3, 385.7 |
+| CPU of the whole run, of the loop bench with its fit (s) | 1053, 2992 | 1043, 3152 | 1075, 3185 |
 
-The row model_agreement is the worse of the two shares, and is met at every corner on the frequency
-step (first attempt, failure note 3.22). The start record's two held runs of 1.5 µs did not remove the
-QVCO's drift, because the tank's start from a 50 mV kick moves the varactor gates' mean and with it the
-taps, so the model keeps the held run's drift and start_drift stays on the pending list (failure note
-3.21). The transistors' vtune and C1's node are read at each reference edge from their means over four
-periods of d2 (8 QVCO periods), moved to the edge along the slope between the two halves, because vtune
-carries some 10 mV peak to peak of ripple at harmonics of the QVCO frequency. The loop gain takes the
-PFD and pump's local gain at the window's edges and middle, the comparators' low-pass and the bands that
-the window check can step into, and with them the pump's reference unit is 3.2 µA, which leaves 11.7 %
-of room to the nearer bandwidth limit at worst (failure note 3.20).
+The row model_agreement is the worse of the two shares. On the core drawn for the budgets of this
+commit it is met at tt and slow and missed at fast (22.68 % against 20 %), where the transistors reach
+further into the detector's other side than the model (failure note 3.25). The row was met at every
+corner on the former drawing (12.18, 10.47 and 17.86 % in CI's run of commit 33b0d03), so this miss
+fails CI and is not on the pending list. The start record's held run did not remove the QVCO's drift,
+and three attempts on it are recorded (failure notes 3.21 and 3.23), so the model keeps the held run's
+drift and start_drift stays on the pending list. The transistors' vtune and C1's node are read at each
+reference edge from their means over four periods of d2 (8 QVCO periods), moved to the edge along the
+slope between the two halves, because vtune carries some 10 mV peak to peak of ripple at harmonics of
+the QVCO frequency. The loop gain takes the PFD and pump's local gain at the window's edges and middle,
+the comparators' low-pass and the bands that the window check can step into, with the pump's reference
+unit at 3.2 µA (failure note 3.20); bandwidth_room is 9.85 % at worst (fast) in CI's run of commit
+f00175b.
 
 `doc/plots/lock_transient.png` shows the loop bench's whole run at tt after the frequency step with the
-model over it (extracted core and model, CI's run of commit 33b0d03).
+model over it (extracted core and model, CI's run of commit 33b0d03, the former drawing); it was not
+made again.
 
 With the timing run's release moved by half a QVCO period at tt (loop bench option `--release-shift=0.5`,
 commit 42ac7e0 on an earlier core, schematic) the later runs released the divider within 0.6 ps of the
@@ -427,36 +436,36 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
-CI's run of commit 33b0d03 on a clean clone with an empty HOME took 75 minutes with both configurations
-side by side on an otherwise idle machine, within the 120 minutes that CI allows but past the 60 aimed at.
-The set-up and the 761 tests took under a minute and the layout, extraction and merge seconds. The PLL's
-configuration took 3546 s for its rows and 968 s for its three faults, and the drawn core's configuration
-ran beside it. The loop benches start about 27 minutes in, after the benches before them in the
-configuration have taken the cores, and each runs about 40 minutes (its fit, 17 more ripple runs for the
-edge table and the local gains, the phase runs, and the whole run of 30 minutes of predicted CPU beside
-the held drift run and the settling run), so they set CI's length.
+CI's run of commit f00175b on a clean clone with an empty HOME took about 80 minutes and was red, past
+the 60 minutes aimed at. For its last 30 minutes a loop bench at tt of the next commit ran beside it on
+the same 8 cores. signoff starts the benches in the order of the rows, so the loop benches started
+36.6 minutes in, after the iq, skew, tune, model, pump and power runs, and ended 21.5 minutes later;
+the faults' runs then took 1142 s. Three changes shorten the loop bench itself: its whole run lasts 44
+reference cycles by count, it starts from the start record's band and lock vtune beside the fit
+instead of after it, and the fit starts every measurement as soon as what it needs is in. Every
+ngspice run except the loop bench's timing, phase and whole runs starts at a lower priority (nice 5),
+so that the whole run, CI's longest single transient, keeps a core. At slow and fast the loop bench
+took 3152 and 3185 s of CPU against 2999 and 2970 s before, its whole run 1043 and 1075 s. The iq
+and skew benches grew by 51 and 47 % with the settled readings after trim (40 points a cycle, the
+final code held three cycles, TrimSettle 4), and those runs now start the loop benches later. The
+CPU of each bench in that run is given below (the loop bench at tt stopped in its phase runs, failure
+note 3.24, and printed no CPU). On a machine of 2 cores the 24,378 s of bench CPU and the faults' runs
+take more than 3.7 hours, past the 14,400 core-seconds that CI's 120 minutes hold there, and no run
+has been shortened for it.
 
-The CPU of each bench in that run is given below, beside CI's runs of commits 5fdf231, 2eb4e0d (the first
-drawing) and 646b215 on the former model and pump. The faults' runs are not in the CPU report, which reads
-the rows' runs only. On a machine of 2 cores the 23,080 s of bench CPU and the faults' runs take more
-than 3.3 hours, past the 14,400 core-seconds that CI's 120 minutes hold there. Shortening the loop
-bench's whole run below the cycles that reach the far side of the frequency step would weaken
-model_agreement, so the iq bench's samples and the model bench's fit at slow and fast are where a
-2-core CI would have to give, and that is not done.
-
-| bench | runs | CPU of a run, commit 33b0d03 (s) | all runs, commit 33b0d03 (s) | all runs, commit 5fdf231 (s) | all runs, commit 2eb4e0d (s) | all runs, commit 646b215 (s) |
-|---|---|---|---|---|---|---|
-| iq | 12 | 224–350 | 3483 | 4139 | 3795 | 4135 |
-| loop | 3 | 3024 at tt, 2999 at slow, 2970 at fast (whole run 1129–1212 of it) | 8994 | 6243 | 6945 (all whole) | 3703 (all split) |
-| model | 3 | 1006–1495 | 3626 | 2564 | 2495 | 2481 |
-| skew | 3 | 498–762 | 1887 | 2185 | 1998 | 2379 |
-| tune | 3 | 925–1110 | 3108 | 2596 | 2006 | 2468 |
-| pump | 12 | 70–257 | 1439 | 901 | 942 | 1131 |
-| flow | 1 | 313 | 313 | 292 | 253 | 365 |
-| logic | 1 | 24 | 24 | 21 | 20 | 28 |
-| power | 1 | not printed (a plain deck) | | | | |
-| core (drawn core's configuration) | 3 | 64–73 | 206 | 234 | 194 | 240 |
-| all | | | 23,080 | 19,175 | 18,648 | 16,931 |
+| bench | runs | CPU of a run, commit f00175b (s) | all runs, commit f00175b (s) | all runs, commit 33b0d03 (s) | all runs, commit 5fdf231 (s) |
+|---|---|---|---|---|---|
+| iq | 12 | 416–464 | 5271 | 3483 | 4139 |
+| loop | 3 | 3152 at slow, 3185 at fast (whole run 1043, 1075), tt stopped | 6337 (tt not printed) | 8994 | 6243 |
+| model | 3 | 1297–1722 | 4340 | 3626 | 2564 |
+| skew | 3 | 832–972 | 2773 | 1887 | 2185 |
+| tune | 3 | 1058–1248 | 3498 | 3108 | 2596 |
+| pump | 12 | 81–303 | 1848 | 1439 | 901 |
+| flow | 1 | 286 | 286 | 313 | 292 |
+| logic | 1 | 27 | 27 | 24 | 21 |
+| power | 1 | not printed (a plain deck) | | | |
+| core (drawn core's configuration) | 3 | 75–81 | 232 | 206 | 234 |
+| all | | | 24,610 | 23,080 | 19,175 |
 
 Longer runs and generated files are make targets:
 
