@@ -168,9 +168,8 @@ class Preset:
     vtune:     float    # vtune at the first reference edge, phase_error before it, V
     zero:      float    # C1's node then, V
     margin:    float    # smallest release margin of the phase runs, s
-    runs:      int      # phase runs after the timing run
+    runs:      int      # phase runs, each after its own timing run
     cpu:       float    # CPU of the timing and phase runs, s
-    simulated: float    # time they simulated, s
 
 
 def timing_run(env, band, start, icp=0, shift=0.0, nodes="", name="timing"):
@@ -237,18 +236,16 @@ def preset(env, band, target, phase_error, icp=0, shift=0.0, nodes=""):
     come up in the other phase from another start (at tt on commit f00175b's drawing a
     9 mV move turned the release margin from +191 to -184 ps).
     """
-    plan, ref_delay, cpu, simulated = timing_run(env, band, target, icp, shift, nodes)
     starts, reached, margins = [], [], []
     start = target
-    runs = 0
+    runs, cpu = 0, 0.0
     while True:
-        if runs:
-            plan, ref_delay, used, stop = timing_run(env, band, start, icp, shift, nodes,
-                                                     name=f"timing{runs + 1}")
-            cpu, simulated = cpu + used, simulated + stop
-        div_edge, vtune, zero, margin, used, stop = phase_run(
+        plan, ref_delay, used, _ = timing_run(env, band, start, icp, shift, nodes,
+                                              name=f"timing{runs + 1}" if runs else "timing")
+        cpu += used
+        div_edge, vtune, zero, margin, used, _ = phase_run(
             env, band, start, f"phase{runs + 1}", phase_error, plan, ref_delay, icp, nodes)
-        cpu, simulated, runs = cpu + used, simulated + stop, runs + 1
+        cpu, runs = cpu + used, runs + 1
         starts.append(start)
         reached.append(vtune)
         margins.append(margin)
@@ -263,7 +260,7 @@ def preset(env, band, target, phase_error, icp=0, shift=0.0, nodes=""):
         start = start + (target - vtune) / slope
     return Preset(start=start, release=plan.time, div_first=plan.div_first,
                   div_edge=div_edge, ref_delay=ref_delay, vtune=vtune, zero=zero,
-                  margin=min(margins), runs=runs, cpu=cpu, simulated=simulated)
+                  margin=min(margins), runs=runs, cpu=cpu)
 
 
 # ------------------------------------------------------------------------------
