@@ -961,7 +961,7 @@ same drawing then ran its timing2 and phase2 runs and its whole run (signoff
 sim of the loop bench at tt).
 
 3.25 Model agreement missed at fast on the redrawn core
-------------------------------------------------------
+-------------------------------------------------------
 
 The drawing of commit f00175b added 594 fF of wiring capacitance to the core
 (7860 against 7266 fF in the merge), so 2.6 GHz lies higher on the tuning
@@ -980,6 +980,37 @@ lies between the window's middle and high gain points. The row is missed at
 fast, so this commit's CI is red. The cause in the model (the local gain's
 interpolation at the new lock vtune, the edge table on the far side, or the
 drift term, which makes the figure worse here) was not found in this work.
+
+3.26 vtune read after a leading divider's pulse
+-----------------------------------------------
+
+The cause of note 3.25 was the reading, not the model's loop. The model
+recorded vtune at each reference edge. Where the divider's edge leads, its DN
+pulse has already pumped by then: at fast at -85 ps, about 20 fC on the
+2.29 pF shunt, 8.6 mV. The transistors' vtune is read from its means over
+whole periods of d2 before the reference edge, so before that pulse. On the
+far side the model's reading therefore lay below its cycle's mean vtune
+(+3 mV mean less reading) where the transistors' lay above it (-5 mV), and the
+model's vtune seemed to fall 5.7 mV further. On the former drawing the far
+side reached -64 ps at fast from a lower lock vtune, and the error stayed
+under the limit. Both now read vtune once a cycle before either pulse of the
+pair has moved it: at the reference edge, or at the divider's edge where that
+comes first (the transistors from their means before that edge). A test
+queues a divider edge 100 ps ahead of the second reference edge and fails on
+the former reading by 15 mV.
+
+The same comparison on the whole runs of CI's run of commit f00175b (slow and
+fast) and of the loop bench at tt of note 3.24, without the drift term, read
+7.24, 5.28 and 7.53 % for vtune and 9.23, 2.37 and 9.26 % for the edge
+offset at fast, slow and tt, against 17.22, 7.49 and 11.69 % before. The loop
+bench at fast on the present code (signoff sim of the loop bench at fast)
+read model_agreement 7.96 % (vtune 7.96, edge offset 6.94 %; without the
+drift term 7.29 and 9.25 %), locked. What remains on the edge offset is the
+edge charge's dependence on vtune: the table is swept at 0.45 V, and the
+transistors near their lock vtune of 0.55 V at fast pumped 4 to 6 fC a cycle
+more than it on both sides of the static offset, as the local gain runs at
+0.47 and 0.63 V also show (static offset 22 and 5 ps). That part is not
+modelled.
 
 4. Measurement code
 ===================

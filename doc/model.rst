@@ -277,8 +277,10 @@ excursion, and the largest edge offset difference over the transistors'
 largest offset. Both are printed, with the same figures without the drift.
 The whole run's own detector gain, the charge into the filter from one edge to
 the next fitted against the offset within 60 ps of the static offset, is
-printed beside the model's local gain. The transistors' vtune and
-C1's node are read at each edge from their means over the four periods of
+printed beside the model's local gain. Both read vtune once a reference
+cycle before either pulse of the pair has moved it: at the reference edge, or
+at the divider's edge where that comes first. The transistors' vtune and
+C1's node are read there from their means over the four periods of
 d2 before it, moved to the edge along the slope between the two halves,
 because vtune carries some 10 mV peak to peak of ripple at harmonics of the
 QVCO frequency and still falls about 1.5 mV a nanosecond at the end of a
@@ -290,4 +292,7 @@ tuning runs and the loop decks, a tuning window inside the start-up's
 ringing and phase runs that shared charge with the disabled pump (failure
 notes, 3.10), the QVCO's load with it oscillating (3.13), and last the
 reading of vtune, the edge charge against the offset, the window
-comparators' low-pass and the QVCO's start-up drift (3.16 to 3.18).
+comparators' low-pass and the QVCO's start-up drift (3.16 to 3.18). On the
+redrawn core the row was missed at fast because the model read vtune at the
+reference edge after a leading divider's DN pulse had already pumped for up
+to 85 ps (3.25 and 3.26).

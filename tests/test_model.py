@@ -394,6 +394,33 @@ def test_static_offset_needs_a_sign_change():
         p.static_offset(0.5)
 
 
+def _two_cycles(divider_edges):
+    """Two reference cycles with the QVCO off and the given rising divider edges queued,
+    as vtune's reading for each cycle and the final state."""
+    p = parameters()
+    state = lm.initial_state(0.5)
+    for k, edge in enumerate(divider_edges):
+        state[lm.S_QUEUE + k] = edge
+        state[lm.S_QUEUE + lm.EVENTS + k] = 1.0
+    controls = np.array([1, 0, 1, 0, 1, 4, 0], float)
+    vtune, ref, div = np.empty(2), np.empty(2), np.empty(8)
+    lm.run(state, p.scalars(FREF), controls, *p.arrays(), 2, vtune, ref, div)
+    return vtune, state
+
+
+def test_vtune_is_read_before_a_leading_divider_pulse():
+    # the second divider edge leads the second reference edge by 100 ps, so its DN pulse
+    # has pumped 400 uA for 100 ps, 15 mV on the 2.6 pF shunt, by the reference edge
+    period = 1 / FREF
+    led, led_state = _two_cycles([50e-12, period - 100e-12])
+    idle, idle_state = _two_cycles([50e-12])
+    # read before the DN pulse, as a cycle whose PFD is idle at its reference edge reads
+    assert led[1] == pytest.approx(idle[1], abs=0.2e-3)
+    assert led[0] == idle[0] == 0.5
+    # the DN pulse did pump: the leading cycle ends lower
+    assert led_state[lm.S_V] < idle_state[lm.S_V] - 5e-3
+
+
 def test_edge_charge_lands_on_vtune_at_reset():
     base = parameters()
     charged = parameters(edge_offset=[-100e-12, 300e-12], edge_charge=[30e-15, 30e-15])

@@ -92,3 +92,33 @@ def test_plan_rejects_missing_edges():
         transistor.plan_release(rises[:1], falls[:1], crossing, RESET_DELAY, d4, div_first)
     with pytest.raises(ValueError):
         transistor.plan_release(rises, falls, crossing, RESET_DELAY, d4, d4[0] - 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# First pulse edge of each reference cycle
+# ------------------------------------------------------------------------------
+
+def test_first_pulse_takes_a_leading_divider_edge_only():
+    ref = [10e-9, 20e-9, 30e-9, 40e-9]
+    div = [9.9e-9, 20.2e-9, 29.0e-9, 35.0e-9]
+    found = transistor.first_pulse(ref, div, 3e-9)
+    # leading by 0.1 and 1 ns: the divider's; lagging, or leading by more than the reach:
+    # the reference's
+    assert found == pytest.approx([9.9e-9, 20e-9, 29.0e-9, 40e-9], abs=1e-15)
+
+
+def test_first_pulse_of_a_lagging_divider_is_the_reference():
+    ref = 10e-9 * np.arange(1, 6)
+    assert transistor.first_pulse(ref, ref + 80e-12, 5e-9) == pytest.approx(ref, abs=1e-15)
+    assert transistor.first_pulse(ref, ref - 80e-12, 5e-9) == pytest.approx(ref - 80e-12,
+                                                                             abs=1e-15)
+
+
+@pytest.mark.parametrize("ref, div, message", [
+    ([10e-9, 20e-9], [], "div is empty"),
+    ([20e-9, 10e-9], [9e-9], "ref is not increasing"),
+    ([10e-9, 20e-9], [9e-9, np.nan], "div holds NaN"),
+])
+def test_first_pulse_rejects_bad_edges(ref, div, message):
+    with pytest.raises(ValueError, match=message):
+        transistor.first_pulse(ref, div, 5e-9)

@@ -307,9 +307,22 @@ def closed(env, band, state, phase_error, cycles, name, extra_save="", icp=0, no
     return ClosedRun(t=t, wave=wave, first_ref=first_ref, cpu=cpu)
 
 
+def first_pulse(ref, div, reach):
+    """Each reference edge, or the divider edge before it where one lies within reach."""
+    ref = measure._vector(ref, "ref")
+    div = measure._vector(div, "div")
+    measure._increasing(ref, "ref", strict=True)
+    measure._increasing(div, "div", strict=True)
+    index = np.searchsorted(div, ref) - 1
+    ahead = np.where(index >= 0, div[np.maximum(index, 0)], -np.inf)
+    return np.where(ref - ahead < reach, ahead, ref)
+
+
 def edges(env, run):
     """Reference and divider rising edges at the PFD's inputs from the first reference
-    edge on, with vtune and C1's node just before each reference edge."""
+    edge on, with vtune and C1's node just before each reference cycle's first pulse edge
+    (the reference edge, or a divider edge less than half a period ahead of it), as the
+    loop model reads them."""
     half = env.vdd / 2
     t = run.t
     ref = measure.crossings(t, run.wave["v(ref)"], half, +1)
@@ -317,7 +330,7 @@ def edges(env, run):
     clock = measure.crossings(t, run.wave["v(xtop.d2)"], half, +1)
     ref = ref[ref > run.first_ref - 100e-12]
     div = div[div > run.first_ref - 2e-9]
-    before = ref - SAMPLE_BEFORE
+    before = first_pulse(ref, div, 0.5 / bench.FREF) - SAMPLE_BEFORE
     vtune, zero = ([measure.clock_value(t, run.wave[name], clock, instant, SAMPLE_PERIODS)
                     for instant in before]
                    for name in ("v(vtune)", "v(xtop.xfilter.zero)"))

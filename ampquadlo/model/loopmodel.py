@@ -51,7 +51,9 @@ S_DIVOUT    = 11    # div_out level at the QVCO side
 S_QUEUE     = 12    # EVENTS pending div_out edges at the PFD input: times, then levels
 S_UP_T      = S_QUEUE + 2 * EVENTS    # start of this cycle's UP pulse
 S_DN_T      = S_UP_T + 1              # start of this cycle's DN pulse
-STATE       = S_DN_T + 1
+S_V_FIRST   = S_DN_T + 1              # vtune at the last divider edge that met an idle PFD
+S_V_CYCLE   = S_DN_T + 2              # vtune at this cycle's first pulse edge
+STATE       = S_DN_T + 3
 
 MAX_STEP = 0.25e-9
 
@@ -160,6 +162,8 @@ def pfd_edge(state, t, p, divider):
     which = S_DN if divider else S_UP
     if state[which] == 1.0:
         return
+    if idle and divider:
+        state[S_V_FIRST] = state[S_V]
     state[which] = 1.0
     state[S_DN_T if divider else S_UP_T] = t
     if idle and state[S_SAMPLE] == np.inf:
@@ -201,7 +205,12 @@ def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_c
         if state[S_DN] == 1.0:
             state[S_DN] = 0.0
 
-    # reference edge
+    # reference edge, and vtune at the pair's first pulse edge: the divider's where its
+    # DN pulse is already on, else this one's
+    if state[S_DN] == 1.0 and state[S_UP] == 0.0:
+        state[S_V_CYCLE] = state[S_V_FIRST]
+    else:
+        state[S_V_CYCLE] = state[S_V]
     pfd_edge(state, t0, p, False)
 
     t = t0
@@ -280,17 +289,23 @@ def cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_c
 @njit
 def run(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset, edge_charge,
         drift_time, drift_frequency, cycles, vtune, ref_edges, div_edges):
-    """A number of reference periods with fixed controls. Records vtune just before each
-    reference edge, the reference edge times, and the rising div_out edges at the PFD
-    input; returns how many divider edges were recorded."""
+    """A number of reference periods with fixed controls. Records vtune at each cycle's
+    first pulse edge (the reference edge, or the divider edge where it comes first), the
+    reference edge times, and the rising div_out edges at the PFD input; returns how many
+    divider edges were recorded.
+
+    vtune is read before either pulse of the pair has moved it, as the transistor run's
+    reading from the means over whole clock periods before the reference edge is. Read
+    at the reference edge, it held the part of a leading divider's DN pulse already
+    pumped, 8.6 mV at fast at -85 ps (failure notes, 3.26)."""
     out_t = np.empty(EVENTS)
     out_level = np.empty(EVENTS)
     edges = 0
     for k in range(cycles):
-        vtune[k] = state[S_V]
         ref_edges[k] = state[S_T]
         count = cycle(state, p, controls, volts, tune, cvar, i_up, i_dn, edge_offset,
                       edge_charge, drift_time, drift_frequency, out_t, out_level)
+        vtune[k] = state[S_V_CYCLE]
         for j in range(count):
             if out_level[j] == 1.0 and edges < div_edges.size:
                 div_edges[edges] = ref_edges[k] + out_t[j]

@@ -356,7 +356,7 @@ def start_state(parameters, fref, band, vtune, zero, offset, started=1.0):
 
 
 def closed_loop(parameters, fref, band, state, cycles, icp=None):
-    """The locked loop's controls for a number of cycles: vtune just before each reference
+    """The locked loop's controls for a number of cycles: vtune at each cycle's first pulse
     edge and the edge offsets at the PFD (divider less reference, one a reference edge)."""
     from ampquadlo.measurement import measure
 
