@@ -5,6 +5,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import functools
 import json
 import sys
@@ -13,7 +14,7 @@ import numpy as np
 
 from ampquadlo.measurement import characterise, measure, pump, startstate, transistor
 from ampquadlo.model import fit, loopgain, noise, plant
-from ampquadlo.runs import bench, logicbench, spice
+from ampquadlo.runs import bench, logicbench, shared, spice
 
 FREF = bench.FREF
 TARGET_BANDWIDTH = 2e6
@@ -49,7 +50,24 @@ RECORD_TOLERANCE = 1e-3
 # Model
 # ------------------------------------------------------------------------------
 
-def fitted(env, targets=None):
+def fitted(env):
+    """The corner's fitted model, its bands and record: computed by whichever of the model
+    and loop benches of one signoff run asks first at this corner, and read by the other
+    (ampquadlo.runs.shared)."""
+    def compute():
+        parameters, bands, record = fit_corner(env)
+        return {"parameters": dataclasses.asdict(parameters), "bands": list(bands),
+                "record": record}
+
+    result, here = shared.once(env.folder.parent.parent / "fits", f"loop_model_{env.corner}",
+                               shared.digest(env), compute)
+    parameters = plant.Parameters(**result["parameters"])
+    parameters.check()
+    print(f"fit_computed_here = {int(here)}")
+    return parameters, [int(band) for band in result["bands"]], result["record"]
+
+
+def fit_corner(env, targets=None):
     tuning = functools.partial(characterise.tuning, env)
     parameters, bands, record = fit.corner(env, tuning,
                                            functools.partial(pump.pump_currents, env),
@@ -228,7 +246,7 @@ def lock_point(env):
     """
     target = bench.NDIV * FREF
     parameters, bands, record = fitted(env)
-    band = record["settled_band"]
+    band = int(record["settled_band"])
     f_run, v_run = record["settled_frequency_hz"], record["settled_vtune_v"]
     vlock = v_run + (target - f_run) / fit.slope(parameters.volts, parameters.tune[band], v_run)
     print(f"search_band_after_shift = {plant.search(parameters, FREF)}")
