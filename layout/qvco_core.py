@@ -1222,7 +1222,13 @@ def dac_group(core):
 TANK_OFFSET = 6.0      # half the gap between the tanks' inner edges
 COUPLING = {"XRl1": -5.0, "XRl2": -2.5, "XRl3": 2.5, "XRl4": 5.0}
 # the DAC outputs' lines are wide for the cells' headroom at the end codes
-BUS_WIDTH = {"vdd": 2.0, "vss": 2.0, "sci": 4.0, "scq": 4.0}
+# vtune carries the varactor channels' second-harmonic current, so its line is widened
+# and fed from the centre line (CENTRE_FED), where both tanks' varactors see the same
+# wiring to the loop filter. Fed from the left end at 0.6 um, the I tank's varactors were
+# 50 ohm from the port and the Q tank's 84 ohm, and core_symmetry on the resistance
+# extraction read -1.045 deg at slow (failure notes, 9.18).
+BUS_WIDTH = {"vdd": 2.0, "vss": 2.0, "sci": 4.0, "scq": 4.0, "vtune": 2.0}
+CENTRE_FED = ("vtune",)
 BUS_GAP = 0.6
 GROUP_GAP = 6.0
 
@@ -1479,13 +1485,19 @@ def main():
                   bus_y["vss"] + 1.0, METAL4, METAL5, shared_current["vss"])
     box(top, METAL5, -STEM / 2, bus_y["vss"] - 1.0, STEM / 2, y1)
 
-    # every other port on its bus, at the left end
+    # every other port on its bus, at the left end, or at the centre line where both tanks
+    # must see the same path to it
     for net in ports:
         if net in ring or net in ("vdd", "vss"):
             continue
         if net not in bus_y:
             raise SystemExit(f"error: the port {net} reaches no line of the top cell")
-        label(top, net, extent[net][0] + 0.5, bus_y[net])
+        if net in CENTRE_FED:
+            if not extent[net][0] < 0.0 < extent[net][1]:
+                raise SystemExit(f"error: the line of {net} does not cross the centre line")
+            label(top, net, 0.0, bus_y[net])
+        else:
+            label(top, net, extent[net][0] + 0.5, bus_y[net])
 
     for placed in [tank_i] + shared_groups:
         placed.group.columns.draw(placed.group.cell, placed.group.name)
