@@ -937,9 +937,10 @@ run or test that covers it.
      - Each tank's tap is computed from its own drawn path with the device
        currents at trim codes 0, 16 and 31 (0.004 mV apart at most), and
        make resistance reads core_symmetry on the resistance extraction.
-     - make resistance at tt, slow and fast: core_symmetry reads -0.768,
-       -1.045 and -0.534 deg, past 1.0 deg at slow; it stands in the pending
-       list as core_symmetry_resistance, cause not found.
+     - make resistance at tt, slow and fast: core_symmetry read -0.768,
+       -1.045 and -0.534 deg, past 1.0 deg at slow. vtune's line, fed from its
+       left end, was the cause (failure note 9.18); fed from the centre line
+       and widened it reads +0.034, -0.030 and +0.051 deg.
    * - Z16
      - One coupling finger in twelve gave 0.26 to 0.30 deg before trim and
        the branch moved the source node's impedance by 5 to 11 %, so no

@@ -2110,3 +2110,33 @@ up to 1 %. The tune bench at slow on the merged extraction of this drawing
 edge at 2.69468 GHz against at least 2.67, a smallest overlap of 11.96 MHz
 against at least 10, a held-band drift of 3.235 MHz and no operating-area
 warning. The range rows at tt and fast were not run again here.
+
+9.18 I/Q error from vtune's line on the resistance extraction
+-------------------------------------------------------------
+
+The error of note 9.17 on the resistance extraction came from vtune's wiring.
+Seven copies of that drawing's resistance netlist, each with the resistors of
+every net outside one group set to 0.01 ohm, were run once in the core bench
+at slow (its band 7 or 6, code 16). With the resistance of the tank nets alone
+kept (p, n, their coupling gates and every net inside the tanks) the error read
+-0.085 deg, the supplies alone +0.015, the coupling tails and the DAC alone
+-0.048, the varactor taps alone -0.029 and the bank's controls alone -0.039
+deg; every net except the tank nets gave -0.956 deg, and vtune alone -0.990
+deg, against -1.045 deg with all of it. vtune's line was the thinnest bus
+(0.6 um Metal4) and was fed at its left end like every other port, so the I
+tank's varactor channels lay 50 ohm from the port and the Q tank's 84 ohm.
+Those channels carry the tanks' second-harmonic current, and the two tanks saw
+different impedances to the loop filter at that frequency, which made them
+unequal. The wiring at the gates and tank nodes was alike in both tanks within
+0.4 ohm (port to the coupling resistors 43.08 and 42.81 ohm, coupling
+resistors to their gates 71.9 and 72.3 ohm).
+
+vtune's line is now 2 um wide and its port sits on the centre line, so both
+tanks' varactors reach it over mirror-image paths. The merged extraction gains
+14 fF (7873.7 against 7860 fF) and the start record keeps its bands and lock
+vtunes. make resistance on this drawing reads core_symmetry on the resistance
+netlist +0.034, -0.030 and +0.051 deg at tt, slow and fast (bands 5, 7 and 3),
+against -0.768, -1.045 and -0.534 deg before, and core_symmetry_resistance is
+off the pending list. In CI's run of commit de77a4b, on this drawing,
+core_symmetry on the merged capacitance-only netlist and every integer row were
+met.

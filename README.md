@@ -30,10 +30,13 @@ from signoff's values by `ampquadlo/runs/datasheet.py` (`make datasheet`).
 
 ### 1.1 Rows
 
-CI's run of commit f00175b, on the core drawn again for its budgets, was red: the loop bench at tt
-stopped in its phase runs (failure note 3.24, fixed in commit 54977d2 and run again at tt alone) and
-model_agreement read 22.68 % at fast (failure note 3.25). Every other row was met, and the datasheet's
-tables hold that run (the loop rows as not run). The table below is the former drawing's, from CI's
+CI's run of commit de77a4b (`.ci/run` on a clean clone, 2026-12-24) was green: SIGNOFF OPEN for both
+configurations on the pending rows alone. model_agreement read 7.00, 5.52 and 7.94 % at tt, slow and
+fast (failure notes 3.25 and 3.26: the model had read vtune after a leading divider's pulse), lock was
+met at every corner, range_high 2.69468 GHz and band_overlap 11.962 MHz at slow, iq_error at most
+0.533°, skew_residual at most 0.426°, phase_margin at least 56.58°, lock_time at most 19.43 µs, spur at
+most −72.95 dBc, jitter 0.495 ps and power 23.57 mW. The datasheet's tables hold that run. The table
+below is the former drawing's, from CI's
 `make signoff` (`.ci/run` on a clean clone of commit 33b0d03, 2026-12-23):
 SIGNOFF OPEN for the PLL's configuration and for the drawn core's, because the later work's rows print no
 figure yet and start_drift is not met, all of them on the pending list (1.10). Every other row is met.
@@ -269,10 +272,11 @@ path at trim codes 0, 16 and 31. On the drawing of this commit, at tt and slow i
 The tails' deficit fell from 9 % to 1.1 to 1.4 % and the swing rose by 8 to 17 %, but the swing is still
 7 to 19 % under the capacitance-only figure (worst 0.81 at slow in band 0 at the window's low edge), so
 resistance_swing stays in `signoff/pending` after four attempts. The wiring also moves the I/Q error at
-code 16 by up to −1.05°: core_symmetry on the resistance extraction reads −0.768, −1.045 and −0.534° at
-tt, slow and fast (past its 1.0° at slow, within the trim's reach), against at most +0.112° on the
-capacitance-only extraction that CI judges. Its cause was not found, and it stands in the pending list
-as core_symmetry_resistance. The trim's reach at codes 0 and 31 on the resistance extraction was not run.
+code 16 by up to −1.05°: core_symmetry on the resistance extraction read −0.768, −1.045 and −0.534° at
+tt, slow and fast (past its 1.0° at slow). vtune's line, fed from its left end, was the cause (failure
+note 9.18); with vtune's line 2 µm wide and fed from the centre line (commit de77a4b) make resistance
+reads +0.034, −0.030 and +0.051°. The table above is of the former drawing; the held runs of make
+resistance on the present one had not all finished when this was written. The trim's reach at codes 0 and 31 on the resistance extraction was not run.
 
 ### 1.6 The closed loop on transistors
 
@@ -436,8 +440,11 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
-CI's run of commit f00175b on a clean clone with an empty HOME took about 80 minutes and was red, past
-the 60 minutes aimed at. For its last 30 minutes a loop bench at tt of the next commit ran beside it on
+CI's run of commit de77a4b on a clean clone with an empty HOME took 84 minutes and was green, past the
+60 minutes aimed at (spec 4099 s, faults 931 s); make resistance ran beside it on the same 8 cores for
+the whole run. Since commit 58c5af2 the model and loop benches of one run share each corner's fit, which
+the loop bench had repeated (about 1000 s of CPU a corner). CI's run of commit f00175b took about 80
+minutes and was red. For its last 30 minutes a loop bench at tt of the next commit ran beside it on
 the same 8 cores. signoff starts the benches in the order of the rows, so the loop benches started
 36.6 minutes in, after the iq, skew, tune, model, pump and power runs, and ended 21.5 minutes later;
 the faults' runs then took 1142 s. Three changes shorten the loop bench itself: its whole run lasts 44
