@@ -2124,12 +2124,14 @@ kept (p, n, their coupling gates and every net inside the tanks) the error read
 deg; every net except the tank nets gave -0.956 deg, and vtune alone -0.990
 deg, against -1.045 deg with all of it. vtune's line was the thinnest bus
 (0.6 um Metal4) and was fed at its left end like every other port, so the I
-tank's varactor channels lay 50 ohm from the port and the Q tank's 84 ohm.
-Those channels carry the tanks' second-harmonic current, and the two tanks saw
-different impedances to the loop filter at that frequency, which made them
-unequal. The wiring at the gates and tank nodes was alike in both tanks within
-0.4 ohm (port to the coupling resistors 43.08 and 42.81 ohm, coupling
-resistors to their gates 71.9 and 72.3 ohm).
+tank's varactor channels lay 50 ohm from the port and the Q tank's 84 ohm
+(effective resistances solved from the resistance netlist's resistors). How
+that difference makes the tanks unequal (through the channels' current at the
+second harmonic, say) was not measured. The same solve gives the wiring at the
+gates and tank nodes alike in both tanks within 0.4 ohm (port to the coupling
+resistors 43.08 and 42.81 ohm, coupling resistors to their gates 71.9 and
+72.3 ohm). vtune's line still runs on to the block's left edge, as every
+port's does, now an unloaded stub past the I tank.
 
 vtune's line is now 2 um wide and its port sits on the centre line, so both
 tanks' varactors reach it over mirror-image paths. The merged extraction gains

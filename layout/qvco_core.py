@@ -1222,11 +1222,12 @@ def dac_group(core):
 TANK_OFFSET = 6.0      # half the gap between the tanks' inner edges
 COUPLING = {"XRl1": -5.0, "XRl2": -2.5, "XRl3": 2.5, "XRl4": 5.0}
 # the DAC outputs' lines are wide for the cells' headroom at the end codes
-# vtune carries the varactor channels' second-harmonic current, so its line is widened
-# and fed from the centre line (CENTRE_FED), where both tanks' varactors see the same
-# wiring to the loop filter. Fed from the left end at 0.6 um, the I tank's varactors were
-# 50 ohm from the port and the Q tank's 84 ohm, and core_symmetry on the resistance
-# extraction read -1.045 deg at slow (failure notes, 9.18).
+# vtune's line is widened and fed from the centre line (CENTRE_FED), where both tanks'
+# varactors see the same wiring to the loop filter. Fed from the left end at 0.6 um, the
+# I tank's varactors were 50 ohm from the port and the Q tank's 84 ohm, and with that
+# wiring alone core_symmetry on the resistance extraction read -0.99 deg at slow (failure
+# notes, 9.18). Like every port's, its line still runs on to the left edge, an unloaded
+# stub past the I tank.
 BUS_WIDTH = {"vdd": 2.0, "vss": 2.0, "sci": 4.0, "scq": 4.0, "vtune": 2.0}
 CENTRE_FED = ("vtune",)
 BUS_GAP = 0.6
