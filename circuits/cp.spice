@@ -90,15 +90,12 @@ XSur  xr    vss    xp   vdd  sg13_lv_pmos  w=0.7u  l=0.13u  ng=1
 XSdr  xr    vdd    xn   vss  sg13_lv_nmos  w=0.4u  l=0.13u  ng=1
 XNr   xn    nbias  vss  vss  sg13_lv_nmos  w=10u  l=3u  ng=1
 
-* The pump bench breaks the servo's loop at this source to read its loop gain.
-Vservo xr    xrg   0
-
 * rail-to-rail transconductor with both pairs summed into one output
 XA2tn  a2tn  nb    vss  vss  sg13_lv_nmos  w=4u  l=1u  ng=2
 XA2tp  a2tp  pb    vdd  vdd  sg13_lv_pmos  w=8u  l=1u  ng=2
-XA2n1  a21   xrg   a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+XA2n1  a21   xr    a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 XA2n2  a22   out   a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
-XA2p1  b21   xrg   a2tp vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=1
+XA2p1  b21   xr    a2tp vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=1
 XA2p2  b22   out   a2tp vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=1
 XA2d1  a21   a21   vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1
 XA2d2  a22   a22   vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1

@@ -972,3 +972,22 @@ run or test that covers it.
      - moderate
      - Not built yet: a tracking mode is later work.
      - Nothing yet.
+
+
+14. Findings on the delivered netlists
+======================================
+
+.. list-table:: Table 14.1  Finding N1
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - N1
+     - The pump's netlist held Vservo, a zero-volt source for the servo bench.
+     - minor
+     - Gates on xr; the servo deck breaks its own copy (failure notes, 6.16).
+     - tests/test_circuit_elements.py; pump bench at tt.

@@ -1447,6 +1447,30 @@ not scale with the current, so the step moved the bandwidth by less than the
 unit. The figures at every corner after the change are in the project
 description's rows (section 1.1).
 
+6.16 An ideal source in the pump's netlist
+------------------------------------------
+
+The pump bench read the DN servo's loop gain through Middlebrook's two injections
+at a zero-volt source, Vservo, that sat in the pump's own netlist between the
+replica node xr and the gates of the servo amplifier's replica-side pair. The
+pump as delivered therefore held an ideal source, which the specification's
+verification section rules out in and between the analog blocks. It was a wire,
+so it moved no figure, and no test looked for ideal elements in the circuits.
+
+Those two gates now sit on xr. The servo deck takes the pump from the netlist
+that signoff hands the bench, writes its own copy of it (cp_servo_break) with
+the two gates moved to xrg and a zero-volt source from xr to xrg, and fails
+unless exactly one NMOS and one PMOS of the amplifier sat on xr and xrg was not
+already a node. tests/test_circuit_elements.py reads every file of circuits/ and
+fails on an independent, controlled or behavioural source, a switch, a line or a
+code-model element; it failed on Vservo at commit d5aa81b, before the change.
+
+The pump bench at tt (signoff sim, four mismatch samples) printed the same servo
+figures before and after, sample by sample: worst margin 70.64, 70.80, 70.52 and
+70.74 deg at 0.90 V, crossover 5.96 to 6.50 MHz. pump_mismatch (1.513 to 4.023 %)
+and spur (-81.15 to -76.47 dBc) were unchanged too; of the other figures only
+the charge of sample 1's last cycle moved, from 0.7537 to 0.7538 fC.
+
 7. Benches
 ==========
 

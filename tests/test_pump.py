@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ampquadlo.measurement import pump
-from ampquadlo.runs import bench
+from ampquadlo.runs import bench, spice
 
 F_REF = 81.25e6
 T_REF = 1 / F_REF
@@ -374,6 +374,74 @@ def test_worst_margin_rejects_empty_and_nan():
         pump.worst_margin([])
     with pytest.raises(ValueError, match="NaN"):
         pump.worst_margin([60.0, np.nan])
+
+
+# ------------------------------------------------------------------------------
+# servo_break
+# ------------------------------------------------------------------------------
+
+# a pump cut down to the servo: the replica, the amplifier's two pairs and Cc on xr
+PUMP = """* cut-down pump
+.subckt other a b
+XA2n1 a xr b b sg13_lv_nmos w=1u l=1u
+.ends other
+.subckt cp vdd vss out
+XSur  xr    vss    xp   vdd  sg13_lv_pmos  w=0.7u  l=0.13u  ng=1
+XA2n1  a21   xr    a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+XA2n2  a22   out   a2tn vss  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+XA2p1  b21   xr    a2tp vdd  sg13_lv_pmos
++ w=8u  l=0.5u  ng=1
+XA2p2  b22   out   a2tp vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=1
+XA2d1  xr    a21   vdd  vdd  sg13_lv_pmos  w=4u  l=0.5u  ng=1
+XCc   xr     nz    cap_cmim  w=50u  l=50u
+.ends cp
+"""
+
+
+def instances(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines()
+            if line and not line.startswith(".")}
+
+
+def test_break_moves_only_the_amplifiers_replica_side_gates():
+    broken = pump.servo_break(PUMP)
+    lines = broken.splitlines()
+    assert lines[0] == ".subckt cp_servo_break vdd vss out"
+    assert lines[-1] == ".ends cp_servo_break"
+    found = instances(broken)
+    assert found["xa2n1"][:4] == ["a21", "xrg", "a2tn", "vss"]
+    assert found["xa2p1"][:5] == ["b21", "xrg", "a2tp", "vdd", "sg13_lv_pmos"]
+    # the other side's gates, the replica's drain, a drain on xr and Cc stay on xr
+    assert found["xa2n2"][1] == "out" and found["xa2p2"][1] == "out"
+    assert found["xsur"][0] == "xr" and found["xa2d1"][:2] == ["xr", "a21"]
+    assert found["xcc"][0] == "xr"
+    assert found["vservo"] == ["xr", "xrg", "0"]
+    assert sum(words.count("xrg") for words in found.values()) == 3
+
+
+def test_break_of_the_product_pump():
+    text = (spice.ROOT / "circuits" / "cp.spice").read_text()
+    found = instances(pump.servo_break(text))
+    assert sorted(name for name, words in found.items() if "xrg" in words) == \
+        ["vservo", "xa2n1", "xa2p1"]
+    assert len(found) == len(spice.subcircuit(text, "cp")[1]) + 1
+
+
+@pytest.mark.parametrize("text, message", [
+    (PUMP.replace(".subckt cp ", ".subckt pump "), "no subcircuit cp"),
+    (PUMP.replace("XA2p1  b21   xr", "XA2p1  b21   out"), "1 devices on xr"),
+    (PUMP.replace("XA2n2  a22   out", "XA2n2  a22   xr"), "3 devices on xr"),
+    (PUMP.replace("XA2n1  a21   xr ", "XA2n1  a21   xr    a2tn vss sg13_lv_pmos w=1u\n"
+                  "XA2n9 a29 xr "), "not one NMOS and one PMOS"),
+    (PUMP.replace("XCc   xr     nz", "Vservo xr xrg 0\nXCc   xr     nz"), "already has"),
+    (PUMP.replace(".ends cp", ".subckt inner a\nR1 a 0 1k\n.ends inner\n.ends cp"),
+     "holds another subcircuit"),
+    (PUMP.replace(".subckt cp vdd vss out", ".subckt cp vdd vss out params: k=1"),
+     "takes parameters"),
+])
+def test_break_rejects_a_pump_it_cannot_break(text, message):
+    with pytest.raises(ValueError, match=message):
+        pump.servo_break(text)
 
 
 # ------------------------------------------------------------------------------

@@ -35,10 +35,16 @@ STEP_MAX = 20e-12
 # past the last reference edge, long enough for the window's sample at the slow corner
 END_MARGIN = 2.5e-9
 
-# DN servo's loop gain
+# DN servo's loop gain. The deck breaks the loop in its own copy of the pump, renamed
+# SERVO_PUMP: the gates of the servo amplifier's replica-side pair (its XA2 devices on
+# the replica node xr) move to SERVO_BREAK, and a zero-volt source Vservo joins the two.
 SERVO_START = 1e3
 SERVO_STOP = 3e9
 SERVO_PER_DECADE = 40
+SERVO_PUMP = "cp_servo_break"
+SERVO_AMPLIFIER = "xa2"
+SERVO_NODE = "xr"
+SERVO_BREAK = "xrg"
 
 # Held currents. vtune steps by 20 mV as the run starts, so that the servo settles from
 # a disturbance and not from the operating point, which an unstable servo also has.
@@ -202,11 +208,41 @@ def held_currents(env, vtune_values, code=ICP_CODE, folder=None):
 # DN servo
 # ------------------------------------------------------------------------------
 
+def servo_break(text, cell="cp"):
+    """The pump's subcircuit from a netlist's text, renamed SERVO_PUMP, with the gates of
+    the servo amplifier's replica-side pair moved from xr to xrg and a zero-volt source
+    Vservo from xr to xrg. The pair must be one NMOS and one PMOS of the kit, and xrg a
+    node the pump does not already have."""
+    found = spice.subcircuit(text, cell)
+    if found is None:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
+    ports, lines = found
+    if any(word.endswith(":") for word in ports):
+        raise ValueError(f"subcircuit {cell} takes parameters, which the break does not copy")
+    body, moved = [], []
+    for line in lines:
+        words = line.split()
+        if words[0] in (".subckt", ".ends"):
+            raise ValueError(f"subcircuit {cell} holds another subcircuit")
+        if SERVO_BREAK in words[1:]:
+            raise ValueError(f"subcircuit {cell} already has a node {SERVO_BREAK}")
+        if words[0].startswith(SERVO_AMPLIFIER) and len(words) > 5 and words[2] == SERVO_NODE:
+            words[2] = SERVO_BREAK
+            moved.append(words[5])
+        body.append(" ".join(words))
+    if sorted(moved) != ["sg13_lv_nmos", "sg13_lv_pmos"]:
+        raise ValueError(f"subcircuit {cell}'s servo amplifier has {len(moved)} devices on "
+                         f"{SERVO_NODE} ({', '.join(moved) or 'none'}), not one NMOS and one "
+                         "PMOS")
+    return "\n".join([f".subckt {SERVO_PUMP} {' '.join(ports)}", *body,
+                      f"vservo {SERVO_NODE} {SERVO_BREAK} 0", f".ends {SERVO_PUMP}", ""])
+
+
 def servo_deck(env, vtune_values, code=ICP_CODE):
-    """ac deck of the servo's loop, broken at the zero-volt source Vservo inside the pump
-    between the replica node xr and the amplifier's inputs, with both switch pairs on
-    the dummy. Each vtune gets a voltage injection in Vservo and a current injection
-    into the amplifier's side."""
+    """ac deck of the servo's loop, broken at the zero-volt source Vservo between the
+    replica node xr and the amplifier's inputs in the deck's own copy of the pump (see
+    servo_break), with both switch pairs on the dummy. Each vtune gets a voltage
+    injection in Vservo and a current injection into the amplifier's side."""
     steps = []
     sweep = f"ac dec {SERVO_PER_DECADE} {SERVO_START:.4g} {SERVO_STOP:.4g}"
     for index, vtune in enumerate(vtune_values):
@@ -214,8 +250,8 @@ def servo_deck(env, vtune_values, code=ICP_CODE):
                   "alter @v.xcp.vservo[acmag] = 1",
                   "alter @Iservo[acmag] = 0",
                   sweep,
-                  "let driver = v(xcp.xr)",
-                  "let load = v(xcp.xrg)",
+                  f"let driver = v(xcp.{SERVO_NODE})",
+                  f"let load = v(xcp.{SERVO_BREAK})",
                   f"write servo_v_{index}.raw driver load",
                   "alter @v.xcp.vservo[acmag] = 0",
                   "alter @Iservo[acmag] = 1",
@@ -224,13 +260,14 @@ def servo_deck(env, vtune_values, code=ICP_CODE):
                   f"write servo_i_{index}.raw through",
                   "destroy all"]
     icp0, icp1 = (bench.level(bit) for bit in code)
-    return bench.head(env, "charge pump DN servo loop gain") + f"""
+    broken = servo_break(env.netlist.read_text())
+    return bench.head(env, "charge pump DN servo loop gain") + broken + f"""
 Vdd      vdd    0  {{vdd}}
 Vtune    vtune  0  0.575
 
 * pump first, as in every deck of the pump bench
-Xcp      vdd 0 0 vdd 0 vdd vtune vdd {icp0} {icp1}  cp
-Iservo   0  xcp.xrg  dc 0  ac 0
+Xcp      vdd 0 0 vdd 0 vdd vtune vdd {icp0} {icp1}  {SERVO_PUMP}
+Iservo   0  xcp.{SERVO_BREAK}  dc 0  ac 0
 
 .control
 {chr(10).join(steps)}

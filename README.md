@@ -516,4 +516,4 @@ measured, because those modes print record figures and no row figure.
 | layout/ | the gdstk script of the drawn QVCO core and the KLayout script that makes its device cells from the kit's PCells |
 | signoff/ | the configurations of the PLL (models) and of the drawn core (analog), the locked limits and the pending list |
 | doc/ | datasheet and its generated tables, control logic, model, crossings, design review table, failure notes, plots |
-| tests/ | unit tests of the measurement code, the logic's cocotb cases and reset test (`tests/logic/`), its listed misses (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| tests/ | unit tests of the measurement code, the check that no file of `circuits/` holds an ideal, controlled or code-model element, the logic's cocotb cases and reset test (`tests/logic/`), its listed misses (`tests/cases/`) and the planted faults (`tests/faults/`) |
