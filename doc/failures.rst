@@ -1695,6 +1695,28 @@ stepping and gave 31.4406 mW, as did the deck with the new units and
 gminsteps and srcsteps of 40, or gmin of 1e-10, did not help. The power deck
 now sets rshunt.
 
+7.12 Model bench at tt past its time-out on a slower machine
+------------------------------------------------------------
+
+CI's run of commit 300c146, with nothing beside it, took 128 minutes and was red:
+the model bench at tt had not finished after its 30 minutes, so jitter,
+bandwidth, phase_margin, lock_time and bandwidth_room had no figure at tt, and
+the fault filter_resistor_short, which must fail phase_margin, could not be
+judged because phase_margin failed without it too. At tt the model bench runs
+the jitter's ISF and noise runs after the fit; its fit ended 23.4 minutes in,
+and those runs were still going when it was stopped. The machine was slower than
+in earlier runs: the iq, skew, tune and core benches, whose work had not changed,
+took 1.7 to 1.9 times the CPU of CI's run of commit f00175b (iq 805 to 855 s a
+run against 416 to 464). The skew, tune and pump benches took up to 27, 24 and
+18 minutes of their 30, 30 and 20.
+
+The model, skew, tune and pump benches' time-outs are now 60, 60, 60 and 40
+minutes. With nothing beside it, the model bench at tt on the same machine
+(signoff sim, commit 300c146 with the new time-outs) took 15.2 minutes and 2330 s
+of CPU, and printed jitter 0.495 ps, bandwidth 1.6219 MHz, phase margin 58.893 deg
+and lock time 19.35 us. No run was shortened, so on such a machine the whole CI
+run stays past its 120 minutes.
+
 9. Layout of the QVCO core
 ==========================
 

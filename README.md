@@ -440,6 +440,17 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
+CI's run of commit 300c146 on a clean clone with an empty HOME, with nothing beside it, took 128
+minutes and was red (spec 6002 s, faults 1598 s): the model bench at tt passed its time-out of 30
+minutes, so five rows had no figure at tt and the fault filter_resistor_short could not be judged
+(failure note 7.12). On that machine the iq, skew, tune and core benches, whose work had not changed,
+took about 1.8 times the CPU of CI's run of commit f00175b, and the loop benches started 65 minutes
+in, after the iq and skew runs at slow and fast, and took 36. The model, skew, tune and pump benches'
+time-outs are now 60, 60, 60 and 40 minutes; no run was shortened, and on such a machine the whole run
+stays past CI's 120 minutes (its 38,911 s of bench CPU are 81 minutes on 8 cores perfectly packed,
+before the faults' runs). On a machine of 2 cores they take 5.4 hours, past the 14,400 core-seconds
+that CI's 120 minutes hold there. The CPU of each bench in that run is given below.
+
 CI's run of commit de77a4b on a clean clone with an empty HOME took 84 minutes and was green, past the
 60 minutes aimed at (spec 4099 s, faults 931 s); make resistance ran beside it on the same 8 cores for
 the whole run. Since commit 58c5af2 the model and loop benches of one run share each corner's fit, which
@@ -454,25 +465,22 @@ ngspice run except the loop bench's timing, phase and whole runs starts at a low
 so that the whole run, CI's longest single transient, keeps a core. At slow and fast the loop bench
 took 3152 and 3185 s of CPU against 2999 and 2970 s before, its whole run 1043 and 1075 s. The iq
 and skew benches grew by 51 and 47 % with the settled readings after trim (40 points a cycle, the
-final code held three cycles, TrimSettle 4), and those runs now start the loop benches later. The
-CPU of each bench in that run is given below (the loop bench at tt stopped in its phase runs, failure
-note 3.24, and printed no CPU). On a machine of 2 cores the 24,378 s of bench CPU and the faults' runs
-take more than 3.7 hours, past the 14,400 core-seconds that CI's 120 minutes hold there, and no run
-has been shortened for it.
+final code held three cycles, TrimSettle 4), and those runs now start the loop benches later. In
+that run the loop bench at tt stopped in its phase runs (failure note 3.24) and printed no CPU.
 
-| bench | runs | CPU of a run, commit f00175b (s) | all runs, commit f00175b (s) | all runs, commit 33b0d03 (s) | all runs, commit 5fdf231 (s) |
+| bench | runs | CPU of a run, commit 300c146 (s) | all runs, commit 300c146 (s) | all runs, commit f00175b (s) | all runs, commit 33b0d03 (s) |
 |---|---|---|---|---|---|
-| iq | 12 | 416–464 | 5271 | 3483 | 4139 |
-| loop | 3 | 3152 at slow, 3185 at fast (whole run 1043, 1075), tt stopped | 6337 (tt not printed) | 8994 | 6243 |
-| model | 3 | 1297–1722 | 4340 | 3626 | 2564 |
-| skew | 3 | 832–972 | 2773 | 1887 | 2185 |
-| tune | 3 | 1058–1248 | 3498 | 3108 | 2596 |
-| pump | 12 | 81–303 | 1848 | 1439 | 901 |
-| flow | 1 | 286 | 286 | 313 | 292 |
-| logic | 1 | 27 | 27 | 24 | 21 |
+| iq | 12 | 805–855 | 9832 | 5271 | 3483 |
+| loop | 3 | 3253–3314 | 9871 | 6337 (tt not printed) | 8994 |
+| model | 3 | 2098 at slow, 2080 at fast, tt stopped by its time-out | 4178 (tt not printed) | 4340 | 3626 |
+| skew | 3 | 1614–1655 | 4885 | 2773 | 1887 |
+| tune | 3 | 1868–2225 | 6219 | 3498 | 3108 |
+| pump | 12 | 119–491 | 2858 | 1848 | 1439 |
+| flow | 1 | 606 | 606 | 286 | 313 |
+| logic | 1 | 37 | 37 | 27 | 24 |
 | power | 1 | not printed (a plain deck) | | | |
-| core (drawn core's configuration) | 3 | 75–81 | 232 | 206 | 234 |
-| all | | | 24,610 | 23,080 | 19,175 |
+| core (drawn core's configuration) | 3 | 136–146 | 426 | 232 | 206 |
+| all | | | 38,911 | 24,610 | 23,080 |
 
 Longer runs and generated files are make targets:
 
