@@ -118,7 +118,7 @@ def test_every_ideal_element_of_a_known_netlist_is_named_and_the_rest_pass():
     assert found[1][2] == "voltage-controlled voltage source"
 
 
-def test_a_source_in_a_continuation_or_a_nested_subcircuit_is_found_and_a_comment_is_not():
+def test_a_source_in_a_nested_subcircuit_is_found_and_a_comment_or_continuation_is_not_an_element():
     text = """.subckt top a b
 * Vnot a b 0  in a comment
 X1 a b

@@ -380,7 +380,8 @@ def test_worst_margin_rejects_empty_and_nan():
 # servo_break
 # ------------------------------------------------------------------------------
 
-# a pump cut down to the servo: the replica, the amplifier's two pairs and Cc on xr
+# a pump cut down to the servo: the replica, the amplifier's two pairs and Cc on xr,
+# after another subcircuit with an XA2 device on xr that the break must leave alone
 PUMP = """* cut-down pump
 .subckt other a b
 XA2n1 a xr b b sg13_lv_nmos w=1u l=1u
