@@ -37,11 +37,15 @@ GAIN_POINTS = 3
 # to spare. On the extracted core at fast the transistors still moved 2.02 ps a cycle
 # where the model's lock at 2 ps had been judged (failure note 3.15).
 JUDGE_DRIFT = 1.5e-12
-# The whole run's length by count. In CI's run of commit 33b0d03 (46 to 50 cycles) the
-# largest offset differences fell in cycles 15 to 20 and the largest vtune differences in
-# 19 to 27, and the shares over its first 44 cycles were those of the whole run within
-# 0.02 points at every corner.
-RUN_CYCLES = 44
+# The whole run's length by count. In CI's run of commit 300c146 (44 cycles) the largest
+# offset differences fell in cycles 13 to 19 and the largest vtune differences in cycles
+# 4 to 22, the far side's largest offset in cycle 20 or 21, and the shares over the first
+# 32 cycles read 6.06, 5.52 and 8.27 % at tt, slow and fast against 5.90, 5.51 and 7.94
+# over all 44: a shorter run shrinks the excursion that the vtune share is taken of, so
+# it reads no lower (failure note 7.13).
+RUN_CYCLES = 32
+# The held run for the start drift keeps the span that the row has been judged over.
+DRIFT_CYCLES = 44
 # the fit's lock vtune against the start record's
 RECORD_TOLERANCE = 1e-3
 
@@ -301,7 +305,7 @@ def loop(env, full, shift=0.0):
         fitting = pool.submit(lock_point, env)
         state = transistor.preset(env, band, begin, PHASE_ERROR,
                                   shift=shift / (bench.NDIV * FREF), nodes=nodes)
-        span = transistor.closed_span(state, PHASE_ERROR, cycles)
+        span = transistor.closed_span(state, PHASE_ERROR, max(cycles, DRIFT_CYCLES))
         closed = pool.submit(whole, env, band, state, cycles, nodes)
         drift = pool.submit(characterise.start_drift, env, band, vrecord,
                             startstate.ic_text(recorded, joined), span)

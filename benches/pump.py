@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import os
 import resource
 
@@ -71,8 +72,9 @@ def qvco_gain(env):
     secant between two vtune values around the operating point."""
     band, tried = bench.band_guess(), {}
     for _ in range(4):
-        low = qvco_run(env, band, VTUNE - KVCO_SPAN)
-        high = qvco_run(env, band, VTUNE + KVCO_SPAN)
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            low, high = pool.map(lambda v: qvco_run(env, band, v),
+                                 (VTUNE - KVCO_SPAN, VTUNE + KVCO_SPAN))
         slope = (high[0] - low[0]) / (high[1] - low[1])
         if slope <= 0:
             raise spice.SimulationError(f"band {band} does not tune up with vtune")
@@ -130,16 +132,21 @@ def main():
     if options.case is not None:
         return case(env, options.case)
 
-    # pump currents with the switches held on, and the servo's loop gain
-    iup, idn, swing = pump.held_currents(env, MISMATCH_POINTS)
-    margins = pump.servo_margins(env, SERVO_POINTS)
+    # Pump currents with the switches held on, the servo's loop gain and the QVCO's gain
+    # in the band that holds the target, side by side, since none waits for another.
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        held = pool.submit(pump.held_currents, env, MISMATCH_POINTS)
+        servo = pool.submit(pump.servo_margins, env, SERVO_POINTS)
+        gain = pool.submit(qvco_gain, env)
+        iup, idn, swing = held.result()
+        margins = servo.result()
+        band, f_mid, kvco = gain.result()
     mismatch, worst = pump.mismatch_pct(iup, idn)
     weakest = pump.worst_margin([margin for _, margin in margins])
     operating = MISMATCH_POINTS.index(VTUNE)
     icp = (iup[operating] + idn[operating]) / 2
 
-    # QVCO gain and load in the band that holds the target
-    band, f_mid, kvco = qvco_gain(env)
+    # the QVCO's load on vtune in that band
     cvar, leak = varactor_load(env, band)
 
     # ripple and timing at zero net charge, and the tones of a long run there

@@ -831,7 +831,7 @@ covers it.
        excursion.
      - serious
      - The whole run starts 15 mV above the in-loop lock vtune with the phase
-       step kept, runs 44 reference cycles past the far side's largest
+       step kept, runs 32 reference cycles, past the far side's largest
        offset (formerly as many as 30 minutes of CPU held), and the row takes the worse of the vtune share
        and the edge offset share. The edge table's sweep reaches -480 ps at
        the sources. Lock is judged on the settling run where the whole run

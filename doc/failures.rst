@@ -1717,6 +1717,57 @@ of CPU, and printed jitter 0.495 ps, bandwidth 1.6219 MHz, phase margin 58.893 d
 and lock time 19.35 us. No run was shortened, so on such a machine the whole CI
 run stays past its 120 minutes.
 
+7.13 CI past its 120 minutes on a slower machine
+------------------------------------------------
+
+CI's run of commit 579dc14 did not finish within its 120 minutes, on a machine
+as slow as the one of failure note 7.12, where CI's run of commit 300c146 had
+taken 128. In that run signoff started the loop benches 64 minutes in, after the
+34 runs of the tune, iq, skew, model, pump and power benches that come before
+them in the order of the rows (30,300 s of their CPU, 63 minutes of the eight
+cores), and each loop bench then took 36 minutes, 31 of them in its whole
+transistor run, while five cores stood idle. The faults then took 27 minutes:
+signoff gives each of the three faults two of the eight cores, so the model
+bench's slow and fast runs of filter_resistor_short ran one after the other,
+and the pump bench ran its parts one after another in each of its twelve runs.
+
+Four changes shorten it, and none moves a row's figure beyond the solver's
+rounding:
+
+- Every run's matrix is solved by KLU ([spice] options of the configuration,
+  which signoff's header and the project's own corner header both carry). On
+  scratch copies of CI's decks at tt, a tuning run took 14.5 s of CPU against
+  21.1, a held QVCO run 47.6 against 63.2 and the loop's timing run 41.7
+  against 58.5, each alone; the held drift run took 695 s and the whole loop
+  run 1566 s, against 892 and 1843 s in CI's run of commit 300c146. Each took
+  the same points; the frequencies agreed within 0.01 Hz, the whole run's vtune
+  within 0.03 uV and every node it saves within 50 uV. The noise runs took up to
+  15 % less, and the PFD and pump decks and the co-simulated trims (which held
+  KLU already) the same. With
+  KLU ngspice cannot force by .ic a node that only the kit's resistors touch
+  (the bias's cm_low, between two rppd), since their compiled model leaves it
+  no diagonal element; such nodes are left to the operating point, which sets
+  cm_low from vcm through its two equal resistors at the recorded value.
+- The whole loop run lasts 32 reference cycles instead of 44. In CI's run of
+  commit 300c146 the largest offset differences fell in cycles 13 to 19, the
+  largest vtune differences in cycles 4 to 22 and the far side's largest offset
+  in cycle 20 or 21; over the first 32 cycles the shares read 6.06, 5.52 and
+  8.27 % at tt, slow and fast against 5.90, 5.51 and 7.94 % over all 44, since
+  a shorter run shrinks the excursion that the vtune share is taken of. The
+  held drift run keeps its 44 cycles, the span that start_drift has been
+  judged over.
+- The pump bench runs its held currents, servo runs and the QVCO gain's two
+  runs side by side, and the model fit runs the window comparators beside its
+  first tuning runs; the tuning, trim, sweep and gain runs go four at a time
+  instead of three.
+
+The loop bench at tt with all four (signoff sim, the fit computed in the
+bench) took 25 minutes and 4082 s of CPU: its whole run 1193 s against 1843
+in CI's run of commit 300c146, the drift run 772 against 892, the phase runs
+222 against 293; it locked (settling run), with count and sign right and
+agreement 7.00 % (vtune 6.06, offsets 7.00), the start drift 0.2888 MHz as
+before.
+
 9. Layout of the QVCO core
 ==========================
 

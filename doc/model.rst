@@ -258,7 +258,7 @@ The loop bench runs the whole transistor loop from a frequency step: the
 preset puts vtune 15 mV above the in-loop lock vtune at the first reference
 edge, which comes 300 ps before the divider's, so the loop first pumps up, the
 offset runs through the static offset into the detector's other side and
-comes back. The run lasts 44 reference cycles and must reach past the model's
+comes back. The run lasts 32 reference cycles and must reach past the model's
 largest offset on the far side. It starts from the start record's band and
 lock vtune, beside the fit, which must find the same lock point within 1 mV. Where it stops before the model's lock, lock is judged on the
 settling run (transistor PFD, pump and filter around a behavioural QVCO and
@@ -268,7 +268,8 @@ lock.
 
 The closed deck's slow nodes start from the generated start record (make
 loop-start), and a held run from the same start, beside the whole run, gives
-the QVCO's drift over the comparison's span (loop.start_drift_mhz). The model
+the QVCO's drift over 44 reference cycles from the whole run's first edge,
+which covers the comparison's span (loop.start_drift_mhz). The model
 starts from the transistor run's state at its first reference edge (vtune,
 C1's node and the edge offset), with its QVCO started as long before as the
 transistors' and that drift against its table. loop.agreement_pct is the

@@ -522,3 +522,24 @@ def test_pulse_charge_widens_the_later_inputs_opposite(offset, charge):
     assert lm.pulse_charge(400e-6, 380e-6, 200e-12, offset) == pytest.approx(charge, rel=1e-12)
     both = lm.pulse_charge(400e-6, 380e-6, 200e-12, np.array([100e-12, -100e-12]))
     assert both[0] > both[1]
+
+
+def test_qvco_curves_take_the_window_or_a_function_that_gives_it_late():
+    # bands 50 MHz apart with 200 MHz/V, band 4 at 2.6 GHz at 0.45 V
+    def tuning(runs):
+        return [(2.6e9 + (band - 4) * 50e6 + (v - fit.MID) * 200e6, v, 1.0)
+                for band, v in runs]
+
+    asked = []
+
+    def late():
+        asked.append(True)
+        return (0.44, 0.46)
+
+    given = fit.qvco_curves(tuning, (0.44, 0.46))
+    taken = fit.qvco_curves(tuning, late)
+    assert asked
+    assert given[1] == taken[1] and sorted(given[2]) == sorted(taken[2])
+    # the window that the function gives is the one the band steps are read against
+    wide = fit.qvco_curves(tuning, lambda: (0.30, 0.85))
+    assert len(taken[2]) > len(wide[2])

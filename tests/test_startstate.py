@@ -44,6 +44,37 @@ def test_coupled_nodes_follow_their_tank_node():
                     "v(xtop.xqvco.vb1)=0.650000")
 
 
+LADDER = NETLIST.replace("""XM1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u
+""", """XM1 nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u
+XRtop vcm mid vss rppd w=0.5u l=38u
+XRbot mid vss vss rhigh w=0.5u l=38u
+XRport vcm nbias_mon vss rppd w=0.5u l=10u
+Cmid2 mid2 vss 10f
+XRcap nbias mid2 vss rppd w=0.5u l=10u
+""")
+
+
+def test_resistor_only_nodes_are_inner_nodes_that_no_other_device_touches():
+    # nsrc and mid meet only resistors; mid2 also meets a capacitor element, the QVCO
+    # core's vb1 a MIM capacitor, and vcm and nbias_mon are ports
+    assert startstate.resistor_only(LADDER) == ["xbias.mid", "xbias.nsrc"]
+    assert startstate.resistor_only(NETLIST) == ["xbias.nsrc"]
+    with pytest.raises(ValueError, match="no subcircuit bias"):
+        startstate.resistor_only(NETLIST.split(".subckt bias")[0])
+
+
+def test_load_leaves_resistor_only_nodes_to_the_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(startstate, "FIXTURE_CELLS", CELLS)
+    nodes = {node: 0.5 for node in startstate.slow_nodes(LADDER)}
+    assert "xbias.mid" in nodes
+    table = {"cells_sha256": startstate.digest(LADDER),
+             "corners": {"tt": {"band": 4, "vtune_v": 0.441, "held_s": 1e-6, "nodes": nodes}}}
+    path = tmp_path / "loop_start.json"
+    path.write_text(json.dumps(table))
+    _, _, loaded, _ = startstate.load("tt", LADDER, path)
+    assert set(loaded) == set(nodes) - {"xbias.mid", "xbias.nsrc"}
+
+
 def test_node_means_take_whole_periods():
     t = np.linspace(0, 100e-9, 200001)
     clock = np.sin(2 * np.pi * 2.6e9 * t)
@@ -81,7 +112,7 @@ def test_load_returns_the_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(startstate, "FIXTURE_CELLS", CELLS)
     band, vtune, nodes, held = startstate.load("tt", NETLIST, record(tmp_path))
     assert (band, vtune, held) == (4, 0.441, 1.5e-6)
-    assert set(nodes) == set(startstate.slow_nodes(NETLIST))
+    assert set(nodes) == set(startstate.slow_nodes(NETLIST)) - {"xbias.nsrc"}
 
 
 @pytest.mark.parametrize("changes, message", [

@@ -20,7 +20,9 @@ TUNE_STOP = 14e-9
 TUNE_WINDOW = 3e-9
 DIVIDER_STOP = 12e-9
 TUNE_STEP = bench.QVCO_STEP
-WORKERS = 3
+# single-thread ngspice runs side by side; four keep a fault's run, which signoff gives
+# two of eight cores, near the machine's width (failure note 7.13)
+WORKERS = 4
 
 # Trim step runs at two held codes with comp_en high and low. At tt the steps of
 # 16 ns runs read over their last 10 LO cycles came within 1 % of those of 40 ns

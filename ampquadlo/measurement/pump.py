@@ -26,7 +26,7 @@ RIPPLE_CYCLES = 6
 # step's swing through the static offset on the other
 SWEEP_OFFSETS = (-480e-12, -360e-12, -240e-12, -160e-12, -100e-12, -60e-12, OFFSET_GUESS,
                  20e-12, 60e-12, 100e-12, 160e-12, 240e-12, 360e-12, 480e-12)
-SWEEP_WORKERS = 3
+SWEEP_WORKERS = 4
 # the detector's local gain, from runs this far either side of the zero-charge offset
 GAIN_STEP = 10e-12
 RIPPLE_WINDOW = 2

@@ -20,6 +20,7 @@ FILE = "start.json"
 CELLS = {"qvco_core": "xqvco", "bias": "xbias"}
 OUTPUTS = ("pbias", "nbias", "nbias_mon", "vcm")
 SLOW_DEVICES = ("cap_cmim", "rppd", "rhigh")
+RESISTORS = ("rppd", "rhigh", "rsil")
 # every cell that the held fixture simulates; a change to any of them retires the record
 TANKS = ("ip", "in", "qp", "qn")
 # every QVCO deck starts its I tank at this differential kick, the Q tank at rest
@@ -36,18 +37,23 @@ TOP = "xtop"
 # Nodes
 # ------------------------------------------------------------------------------
 
+def _elements(netlist_text, cell):
+    """Ports of one subcircuit and its lines as words, parameters left out."""
+    found = spice.subcircuit(netlist_text, cell)
+    if found is None:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
+    ports, lines = found
+    return ports, [[word for word in line.split() if "=" not in word] for line in lines]
+
+
 def slow_nodes(netlist_text):
     """Fixture names of the nodes that settle behind resistors: every inner node of the
     QVCO core and the bias that a resistor or MIM capacitor touches, and the bias's
     outputs."""
     nodes = set(OUTPUTS)
     for cell, instance in CELLS.items():
-        found = spice.subcircuit(netlist_text, cell)
-        if found is None:
-            raise ValueError(f"the netlist holds no subcircuit {cell}")
-        ports, lines = found
-        for line in lines:
-            words = [word for word in line.split() if "=" not in word]
+        ports, lines = _elements(netlist_text, cell)
+        for words in lines:
             if words[0][0] != "x" or words[-1] not in SLOW_DEVICES:
                 continue
             for node in words[1:3]:
@@ -58,16 +64,33 @@ def slow_nodes(netlist_text):
     return sorted(nodes)
 
 
+def resistor_only(netlist_text):
+    """Fixture names of the inner nodes of the QVCO core and the bias that only the kit's
+    resistors touch. Such a node holds no charge of its own, so the operating point sets
+    it from its neighbours; and with KLU, ngspice cannot force it by .ic, since the
+    resistors' compiled model leaves it no diagonal element."""
+    found = set()
+    for cell, instance in CELLS.items():
+        ports, lines = _elements(netlist_text, cell)
+        touched = {}
+        for words in lines:
+            if words[0].startswith("."):
+                continue
+            kind = words[-1] if words[0][0] == "x" else words[0][0]
+            nodes = words[1:-1] if words[0][0] == "x" else words[1:3]
+            for node in nodes:
+                touched.setdefault(node, set()).add(kind)
+        found |= {f"{instance}.{node}" for node, kinds in touched.items()
+                  if node not in ports and node != "0" and kinds <= set(RESISTORS)}
+    return sorted(found)
+
+
 def coupled(netlist_text, cell="qvco_core", instance="xqvco", tanks=TANKS):
     """{fixture node: tank node} of the QVCO core's inner nodes that a MIM capacitor joins
     to a tank node."""
-    found = spice.subcircuit(netlist_text, cell)
-    if found is None:
-        raise ValueError(f"the netlist holds no subcircuit {cell}")
-    ports, lines = found
+    ports, lines = _elements(netlist_text, cell)
     joined = {}
-    for line in lines:
-        words = [word for word in line.split() if "=" not in word]
+    for words in lines:
         if words[0][0] != "x" or words[-1] != "cap_cmim":
             continue
         a, b = words[1:3]
@@ -139,6 +162,9 @@ def load(corner, netlist_text, path=RECORD):
     values = {node: float(value) for node, value in nodes.items()}
     if not all(np.isfinite(value) for value in values.values()):
         raise ValueError(f"{path}: corner {corner} holds a value that is not finite")
+    # the nodes that only resistors touch are left to the operating point
+    for node in resistor_only(netlist_text):
+        values.pop(node, None)
     return int(entry["band"]), float(entry["vtune_v"]), values, float(entry["held_s"])
 
 

@@ -176,6 +176,8 @@ def qvco_curves(tuning, window, targets=None):
 
     tuning(runs) returns (frequency, mean vtune, cpu) for each (band, vtune) run. Each
     frequency is paired with the vtune that the run settled at, not the drive's voltage.
+    window is the lock window's (low, high), or a function that returns it, called only
+    once the window check needs it, so that its run can go on beside the first sweeps.
     """
     cpu = 0.0
     results = {}
@@ -204,7 +206,8 @@ def qvco_curves(tuning, window, targets=None):
         for band in pending:
             swept[band] = resample([(results[band, v][1], results[band, v][0]) for v in VOLTS])
         curves = {b: (VOLTS, c) for b, c in swept.items()}
-        pending = [band for band in stepped_bands(bands, curves, targets, window)
+        edges = window() if callable(window) else window
+        pending = [band for band in stepped_bands(bands, curves, targets, edges)
                    if band not in swept]
     mid = predicted_mid({band: results[band, MID][0] for band, v in results if v == MID})
     return mid, bands, swept, cpu
@@ -280,8 +283,9 @@ def corner(env, tuning, pump_currents, pfd_timing, local_gains, targets=None):
         currents = pool.submit(pump_currents, VOLTS)
         filtering = pool.submit(characterise.loop_filter, env)
         lowpass = pool.submit(characterise.comparator_lowpass, env)
-        window = characterise.lock_window(env)
-        mid, bands, swept, cpu = qvco_curves(tuning, window, targets)
+        windowing = pool.submit(characterise.lock_window, env)
+        mid, bands, swept, cpu = qvco_curves(tuning, windowing.result, targets)
+        window = windowing.result()
         lock_band = bands[len(bands) // 2]
         delay = pool.submit(characterise.divider_delay, env, lock_band, MID)
         trims = pool.submit(characterise.trim_gains, env, lock_band, MID)

@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ampquadlo.limits.toml"
+CONFIG = ROOT / "signoff" / "ampquadlo.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 PENDING = ROOT / "signoff" / "pending"
 
@@ -68,8 +69,18 @@ def pending_rows(name, path=PENDING):
     return rows
 
 
+def solver_options(config=CONFIG):
+    """The .option words that signoff's header gives every run: the configuration's
+    [spice] options, or none."""
+    with open(config, "rb") as stream:
+        options = tomllib.load(stream).get("spice", {}).get("options", "")
+    if not isinstance(options, str):
+        raise SimulationError(f"{config}: [spice] options is not a string")
+    return options.strip()
+
+
 def corner_header(name):
-    """The model, temperature and supply lines of a corner, as signoff writes them."""
+    """The model, temperature, supply and solver lines of a corner, as signoff writes them."""
     try:
         corner = corners()[name]
     except KeyError:
@@ -85,6 +96,7 @@ def corner_header(name):
         f".lib {models}/cornerCAP.lib {cap}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
+        *([f".option {options}"] if (options := solver_options()) else []),
         "",
     ])
 
