@@ -1768,6 +1768,15 @@ in CI's run of commit 300c146, the drift run 772 against 892, the phase runs
 agreement 7.00 % (vtune 6.06, offsets 7.00), the start drift 0.2888 MHz as
 before.
 
+CI's run of commit 602e629 (clean clone, nothing beside it) then took 109
+minutes and was green. The machine was slower again: the iq runs, whose work
+had not changed, took 909 to 1001 s of CPU against 805 to 855. The loop benches
+started 66 minutes in and took 21 (2087 to 2110 s of CPU against 3253 to 3314),
+the faults 21 (1279 s). The agreement read 7.00, 5.52 and 8.27 % at tt, slow
+and fast, and every other row the figure of CI's run of commit 300c146 (at tt
+the model's that of the model bench's own run in failure note 7.12: jitter
+0.495 ps, lock time 19.35 us).
+
 9. Layout of the QVCO core
 ==========================
 

@@ -440,47 +440,32 @@ builds the core's GDS (`make layout`) and its merged extraction (`make merged`),
 configuration in `signoff/` at once, each into its own log, and prints the logs, the results tables,
 the CPU report and the pending list in that order when all have finished.
 
-CI's run of commit 300c146 on a clean clone with an empty HOME, with nothing beside it, took 128
-minutes and was red (spec 6002 s, faults 1598 s): the model bench at tt passed its time-out of 30
-minutes, so five rows had no figure at tt and the fault filter_resistor_short could not be judged
-(failure note 7.12). On that machine the iq, skew, tune and core benches, whose work had not changed,
-took about 1.8 times the CPU of CI's run of commit f00175b, and the loop benches started 65 minutes
-in, after the iq and skew runs at slow and fast, and took 36. The model, skew, tune and pump benches'
-time-outs are now 60, 60, 60 and 40 minutes; no run was shortened, and on such a machine the whole run
-stays past CI's 120 minutes (its 38,911 s of bench CPU are 81 minutes on 8 cores perfectly packed,
-before the faults' runs). On a machine of 2 cores they take 5.4 hours, past the 14,400 core-seconds
-that CI's 120 minutes hold there. The CPU of each bench in that run is given below.
+CI's run of commit 602e629 on a clean clone with an empty HOME, with nothing beside it, took 109
+minutes and was green (SIGNOFF OPEN, every open item on the pending list; the faults 1279 s). That
+is past the 60 minutes aimed at, on a machine where the iq runs, whose work had not changed, took
+about 1.17 times the CPU of CI's run of commit 300c146 and 2.2 times that of CI's run of commit
+f00175b. signoff starts the benches in the order of the rows, so the loop benches started 66 minutes
+in, after the 34 runs of the tune, iq, skew, model, pump and power benches, and ended 21 minutes
+later; the faults' runs then took 21 minutes, with two of the eight cores for each fault. Every run
+is solved by KLU, the whole loop run lasts 32 reference cycles, and the pump bench and the model fit
+run their independent parts side by side (failure note 7.13). Every ngspice run except the loop
+bench's timing, phase and whole runs starts at a lower priority (nice 5). On a machine of 2 cores the
+runs' 39,034 s of CPU would take 5.4 hours, past the 14,400 core-seconds that CI's 120 minutes hold
+there; no run was shortened further. The CPU of each bench in that run is below.
 
-CI's run of commit de77a4b on a clean clone with an empty HOME took 84 minutes and was green, past the
-60 minutes aimed at (spec 4099 s, faults 931 s); make resistance ran beside it on the same 8 cores for
-the whole run. Since commit 58c5af2 the model and loop benches of one run share each corner's fit, which
-the loop bench had repeated (about 1000 s of CPU a corner). CI's run of commit f00175b took about 80
-minutes and was red. For its last 30 minutes a loop bench at tt of the next commit ran beside it on
-the same 8 cores. signoff starts the benches in the order of the rows, so the loop benches started
-36.6 minutes in, after the iq, skew, tune, model, pump and power runs, and ended 21.5 minutes later;
-the faults' runs then took 1142 s. Three changes shorten the loop bench itself: its whole run lasts 44
-reference cycles by count, it starts from the start record's band and lock vtune beside the fit
-instead of after it, and the fit starts every measurement as soon as what it needs is in. Every
-ngspice run except the loop bench's timing, phase and whole runs starts at a lower priority (nice 5),
-so that the whole run, CI's longest single transient, keeps a core. At slow and fast the loop bench
-took 3152 and 3185 s of CPU against 2999 and 2970 s before, its whole run 1043 and 1075 s. The iq
-and skew benches grew by 51 and 47 % with the settled readings after trim (40 points a cycle, the
-final code held three cycles, TrimSettle 4), and those runs now start the loop benches later. In
-that run the loop bench at tt stopped in its phase runs (failure note 3.24) and printed no CPU.
-
-| bench | runs | CPU of a run, commit 300c146 (s) | all runs, commit 300c146 (s) | all runs, commit f00175b (s) | all runs, commit 33b0d03 (s) |
-|---|---|---|---|---|---|
-| iq | 12 | 805–855 | 9832 | 5271 | 3483 |
-| loop | 3 | 3253–3314 | 9871 | 6337 (tt not printed) | 8994 |
-| model | 3 | 2098 at slow, 2080 at fast, tt stopped by its time-out | 4178 (tt not printed) | 4340 | 3626 |
-| skew | 3 | 1614–1655 | 4885 | 2773 | 1887 |
-| tune | 3 | 1868–2225 | 6219 | 3498 | 3108 |
-| pump | 12 | 119–491 | 2858 | 1848 | 1439 |
-| flow | 1 | 606 | 606 | 286 | 313 |
-| logic | 1 | 37 | 37 | 27 | 24 |
-| power | 1 | not printed (a plain deck) | | | |
-| core (drawn core's configuration) | 3 | 136–146 | 426 | 232 | 206 |
-| all | | | 38,911 | 24,610 | 23,080 |
+| bench | runs | CPU of a run, commit 602e629 (s) | all runs, commit 602e629 (s) | all runs, commit 300c146 (s) |
+|---|---|---|---|---|
+| iq | 12 | 909–1001 | 11,489 | 9832 |
+| loop | 3 | 2087–2110 | 6289 | 9871 |
+| model | 3 | 2024 at fast, 2074 at slow, 2512 at tt | 6610 | 4178 (tt stopped by its time-out) |
+| tune | 3 | 1741–2062 | 5748 | 6219 |
+| skew | 3 | 1707–1781 | 5207 | 4885 |
+| pump | 12 | 111–488 | 2734 | 2858 |
+| flow | 1 | 494 | 494 | 606 |
+| logic | 1 | 40 | 40 | 37 |
+| power | 1 | not printed (a plain deck) | | |
+| core (drawn core's configuration) | 3 | 137–147 | 423 | 426 |
+| all | | | 39,034 | 38,911 (model at tt not printed) |
 
 Longer runs and generated files are make targets:
 
