@@ -18,7 +18,7 @@ from ampquadlo.runs import bench, logicbench, shared, spice
 
 FREF = bench.FREF
 TARGET_BANDWIDTH = 2e6
-ROWS = spice.spec_rows(spice.ROOT / "signoff" / "ampquadlo.toml")
+ROWS = spice.spec_rows(spice.CONFIG)
 LIMITS = {"bandwidth": (ROWS["bandwidth"]["min"] * 1e6, ROWS["bandwidth"]["max"] * 1e6),
           "margin": ROWS["phase_margin"]["min"]}
 PHASE_ERROR = 300e-12

@@ -268,3 +268,17 @@ def test_absent_subcircuit_is_none():
 def test_broken_subcircuit_fails(text, message):
     with pytest.raises(spice.SimulationError, match=message):
         spice.subcircuit(text, "core")
+
+
+def test_solver_options_come_from_the_configuration(tmp_path, corner_files, monkeypatch):
+    config = tmp_path / "config.toml"
+    config.write_text('[spice]\noptions = " klu "\n')
+    monkeypatch.setattr(spice, "CONFIG", config)
+    assert spice.solver_options(config) == "klu"
+    assert spice.corner_header("slow").splitlines()[-1] == ".option klu"
+    config.write_text('[vars]\nx = "1"\n')
+    assert spice.solver_options(config) == ""
+    assert not any(line.startswith(".option") for line in spice.corner_header("slow").splitlines())
+    config.write_text("[spice]\noptions = 3\n")
+    with pytest.raises(spice.SimulationError, match="not a string"):
+        spice.solver_options(config)

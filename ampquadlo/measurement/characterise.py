@@ -20,8 +20,8 @@ TUNE_STOP = 14e-9
 TUNE_WINDOW = 3e-9
 DIVIDER_STOP = 12e-9
 TUNE_STEP = bench.QVCO_STEP
-# single-thread ngspice runs side by side; four keep a fault's run, which signoff gives
-# two of eight cores, near the machine's width (failure note 7.13)
+# single-thread ngspice runs side by side; four, so that a fault's run, to which signoff
+# gives two of the eight cores, still keeps most of them busy (failure note 7.13)
 WORKERS = 4
 
 # Trim step runs at two held codes with comp_en high and low. At tt the steps of

@@ -69,9 +69,10 @@ def pending_rows(name, path=PENDING):
     return rows
 
 
-def solver_options(config=CONFIG):
+def solver_options(config=None):
     """The .option words that signoff's header gives every run: the configuration's
     [spice] options, or none."""
+    config = CONFIG if config is None else config
     with open(config, "rb") as stream:
         options = tomllib.load(stream).get("spice", {}).get("options", "")
     if not isinstance(options, str):
